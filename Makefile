@@ -1,0 +1,89 @@
+# fosrail: sizes, draws and signs off the power-rail ESD clamp on IHP SG13G2.
+# `make` builds every view from source and runs sign-off; `make check` adds the tests.
+
+# The package runs in a venv of its own, made from Python 3.11 where the machine has it.
+BASE_PYTHON ?= $(firstword $(shell command -v python3.11) $(wildcard $(PYENV_ROOT)/versions/3.11*/bin/python3.11) python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+FOSRAIL := $(VENV)/bin/fosrail
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
+export KIT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+CELLS := esd_detector stnmos_clamp rail_clamp
+LAID_OUT := stnmos_clamp
+DESIGN := design/rail_clamp.toml
+TIMED := scripts/timed
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all check setup schematic netlist gds klvs signoff pending test substrate-split clean
+
+all: setup
+	@$(TIMED) schematic $(MAKE) --no-print-directory schematic
+	@$(TIMED) netlist $(MAKE) --no-print-directory netlist
+	@$(TIMED) layout $(MAKE) --no-print-directory gds
+	@$(TIMED) klayout-lvs $(MAKE) --no-print-directory klvs
+	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory pending
+
+check: all
+	@$(TIMED) pytest $(MAKE) --no-print-directory test
+
+setup: build/.installed
+
+build/.installed: pyproject.toml
+	@mkdir -p build $(HOME)/.xschem
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	@touch $@
+
+schematic: setup
+	$(FOSRAIL) schematic rail_clamp --design $(DESIGN) --out xschem
+
+netlist: $(foreach c,$(CELLS),build/netlist/$(c).spice build/netlist/$(c).cdl)
+
+build/netlist/%.spice: xschem/%.sch xschem/esd_detector.sym xschem/stnmos_clamp.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@test -s $@
+
+build/netlist/%.cdl: xschem/%.sch xschem/esd_detector.sym xschem/stnmos_clamp.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set lvs_netlist 1' -o build/netlist -N $*.cdl $<
+	@test -s $@
+
+gds: $(foreach c,$(LAID_OUT),build/gds/$(c).gds)
+
+build/gds/%.gds: layout/%.py layout/build.py layout/primitives.py $(DESIGN)
+	@mkdir -p build/gds
+	klayout -zz -r layout/build.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@
+
+# The kit's run_lvs.py exits 0 on a mismatch, so the log is judged instead.
+klvs: $(foreach c,$(LAID_OUT),klvs-$(c))
+
+klvs-%: build/gds/%.gds build/netlist/%.cdl setup
+	@rm -rf build/klvs/$*
+	@mkdir -p build/klvs
+	$(KIT_PYTHON) $(KIT_LVS) --layout=build/gds/$*.gds --netlist=build/netlist/$*.cdl \
+	  --run_dir=build/klvs/$* --topcell=$* --run_mode=deep > build/klvs/$*.out 2>&1 || true
+	$(FOSRAIL) klvs-check build/klvs/$* $*
+
+signoff:
+	signoff run signoff/rail_clamp.toml
+
+pending:
+	@echo "signoff/pending (what is not met yet):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+# Reproduces the substrate-split study of the design notes: each marker left out in turn
+substrate-split: build/gds/stnmos_clamp.gds build/netlist/stnmos_clamp.spice build/netlist/stnmos_clamp.cdl
+	bash scripts/substrate_split
+
+clean:
+	rm -rf build

@@ -1,0 +1,174 @@
+"""The design file: sizes of every device of the block, and the drawn geometry that follows from them."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+
+class DesignError(RuntimeError):
+    pass
+
+
+# nominal sheet resistance (ohm/sq), end resistance (ohm m) and width bias (m) of the kit's resistors
+RESISTOR_NOMINAL = {
+    "rppd": {"sheet": 260.0, "ends": 70e-6, "bias": 6e-9},
+    "rhigh": {"sheet": 1360.0, "ends": 1.6e-4, "bias": -0.04e-6},
+}
+
+# cap_cmim at the typical corner: per area (F/um2) and per perimeter (F/um)
+CMIM_AREA = 1.5e-15
+CMIM_PERIMETER = 40e-18
+
+MIN_RESISTOR_L_UM = 0.5
+MIN_CMIM_SIDE_UM = 1.14
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    model: str
+    w_um: float
+    l_um: float
+    fingers: int
+
+    @property
+    def finger_w_um(self):
+        return self.w_um / self.fingers
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    model: str
+    ohms: float
+    w_um: float
+    l_um: float
+
+    @property
+    def ohms_drawn(self):
+        """Nominal value of the drawn length, which the grid rounds."""
+        return resistor_ohms(self.model, self.w_um, self.l_um)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    farads: float
+    side_um: float
+
+
+@dataclass(frozen=True)
+class Design:
+    block: str
+    kit: str
+    mos: dict
+    resistors: dict
+    capacitors: dict
+    path: Path
+
+    def device(self, name):
+        for group in (self.mos, self.resistors, self.capacitors):
+            if name in group:
+                return group[name]
+        raise DesignError(f"{self.path}: no device {name}")
+
+
+def resistor_ohms(model, w_um, l_um):
+    """Nominal value of a straight kit resistor, as the kit's schematic symbol computes it."""
+    nominal = RESISTOR_NOMINAL[model]
+    w = w_um * 1e-6
+    return nominal["ends"] / w + nominal["sheet"] * l_um * 1e-6 / (w + nominal["bias"])
+
+
+def resistor_length_um(model, ohms, w_um):
+    nominal = RESISTOR_NOMINAL[model]
+    w = w_um * 1e-6
+    body = ohms - nominal["ends"] / w
+    if body <= 0:
+        raise DesignError(f"{model} of {ohms} ohm is below its end resistance at w = {w_um} um")
+    return kit.snap(body * (w + nominal["bias"]) / nominal["sheet"] * 1e6)
+
+
+def cmim_farads(side_um):
+    return CMIM_AREA * side_um**2 + CMIM_PERIMETER * 4 * side_um
+
+
+def cmim_side_um(farads):
+    # root of CMIM_AREA s^2 + 4 CMIM_PERIMETER s - farads
+    a, b = CMIM_AREA, 4 * CMIM_PERIMETER
+    return kit.snap((-b + math.sqrt(b * b + 4 * a * farads)) / (2 * a))
+
+
+def _number(table, key, where, positive=True):
+    if key not in table:
+        raise DesignError(f"{where}: {key} is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: {key} must be a number, not {value!r}")
+    if positive and not value > 0:
+        raise DesignError(f"{where}: {key} must be positive, not {value}")
+    return value
+
+
+def _model(table, allowed, where):
+    model = table.get("model")
+    if model not in allowed:
+        raise DesignError(f"{where}: model {model!r} is not one of {', '.join(allowed)}")
+    return model
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+
+    for key in ("block", "kit"):
+        if not isinstance(data.get(key), str):
+            raise DesignError(f"{path}: {key} is missing")
+    try:
+        kit.check_kit(data["kit"])
+    except kit.KitError as error:
+        raise DesignError(f"{path}: {error}") from None
+    unknown = set(data) - {"block", "kit", "mos", "resistor", "capacitor"}
+    if unknown:
+        raise DesignError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+
+    mos = {}
+    for name, table in data.get("mos", {}).items():
+        where = f"{path}: mos.{name}"
+        fingers = _number(table, "fingers", where)
+        if not isinstance(fingers, int):
+            raise DesignError(f"{where}: fingers must be a whole number")
+        mos[name] = Mos(name, _model(table, kit.MOS_MODELS, where),
+                        _number(table, "w_um", where), _number(table, "l_um", where), fingers)
+
+    resistors = {}
+    for name, table in data.get("resistor", {}).items():
+        where = f"{path}: resistor.{name}"
+        model = _model(table, kit.RESISTOR_MODELS, where)
+        ohms = _number(table, "ohms", where)
+        w_um = _number(table, "w_um", where)
+        l_um = resistor_length_um(model, ohms, w_um)
+        if l_um < MIN_RESISTOR_L_UM:
+            raise DesignError(f"{where}: {ohms} ohm gives l = {l_um} um, under {MIN_RESISTOR_L_UM} um")
+        resistors[name] = Resistor(name, model, ohms, w_um, l_um)
+
+    capacitors = {}
+    for name, table in data.get("capacitor", {}).items():
+        where = f"{path}: capacitor.{name}"
+        model = _model(table, kit.CAPACITOR_MODELS, where)
+        farads = _number(table, "farads", where)
+        side = cmim_side_um(farads)
+        if side < MIN_CMIM_SIDE_UM:
+            raise DesignError(f"{where}: {farads} F needs a plate under {MIN_CMIM_SIDE_UM} um")
+        capacitors[name] = Capacitor(name, model, farads, side)
+
+    return Design(data["block"], data["kit"], mos, resistors, capacitors, path)

@@ -1,0 +1,33 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "rail_clamp.toml"
+KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+
+@pytest.fixture
+def kit_env(tmp_path):
+    """Environment for the kit's tools, with a HOME of the test's own that holds .xschem."""
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    env = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(KLAYOUT_PATH), HOME=str(home))
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    return env
+
+
+def need(tool):
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not on PATH")
+
+
+def design_text(**changes):
+    """The first cut's design file with some lines replaced, for cases written at test time."""
+    text = DESIGN.read_text()
+    for old, new in changes.items():
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    return text

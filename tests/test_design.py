@@ -1,0 +1,86 @@
+import pytest
+
+from fosrail import design
+from conftest import DESIGN, design_text
+
+
+def write(tmp_path, text):
+    path = tmp_path / "design.toml"
+    path.write_text(text)
+    return path
+
+
+def test_first_cut_loads():
+    loaded = design.load(DESIGN)
+    assert loaded.kit == "ihp-sg13g2"
+    assert set(loaded.mos) == {"Mp1", "Mp2", "Mn1", "Mn2", "Mtop", "Mbot"}
+    assert set(loaded.resistors) == {"R1", "R2", "R3", "Rg"}
+    assert set(loaded.capacitors) == {"C", "Cgl"}
+    assert loaded.mos["Mtop"].finger_w_um == 15
+
+
+def test_rg_length_against_hand_calculation():
+    # 10 kOhm of rppd at 0.5 um: (10000 - 70e-6 / 0.5e-6) ohm * 0.506 um / 260 ohm = 19.19 um
+    rg = design.load(DESIGN).resistors["Rg"]
+    assert rg.l_um == pytest.approx(19.19, abs=0.005)
+    assert rg.ohms_drawn == pytest.approx(10e3, rel=1e-3)
+
+
+def test_r1_length_against_hand_calculation():
+    # 250 kOhm of rhigh at 0.5 um: (250000 - 1.6e-4 / 0.5e-6) ohm * 0.46 um / 1360 ohm = 84.45 um
+    r1 = design.load(DESIGN).resistors["R1"]
+    assert r1.l_um == pytest.approx(84.45, abs=0.005)
+
+
+def test_mim_side_against_hand_calculation():
+    # 2 pF at 1.5 fF/um2 and 40 aF/um: 1.5e-15 s^2 + 160e-18 s = 2e-12 gives s = 36.46 um
+    c = design.load(DESIGN).capacitors["C"]
+    assert c.side_um == pytest.approx(36.46, abs=0.01)
+    assert design.cmim_farads(c.side_um) == pytest.approx(2e-12, rel=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="not found"):
+        design.load(tmp_path / "absent.toml")
+
+
+def test_unknown_kit_fails(tmp_path):
+    path = write(tmp_path, design_text(**{'kit = "ihp-sg13g2"': 'kit = "nokit"'}))
+    with pytest.raises(design.DesignError, match="nokit"):
+        design.load(path)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = write(tmp_path, design_text(**{"w_um = 100": "w_um = = 100"}))
+    with pytest.raises(design.DesignError):
+        design.load(path)
+
+
+def test_missing_size_fails(tmp_path):
+    path = write(tmp_path, design_text(**{"l_um = 0.13\n": ""}))
+    with pytest.raises(design.DesignError, match="l_um is missing"):
+        design.load(path)
+
+
+def test_text_for_number_fails(tmp_path):
+    path = write(tmp_path, design_text(**{"ohms = 10e3": 'ohms = "10k"'}))
+    with pytest.raises(design.DesignError, match="must be a number"):
+        design.load(path)
+
+
+def test_unknown_model_fails(tmp_path):
+    path = write(tmp_path, design_text(**{'model = "rhigh"': 'model = "rpoly"'}))
+    with pytest.raises(design.DesignError, match="rpoly"):
+        design.load(path)
+
+
+def test_negative_width_fails(tmp_path):
+    path = write(tmp_path, design_text(**{"w_um = 300": "w_um = -300"}))
+    with pytest.raises(design.DesignError, match="positive"):
+        design.load(path)
+
+
+def test_resistor_below_its_ends_fails(tmp_path):
+    path = write(tmp_path, design_text(**{"ohms = 1e3": "ohms = 100"}))
+    with pytest.raises(design.DesignError, match="end resistance"):
+        design.load(path)
