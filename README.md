@@ -1,0 +1,52 @@
+# fosrail
+
+fosrail sizes, draws and signs off a power-rail ESD clamp for the 3.3 V pad ring of IHP SG13G2 chips. The clamp is the substrate-triggered stacked-nMOS clamp with an RC detector of Ker, Chen and Hsu ("Design on Power-Rail ESD Clamp Circuit for 3.3-V I/O Interface by Using Only 1-V/2.5-V Low-Voltage Devices in a 130-nm CMOS Process", Section III), ported to the kit's 1.2 V and 3.3 V devices. A 3.3 V power-on reset with brown-out follows as the second block.
+
+The block is one library of three cells, each with an xschem schematic rendered from the design file and a layout drawn by a KLayout script that reads the same file.
+
+| cell | ports | state |
+|---|---|---|
+| stnmos_clamp | VDDH VDDL VSS TRIG | schematic and layout; DRC, LVS and extraction pass in sign-off, and the kit's KLayout LVS matches |
+| esd_detector | VDDH VDDL VSS TRIG | schematic |
+| rail_clamp | VDDH VDDL VSS | schematic |
+
+The sizes are still the first cut, written by hand into design/rail_clamp.toml. signoff/pending lists everything that is not met or not built yet.
+
+## Set-up
+
+Two commands do the whole set-up, from the project's root:
+
+```
+make          # builds schematics, netlists and layouts from source, runs the kit's KLayout LVS and sign-off
+make check    # all of the above, then the tests; CI runs this
+```
+
+Both make a venv in build/venv (from Python 3.11 where the machine has it) and install the package there. CI (.ci/run) also makes a fresh HOME with an .xschem folder and prints the time of every step.
+
+The project needs these tools on PATH: `signoff` (the sign-off command), xschem, KLayout with its Python module, Magic, Netgen and ngspice 45, with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=ihp-sg13g2 and KLAYOUT_PATH for the kit's PCells itself.
+
+## Sign-off
+
+`signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is what CI expects while signoff/pending holds rows. Any SIGNOFF FAIL fails CI.
+
+The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
+
+## Run times
+
+| run | machine | CI total | slowest steps |
+|---|---|---|---|
+| (see below) | | | |
+
+## Repository
+
+| folder | contents |
+|---|---|
+| fosrail/ | the package: design file, schematic rendering from templates, the KLayout LVS log check |
+| design/ | the design file |
+| xschem/ | schematics rendered by `fosrail schematic` (committed, generated), cell symbols, xschemrc |
+| layout/ | klayout.db scripts of the cells and their primitives |
+| signoff/ | sign-off configuration, the locked limits copies, pending |
+| studies/ | ngspice decks of studies outside CI, and their runner |
+| scripts/ | helpers of the Makefile |
+| tests/ | pytest; tests/cases for our own inputs, tests/fixtures for files from elsewhere |
+| docs/ | design notes, the review table, the second review's cases |
