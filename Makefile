@@ -21,7 +21,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 .PHONY: all check setup schematic netlist gds klvs signoff pending test substrate-split clean
 
-all: setup
+all:
+	@$(TIMED) setup $(MAKE) --no-print-directory setup
 	@$(TIMED) schematic $(MAKE) --no-print-directory schematic
 	@$(TIMED) netlist $(MAKE) --no-print-directory netlist
 	@$(TIMED) layout $(MAKE) --no-print-directory gds

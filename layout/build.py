@@ -53,6 +53,6 @@ def main(cell, design_path, out):
 
 try:
     main(cell, design, out)  # noqa: F821 (set by klayout -rd)
-except Exception as error:  # klayout -zz would exit 0 on an uncaught error
+except Exception as error:  # one line for the Makefile's log instead of a traceback
     print(f"layout/build.py: {error}", file=sys.stderr)
     sys.exit(1)

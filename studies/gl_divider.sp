@@ -7,17 +7,17 @@
 
 * first cut: R2 1 kOhm rppd, R3 50 kOhm rhigh
 VLa VDDLa 0 @VDDL@
-XR2a VDDLa gla 0 rppd w=0.5e-6 l=1.675e-6 m=1 b=0
-XR3a gla 0 0 rhigh w=0.5e-6 l=16.805e-6 m=1 b=0
+XR2a VDDLa gla 0 rppd w=0.5e-6 l=1.675e-6 b=0
+XR3a gla 0 0 rhigh w=0.5e-6 l=16.805e-6 b=0
 VDa TRIGa 0 0.1
-XMn1a TRIGa gla 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+XMn1a TRIGa gla 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
 * least area: R3 cut to 1 kOhm of rppd
 VLb VDDLb 0 @VDDL@
-XR2b VDDLb glb 0 rppd w=0.5e-6 l=1.675e-6 m=1 b=0
-XR3b glb 0 0 rppd w=0.5e-6 l=1.675e-6 m=1 b=0
+XR2b VDDLb glb 0 rppd w=0.5e-6 l=1.675e-6 b=0
+XR3b glb 0 0 rppd w=0.5e-6 l=1.675e-6 b=0
 VDb TRIGb 0 0.1
-XMn1b TRIGb glb 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+XMn1b TRIGb glb 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 
 * the input device of a divider-fed detector, at a constant current of 100 nA per square
 Ibias 0 G 100n
-XMn G G 0 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
+XMn G G 0 0 sg13_hv_nmos w=1u l=1u ng=1
 
 .control
 set num_threads=1

@@ -41,8 +41,15 @@ def run(deck, corner):
 
 
 def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: python3 studies/run.py DECK [CORNER ...]")
     deck = Path(sys.argv[1]).resolve()
+    if not deck.is_file():
+        sys.exit(f"no deck {deck}")
     table = corners()
+    unknown = [name for name in sys.argv[2:] if name not in table]
+    if unknown:
+        sys.exit(f"unknown corners {', '.join(unknown)}; the specification has {', '.join(table)}")
     for name in sys.argv[2:] or table:
         for line in run(deck, table[name]):
             print(f"{deck.stem} {name}: {line.strip()}")
