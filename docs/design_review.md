@@ -2,7 +2,7 @@
 
 A second review read the plan and the specification and raised three cases, without simulating them. Each was checked with the shortest simulation that could show it. All three held, and none of the parts they concern is built yet, so each case is kept as a rule for the part that will be built and named in the reason of its row in signoff/pending.
 
-The figures below come from `python3 studies/run.py DECK` on commit de990a2 on 2026-12-22, on the schematic netlists of the first cut at the five corners of the specification.
+The figures below come from `python3 studies/run.py DECK` on commit bb7feb8 on 2026-12-22, on the schematic netlists of the first cut at the five corners of the specification.
 
 ## Case 1: the trigger-current rows pass whatever the detector delivers
 
@@ -37,7 +37,7 @@ studies/gl_divider.sp compares the first cut (R2 1 kOhm of rppd, R3 50 kOhm of r
 | fs_hot | 1.051 | 0.540 | 32.1 | 595 | 2.03 | 0.33 |
 | sf_cold | 1.302 | 0.660 | 16.4 | 614 | 3.57 | 0.32 |
 
-Cutting R3 multiplies the VDD_L current by 20 to 40 and divides Mn1's pull-down by 6 to 13, while no row of the specification notices either.
+At tt a hand calculation with the nominal values, 1.2 V × 50 / 51 = 1.176 V for gl and 1.2 V / 51 kOhm = 23.5 uA, lies within 0.3 % and 9 % of the simulated figures. Cutting R3 multiplies the VDD_L current by 20 to 40 and divides Mn1's pull-down by 6 to 13, while no row of the specification notices either.
 
 Rule for sizing (step 5): R2 + R3 stays at 51 kOhm or more, and gl stays at 90 % of VDD_L or more in standby at every corner, both checked again in the closing runs. The first cut meets both (gl is 97 % of VDD_L at fs_hot, its lowest).
 
