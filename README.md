@@ -33,9 +33,14 @@ The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when
 
 ## Run times
 
-| run | machine | CI total | slowest steps |
-|---|---|---|---|
-| (see below) | | | |
+.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit 0e0dba0, 2026-12-22:
+
+| cores | CI total | set-up (venv) | layout | KLayout LVS | sign-off | pytest |
+|---|---|---|---|---|---|---|
+| 8 (taskset -c 0-7) | 52 s | 23 s | 2 s | 4 s | 6 s | 16 s |
+| 2 (taskset -c 0,1) | 53 s | 20 s | 2 s | 4 s | 9 s | 17 s |
+
+The set-up time depends on how fast PyPI answers.
 
 ## Repository
 

@@ -65,7 +65,7 @@ The two extractors read different markers, as design review R1 found. `make subs
 
 So Magic splits the substrate at DigiBnd only and KLayout at DigiSub only, and with both drawn over one region each extracts TRIG as a net of its own with every device's bulk on it. The isolated p-well fallback was not needed.
 
-Area: 2130.7 um2 (stnmos_clamp.area_um2 of signoff's lvs, in the CI run named in the README).
+Area: 2130.7 um2 (stnmos_clamp.area_um2 of signoff's lvs, in the CI run on commit 0e0dba0 named in the README), 78.7 um by 27.1 um.
 
 ### Known weaknesses
 
