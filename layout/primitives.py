@@ -33,7 +33,6 @@ GRID = 0.005
 # cuts: size, space, enclosure by the lower layer, enclosure by the upper layer
 CONT = {"size": 0.16, "space": 0.18}
 VIA1 = {"size": 0.19, "space": 0.22}
-VIA2 = {"size": 0.19, "space": 0.22}
 
 
 def snap(value):
@@ -65,9 +64,6 @@ class Box:
     def grown(self, dx, dy=None):
         dy = dx if dy is None else dy
         return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
-
-    def moved(self, dx, dy):
-        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
 
     def dbox(self):
         return db.DBox(self.left, self.bottom, self.right, self.top)
@@ -115,11 +111,6 @@ class Canvas:
         self.box("Metal1", area)
         self.box("Metal2", area)
         return self.cuts("Via1", area.grown(-0.05), VIA1)
-
-    def via2(self, area):
-        self.box("Metal2", area)
-        self.box("Metal3", area)
-        return self.cuts("Via2", area.grown(-0.05), VIA2)
 
     def ring(self, layer, outer, width):
         """A closed ring of width inside the box outer, drawn as four boxes."""

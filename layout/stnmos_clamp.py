@@ -7,7 +7,7 @@ cover the whole row inside a p+ guard ring on VSS, so both extractors see the lo
 net TRIG, and an n-well ring on VDDH surrounds the guard ring.
 """
 
-from primitives import CONT, Box, snap
+from primitives import CONT, VIA1, Box, snap
 
 # gate head and column geometry, um
 GATE_EXTENSION = 0.53
@@ -67,6 +67,7 @@ def draw(canvas, design, place_resistor):
     height = snap(top_device.finger_w_um)
     drain = snap(2 * DRAIN_CONTACT_TO_GATE + CONT["size"])
     columns, group_width = group_columns(length, drain)
+    drain_left = next(left for name, left, _ in columns if name == "VDDH")
     groups = top_device.fingers // 2
     pitch = snap(group_width + 2 * TAP_GAP + TAP)
     width = snap(groups * pitch + TAP)
@@ -125,7 +126,7 @@ def draw(canvas, design, place_resistor):
         left, right = min(gate_centers["Mtop"]), max(gate_centers["Mtop"])
         bar = Box(left - 0.13, height + GATE_CONT_NEAR - 0.05, right + 0.13, height + GATE_CONT_NEAR + 0.21)
         canvas.box("Metal1", bar)
-        via_x = x0 + dict((n, l) for n, l, s in columns if n == "VDDH")["VDDH"] + drain / 2
+        via_x = x0 + drain_left + drain / 2
         canvas.rect("Via1", via_x - 0.095, bar.center_y - 0.095, via_x + 0.095, bar.center_y + 0.095)
         canvas.rect("Metal1", x0 + 0.02, -GATE_CONT_NEAR - 0.21, x0 + group_width - 0.02, -GATE_CONT_NEAR + 0.05)
 
@@ -157,7 +158,7 @@ def draw(canvas, design, place_resistor):
     ring_right = Box(well.right - NWELL_ENCLOSURE - NTAP_WIDTH, 0, well.right - NWELL_ENCLOSURE, 0)
     for ring_side, net in ((guard_right, "VSS"), (ring_right, "VDDH")):
         area = Box(ring_side.left + 0.1, straps[net].bottom + 0.1, ring_side.right - 0.1, straps[net].top - 0.1)
-        canvas.cuts("Via1", area, {"size": 0.19, "space": 0.22})
+        canvas.cuts("Via1", area, VIA1)
 
     # Rg from VDDL to gtop, lying along the top of the n-well ring
     row = well.top + RESISTOR_GAP
@@ -174,5 +175,5 @@ def draw(canvas, design, place_resistor):
     trig = straps["TRIG"]
     canvas.pin("Metal2", Box(trig.left, trig.bottom, trig.left + 1.0, trig.top), "TRIG")
     canvas.pin("Metal2", vddl, "VDDL")
-    canvas.label("Metal2", straps["gtop"].moved(0, 0), "gtop")
+    canvas.label("Metal2", straps["gtop"], "gtop")
     canvas.label("Metal2", straps["mid_n"], "mid_n")
