@@ -10,7 +10,7 @@ The block is one library of three cells, each with an xschem schematic rendered 
 | esd_detector | VDDH VDDL VSS TRIG | schematic |
 | rail_clamp | VDDH VDDL VSS | schematic |
 
-The sizes are still the first cut, written by hand into design/rail_clamp.toml. signoff/pending lists everything that is not met or not built yet.
+The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. signoff/pending lists everything that is not met or not built yet.
 
 ## Set-up
 
