@@ -54,7 +54,7 @@ Ports VDDH, VDDL, VSS and TRIG are pins with labels on Metal2, and gtop and mid_
 
 ### What each extractor does with the trigger node
 
-The two extractors read different markers, as design review R1 found. `make substrate-split` (scripts/substrate_split) leaves each marker out in turn and runs signoff's lvs (Magic and Netgen) and the kit's KLayout LVS on each copy. Run on commit 97fae5d on 2026-12-22:
+The two extractors read different markers, as design review R1 found. `make substrate-split` (scripts/substrate_split) leaves each marker out in turn and runs signoff's lvs (Magic and Netgen) and the kit's KLayout LVS on each copy. Run on commit d93e093 on 2026-12-22:
 
 | left out | signoff lvs (Magic) | KLayout LVS | KLayout's extracted ports |
 |---|---|---|---|
