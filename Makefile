@@ -17,7 +17,8 @@ LAID_OUT := stnmos_clamp
 DESIGN := design/rail_clamp.toml
 TIMED := scripts/timed
 
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+# xschem reads only its last --tcl, so every setting goes into one
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 .PHONY: all check setup schematic netlist gds klvs signoff pending test substrate-split clean
 
@@ -46,15 +47,16 @@ schematic: setup
 
 netlist: $(foreach c,$(CELLS),build/netlist/$(c).spice build/netlist/$(c).cdl)
 
-build/netlist/%.spice: xschem/%.sch xschem/esd_detector.sym xschem/stnmos_clamp.sym
-	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N $*.spice $<
-	@test -s $@
+# SPICE for sign-off and simulation, CDL (the symbols' lvs_format) for the kit's KLayout LVS
+LVS_FORMAT.spice := 0
+LVS_FORMAT.cdl := 1
 
-build/netlist/%.cdl: xschem/%.sch xschem/esd_detector.sym xschem/stnmos_clamp.sym
+.SECONDEXPANSION:
+build/netlist/%: xschem/$$(basename %).sch xschem/esd_detector.sym xschem/stnmos_clamp.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) --tcl 'set lvs_netlist 1' -o build/netlist -N $*.cdl $<
-	@test -s $@
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist $(LVS_FORMAT$(suffix $*))' \
+	  -o build/netlist -N $* $<
+	@grep -q '^\.subckt $(basename $*) ' $@ || { echo "$@ has no .subckt $(basename $*)" >&2; exit 1; }
 
 gds: $(foreach c,$(LAID_OUT),build/gds/$(c).gds)
 

@@ -70,12 +70,6 @@ class Design:
     capacitors: dict
     path: Path
 
-    def device(self, name):
-        for group in (self.mos, self.resistors, self.capacitors):
-            if name in group:
-                return group[name]
-        raise DesignError(f"{self.path}: no device {name}")
-
 
 def resistor_ohms(model, w_um, l_um):
     """Nominal value of a straight kit resistor, as the kit's schematic symbol computes it."""

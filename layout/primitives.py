@@ -30,7 +30,7 @@ LAYERS = {
 
 GRID = 0.005
 
-# cuts: size, space, enclosure by the lower layer, enclosure by the upper layer
+# cut size and space
 CONT = {"size": 0.16, "space": 0.18}
 VIA1 = {"size": 0.19, "space": 0.22}
 

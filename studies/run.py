@@ -5,6 +5,7 @@ The deck's @ROOT@, @MOS@, @RES@, @CAP@, @TEMP@, @VDD@ and @VDDL@ are filled in f
 """
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
+
+# "name = number", as meas, print and echo write it
+FIGURE = re.compile(r"^\w+\s*=\s*[-+]?[0-9.]+(e[-+]?[0-9]+)?\b", re.I)
 
 
 def corners():
@@ -36,7 +40,9 @@ def run(deck, corner):
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stderr.lower():
         sys.exit(f"{deck.name} at {corner['name']} failed; see {folder / 'ngspice.out'}")
-    figures = [line for line in result.stdout.splitlines() if " = " in line and not line.startswith(" ")]
+    figures = [line for line in result.stdout.splitlines() if FIGURE.match(line)]
+    if not figures:
+        sys.exit(f"{deck.name} at {corner['name']} printed no figure; see {folder / 'ngspice.out'}")
     return figures
 
 

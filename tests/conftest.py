@@ -9,14 +9,18 @@ DESIGN = ROOT / "design" / "rail_clamp.toml"
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 
-@pytest.fixture
-def kit_env(tmp_path):
-    """Environment for the kit's tools, with a HOME of the test's own that holds .xschem."""
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
+def kit_environment(folder):
+    """Environment for the kit's tools, with a HOME in folder that holds .xschem."""
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(KLAYOUT_PATH), HOME=str(home))
     env.setdefault("PDK_ROOT", "/opt/pdk")
     return env
+
+
+@pytest.fixture
+def kit_env(tmp_path):
+    return kit_environment(tmp_path)
 
 
 def need(tool):

@@ -3,7 +3,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from conftest import DESIGN, ROOT, design_text, need
+from conftest import DESIGN, ROOT, design_text, kit_environment, need
 
 
 def build(tmp_path, env, design=DESIGN, cell="stnmos_clamp"):
@@ -18,11 +18,8 @@ def build(tmp_path, env, design=DESIGN, cell="stnmos_clamp"):
 
 @pytest.fixture(scope="module")
 def clamp(tmp_path_factory):
-    import os
-    from conftest import KLAYOUT_PATH
     tmp = tmp_path_factory.mktemp("layout")
-    env = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(KLAYOUT_PATH))
-    result, out = build(tmp, env)
+    result, out = build(tmp, kit_environment(tmp))
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(out))

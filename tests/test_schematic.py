@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from fosrail import schematic
-from conftest import DESIGN, ROOT, need
+from conftest import DESIGN, ROOT, kit_environment, need
 
 # the plan's device table: drain, gate, source, bulk; resistors and capacitors: both ends
 CONNECTIONS = {
@@ -32,11 +32,8 @@ PORTS = {"esd_detector": "VDDH VDDL VSS TRIG", "stnmos_clamp": "VDDH VDDL VSS TR
 def netlists(tmp_path_factory):
     """Renders the schematics and netlists them with xschem, as the build does."""
     need("xschem")
-    import os
     tmp = tmp_path_factory.mktemp("schematic")
-    home = tmp / "home"
-    (home / ".xschem").mkdir(parents=True)
-    env = dict(os.environ, PDK="ihp-sg13g2", HOME=str(home))
+    env = kit_environment(tmp)
     sheets = tmp / "xschem"
     schematic.write(DESIGN, sheets)
     for symbol in ("esd_detector.sym", "stnmos_clamp.sym"):

@@ -1,7 +1,7 @@
 import subprocess
 import sys
 
-from conftest import ROOT, need
+from conftest import ROOT, design_text, need
 
 RUN = [sys.executable, str(ROOT / "studies" / "run.py")]
 
@@ -42,10 +42,16 @@ def test_schematic_command_without_design_fails(tmp_path):
 
 
 def test_schematic_command_with_unknown_kit_fails(tmp_path):
-    from conftest import design_text
     path = tmp_path / "design.toml"
     path.write_text(design_text(**{'kit = "ihp-sg13g2"': 'kit = "nokit"'}))
     result = subprocess.run(
         [sys.executable, "-m", "fosrail.cli", "schematic", "rail_clamp", "--design", str(path), "--out", str(tmp_path)],
         capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1 and "nokit" in result.stderr
+
+
+def test_study_that_prints_no_figure_fails(kit_env):
+    need("ngspice")
+    result = subprocess.run(RUN + [str(ROOT / "tests" / "cases" / "silent_deck.sp"), "tt"],
+                            capture_output=True, text=True, env=kit_env, timeout=300)
+    assert result.returncode != 0 and "printed no figure" in result.stderr
