@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kit, klvs, schematic
+from . import design, kit, klvs, passives, schematic, spice
 
 
 def _schematic(args):
@@ -13,6 +13,18 @@ def _schematic(args):
 
 def _klvs_check(args):
     print(klvs.check(args.run_dir, args.cell))
+
+
+def _passives(args):
+    loaded = design.load(args.design)
+    rows = passives.compare(loaded, passives.measure(loaded, f"build/passives/{loaded.block}"))
+    print(passives.table(rows))
+    over = passives.failures(rows)
+    if over:
+        print(f"fosrail: {', '.join(row.name for row in over)} off by more than {passives.LIMIT:.0%}",
+              file=sys.stderr)
+        return 1
+    return 0
 
 
 def main(argv=None):
@@ -31,13 +43,16 @@ def main(argv=None):
     command.add_argument("cell")
     command.set_defaults(run=_klvs_check)
 
+    command = commands.add_parser("passives", help="simulate each resistor and capacitor of the design file alone")
+    command.add_argument("--design", default="design/rail_clamp.toml")
+    command.set_defaults(run=_passives)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except (design.DesignError, kit.KitError, klvs.KlvsError) as error:
+        return args.run(args) or 0
+    except (design.DesignError, kit.KitError, klvs.KlvsError, spice.SpiceError) as error:
         print(f"fosrail: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -12,13 +12,15 @@ class DesignError(RuntimeError):
     pass
 
 
-# nominal sheet resistance (ohm/sq), end resistance (ohm m) and width bias (m) of the kit's resistors
+# Kit resistors at res_typ. sheet: rsh_rppd and rsh_rhigh of cornerRES.lib (ohm/sq); end: rzspec of the
+# subcircuit, counted at each end over the drawn width (ohm m); weff: subcircuit weff - w (m); xw: width
+# offset of the subcircuit's r3_cmc model, written there in um (m here).
 RESISTOR_NOMINAL = {
-    "rppd": {"sheet": 260.0, "ends": 70e-6, "bias": 6e-9},
-    "rhigh": {"sheet": 1360.0, "ends": 1.6e-4, "bias": -0.04e-6},
+    "rppd": {"sheet": 260.0, "end": 35e-6, "weff": 0.006e-6, "xw": 0.006e-6},
+    "rhigh": {"sheet": 1360.0, "end": 80e-6, "weff": -0.04e-6, "xw": -0.04e-6},
 }
 
-# cap_cmim at the typical corner: per area (F/um2) and per perimeter (F/um)
+# cmim_core of the kit's cap_cmim at cap_typ: CJ = cap_carea (F/um2) and CJSW (F/um), l and w in um
 CMIM_AREA = 1.5e-15
 CMIM_PERIMETER = 40e-18
 
@@ -71,20 +73,24 @@ class Design:
     path: Path
 
 
-def resistor_ohms(model, w_um, l_um):
-    """Nominal value of a straight kit resistor, as the kit's schematic symbol computes it."""
+def _ends_and_width(model, w_um):
     nominal = RESISTOR_NOMINAL[model]
     w = w_um * 1e-6
-    return nominal["ends"] / w + nominal["sheet"] * l_um * 1e-6 / (w + nominal["bias"])
+    return 2 * nominal["end"] / w, w + nominal["weff"] + nominal["xw"]
+
+
+def resistor_ohms(model, w_um, l_um):
+    """Nominal value of a straight kit resistor, as the kit's subcircuit and model simulate it."""
+    ends, width = _ends_and_width(model, w_um)
+    return ends + RESISTOR_NOMINAL[model]["sheet"] * l_um * 1e-6 / width
 
 
 def resistor_length_um(model, ohms, w_um):
-    nominal = RESISTOR_NOMINAL[model]
-    w = w_um * 1e-6
-    body = ohms - nominal["ends"] / w
+    ends, width = _ends_and_width(model, w_um)
+    body = ohms - ends
     if body <= 0:
         raise DesignError(f"{model} of {ohms} ohm is below its end resistance at w = {w_um} um")
-    return kit.snap(body * (w + nominal["bias"]) / nominal["sheet"] * 1e6)
+    return kit.snap(body * width / RESISTOR_NOMINAL[model]["sheet"] * 1e6)
 
 
 def cmim_farads(side_um):

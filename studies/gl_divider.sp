@@ -5,7 +5,8 @@
 .lib cornerCAP.lib cap_@CAP@
 .temp @TEMP@
 
-* first cut: R2 1 kOhm rppd, R3 50 kOhm rhigh
+* first cut: R2 1 kOhm rppd, R3 50 kOhm rhigh. The lengths are those of the first length formula,
+* which the design notes' figures were run with; they simulate R2 at 991 Ohm and R3 at 54.7 kOhm.
 VLa VDDLa 0 @VDDL@
 XR2a VDDLa gla 0 rppd w=0.5e-6 l=1.675e-6 b=0
 XR3a gla 0 0 rhigh w=0.5e-6 l=16.805e-6 b=0

@@ -20,16 +20,18 @@ def test_first_cut_loads():
 
 
 def test_rg_length_against_hand_calculation():
-    # 10 kOhm of rppd at 0.5 um: (10000 - 70e-6 / 0.5e-6) ohm * 0.506 um / 260 ohm = 19.19 um
+    # 10 kOhm of rppd at 0.5 um: ends 2 * 35e-6 / 0.5e-6 = 140 ohm, width 0.5 + 0.006 + 0.006 = 0.512 um,
+    # (10000 - 140) ohm * 0.512 um / 260 ohm = 19.4166 um, 19.415 um on the grid
     rg = design.load(DESIGN).resistors["Rg"]
-    assert rg.l_um == pytest.approx(19.19, abs=0.005)
+    assert rg.l_um == pytest.approx(19.415, abs=0.001)
     assert rg.ohms_drawn == pytest.approx(10e3, rel=1e-3)
 
 
 def test_r1_length_against_hand_calculation():
-    # 250 kOhm of rhigh at 0.5 um: (250000 - 1.6e-4 / 0.5e-6) ohm * 0.46 um / 1360 ohm = 84.45 um
+    # 250 kOhm of rhigh at 0.5 um: ends 2 * 80e-6 / 0.5e-6 = 320 ohm, width 0.5 - 0.04 - 0.04 = 0.42 um,
+    # (250000 - 320) ohm * 0.42 um / 1360 ohm = 77.1071 um, 77.105 um on the grid
     r1 = design.load(DESIGN).resistors["R1"]
-    assert r1.l_um == pytest.approx(84.45, abs=0.005)
+    assert r1.l_um == pytest.approx(77.105, abs=0.001)
 
 
 def test_mim_side_against_hand_calculation():
