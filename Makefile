@@ -20,7 +20,7 @@ TIMED := scripts/timed
 # xschem reads only its last --tcl, so every setting goes into one
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup schematic netlist gds klvs signoff pending test substrate-split clean
+.PHONY: all check setup schematic netlist gds klvs signoff wiring pending test substrate-split clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
@@ -29,6 +29,7 @@ all:
 	@$(TIMED) layout $(MAKE) --no-print-directory gds
 	@$(TIMED) klayout-lvs $(MAKE) --no-print-directory klvs
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	@$(TIMED) wiring $(MAKE) --no-print-directory wiring
 	@$(MAKE) --no-print-directory pending
 
 check: all
@@ -77,6 +78,11 @@ klvs-%: build/gds/%.gds build/netlist/%.cdl setup
 signoff:
 	signoff run signoff/rail_clamp.toml
 
+# Port-to-finger resistance of the clamp, read from the netlist that sign-off extracted with "rc"
+wiring: setup
+	$(FOSRAIL) wiring build/signoff/rail_clamp/netlists/stnmos_clamp.spice \
+	  --net VDDH:ds --net VSS:ds --net TRIG:b --net gtop:g --out build/wiring/stnmos_clamp.md
+
 pending:
 	@echo "signoff/pending (what is not met yet):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
@@ -84,7 +90,7 @@ pending:
 test: setup
 	$(PYTHON) -m pytest -q
 
-# Reproduces the substrate-split study of the design notes: each marker left out in turn
+# Reproduces the substrate-split study of the design notes: the clamp with and without nBuLay
 substrate-split: build/gds/stnmos_clamp.gds build/netlist/stnmos_clamp.spice build/netlist/stnmos_clamp.cdl
 	bash scripts/substrate_split
 

@@ -2,8 +2,9 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from . import design, kit, klvs, passives, schematic, spice
+from . import design, kit, klvs, passives, schematic, spice, wiring
 
 
 def _schematic(args):
@@ -27,6 +28,18 @@ def _passives(args):
     return 0
 
 
+def _wiring(args):
+    requests = []
+    for item in args.net:
+        net, _, pins = item.partition(":")
+        requests.append((net, pins or "ds"))
+    table = wiring.report(args.netlist, requests)
+    if args.out:
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text(table + "\n")
+    print(table)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fosrail", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,10 +60,17 @@ def main(argv=None):
     command.add_argument("--design", default="design/rail_clamp.toml")
     command.set_defaults(run=_passives)
 
+    command = commands.add_parser("wiring", help="port-to-finger wiring resistance from a netlist with extracted resistance")
+    command.add_argument("netlist")
+    command.add_argument("--net", action="append", required=True, metavar="NET:PINS",
+                         help="a net and the MOS pins (letters of dgsb) to measure to, such as VDDH:ds")
+    command.add_argument("--out")
+    command.set_defaults(run=_wiring)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (design.DesignError, kit.KitError, klvs.KlvsError, spice.SpiceError) as error:
+    except (design.DesignError, kit.KitError, klvs.KlvsError, spice.SpiceError, wiring.WiringError) as error:
         print(f"fosrail: {error}", file=sys.stderr)
         return 1
 

@@ -16,7 +16,6 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
-    "DigiBnd": (16, 0),
     "Via1": (19, 0),
     "SalBlock": (28, 0),
     "Via2": (29, 0),
@@ -24,8 +23,12 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "nBuLay": (32, 0),
     "ThickGateOx": (44, 0),
-    "DigiSub": (60, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
 }
 
 GRID = 0.005
@@ -33,6 +36,8 @@ GRID = 0.005
 # cut size and space
 CONT = {"size": 0.16, "space": 0.18}
 VIA1 = {"size": 0.19, "space": 0.22}
+# arrays of more than three rows and columns need the wider space (V1.b1, Vn.b1)
+VIA_ARRAY = {"size": 0.19, "space": 0.29}
 
 
 def snap(value):

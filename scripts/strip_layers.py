@@ -1,4 +1,4 @@
-"""Copies a GDS without the listed layers: klayout -zz -r strip_layers.py -rd src= -rd dst= -rd drop=60/0,16/0."""
+"""Copies a GDS without the listed layers: klayout -zz -r strip_layers.py -rd src= -rd dst= -rd drop=32/0."""
 
 import klayout.db as db
 

@@ -39,35 +39,55 @@ def texts(layout, number, datatype):
     return {shape.text_string for shape in layout.top_cell().shapes(index).each() if shape.is_text()}
 
 
+def label_point(layout, metal, net):
+    index = layout.find_layer(metal, 25)
+    label = next(shape for shape in layout.top_cell().shapes(index).each()
+                 if shape.is_text() and shape.text_string == net)
+    point = label.text_trans.disp
+    return db.Region(db.Box(point, point).enlarged(1, 1))
+
+
 def test_ports_and_probes_are_labelled_on_metal(clamp):
-    assert texts(clamp, 10, 25) == {"VDDH", "VDDL", "VSS", "TRIG", "gtop", "mid_n"}
-    for net in ("VDDH", "VDDL", "VSS", "TRIG"):
-        label = next(shape for shape in clamp.top_cell().shapes(clamp.find_layer(10, 25)).each()
-                     if shape.is_text() and shape.text_string == net)
-        point = label.text_trans.disp
-        pins = region(clamp, 10, 2)
-        assert pins.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, net
+    assert texts(clamp, 10, 25) == {"VDDL", "gtop"}
+    assert texts(clamp, 30, 25) == {"TRIG", "mid_n"}
+    assert texts(clamp, 50, 25) == {"VDDH", "VSS"}
+    for metal, net in ((10, "VDDL"), (30, "TRIG"), (50, "VDDH"), (50, "VSS")):
+        assert region(clamp, metal, 2).interacting(label_point(clamp, metal, net)).count() == 1, net
 
 
-def test_both_substrate_markers_cover_the_same_region(clamp):
-    digisub, digibnd = region(clamp, 60, 0), region(clamp, 16, 0)
-    assert not digisub.is_empty()
-    assert (digisub ^ digibnd).is_empty()
+def test_supply_pins_run_along_the_whole_row(clamp):
+    gates = region(clamp, 1, 0) & region(clamp, 5, 0)
+    row = gates.bbox()
+    for net in ("VDDH", "VSS"):
+        pin = region(clamp, 50, 2).interacting(label_point(clamp, 50, net)).bbox()
+        assert pin.left <= row.left and pin.right >= row.right, net
 
 
-def test_every_gate_lies_inside_the_markers(clamp):
+def test_no_substrate_marker_is_left(clamp):
+    assert clamp.find_layer(60, 0) is None or region(clamp, 60, 0).is_empty()
+    assert clamp.find_layer(16, 0) is None or region(clamp, 16, 0).is_empty()
+
+
+def test_every_gate_lies_in_the_isolated_well(clamp):
     gates = region(clamp, 1, 0) & region(clamp, 5, 0)
     assert gates.count() == 40
-    assert (gates - region(clamp, 60, 0)).is_empty()
+    nwell = region(clamp, 31, 0)
+    hole = nwell.holes() - nwell
+    assert hole.count() == 1
+    assert (gates - hole).is_empty()
+    assert (hole - region(clamp, 32, 0)).is_empty(), "nBuLay must fill the n-well ring's hole"
+    assert (region(clamp, 32, 0) - hole.sized(1000) - nwell).is_empty(), "nBuLay must end inside the ring"
 
 
-def test_guard_ring_lies_outside_the_markers_and_closes_round_them(clamp):
-    marker = region(clamp, 60, 0)
+def test_guard_ring_lies_outside_the_nwell_ring_and_closes_round_it(clamp):
+    nwell = region(clamp, 31, 0)
     ring = (region(clamp, 1, 0) & region(clamp, 14, 0)).merged()
-    guard = ring.interacting(marker.sized(1000)) - ring.inside(marker)
+    guard = ring.outside(nwell.holes())
     assert guard.count() == 1
-    assert (guard & marker).is_empty()
-    assert marker.inside(guard.holes()).count() == 1
+    assert (guard & nwell).is_empty()
+    assert nwell.inside(guard.holes()).count() == 1
+    # NBL.f: 0.5 um from nBuLay to unrelated p+ Activ
+    assert guard.separation_check(region(clamp, 32, 0), 500).is_empty()
 
 
 def test_missing_design_fails(tmp_path, kit_env):
