@@ -20,7 +20,7 @@ TIMED := scripts/timed
 # xschem reads only its last --tcl, so every setting goes into one
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup schematic netlist gds klvs signoff wiring pending test substrate-split clean
+.PHONY: all check setup schematic netlist gds klvs signoff wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
@@ -93,6 +93,10 @@ test: setup
 # Reproduces the substrate-split study of the design notes: the clamp with and without nBuLay
 substrate-split: build/gds/stnmos_clamp.gds build/netlist/stnmos_clamp.spice build/netlist/stnmos_clamp.cdl
 	bash scripts/substrate_split
+
+# Replants the layout probe's surviving changes in the clamp and runs every check on each
+layout-survivors: build/gds/stnmos_clamp.gds build/netlist/stnmos_clamp.spice build/netlist/stnmos_clamp.cdl
+	bash scripts/layout_survivors
 
 clean:
 	rm -rf build
