@@ -1,0 +1,134 @@
+Design review
+=============
+
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3) and the findings of the review of the landed clamp (R14 to R17) with the figure that showed it, its fix, and what covers it now or the step of the plan's order of work that will build the cover. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+
+   * - R1
+     - The kit's Magic layers read the substrate shield from DigiBnd (16/0) and have no mapping for DigiSub (60/0), while the kit's KLayout LVS cuts the p-well at 60/0 only. A two-tap test cell with 60/0 over one tap came out of Magic as one substrate node, so TRIG would merge into VSS and every extracted ramp would put the 0.7 V source across a short.
+     - medium
+     - First mended by drawing DigiSub and DigiBnd over one region, which both LVS runs accepted but Magic's resistance extraction did not (R14). The clamp is now an isolated p-well (R10), which both extractors split without a marker.
+     - Signoff's lvs and "rc" pex of stnmos_clamp and ``make klvs`` in CI fail if TRIG and VSS merge. ``tests/test_layout.py``: ``test_every_gate_lies_in_the_isolated_well``, ``test_no_substrate_marker_is_left``. ``make substrate-split`` (the design notes, section "The study of the trigger node") shows both extractors short TRIG to VSS without nBuLay.
+
+   * - R2
+     - With TRIG held at 0 V on the whole block, the 330 mV, 1 ns bounce charged Mtop's drain junction into the source. The design review's decks gave 21 to 30 uA against the 10 uA row, while the detector alone gave 3 to 9 uA, so no detector sizing could meet the row.
+     - medium
+     - The trigger-current benches instantiate esd_detector and stnmos_clamp with a 0 V sense source between their TRIG ports, as the paper measured in Fig. 6, and take the positive sense current. rail_clamp has no TRIG port and keeps DRC, LVS, standby and area.
+     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. The benches with the sense source are not built yet. They come with the ESD ramp in step 5 and the power-on and bounce benches in step 6.
+
+   * - R3
+     - At ff_cold and sf_cold VDD_L is 1.32 V, which is the limit of Mn1. With gl tied to VDD_L as in the paper, the design review's decks read 1.319997 V in power_on, and the bounce lifted gl to 1.337 V through Mp2 (still 1.322 V with R2 at 100 Ohm), so bounce_stress_lv fails.
+     - medium
+     - gl is biased below VDD_L by R2 and R3 and filtered by Cgl. At 1 kOhm, 50 kOhm and 1 pF the decks gave 1.294 V DC and a 1.304 V peak and cut the bounce current to 3.7 uA. The divider draws from VDD_L only, and the standby bench prints that current. The departure from the paper is explained in the design notes, section "The circuit".
+     - ``tests/test_schematic.py``, ``test_devices_follow_the_plan``, holds R2, R3 and Cgl in the detector's schematic with their nets. The standby bench (step 2) and the stress figures of the power-on and bounce benches (step 6) are not built yet.
+
+   * - R4
+     - While Mp1 is on, its gate capacitance (about 0.15 pF at 100 um) sits between rc and VDDH, so the 7 V edge lifts rc to 1.4 to 1.75 V in 10 ns. At R1 of 1.2 MOhm and C of 0.3 pF, where least area pushes, a model that adds it to C read 29 to 44 % high at tt and 31 to 62 % high at fs_hot, and the design review's ngspice decks gave 202 ns of on-time against 327 ns predicted.
+     - medium
+     - The model treats rc as a capacitive divider on the edge and relaxes it through R1 (C + Cg). The divider form of the hold-time equation stands beside the specification's, and C stays at four times Cg or more until a test at the sized point holds the model within 15 % of ngspice at the two weakest corners.
+     - Not built yet. The detector model, the hold-time equations and their tests against the ESD ramp and hold_time benches come in step 5.
+
+   * - R5
+     - The bounce current is mostly displacement current through Mp2's drain junction (4.1, 8.0 and 11.9 uA at tt for 50, 100 and 150 um in the design review's decks), which the tables did not hold. Mp2's source falls 5.2 V below its n-well, past the tables' 2 V, Mn1 had no table, and the plan named fs_hot as the weakest corner where ss_hot is (24 against 30 mA).
+     - medium
+     - The tables add junction capacitance per area and perimeter and extend the pMOS source-bulk axis to 6 V with a one-point test at 3 V. Mn1 is sized by a direct sweep, the worst-corner function picks corners, and ``fosrail size`` ends with schematic-level runs of every bench at all five corners that fail on any miss.
+     - Not built yet. The tables and their one-point test come in step 3. The Mn1 sweep, the worst-corner function and the closing runs come with the sizing in step 7.
+
+   * - R6
+     - With Mp1 at a quarter width the design review's decks gave 9.1 mA at ss_hot, so the 10 mA crossing never happened and the run was voided, and signoff counts a crash as no catch. t_gate_ns probed the inner net rc, which a layout fault cannot reach unless it is labelled, and the error post script would divide by zero.
+     - medium
+     - The crossing measures are listed under may_fail, and t_on_ns reads 0 for a peak under 10 mA and the window length for a current that never falls back. t_gate_ns moves to a hold_time bench that no fault uses, probed nets are labelled on metal, and the post script prints a failing 100 % for a missing figure.
+     - ``tests/test_layout.py``, ``test_ports_and_probes_are_labelled_on_metal``, holds the clamp's probes gtop and mid_n on metal. The detector's probes come with its layout in step 2. The benches, the post script and the tests of a current that never crosses and one that never falls back come in step 5. None of these is built yet.
+
+   * - R7
+     - The kit's sg13g2.lvs logs that the netlists don't match and returns normally, and run_lvs.py then exits 0. A target that trusted the exit code would pass the mp1_gate_to_vddh short.
+     - high
+     - ``make klvs`` judges the deck's log with ``fosrail klvs-check`` and fails unless the log holds the deck's line for matching netlists, and on a missing log or run folder. mp1_gate_to_vddh names this target as well as signoff's lvs.
+     - ``make klvs`` in CI, and ``tests/test_klvs.py``, which covers a mismatch log, a log with both verdicts, a missing, empty, cut-off, unreadable or foreign log, a log of two runs or of another cell, and the command's exit code. The fault mp1_gate_to_vddh comes with the layout faults in step 8 and is not planted yet.
+
+   * - R8
+     - ``make views`` wrote ``lef/*.lef``, the committed path, before ``[[rebuilt]]`` compared ``lef/rail_clamp.lef`` with itself, so a stale LEF would never fail.
+     - high
+     - The LEF is written to ``build/lef``, the library's lef points at the committed ``lef/rail_clamp.lef``, and ``[[rebuilt]]`` compares ``lef/*.lef`` with ``build/lef/*.lef``.
+     - ``signoff/rail_clamp.toml`` names the committed ``lef/rail_clamp.lef`` for the block and compares ``lef/*.lef`` with ``build/lef/*.lef``. Both items stay open on the pending rows rail_clamp:lef and rail_clamp:rebuilt, because the LEF writer of step 9 is not built yet.
+
+   * - R9
+     - Tables at 25 mV steps and five lengths took 150 s each (25 core-minutes, 3.3 GB as float64), power_on at a 1 ns step took 104 s and 800 MB a run, and high-first about 240 s, in the design review's runs. The first work unit held about four units of work.
+     - low
+     - Tables at 50 mV and 0.25 V steps with four lengths in float32 (about 270 MB), millisecond benches at 1 us steps away from the edges, standby at other temperatures by direct operating points, and a budget per step within 40 minutes on 8 cores and 55 on 2, measured with taskset. The first unit was cut to the scaffold, the schematics and the stacked clamp's layout with the substrate split.
+     - ``.ci/run`` and the Makefile print the time of every step, and the README, section "Run times", records the CI time on 8 and 2 cores of the run on commit 0e0dba0 on 2026-12-22. The tables (step 3) and benches (steps 5 and 6) whose budgets the fix sets are not built yet.
+
+   * - R10
+     - With the rings in the first layout's order (row, p+ guard ring on VSS, n-well ring on VDDH) and nBuLay under the n-well ring's hole, the kit's LVS derives one p-well holding both the trigger taps and the guard ring and joins TRIG to VSS. The isolated p-well study would then end in a false 'tool:' row, and in silicon the well would not be isolated.
+     - high
+     - The n-well ring goes directly round the row, nBuLay fills its hole and ends 0.5 um short of the ring's outer edge, and the guard ring lies outside the n-well ring, 1.1 um from nBuLay. The nBuLay junction (about 0.85 pF) is not extracted as a device, so the power_on bench must watch TRIG for coupling from VDDH.
+     - ``tests/test_layout.py``, ``test_guard_ring_lies_outside_the_nwell_ring_and_closes_round_it`` (with the 0.5 um of NBL.f), and both LVS runs and the "rc" extraction of stnmos_clamp in CI.
+
+   * - R11
+     - Nothing in the model depends on Cgl, which costs about 670 um2 at 1 pF, so least-area sizing would remove it. With one material at a ratio of 0.93, the design review's decks put gl's bounce peak at sf_cold at 1.241 V with 1 pF, 1.278 V with 0.1 pF and 1.295 V with 6 fF, so the tool would ship 1.9 % of margin while the design file states 5 %.
+     - medium
+     - Cgl and the divider's ratio stay inputs until the model holds gl's coupled step, the closing runs hold every row to the stated margin, and the ratio stays between about 0.901 and 0.94.
+     - Not built yet. The gl divider of one material and the bounce prediction come in step 6, and the closing runs that hold every row to the design file's margin in step 7.
+
+   * - R12
+     - Patches of ``design/rail_clamp.toml`` carry the first cut's lines in their hunks, so the first re-sizing makes them fail to apply, and a fault that cannot be planted fails CI.
+     - medium
+     - The faults on Mp1's width and R1 patch the code that reads the design file, and the sizing step is done only when every fault patch applies.
+     - Not built yet. The faults mp1_quarter_width and r1_five_percent are planted in step 5, and the sizing of step 7 counts as done only when every fault patch applies.
+
+   * - R13
+     - A sweep of all eleven sized variables at three values each is 177,147 ramp runs, about 12 hours on 8 cores.
+     - low
+     - The benchmark sweeps a slice outside CI (Mp1's width, Mp2's width and R1 at 8 values each, 512 runs, about 2 minutes on 8 cores) and compares it with the tables' sizing of the same slice.
+     - Not built yet. The plan's order of work gives the benchmark no step of its own, and it needs the least-area sizing of step 7.
+
+   * - Case 1
+     - With the clamp side of the sense source free, most of what the detector pushes into TRIG can leave through Mn1 instead of the sense source. In the bounce at tt (``python3 studies/run.py studies/free_trigger_node.sp`` on commit bb7feb8 on 2026-12-22), a fault current of 100 uA into TRIG left the largest sense current at 6.52 uA against the 10 uA row, while the node held at 0 V showed 104.0 uA.
+     - high
+     - The power_on and bounce benches measure itrig_max_ua with the clamp side of TRIG held at 0 V, and keep the free-node runs for v_trig_max_mv and the stress figures.
+     - Not built yet. The power_on and bounce benches come in step 6, and until then the pending row rail_clamp:spec carries the rule in its reason. The study is in the design notes, section "The second review's cases".
+
+   * - Case 2
+     - No row limits the current that the gl divider draws from VDD_L or how far below VDD_L it sets gl. In ``python3 studies/run.py studies/gl_divider.sp`` on commit bb7feb8 on 2026-12-22, cutting R3 from 50 kOhm to 1 kOhm raised the VDD_L current at tt from 21.5 uA to 606 uA and cut Mn1's pull-down at 0.1 V from 2.83 mA to 0.30 mA, and no row noticed.
+     - high
+     - Sizing keeps R2 + R3 at 51 kOhm or more and gl at 90 % of VDD_L or more in standby at every corner, and the closing runs hold both again. The first cut meets both (gl is 97 % of VDD_L at fs_hot, its lowest).
+     - Not built yet. The sizing and its closing runs come in step 7, and until then the pending row fosrail:sizing:rail_clamp carries the rule in its reason. The study is in the design notes, section "The second review's cases".
+
+   * - Case 3
+     - A divider of VDD_H into a Schmitt trigger of 3.3 V devices trips where the divided voltage reaches an nMOS threshold, which moves with temperature and process. Scaled to trip at 2.75 V at tt (``python3 studies/run.py studies/por_threshold.sp`` on commit bb7feb8 on 2026-12-22), the rising threshold runs from 2.18 V at fs_hot to 3.10 V at sf_cold, a spread of 0.92 V against the window of 0.40 V (2.55 to 2.95 V).
+     - medium
+     - Resizing cannot mend this. The divided VDD_H is compared with a temperature-compensated reference built from the kit's bipolar devices (VBE plus a scaled delta-VBE) within the 2 uA quiescent limit, and the hysteresis is made in the comparator.
+     - Not built yet. The power-on reset comes in step 10, and until then the pending row por:* carries the rule in its reason. The study is in the design notes, section "The second review's cases".
+
+   * - R14
+     - A review of the landed clamp: with parasitics = "rc", Magic's resistance extraction of the marker layout joined TRIG and VSS through resistors of 0.05 and 0.64 Ohm, lvs reported that Magic changed the circuit, and no netlist was written, so no bench could run on resistance.
+     - high
+     - The isolated p-well of R10. signoff/rail_clamp.toml sets parasitics = "rc" on stnmos_clamp, and every bench of that cell runs on resistance and capacitance.
+     - Signoff's pex of stnmos_clamp with "rc" in CI, and ``make substrate-split``.
+
+   * - R15
+     - A review of the landed clamp: R1 simulated at 274 kOhm against 250 kOhm and R3 9.5 % high, because the length formula counted half of rhigh's width offset (the r3_cmc model's xw was left out). rppd had the same fault in the other sense, 1.1 % low on Rg.
+     - medium
+     - The formula counts the subcircuit's offset and the model's xw (the design notes, section "The circuit").
+     - ``tests/test_passives.py``: ``test_every_passive_within_one_percent_at_tt``, and ``test_old_width_offset_misses``, which shows the old formula 9.5 % off on R1 and just past the 1 % limit on Rg.
+
+   * - R16
+     - A review of the landed clamp: each drain had one contact column on 2.16 um of diffusion and a 0.26 um Metal1 column, and the VDDH and VSS Metal2 bands were fed from the right end only (the VDDH band alone about 12 squares of Metal2, about 1 Ohm end to end).
+     - medium
+     - Two contact columns a drain under 0.62 um of Metal1, Metal2 and Via1 along every column, Metal3 bands, and Metal4 supply straps whose pins cover the whole row (the design notes, section "Current paths").
+     - ``make wiring`` in CI prints the resistance from each port to the nearest and farthest finger, and ``tests/test_wiring.py``, ``test_supply_spread_against_hand_count``, holds the VDDH spread to a count of squares. ``tests/test_layout.py``, ``test_supply_pins_run_along_the_whole_row``.
+
+   * - R17
+     - A review of the landed clamp: a seeded draw of 20 single-shape changes to the clamp's GDS, run through signoff's drc and lvs, caught 5. A drain's SalBlock removed, all of them, one trigger tap or its pSD removed, and one side of the guard ring removed all pass every check.
+     - medium
+     - None yet. The layout check of step 8 (guard ring, drain ballast, trigger taps) will catch them.
+     - Not covered. Each stands on signoff/pending under fosrail:layout_check. ``make layout-survivors``, outside CI, replants the five in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the KLayout LVS still pass every one.

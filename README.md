@@ -6,11 +6,11 @@ The block is one library of three cells, each with an xschem schematic rendered 
 
 | cell | ports | state |
 |---|---|---|
-| stnmos_clamp | VDDH VDDL VSS TRIG | schematic and layout; DRC, LVS and extraction pass in sign-off, and the kit's KLayout LVS matches |
+| stnmos_clamp | VDDH VDDL VSS TRIG | schematic and layout in an isolated p-well; DRC, LVS and extraction with resistance pass in sign-off, and the kit's KLayout LVS matches |
 | esd_detector | VDDH VDDL VSS TRIG | schematic |
 | rail_clamp | VDDH VDDL VSS | schematic |
 
-The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. signoff/pending lists everything that is not met or not built yet.
+The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value. signoff/pending lists everything that is not met or not built yet.
 
 ## Set-up
 
@@ -29,7 +29,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command), xschem,
 
 `signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is what CI expects while signoff/pending holds rows. Any SIGNOFF FAIL fails CI.
 
-The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
+The kit's KLayout LVS runs beside it (`make klvs`), and `make wiring` prints the resistance from each supply port of the clamp to its nearest and farthest finger, read from the netlist that sign-off extracted with resistance. run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
 
 ## Run times
 
@@ -46,12 +46,12 @@ The set-up time depends on how fast PyPI answers.
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, schematic rendering from templates, the KLayout LVS log check |
+| fosrail/ | the package: design file, batch ngspice runs, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance |
 | design/ | the design file |
 | xschem/ | schematics rendered by `fosrail schematic` (committed, generated), cell symbols, xschemrc |
 | layout/ | klayout.db scripts of the cells and their primitives |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
 | studies/ | ngspice decks of studies outside CI, and their runner |
-| scripts/ | helpers of the Makefile |
+| scripts/ | helpers of the Makefile and its studies (substrate-split, layout-survivors) |
 | tests/ | pytest; tests/cases for our own inputs, tests/fixtures for files from elsewhere |
-| docs/ | design notes, the review table, the second review's cases |
+| doc/ | design notes and the design review table |

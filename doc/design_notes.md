@@ -1,0 +1,163 @@
+# Design notes
+
+## The circuit
+
+The detector drives the trigger node of the stacked clamp, which is the local p-substrate under Mtop and Mbot. Under a zap on VDDH the gate of Mp1 stays low through R1 and C, so Mp1 and Mp2 push current into TRIG, which forward-biases the source junction of Mbot and turns on the lateral NPN of the stack. In operation Mp1's gate follows VDDH and Mn1 holds TRIG low. Mn2 pulls gl to VSS once TRIG rises, so that coupling into Mn1's gate cannot shut the trigger off (Ker et al., Section III-B).
+
+We depart from the paper at one node. The paper ties gl to VDD_L through R2, but VDD_L reaches 1.32 V at ff_cold and sf_cold, which is the stress limit of the 1.2 V device Mn1, and a bounce on VDDH lifts gl above it through Mp2. gl is therefore biased below VDD_L by R2 and R3 and filtered by Cgl. The divider draws from VDD_L only. The section "The second review's cases" (case 2) gives its current and the pull-down strength of Mn1 at every corner.
+
+The sizes are the first cut of the plan, scaled from the paper's Table I, and stay so until the sizing tool writes the design file. Resistor lengths and MIM sides follow from the values as the kit's subcircuits and models compute them (fosrail/design.py), rounded to the 5 nm grid. A resistor is its two ends (rzspec over the drawn width, each) plus the sheet resistance times L over the effective width. The effective width counts both the subcircuit's offset and the r3_cmc model's xw, which is 0.08 um less than drawn for rhigh and 0.012 um more for rppd. The first formula counted only half of the rhigh offset and half of the rppd one, so R1 and R3 simulated 9.5 % high and Rg 1.1 % low. `fosrail passives` simulates every resistor and capacitor of the design file alone at tt and 27 C, and a test holds each within 1 % of its value (tests/test_passives.py).
+
+## The stacked clamp's layout
+
+Mtop and Mbot (300 um at 0.45 um, 20 fingers each, 15 um a finger) are drawn as ten groups in one row. Each group is one strip of Activ with four gates:
+
+| diffusion or gate | net | width (um) |
+|---|---|---|
+| source | VSS | 0.38 |
+| gate of Mbot | VSS | 0.45 |
+| shared diffusion | mid_n | 0.38 |
+| gate of Mtop | gtop | 0.45 |
+| drain | VDDH | 2.50 |
+| gate of Mtop | gtop | 0.45 |
+| shared diffusion | mid_n | 0.38 |
+| gate of Mbot | VSS | 0.45 |
+| source | VSS | 0.38 |
+
+Each drain has two columns of contacts in its middle, 1.0 um from each gate, and is salicide-blocked between the contacts and the gates (SalBlock 0.2 um off both), as the paper's clamps were (Ker et al., Section IV). The blocked diffusion adds ballast resistance in each finger, which helps the fingers share the current once the NPN snaps back. The sources and the shared diffusions are at minimum pitch, where one contact column takes the whole contactable width. Every shared diffusion is contacted, because extraction would otherwise see each finger's mid_n as a net of its own.
+
+The devices are drawn with our own primitives rather than the kit's nmosHV PCell, since the PCell cannot give two transistors with different gates one shared diffusion, nor a drain with its own contact spacing. Both extractors recognise the devices from the layers (Activ, GatPoly and ThickGateOx), and both LVS runs match them.
+
+p+ trigger taps (0.30 um of Activ with pSD, contacted along their length) stand between the groups and at both ends of the row, 0.40 um from the sources, so that the trigger current enters the well next to the emitters of the lateral NPN. Every tap is on TRIG.
+
+### Current paths
+
+The clamp is drawn for its ESD current, so every diffusion is strapped along its whole length and every supply is fed along the whole row:
+
+- Metal1 covers each contact column over the finger's full 15 um (0.62 um wide on a drain, 0.26 um elsewhere), and Metal2 covers each Metal1 column, with Via1 all along it (two columns of Via1 on a drain).
+- Metal3 runs across the row in four bands, and each column reaches the band of its own net through Via2.
+- Metal4 straps lie over the VSS and VDDH bands, tied to them by Via3 arrays along their whole length. The VSS and VDDH pins cover these straps, so the block above can drop its supply straps onto them anywhere along the row, not at one end.
+- Each supply band reaches over its ring at both ends of the row and drops to it through Via1 and Via2 arrays.
+
+| strap | net | metal | width (um) | length (um) |
+|---|---|---|---|---|
+| lower band and strap | VSS | Metal3 and Metal4 | 5.9 | 78.7 |
+| middle band | TRIG | Metal3 | 0.8 | 75.1, leaving on the left |
+| middle band | mid_n | Metal3 | 0.8 | 69.5 |
+| upper band and strap | VDDH | Metal3 and Metal4 | 5.9 | 74.5 |
+| above the row | gtop | Metal2 | 0.5 | 75.1, leaving on the left |
+
+The widths are stated without a current claim, because the kit gives only DC electromigration limits.
+
+### The trigger node: an isolated p-well
+
+The row sits in a p-well of its own. An n-well ring on VDDH (2.0 um of NWell holding 1.0 um of n+ tap, contacted all round) lies 1.0 um from the row's Activ, and nBuLay fills the ring's hole and reaches 1.5 um into the ring, 0.5 um short of its outer edge. The well is then bounded by junctions to VDDH on every side and below, and the trigger taps make it the net TRIG, with every finger's bulk on it. A closed p+ guard ring on VSS, 1.0 um wide and contacted all round, lies 0.6 um outside the n-well ring, 1.1 um from nBuLay (NBL.f asks for 0.5 um). The rings must stay in this order, since a VSS ring inside the n-well ring would sit in the isolated well with the trigger taps and short TRIG to VSS (design review R10). No DigiSub or DigiBnd marker is drawn.
+
+The kit's KLayout LVS reads the hole as iso_pwell and Magic reads it as a p-well in deep n-well, so both extract TRIG apart from VSS, and Magic's resistance extraction keeps it apart too. The first layout, with DigiSub and DigiBnd over the row inside the guard ring, matched in both LVS runs, but Magic's resistance extraction joined TRIG and VSS through two resistors below 1 Ohm and could not write a netlist, so the benches could not run on resistance.
+
+What changes electrically:
+
+- There is no substrate resistance from TRIG to VSS any more. The well meets VSS only at the source junctions of Mbot, which are the emitters of the lateral NPN, so all the trigger current goes into base current and Mn1 alone holds the well low in operation.
+- The sources (emitter), the well (base) and nBuLay (collector, on VDDH) form a vertical NPN beside the lateral one, which conducts in the same direction under a zap.
+- The junction from the well to nBuLay and the n-well ring adds capacitance from TRIG to VDDH, about 0.85 pF for the 1490 um2 of nBuLay, scaled from the 0.8 pF at 1400 um2 of design review R10, where it lifted TRIG by 6.9 mV in the ff_cold bounce. Neither extractor writes this junction as a device, so the benches will not see it. A VDDH ramp couples into TRIG through it while Mn1 is still off, which the power_on bench must watch in v_trig_max_mv.
+- Magic now names the substrate outside the rings VSS, through the guard ring, where the marker layout left it a floating node.
+
+Rg (10 kOhm of rppd, the kit's PCell) lies along the top of the guard ring, from the gtop strap to the VDDL pin.
+
+| port or probe | metal | where |
+|---|---|---|
+| VDDH, VSS | Metal4 | pins over the whole straps, labels at their middle |
+| TRIG | Metal3 | pin at the left end of its band |
+| VDDL | Metal2 | pin at Rg's far end |
+| gtop | Metal2 | label on the strap above the row |
+| mid_n | Metal3 | label on its band |
+
+### The study of the trigger node
+
+`make substrate-split` (scripts/substrate_split) leaves nBuLay out of the clamp and runs signoff's lvs and resistance extraction (Magic and Netgen) and the kit's KLayout LVS with and without it. Run on commit @COMMIT@ on 2026-12-22:
+
+| nBuLay | signoff lvs (Magic) | signoff pex, "rc" (Magic) | KLayout LVS | KLayout's extracted ports |
+|---|---|---|---|---|
+| drawn | pass | pass | match | VSS VDDH TRIG mid_n gtop VDDL |
+| left out | fail, VSS and TRIG shorted | fail, VSS and TRIG shorted | no match | TRIG\|VSS VDDH mid_n gtop VDDL |
+
+So nBuLay alone splits the trigger node in both extractors, and signoff/rail_clamp.toml sets parasitics = "rc" on stnmos_clamp.
+
+### Wiring resistance
+
+`make wiring` reads the netlist that sign-off extracted with "rc" and gives the effective resistance from each port to every finger (fosrail/wiring.py). Magic puts each device terminal at the middle of the gate edge, so a figure holds the contacts, vias and metal and also Magic's model of the diffusion from the contacts to that point. From the CI run on commit @COMMIT@:
+
+| net | terminals | nearest finger (Ohm) | farthest finger (Ohm) |
+|---|---|---|---|
+@WIRING@
+
+The supplies are fed evenly: the farthest finger sees @VDDH_SPREAD@ Ohm more than the nearest on VDDH and @VSS_SPREAD@ Ohm more on VSS. Every finger has the same column, vias and diffusion, so the difference is the strap alone, which a count of squares gives. From the label in the middle of the VDDH strap to the nearest and farthest drain is 3.46 um and 31.14 um along a strap 5.9 um wide, 4.69 squares of Metal3 and Metal4 in parallel at 88 mOhm/sq each (Magic's typical rules), or 0.206 Ohm. On VSS the sources lie 0.74 um and 33.86 um from the label, 5.61 squares, or 0.247 Ohm. tests/test_wiring.py holds the VDDH difference to the count within 30 % on every CI run.
+
+The TRIG figures are the resistance of the isolated p-well (3 kOhm/sq in Magic's rules) from the TRIG pin through the taps to each finger's bulk. This is the resistance that turns the trigger current into base voltage, which the marker layout left out. The benches hold the TRIG port, so the figure does not enter the trigger-current rows.
+
+Area: @AREA@ um2 (stnmos_clamp.area_um2 of signoff's lvs in the CI run on commit @COMMIT@), 80.1 um by 26.1 um.
+
+### Known weaknesses
+
+- The trigger taps are 0.30 um wide. Wider taps would lower the resistance from the taps into the base but cost pitch. The wiring figures above give that resistance in Magic's model, but ngspice has no snapback model to weigh it, so the choice rests on layout practice for now.
+- A layout probe found five changes that pass every check today (a drain's SalBlock, all of them, a trigger tap, a tap's pSD and one side of the guard ring). They stand on signoff/pending under fosrail:layout_check until the layout check catches them. `make layout-survivors` replants them in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the kit's KLayout LVS pass every one.
+- No HBM, MM or TLP figure is claimed: ngspice has no snapback model, and the clamp's width is the paper's (Table III) scaled to the kit's length.
+
+## The second review's cases
+
+A second review of the plan and the specification raised three cases without simulating them. Each case was then run in the shortest simulation that could show it, and all three held. None of the parts they concern is built yet, so each case is kept as a rule for the part that will be built, and the pending row of that part names the rule in its reason.
+
+The figures below come from `python3 studies/run.py DECK` on commit bb7feb8 on 2026-12-22, on the schematic netlists of the first cut at the five corners of the specification.
+
+### Case 1: the trigger-current rows pass whatever the detector delivers
+
+When the trigger node is free, the clamp's side of the sense source is tied only to the clamp's junctions. Most of what the detector pushes into TRIG can then leave through Mn1 instead of through the sense source. In the bounce, Mtop's drain junction also drives current back through the sense source and cancels part of Mp2's.
+
+studies/free_trigger_node.sp runs the power-on ramp and the 330 mV bounce at tt with the clamp side free and held at 0 V, with and without a fault current of 100 uA from VDDH into the detector's TRIG.
+
+| clamp side of TRIG | fault | power-on, largest sense current | bounce, largest sense current | bounce, least sense current |
+|---|---|---|---|---|
+| free | none | 0.04 nA | 6.51 uA | -24.2 uA |
+| free | 100 uA | 99.9 uA | 6.52 uA | -24.2 uA |
+| held at 0 V | none | 0.47 nA | 4.04 uA | -0.37 uA |
+| held at 0 V | 100 uA | 100.0 uA | 104.0 uA | 99.6 uA |
+
+With the node free, the bounce row (10 uA) passes with the fault in place, so the case holds there. The power-on ramp still showed this fault with the node free, because Mn1's gate follows VDD_L and Mn1 is off early in the ramp. A fault that starts once VDD_L is up would be hidden in the same way.
+
+The power_on and bounce benches will therefore measure itrig_max_ua with the clamp side of TRIG held at 0 V. The free-node runs stay for v_trig_max_mv and the stress figures. Until those benches exist, the pending row rail_clamp:spec carries this rule.
+
+### Case 2: least-area sizing shrinks the gl divider
+
+No row limits the current that the divider draws from VDD_L or how far below VDD_L it sets gl. Least area would therefore shrink R3, which loads VDD_L and weakens Mn1.
+
+studies/gl_divider.sp compares the first cut (R2 1 kOhm of rppd, R3 50 kOhm of rhigh) with R3 cut to 1 kOhm, at an operating point with Mn1's drain at 0.1 V. The deck keeps the lengths of the first length formula, which simulate R2 at 991 Ohm and R3 at 54.7 kOhm (section "The circuit").
+
+| corner | gl, first cut (V) | gl, R3 of 1 kOhm (V) | VDD_L current, first cut (uA) | VDD_L current, R3 of 1 kOhm (uA) | Mn1 at 0.1 V, first cut (mA) | Mn1 at 0.1 V, R3 of 1 kOhm (mA) |
+|---|---|---|---|---|---|---|
+| tt | 1.179 | 0.600 | 21.5 | 606 | 2.83 | 0.30 |
+| ss_hot | 1.059 | 0.540 | 19.5 | 499 | 1.81 | 0.14 |
+| ff_cold | 1.295 | 0.660 | 27.1 | 728 | 3.65 | 0.63 |
+| fs_hot | 1.051 | 0.540 | 32.1 | 595 | 2.03 | 0.33 |
+| sf_cold | 1.302 | 0.660 | 16.4 | 614 | 3.57 | 0.32 |
+
+At tt the nominal values give 1.2 V × 50 / 51 = 1.176 V for gl and 1.2 V / 51 kOhm = 23.5 uA, within 0.3 % and 9 % of the simulated figures. Cutting R3 multiplies the VDD_L current by 20 to 40 and divides Mn1's pull-down by 6 to 13, and no row of the specification notices either change.
+
+The sizing must therefore keep R2 + R3 at 51 kOhm or more and gl at 90 % of VDD_L or more in standby at every corner, and its closing runs check both again. The first cut meets both (gl is 97 % of VDD_L at fs_hot, its lowest). Until the sizing exists, the pending row fosrail:sizing:rail_clamp carries this rule.
+
+### Case 3: the power-on reset has no reference
+
+A divider of VDD_H into a Schmitt trigger of 3.3 V devices trips where the divided voltage reaches an nMOS threshold. That threshold moves with temperature and process by more than the threshold windows allow.
+
+studies/por_threshold.sp takes the gate voltage of a 1 um by 1 um sg13_hv_nmos at 100 nA at each corner's own temperature. With the divider scaled so that tt trips at 2.75 V, the rising threshold at each corner is 2.75 V times the ratio of the gate voltages.
+
+| corner | gate voltage (V) | rising threshold (V) |
+|---|---|---|
+| tt | 0.585 | 2.75 |
+| ss_hot | 0.533 | 2.50 |
+| ff_cold | 0.588 | 2.76 |
+| fs_hot | 0.464 | 2.18 |
+| sf_cold | 0.659 | 3.10 |
+
+The spread is 0.92 V against a window of 0.40 V (2.55 to 2.95 V), and fs_hot, sf_cold and ss_hot fall outside it. Resizing cannot mend this.
+
+The power-on reset will therefore compare the divided VDD_H with a temperature-compensated reference built from the kit's bipolar devices (VBE plus a scaled delta-VBE), within the 2 uA quiescent limit, and make the hysteresis in the comparator. Until it is built, the pending row por:* carries this rule.
