@@ -29,16 +29,18 @@ The project needs these tools on PATH: `signoff` (the sign-off command), xschem,
 
 `signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is what CI expects while signoff/pending holds rows. Any SIGNOFF FAIL fails CI.
 
-The kit's KLayout LVS runs beside it (`make klvs`), and `make wiring` prints the resistance from each supply port of the clamp to its nearest and farthest finger, read from the netlist that sign-off extracted with resistance. run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
+The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
+
+After sign-off, `make wiring` prints the resistance from each port of the clamp to its nearest and farthest finger, read from the netlist that sign-off extracted with resistance.
 
 ## Run times
 
-.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit 0e0dba0, 2026-12-22:
+.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit 4990c94, 2026-12-22:
 
-| cores | CI total | set-up (venv) | layout | KLayout LVS | sign-off | pytest |
-|---|---|---|---|---|---|---|
-| 8 (taskset -c 0-7) | 52 s | 23 s | 2 s | 4 s | 6 s | 16 s |
-| 2 (taskset -c 0,1) | 53 s | 20 s | 2 s | 4 s | 9 s | 17 s |
+| cores | CI total | set-up (venv) | layout | KLayout LVS | sign-off | wiring | pytest |
+|---|---|---|---|---|---|---|---|
+| 8 (taskset -c 0-7) | 61 s | 25 s | 3 s | 4 s | 7 s | 0 s | 22 s |
+| 2 (taskset -c 0,1) | 75 s | 30 s | 3 s | 6 s | 12 s | 0 s | 24 s |
 
 The set-up time depends on how fast PyPI answers.
 

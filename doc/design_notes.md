@@ -2,7 +2,7 @@
 
 ## The circuit
 
-The detector drives the trigger node of the stacked clamp, which is the local p-substrate under Mtop and Mbot. Under a zap on VDDH the gate of Mp1 stays low through R1 and C, so Mp1 and Mp2 push current into TRIG, which forward-biases the source junction of Mbot and turns on the lateral NPN of the stack. In operation Mp1's gate follows VDDH and Mn1 holds TRIG low. Mn2 pulls gl to VSS once TRIG rises, so that coupling into Mn1's gate cannot shut the trigger off (Ker et al., Section III-B).
+The detector drives the trigger node of the stacked clamp, which is the isolated p-well under Mtop and Mbot. Under a zap on VDDH the gate of Mp1 stays low through R1 and C, so Mp1 and Mp2 push current into TRIG, which forward-biases the source junction of Mbot and turns on the lateral NPN of the stack. In operation Mp1's gate follows VDDH and Mn1 holds TRIG low. Mn2 pulls gl to VSS once TRIG rises, so that coupling into Mn1's gate cannot shut the trigger off (Ker et al., Section III-B).
 
 We depart from the paper at one node. The paper ties gl to VDD_L through R2, but VDD_L reaches 1.32 V at ff_cold and sf_cold, which is the stress limit of the 1.2 V device Mn1, and a bounce on VDDH lifts gl above it through Mp2. gl is therefore biased below VDD_L by R2 and R3 and filtered by Cgl. The divider draws from VDD_L only. The section "The second review's cases" (case 2) gives its current and the pull-down strength of Mn1 at every corner.
 
@@ -57,7 +57,7 @@ The kit's KLayout LVS reads the hole as iso_pwell and Magic reads it as a p-well
 
 What changes electrically:
 
-- There is no substrate resistance from TRIG to VSS any more. The well meets VSS only at the source junctions of Mbot, which are the emitters of the lateral NPN, so all the trigger current goes into base current and Mn1 alone holds the well low in operation.
+- There is no substrate resistance from TRIG to VSS any more. The well meets VSS only at the source junctions of Mbot, which are the emitters of the lateral NPN, so the trigger current that reaches the well leaves only as base current, and Mn1 alone holds the well low in operation.
 - The sources (emitter), the well (base) and nBuLay (collector, on VDDH) form a vertical NPN beside the lateral one, which conducts in the same direction under a zap.
 - The junction from the well to nBuLay and the n-well ring adds capacitance from TRIG to VDDH, about 0.85 pF for the 1490 um2 of nBuLay, scaled from the 0.8 pF at 1400 um2 of design review R10, where it lifted TRIG by 6.9 mV in the ff_cold bounce. Neither extractor writes this junction as a device, so the benches will not see it. A VDDH ramp couples into TRIG through it while Mn1 is still off, which the power_on bench must watch in v_trig_max_mv.
 - Magic now names the substrate outside the rings VSS, through the guard ring, where the marker layout left it a floating node.
@@ -74,7 +74,7 @@ Rg (10 kOhm of rppd, the kit's PCell) lies along the top of the guard ring, from
 
 ### The study of the trigger node
 
-`make substrate-split` (scripts/substrate_split) leaves nBuLay out of the clamp and runs signoff's lvs and resistance extraction (Magic and Netgen) and the kit's KLayout LVS with and without it. Run on commit @COMMIT@ on 2026-12-22:
+`make substrate-split` (scripts/substrate_split) leaves nBuLay out of the clamp and runs signoff's lvs and resistance extraction (Magic and Netgen) and the kit's KLayout LVS with and without it. Run on commit 4990c94 on 2026-12-22:
 
 | nBuLay | signoff lvs (Magic) | signoff pex, "rc" (Magic) | KLayout LVS | KLayout's extracted ports |
 |---|---|---|---|---|
@@ -85,17 +85,20 @@ So nBuLay alone splits the trigger node in both extractors, and signoff/rail_cla
 
 ### Wiring resistance
 
-`make wiring` reads the netlist that sign-off extracted with "rc" and gives the effective resistance from each port to every finger (fosrail/wiring.py). Magic puts each device terminal at the middle of the gate edge, so a figure holds the contacts, vias and metal and also Magic's model of the diffusion from the contacts to that point. From the CI run on commit @COMMIT@:
+`make wiring` reads the netlist that sign-off extracted with "rc" and gives the effective resistance from each port to every finger (fosrail/wiring.py). Magic puts each device terminal at the middle of the gate edge, so a figure holds the contacts, vias and metal and also Magic's model of the diffusion from the contacts to that point. From the CI run on commit 4990c94:
 
 | net | terminals | nearest finger (Ohm) | farthest finger (Ohm) |
 |---|---|---|---|
-@WIRING@
+| VDDH | drains of Mtop | 4.187 | 4.373 |
+| VSS | sources of Mbot | 2.387 | 2.585 |
+| TRIG | bulk of every finger | 174.8 | 261.3 |
+| gtop | gates of Mtop | 24.7 | 30.6 |
 
-The supplies are fed evenly: the farthest finger sees @VDDH_SPREAD@ Ohm more than the nearest on VDDH and @VSS_SPREAD@ Ohm more on VSS. Every finger has the same column, vias and diffusion, so the difference is the strap alone, which a count of squares gives. From the label in the middle of the VDDH strap to the nearest and farthest drain is 3.46 um and 31.14 um along a strap 5.9 um wide, 4.69 squares of Metal3 and Metal4 in parallel at 88 mOhm/sq each (Magic's typical rules), or 0.206 Ohm. On VSS the sources lie 0.74 um and 33.86 um from the label, 5.61 squares, or 0.247 Ohm. tests/test_wiring.py holds the VDDH difference to the count within 30 % on every CI run.
+The supplies are fed evenly: the farthest finger sees 0.186 Ohm more than the nearest on VDDH and 0.198 Ohm more on VSS, where the first layout fed its Metal2 bands from the right end only, with about 1 Ohm along the VDDH band. Every finger has the same column, vias and diffusion, so the difference is the strap alone, which a count of squares gives. From the label in the middle of the VDDH strap to the nearest and farthest drain is 3.46 um and 31.14 um along a strap 5.9 um wide, 4.69 squares of Metal3 and Metal4 in parallel at 88 mOhm/sq each (Magic's typical rules), or 0.206 Ohm. On VSS the sources lie 0.74 um and 33.86 um from the label, 5.61 squares, or 0.247 Ohm. tests/test_wiring.py holds the VDDH difference to the count within 30 % on every CI run.
 
 The TRIG figures are the resistance of the isolated p-well (3 kOhm/sq in Magic's rules) from the TRIG pin through the taps to each finger's bulk. This is the resistance that turns the trigger current into base voltage, which the marker layout left out. The benches hold the TRIG port, so the figure does not enter the trigger-current rows.
 
-Area: @AREA@ um2 (stnmos_clamp.area_um2 of signoff's lvs in the CI run on commit @COMMIT@), 80.1 um by 26.1 um.
+Area: 2086.4 um2 (stnmos_clamp.area_um2 of signoff's lvs in the CI run on commit 4990c94), 80.1 um by 26.1 um. The same run extracted 281.4 fF of wiring capacitance (stnmos_clamp.wiring_fF).
 
 ### Known weaknesses
 
