@@ -112,7 +112,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
    * - R14
      - A review of the landed clamp: with parasitics = "rc", Magic's resistance extraction of the marker layout joined TRIG and VSS through resistors of 0.05 and 0.64 Ohm, lvs reported that Magic changed the circuit, and no netlist was written, so no bench could run on resistance.
      - high
-     - The isolated p-well of R10. signoff/rail_clamp.toml sets parasitics = "rc" on stnmos_clamp, and every bench of that cell runs on resistance and capacitance.
+     - The isolated p-well of R10. signoff/rail_clamp.toml sets parasitics = "rc" for every cell, so every bench runs on resistance and capacitance.
      - Signoff's pex of stnmos_clamp with "rc" in CI, and ``make substrate-split``.
 
    * - R15

@@ -81,7 +81,7 @@ Rg (10 kOhm of rppd, the kit's PCell) lies along the top of the guard ring, from
 | drawn | pass | pass | match | VSS VDDH TRIG mid_n gtop VDDL |
 | left out | fail, VSS and TRIG shorted | fail, VSS and TRIG shorted | no match | TRIG\|VSS VDDH mid_n gtop VDDL |
 
-So nBuLay alone splits the trigger node in both extractors, and signoff/rail_clamp.toml sets parasitics = "rc" on stnmos_clamp.
+So nBuLay alone splits the trigger node in both extractors, and signoff/rail_clamp.toml sets parasitics = "rc" for every cell of the library.
 
 ### Wiring resistance
 
