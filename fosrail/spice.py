@@ -17,6 +17,9 @@ MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
+# .meas follows a MAX, MIN or WHEN result with its time, and an AVG or INTEG with its window
+NUMBER = r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?"
+MEASURE_TAIL = re.compile(rf"^(\S+)(\s+(at|from|to)\s*=\s*{NUMBER})+$", re.I)
 ERROR = re.compile(r"^\s*error\b|error:", re.I)
 
 
@@ -49,6 +52,9 @@ def parse_figures(text):
         if not match:
             continue
         name, value = match.group(1).lower(), match.group(2)
+        tail = MEASURE_TAIL.match(value)
+        if tail:
+            value = tail.group(1)
         try:
             number = float(value)
         except ValueError:

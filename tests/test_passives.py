@@ -77,7 +77,14 @@ def test_garbled_figure_fails(tmp_path):
         run_case("garbled_figure.sp", tmp_path)
 
 
-@pytest.mark.parametrize("line", ["r1 = nan", "r1 = 1e3 ohm", "r1 = 1e-12,0.0"])
+def test_measure_lines_give_their_result():
+    text = ("ion                 =  4.083431e-11 at=  4.000000e-08\n"
+            "iavg = 2.5e-06 from= 1.0e-09 to= 5.0e-06\n")
+    assert spice.parse_figures(text) == {"ion": pytest.approx(4.083431e-11), "iavg": pytest.approx(2.5e-06)}
+
+
+@pytest.mark.parametrize("line", ["r1 = nan", "r1 = 1e3 ohm", "r1 = 1e-12,0.0", "r1 = 1e3 at= soon",
+                                  "r1 = 1e3 at=", "r1 = 1e3 by= 4e-08"])
 def test_figure_line_without_one_number_fails(line):
     with pytest.raises(spice.SpiceError, match="figure line"):
         spice.parse_figures(f"r0 = 1.0\n{line}\n")
