@@ -13,19 +13,22 @@ KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
 export KIT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 CELLS := esd_detector stnmos_clamp rail_clamp
-LAID_OUT := stnmos_clamp
+LAID_OUT := $(CELLS)
+SYMBOLS := $(foreach c,$(CELLS),xschem/$(c).sym)
+BENCHES := standby
 DESIGN := design/rail_clamp.toml
 TIMED := scripts/timed
 
 # xschem reads only its last --tcl, so every setting goes into one
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup schematic netlist gds klvs signoff wiring pending test substrate-split layout-survivors clean
+.PHONY: all check setup schematic netlist benches gds klvs signoff wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
 	@$(TIMED) schematic $(MAKE) --no-print-directory schematic
 	@$(TIMED) netlist $(MAKE) --no-print-directory netlist
+	@$(TIMED) benches $(MAKE) --no-print-directory benches
 	@$(TIMED) layout $(MAKE) --no-print-directory gds
 	@$(TIMED) klayout-lvs $(MAKE) --no-print-directory klvs
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
@@ -59,9 +62,17 @@ build/netlist/%: xschem/$$(basename %).sch xschem/esd_detector.sym xschem/stnmos
 	  -o build/netlist -N $* $<
 	@grep -q '^\.subckt $(basename $*) ' $@ || { echo "$@ has no .subckt $(basename $*)" >&2; exit 1; }
 
+# testbenches drawn in xschem, netlisted into the decks that sign-off runs
+benches: $(foreach b,$(BENCHES),build/benches/$(b).spice)
+
+build/benches/%.spice: xschem/%.sch $(SYMBOLS)
+	@mkdir -p build/benches $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 0; set undo_type memory; set lvs_netlist 0' -o build/benches -N $*.spice $<
+	@grep -q '^\.control$$' $@ || { echo "$@ has no .control block" >&2; exit 1; }
+
 gds: $(foreach c,$(LAID_OUT),build/gds/$(c).gds)
 
-build/gds/%.gds: layout/%.py layout/build.py layout/primitives.py $(DESIGN)
+build/gds/%.gds: layout/%.py $(wildcard layout/*.py) $(DESIGN)
 	@mkdir -p build/gds
 	klayout -zz -r layout/build.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@
 
@@ -75,7 +86,7 @@ klvs-%: build/gds/%.gds build/netlist/%.cdl setup
 	  --run_dir=build/klvs/$* --topcell=$* --run_mode=deep > build/klvs/$*.out 2>&1 || true
 	$(FOSRAIL) klvs-check build/klvs/$* $*
 
-signoff:
+signoff: benches
 	signoff run signoff/rail_clamp.toml
 
 # Port-to-finger resistance of the clamp, read from the netlist that sign-off extracted with "rc"

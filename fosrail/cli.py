@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import design, kit, klvs, passives, schematic, spice, wiring
+from . import design, kit, klvs, passives, schematic, spice, standby, wiring
 
 
 def _schematic(args):
@@ -26,6 +26,18 @@ def _passives(args):
               file=sys.stderr)
         return 1
     return 0
+
+
+def _standby(args):
+    loaded = design.load(args.design)
+    result = standby.estimate(loaded, f"build/standby/{loaded.block}")
+    print(standby.table(result))
+    if not args.values:
+        return 0
+    comparison = standby.compare(result.current_na, standby.read_figure(args.values))
+    print(f"sign-off figure {comparison.figure_na:.4g} nA at tt, 27 C; estimate / figure = {comparison.ratio:.3f}"
+          f" (band {1 / comparison.band:.3g} to {comparison.band:g})")
+    return 0 if comparison.within else 1
 
 
 def _wiring(args):
@@ -60,6 +72,11 @@ def main(argv=None):
     command.add_argument("--design", default="design/rail_clamp.toml")
     command.set_defaults(run=_passives)
 
+    command = commands.add_parser("standby", help="hand estimate of the standby current from VDDH at tt")
+    command.add_argument("--design", default="design/rail_clamp.toml")
+    command.add_argument("--values", help="sign-off's values.csv, to compare the estimate with its tt figure")
+    command.set_defaults(run=_standby)
+
     command = commands.add_parser("wiring", help="port-to-finger wiring resistance from a netlist with extracted resistance")
     command.add_argument("netlist")
     command.add_argument("--net", action="append", required=True, metavar="NET:PINS",
@@ -70,7 +87,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (design.DesignError, kit.KitError, klvs.KlvsError, spice.SpiceError, wiring.WiringError) as error:
+    except (design.DesignError, kit.KitError, klvs.KlvsError, spice.SpiceError, standby.StandbyError,
+            wiring.WiringError) as error:
         print(f"fosrail: {error}", file=sys.stderr)
         return 1
 

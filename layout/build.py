@@ -10,31 +10,23 @@ sys.path.insert(0, str(here))
 sys.path.insert(0, str(here.parent))
 
 from fosrail import design as design_file  # noqa: E402
-from primitives import Box, Canvas  # noqa: E402
+from pcells import Kit  # noqa: E402
+from primitives import Canvas  # noqa: E402
 
+import esd_detector  # noqa: E402
+import rail_clamp  # noqa: E402
 import stnmos_clamp  # noqa: E402
 
-DRAWERS = {"stnmos_clamp": stnmos_clamp.draw}
+DRAWERS = {"esd_detector": esd_detector.draw, "stnmos_clamp": stnmos_clamp.draw, "rail_clamp": rail_clamp.draw}
 
 
-def kit_resistor(canvas, device, left, bottom):
-    """Places the kit's resistor PCell lying along x with its lower-left corner of heads at (left, bottom).
-
-    Returns the two Metal1 head boxes, left one first.
-    """
-    pcell = canvas.layout.create_cell(device.model, "SG13_dev", {
-        "w": f"{device.w_um}u", "l": f"{device.l_um}u", "b": 0, "Calculate": "R"})
-    if pcell is None:
-        raise RuntimeError(f"the kit's PCell library has no {device.model}; is KLAYOUT_PATH set?")
-    turn = db.DTrans(db.DTrans.R270)
-    heads = [turn * shape.dbox for shape in pcell.shapes(canvas.layer("Metal1")).each()]
-    if len(heads) != 2:
-        raise RuntimeError(f"{device.model} PCell drew {len(heads)} Metal1 heads")
-    heads.sort(key=lambda box: box.left)
-    shift = db.DVector(left - heads[0].left, bottom - min(box.bottom for box in heads))
-    canvas.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(shift) * turn))
-    return [Box(box.left + shift.x, box.bottom + shift.y, box.right + shift.x, box.top + shift.y)
-            for box in heads]
+def draw(layout, cell, design):
+    """Draws cell into layout and returns its canvas and port shapes; a cell that holds others draws them first."""
+    canvas = Canvas(layout, cell)
+    if cell == "rail_clamp":
+        parts = {name: draw(layout, name, design) for name in ("esd_detector", "stnmos_clamp")}
+        return canvas, DRAWERS[cell](canvas, design, parts)
+    return canvas, DRAWERS[cell](canvas, design, Kit(canvas))
 
 
 def main(cell, design_path, out):
@@ -44,9 +36,7 @@ def main(cell, design_path, out):
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    canvas = Canvas(layout, cell)
-
-    DRAWERS[cell](canvas, design, lambda device, left, bottom: kit_resistor(canvas, device, left, bottom))
+    draw(layout, cell, design)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(out)
 

@@ -29,6 +29,13 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "MIM": (36, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
 
 GRID = 0.005
@@ -38,6 +45,7 @@ CONT = {"size": 0.16, "space": 0.18}
 VIA1 = {"size": 0.19, "space": 0.22}
 # arrays of more than three rows and columns need the wider space (V1.b1, Vn.b1)
 VIA_ARRAY = {"size": 0.19, "space": 0.29}
+TOP_VIA = {"size": 0.42, "space": 0.42}
 
 
 def snap(value):
@@ -116,6 +124,13 @@ class Canvas:
         self.box("Metal1", area)
         self.box("Metal2", area)
         return self.cuts("Via1", area.grown(-0.05), VIA1)
+
+    def stack(self, area, lower, upper):
+        """Vias from Metal{lower} up to Metal{upper} over area, with a patch of every metal from lower to upper."""
+        for level in range(lower, upper + 1):
+            self.box(f"Metal{level}", area)
+        for level in range(lower, upper):
+            self.cuts(f"Via{level}", area.grown(-0.05), VIA_ARRAY)
 
     def ring(self, layer, outer, width):
         """A closed ring of width inside the box outer, drawn as four boxes."""

@@ -78,8 +78,8 @@ def column(canvas, center, width, bottom, top, contacts, band):
     canvas.cuts("Via2", Box(metal.left, band.bottom, metal.right, band.top).grown(-0.01, -0.05), VIA1)
 
 
-def draw(canvas, design, place_resistor):
-    """Draws the clamp; place_resistor(device, left, bottom) places a kit resistor along x."""
+def draw(canvas, design, kit):
+    """Draws the clamp and returns its ports as {net: (metal, box)}."""
     top_device, bottom_device = design.mos["Mtop"], design.mos["Mbot"]
     if (top_device.w_um, top_device.l_um, top_device.fingers) != (
             bottom_device.w_um, bottom_device.l_um, bottom_device.fingers):
@@ -186,17 +186,18 @@ def draw(canvas, design, place_resistor):
     gtop = canvas.box("Metal2", Box(outside_left, height + 0.2, width, height + 0.7))
 
     # Rg from VDDL to gtop, lying along the top of the guard ring
-    gtop_end, vddl_end = place_resistor(design.resistors["Rg"], outside_left, guard.top + RESISTOR_GAP)
+    gtop_end, vddl_end = kit.resistor(design.resistors["Rg"], outside_left, guard.top + RESISTOR_GAP)
     canvas.box("Metal2", Box(outside_left, gtop.bottom, gtop_end.right, gtop_end.top))
     canvas.via1(gtop_end)
     canvas.via1(vddl_end)
     vddl = canvas.box("Metal2", Box(vddl_end.left, vddl_end.bottom, vddl_end.right + 1.0, vddl_end.top))
 
     # ports: the supply pins cover their straps, so the block can feed them anywhere along the row
-    for net in ("VSS", "VDDH"):
-        canvas.pin("Metal4", straps[net], net)
     trig = bands["TRIG"]
-    canvas.pin("Metal3", Box(trig.left, trig.bottom, trig.left + 1.0, trig.top), "TRIG")
-    canvas.pin("Metal2", vddl, "VDDL")
+    ports = {"VSS": ("Metal4", straps["VSS"]), "VDDH": ("Metal4", straps["VDDH"]),
+             "TRIG": ("Metal3", Box(trig.left, trig.bottom, trig.left + 1.0, trig.top)), "VDDL": ("Metal2", vddl)}
+    for net, (metal, box) in ports.items():
+        canvas.pin(metal, box, net)
     canvas.label("Metal2", gtop, "gtop")
     canvas.label("Metal3", bands["mid_n"], "mid_n")
+    return ports

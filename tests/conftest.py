@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -35,3 +36,15 @@ def design_text(**changes):
         assert old in text, old
         text = text.replace(old, new, 1)
     return text
+
+
+def netlist(sheet, folder, top_is_subckt=True):
+    """Netlist one committed sheet with xschem into folder, as the build does."""
+    need("xschem")
+    name = sheet.with_suffix(".spice").name
+    settings = f"set top_is_subckt {int(top_is_subckt)}; set undo_type memory; set lvs_netlist 0"
+    subprocess.run(
+        ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem" / "xschemrc"),
+         "--tcl", settings, "-o", str(folder), "-N", name, str(sheet)],
+        cwd=folder, env=kit_environment(folder), check=True, capture_output=True, timeout=120)
+    return folder / name

@@ -16,14 +16,28 @@ def build(tmp_path, env, design=DESIGN, cell="stnmos_clamp"):
     return result, out
 
 
-@pytest.fixture(scope="module")
-def clamp(tmp_path_factory):
-    tmp = tmp_path_factory.mktemp("layout")
-    result, out = build(tmp, kit_environment(tmp))
+def built(tmp_path_factory, cell):
+    tmp = tmp_path_factory.mktemp(cell)
+    result, out = build(tmp, kit_environment(tmp), cell=cell)
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(out))
     return layout
+
+
+@pytest.fixture(scope="module")
+def clamp(tmp_path_factory):
+    return built(tmp_path_factory, "stnmos_clamp")
+
+
+@pytest.fixture(scope="module")
+def detector(tmp_path_factory):
+    return built(tmp_path_factory, "esd_detector")
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    return built(tmp_path_factory, "rail_clamp")
 
 
 def region(layout, number, datatype):
@@ -88,6 +102,40 @@ def test_guard_ring_lies_outside_the_nwell_ring_and_closes_round_it(clamp):
     assert nwell.inside(guard.holes()).count() == 1
     # NBL.f: 0.5 um from nBuLay to unrelated p+ Activ
     assert guard.separation_check(region(clamp, 32, 0), 500).is_empty()
+
+
+def test_detector_ports_and_probes_are_labelled_on_metal(detector):
+    assert texts(detector, 10, 25) == {"VDDL"}
+    assert texts(detector, 30, 25) == {"TRIG", "rc", "gl", "mid_p"}
+    assert texts(detector, 50, 25) == {"VDDH", "VSS"}
+    for metal, net in ((10, "VDDL"), (30, "TRIG"), (50, "VDDH"), (50, "VSS")):
+        assert region(detector, metal, 2).interacting(label_point(detector, metal, net)).count() == 1, net
+    for net in ("rc", "gl", "mid_p"):
+        assert region(detector, 30, 0).interacting(label_point(detector, 30, net)).count() == 1, net
+
+
+def test_detector_pmos_pair_shares_one_nwell(detector):
+    gates = (region(detector, 1, 0) & region(detector, 5, 0)).merged()
+    nwell = region(detector, 31, 0).merged()
+    assert nwell.count() == 1
+    assert gates.inside(nwell).count() == 8, "Mp1 and Mp2, four fingers each"
+    assert gates.outside(nwell).count() == 6, "Mn1 and Mn2"
+
+
+def test_block_holds_one_of_each_cell_and_labels_only_its_ports(block):
+    top = block.top_cell()
+    assert top.name == "rail_clamp"
+    children = sorted(block.cell(instance.cell_index).name for instance in top.each_inst())
+    assert children == ["esd_detector", "stnmos_clamp"]
+    labels = set().union(*(texts(block, metal, 25) for metal in (8, 10, 30, 50, 67)))
+    assert labels == {"VDDH", "VDDL", "VSS"}
+
+
+def test_block_straps_join_both_cells_supplies(block):
+    straps = [shape.box for shape in block.top_cell().shapes(block.find_layer(67, 0)).each()]
+    assert len(straps) >= 4
+    for strap in straps:
+        assert strap.width() >= 4000 and strap.height() > 20000, strap
 
 
 def test_missing_design_fails(tmp_path, kit_env):
