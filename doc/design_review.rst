@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3) and the findings of the review of the landed clamp (R14 to R17) with the figure that showed it, its fix, and what covers it now or the step of the plan's order of work that will build the cover. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17) and the finding made while laying out the detector and the block (R18), with the figure that showed it, its fix, and what covers it now or the step of the plan's order of work that will build the cover. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +23,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With TRIG held at 0 V on the whole block, the 330 mV, 1 ns bounce charged Mtop's drain junction into the source. The design review's decks gave 21 to 30 uA against the 10 uA row, while the detector alone gave 3 to 9 uA, so no detector sizing could meet the row.
      - medium
      - The trigger-current benches instantiate esd_detector and stnmos_clamp with a 0 V sense source between their TRIG ports, as the paper measured in Fig. 6, and take the positive sense current. rail_clamp has no TRIG port and keeps DRC, LVS, standby and area.
-     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. The benches with the sense source are not built yet. They come with the ESD ramp in step 5 and the power-on and bounce benches in step 6.
+     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. rail_clamp is laid out with TRIG inside it (``tests/test_layout.py``, ``test_block_holds_one_of_each_cell_and_labels_only_its_ports``), and signoff's drc, lvs, "rc" pex, the standby rows and the area row run on it in CI. The benches with the sense source are not built yet. They come with the ESD ramp in step 5 and the power-on and bounce benches in step 6.
 
    * - R3
      - At ff_cold and sf_cold VDD_L is 1.32 V, which is the limit of Mn1. With gl tied to VDD_L as in the paper, the design review's decks read 1.319997 V in power_on, and the bounce lifted gl to 1.337 V through Mp2 (still 1.322 V with R2 at 100 Ohm), so bounce_stress_lv fails.
      - medium
      - gl is biased below VDD_L by R2 and R3 and filtered by Cgl. At 1 kOhm, 50 kOhm and 1 pF the decks gave 1.294 V DC and a 1.304 V peak and cut the bounce current to 3.7 uA. The divider draws from VDD_L only, and the standby bench prints that current. The departure from the paper is explained in the design notes, section "The circuit".
-     - ``tests/test_schematic.py``, ``test_devices_follow_the_plan``, holds R2, R3 and Cgl in the detector's schematic with their nets. The standby bench (step 2) and the stress figures of the power-on and bounce benches (step 6) are not built yet.
+     - ``tests/test_schematic.py``, ``test_devices_follow_the_plan``, holds R2, R3 and Cgl in the detector's schematic with their nets. The standby bench prints the divider's current as i_vddl_na at every corner (23.50 uA at tt in the CI run on commit 8dbaa1a), and ``tests/test_standby_bench.py``, ``test_standby_supply_currents_at_tt``, holds it within 3 % of VDD_L / (R2 + R3). The stress figures of the power-on and bounce benches come in step 6 and are not built yet.
 
    * - R4
      - While Mp1 is on, its gate capacitance (about 0.15 pF at 100 um) sits between rc and VDDH, so the 7 V edge lifts rc to 1.4 to 1.75 V in 10 ns. At R1 of 1.2 MOhm and C of 0.3 pF, where least area pushes, a model that adds it to C read 29 to 44 % high at tt and 31 to 62 % high at fs_hot, and the design review's ngspice decks gave 202 ns of on-time against 327 ns predicted.
@@ -47,13 +47,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With Mp1 at a quarter width the design review's decks gave 9.1 mA at ss_hot, so the 10 mA crossing never happened and the run was voided, and signoff counts a crash as no catch. t_gate_ns probed the inner net rc, which a layout fault cannot reach unless it is labelled, and the error post script would divide by zero.
      - medium
      - The crossing measures are listed under may_fail, and t_on_ns reads 0 for a peak under 10 mA and the window length for a current that never falls back. t_gate_ns moves to a hold_time bench that no fault uses, probed nets are labelled on metal, and the post script prints a failing 100 % for a missing figure.
-     - ``tests/test_layout.py``, ``test_ports_and_probes_are_labelled_on_metal``, holds the clamp's probes gtop and mid_n on metal. The detector's probes come with its layout in step 2. The benches, the post script and the tests of a current that never crosses and one that never falls back come in step 5. None of these is built yet.
+     - ``tests/test_layout.py``, ``test_ports_and_probes_are_labelled_on_metal`` and ``test_detector_ports_and_probes_are_labelled_on_metal``, hold the clamp's probes gtop and mid_n and the detector's rc, gl and mid_p on metal. The benches, the post script and the tests of a current that never crosses and one that never falls back come in step 5 and are not built yet.
 
    * - R7
      - The kit's sg13g2.lvs logs that the netlists don't match and returns normally, and run_lvs.py then exits 0. A target that trusted the exit code would pass the mp1_gate_to_vddh short.
      - high
      - ``make klvs`` judges the deck's log with ``fosrail klvs-check`` and fails unless the log holds the deck's line for matching netlists, and on a missing log or run folder. mp1_gate_to_vddh names this target as well as signoff's lvs.
-     - ``make klvs`` in CI, and ``tests/test_klvs.py``, which covers a mismatch log, a log with both verdicts, a missing, empty, cut-off, unreadable or foreign log, a log of two runs or of another cell, and the command's exit code. The fault mp1_gate_to_vddh comes with the layout faults in step 8 and is not planted yet.
+     - ``make klvs`` in CI on all three cells, and ``tests/test_klvs.py``, which covers a mismatch log, a log with both verdicts, a missing, empty, cut-off, unreadable or foreign log, a log of two runs or of another cell, and the command's exit code. The fault mp1_gate_to_vddh comes with the layout faults in step 8 and is not planted yet.
 
    * - R8
      - ``make views`` wrote ``lef/*.lef``, the committed path, before ``[[rebuilt]]`` compared ``lef/rail_clamp.lef`` with itself, so a stale LEF would never fail.
@@ -132,3 +132,9 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - medium
      - None yet. The layout check of step 8 (guard ring, drain ballast, trigger taps) will catch them.
      - Not covered. Each stands on signoff/pending under fosrail:layout_check. ``make layout-survivors``, outside CI, replants the five in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the KLayout LVS still pass every one.
+
+   * - R18
+     - The block's standby figure at tt moved between 0.0116 and 0.0124 nA over six sign-off runs of the same layout on 2026-12-22. Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets each run but orders each net's network differently, and ngspice gives each netlist its own figure to four digits.
+     - medium
+     - None needed for the rows, which hold by three orders of magnitude or more. A comparison with the figure must allow a few per cent. The design notes, section "The figure's resolution", record it.
+     - ``tests/test_standby.py``, ``test_estimate_against_extracted_signoff_figure``, holds the hand estimate within a factor of 1.5 of each CI run's figure, wide enough for the spread and narrow enough for a factor of 2.

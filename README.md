@@ -2,22 +2,24 @@
 
 fosrail sizes, draws and signs off a power-rail ESD clamp for the 3.3 V pad ring of IHP SG13G2 chips. The clamp is the substrate-triggered stacked-nMOS clamp with an RC detector of Ker, Chen and Hsu ("Design on Power-Rail ESD Clamp Circuit for 3.3-V I/O Interface by Using Only 1-V/2.5-V Low-Voltage Devices in a 130-nm CMOS Process", Section III), ported to the kit's 1.2 V and 3.3 V devices. A 3.3 V power-on reset with brown-out follows as the second block.
 
-The block is one library of three cells, each with an xschem schematic rendered from the design file and a layout drawn by a KLayout script that reads the same file.
+The block is one library of three cells, each with an xschem schematic rendered from the design file and a layout drawn by a KLayout script that reads the same file. Sign-off's DRC, LVS and extraction with resistance pass for all three, and the kit's KLayout LVS matches all three.
 
-| cell | ports | state |
-|---|---|---|
-| stnmos_clamp | VDDH VDDL VSS TRIG | schematic and layout in an isolated p-well; DRC, LVS and extraction with resistance pass in sign-off, and the kit's KLayout LVS matches |
-| esd_detector | VDDH VDDL VSS TRIG | schematic |
-| rail_clamp | VDDH VDDL VSS | schematic |
+| cell | ports | layout | area (um2) |
+|---|---|---|---|
+| esd_detector | VDDH VDDL VSS TRIG | the kit's PCells in rows, Metal4 supply straps along the edge that meets the clamp | 4617.7 |
+| stnmos_clamp | VDDH VDDL VSS TRIG | our own multi-finger stack in an isolated p-well, which is the trigger node | 2086.4 |
+| rail_clamp | VDDH VDDL VSS | the detector above the clamp, joined by Metal5 straps; the supply pins are the clamp's Metal4 straps | 6997.1 |
 
-The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value. signoff/pending lists everything that is not met or not built yet.
+The standby bench (xschem/standby.sch) holds the block on its supplies at every corner. The extracted block draws at most 0.068 nA from VDDH at 27 C (ff_cold), against 200 nA, and the design notes give every figure with its run. The other rows have no bench yet.
+
+The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
 
 ## Set-up
 
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds schematics, netlists and layouts from source, runs the kit's KLayout LVS and sign-off
+make          # builds schematics, netlists, testbench decks and layouts from source, runs the kit's KLayout LVS and sign-off
 make check    # all of the above, then the tests; CI runs this
 ```
 
@@ -35,12 +37,12 @@ After sign-off, `make wiring` prints the resistance from each port of the clamp 
 
 ## Run times
 
-.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit 4990c94, 2026-12-22:
+.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit 8dbaa1a, 2026-12-22. The schematic, netlist and bench steps took a second or less each.
 
 | cores | CI total | set-up (venv) | layout | KLayout LVS | sign-off | wiring | pytest |
 |---|---|---|---|---|---|---|---|
-| 8 (taskset -c 0-7) | 61 s | 25 s | 3 s | 4 s | 7 s | 0 s | 22 s |
-| 2 (taskset -c 0,1) | 75 s | 30 s | 3 s | 6 s | 12 s | 0 s | 24 s |
+| 8 (taskset -c 0-7) | 87 s | 23 s | 10 s | 14 s | 8 s | 0 s | 31 s |
+| 2 (taskset -c 0,1) | 95 s | 21 s | 9 s | 16 s | 20 s | 0 s | 28 s |
 
 The set-up time depends on how fast PyPI answers.
 
@@ -48,10 +50,10 @@ The set-up time depends on how fast PyPI answers.
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, batch ngspice runs, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance |
+| fosrail/ | the package: design file, batch ngspice runs, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits |
 | design/ | the design file |
-| xschem/ | schematics rendered by `fosrail schematic` (committed, generated), cell symbols, xschemrc |
-| layout/ | klayout.db scripts of the cells and their primitives |
+| xschem/ | schematics rendered by `fosrail schematic` (committed, generated), cell and block symbols, testbenches drawn in xschem, xschemrc |
+| layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
 | studies/ | ngspice decks of studies outside CI, and their runner |
 | scripts/ | helpers of the Makefile and its studies (substrate-split, layout-survivors) |

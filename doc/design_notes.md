@@ -106,6 +106,100 @@ Area: 2086.4 um2 (stnmos_clamp.area_um2 of signoff's lvs in the CI run on commit
 - A layout probe found five changes that pass every check today (a drain's SalBlock, all of them, a trigger tap, a tap's pSD and one side of the guard ring). They stand on signoff/pending under fosrail:layout_check until the layout check catches them. `make layout-survivors` replants them in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the kit's KLayout LVS pass every one.
 - No HBM, MM or TLP figure is claimed: ngspice has no snapback model, and the clamp's width is the paper's (Table III) scaled to the kit's length.
 
+## The detector's layout
+
+layout/esd_detector.py draws the detector with the kit's PCells for every device (pmosHV, nmosHV, nmos, rhigh, rppd and cmim) and our own primitives for the rings, the gate connections and the wiring. It reads the design file, so a change of size redraws it. The cell is 84.3 um by 54.8 um, built in rows from the edge that meets the clamp:
+
+| row | contents |
+|---|---|
+| bottom edge | Metal4 straps across the cell, VSS (2.5 um) and above it VDDH (2.5 um) |
+| 1 | Mn1 and Mn2 in a p+ ring on VSS, and beside it R2 and R3 joined end to end at gl |
+| 2 | R1, 77.1 um of rhigh laid straight along the cell, rc at its left head and VDDH at its right |
+| channel | the gate wires gl and rc on Metal3 |
+| 3 | Mp2 and Mp1 in one n-well on VDDH inside an n+ tap ring, then C and Cgl |
+
+Mp2 and Mp1 (four fingers of 25 um each) stand side by side with their gates joined below the diffusion by contacted poly. Every source and drain column carries Metal1 and Metal2 along its whole length with Via1 all along it. Two Metal3 bands cross the pair. Over the lower half, one band collects Mp2's drains (TRIG) and another feeds Mp1's sources (VDDH). Over the upper half, one band joins Mp1's drains to Mp2's sources (mid_p), so the trigger current never leaves the pair between the two devices. The TRIG band leaves to the left onto a 1.0 um Metal3 riser that runs down the cell's left edge to the TRIG pin. The VDDH band drops onto the tap ring and on down a 2.0 um Metal4 wire to the VDDH strap.
+
+Mn1 and Mn2 have their sources drawn down into the ring, whose bottom side carries Via1 to Via3 arrays up to the VSS strap. Mn1's drains meet a Metal3 band that the TRIG riser feeds, and Mn2's gate bar reaches the same band at its far end. Mn1's gate and Mn2's drain are joined on Metal2, where the gate stub of Mp2 comes down through the gl wire, so gl has a single straight stub from the pMOS gates to the nMOS.
+
+C and Cgl are the kit's cmim. Each top plate is brought down by a TopMetal1 tab 1.64 um wide through TopVia1 to a Metal5 island below the plate, then by Via4 and Metal4 to its gate wire. Each bottom plate drops to the VSS strap by a Metal5 tongue 4.0 um wide.
+
+| port or probe | metal | where |
+|---|---|---|
+| VDDH, VSS | Metal4 | pins over the whole straps |
+| TRIG | Metal3 | pin at the foot of the riser, bottom left |
+| VDDL | Metal2 | pin from R2's head down to the bottom edge |
+| rc, gl | Metal3 | labels on the gate wires |
+| mid_p | Metal3 | label on the band over the pMOS pair |
+
+## The block
+
+layout/rail_clamp.py places the detector 2.0 um above the clamp, shifted so that its TRIG riser lies straight above the clamp's TRIG pin, and joins the two:
+
+| net | join | metal | width |
+|---|---|---|---|
+| TRIG | the riser carried down onto the clamp's TRIG pin | Metal3 | 1.0 um |
+| VSS | five straps from the detector's VSS strap to the clamp's, with Via4 arrays at both ends | Metal5 | 4.0 um each |
+| VDDH | four straps from the detector's VDDH strap to the clamp's, between the VSS straps | Metal5 | 4.0 um each |
+| VDDL | up from the clamp's pin, across the gap and into the detector's | Metal2 | 0.5 um |
+
+The block's VDDH and VSS pins are the clamp's Metal4 straps (5.9 um wide, along the whole row), so the ESD current enters the clamp without passing the detector's wiring. The Metal5 straps carry the detector's own currents, the trigger current among them. The widths are stated without a current claim, as for the clamp. VDDL's pin is the clamp's.
+
+In the CI run on commit 8dbaa1a, signoff's drc, lvs and "rc" pex pass for all three cells, and the kit's KLayout LVS matches all three (`make klvs`).
+
+| cell | size (um) | area (um2) |
+|---|---|---|
+| esd_detector | 84.3 by 54.8 | 4617.7 |
+| stnmos_clamp | 80.1 by 26.1 | 2086.4 |
+| rail_clamp | 84.4 by 82.9 | 6997.1 |
+
+The areas are signoff's CELL.area_um2, the bounding box of each cell. The block's is the stretch row area, 20000 um2 at most. The port order of rail_clamp is stated in signoff/rail_clamp.toml, because sign-off reads it from the LEF, which is not written yet.
+
+### Known weaknesses
+
+- The detector's layout is a first floorplan for the first cut, not a dense one. Its rows leave space that the sizing of the devices will change anyway, and the area row is a stretch row with a factor of three in hand.
+- The Metal5 straps between the cells carry the trigger current from VDDH into the detector, and the trigger current itself runs down a 1.0 um Metal3 riser. Neither has a resistance figure yet. `make wiring` covers the clamp only.
+- The stretch rows high_first_stress_hv and high_first_stress_lv are not measured, because their bench is not built. signoff prints them as not measured, and they cannot stand on signoff/pending, which takes only rows that fail.
+- Magic writes the poly body of each resistor as a node of its own, joined to the rest only by wiring capacitance, and sign-off ties each such node to ground through 1e15 Ohm. Those nodes carry no device terminal, so they add capacitance only.
+
+## Standby current
+
+The standby bench is drawn in xschem (xschem/standby.sch) and netlisted by `make benches` into build/benches/standby.spice, which sign-off runs. It holds rail_clamp at VDDH = vdd and VDDL = vddl, runs an operating point, and prints i_vddh_na and i_vddl_na, the currents drawn from the two supplies. The rows standby_current and standby_current_hot take i_vddh_na at 27 C and 125 C at every corner's process and supplies. From the CI run on commit 8dbaa1a, on the extracted block:
+
+| corner | VDDH, VDDL (V) | i_vddh_na at 27 C | i_vddh_na at 125 C | i_vddl_na at 27 C |
+|---|---|---|---|---|
+| tt | 3.3, 1.2 | 0.0123 | 7.37 | 23504 |
+| ss_hot | 3.0, 1.08 | 0.0027 | 2.96 | 16992 |
+| ff_cold | 3.6, 1.32 | 0.0683 | 23.50 | 34244 |
+| fs_hot | 3.0, 1.08 | 0.0195 | 9.38 | 28015 |
+| sf_cold | 3.6, 1.32 | 0.0126 | 7.73 | 20768 |
+
+The limits are 200 nA at 27 C (standby_current, binding) and 2000 nA at 125 C (standby_current_hot, stretch). The worst corner is ff_cold at both temperatures, with the highest supplies and the fast nMOS. The extracted block reads within 5 % of its schematic at tt (0.0118 nA).
+
+Over the 20 mismatch samples at tt and 27 C (standby_mismatch), i_vddh_na lies between 0.0117 and 0.0123 nA. Every figure is at least three orders of magnitude under its limit.
+
+i_vddl_na is the gl divider's current, which no row counts. At tt it is 23.50 uA, against 1.2 V / 51 kOhm = 23.53 uA from the design values, and tests/test_standby_bench.py holds the schematic's figure within 3 % of that on every CI run.
+
+### A hand estimate at tt
+
+In standby the current from VDDH runs through two devices that are off. Mp1 has its gate at VDDH through R1 and leaks into mid_p, Mp2 passes that current on to TRIG, and Mn1 sinks it. Mbot has its gate at VSS and leaks from mid_n, and Mtop feeds it from VDDH.
+
+The divider puts gl at 1.2 V × 50 / 51 = 1.176 V. With the process specification's threshold targets (VTPHV10x04, -0.65 V, and VTNHV10x045, 0.70 V, in the SG13G2 Process Specification, section 2), mid_p sits near gl + |Vtp| = 1.83 V, so Mp1 sees 1.47 V, and mid_n sits near VDDL - Vtn = 0.50 V, which is Mbot's Vds. One operating point of a 10 um unit device at each bias gives the current per micron (`fosrail standby`):
+
+| device | W (um) | \|Vds\| (V) | off current (pA/um) | current (pA) |
+|---|---|---|---|---|
+| Mp1 | 100 | 1.474 | 0.0442 | 4.42 |
+| Mbot | 300 | 0.500 | 0.0195 | 5.84 |
+| sum | | | | 10.25 |
+
+The sign-off figure at tt in the same CI run is 0.0123 nA, so the estimate reads 0.83 of it. tests/test_standby.py holds the ratio between 0.67 and 1.5 against the extracted figure of the same CI run and against an operating point of the schematic block (11.79 pA, tests/cases/standby_block.sp), which catches a factor of 2 either way. The estimate reads low mainly because mid_n settles at 0.98 V in that operating point of the block, not at 0.50 V: Mtop's bulk is TRIG, near 0 V, so its threshold rises with about 1 V of source-bulk voltage, and mid_n climbs until Mtop passes only Mbot's leakage. mid_p settles at 1.79 V, close to the hand value. Junction leakage from VDDH adds about 0.3 pA at 27 C, most of it Mtop's drain to TRIG, and the models give no gate current at this point.
+
+The process specification's off-current targets (IOFFNHV045 and IOFFPHV04, 10^-12.5 A/um at |Vds| = 3.3 V) sit above the models, which give 0.084 pA/um for the HV nMOS at 10 um by 0.45 um, 3.8 times under the target. An estimate from those targets alone would read about ten times the simulated figure, so the estimate takes its currents per micron from the models.
+
+### The figure's resolution
+
+The tt figure moved between 0.0116 and 0.0124 nA over six sign-off runs of the same layout on 2026-12-22. Each run, Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets, but numbers and orders the nodes of each net's resistor network differently. For a given netlist ngspice gives the same figure every time, and the same to four digits with abstol, reltol or vntol tightened, one at a time, by three decades or more. That points to rounding in the milliohm supply networks, where a few picoamperes are a difference of about 1e-13 V, though we have not shown it directly. The test's band is wide enough for that, and the rows' margins are far wider.
+
 ## The second review's cases
 
 A second review of the plan and the specification raised three cases without simulating them. Each case was then run in the shortest simulation that could show it, and all three held. None of the parts they concern is built yet, so each case is kept as a rule for the part that will be built, and the pending row of that part names the rule in its reason.
