@@ -89,10 +89,14 @@ klvs-%: build/gds/%.gds build/netlist/%.cdl setup
 signoff: benches
 	signoff run signoff/rail_clamp.toml
 
-# Port-to-finger resistance of the clamp, read from the netlist that sign-off extracted with "rc"
+# Port-to-finger resistance of each cell, read from the netlists that sign-off extracted with "rc"
+NETLISTS := build/signoff/rail_clamp/netlists
 wiring: setup
-	$(FOSRAIL) wiring build/signoff/rail_clamp/netlists/stnmos_clamp.spice \
+	$(FOSRAIL) wiring $(NETLISTS)/stnmos_clamp.spice \
 	  --net VDDH:ds --net VSS:ds --net TRIG:b --net gtop:g --out build/wiring/stnmos_clamp.md
+	$(FOSRAIL) wiring $(NETLISTS)/esd_detector.spice \
+	  --net VDDH:ds --net TRIG:ds --net VSS:ds --net gl:g --net rc:g --out build/wiring/esd_detector.md
+	$(FOSRAIL) wiring $(NETLISTS)/rail_clamp.spice --net VDDH:ds --net VSS:ds --out build/wiring/rail_clamp.md
 
 pending:
 	@echo "signoff/pending (what is not met yet):"

@@ -53,7 +53,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - The kit's sg13g2.lvs logs that the netlists don't match and returns normally, and run_lvs.py then exits 0. A target that trusted the exit code would pass the mp1_gate_to_vddh short.
      - high
      - ``make klvs`` judges the deck's log with ``fosrail klvs-check`` and fails unless the log holds the deck's line for matching netlists, and on a missing log or run folder. mp1_gate_to_vddh names this target as well as signoff's lvs.
-     - ``make klvs`` in CI on all three cells, and ``tests/test_klvs.py``, which covers a mismatch log, a log with both verdicts, a missing, empty, cut-off, unreadable or foreign log, a log of two runs or of another cell, and the command's exit code. The fault mp1_gate_to_vddh comes with the layout faults in step 8 and is not planted yet.
+     - ``make klvs`` in CI on all three cells, and ``tests/test_klvs.py``, which covers a mismatch log, a log with both verdicts, a missing, empty, cut-off, unreadable or foreign log, a log of two runs or of another cell, and the command's exit code. The fault mp1_gate_to_vddh (``tests/faults/mp1_gate_to_vddh.patch``, a Metal1 short from Mp1's gate to the VDDH tap ring) is planted by signoff's faults check in CI, once for signoff's lvs of esd_detector and once for ``make klvs-esd_detector``, and both catch it.
 
    * - R8
      - ``make views`` wrote ``lef/*.lef``, the committed path, before ``[[rebuilt]]`` compared ``lef/rail_clamp.lef`` with itself, so a stale LEF would never fail.

@@ -145,7 +145,7 @@ layout/rail_clamp.py places the detector 2.0 um above the clamp, shifted so that
 
 The block's VDDH and VSS pins are the clamp's Metal4 straps (5.9 um wide, along the whole row), so the ESD current enters the clamp without passing the detector's wiring. The Metal5 straps carry the detector's own currents, the trigger current among them. The widths are stated without a current claim, as for the clamp. VDDL's pin is the clamp's.
 
-In the CI run on commit 8dbaa1a, signoff's drc, lvs and "rc" pex pass for all three cells, and the kit's KLayout LVS matches all three (`make klvs`).
+In the CI run on commit 8dbaa1a, signoff's drc, lvs and "rc" pex pass for all three cells, and the kit's KLayout LVS matches all three (`make klvs`). The fault mp1_gate_to_vddh (tests/faults/mp1_gate_to_vddh.patch) draws a Metal1 short from Mp1's gate bar onto the VDDH tap ring, and signoff's faults check plants it in a copy of the project and requires both signoff's lvs of esd_detector and `make klvs-esd_detector` to fail on it.
 
 | cell | size (um) | area (um2) |
 |---|---|---|
@@ -158,7 +158,7 @@ The areas are signoff's CELL.area_um2, the bounding box of each cell. The block'
 ### Known weaknesses
 
 - The detector's layout is a first floorplan for the first cut, not a dense one. Its rows leave space that the sizing of the devices will change anyway, and the area row is a stretch row with a factor of three in hand.
-- The Metal5 straps between the cells carry the trigger current from VDDH into the detector, and the trigger current itself runs down a 1.0 um Metal3 riser. Neither has a resistance figure yet. `make wiring` covers the clamp only.
+- Antenna rules are not run by sign-off. The kit's antenna deck (run_drc.py --antenna_only) reported no violation on esd_detector and rail_clamp when run by hand on the layouts of commit 8dbaa1a, but it is not in CI and was not shown to catch a planted case. By a count of shapes, rc, which reaches Mp1's gates and no diffusion, carries about 1360 um2 of metal (nearly all of it C's top plate) over 45 um2 of gate, a ratio of 30 against Ant.b's 200.
 - The stretch rows high_first_stress_hv and high_first_stress_lv are not measured, because their bench is not built. signoff prints them as not measured, and they cannot stand on signoff/pending, which takes only rows that fail.
 - Magic writes the poly body of each resistor as a node of its own, joined to the rest only by wiring capacitance, and sign-off ties each such node to ground through 1e15 Ohm. Those nodes carry no device terminal, so they add capacitance only.
 
