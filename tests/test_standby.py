@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from fosrail import design, spice, standby
+from fosrail import cli, design, spice, standby
 from conftest import DESIGN, ROOT, design_text, need
 
 CASES = ROOT / "tests" / "cases"
@@ -167,3 +167,18 @@ def test_comparison_of_no_current_fails(estimate_na, figure_na):
 def test_band_of_one_fails():
     with pytest.raises(standby.StandbyError, match="band"):
         standby.compare(10.0, 10.0, band=1.0)
+
+
+# command
+
+def test_standby_command(tmp_path, monkeypatch, capsys):
+    need("ngspice")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["standby", "--design", str(DESIGN)]) == 0
+    assert "Mbot" in capsys.readouterr().out
+
+    # the made-up figure of the case file is near the estimate; ten times it is far outside the band
+    assert cli.main(["standby", "--design", str(DESIGN), "--values", str(CASES / "standby_values.csv")]) == 0
+    far = write(tmp_path, "row,where,value,unit,netlist\nstandby_current,tt temp=27,0.15,nA,layout\n")
+    assert cli.main(["standby", "--design", str(DESIGN), "--values", str(far)]) == 1
+    assert cli.main(["standby", "--design", str(DESIGN), "--values", str(CASES / "standby_no_row.csv")]) == 1

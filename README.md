@@ -33,7 +33,9 @@ The project needs these tools on PATH: `signoff` (the sign-off command), xschem,
 
 The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
 
-After sign-off, `make wiring` prints the resistance from each port of the clamp to its nearest and farthest finger, read from the netlist that sign-off extracted with resistance.
+After sign-off, `make wiring` prints the resistance from each port of every cell to its nearest and farthest device terminal, read from the netlists that sign-off extracted with resistance.
+
+signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS.
 
 ## Run times
 

@@ -155,6 +155,20 @@ In the CI run on commit 8dbaa1a, signoff's drc, lvs and "rc" pex pass for all th
 
 The areas are signoff's CELL.area_um2, the bounding box of each cell. The block's is the stretch row area, 20000 um2 at most. The port order of rail_clamp is stated in signoff/rail_clamp.toml, because sign-off reads it from the LEF, which is not written yet.
 
+`make wiring` gives the resistance from each port to its device terminals in the netlists that sign-off extracted with "rc", as for the clamp (section "Wiring resistance"). From the CI run on commit e472ea8:
+
+| cell | net | terminals | nearest (Ohm) | farthest (Ohm) |
+|---|---|---|---|---|
+| esd_detector | VDDH | sources of Mp1 | 5.347 | 5.347 |
+| esd_detector | TRIG | drains of Mn1 (nearest) and Mp2 (farthest) | 3.449 | 4.807 |
+| esd_detector | VSS | sources of Mn2 (nearest) and Mn1 | 4.180 | 4.203 |
+| esd_detector | gl | gates of Mn1 (nearest) and Mp2 | 21.05 | 26.41 |
+| esd_detector | rc | gates of Mp1 | 21.27 | 21.27 |
+| rail_clamp | VDDH | drains of Mtop (nearest) and sources of Mp1 (farthest) | 4.186 | 4.853 |
+| rail_clamp | VSS | sources of Mbot (nearest) and Mn1 (farthest) | 2.387 | 3.435 |
+
+The detector's figures are taken from the labels of its own pins, in the middle of its straps and at the foot of the TRIG riser. In the block, Mp1's sources sit 0.67 Ohm further from the VDDH pin than the nearest drain of the clamp. At the first cut's 37.6 mA of trigger current (the design review's decks), the 4.8 Ohm from Mp2's drains to the TRIG pin drops about 0.18 V, small beside the several volts across Mp1 and Mp2 during the ramp.
+
 ### Known weaknesses
 
 - The detector's layout is a first floorplan for the first cut, not a dense one. Its rows leave space that the sizing of the devices will change anyway, and the area row is a stretch row with a factor of three in hand.
