@@ -64,8 +64,7 @@ def draw(canvas, design, parts):
     while x + STRAP <= right:
         net = nets[count % 2]
         strap = Box(x, below[net].bottom, x + STRAP, above[net].top)
-        if any(box.left < strap.right + STRAP_SPACE and strap.left - STRAP_SPACE < box.right
-                                 for box in blocked):
+        if any(box.left < strap.right + STRAP_SPACE and strap.left - STRAP_SPACE < box.right for box in blocked):
             x += 1.0
             continue
         canvas.box("Metal5", strap)

@@ -39,12 +39,12 @@ signoff/rail_clamp.toml also lists the project's planted faults, each a patch un
 
 ## Run times
 
-.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit 8dbaa1a, 2026-12-22. The schematic, netlist and bench steps took a second or less each.
+.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit a2db260, 2026-12-22. The schematic, netlist and bench steps took a second or less each. Sign-off includes the two plantings of the fault mp1_gate_to_vddh, 17 s of it on either core count.
 
 | cores | CI total | set-up (venv) | layout | KLayout LVS | sign-off | wiring | pytest |
 |---|---|---|---|---|---|---|---|
-| 8 (taskset -c 0-7) | 87 s | 23 s | 10 s | 14 s | 8 s | 0 s | 31 s |
-| 2 (taskset -c 0,1) | 95 s | 21 s | 9 s | 16 s | 20 s | 0 s | 28 s |
+| 8 (taskset -c 0-7) | 103 s | 22 s | 8 s | 14 s | 27 s | 1 s | 31 s |
+| 2 (taskset -c 0,1) | 106 s | 22 s | 8 s | 13 s | 34 s | 1 s | 27 s |
 
 The set-up time depends on how fast PyPI answers.
 
