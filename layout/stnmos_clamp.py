@@ -59,14 +59,6 @@ def group_columns(length):
     return columns, snap(x)
 
 
-def via_stack(canvas, area, upper):
-    """Via1 up to Via(upper - 1) over area, with a patch of every metal between Metal1 and Metal{upper}."""
-    inner = area.grown(-0.05)
-    for level in range(1, upper):
-        canvas.box(f"Metal{level + 1}", area)
-        canvas.cuts(f"Via{level}", inner, VIA_ARRAY)
-
-
 def column(canvas, center, width, bottom, top, contacts, band):
     """A contacted diffusion column: Cont, Metal1 and Metal2 over its length, Via1 along all of it,
     and Via2 up to the Metal3 band of its net."""
@@ -174,7 +166,7 @@ def draw(canvas, design, kit):
     for net, ring, ring_width in (("VDDH", ntap, NTAP_WIDTH), ("VSS", guard, GUARD_WIDTH)):
         band = bands[net]
         for left in (ring.left, ring.right - ring_width):
-            via_stack(canvas, Box(left, band.bottom, left + ring_width, band.top), 3)
+            canvas.stack(Box(left, band.bottom, left + ring_width, band.top), 1, 3)
 
     # Metal4 supply straps over the bands, tied by Via3 along the whole row
     straps = {}
