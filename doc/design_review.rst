@@ -134,7 +134,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - Not covered. Each stands on signoff/pending under fosrail:layout_check. ``make layout-survivors``, outside CI, replants the five in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the KLayout LVS still pass every one.
 
    * - R18
-     - The block's standby figure at tt moved between 0.0116 and 0.0124 nA over six sign-off runs of the same layout on 2026-12-22. Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets each run but orders each net's network differently, and ngspice gives each netlist its own figure to four digits.
+     - The block's standby figure at tt moved between 0.0116 and 0.0124 nA over six sign-off runs in this checkout on 2026-12-22, all on the layout committed as 8dbaa1a. Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets each run but orders each net's network differently, and ngspice gives each netlist its own figure to four digits.
      - medium
      - None needed for the rows, which hold by three orders of magnitude or more. A comparison with the figure must allow a few per cent. The design notes, section "The figure's resolution", record it.
      - ``tests/test_standby.py``, ``test_estimate_against_extracted_signoff_figure``, holds the hand estimate within a factor of 1.5 of each CI run's figure, wide enough for the spread and narrow enough for a factor of 2.

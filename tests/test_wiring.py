@@ -69,10 +69,24 @@ def test_cut_resistor_line_fails(tmp_path):
         wiring.spread(path, "VDDH", "d")
 
 
-def test_zero_resistance_fails(tmp_path):
-    path = variant(tmp_path, "VDDH__n2 1.0", "VDDH__n2 0")
-    with pytest.raises(wiring.WiringError, match="not positive"):
-        wiring.spread(path, "VDDH", "d")
+@pytest.mark.parametrize("old, new, message", [
+    ("VDDH__n2 1.0", "VDDH__n2 0", "not positive"),
+    ("Rw4 VDDH__n2 VDDH__t1 0.5", "Rw4 VDDH__n3 VDDH__t1 0.5", "VDDH__t1 not joined"),
+    (".subckt ladder VDDH VSS G B", "* no subcircuit line", "no .subckt"),
+])
+def test_changed_ladder_fails(tmp_path, old, new, message):
+    with pytest.raises(wiring.WiringError, match=message):
+        wiring.spread(variant(tmp_path, old, new), "VDDH", "d")
+
+
+@pytest.mark.parametrize("net, pins, message", [
+    ("VDDL", "d", "VDDL has no extracted resistor"),
+    ("VDDH", "g", "no MOS g terminal"),
+    ("VDDH", "q", "letters of dgsb"),
+])
+def test_request_the_ladder_cannot_answer_fails(net, pins, message):
+    with pytest.raises(wiring.WiringError, match=message):
+        wiring.spread(LADDER, net, pins)
 
 
 def test_netlist_without_resistance_fails(tmp_path):
@@ -83,39 +97,12 @@ def test_netlist_without_resistance_fails(tmp_path):
         wiring.spread(path, "VDDH", "d")
 
 
-def test_finger_cut_off_from_the_port_fails(tmp_path):
-    path = variant(tmp_path, "Rw4 VDDH__n2 VDDH__t1 0.5", "Rw4 VDDH__n3 VDDH__t1 0.5")
-    with pytest.raises(wiring.WiringError, match="VDDH__t1 not joined"):
-        wiring.spread(path, "VDDH", "d")
-
-
-def test_net_without_resistance_of_its_own_fails():
-    with pytest.raises(wiring.WiringError, match="VDDL has no extracted resistor"):
-        wiring.spread(LADDER, "VDDL", "d")
-
-
 def test_net_whose_port_piece_is_missing_fails(tmp_path):
     path = variant(tmp_path, "Rw0 VDDH VDDH__n1 2.0\nRw1 VDDH VDDH__n1 2.0\nRw2 VDDH__n1",
                    "Rw0 VDDH__n0 VDDH__n1 2.0\nRw1 VDDH__n0 VDDH__n1 2.0\nRw2 VDDH__n1")
     text = path.read_text().replace("Rw3 VDDH VDDH__t0", "Rw3 VDDH__n0 VDDH__t0")
     path.write_text(text)
     with pytest.raises(wiring.WiringError, match="no piece of VDDH carries"):
-        wiring.spread(path, "VDDH", "d")
-
-
-def test_net_without_such_terminal_fails():
-    with pytest.raises(wiring.WiringError, match="no MOS g terminal"):
-        wiring.spread(LADDER, "VDDH", "g")
-
-
-def test_unknown_pin_fails():
-    with pytest.raises(wiring.WiringError, match="letters of dgsb"):
-        wiring.spread(LADDER, "VDDH", "q")
-
-
-def test_netlist_without_subckt_fails(tmp_path):
-    path = variant(tmp_path, ".subckt ladder VDDH VSS G B", "* no subcircuit line")
-    with pytest.raises(wiring.WiringError, match="no .subckt"):
         wiring.spread(path, "VDDH", "d")
 
 

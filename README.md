@@ -4,13 +4,13 @@ fosrail sizes, draws and signs off a power-rail ESD clamp for the 3.3 V pad ring
 
 The block is one library of three cells, each with an xschem schematic rendered from the design file and a layout drawn by a KLayout script that reads the same file. Sign-off's DRC, LVS and extraction with resistance pass for all three, and the kit's KLayout LVS matches all three.
 
-| cell | ports | layout | area (um2) |
+| cell | ports | layout | area (um2), CI run on commit 8dbaa1a |
 |---|---|---|---|
 | esd_detector | VDDH VDDL VSS TRIG | the kit's PCells in rows, Metal4 supply straps along the edge that meets the clamp | 4617.7 |
 | stnmos_clamp | VDDH VDDL VSS TRIG | our own multi-finger stack in an isolated p-well, which is the trigger node | 2086.4 |
 | rail_clamp | VDDH VDDL VSS | the detector above the clamp, joined by Metal5 straps; the supply pins are the clamp's Metal4 straps | 6997.1 |
 
-The standby bench (xschem/standby.sch) holds the block on its supplies at every corner. The extracted block draws at most 0.068 nA from VDDH at 27 C (ff_cold), against 200 nA, and the design notes give every figure with its run. The other rows have no bench yet.
+The standby bench (xschem/standby.sch) holds the block on its supplies at every corner. In the CI run on commit 8dbaa1a the extracted block drew at most 0.068 nA from VDDH at 27 C (ff_cold), against 200 nA. The design notes give every figure with its run. The other rows have no bench yet.
 
 The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
 

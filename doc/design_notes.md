@@ -108,7 +108,7 @@ Area: 2086.4 um2 (stnmos_clamp.area_um2 of signoff's lvs in the CI run on commit
 
 ## The detector's layout
 
-layout/esd_detector.py draws the detector with the kit's PCells for every device (pmosHV, nmosHV, nmos, rhigh, rppd and cmim) and our own primitives for the rings, the gate connections and the wiring. It reads the design file, so a change of size redraws it. The cell is 84.3 um by 54.8 um, built in rows from the edge that meets the clamp:
+layout/esd_detector.py draws the detector with the kit's PCells for every device (pmosHV, nmosHV, nmos, rhigh, rppd and cmim) and our own primitives for the rings, the gate connections and the wiring. It reads the design file, so a change of size redraws it. The cell is 84.3 um by 54.8 um in the layout of commit 8dbaa1a, built in rows from the edge that meets the clamp:
 
 | row | contents |
 |---|---|
@@ -188,7 +188,7 @@ The standby bench is drawn in xschem (xschem/standby.sch) and netlisted by `make
 | fs_hot | 3.0, 1.08 | 0.0195 | 9.38 | 28015 |
 | sf_cold | 3.6, 1.32 | 0.0126 | 7.73 | 20768 |
 
-The limits are 200 nA at 27 C (standby_current, binding) and 2000 nA at 125 C (standby_current_hot, stretch). The worst corner is ff_cold at both temperatures, with the highest supplies and the fast nMOS. The extracted block reads within 5 % of its schematic at tt (0.0118 nA).
+The limits are 200 nA at 27 C (standby_current, binding) and 2000 nA at 125 C (standby_current_hot, stretch). The worst corner is ff_cold at both temperatures, with the highest supplies and the fast nMOS. The extracted block reads within 5 % of its schematic at tt (0.0118 nA, the operating point of the next section).
 
 Over the 20 mismatch samples at tt and 27 C (standby_mismatch), i_vddh_na lies between 0.0117 and 0.0123 nA. Every figure is at least three orders of magnitude under its limit.
 
@@ -198,7 +198,7 @@ i_vddl_na is the gl divider's current, which no row counts. At tt it is 23.50 uA
 
 In standby the current from VDDH runs through two devices that are off. Mp1 has its gate at VDDH through R1 and leaks into mid_p, Mp2 passes that current on to TRIG, and Mn1 sinks it. Mbot has its gate at VSS and leaks from mid_n, and Mtop feeds it from VDDH.
 
-The divider puts gl at 1.2 V × 50 / 51 = 1.176 V. With the process specification's threshold targets (VTPHV10x04, -0.65 V, and VTNHV10x045, 0.70 V, in the SG13G2 Process Specification, section 2), mid_p sits near gl + |Vtp| = 1.83 V, so Mp1 sees 1.47 V, and mid_n sits near VDDL - Vtn = 0.50 V, which is Mbot's Vds. One operating point of a 10 um unit device at each bias gives the current per micron (`fosrail standby`):
+The divider puts gl at 1.2 V × 50 / 51 = 1.176 V. With the process specification's threshold targets (VTPHV10x04, -0.65 V, and VTNHV10x045, 0.70 V, in the SG13G2 Process Specification, section 2), mid_p sits near gl + |Vtp| = 1.83 V, so Mp1 sees 1.47 V, and mid_n sits near VDDL - Vtn = 0.50 V, which is Mbot's Vds. One operating point of a 10 um unit device at each bias gives the current per micron (`fosrail standby`, run on commit c66e16e):
 
 | device | W (um) | \|Vds\| (V) | off current (pA/um) | current (pA) |
 |---|---|---|---|---|
@@ -206,13 +206,13 @@ The divider puts gl at 1.2 V × 50 / 51 = 1.176 V. With the process specificatio
 | Mbot | 300 | 0.500 | 0.0195 | 5.84 |
 | sum | | | | 10.25 |
 
-The sign-off figure at tt in the same CI run is 0.0123 nA, so the estimate reads 0.83 of it. tests/test_standby.py holds the ratio between 0.67 and 1.5 against the extracted figure of the same CI run and against an operating point of the schematic block (11.79 pA, tests/cases/standby_block.sp), which catches a factor of 2 either way. The estimate reads low mainly because mid_n settles at 0.98 V in that operating point of the block, not at 0.50 V: Mtop's bulk is TRIG, near 0 V, so its threshold rises with about 1 V of source-bulk voltage, and mid_n climbs until Mtop passes only Mbot's leakage. mid_p settles at 1.79 V, close to the hand value. Junction leakage from VDDH adds about 0.3 pA at 27 C, most of it Mtop's drain to TRIG, and the models give no gate current at this point.
+The sign-off figure at tt in the same CI run is 0.0123 nA, so the estimate reads 0.83 of it. tests/test_standby.py holds the ratio between 0.67 and 1.5 against the extracted figure of the same CI run and against an operating point of the schematic block, which catches a factor of 2 either way. That operating point (tests/cases/standby_block.sp through fosrail.spice, run on commit c66e16e) gives 11.79 pA, with mid_n at 0.980 V and mid_p at 1.786 V. The estimate reads low mainly because mid_n settles at 0.98 V, not at 0.50 V: Mtop's bulk is TRIG, near 0 V, so its threshold rises with about 1 V of source-bulk voltage, and mid_n climbs until Mtop passes only Mbot's leakage. mid_p settles close to the hand value. The estimate also leaves out the junction leakage of the drains that VDDH reverse-biases, Mtop's drains to TRIG among them.
 
-The process specification's off-current targets (IOFFNHV045 and IOFFPHV04, 10^-12.5 A/um at |Vds| = 3.3 V) sit above the models, which give 0.084 pA/um for the HV nMOS at 10 um by 0.45 um, 3.8 times under the target. An estimate from those targets alone would read about ten times the simulated figure, so the estimate takes its currents per micron from the models.
+The process specification's off-current targets (IOFFNHV045 and IOFFPHV04, 10^-12.5 A/um at |Vds| = 3.3 V) sit above the models, which give 0.0835 pA/um for the HV nMOS at 10 um by 0.45 um and 3.3 V (`standby.off_current_per_um`, run on commit c66e16e), 3.8 times under the target. An estimate from those targets alone would read about ten times the simulated figure, so the estimate takes its currents per micron from the models.
 
 ### The figure's resolution
 
-The tt figure moved between 0.0116 and 0.0124 nA over six sign-off runs of the same layout on 2026-12-22. Each run, Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets, but numbers and orders the nodes of each net's resistor network differently. For a given netlist ngspice gives the same figure every time, and the same to four digits with abstol, reltol or vntol tightened, one at a time, by three decades or more. That points to rounding in the milliohm supply networks, where a few picoamperes are a difference of about 1e-13 V, though we have not shown it directly. The test's band is wide enough for that, and the rows' margins are far wider.
+The tt figure moved between 0.0116 and 0.0124 nA over six sign-off runs in this checkout on 2026-12-22, all on the layout committed as 8dbaa1a. Each run, Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets, but numbers and orders the nodes of each net's resistor network differently. For a given netlist ngspice gives the same figure every time, and the same to four digits with abstol, reltol or vntol tightened, one at a time, by three decades or more. That points to rounding in the milliohm supply networks, where a few picoamperes are a difference of about 1e-13 V, though we have not shown it directly. The test's band is wide enough for that, and the rows' margins are far wider.
 
 ## The second review's cases
 
