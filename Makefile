@@ -22,10 +22,11 @@ TIMED := scripts/timed
 # xschem reads only its last --tcl, so every setting goes into one
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup schematic netlist benches gds klvs signoff wiring pending test substrate-split layout-survivors clean
+.PHONY: all check setup lut schematic netlist benches gds klvs signoff wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
+	@$(TIMED) tables $(MAKE) --no-print-directory lut
 	@$(TIMED) schematic $(MAKE) --no-print-directory schematic
 	@$(TIMED) netlist $(MAKE) --no-print-directory netlist
 	@$(TIMED) benches $(MAKE) --no-print-directory benches
@@ -44,6 +45,14 @@ build/.installed: pyproject.toml
 	@mkdir -p build $(HOME)/.xschem
 	test -x $(PYTHON) || $(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	@touch $@
+
+# Current-density tables of the 3.3 V MOS devices and the passives at every corner of the specification
+LIMITS := signoff/rail_clamp.limits.toml
+lut: build/lut/tables.done
+
+build/lut/tables.done: fosrail/lut.py fosrail/corners.py $(LIMITS) build/.installed
+	$(FOSRAIL) lut --limits $(LIMITS) --out build/lut
 	@touch $@
 
 schematic: setup

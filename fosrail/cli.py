@@ -2,9 +2,10 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from . import design, kit, klvs, passives, schematic, spice, standby, wiring
+from . import corners, design, kit, klvs, lookup, lut, passives, schematic, spice, standby, wiring
 
 
 def _schematic(args):
@@ -14,6 +15,16 @@ def _schematic(args):
 
 def _klvs_check(args):
     print(klvs.check(args.run_dir, args.cell))
+
+
+def _lut(args):
+    kit_name, listed = corners.load(args.limits)
+    chosen = corners.pick(listed, args.corner)
+    devices = [lut.check_device(name) for name in (args.device or lut.DEVICES)]
+    began = time.monotonic()
+    written = lut.build(kit_name, chosen, devices, args.out, jobs=args.jobs)
+    print(f"wrote {len(written)} files to {args.out} in {time.monotonic() - began:.1f} s")
+    print(lookup.passives_table([lookup.load_passives(args.out, corner, kit_name) for corner in chosen]))
 
 
 def _passives(args):
@@ -68,6 +79,14 @@ def main(argv=None):
     command.add_argument("cell")
     command.set_defaults(run=_klvs_check)
 
+    command = commands.add_parser("lut", help="simulate the current-density tables and the passives at each corner")
+    command.add_argument("--limits", default=str(corners.LIMITS), help="the locked limits file that lists the corners")
+    command.add_argument("--corner", action="append", help="one corner of the limits file (default: all)")
+    command.add_argument("--device", action="append", help="sg13_hv_nmos or sg13_hv_pmos (default: both)")
+    command.add_argument("--out", default="build/lut")
+    command.add_argument("--jobs", type=int, help="ngspice runs at a time (default: the cores this process may use)")
+    command.set_defaults(run=_lut)
+
     command = commands.add_parser("passives", help="simulate each resistor and capacitor of the design file alone")
     command.add_argument("--design", default="design/rail_clamp.toml")
     command.set_defaults(run=_passives)
@@ -87,8 +106,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (design.DesignError, kit.KitError, klvs.KlvsError, spice.SpiceError, standby.StandbyError,
-            wiring.WiringError) as error:
+    except (corners.CornerError, design.DesignError, kit.KitError, klvs.KlvsError, lookup.TableError, lut.LutError,
+            spice.SpiceError, standby.StandbyError, wiring.WiringError) as error:
         print(f"fosrail: {error}", file=sys.stderr)
         return 1
 

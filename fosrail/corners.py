@@ -1,0 +1,84 @@
+"""The corners of a locked specification, as its limits file lists them."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit, spice
+
+LIMITS = Path("signoff/rail_clamp.limits.toml")
+
+
+class CornerError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    params: dict = field(default_factory=dict)
+
+    def lib_lines(self):
+        """The .lib lines of the kit's 3.3 V MOS, resistor and capacitor sections for this corner."""
+        return [f".lib cornerMOShv.lib mos_{self.process}", f".lib cornerRES.lib res_{self.res}",
+                f".lib cornerCAP.lib cap_{self.cap}"]
+
+    def record(self):
+        return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp, "res": self.res,
+                "cap": self.cap}
+
+
+def load(path=LIMITS):
+    """The kit and the corners, in the file's order."""
+    path = Path(path)
+    if not path.is_file():
+        raise CornerError(f"{path} not found")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
+
+    try:
+        kit_name = kit.check_kit(table.get("kit"))
+    except kit.KitError as error:
+        raise CornerError(f"{path}: {error}") from None
+
+    entries = table.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise CornerError(f"{path} has no [[corner]]")
+
+    found = {}
+    for number, entry in enumerate(entries, start=1):
+        where = f"{path}, corner {number}"
+        try:
+            corner = Corner(str(entry["name"]), entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry["res"], entry["cap"], dict(entry.get("params", {})))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CornerError(f"{where}: missing or unreadable {error}") from None
+        if corner.process not in spice.MOS_CORNERS:
+            raise CornerError(f"{where}: process {corner.process!r} is not a corner of the kit")
+        for kind, value in (("res", corner.res), ("cap", corner.cap)):
+            if value not in spice.PASSIVE_CORNERS:
+                raise CornerError(f"{where}: {kind} {value!r} is not a corner of the kit")
+        if not (math.isfinite(corner.temp) and -60 <= corner.temp <= 175):
+            raise CornerError(f"{where}: temperature {corner.temp} C is outside the kit's models")
+        if corner.name in found:
+            raise CornerError(f"{where}: corner {corner.name} is listed twice")
+        found[corner.name] = corner
+    return kit_name, found
+
+
+def pick(corners, names):
+    """The named corners, refusing a name that the specification does not list."""
+    if not names:
+        return list(corners.values())
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise CornerError(f"unknown corner {', '.join(unknown)}; the specification lists {', '.join(corners)}")
+    return [corners[name] for name in names]
