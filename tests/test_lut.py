@@ -155,14 +155,14 @@ def test_passives_from_the_same_run(tmp_path, spec):
 
 def test_garbled_or_missing_passive_figure_fails():
     with pytest.raises(lut.LutError, match="does not hold one number"):
-        lut.read_passives((CASES / "lut_passives_garbled.log").read_text(), "case")
-    text = (CASES / "lut_passives_garbled.log").read_text().replace("r_rhigh_5 = 1.65105.e+04\n", "")
+        lut.read_passives((CASES / "lut_passives_garbled.txt").read_text(), "case")
+    text = (CASES / "lut_passives_garbled.txt").read_text().replace("r_rhigh_5 = 1.65105.e+04\n", "")
     with pytest.raises(lut.LutError, match="did not print r_rhigh_5"):
         lut.read_passives(text, "case")
 
 
 def test_negative_passive_figure_fails():
-    text = (CASES / "lut_passives_garbled.log").read_text().replace("1.65105.e+04", "-1.651049e+04")
+    text = (CASES / "lut_passives_garbled.txt").read_text().replace("1.65105.e+04", "-1.651049e+04")
     with pytest.raises(lut.LutError, match="not a positive value"):
         lut.read_passives(text, "case")
 
