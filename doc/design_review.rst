@@ -41,7 +41,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - The bounce current is mostly displacement current through Mp2's drain junction (4.1, 8.0 and 11.9 uA at tt for 50, 100 and 150 um in the design review's decks), which the tables did not hold. Mp2's source falls 5.2 V below its n-well, past the tables' 2 V, Mn1 had no table, and the plan named fs_hot as the weakest corner where ss_hot is (24 against 30 mA).
      - medium
      - The tables add junction capacitance per area and perimeter and extend the pMOS source-bulk axis to 6 V with a one-point test at 3 V. Mn1 is sized by a direct sweep, the worst-corner function picks corners, and ``fosrail size`` ends with schematic-level runs of every bench at all five corners that fail on any miss.
-     - Not built yet. The tables and their one-point test come in step 3. The Mn1 sweep, the worst-corner function and the closing runs come with the sizing in step 7.
+     - The tables are built in CI by ``make lut`` at all five corners, with the drain junction per area, per perimeter and per gate edge, and the pMOS's source-bulk axis to 6 V. ``tests/test_lut_tables.py``, ``test_interpolated_point_against_direct_operating_point``, holds an off-grid point of each device at every corner within 1 % of a direct ngspice operating point, the pMOS's at Vbs = 3 V, and ``test_junction_against_the_kit_values`` holds the junction to the kit's values. The Mn1 sweep, the worst-corner function and the closing runs come with the sizing in step 7 and are not built yet.
 
    * - R6
      - With Mp1 at a quarter width the design review's decks gave 9.1 mA at ss_hot, so the 10 mA crossing never happened and the run was voided, and signoff counts a crash as no catch. t_gate_ns probed the inner net rc, which a layout fault cannot reach unless it is labelled, and the error post script would divide by zero.
@@ -65,7 +65,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - Tables at 25 mV steps and five lengths took 150 s each (25 core-minutes, 3.3 GB as float64), power_on at a 1 ns step took 104 s and 800 MB a run, and high-first about 240 s, in the design review's runs. The first work unit held about four units of work.
      - low
      - Tables at 50 mV and 0.25 V steps with four lengths in float32 (about 270 MB), millisecond benches at 1 us steps away from the edges, standby at other temperatures by direct operating points, and a budget per step within 40 minutes on 8 cores and 55 on 2, measured with taskset. The first unit was cut to the scaffold, the schematics and the stacked clamp's layout with the substrate split.
-     - ``.ci/run`` and the Makefile print the time of every step, and the README, section "Run times", records the CI time on 8 and 2 cores of the run on commit 0e0dba0 on 2026-12-22. The tables (step 3) and benches (steps 5 and 6) whose budgets the fix sets are not built yet.
+     - ``.ci/run`` and the Makefile print the time of every step, and the README, section "Run times", records the CI time on 8 and 2 cores. The tables are built as the fix sets them, 50 mV and 0.25 V steps, four lengths, float32. They take 34 s on 8 cores and 113 s on 2 in the CI runs on commit 3387707, and 362 MB on disk, more than the plan's 270 MB, because each point holds seven values. The millisecond benches of steps 5 and 6 are not built yet.
 
    * - R10
      - With the rings in the first layout's order (row, p+ guard ring on VSS, n-well ring on VDDH) and nBuLay under the n-well ring's hole, the kit's LVS derives one p-well holding both the trigger taps and the guard ring and joins TRIG to VSS. The isolated p-well study would then end in a false 'tool:' row, and in silicon the well would not be isolated.

@@ -12,14 +12,14 @@ The block is one library of three cells, each with an xschem schematic rendered 
 
 The standby bench (xschem/standby.sch) holds the block on its supplies at every corner. In the CI run on commit 8dbaa1a the extracted block drew at most 0.068 nA from VDDH at 27 C (ff_cold), against 200 nA. The design notes give every figure with its run. The other rows have no bench yet.
 
-The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
+The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. The sizing will read the devices from lookup tables: `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos over Vgs, Vds, Vsb and four lengths at each of the five corners of the specification, with the sheet resistance of rhigh and rppd and the MIM capacitance per area and perimeter, and stores them in build/lut. fosrail/lookup.py interpolates in them and refuses a point off the grid or a table of another corner or kit. The design notes, section "Lookup tables", give the grid and the accuracy against direct ngspice runs. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
 
 ## Set-up
 
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds schematics, netlists, testbench decks and layouts from source, runs the kit's KLayout LVS and sign-off
+make          # builds the lookup tables, schematics, netlists, testbench decks and layouts from source, runs the kit's KLayout LVS and sign-off
 make check    # all of the above, then the tests; CI runs this
 ```
 
@@ -39,12 +39,12 @@ signoff/rail_clamp.toml also lists the project's planted faults, each a patch un
 
 ## Run times
 
-.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit a2db260, 2026-12-22. The schematic, netlist and bench steps took a second or less each. Sign-off includes the two plantings of the fault mp1_gate_to_vddh, 17 s of it on either core count.
+.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit 3387707, 2026-12-23. The schematic, netlist and bench steps took a second or less each. Sign-off includes the two plantings of the fault mp1_gate_to_vddh, 18 s of it on 8 cores.
 
-| cores | CI total | set-up (venv) | layout | KLayout LVS | sign-off | wiring | pytest |
-|---|---|---|---|---|---|---|---|
-| 8 (taskset -c 0-7) | 103 s | 22 s | 8 s | 14 s | 27 s | 1 s | 31 s |
-| 2 (taskset -c 0,1) | 106 s | 22 s | 8 s | 13 s | 34 s | 1 s | 27 s |
+| cores | CI total | set-up (venv) | tables | layout | KLayout LVS | sign-off | wiring | pytest |
+|---|---|---|---|---|---|---|---|---|
+| 8 (taskset -c 0-7) | 136 s | 21 s | 34 s | 8 s | 14 s | 25 s | 1 s | 32 s |
+| 2 (taskset -c 0,1) | 234 s | 22 s | 113 s | 8 s | 14 s | 38 s | 2 s | 36 s |
 
 The set-up time depends on how fast PyPI answers.
 
@@ -52,12 +52,12 @@ The set-up time depends on how fast PyPI answers.
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, batch ngspice runs, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits |
+| fosrail/ | the package: design file, corners of the specification, batch ngspice runs, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits |
 | design/ | the design file |
 | xschem/ | schematics rendered by `fosrail schematic` (committed, generated), cell and block symbols, testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
-| studies/ | ngspice decks of studies outside CI, and their runner |
+| studies/ | ngspice decks of studies outside CI and their runner, and the tables' accuracy against direct runs (lut_accuracy.py) |
 | scripts/ | helpers of the Makefile and its studies (substrate-split, layout-survivors) |
 | tests/ | pytest; tests/cases for our own inputs, tests/fixtures for files from elsewhere |
 | doc/ | design notes and the design review table |

@@ -214,6 +214,87 @@ The process specification's off-current targets (IOFFNHV045 and IOFFPHV04, 10^-1
 
 The tt figure moved between 0.0116 and 0.0124 nA over six sign-off runs in this checkout on 2026-12-22, all on the layout committed as 8dbaa1a. Each run, Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets, but numbers and orders the nodes of each net's resistor network differently. For a given netlist ngspice gives the same figure every time, and the same to four digits with abstol, reltol or vntol tightened, one at a time, by three decades or more. That points to rounding in the milliohm supply networks, where a few picoamperes are a difference of about 1e-13 V, though we have not shown it directly. The test's band is wide enough for that, and the rows' margins are far wider.
 
+## Lookup tables
+
+The sizing and the detector model take the devices' behaviour from tables rather than from ngspice runs. `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos at each of the five corners of the specification, at the corner's temperature, and stores one table per device and corner in build/lut/DEVICE_CORNER.npz. The passives of the same corner go into build/lut/passives_CORNER.json. The sizing code reads both through fosrail/lookup.py.
+
+### How the tables are made
+
+Each run is a batch ngspice deck in a folder of its own under build/lut/runs, started by spicelib beside a copy of the kit's .spiceinit. It holds one length of one device. For every source-bulk voltage there is one unit device with its own bulk source, and all of them share the gate and drain sources, so one nested DC sweep of Vds inside Vgs covers a whole length. The deck saves PSP's operating-point values of every unit device and writes them to a binary raw file. Before anything is stored, the reader checks the point count, both sweep voltages at every point, and that every value is finite. A run that exits with an error or logs one fails the whole build, and no table of that build is written. The first run of each corner also holds the unit passives.
+
+The decks set num_threads=1. Without it, ngspice 45 starts OpenMP threads for the model evaluation whatever OMP_NUM_THREADS says: one pMOS run by hand on 2026-12-23 took 6.9 s of wall time and 13.1 s of processor time, and 11.5 s and 11.2 s with the setting. spicelib's own compatibility mode (ngbehavior=kiltpsa) is left out, so the kit's models are read with ngspice's default behaviour, as in the project's other decks.
+
+| axis | sg13_hv_nmos | sg13_hv_pmos |
+|---|---|---|
+| Vgs and Vds | 0 to 7 V in 50 mV | 0 to 7 V in 50 mV |
+| Vsb | 0 to 2 V in 0.25 V | 0 to 6 V in 0.25 V |
+| L (um) | 0.45, 0.605, 0.93, 2.0 | 0.40, 0.545, 0.855, 2.0 |
+| points a corner | 0.72 million | 1.99 million |
+
+The lengths run from the minimum to 2 um, evenly spaced in 1/L. Voltages and values are magnitudes, because PSP reports a pMOS with the signs of an nMOS. An nMOS table is indexed by Vgs, Vds and Vsb, a pMOS table by Vsg, Vsd and Vbs, the n-well standing above the source as Mp2's does once Mp1 turns off. The unit device is one finger of 10 um with its drain and source area (3.4 um2) and perimeter (20.68 um) given explicitly, as the kit's subcircuit draws one finger.
+
+| value | per | from PSP's operating point |
+|---|---|---|
+| id | um of width | ide, the drain terminal current |
+| gm, gds | um of width | gm, gds |
+| cgs, cgd | um of width | cgs + cgsol, cgd + cgdol (intrinsic and overlap) |
+| cgb | um of width | cgb |
+| vth | | vth at the point |
+| cj_area | um2 of drain area | cjdbot |
+| cj_perimeter | um of drain edge away from the gate (PD - W) | cjdsti |
+| cj_gate_edge | um of drain edge along the gate | cjdgat |
+
+PSP gives no operating-point value for the gate-bulk overlap, so cgs + cgd + cgb reads 0.6 % under the AC gate capacitance of the nMOS. gm/Id is the ratio of the gm and id tables at the point, because both are zero at Vds = 0. The three junction values do not depend on the gate, so they are stored on one axis of drain-bulk voltage, 0 to 9 V for the nMOS and 0 to 13 V for the pMOS, each point taken from the unit device of the lowest Vsb that reaches it at Vgs = 0. `drain_junction(vdb, ad, pd, w)` adds them as the kit's PSP instance counts them.
+
+The passives are two rhigh and two rppd resistors of 0.5 um by 5 and 20 um, each with 0.1 V across it, and two square MIM capacitors of 10 and 20 um measured at 1 MHz. The difference of the two resistors gives the sheet resistance per effective square, over the width that counts the kit's offsets (the section "The circuit"), and the shorter one then gives the end resistance. The two squares give the capacitance per area and per perimeter.
+
+### Look-up
+
+`lookup.load(device, corner)` refuses a missing table and a table whose recorded kit, device or corner differs from what is asked for. Given a corner of the specification, the recorded process, supply, temperature and resistor and capacitor corners must all match. The look-up interpolates linearly in Vgs, Vds, Vsb and 1/L. id, gm and gds are interpolated as asinh(x / s), with s = 1e-15 A/um for id and 1e-14 S/um for the conductances, which is logarithmic in weak inversion and linear through zero. A point outside the grid is refused, never extrapolated.
+
+### Accuracy
+
+studies/lut_accuracy.py compares the look-up with one direct operating point of the same device at a point off the grid in every voltage: Vgs 1.23 V, Vds 2.47 V and Vsb 0.6 V for the nMOS, and Vsg 1.87 V, Vsd 3.33 V and Vbs 3.0 V for the pMOS. Run on commit 3387707, in percent (Vth in mV):
+
+| device | corner | W (um) | L (um) | id (%) | gm (%) | gds (%) | cgs (%) | cgd (%) | cgb (%) | Vth (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13_hv_nmos | tt | 10 | 0.45 | -0.24 | -0.22 | -0.20 | -0.01 | +0.00 | +0.04 | -0.41 |
+| sg13_hv_nmos | ss_hot | 10 | 0.45 | -0.24 | -0.21 | -0.19 | -0.01 | +0.01 | +0.06 | -0.48 |
+| sg13_hv_nmos | ff_cold | 10 | 0.45 | -0.21 | -0.20 | -0.19 | -0.02 | +0.01 | +0.04 | -0.38 |
+| sg13_hv_nmos | fs_hot | 10 | 0.45 | -0.15 | -0.15 | -0.11 | -0.00 | +0.00 | +0.04 | -0.50 |
+| sg13_hv_nmos | sf_cold | 10 | 0.45 | -0.34 | -0.29 | -0.29 | -0.02 | +0.01 | +0.03 | -0.37 |
+| sg13_hv_nmos | tt | 10 | 0.5 | +1.62 | -0.44 | -1.07 | +1.93 | -0.02 | +2.13 | -8.77 |
+| sg13_hv_nmos | tt | 15 | 0.45 | +1.82 | +0.66 | +1.21 | -0.03 | -0.03 | -0.17 | -0.50 |
+| sg13_hv_pmos | tt | 10 | 0.4 | -0.28 | -0.17 | -0.16 | -0.02 | +0.00 | +0.03 | -0.00 |
+| sg13_hv_pmos | ss_hot | 10 | 0.4 | -0.29 | -0.19 | -0.18 | -0.04 | +0.01 | +0.04 | +0.00 |
+| sg13_hv_pmos | ff_cold | 10 | 0.4 | -0.23 | -0.13 | -0.12 | -0.01 | +0.00 | +0.02 | -0.00 |
+| sg13_hv_pmos | fs_hot | 10 | 0.4 | -0.25 | -0.15 | -0.14 | -0.03 | +0.01 | +0.03 | +0.00 |
+| sg13_hv_pmos | sf_cold | 10 | 0.4 | -0.28 | -0.16 | -0.15 | -0.02 | +0.00 | +0.02 | -0.00 |
+| sg13_hv_pmos | tt | 10 | 0.45 | +0.34 | -0.39 | -2.63 | +1.85 | -0.19 | +3.06 | -7.32 |
+| sg13_hv_pmos | tt | 25 | 0.4 | +1.66 | +1.65 | +4.29 | +0.19 | -0.28 | +0.64 | -0.18 |
+
+At the tables' own lengths every value lies within 0.35 % at all five corners. Between two lengths the error grows to about 3 % (gds of the pMOS at the first cut's 0.45 um, cgb 3.1 %, Vth 7 to 9 mV), and a finger of another width adds up to 4.3 % (gds at 25 um). The sizing should therefore choose lengths on the grid, or take the lengths' error into its margin.
+
+tests/test_lut_tables.py holds these on every CI run: the off-grid point of both devices at all five corners within 1 % and 10 mV, the pMOS at 0.45 um within 3 % (gds 5 %), the sum of the gate capacitances within 1 % of an AC simulation, gm and gds within 2 % and 10 % of the slopes of id, Vth within 100 mV of the linear extrapolation of id at 50 mV, and the junction within 3 % of the kit's zero-bias values and, for the bottom junction, of its grading at 3.3 V.
+
+### Passives by corner
+
+From `make lut` in the CI run on commit 3387707 (sheet resistance per effective square):
+
+| corner | R and C corner, temperature | rhigh (ohm/sq) | rppd (ohm/sq) | MIM (fF/um2) | MIM (aF/um) |
+|---|---|---|---|---|---|
+| tt | typ, 27 C | 1360.0 | 260.00 | 1.5000 | 40.00 |
+| ss_hot | wcs, 125 C | 1351.1 | 291.86 | 1.6506 | 40.02 |
+| ff_cold | bcs, -40 C | 1186.8 | 231.75 | 1.3497 | 39.99 |
+| fs_hot | bcs, 125 C | 810.7 | 238.80 | 1.3505 | 40.01 |
+| sf_cold | wcs, -40 C | 1978.0 | 283.26 | 1.6496 | 39.99 |
+
+tests/test_lut_tables.py holds every figure against the kit's corner values (cornerRES.lib and cornerCAP.lib) with the models' temperature coefficients about 27 C, within 0.2 % for the sheet resistance and the capacitance per area. The temperature coefficients pull the two resistors apart: rhigh falls by 2300 ppm/K and rppd rises by 170 ppm/K, so from 27 to 125 C the sheet of rhigh drops by 20.5 % and that of rppd rises by 2.0 %. That is the drift of the gl divider of two materials that the power-on and bounce benches will show.
+
+### Run time and size
+
+In the CI runs on commit 3387707 on a clean clone, `make lut` took 34 s on 8 cores (taskset -c 0-7) and 113 s on 2 (taskset -c 0,1), against the plan's budget of 5 minutes on 8 cores. The 40 runs summed to 251 s on 8 cores. The tables take 362 MB in build/lut, more than the plan's estimate of 270 MB, because each point holds seven values. `/usr/bin/time -v fosrail lut` on the same commit gave a peak of 1.06 GB, most of it the finished runs' tables held until each device and corner is complete, and the raw files being read.
+
 ## The second review's cases
 
 A second review of the plan and the specification raised three cases without simulating them. Each case was then run in the shortest simulation that could show it, and all three held. None of the parts they concern is built yet, so each case is kept as a rule for the part that will be built, and the pending row of that part names the rule in its reason.
