@@ -39,7 +39,7 @@ def deck(loaded, mos="tt", res="typ", cap="typ", temp=27.0):
         lines += [f"Vc_{name} c_{name} 0 dc 0 ac 1",
                   f"Xc_{name} c_{name} 0 {capacitor.model} w={side}e-6 l={side}e-6"]
 
-    lines += ["", ".control", "op"]
+    lines += ["", ".control", "set num_threads=1", "op"]
     for name in loaded.resistors:
         lines += [f"let r_{name} = -v(r_{name}) / i(vr_{name})", f"print r_{name}"]
     lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]

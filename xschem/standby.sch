@@ -25,6 +25,7 @@ C {devices/lab_pin.sym} -80 -10 0 0 {name=p4 sig_type=std_logic lab=VDDL}
 C {devices/code_shown.sym} -440 160 0 0 {name=NGSPICE only_toplevel=true
 value="
 .control
+set num_threads=1
 op
 let i_vddh_na = -i(Vvddh) * 1e9
 let i_vddl_na = -i(Vvddl) * 1e9
