@@ -409,7 +409,9 @@ def build(kit_name, corners, devices, out, jobs=None, grid=Grid(), timeout=TIMEO
     devices = [check_device(name) if isinstance(name, str) else name for name in devices]
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    jobs = jobs or cores()
+    jobs = cores() if jobs is None else jobs
+    if jobs < 1:
+        raise LutError(f"{jobs} runs at a time run nothing")
 
     planned = units(corners, devices)
     for unit in planned:

@@ -70,6 +70,11 @@ def test_command_refuses_unknown_corner_and_kit(tmp_path, capsys):
     assert not list(tmp_path.glob("*.npz"))
 
 
+def test_no_runs_at_a_time_fails(tmp_path, capsys):
+    assert cli.main(["lut", "--jobs", "0", "--out", str(tmp_path)]) == 1
+    assert "runs at a time" in capsys.readouterr().err
+
+
 def test_unknown_device_fails():
     with pytest.raises(lut.LutError, match="sg13_lv_nmos"):
         lut.check_device("sg13_lv_nmos")
