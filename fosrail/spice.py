@@ -21,6 +21,13 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
 NUMBER = r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?"
 MEASURE_TAIL = re.compile(rf"^(\S+)(\s+(at|from|to)\s*=\s*{NUMBER})+$", re.I)
 ERROR = re.compile(r"^\s*error\b|error:", re.I)
+# ngspice 45 falls back to a transient operating point when Newton, gmin and source stepping all fail,
+# and reports success; a node that has not settled can then pass a row
+FALLBACK = re.compile(r"transient op started", re.I)
+
+# the diode models (isolbox among them) have tt, ss and ff sections only, so the mixed MOS corners take
+# the typical diodes, as signoff's decks do
+DIODE_CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
 
 class SpiceError(RuntimeError):
@@ -42,6 +49,7 @@ def corner_lines(mos="tt", res="typ", cap="typ"):
         f".lib cornerMOSlv.lib mos_{mos}",
         f".lib cornerRES.lib res_{res}",
         f".lib cornerCAP.lib cap_{cap}",
+        f".lib cornerDIO.lib dio_{DIODE_CORNERS[mos]}",
     ]
 
 
@@ -99,6 +107,9 @@ def run(deck, folder, figures=(), timeout=60.0, name="deck.sp"):
     if result.returncode != 0 or errors:
         reason = f"exit code {result.returncode}" + (f", {errors[0]!r}" if errors else "")
         raise SpiceError(f"ngspice failed on {folder / name} ({reason}); see {log}")
+    if FALLBACK.search(output):
+        raise SpiceError(f"{folder / name}: the operating point did not converge by Newton, gmin or source "
+                         f"stepping, and ngspice fell back to a transient operating point; see {log}")
 
     found = parse_figures(result.stdout)
     if not found:

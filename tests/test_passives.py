@@ -72,6 +72,17 @@ def test_runner_sets_pdk_whatever_the_shell_has(tmp_path, monkeypatch):
     assert run_case("one_figure.sp", tmp_path, ["r1"]) == {"r1": pytest.approx(1000.0)}
 
 
+def test_transient_operating_point_fallback_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="fell back to a transient operating point"):
+        run_case("transient_op_fallback.sp", tmp_path)
+
+
+def test_same_deck_without_the_fallback_passes(tmp_path):
+    text = (CASES / "transient_op_fallback.sp").read_text().replace(" gminsteps=0 srcsteps=0 noopiter", "")
+    figures = spice.run(text, tmp_path / "run", ["v_c"], 30)
+    assert 0 < figures["v_c"] < 0.1
+
+
 def test_garbled_figure_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="1.2.3"):
         run_case("garbled_figure.sp", tmp_path)
@@ -132,7 +143,12 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 def test_corner_lines():
     assert spice.corner_lines("ss", "wcs", "bcs") == [
         ".lib cornerMOShv.lib mos_ss", ".lib cornerMOSlv.lib mos_ss",
-        ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_bcs"]
+        ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_bcs", ".lib cornerDIO.lib dio_ss"]
+
+
+def test_mixed_corners_take_the_typical_diodes():
+    assert spice.corner_lines("sf")[-1] == ".lib cornerDIO.lib dio_tt"
+    assert spice.corner_lines("fs")[-1] == ".lib cornerDIO.lib dio_tt"
 
 
 @pytest.mark.parametrize("corner", [{"mos": "nokit"}, {"res": "nokit"}, {"cap": "nokit"}, {"res": "tt"}])
