@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17) and the finding made while laying out the detector and the block (R18), with the figure that showed it, its fix, and what covers it now or the step of the plan's order of work that will build the cover. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) and the findings of the review of the extracted first cut (R19 to R23), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -23,31 +23,31 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With TRIG held at 0 V on the whole block, the 330 mV, 1 ns bounce charged Mtop's drain junction into the source. The design review's decks gave 21 to 30 uA against the 10 uA row, while the detector alone gave 3 to 9 uA, so no detector sizing could meet the row.
      - medium
      - The trigger-current benches instantiate esd_detector and stnmos_clamp with a 0 V sense source between their TRIG ports, as the paper measured in Fig. 6, and take the positive sense current. rail_clamp has no TRIG port and keeps DRC, LVS, standby and area.
-     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. rail_clamp is laid out with TRIG inside it (``tests/test_layout.py``, ``test_block_holds_one_of_each_cell_and_labels_only_its_ports``), and signoff's drc, lvs, "rc" pex, the standby rows and the area row run on it in CI. The benches with the sense source are not built yet. They come with the ESD ramp in step 5 and the power-on and bounce benches in step 6.
+     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. rail_clamp is laid out with TRIG inside it (``tests/test_layout.py``, ``test_block_holds_one_of_each_cell_and_labels_only_its_ports``), and signoff's drc, lvs, "rc" pex, the standby rows and the area row run on it in CI. The benches with the sense source are not drawn yet, and the pending rows fosrail:bench:esd_ramp, fosrail:bench:power_on and fosrail:bench:bounce keep them open.
 
    * - R3
      - At ff_cold and sf_cold VDD_L is 1.32 V, which is the limit of Mn1. With gl tied to VDD_L as in the paper, the design review's decks read 1.319997 V in power_on, and the bounce lifted gl to 1.337 V through Mp2 (still 1.322 V with R2 at 100 Ohm), so bounce_stress_lv fails.
      - medium
      - gl is biased below VDD_L by R2 and R3 and filtered by Cgl. At 1 kOhm, 50 kOhm and 1 pF the decks gave 1.294 V DC and a 1.304 V peak and cut the bounce current to 3.7 uA. The divider draws from VDD_L only, and the standby bench prints that current. The departure from the paper is explained in the design notes, section "The circuit".
-     - ``tests/test_schematic.py``, ``test_devices_follow_the_plan``, holds R2, R3 and Cgl in the detector's schematic with their nets. The standby bench prints the divider's current as i_vddl_na at every corner (23.50 uA at tt in the CI run on commit 8dbaa1a), and ``tests/test_standby_bench.py``, ``test_standby_supply_currents_at_tt``, holds it within 3 % of VDD_L / (R2 + R3). The stress figures of the power-on and bounce benches come in step 6 and are not built yet.
+     - ``tests/test_schematic.py``, ``test_devices_follow_the_plan``, holds R2, R3 and Cgl in the detector's schematic with their nets. The standby bench prints the divider's current as i_vddl_na at every corner (23.50 uA at tt in the CI run on commit 8dbaa1a), and ``tests/test_standby_bench.py``, ``test_standby_supply_currents_at_tt``, holds it within 3 % of VDD_L / (R2 + R3). The stress rows stay open on the pending rows rail_clamp:spec:power_on_stress_lv and rail_clamp:spec:bounce_stress_lv until the power_on and bounce benches are drawn.
 
    * - R4
      - While Mp1 is on, its gate capacitance (about 0.15 pF at 100 um) sits between rc and VDDH, so the 7 V edge lifts rc to 1.4 to 1.75 V in 10 ns. At R1 of 1.2 MOhm and C of 0.3 pF, where least area pushes, a model that adds it to C read 29 to 44 % high at tt and 31 to 62 % high at fs_hot, and the design review's ngspice decks gave 202 ns of on-time against 327 ns predicted.
      - medium
      - The model treats rc as a capacitive divider on the edge and relaxes it through R1 (C + Cg). The divider form of the hold-time equation stands beside the specification's, and C stays at four times Cg or more until a test at the sized point holds the model within 15 % of ngspice at the two weakest corners.
-     - Not built yet. The detector model, the hold-time equations and their tests against the ESD ramp and hold_time benches come in step 5.
+     - Not built yet. The pending rows fosrail:holdtime, rail_clamp:spec:predicted_on_time and rail_clamp:spec:predicted_trigger_current stay until the detector model and both hold-time equations are held against the esd_ramp and hold_time benches.
 
    * - R5
      - The bounce current is mostly displacement current through Mp2's drain junction (4.1, 8.0 and 11.9 uA at tt for 50, 100 and 150 um in the design review's decks), which the tables did not hold. Mp2's source falls 5.2 V below its n-well, past the tables' 2 V, Mn1 had no table, and the plan named fs_hot as the weakest corner where ss_hot is (24 against 30 mA).
      - medium
      - The tables add junction capacitance per area and perimeter and extend the pMOS source-bulk axis to 6 V with a one-point test at 3 V. Mn1 is sized by a direct sweep, the worst-corner function picks corners, and ``fosrail size`` ends with schematic-level runs of every bench at all five corners that fail on any miss.
-     - The tables are built in CI by ``make lut`` at all five corners, with the drain junction per area, per perimeter and per gate edge, and the pMOS's source-bulk axis to 6 V. ``tests/test_lut_tables.py``, ``test_interpolated_point_against_direct_operating_point``, holds an off-grid point of each device at every corner within 1 % of a direct ngspice operating point, the pMOS's at Vbs = 3 V, and ``test_junction_against_the_kit_values`` holds the junction to the kit's values. The Mn1 sweep, the worst-corner function and the closing runs come with the sizing in step 7 and are not built yet.
+     - The tables are built in CI by ``make lut`` at all five corners, with the drain junction per area, per perimeter and per gate edge, and the pMOS's source-bulk axis to 6 V. ``tests/test_lut_tables.py``, ``test_interpolated_point_against_direct_operating_point``, holds an off-grid point of each device at every corner within 1 % of a direct ngspice operating point, the pMOS's at Vbs = 3 V, and ``test_junction_against_the_kit_values`` holds the junction to the kit's values. The Mn1 sweep, the worst-corner function and the closing runs are not built yet, and the pending rows fosrail:sizing:rail_clamp and fosrail:fault:worst_case_swap keep them open.
 
    * - R6
      - With Mp1 at a quarter width the design review's decks gave 9.1 mA at ss_hot, so the 10 mA crossing never happened and the run was voided, and signoff counts a crash as no catch. t_gate_ns probed the inner net rc, which a layout fault cannot reach unless it is labelled, and the error post script would divide by zero.
      - medium
      - The crossing measures are listed under may_fail, and t_on_ns reads 0 for a peak under 10 mA and the window length for a current that never falls back. t_gate_ns moves to a hold_time bench that no fault uses, probed nets are labelled on metal, and the post script prints a failing 100 % for a missing figure.
-     - ``tests/test_layout.py``, ``test_ports_and_probes_are_labelled_on_metal`` and ``test_detector_ports_and_probes_are_labelled_on_metal``, hold the clamp's probes gtop and mid_n and the detector's rc, gl and mid_p on metal. The benches, the post script and the tests of a current that never crosses and one that never falls back come in step 5 and are not built yet.
+     - ``tests/test_layout.py``, ``test_ports_and_probes_are_labelled_on_metal`` and ``test_detector_ports_and_probes_are_labelled_on_metal``, hold the clamp's probes gtop and mid_n and the detector's rc, gl and mid_p on metal. The benches, the post script and the tests of a current that never crosses and one that never falls back are not built yet, and the pending rows fosrail:bench:esd_ramp, fosrail:bench:hold_time, rail_clamp:spec:trigger_current and rail_clamp:spec:on_time keep them open.
 
    * - R7
      - The kit's sg13g2.lvs logs that the netlists don't match and returns normally, and run_lvs.py then exits 0. A target that trusted the exit code would pass the mp1_gate_to_vddh short.
@@ -59,13 +59,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - ``make views`` wrote ``lef/*.lef``, the committed path, before ``[[rebuilt]]`` compared ``lef/rail_clamp.lef`` with itself, so a stale LEF would never fail.
      - high
      - The LEF is written to ``build/lef``, the library's lef points at the committed ``lef/rail_clamp.lef``, and ``[[rebuilt]]`` compares ``lef/*.lef`` with ``build/lef/*.lef``.
-     - ``signoff/rail_clamp.toml`` names the committed ``lef/rail_clamp.lef`` for the block and compares ``lef/*.lef`` with ``build/lef/*.lef``. Both items stay open on the pending rows rail_clamp:lef and rail_clamp:rebuilt, because the LEF writer of step 9 is not built yet.
+     - ``signoff/rail_clamp.toml`` names the committed ``lef/rail_clamp.lef`` for the block and compares ``lef/*.lef`` with ``build/lef/*.lef``. Both items stay open on the pending rows rail_clamp:lef and rail_clamp:rebuilt, because no LEF is written yet.
 
    * - R9
      - Tables at 25 mV steps and five lengths took 150 s each (25 core-minutes, 3.3 GB as float64), power_on at a 1 ns step took 104 s and 800 MB a run, and high-first about 240 s, in the design review's runs. The first work unit held about four units of work.
      - low
      - Tables at 50 mV and 0.25 V steps with four lengths in float32 (about 270 MB), millisecond benches at 1 us steps away from the edges, standby at other temperatures by direct operating points, and a budget per step within 40 minutes on 8 cores and 55 on 2, measured with taskset. The first unit was cut to the scaffold, the schematics and the stacked clamp's layout with the substrate split.
-     - ``.ci/run`` and the Makefile print the time of every step, and the README, section "Run times", records the CI time on 8 and 2 cores. The tables are built as the fix sets them, 50 mV and 0.25 V steps, four lengths, float32. They take 34 s on 8 cores and 113 s on 2 in the CI runs on commit 3387707, and 362 MB on disk, more than the plan's 270 MB, because each point holds seven values. The millisecond benches of steps 5 and 6 are not built yet.
+     - ``.ci/run`` and the Makefile print the time of every step, and the README, section "Run times", records the CI time on 8 and 2 cores. The tables are built as the fix sets them, 50 mV and 0.25 V steps, four lengths, float32. Their run time and size are in the design notes, section "Run time and size". The millisecond benches are not drawn yet (fosrail:bench:power_on and fosrail:bench:power_on_high_first).
 
    * - R10
      - With the rings in the first layout's order (row, p+ guard ring on VSS, n-well ring on VDDH) and nBuLay under the n-well ring's hole, the kit's LVS derives one p-well holding both the trigger taps and the guard ring and joins TRIG to VSS. The isolated p-well study would then end in a false 'tool:' row, and in silicon the well would not be isolated.
@@ -77,37 +77,37 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - Nothing in the model depends on Cgl, which costs about 670 um2 at 1 pF, so least-area sizing would remove it. With one material at a ratio of 0.93, the design review's decks put gl's bounce peak at sf_cold at 1.241 V with 1 pF, 1.278 V with 0.1 pF and 1.295 V with 6 fF, so the tool would ship 1.9 % of margin while the design file states 5 %.
      - medium
      - Cgl and the divider's ratio stay inputs until the model holds gl's coupled step, the closing runs hold every row to the stated margin, and the ratio stays between about 0.901 and 0.94.
-     - Not built yet. The gl divider of one material and the bounce prediction come in step 6, and the closing runs that hold every row to the design file's margin in step 7.
+     - Not built yet. The pending rows rail_clamp:spec:bounce_stress_lv and fosrail:sizing:rail_clamp keep the gl divider of one material, the bounce prediction and the closing runs that hold every row to the design file's margin open.
 
    * - R12
      - Patches of ``design/rail_clamp.toml`` carry the first cut's lines in their hunks, so the first re-sizing makes them fail to apply, and a fault that cannot be planted fails CI.
      - medium
      - The faults on Mp1's width and R1 patch the code that reads the design file, and the sizing step is done only when every fault patch applies.
-     - Not built yet. The faults mp1_quarter_width and r1_five_percent are planted in step 5, and the sizing of step 7 counts as done only when every fault patch applies.
+     - Not built yet. The pending rows fosrail:fault:mp1_quarter_width and fosrail:fault:r1_five_percent stay until both faults are planted, and fosrail:sizing:rail_clamp until the sizing runs with every fault patch applying.
 
    * - R13
      - A sweep of all eleven sized variables at three values each is 177,147 ramp runs, about 12 hours on 8 cores.
      - low
      - The benchmark sweeps a slice outside CI (Mp1's width, Mp2's width and R1 at 8 values each, 512 runs, about 2 minutes on 8 cores) and compares it with the tables' sizing of the same slice.
-     - Not built yet. The plan's order of work gives the benchmark no step of its own, and it needs the least-area sizing of step 7.
+     - Not built yet. The benchmark needs the least-area sizing, which the pending row fosrail:sizing:rail_clamp keeps open. A benchmark is not a row of the specification, so it has no pending row of its own.
 
    * - Case 1
      - With the clamp side of the sense source free, most of what the detector pushes into TRIG can leave through Mn1 instead of the sense source. In the bounce at tt (``python3 studies/run.py studies/free_trigger_node.sp`` on commit bb7feb8 on 2026-12-22), a fault current of 100 uA into TRIG left the largest sense current at 6.52 uA against the 10 uA row, while the node held at 0 V showed 104.0 uA.
      - high
      - The power_on and bounce benches measure itrig_max_ua with the clamp side of TRIG held at 0 V, and keep the free-node runs for v_trig_max_mv and the stress figures.
-     - Not built yet. The power_on and bounce benches come in step 6, and until then the pending row rail_clamp:spec carries the rule in its reason. The study is in the design notes, section "The second review's cases".
+     - Not built yet. The pending rows rail_clamp:spec:power_on_current and rail_clamp:spec:bounce_current carry the rule in their reasons until the power_on and bounce benches are drawn. The study is in the design notes, section "The second review's cases".
 
    * - Case 2
      - No row limits the current that the gl divider draws from VDD_L or how far below VDD_L it sets gl. In ``python3 studies/run.py studies/gl_divider.sp`` on commit bb7feb8 on 2026-12-22, cutting R3 from 50 kOhm to 1 kOhm raised the VDD_L current at tt from 21.5 uA to 606 uA and cut Mn1's pull-down at 0.1 V from 2.83 mA to 0.30 mA, and no row noticed.
      - high
-     - Sizing keeps R2 + R3 at 51 kOhm or more and gl at 90 % of VDD_L or more in standby at every corner, and the closing runs hold both again. The first cut meets both (gl is 97 % of VDD_L at fs_hot, its lowest).
-     - Not built yet. The sizing and its closing runs come in step 7, and until then the pending row fosrail:sizing:rail_clamp carries the rule in its reason. The study is in the design notes, section "The second review's cases".
+     - A rule on R2 + R3 and on gl for the sizing and its closing runs, given in the design notes, section "The second review's cases".
+     - Not built yet. The pending row fosrail:sizing:rail_clamp points to the rule in its reason. The study is in the design notes, section "The second review's cases".
 
    * - Case 3
      - A divider of VDD_H into a Schmitt trigger of 3.3 V devices trips where the divided voltage reaches an nMOS threshold, which moves with temperature and process. Scaled to trip at 2.75 V at tt (``python3 studies/run.py studies/por_threshold.sp`` on commit bb7feb8 on 2026-12-22), the rising threshold runs from 2.18 V at fs_hot to 3.10 V at sf_cold, a spread of 0.92 V against the window of 0.40 V (2.55 to 2.95 V).
      - medium
      - Resizing cannot mend this. The divided VDD_H is compared with a temperature-compensated reference built from the kit's bipolar devices (VBE plus a scaled delta-VBE) within the 2 uA quiescent limit, and the hysteresis is made in the comparator.
-     - Not built yet. The power-on reset comes in step 10, and until then the pending row por:* carries the rule in its reason. The study is in the design notes, section "The second review's cases".
+     - Not built yet. The pending rows por:* and fosrail:sizing:por keep the power-on reset open, and por:* carries the rule in its reason. The study is in the design notes, section "The second review's cases".
 
    * - R14
      - A review of the landed clamp: with parasitics = "rc", Magic's resistance extraction of the marker layout joined TRIG and VSS through resistors of 0.05 and 0.64 Ohm, lvs reported that Magic changed the circuit, and no netlist was written, so no bench could run on resistance.
@@ -128,13 +128,43 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - ``make wiring`` in CI prints the resistance from each port to the nearest and farthest finger, and ``tests/test_wiring.py``, ``test_supply_spread_against_hand_count``, holds the VDDH spread to a count of squares. ``tests/test_layout.py``, ``test_supply_pins_run_along_the_whole_row``.
 
    * - R17
-     - A review of the landed clamp: a seeded draw of 20 single-shape changes to the clamp's GDS, run through signoff's drc and lvs, caught 5. A drain's SalBlock removed, all of them, one trigger tap or its pSD removed, and one side of the guard ring removed all pass every check.
+     - A review of the landed clamp ran a layout probe, a seeded draw of 20 single-shape changes to the clamp's GDS, each run through signoff's drc and lvs. It found five changes that pass every check: a drain's SalBlock removed, every SalBlock removed, one trigger tap removed, a trigger tap's pSD removed, and one side of the guard ring removed. The probe's drawing script is kept outside the repository, so only the replanting of those five is here.
      - medium
-     - None yet. The layout check of step 8 (guard ring, drain ballast, trigger taps) will catch them.
-     - Not covered. Each stands on signoff/pending under fosrail:layout_check. ``make layout-survivors``, outside CI, replants the five in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the KLayout LVS still pass every one.
+     - None yet. A layout check of our own (guard ring, drain ballast, trigger taps) must catch them.
+     - Not covered. Each stands on signoff/pending as a fosrail:layout_check row, beside fosrail:guard_ring. ``make layout-survivors``, outside CI, replants the five in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the KLayout LVS still pass every one.
 
    * - R18
      - The block's standby figure at tt moved between 0.0116 and 0.0124 nA over six sign-off runs in this checkout on 2026-12-22, all on the layout committed as 8dbaa1a. Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets each run but orders each net's network differently, and ngspice gives each netlist its own figure to four digits.
      - medium
      - None needed for the rows, which hold by three orders of magnitude or more. A comparison with the figure must allow a few per cent. The design notes, section "The figure's resolution", record it.
      - ``tests/test_standby.py``, ``test_estimate_against_extracted_signoff_figure``, holds the hand estimate within a factor of 1.5 of each CI run's figure, wide enough for the spread and narrow enough for a factor of 2.
+
+   * - R19
+     - A third simulation ran every bench of the first cut on the landed cells extracted with resistance and capacitance (the CI build of commit 8c6d89c, five corners) beside the schematic netlists. At ss_hot the held bounce current was 4.42 uA on the schematic and 9.05 uA on the "rc" netlist, against the 10 uA row. TRIG's wiring in the detector has 17 fF to mid_p, 4 fF to gl and 3.5 fF to VDDH, and with those capacitors deleted the figure returned to 4.3 uA. A sizing that closes at schematic level would report 55 % of margin on a row that holds by 9.5 %.
+     - high
+     - The floorplan routes TRIG away from mid_p and VDDH and shields it with VSS where it must pass them, and the design file carries an extraction allowance for each row, measured from each sign-off run, which the sizing's margins include.
+     - Not built yet. The pending rows rail_clamp:spec:bounce_current and fosrail:bench:bounce keep the bounce row open, and fosrail:sizing:rail_clamp keeps the extraction allowance open.
+
+   * - R20
+     - The isolated p-well is the kit's isolbox device, which neither extractor writes (the kit's KLayout LVS needs its recognition marker, and Magic has no such device). At the first cut's n-well ring (75.5 by 21 um outside) it is 0.79 pF from TRIG to VDDH at 3.3 V and 27 C and draws 1.7 nA from VDDH to the substrate at 3.6 V and 125 C, so the standby, power-on and bounce benches left out a junction that moves with VDDH. Drawing it into the schematic would break signoff's lvs. Sized from the well's own box (73 by 18 um) the model read 16 % low, because it takes the outer box of the isolation.
+     - medium
+     - Every bench that holds the clamp adds the kit's isolbox between TRIG, VDDH and VSS, sized by one function from the outer edge of the drawn n-well ring.
+     - @R20_COVER@
+
+   * - R21
+     - The block is 6997 um2, and the detector takes 4618 um2 of it, mostly C and Cgl beside the clamp with empty space round them. The kit's own I/O clamp spends 5903 um2 on its clamp parts. The MIM lies above everything the clamp draws, and no rule of the kit's deck keeps it off active or thick-oxide devices. A first draft of the floorplan kept the pins for abutment in the pad ring, but the kit's ring cells carry their buses on Metal3 to TopMetal2 across every cell, where the plates would lie.
+     - low
+     - C and Cgl stand over the clamp's row on a Metal5 plate at VSS, the detector's devices stand in a short row beside it, the area model counts the block's outline, and the block is placed inside the pad ring on its core side with the LEF blocking the plates' layers.
+     - Not built yet. The area row is a stretch row and is met (design notes, section "The block"). The area model on the block's outline belongs to the sizing, which the pending row fosrail:sizing:rail_clamp keeps open, and the LEF to rail_clamp:lef.
+
+   * - R22
+     - Three checks could not fail. ``make`` rendered the cell schematics into the committed xschem/ folder before pytest ran, so the staleness test compared two fresh renders. ``corners.Corner.lib_lines`` left out cornerMOSlv.lib, so a deck with Mn1 written through it had no model for Mn1, beside two other ngspice runners. And when an operating point fails Newton, gmin and source stepping, ngspice 45 falls back to a transient operating point and reports success: the standby bench on the "rc" netlist at sf_cold and -40 C printed -27.7 uA that way, and signoff only notes the fallback and judges the figure.
+     - high
+     - The build renders into build/xschem and never over the committed sheets, and CI fails when it leaves xschem/ changed. One ngspice runner with one writer of the .lib lines, which fails on the fallback and names the run. The standby bench converges without the fallback at every corner and temperature on the schematic and "rc" netlists.
+     - @R22_COVER@
+
+   * - R23
+     - A second layout probe (a seeded draw of 20 changes on the flattened detector, and directed cases) found three changes that pass signoff's drc and lvs and the kit's KLayout LVS: the left side of the detector's p+ ring round Mn1 and Mn2 removed, the left side of its n+ ring round Mp1 and Mp2 removed, and C's TopMetal1 plate removed inside the kit's capacitor cell, which leaves 840 of its 841 Vmim landing on nothing. A layout check that took ring widths and SalBlock offsets from the layout scripts' constants would pass when a fault changes one of them (SALBLOCK_GAP = 0.5 draws no ballast at all).
+     - high
+     - A layout check of our own covers every ring of every cell, the drains' SalBlock, the trigger taps, nBuLay and every Vmim under TopMetal1, with minima of its own stated once in the design notes. Each probe survivor becomes a fixed fault that the check must catch.
+     - Not built yet. The three changes stand on signoff/pending as fosrail:layout_check rows beside the clamp's five, and the check itself as fosrail:guard_ring.
