@@ -24,11 +24,6 @@ class Corner:
     cap: str
     params: dict = field(default_factory=dict)
 
-    def lib_lines(self):
-        """The .lib lines of the kit's 3.3 V MOS, resistor and capacitor sections for this corner."""
-        return [f".lib cornerMOShv.lib mos_{self.process}", f".lib cornerRES.lib res_{self.res}",
-                f".lib cornerCAP.lib cap_{self.cap}"]
-
     def record(self):
         return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp, "res": self.res,
                 "cap": self.cap}

@@ -1,6 +1,6 @@
 """Current-density tables of the kit's 3.3 V MOS devices, and the passives, at the specification's corners.
 
-Each run is one batch ngspice deck in a folder of its own, run by spicelib: one length of one device, with a
+Each run is one batch ngspice deck in a folder of its own, run by fosrail.spice: one length of one device, with a
 unit device for every source-bulk voltage on common gate and drain sources, in one nested DC sweep of Vds
 and Vgs that saves the devices' operating-point values. The first run of each corner also measures unit
 resistors and MIM capacitors. The raw files are checked against the grid and stored as float32 tables,
@@ -10,15 +10,12 @@ one file per device and corner.
 import json
 import math
 import os
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import __version__, design, kit, spice
 
@@ -150,8 +147,8 @@ def deck(unit, grid):
     device, corner = unit.device, unit.corner
     sign = device.polarity
     lines = [f"* fosrail lut: {device.name} at {corner.name}, l = {unit.l_um:g} um, one unit device a "
-             "source-bulk voltage", *corner.lib_lines(), f".temp {corner.temp:g}", "",
-             "Vd d 0 0", "Vg g 0 0"]
+             "source-bulk voltage", *spice.corner_lines(corner.process, corner.res, corner.cap),
+             f".temp {corner.temp:g}", "", "Vd d 0 0", "Vg g 0 0"]
 
     # an nMOS's bulk sits below its source, a pMOS's n-well above it
     saves = ["v(d)", "v(g)"]
@@ -171,82 +168,6 @@ def deck(unit, grid):
     return "\n".join([*lines, "", ".control", *control, ".endc", ".end", ""])
 
 
-class KitNgspice(NGspiceSimulator):
-    """ngspice with the kit's own behaviour settings: spicelib's compatibility mode is left out."""
-    _compatibility_mode = None
-
-
-def run_deck(text, folder, timeout=TIMEOUT_S):
-    """Run one deck in its own folder beside a copy of the kit's .spiceinit; returns the log's text."""
-    if shutil.which("ngspice") is None:
-        raise LutError("ngspice is not on PATH")
-    spiceinit = spice.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise LutError(f"the kit's {spiceinit} is missing")
-
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    netlist = folder / "lut.sp"
-    netlist.write_text(text)
-
-    # spicelib passes this process's environment on, and the kit's .spiceinit builds its model paths from PDK
-    os.environ["PDK"] = spice.PDK
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-    try:
-        code = KitNgspice.run(netlist.resolve(), timeout=timeout, cwd=folder.resolve(), exe_log=True)
-    except Exception as error:
-        raise LutError(f"ngspice did not finish {netlist}: {error}") from None
-
-    log = netlist.with_suffix(".log")
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    console = netlist.with_suffix(".exe.log")
-    text += console.read_text(errors="replace") if console.is_file() else ""
-    errors = [line.strip() for line in text.splitlines() if spice.ERROR.search(line)]
-    if code != 0 or errors:
-        reason = f"exit code {code}" + (f", {errors[0]!r}" if errors else "")
-        raise LutError(f"ngspice failed on {netlist} ({reason}); see {log}")
-    return text
-
-
-def read_raw(path, names, points):
-    """Vectors of a binary ngspice raw file by name, each of exactly points finite values, and the
-    simulator's name and build as the file gives them."""
-    path = Path(path)
-    if not path.is_file():
-        raise LutError(f"{path} was not written")
-    try:
-        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
-        stored = {_bare(name): name for name in raw.get_trace_names()}
-        vectors = {}
-        for name in names:
-            if name.lower() not in stored:
-                raise LutError(f"{path} has no vector {name}")
-            vectors[name] = np.asarray(raw.get_trace(stored[name.lower()]).get_wave(0), dtype=np.float64)
-        command = str(raw.get_raw_property("Command"))
-    except LutError:
-        raise
-    except Exception as error:
-        raise LutError(f"{path} cannot be read: {error}") from None
-
-    for name, values in vectors.items():
-        if values.shape != (points,):
-            raise LutError(f"{path}: {name} holds {values.size} points, not the grid's {points}")
-        if not np.all(np.isfinite(values)):
-            raise LutError(f"{path}: {name} holds a value that is not finite")
-    return vectors, command
-
-
-def _bare(name):
-    """A raw file's vector name without the v( ) or i( ) that ngspice wraps round a device value."""
-    name = name.lower()
-    if name[:2] in ("v(", "i(") and name.endswith(")") and name[2] == "@":
-        return name[2:-1]
-    return name
-
-
 def _check_sweep(vectors, grid, device, where):
     sign = device.polarity
     voltages = grid.voltages
@@ -263,7 +184,10 @@ def read_unit(unit, grid, folder):
     count = grid.voltages.size
     vsb = grid.vsb(device)
     names = ["v(d)", "v(g)"] + [opvar(device, index, value) for index in range(vsb.size) for value in SAVED]
-    vectors, command = read_raw(Path(folder) / "sweep.raw", names, count * count)
+    try:
+        vectors, command = spice.read_raw(Path(folder) / "sweep.raw", names, count * count)
+    except spice.SpiceError as error:
+        raise LutError(str(error)) from None
     _check_sweep(vectors, grid, device, folder)
 
     def stack(value):
@@ -302,13 +226,9 @@ def junction_tables(junction, grid, device):
     return vdb, tables
 
 
-def read_passives(log_text, where):
-    # ngspice's log has lines of its own in the "name = value" form, so only the printed names are read
-    wanted = set(passive_names())
-    lines = [line for line in log_text.splitlines()
-             if (match := spice.FIGURE.match(line)) and match.group(1).lower() in wanted]
+def read_passives(output, where):
     try:
-        figures = spice.parse_figures("\n".join(lines))
+        figures = spice.parse_figures(output)
     except spice.SpiceError as error:
         raise LutError(f"{where}: {error}") from None
     missing = [name for name in passive_names() if name not in figures]
@@ -342,34 +262,47 @@ def read_passives(log_text, where):
 
 def _run(unit, grid, folder, timeout):
     began = time.monotonic()
-    log = run_deck(deck(unit, grid), folder, timeout)
+    try:
+        output = spice.execute(deck(unit, grid), folder, timeout, name="lut.sp").output
+    except spice.SpiceError as error:
+        raise LutError(str(error)) from None
     tables, junction, command = read_unit(unit, grid, folder)
-    passives = read_passives(log, folder) if unit.passives else None
+    passives = read_passives(output, folder) if unit.passives else None
     # a raw file of the full grid is up to 50 MB, and the tables hold all of it
     (Path(folder) / "sweep.raw").unlink()
     return tables, junction, passives, command, time.monotonic() - began
 
 
-def operating_point(device, corner, folder, vgs, vds, vsb, l_um, ac=False, w_um=FINGER_W_UM, timeout=60.0):
-    """The per-width values of a one-finger device (by default the unit device) at one point, from one direct ngspice run, with the current
-    taken from the drain source's terminal current and, with ac, the whole gate capacitance from the AC gate
-    current at 1 MHz, which holds the gate-bulk overlap that no operating-point value gives."""
+POINT_VALUES = ("gm", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "vth")
+
+
+def point_deck(device, corner, vgs, vds, vsb, l_um, ac=False, w_um=FINGER_W_UM):
     sign = device.polarity
     gate = f"dc {sign * vgs:g} ac 1" if ac else f"{sign * vgs:g}"
-    lines = [f"* {device.name} at {corner.name}: one operating point", *corner.lib_lines(), f".temp {corner.temp:g}",
+    lines = [f"* {device.name} at {corner.name}: one operating point",
+             *spice.corner_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}",
              f"Vd d 0 {sign * vds:g}", f"Vg g 0 {gate}", f"Vb b 0 {-sign * vsb:g}",
              instance(device, "m0", "d", "g", "0", "b", l_um, w_um), ".control", "set num_threads=1", "op",
              f"let x_id = {-sign} * i(vd)", "print x_id"]
-    for value in ("gm", "gds", "cgs", "cgsol", "cgd", "cgdol", "cgb", "vth"):
+    for value in POINT_VALUES:
         lines += [f"let x_{value} = {opvar(device, 0, value)}", f"print x_{value}"]
     if ac:
         lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
                   f"let x_cgg = imag(-i(vg)) / (2 * pi * {AC_FREQUENCY:g})", "print x_cgg"]
-    lines += [".endc", ".end", ""]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def operating_point(device, corner, folder, vgs, vds, vsb, l_um, ac=False, w_um=FINGER_W_UM, timeout=60.0):
+    """The per-width values of a one-finger device (by default the unit device) at one point, from one direct
+    ngspice run, with the current taken from the drain source's terminal current and, with ac, the whole gate
+    capacitance from the AC gate current at 1 MHz, which holds the gate-bulk overlap that no operating-point
+    value gives."""
+    names = ["x_id", *(f"x_{value}" for value in POINT_VALUES), *(["x_cgg"] if ac else [])]
     try:
-        found = {name[2:]: value for name, value in spice.run("\n".join(lines), folder, timeout=timeout).items()}
+        figures = spice.run(point_deck(device, corner, vgs, vds, vsb, l_um, ac, w_um), folder, names, timeout)
     except spice.SpiceError as error:
         raise LutError(str(error)) from None
+    found = {name[2:]: value for name, value in figures.items()}
 
     width = w_um
     result = {"id": found["id"] / width, "gm": found["gm"] / width, "gds": found["gds"] / width,

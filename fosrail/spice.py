@@ -1,8 +1,9 @@
-"""Batch ngspice runs on the kit's models.
+"""Batch ngspice runs on the kit's models, the one way fosrail runs ngspice.
 
-Each run writes its deck into a folder of its own beside a copy of the kit's .spiceinit, which loads the
-OSDI models, and runs ngspice -b there. The figures come from the lines the deck prints as "name = number";
-any sign of a failed run raises SpiceError instead.
+Each run empties a folder of its own, writes its deck there beside a copy of the kit's .spiceinit, which
+loads the OSDI models, and runs ngspice -b with the kit named in the child's environment. The figures come
+from the lines the deck prints as "name = number", and vectors from a binary raw file that the deck writes.
+Any sign of a failed run raises SpiceError instead.
 """
 
 import math
@@ -10,7 +11,10 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 PDK = "ihp-sg13g2"
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -29,9 +33,19 @@ FALLBACK = re.compile(r"transient op started", re.I)
 # the typical diodes, as signoff's decks do
 DIODE_CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
+LOG = "ngspice.out"
+
 
 class SpiceError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Run:
+    folder: Path
+    deck: Path
+    log: Path
+    output: str
 
 
 def kit_root():
@@ -39,7 +53,7 @@ def kit_root():
 
 
 def corner_lines(mos="tt", res="typ", cap="typ"):
-    """The .lib lines of the kit's corner files for one corner."""
+    """The .lib lines of the kit's corner files for one corner, as every deck of fosrail loads them."""
     for kind, corner, allowed in (("MOS", mos, MOS_CORNERS), ("resistor", res, PASSIVE_CORNERS),
                                   ("capacitor", cap, PASSIVE_CORNERS)):
         if corner not in allowed:
@@ -53,8 +67,9 @@ def corner_lines(mos="tt", res="typ", cap="typ"):
     ]
 
 
-def parse_figures(text):
-    figures = {}
+def figure_lines(text):
+    """Every "name = number" line of text in order, as (lower-case name, number)."""
+    found = []
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
@@ -69,35 +84,47 @@ def parse_figures(text):
             raise SpiceError(f"figure line {line.strip()!r} does not hold one number") from None
         if not math.isfinite(number):
             raise SpiceError(f"figure line {line.strip()!r} is not a finite number")
+        found.append((name, number))
+    return found
+
+
+def parse_figures(text):
+    figures = {}
+    for name, number in figure_lines(text):
         if name in figures:
             raise SpiceError(f"figure {name} is printed twice")
         figures[name] = number
     return figures
 
 
-def run(deck, folder, figures=(), timeout=60.0, name="deck.sp"):
-    """Run the deck text with ngspice in folder and return its figures by lower-case name."""
+def execute(deck, folder, timeout=60.0, name="deck.sp"):
+    """Run the deck text with ngspice in folder, which is emptied first, and keep the console in its log."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
-    spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    root = kit_root()
+    spiceinit = root / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise SpiceError(f"the kit's {spiceinit} is missing")
 
+    # a stale raw file must not pass for this run's, and a hard-linked file must not be written through
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    if folder.resolve() in (Path.cwd(), *Path.cwd().parents):
+        raise SpiceError(f"{folder} holds the working folder, so it cannot be a run folder")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / name).write_text(deck)
-    log = folder / "ngspice.out"
-    log.unlink(missing_ok=True)
+    path = folder / name
+    path.write_text(deck)
+    log = folder / LOG
 
-    # PDK is forced because the kit's .spiceinit builds its model paths from it
-    env = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
-    env.setdefault("PDK_ROOT", "/opt/pdk")
+    # the kit's .spiceinit builds its model paths from PDK, which the shell may name otherwise
+    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=env, capture_output=True, text=True,
                                 timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"{folder / name} ran over its time-out of {timeout} s") from None
+        raise SpiceError(f"{path} ran over its time-out of {timeout} s") from None
     except OSError as error:
         raise SpiceError(f"ngspice could not start: {error}") from None
     output = result.stdout + result.stderr
@@ -106,15 +133,79 @@ def run(deck, folder, figures=(), timeout=60.0, name="deck.sp"):
     errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
     if result.returncode != 0 or errors:
         reason = f"exit code {result.returncode}" + (f", {errors[0]!r}" if errors else "")
-        raise SpiceError(f"ngspice failed on {folder / name} ({reason}); see {log}")
+        raise SpiceError(f"ngspice failed on {path} ({reason}); see {log}")
     if FALLBACK.search(output):
-        raise SpiceError(f"{folder / name}: the operating point did not converge by Newton, gmin or source "
+        raise SpiceError(f"{path}: the operating point did not converge by Newton, gmin or source "
                          f"stepping, and ngspice fell back to a transient operating point; see {log}")
+    return Run(folder, path, log, result.stdout)
 
-    found = parse_figures(result.stdout)
+
+def run(deck, folder, figures=(), timeout=60.0, name="deck.sp"):
+    """Run the deck text and return its figures by lower-case name, refusing a run that prints none of them."""
+    done = execute(deck, folder, timeout, name)
+    found = parse_figures(done.output)
     if not found:
-        raise SpiceError(f"{folder / name} printed no figure; see {log}")
+        raise SpiceError(f"{done.deck} printed no figure; see {done.log}")
     missing = [figure for figure in figures if figure.lower() not in found]
     if missing:
-        raise SpiceError(f"{folder / name} did not print {', '.join(missing)}; see {log}")
+        raise SpiceError(f"{done.deck} did not print {', '.join(missing)}; see {done.log}")
     return found
+
+
+def read_raw(path, names, points):
+    """Vectors of the one plot of a binary ngspice raw file by name, each of exactly points finite values, and
+    the simulator's name and build as the file gives them."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} was not written")
+    data = path.read_bytes()
+    marker = data.find(b"\nBinary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} cannot be read: no binary section")
+
+    try:
+        header, variables = {}, []
+        lines = data[:marker].decode("ascii").splitlines()
+        start = lines.index("Variables:")
+        for line in lines[:start]:
+            key, _, value = line.partition(":")
+            header[key] = value.strip()
+        for line in lines[start + 1:]:
+            index, name, _ = line.split(None, 2)
+            if int(index) != len(variables):
+                raise ValueError(f"variable {index} out of order")
+            variables.append(_bare(name))
+        count, stored = int(header["No. Variables"]), int(header["No. Points"])
+        flags, command = header["Flags"].split(), header["Command"]
+    except (UnicodeDecodeError, ValueError, KeyError) as error:
+        raise SpiceError(f"{path} cannot be read: {error}") from None
+    if count != len(variables):
+        raise SpiceError(f"{path} cannot be read: {count} variables announced, {len(variables)} listed")
+
+    # every point holds one double of each variable, or two with complex values
+    width = 16 if "complex" in flags else 8
+    body = data[marker + len(b"\nBinary:\n"):]
+    if len(body) != stored * count * width:
+        raise SpiceError(f"{path} cannot be read: {len(body)} bytes of values, not the {stored * count * width} "
+                         f"of {stored} points of {count} variables")
+    values = np.frombuffer(body, dtype="<c16" if width == 16 else "<f8").reshape(stored, count)
+
+    vectors = {}
+    for name in names:
+        if _bare(name) not in variables:
+            raise SpiceError(f"{path} has no vector {name}")
+        vectors[name] = values[:, variables.index(_bare(name))].copy()
+    for name, vector in vectors.items():
+        if vector.shape != (points,):
+            raise SpiceError(f"{path}: {name} holds {vector.size} points, not {points}")
+        if not np.all(np.isfinite(vector)):
+            raise SpiceError(f"{path}: {name} holds a value that is not finite")
+    return vectors, command
+
+
+def _bare(name):
+    """A raw file's vector name without the v( ) or i( ) that ngspice wraps round a device value."""
+    name = name.lower()
+    if name[:2] in ("v(", "i(") and name.endswith(")") and name[2:3] == "@":
+        return name[2:-1]
+    return name

@@ -1,8 +1,5 @@
 * Second review, case 1: what the sense source reads with the trigger node free and held
-.lib cornerMOShv.lib mos_@MOS@
-.lib cornerMOSlv.lib mos_@MOS@
-.lib cornerRES.lib res_@RES@
-.lib cornerCAP.lib cap_@CAP@
+@LIBS@
 .include @ROOT@/build/netlist/esd_detector.spice
 .include @ROOT@/build/netlist/stnmos_clamp.spice
 .temp @TEMP@
@@ -23,7 +20,7 @@ Ifault VDDH TRIGD 0
 .control
 set num_threads=1
 foreach hold 1e12 1e-3
-  foreach fault 0 100u
+  foreach fault 0 100e-6
     alter rhold $hold
     alter ifault dc = $fault
     alter vramp pwl = [ 0 0 1m @VDD@ ]
@@ -38,8 +35,8 @@ foreach hold 1e12 1e-3
     tran 0.1n 5u 0 1n
     meas tran ibounce max i(vsense) from=100n to=5u
     meas tran ibounce_min min i(vsense) from=100n to=5u
-    echo "hold_ohm = $hold fault_a = $fault"
-    print ion vtrig ibounce ibounce_min
+    echo "hold_ohm = $hold"
+    echo "fault_a = $fault"
   end
 end
 .endc

@@ -1,8 +1,5 @@
 * Second review, case 2: the gl divider of the first cut against one with R3 cut to 1 kOhm
-.lib cornerMOShv.lib mos_@MOS@
-.lib cornerMOSlv.lib mos_@MOS@
-.lib cornerRES.lib res_@RES@
-.lib cornerCAP.lib cap_@CAP@
+@LIBS@
 .temp @TEMP@
 
 * first cut: R2 1 kOhm rppd, R3 50 kOhm rhigh. The lengths are those of the first length formula,

@@ -1,5 +1,5 @@
 * Second review, case 3: how far a trip point set by an nMOS threshold moves over the corners
-.lib cornerMOShv.lib mos_@MOS@
+@LIBS@
 .temp @TEMP@
 
 * the input device of a divider-fed detector, at a constant current of 100 nA per square

@@ -1,65 +1,70 @@
-"""Runs a study deck at the corners of the clamp's specification: python3 studies/run.py DECK [CORNER ...].
+"""Runs a study deck at the corners of the clamp's specification: python3 studies/run.py DECK [CORNER ...]
 
-Each corner runs in a folder of its own under build/studies with a copy of the kit's .spiceinit.
-The deck's @ROOT@, @MOS@, @RES@, @CAP@, @TEMP@, @VDD@ and @VDDL@ are filled in from the corner.
+Each corner runs through fosrail.spice in a folder of its own under build/studies. The deck's @LIBS@ is
+filled with the corner's .lib lines from spice.corner_lines, and @ROOT@, @TEMP@, @VDD@ and @VDDL@ with the
+checkout's folder and the corner's values.
 """
 
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fosrail import corners, spice  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
+STUDIES = ROOT / "build" / "studies"
+TIMEOUT_S = 1800.0
+PLACEHOLDER = re.compile(r"@\w+@")
 
-# "name = number", as meas, print and echo write it
-FIGURE = re.compile(r"^\w+\s*=\s*[-+]?[0-9.]+(e[-+]?[0-9]+)?\b", re.I)
+
+class StudyError(RuntimeError):
+    pass
 
 
-def corners():
-    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+def fill(text, corner):
+    """The deck text with its placeholders filled in for one corner of the specification."""
+    if "vddl" not in corner.params:
+        raise StudyError(f"corner {corner.name} gives no vddl")
+    values = {"LIBS": "\n".join(spice.corner_lines(corner.process, corner.res, corner.cap)), "ROOT": str(ROOT),
+              "TEMP": f"{corner.temp:g}", "VDD": f"{corner.vdd:g}", "VDDL": f"{corner.params['vddl']:g}"}
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    left = sorted(set(PLACEHOLDER.findall(text)))
+    if left:
+        raise StudyError(f"the deck's {', '.join(left)} has no value")
+    return text
 
 
 def run(deck, corner):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    folder = ROOT / "build" / "studies" / deck.stem / corner["name"]
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    text = deck.read_text()
-    for key, value in {"ROOT": ROOT, "MOS": corner["process"], "RES": corner["res"], "CAP": corner["cap"],
-                       "TEMP": corner["temp"], "VDD": corner["vdd"], "VDDL": corner["params"]["vddl"]}.items():
-        text = text.replace(f"@{key}@", str(value))
-    (folder / deck.name).write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=1800)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        sys.exit(f"{deck.name} at {corner['name']} failed; see {folder / 'ngspice.out'}")
-    figures = [line for line in result.stdout.splitlines() if FIGURE.match(line)]
+    """The figures that the deck prints at one corner, in the order printed."""
+    done = spice.execute(fill(deck.read_text(), corner), STUDIES / deck.stem / corner.name, TIMEOUT_S, deck.name)
+    figures = spice.figure_lines(done.output)
     if not figures:
-        sys.exit(f"{deck.name} at {corner['name']} printed no figure; see {folder / 'ngspice.out'}")
+        raise StudyError(f"{done.deck} printed no figure; see {done.log}")
     return figures
 
 
-def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: python3 studies/run.py DECK [CORNER ...]")
-    deck = Path(sys.argv[1]).resolve()
-    if not deck.is_file():
-        sys.exit(f"no deck {deck}")
-    table = corners()
-    unknown = [name for name in sys.argv[2:] if name not in table]
-    if unknown:
-        sys.exit(f"unknown corners {', '.join(unknown)}; the specification has {', '.join(table)}")
-    for name in sys.argv[2:] or table:
-        for line in run(deck, table[name]):
-            print(f"{deck.stem} {name}: {line.strip()}")
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if not args:
+        print("usage: python3 studies/run.py DECK [CORNER ...]", file=sys.stderr)
+        return 2
+    deck = Path(args[0]).resolve()
+    try:
+        if not deck.is_file():
+            raise StudyError(f"no deck {deck}")
+        _, listed = corners.load(LIMITS)
+        for corner in corners.pick(listed, args[1:]):
+            for name, value in run(deck, corner):
+                print(f"{deck.stem} {corner.name}: {name} = {value:.6e}", flush=True)
+    except (corners.CornerError, spice.SpiceError, StudyError) as error:
+        print(f"run.py: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

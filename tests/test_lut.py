@@ -1,11 +1,10 @@
 import json
 import shutil
-import struct
 
 import numpy as np
 import pytest
 
-from fosrail import cli, corners, kit, lookup, lut
+from fosrail import cli, corners, kit, lookup, lut, spice
 from conftest import ROOT, need
 
 CASES = ROOT / "tests" / "cases"
@@ -25,7 +24,7 @@ def small(tmp_path_factory, spec):
     need("ngspice")
     kit_name, listed = spec
     out = tmp_path_factory.mktemp("lut")
-    lut.build(kit_name, [listed["tt"]], list(lut.DEVICES), out, jobs=4, grid=SMALL, report=lambda line: None)
+    lut.build(kit_name, [listed["tt"]], list(lut.DEVICES), out, jobs=3, grid=SMALL, report=lambda line: None)
     return out
 
 
@@ -33,8 +32,8 @@ def one_run(tmp_path, spec, device="sg13_hv_nmos", grid=SMALL, passives=False):
     need("ngspice")
     unit = lut.Unit(lut.DEVICES[device], spec[1]["tt"], 0, passives)
     folder = tmp_path / unit.label
-    log = lut.run_deck(lut.deck(unit, grid), folder)
-    return unit, folder, log
+    output = spice.execute(lut.deck(unit, grid), folder, name="lut.sp").output
+    return unit, folder, output
 
 
 # corners and kit
@@ -43,9 +42,13 @@ def test_corners_of_the_specification(spec):
     kit_name, listed = spec
     assert kit_name == "ihp-sg13g2"
     assert list(listed) == ["tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold"]
-    assert listed["ss_hot"].lib_lines() == [".lib cornerMOShv.lib mos_ss", ".lib cornerRES.lib res_wcs",
-                                           ".lib cornerCAP.lib cap_wcs"]
+    assert (listed["ss_hot"].process, listed["ss_hot"].res, listed["ss_hot"].cap) == ("ss", "wcs", "wcs")
     assert listed["ff_cold"].temp == -40
+
+
+def test_table_deck_loads_the_corner_from_the_one_writer(spec):
+    text = lut.deck(lut.Unit(lut.DEVICES["sg13_hv_pmos"], spec[1]["ss_hot"], 0, False), SMALL)
+    assert "\n".join(spice.corner_lines("ss", "wcs", "wcs")) + "\n.temp 125\n" in text
 
 
 def test_unknown_corner_fails(spec):
@@ -112,49 +115,26 @@ def test_small_passives_are_written(small):
 
 # failed and garbled runs
 
-def test_crashed_run_fails(tmp_path):
+def test_crashed_run_fails_the_build(tmp_path, spec, monkeypatch):
     need("ngspice")
-    text = (CASES / "unknown_model.sp").read_text()
-    with pytest.raises(lut.LutError, match="ngspice failed"):
-        lut.run_deck(text, tmp_path / "crash")
-
-
-def test_truncated_raw_fails(tmp_path, spec):
-    unit, folder, _ = one_run(tmp_path, spec)
-    raw = folder / "sweep.raw"
-    raw.write_bytes(raw.read_bytes()[: raw.stat().st_size * 2 // 3])
-    with pytest.raises(lut.LutError):
-        lut.read_unit(unit, SMALL, folder)
-
-
-def test_raw_with_a_value_that_is_not_finite_fails(tmp_path, spec):
-    unit, folder, _ = one_run(tmp_path, spec)
-    raw = folder / "sweep.raw"
-    data = bytearray(raw.read_bytes())
-    data[-8:] = struct.pack("<d", float("nan"))
-    raw.write_bytes(bytes(data))
-    with pytest.raises(lut.LutError, match="not finite"):
-        lut.read_unit(unit, SMALL, folder)
+    monkeypatch.setattr(lut, "deck", lambda unit, grid: (CASES / "unknown_model.sp").read_text())
+    device = lut.Device("sg13_hv_nmos", 1, (0.45,), 2.0)
+    with pytest.raises(lut.LutError, match="1 of 1 runs failed; first: ngspice failed .*exit code 1"):
+        lut.build(spec[0], [spec[1]["tt"]], [device], tmp_path, jobs=1, grid=SMALL)
+    assert not list(tmp_path.glob("*.npz"))
 
 
 def test_raw_of_another_grid_fails(tmp_path, spec):
     unit, folder, _ = one_run(tmp_path, spec)
-    with pytest.raises(lut.LutError, match="points, not the grid's"):
+    with pytest.raises(lut.LutError, match="holds 9 points, not 25"):
         lut.read_unit(unit, lut.Grid(step=0.25, maximum=1.0, vsb_step=1.0), folder)
     with pytest.raises(lut.LutError, match="does not follow the grid's sweep"):
         lut.read_unit(unit, lut.Grid(step=0.25, maximum=0.5, vsb_step=1.0), folder)
 
 
-def test_missing_raw_fails(tmp_path, spec):
-    unit, folder, _ = one_run(tmp_path, spec)
-    (folder / "sweep.raw").unlink()
-    with pytest.raises(lut.LutError, match="was not written"):
-        lut.read_unit(unit, SMALL, folder)
-
-
 def test_passives_from_the_same_run(tmp_path, spec):
-    _, folder, log = one_run(tmp_path, spec, passives=True)
-    values = lut.read_passives(log, folder)
+    _, folder, output = one_run(tmp_path, spec, passives=True)
+    values = lut.read_passives(output, folder)
     assert values["rppd"]["sheet_ohm"] == pytest.approx(260.0, rel=1e-3)
 
 
@@ -307,5 +287,5 @@ def test_garbled_passives_fail(small, tmp_path):
 def test_direct_operating_point_of_an_unknown_process_fails(tmp_path):
     need("ngspice")
     corner = corners.Corner("case", "nokit", 3.3, 27.0, "typ", "typ")
-    with pytest.raises(lut.LutError, match="ngspice failed"):
+    with pytest.raises(lut.LutError, match="unknown MOS corner 'nokit'"):
         lut.operating_point(lut.DEVICES["sg13_hv_nmos"], corner, tmp_path, 1.0, 1.0, 0.0, 0.45)

@@ -117,12 +117,12 @@ def test_junction_against_the_kit_values(device):
 
 def test_junction_of_a_drawn_drain_against_direct_operating_point(tmp_path):
     need("ngspice")
-    model = lut.DEVICES["sg13_hv_pmos"]
-    lines = ["* pMOS drain junction at 3 V reverse bias", *CORNERS["tt"].lib_lines(), ".temp 27",
+    model, tt = lut.DEVICES["sg13_hv_pmos"], CORNERS["tt"]
+    lines = ["* pMOS drain junction at 3 V reverse bias", *spice.corner_lines(tt.process, tt.res, tt.cap), ".temp 27",
              "Vd d 0 -3", "Vg g 0 0", "Vb b 0 0", lut.instance(model, "m0", "d", "g", "0", "b", 0.4),
              ".control", "set num_threads=1", "op", f"let x_cjd = {lut.opvar(model, 0, 'cjd')}", "print x_cjd",
              ".endc", ".end", ""]
-    simulated = spice.run("\n".join(lines), tmp_path)["x_cjd"]
+    simulated = spice.run("\n".join(lines), tmp_path / "run", ["x_cjd"])["x_cjd"]
     area, perimeter = lut.diffusion()
     assert table("sg13_hv_pmos").drain_junction(3.0, area, perimeter, lut.FINGER_W_UM) == pytest.approx(
         simulated, rel=0.01)

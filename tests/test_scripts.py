@@ -1,9 +1,20 @@
+import importlib.util
 import subprocess
 import sys
 
+import pytest
+
+from fosrail import corners, spice
 from conftest import ROOT, design_text, need
 
 RUN = [sys.executable, str(ROOT / "studies" / "run.py")]
+
+
+def study_runner():
+    spec = importlib.util.spec_from_file_location("study_run", ROOT / "studies" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def test_study_without_deck_fails(tmp_path):
@@ -11,10 +22,22 @@ def test_study_without_deck_fails(tmp_path):
     assert result.returncode != 0 and "no deck" in result.stderr
 
 
+def test_study_decks_take_the_corner_lines_from_the_one_writer():
+    runner = study_runner()
+    corner = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")[1]["sf_cold"]
+    libs = "\n".join(spice.corner_lines(corner.process, corner.res, corner.cap))
+    for deck in sorted((ROOT / "studies").glob("*.sp")):
+        text = runner.fill(deck.read_text(), corner)
+        assert libs in text and ".lib cornerDIO.lib dio_tt" in text, deck.name
+        assert ".lib" not in text.replace(libs, "") and "@" not in text and ".temp -40\n" in text, deck.name
+    with pytest.raises(runner.StudyError, match="@MOS@ has no value"):
+        runner.fill(".lib cornerMOShv.lib mos_@MOS@\n", corner)
+
+
 def test_study_at_unknown_corner_fails():
     deck = ROOT / "studies" / "por_threshold.sp"
     result = subprocess.run(RUN + [str(deck), "ss_warm"], capture_output=True, text=True)
-    assert result.returncode != 0 and "unknown corners ss_warm" in result.stderr
+    assert result.returncode != 0 and "unknown corner ss_warm" in result.stderr
 
 
 def test_study_whose_deck_ngspice_refuses_fails(kit_env):

@@ -52,12 +52,12 @@ The set-up time depends on how fast PyPI answers.
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, batch ngspice runs, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py) and its raw-file reader, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits |
 | design/ | the design file |
 | xschem/ | schematics rendered by `fosrail schematic` (committed, generated), cell and block symbols, testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
-| studies/ | ngspice decks of studies outside CI and their runner, and the tables' accuracy against direct runs (lut_accuracy.py) |
+| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, and the tables' accuracy against direct runs (lut_accuracy.py) |
 | scripts/ | helpers of the Makefile and its studies (substrate-split, layout-survivors) |
 | tests/ | pytest; tests/cases for our own inputs, tests/fixtures for files from elsewhere |
 | doc/ | design notes and the design review table |

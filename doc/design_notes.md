@@ -220,9 +220,9 @@ The sizing and the detector model take the devices' behaviour from tables rather
 
 ### How the tables are made
 
-Each run is a batch ngspice deck in a folder of its own under build/lut/runs, started by spicelib beside a copy of the kit's .spiceinit. It holds one length of one device. For every source-bulk voltage there is one unit device with its own bulk source, and all of them share the gate and drain sources, so one nested DC sweep of Vds inside Vgs covers a whole length. The deck saves PSP's operating-point values of every unit device and writes them to a binary raw file. Before anything is stored, the reader checks the point count, both sweep voltages at every point, and that every value is finite. A run that exits with an error or logs one fails the whole build, and no table of that build is written. The first run of each corner also holds the unit passives.
+Each run is a batch ngspice deck in a folder of its own under build/lut/runs, started by fosrail/spice.py, the runner that every ngspice run of the project goes through, beside a copy of the kit's .spiceinit. It holds one length of one device. For every source-bulk voltage there is one unit device with its own bulk source, and all of them share the gate and drain sources, so one nested DC sweep of Vds inside Vgs covers a whole length. The deck saves PSP's operating-point values of every unit device and writes them to a binary raw file. Before anything is stored, the reader checks the file's size and point count, both sweep voltages at every point, and that every value is finite. A run that exits with an error, logs one or falls back to a transient operating point fails the whole build, and no table of that build is written. The decks load the kit's corner files through spice.corner_lines, as every other deck does, so they also load the 1.2 V MOS and diode sections that they do not use. The first run of each corner also holds the unit passives.
 
-The decks set num_threads=1. Without it, ngspice 45 starts OpenMP threads for the model evaluation whatever OMP_NUM_THREADS says: one pMOS run by hand on 2026-12-23 took 6.9 s of wall time and 13.1 s of processor time, and 11.5 s and 11.2 s with the setting. spicelib's own compatibility mode (ngbehavior=kiltpsa) is left out, so the kit's models are read with ngspice's default behaviour, as in the project's other decks.
+The decks set num_threads=1. Without it, ngspice 45 starts OpenMP threads for the model evaluation whatever OMP_NUM_THREADS says: one pMOS run by hand on 2026-12-23 took 6.9 s of wall time and 13.1 s of processor time, and 11.5 s and 11.2 s with the setting. No compatibility mode (ngbehavior) is set, so the kit's models are read with ngspice's default behaviour.
 
 | axis | sg13_hv_nmos | sg13_hv_pmos |
 |---|---|---|
