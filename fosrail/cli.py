@@ -9,7 +9,7 @@ from . import corners, design, kit, klvs, lookup, lut, passives, schematic, spic
 
 
 def _schematic(args):
-    for path in schematic.write(args.design, args.out, args.cells or schematic.CELLS):
+    for path in schematic.write(args.design, args.out, args.cells or schematic.SHEETS):
         print(f"wrote {path}")
 
 
@@ -67,7 +67,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="fosrail", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("schematic", help="render the cells' xschem schematics from the design file")
+    command = commands.add_parser("schematic", help="render the cells' and benches' xschem sheets from the design file")
     command.add_argument("block", choices=["rail_clamp"])
     command.add_argument("--design", default="design/rail_clamp.toml")
     command.add_argument("--out", default="xschem")

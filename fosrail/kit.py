@@ -9,6 +9,9 @@ CAPACITOR_MODELS = ("cap_cmim",)
 # smallest drawing step of the kit
 GRID_UM = 0.005
 
+# contact cut, size and space (Cnt.a, Cnt.b)
+CONTACT = {"size": 0.16, "space": 0.18}
+
 
 class KitError(RuntimeError):
     pass

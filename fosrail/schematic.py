@@ -1,12 +1,15 @@
-"""Renders the cells' xschem schematics from templates, with the sizes of the design file."""
+"""Renders the cells' xschem schematics and the benches from templates, with the sizes of the design file."""
 
 from pathlib import Path
 
 import jinja2
 
 from . import design as design_file
+from . import isolation
 
 CELLS = ("esd_detector", "stnmos_clamp", "rail_clamp")
+BENCHES = ("standby",)
+SHEETS = CELLS + BENCHES
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -21,18 +24,20 @@ def render(design, cell):
         mos=design.mos,
         res=design.resistors,
         cap=design.capacitors,
+        isolbox=isolation.isolbox_size(design),
+        gmin=isolation.GMIN,
         generator="fosrail schematic",
     )
     return "\n".join(line for line in text.splitlines() if line.strip()) + "\n"
 
 
-def write(design_path, out_dir, cells=CELLS):
+def write(design_path, out_dir, cells=SHEETS):
     design = design_file.load(design_path)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in cells:
-        if cell not in CELLS:
+        if cell not in SHEETS:
             raise design_file.DesignError(f"unknown cell {cell}")
         path = out_dir / f"{cell}.sch"
         path.write_text(render(design, cell))

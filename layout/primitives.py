@@ -4,6 +4,8 @@ import math
 
 import klayout.db as db
 
+from fosrail.kit import CONTACT
+
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -41,7 +43,7 @@ LAYERS = {
 GRID = 0.005
 
 # cut size and space
-CONT = {"size": 0.16, "space": 0.18}
+CONT = CONTACT
 VIA1 = {"size": 0.19, "space": 0.22}
 # arrays of more than three rows and columns need the wider space (V1.b1, Vn.b1)
 VIA_ARRAY = {"size": 0.19, "space": 0.29}

@@ -5,22 +5,19 @@ VSS | Mbot | mid_n | Mtop | VDDH | Mtop | mid_n | Mbot | VSS, so the middle diff
 Mbot and the source of Mtop. p+ trigger taps on TRIG stand between the groups. The row sits in an
 isolated p-well: an n-well ring on VDDH directly round it and nBuLay under the ring's hole, so the
 well is the net TRIG in both extractors. A p+ guard ring on VSS lies outside the n-well ring.
+The row and the n-well ring come from fosrail/isolation.py, which also sizes the benches' isolbox.
 """
 
-from primitives import CONT, VIA1, VIA_ARRAY, Box, snap
+from fosrail import isolation
+from fosrail.isolation import DRAIN_CONTACT_TO_GATE, NTAP_WIDTH, NWELL_ENCLOSURE, TAP, TAP_GAP, drain_width
+from primitives import CONT, VIA1, VIA_ARRAY, Box
 
 # gate heads, um
 GATE_EXTENSION = 0.53
 GATE_CONT_NEAR = 0.30
 
-# diffusion columns, um
-SOURCE = 0.38
-MIDDLE = 0.38
-DRAIN_CONTACT_TO_GATE = 1.0
-DRAIN_CONTACT_COLUMNS = 2
+# drain ballast, um
 SALBLOCK_GAP = 0.20
-TAP = 0.30
-TAP_GAP = 0.40
 
 # metal columns, um
 COLUMN_METAL = 0.26
@@ -31,32 +28,12 @@ BAND_MARGIN = 0.2
 BAND_GAP = 0.4
 SIGNAL_BAND = 0.8
 
-# rings, um
-NWELL_GAP = 1.0
-NTAP_WIDTH = 1.0
-NWELL_ENCLOSURE = 0.5
+# rings outside the n-well ring, um
 NBULAY_SHORT = 0.5
 GUARD_GAP = 0.6
 GUARD_WIDTH = 1.0
 STRAP_OVERHANG = 1.0
 RESISTOR_GAP = 1.0
-
-
-def drain_width():
-    contacts = DRAIN_CONTACT_COLUMNS * CONT["size"] + (DRAIN_CONTACT_COLUMNS - 1) * CONT["space"]
-    return snap(2 * DRAIN_CONTACT_TO_GATE + contacts)
-
-
-def group_columns(length):
-    """Left edges and widths of the diffusions and gates of one group, from its left edge."""
-    parts = [("VSS", SOURCE), ("Mbot", length), ("mid_n", MIDDLE), ("Mtop", length), ("VDDH", drain_width()),
-             ("Mtop", length), ("mid_n", MIDDLE), ("Mbot", length), ("VSS", SOURCE)]
-    x = 0.0
-    columns = []
-    for name, width in parts:
-        columns.append((name, snap(x), width))
-        x += width
-    return columns, snap(x)
 
 
 def column(canvas, center, width, bottom, top, contacts, band):
@@ -72,24 +49,13 @@ def column(canvas, center, width, bottom, top, contacts, band):
 
 def draw(canvas, design, kit):
     """Draws the clamp and returns its ports as {net: (metal, box)}."""
-    top_device, bottom_device = design.mos["Mtop"], design.mos["Mbot"]
-    if (top_device.w_um, top_device.l_um, top_device.fingers) != (
-            bottom_device.w_um, bottom_device.l_um, bottom_device.fingers):
-        raise ValueError("Mtop and Mbot share their diffusion, so they need equal sizes")
-    if top_device.fingers % 2:
-        raise ValueError("Mtop needs an even number of fingers, two to a group")
-
-    length = top_device.l_um
-    height = snap(top_device.finger_w_um)
-    columns, group_width = group_columns(length)
+    clamp_row = isolation.row(design)
+    height, pitch, width, groups = clamp_row.height, clamp_row.pitch, clamp_row.width, clamp_row.groups
+    columns, group_width = clamp_row.columns, clamp_row.group_width
     drain_left = next(left for name, left, _ in columns if name == "VDDH")
-    groups = top_device.fingers // 2
-    pitch = snap(group_width + 2 * TAP_GAP + TAP)
-    width = snap(groups * pitch + TAP)
-    row = Box(0, 0, width, height)
 
-    # rings
-    well = row.grown(NWELL_GAP + 2 * NWELL_ENCLOSURE + NTAP_WIDTH)
+    # rings, the n-well ring's outer edge being the isolbox of the benches
+    well = Box(*clamp_row.well)
     ntap = well.grown(-NWELL_ENCLOSURE)
     guard = well.grown(GUARD_GAP + GUARD_WIDTH)
     outside_left = guard.left - STRAP_OVERHANG

@@ -58,7 +58,7 @@ def subcircuit(text, cell):
 
 def test_committed_schematics_are_the_rendered_ones():
     loaded = schematic.design_file.load(DESIGN)
-    for cell in schematic.CELLS:
+    for cell in schematic.SHEETS:
         committed = (ROOT / "xschem" / f"{cell}.sch").read_text()
         assert committed == schematic.render(loaded, cell), f"xschem/{cell}.sch is stale: run make schematic"
 

@@ -1,12 +1,21 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from fosrail import design, spice
+from fosrail import corners, design, isolation, spice
 from conftest import DESIGN, ROOT, netlist
 
 FIGURES = ("i_vddh_na", "i_vddl_na")
 SUBCIRCUIT = re.compile(r"^\.subckt\b.*?^\.ends\b.*?$", re.M | re.S | re.I)
+
+BENCH = ROOT / "build" / "benches" / "standby.spice"
+NETLISTS = {"schematic": ROOT / "build" / "netlist" / "rail_clamp.spice",
+            "rc": ROOT / "build" / "signoff" / "rail_clamp" / "netlists" / "rail_clamp.spice"}
+TEMPERATURES = (27, 125, -40)
+# TRIG rests where Mn1 holds it; the false operating point that the bench's .nodeset avoids had it at -0.74 V
+TRIG_REST_MV = 1.0
+PROBE = ["let v_trig_mv = v(x1.trig) * 1e3", 'echo "v_trig_mv = $&v_trig_mv"']
 
 
 @pytest.fixture(scope="module")
@@ -23,9 +32,10 @@ def statements(text):
 def test_deck_holds_the_block_and_its_supplies(bench):
     top = statements(SUBCIRCUIT.sub("", bench))
     ground = ("0", "GND")
-    instances = [fields for fields in top if fields[0].lower().startswith("x")]
+    instances = [fields for fields in top if fields[0].lower().startswith("x") and fields[-1] == "rail_clamp"]
     assert len(instances) == 1
     name, vddh, vddl, vss, cell = instances[0]
+    assert isolation.check_bench(bench, isolation.isolbox_size(design.load(DESIGN))) == 1
     assert (name, vddh, vddl, cell) == ("x1", "VDDH", "VDDL", "rail_clamp") and vss in ground
 
     sources = {fields[0]: fields[1:] for fields in top if fields[0].lower().startswith("v")}
@@ -58,3 +68,67 @@ def test_standby_supply_currents_at_tt(bench, tmp_path):
     expected_na = 1.2 / (resistors["R2"].ohms + resistors["R3"].ohms) * 1e9
     assert figures["i_vddl_na"] == pytest.approx(expected_na, rel=0.03)
     assert 0 <= figures["i_vddh_na"] < 200
+
+
+def built_bench():
+    if not BENCH.is_file():
+        pytest.fail(f"{BENCH} is missing; make benches writes it")
+    return BENCH.read_text()
+
+
+def corner_deck(bench, cells, corner, temp, probe=PROBE):
+    """The bench at one corner and temperature on one netlist of the block, with TRIG's voltage printed."""
+    if not cells.is_file():
+        pytest.fail(f"{cells} is missing; make netlist and make signoff write the netlists")
+    title, body = bench.split("\n", 1)
+    body = SUBCIRCUIT.sub("", body)
+    assert body.count("\nop\n") == 1
+    body = body.replace("\nop\n", "\n".join(["", "op", *probe, ""]))
+    return "\n".join([title, *spice.corner_lines(corner.process, corner.res, corner.cap), f".temp {temp}",
+                      f".param vdd={corner.vdd} vddl={corner.params['vddl']}", f".include {cells}", body])
+
+
+def test_bench_converges_at_every_corner_and_temperature(tmp_path):
+    bench = built_bench()
+    _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
+    runs = [(kind, corner, temp, corner_deck(bench, cells, corner, temp))
+            for kind, cells in NETLISTS.items() for corner in listed.values() for temp in TEMPERATURES]
+
+    def run(item):
+        kind, corner, temp, deck = item
+        where = f"{kind} {corner.name} {temp} C"
+        try:
+            figures = spice.run(deck, tmp_path / f"{kind}_{corner.name}_{temp}", FIGURES + ("v_trig_mv",))
+        except spice.SpiceError as error:
+            return f"{where}: {error}"
+        if not figures["i_vddh_na"] > 0 or abs(figures["v_trig_mv"]) > TRIG_REST_MV:
+            return f"{where}: i_vddh_na = {figures['i_vddh_na']:g}, v_trig_mv = {figures['v_trig_mv']:g}"
+        return None
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        failures = [failure for failure in pool.map(run, runs) if failure]
+    assert len(runs) == 30
+    assert not failures, "\n".join(failures)
+
+
+def test_isolbox_share_against_the_isolbox_alone(tmp_path):
+    """At ff_cold's process and supplies and 125 C, where the isolbox leaks most, the bench with and without
+    its isolbox differ by what the isolbox alone draws at the bench's TRIG voltage."""
+    bench = built_bench()
+    _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
+    corner, temp = listed["ff_cold"], 125
+    size = isolation.isolbox_size(design.load(DESIGN))
+    without = "\n".join(line for line in bench.splitlines() if not line.startswith("XDiso "))
+    assert without != bench
+
+    figures = {}
+    for name, text in (("with", bench), ("without", without)):
+        deck = corner_deck(text, NETLISTS["schematic"], corner, temp)
+        figures[name] = spice.run(deck, tmp_path / name, FIGURES + ("v_trig_mv",))
+    share = figures["with"]["i_vddh_na"] - figures["without"]["i_vddh_na"]
+    alone = isolation.alone(size, tmp_path / "alone", corner.process, temp, corner.vdd,
+                            figures["with"]["v_trig_mv"] / 1e3)
+
+    # 5 % holds the other devices' shift with TRIG's few nanovolts, and fails a factor of 2 either way
+    assert alone["i_vddh_na"] > 1.0
+    assert share == pytest.approx(alone["i_vddh_na"], rel=0.05), f"bench {share:.4g} nA, alone {alone}"
