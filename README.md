@@ -10,7 +10,7 @@ The block is one library of three cells, each with an xschem schematic rendered 
 | stnmos_clamp | VDDH VDDL VSS TRIG | our own multi-finger stack in an isolated p-well, which is the trigger node | 2086.4 |
 | rail_clamp | VDDH VDDL VSS | the detector above the clamp, joined by Metal5 straps; the supply pins are the clamp's Metal4 straps | 6997.1 |
 
-The standby bench (xschem/standby.sch) holds the block on its supplies at every corner. In the CI run on commit 8dbaa1a the extracted block drew at most 0.068 nA from VDDH at 27 C (ff_cold), against 200 nA. The design notes give every figure with its run. The other rows have no bench yet.
+The standby bench (xschem/standby.sch, rendered from a template) holds the block on its supplies at every corner, with the kit's isolbox standing in for the junctions of the clamp's isolated p-well, which the extraction leaves out. In `make` on commit 379ac48 the extracted block drew at most 0.069 nA from VDDH at 27 C (ff_cold), against 200 nA. The design notes give every figure with its run. The other rows have no bench yet.
 
 The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. The sizing will read the devices from lookup tables: `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos over Vgs, Vds, Vsb and four lengths at each of the five corners of the specification, with the sheet resistance of rhigh and rppd and the MIM capacitance per area and perimeter, and stores them in build/lut. fosrail/lookup.py interpolates in them and refuses a point off the grid or a table of another corner or kit. The design notes, section "Lookup tables", give the grid and the accuracy against direct ngspice runs. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
 

@@ -59,7 +59,7 @@ What changes electrically:
 
 - There is no substrate resistance from TRIG to VSS any more. The well meets VSS only at the source junctions of Mbot, which are the emitters of the lateral NPN, so the trigger current that reaches the well leaves only as base current, and Mn1 alone holds the well low in operation.
 - The sources (emitter), the well (base) and nBuLay (collector, on VDDH) form a vertical NPN beside the lateral one, which conducts in the same direction under a zap.
-- The junction from the well to nBuLay and the n-well ring adds capacitance from TRIG to VDDH, about 0.85 pF for the 1490 um2 of nBuLay, scaled from the 0.8 pF at 1400 um2 of design review R10, where it lifted TRIG by 6.9 mV in the ff_cold bounce. Neither extractor writes this junction as a device, so the benches will not see it. A VDDH ramp couples into TRIG through it while Mn1 is still off, which the power_on bench must watch in v_trig_max_mv.
+- The junction from the well to nBuLay and the n-well ring adds capacitance from TRIG to VDDH, 0.79 pF at 3.3 V in the kit's isolbox model of the ring (section "Standby current"), close to the 0.8 pF of design review R10, where it lifted TRIG by 6.9 mV in the ff_cold bounce. Neither extractor writes this junction as a device, so every bench that holds the clamp adds the kit's isolbox between TRIG, VDDH and VSS, and a test fails a bench deck that lacks it. A VDDH ramp couples into TRIG through it while Mn1 is still off, which the power_on bench must watch in v_trig_max_mv.
 - Magic now names the substrate outside the rings VSS, through the guard ring, where the marker layout left it a floating node.
 
 Rg (10 kOhm of rppd, the kit's PCell) lies along the top of the guard ring, from the gtop strap to the VDDL pin.
@@ -178,19 +178,44 @@ The detector's figures are taken from the labels of its own pins, in the middle 
 
 ## Standby current
 
-The standby bench is drawn in xschem (xschem/standby.sch) and netlisted by `make benches` into build/benches/standby.spice, which sign-off runs. It holds rail_clamp at VDDH = vdd and VDDL = vddl, runs an operating point, and prints i_vddh_na and i_vddl_na, the currents drawn from the two supplies. The rows standby_current and standby_current_hot take i_vddh_na at 27 C and 125 C at every corner's process and supplies. From the CI run on commit 8dbaa1a, on the extracted block:
+The standby bench is rendered from fosrail/templates/standby.sch.j2 by `fosrail schematic` into xschem/standby.sch, as the cells are, and netlisted by `make benches` into build/benches/standby.spice, which sign-off runs. It holds rail_clamp at VDDH = vdd and VDDL = vddl with the kit's isolbox on the clamp's well, runs an operating point, and prints i_vddh_na and i_vddl_na, the currents drawn from the two supplies. The rows standby_current and standby_current_hot take i_vddh_na at 27 C and 125 C at every corner's process and supplies.
 
-| corner | VDDH, VDDL (V) | i_vddh_na at 27 C | i_vddh_na at 125 C | i_vddl_na at 27 C |
-|---|---|---|---|---|
-| tt | 3.3, 1.2 | 0.0123 | 7.37 | 23504 |
-| ss_hot | 3.0, 1.08 | 0.0027 | 2.96 | 16992 |
-| ff_cold | 3.6, 1.32 | 0.0683 | 23.50 | 34244 |
-| fs_hot | 3.0, 1.08 | 0.0195 | 9.38 | 28015 |
-| sf_cold | 3.6, 1.32 | 0.0126 | 7.73 | 20768 |
+### The isolated p-well in the bench
+
+Neither extractor writes the junctions of the isolated p-well (section "The trigger node: an isolated p-well"), so the bench adds the kit's isolbox (XDiso) with isosub on TRIG, NWell on VDDH and its substrate pin on VSS. TRIG is an inner net of rail_clamp, and the bench reaches it as x1.TRIG, which ngspice resolves in the schematic netlist and in sign-off's "rc" netlist alike. Sign-off notes the isolbox as a kit device that is in no layout.
+
+The model takes w and l as the outer box of the isolation and derives the well and the buried layer from it. fosrail/isolation.py gives them from the design file as the outer edge of the n-well ring, computed from the same row and ring dimensions that layout/stnmos_clamp.py draws with, so the sizing tool can call it for a size that is not drawn yet. For the first cut it gives 75.5 by 21 um. tests/test_isolation.py holds that to the merged NWell ring of build/gds/stnmos_clamp.gds within the 5 nm grid, and fails every deck in build/benches that instantiates stnmos_clamp or rail_clamp without exactly one isolbox of that size on the instance's TRIG, VDDH and VSS. Its cases in tests/cases (a deck without the isolbox, one with it on VDDL, one a grid step too wide) must fail.
+
+The isolbox alone (`isolation.alone`, tt diodes, on commit 960187f) has 0.791 pF from the well to VDDH at 3.3 V and 27 C. At 3.6 V and 125 C it draws 1.70 nA from VDDH, 1.67 nA of it into the substrate. The ss and ff diode sections give the same figures.
+
+Two lines of the bench go with the isolbox:
+
+- `.nodeset v(x1.TRIG)=0`. From all nodes at zero, Newton can settle on a false operating point with the edge diode of the well junction (dinneredge) 9.8 V into breakdown, TRIG well below VSS and the VDDH supply absorbing milliamperes. The breakdown is so steep (nbv = 0.1) that the junction's conductance reaches 1e10 S, so the voltage test of convergence passes while the current is wrong by orders of magnitude, and ngspice reports no stepping and no fallback. With the .nodeset line taken out of the deck of commit 379ac48, a hand run of the convergence test below failed at 20 of its 30 points, with TRIG between -0.62 and -3.41 V. Starting TRIG at VSS avoids the false point at all 30.
+- `.option gmin=1e-15`. ngspice puts gmin across every diode junction, and the isolbox has ten, so the default of 1e-12 S passes 33 pA from VDDH at 3.3 V at any temperature (tests/test_isolation.py holds this), nearly three times the block's own leakage at tt and 27 C. The PSP devices take no such shunt, and the block without the isolbox gave the same i_vddh_na at both values of gmin at all 30 points, by hand on the netlists of commit 6e7552b. With 1e-15 S the isolbox alone draws 0.05 pA at tt and 27 C.
+
+### How convergence was checked
+
+tests/test_standby_bench.py builds the deck from build/benches/standby.spice with each corner's .lib lines, supplies and .temp, at 27, 125 and -40 C, on the schematic netlist (build/netlist/rail_clamp.spice) and on sign-off's "rc" netlist (build/signoff/rail_clamp/netlists/rail_clamp.spice). That is 30 operating points, run three at a time through fosrail.spice. A point fails when ngspice falls back to a transient operating point, when i_vddh_na is not positive, or when TRIG lies more than 1 mV from VSS, which catches the false point above. A missing netlist fails the test. All 30 points pass on commit 379ac48. The fallback at sf_cold and -40 C (-27.7 uA) did not appear on this extraction, with or without the isolbox. Sign-off's run decks keep the bench's .nodeset and .option lines.
+
+A second test runs the bench at ff_cold's process and supplies at 125 C, where the isolbox leaks most, with and without the isolbox, and holds the difference within 5 % of the isolbox alone at the bench's TRIG voltage. That fails a factor of 2 either way.
+
+### Figures
+
+Before the isolbox, from the CI run on commit 8dbaa1a, and with it, from `make` on commit 379ac48 (sign-off's run of the extracted block). The isolbox alone and its share of the 125 C figure come from `build/venv/bin/python studies/isolbox_share.py` on commit 960187f, which reads that run's values.csv.
+
+| corner | VDDH, VDDL (V) | i_vddh_na at 27 C, before | with the isolbox | i_vddh_na at 125 C, before | with the isolbox | isolbox alone at 125 C | share at 125 C |
+|---|---|---|---|---|---|---|---|
+| tt | 3.3, 1.2 | 0.0123 | 0.0124 | 7.37 | 9.07 | 1.70 | 18.8 % |
+| ss_hot | 3.0, 1.08 | 0.0027 | 0.0031 | 2.96 | 4.66 | 1.70 | 36.5 % |
+| ff_cold | 3.6, 1.32 | 0.0683 | 0.0685 | 23.50 | 25.20 | 1.70 | 6.8 % |
+| fs_hot | 3.0, 1.08 | 0.0195 | 0.0199 | 9.38 | 11.08 | 1.70 | 15.4 % |
+| sf_cold | 3.6, 1.32 | 0.0126 | 0.0130 | 7.73 | 9.43 | 1.70 | 18.1 % |
+
+At 125 C the isolbox adds 1.70 nA at every corner, mostly the junction from nBuLay to the substrate, and the figures rise by that amount. At 27 C it draws 0.05 pA, under 2 % of every figure, so the differences at 27 C are the figure's spread from run to run (section "The figure's resolution"). i_vddl_na is unchanged (23504 nA at tt and 27 C in both runs).
 
 The limits are 200 nA at 27 C (standby_current, binding) and 2000 nA at 125 C (standby_current_hot, stretch). The worst corner is ff_cold at both temperatures, with the highest supplies and the fast nMOS. The extracted block reads within 5 % of its schematic at tt (0.0118 nA, the operating point of the next section).
 
-Over the 20 mismatch samples at tt and 27 C (standby_mismatch), i_vddh_na lies between 0.0117 and 0.0123 nA. Every figure is at least three orders of magnitude under its limit.
+Over the 20 mismatch samples at tt and 27 C (standby_mismatch), i_vddh_na lies between 0.0117 and 0.0123 nA in the CI run on commit 8dbaa1a, and between 0.0118 and 0.0126 nA with the isolbox on commit 379ac48. Every figure is at least three orders of magnitude under its limit.
 
 i_vddl_na is the gl divider's current, which no row counts. At tt it is 23.50 uA, against 1.2 V / 51 kOhm = 23.53 uA from the design values, and tests/test_standby_bench.py holds the schematic's figure within 3 % of that on every CI run.
 
