@@ -195,7 +195,7 @@ Two lines of the bench go with the isolbox:
 
 ### How convergence was checked
 
-tests/test_standby_bench.py builds the deck from build/benches/standby.spice with each corner's .lib lines, supplies and .temp, at 27, 125 and -40 C, on the schematic netlist (build/netlist/rail_clamp.spice) and on sign-off's "rc" netlist (build/signoff/rail_clamp/netlists/rail_clamp.spice). That is 30 operating points, run three at a time through fosrail.spice. A point fails when ngspice falls back to a transient operating point, when i_vddh_na is not positive, or when TRIG lies more than 1 mV from VSS, which catches the false point above. A missing netlist fails the test. All 30 points pass on commit 379ac48. The fallback at sf_cold and -40 C (-27.7 uA) did not appear on this extraction, with or without the isolbox. Sign-off's run decks keep the bench's .nodeset and .option lines.
+tests/test_standby_bench.py builds the deck from build/benches/standby.spice with each corner's .lib lines, supplies and .temp, at 27, 125 and -40 C, on the schematic netlist (build/netlist/rail_clamp.spice) and on sign-off's "rc" netlist (build/signoff/rail_clamp/netlists/rail_clamp.spice). That is 30 operating points, run three at a time through fosrail.spice. A point fails when ngspice falls back to a transient operating point, when i_vddh_na is not positive, or when TRIG lies more than 1 mV from VSS, which catches the false point above. A missing netlist fails the test. All 30 points pass in `make check` on commit 4af5ef9. The fallback at sf_cold and -40 C (-27.7 uA) did not appear on this extraction, with or without the isolbox. Sign-off's run decks keep the bench's .nodeset and .option lines.
 
 A second test runs the bench at ff_cold's process and supplies at 125 C, where the isolbox leaks most, with and without the isolbox, and holds the difference within 5 % of the isolbox alone at the bench's TRIG voltage. That fails a factor of 2 either way.
 
