@@ -15,12 +15,16 @@ export KIT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CELLS := esd_detector stnmos_clamp rail_clamp
 LAID_OUT := $(CELLS)
 SYMBOLS := $(foreach c,$(CELLS),xschem/$(c).sym)
+SHEETS := $(foreach c,$(CELLS),build/xschem/$(c).sch)
 BENCHES := standby
 DESIGN := design/rail_clamp.toml
 TIMED := scripts/timed
 
-# xschem reads only its last --tcl, so every setting goes into one
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
+# xschem reads only its last --tcl, so every setting goes into one.
+# xschem takes a symbol's subcircuit from the sheet beside the symbol. The cell symbols are therefore copied
+# into build/xschem, which the kit's xschemrc reads from XSCHEM_USER_LIBRARY_PATH ahead of our xschem/, so
+# that the block and the benches nest the rendered cells and not the committed ones.
+XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
 .PHONY: all check setup lut schematic netlist benches gds klvs signoff wiring pending test substrate-split layout-survivors clean
 
@@ -55,8 +59,13 @@ build/lut/tables.done: fosrail/lut.py fosrail/corners.py $(LIMITS) build/.instal
 	$(FOSRAIL) lut --limits $(LIMITS) --out build/lut
 	@touch $@
 
+# Rendered into build/xschem, never over the committed xschem/*.sch, which a test holds equal to these
 schematic: setup
-	$(FOSRAIL) schematic rail_clamp --design $(DESIGN) --out xschem
+	$(FOSRAIL) schematic rail_clamp --design $(DESIGN) --out build/xschem
+	cp $(SYMBOLS) build/xschem/
+
+$(SHEETS) &:
+	$(MAKE) --no-print-directory schematic
 
 netlist: $(foreach c,$(CELLS),build/netlist/$(c).spice build/netlist/$(c).cdl)
 
@@ -65,7 +74,7 @@ LVS_FORMAT.spice := 0
 LVS_FORMAT.cdl := 1
 
 .SECONDEXPANSION:
-build/netlist/%: xschem/$$(basename %).sch xschem/esd_detector.sym xschem/stnmos_clamp.sym
+build/netlist/%: build/xschem/$$(basename %).sch $(SHEETS)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_netlist $(LVS_FORMAT$(suffix $*))' \
 	  -o build/netlist -N $* $<
@@ -74,7 +83,7 @@ build/netlist/%: xschem/$$(basename %).sch xschem/esd_detector.sym xschem/stnmos
 # testbenches drawn in xschem, netlisted into the decks that sign-off runs
 benches: $(foreach b,$(BENCHES),build/benches/$(b).spice)
 
-build/benches/%.spice: xschem/%.sch $(SYMBOLS)
+build/benches/%.spice: xschem/%.sch $(SYMBOLS) $(SHEETS)
 	@mkdir -p build/benches $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set top_is_subckt 0; set undo_type memory; set lvs_netlist 0' -o build/benches -N $*.spice $<
 	@grep -q '^\.control$$' $@ || { echo "$@ has no .control block" >&2; exit 1; }

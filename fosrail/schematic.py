@@ -1,5 +1,10 @@
-"""Renders the cells' xschem schematics from templates, with the sizes of the design file."""
+"""Renders the cells' xschem schematics from templates, with the sizes of the design file.
 
+Each template is a drawn xschem sheet whose device sizes are template fields. The build renders into
+build/xschem, and the committed sheets in xschem/ must equal those renders (differing()).
+"""
+
+import re
 from pathlib import Path
 
 import jinja2
@@ -8,6 +13,22 @@ from . import design as design_file
 
 CELLS = ("esd_detector", "stnmos_clamp", "rail_clamp")
 TEMPLATES = Path(__file__).parent / "templates"
+KIT_INSTANCE = re.compile(r"^C \{sg13g2_pr/(\w+)\.sym\} [^{]*\{name=(\w+)$", re.M)
+
+
+class SchematicError(RuntimeError):
+    pass
+
+
+def _drawn_models_match(design, cell, text):
+    """The sheets draw each device's kit symbol, so a model changed in the design file must fail here."""
+    devices = {**design.mos, **design.resistors, **design.capacitors}
+    for symbol, name in KIT_INSTANCE.findall(text):
+        if name not in devices:
+            raise design_file.DesignError(f"{cell}.sch draws {name}, which the design file does not size")
+        if devices[name].model != symbol:
+            raise design_file.DesignError(
+                f"{cell}.sch draws {name} as {symbol}, but the design file makes it {devices[name].model}")
 
 
 def render(design, cell):
@@ -23,7 +44,8 @@ def render(design, cell):
         cap=design.capacitors,
         generator="fosrail schematic",
     )
-    return "\n".join(line for line in text.splitlines() if line.strip()) + "\n"
+    _drawn_models_match(design, cell, text)
+    return text
 
 
 def write(design_path, out_dir, cells=CELLS):
@@ -38,3 +60,14 @@ def write(design_path, out_dir, cells=CELLS):
         path.write_text(render(design, cell))
         written.append(path)
     return written
+
+
+def differing(committed_dir, built_dir, cells=CELLS):
+    """The cells whose committed sheet is not the one the build rendered."""
+    committed_dir, built_dir = Path(committed_dir), Path(built_dir)
+    missing = [str(folder / f"{cell}.sch") for folder in (committed_dir, built_dir) for cell in cells
+               if not (folder / f"{cell}.sch").is_file()]
+    if missing:
+        raise SchematicError(f"missing sheets: {', '.join(missing)}")
+    return [cell for cell in cells
+            if (committed_dir / f"{cell}.sch").read_bytes() != (built_dir / f"{cell}.sch").read_bytes()]

@@ -23,7 +23,7 @@ make          # builds the lookup tables, schematics, netlists, testbench decks 
 make check    # all of the above, then the tests; CI runs this
 ```
 
-Both make a venv in build/venv (from Python 3.11 where the machine has it) and install the package there. CI (.ci/run) also makes a fresh HOME with an .xschem folder and prints the time of every step.
+Both make a venv in build/venv (from Python 3.11 where the machine has it) and install the package there. CI (.ci/run) also makes a fresh HOME with an .xschem folder, prints the time of every step, and fails when the build leaves xschem/ changed.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), xschem, KLayout with its Python module, Magic, Netgen and ngspice 45, with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=ihp-sg13g2 and KLAYOUT_PATH for the kit's PCells itself.
 
@@ -54,7 +54,7 @@ The set-up time depends on how fast PyPI answers.
 |---|---|
 | fosrail/ | the package: design file, corners of the specification, batch ngspice runs, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits |
 | design/ | the design file |
-| xschem/ | schematics rendered by `fosrail schematic` (committed, generated), cell and block symbols, testbenches drawn in xschem, xschemrc |
+| xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols, testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
 | studies/ | ngspice decks of studies outside CI and their runner, and the tables' accuracy against direct runs (lut_accuracy.py) |

@@ -8,6 +8,8 @@ We depart from the paper at one node. The paper ties gl to VDD_L through R2, but
 
 The sizes are the first cut of the plan, scaled from the paper's Table I, and stay so until the sizing tool writes the design file. Resistor lengths and MIM sides follow from the values as the kit's subcircuits and models compute them (fosrail/design.py), rounded to the 5 nm grid. A resistor is its two ends (rzspec over the drawn width, each) plus the sheet resistance times L over the effective width. The effective width counts both the subcircuit's offset and the r3_cmc model's xw, which is 0.08 um less than drawn for rhigh and 0.012 um more for rppd. The first formula counted only half of the rhigh offset and half of the rppd one, so R1 and R3 simulated 9.5 % high and Rg 1.1 % low. `fosrail passives` simulates every resistor and capacitor of the design file alone at tt and 27 C, and a test holds each within 1 % of its value (tests/test_passives.py).
 
+The cell schematics are drawn xschem sheets (fosrail/templates/*.sch.j2) in which only the sizes and the resistor materials are template fields. `make schematic` renders them from the design file into build/xschem, and the netlists are written from there. The sheets in xschem/ are committed copies of that render, and tests/test_schematic.py fails when one of them differs from build/xschem, so after a change of size they must be copied over and committed.
+
 ## The stacked clamp's layout
 
 Mtop and Mbot (300 um at 0.45 um, 20 fingers each, 15 um a finger) are drawn as ten groups in one row. Each group is one strip of Activ with four gates:
