@@ -15,7 +15,10 @@ NETLISTS = {"schematic": ROOT / "build" / "netlist" / "rail_clamp.spice",
 TEMPERATURES = (27, 125, -40)
 # TRIG rests where Mn1 holds it; the false operating point that the bench's .nodeset avoids had it at -0.74 V
 TRIG_REST_MV = 1.0
+# ngspice's abstol: at -40 C the block leaks well under it, and a figure within it of zero is zero
+ABSTOL_NA = 1e-3
 PROBE = ["let v_trig_mv = v(x1.trig) * 1e3", 'echo "v_trig_mv = $&v_trig_mv"']
+INNER_NET = re.compile(r"v\((x\w+)\.(\w+(?:\.\w+)+)\)", re.I)
 
 
 @pytest.fixture(scope="module")
@@ -76,12 +79,20 @@ def built_bench():
     return BENCH.read_text()
 
 
-def corner_deck(bench, cells, corner, temp, probe=PROBE):
+def flat_names(text):
+    """Inner nets named as in the extracted netlist, which is flat below the block: x1.xdet.gl becomes
+    x1.xdet_gl, as signoff rewrites a bench's probes for it."""
+    return INNER_NET.sub(lambda match: f"v({match.group(1)}.{match.group(2).replace('.', '_')})", text)
+
+
+def corner_deck(bench, cells, corner, temp, probe=PROBE, flat=False):
     """The bench at one corner and temperature on one netlist of the block, with TRIG's voltage printed."""
     if not cells.is_file():
         pytest.fail(f"{cells} is missing; make netlist and make signoff write the netlists")
     title, body = bench.split("\n", 1)
     body = SUBCIRCUIT.sub("", body)
+    if flat:
+        body = flat_names(body)
     assert body.count("\nop\n") == 1
     body = body.replace("\nop\n", "\n".join(["", "op", *probe, ""]))
     return "\n".join([title, *spice.corner_lines(corner.process, corner.res, corner.cap), f".temp {temp}",
@@ -91,7 +102,7 @@ def corner_deck(bench, cells, corner, temp, probe=PROBE):
 def test_bench_converges_at_every_corner_and_temperature(tmp_path):
     bench = built_bench()
     _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
-    runs = [(kind, corner, temp, corner_deck(bench, cells, corner, temp))
+    runs = [(kind, corner, temp, corner_deck(bench, cells, corner, temp, flat=kind == "rc"))
             for kind, cells in NETLISTS.items() for corner in listed.values() for temp in TEMPERATURES]
 
     def run(item):
@@ -101,7 +112,7 @@ def test_bench_converges_at_every_corner_and_temperature(tmp_path):
             figures = spice.run(deck, tmp_path / f"{kind}_{corner.name}_{temp}", FIGURES + ("v_trig_mv",))
         except spice.SpiceError as error:
             return f"{where}: {error}"
-        if not figures["i_vddh_na"] > 0 or abs(figures["v_trig_mv"]) > TRIG_REST_MV:
+        if figures["i_vddh_na"] < -ABSTOL_NA or abs(figures["v_trig_mv"]) > TRIG_REST_MV:
             return f"{where}: i_vddh_na = {figures['i_vddh_na']:g}, v_trig_mv = {figures['v_trig_mv']:g}"
         return None
 
@@ -132,3 +143,8 @@ def test_isolbox_share_against_the_isolbox_alone(tmp_path):
     # 5 % holds the other devices' shift with TRIG's few nanovolts, and fails a factor of 2 either way
     assert alone["i_vddh_na"] > 1.0
     assert share == pytest.approx(alone["i_vddh_na"], rel=0.05), f"bench {share:.4g} nA, alone {alone}"
+
+
+def test_inner_nets_take_the_extracted_names():
+    line = ".nodeset v(x1.TRIG)=0 v(x1.xdet.gl)={0.98*vddl} v(x1.xclamp.mid_n)={vddl-0.25}"
+    assert flat_names(line) == ".nodeset v(x1.TRIG)=0 v(x1.xdet_gl)={0.98*vddl} v(x1.xclamp_mid_n)={vddl-0.25}"
