@@ -65,7 +65,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - Tables at 25 mV steps and five lengths took 150 s each (25 core-minutes, 3.3 GB as float64), power_on at a 1 ns step took 104 s and 800 MB a run, and high-first about 240 s, in the design review's runs. The first work unit held about four units of work.
      - low
      - Tables at 50 mV and 0.25 V steps with four lengths in float32 (about 270 MB), millisecond benches at 1 us steps away from the edges, standby at other temperatures by direct operating points, and a budget per step within 40 minutes on 8 cores and 55 on 2, measured with taskset. The first unit was cut to the scaffold, the schematics and the stacked clamp's layout with the substrate split.
-     - ``.ci/run`` and the Makefile print the time of every step, and the README, section "Run times", records the CI time on 8 and 2 cores. The tables are built as the fix sets them, 50 mV and 0.25 V steps, four lengths, float32. Their run time and size are in the design notes, section "Run time and size". The millisecond benches are not drawn yet (fosrail:bench:power_on and fosrail:bench:power_on_high_first).
+     - ``.ci/run`` and the Makefile print the time of every step, and the design notes, section "Run times", record the CI time on 8 and 2 cores. The tables are built as the fix sets them, 50 mV and 0.25 V steps, four lengths, float32. Their run time and size are in the design notes, section "Run time and size". The millisecond benches are not drawn yet (fosrail:bench:power_on and fosrail:bench:power_on_high_first).
 
    * - R10
      - With the rings in the first layout's order (row, p+ guard ring on VSS, n-well ring on VDDH) and nBuLay under the n-well ring's hole, the kit's LVS derives one p-well holding both the trigger taps and the guard ring and joins TRIG to VSS. The isolated p-well study would then end in a false 'tool:' row, and in silicon the well would not be isolated.
@@ -149,7 +149,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - The isolated p-well is the kit's isolbox device, which neither extractor writes (the kit's KLayout LVS needs its recognition marker, and Magic has no such device). At the first cut's n-well ring (75.5 by 21 um outside) it is 0.79 pF from TRIG to VDDH at 3.3 V and 27 C and draws 1.7 nA from VDDH to the substrate at 3.6 V and 125 C, so the standby, power-on and bounce benches left out a junction that moves with VDDH. Drawing it into the schematic would break signoff's lvs. Sized from the well's own box (73 by 18 um) the model read 16 % low, because it takes the outer box of the isolation.
      - medium
      - Every bench that holds the clamp adds the kit's isolbox between TRIG, VDDH and VSS, sized by one function from the outer edge of the drawn n-well ring.
-     - @R20_COVER@
+     - The standby bench holds the isolbox, sized by ``fosrail.isolation.isolbox_size`` (the design notes, section "Standby current"). ``tests/test_isolation.py``: ``test_isolbox_is_the_outer_box_of_the_drawn_ring`` holds the size to the NWell ring of the built GDS, ``test_every_bench_deck_ties_an_isolbox_to_the_clamp`` fails a bench deck in build/benches that holds the clamp without it, with three failing cases in ``test_check_fails``, and ``test_first_cut_ring_alone`` reproduces the 0.79 pF and 1.7 nA. ``tests/test_standby_bench.py``, ``test_isolbox_share_against_the_isolbox_alone``, holds the bench's isolbox share at ff_cold and 125 C within 5 % of the isolbox alone. The ESD ramp, power-on and bounce benches get it when they are drawn (fosrail:bench:esd_ramp, fosrail:bench:power_on, fosrail:bench:bounce), and the same test fails them without it.
 
    * - R21
      - The block is 6997 um2, and the detector takes 4618 um2 of it, mostly C and Cgl beside the clamp with empty space round them. The kit's own I/O clamp spends 5903 um2 on its clamp parts. The MIM lies above everything the clamp draws, and no rule of the kit's deck keeps it off active or thick-oxide devices. A first draft of the floorplan kept the pins for abutment in the pad ring, but the kit's ring cells carry their buses on Metal3 to TopMetal2 across every cell, where the plates would lie.
@@ -161,7 +161,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - Three checks could not fail. ``make`` rendered the cell schematics into the committed xschem/ folder before pytest ran, so the staleness test compared two fresh renders. ``corners.Corner.lib_lines`` left out cornerMOSlv.lib, so a deck with Mn1 written through it had no model for Mn1, beside two other ngspice runners. And when an operating point fails Newton, gmin and source stepping, ngspice 45 falls back to a transient operating point and reports success: the standby bench on the "rc" netlist at sf_cold and -40 C printed -27.7 uA that way, and signoff only notes the fallback and judges the figure.
      - high
      - The build renders into build/xschem and never over the committed sheets, and CI fails when it leaves xschem/ changed. One ngspice runner with one writer of the .lib lines, which fails on the fallback and names the run. The standby bench converges without the fallback at every corner and temperature on the schematic and "rc" netlists.
-     - @R22_COVER@
+     - ``tests/test_schematic.py``: ``test_committed_schematics_are_the_built_ones`` compares xschem/ with build/xschem, and ``test_a_stale_sheet_is_reported`` shows the comparison failing on a stale sheet (tests/cases/stale_schematic). ``.ci/run`` fails when the build leaves xschem/ changed. fosrail/spice.py is the one runner, of the tables, the passives, the standby estimate, the studies and the tests, and ``spice.corner_lines`` the one writer of the .lib lines (``tests/test_spice.py``, ``test_corner_lines``, and ``tests/test_scripts.py``, ``test_study_decks_take_the_corner_lines_from_the_one_writer``). ``tests/test_spice.py``, ``test_transient_operating_point_fallback_fails``, shows the runner failing on the fallback (tests/cases/transient_op_fallback.sp). ``tests/test_standby_bench.py``, ``test_bench_converges_at_every_corner_and_temperature``, runs the standby bench at the five corners at 27, 125 and -40 C on the schematic and "rc" netlists of each CI build and fails on a fallback. The study of eleven extractions behind the bench's iteration limit is in the design notes, section "Standby current".
 
    * - R23
      - A second layout probe (a seeded draw of 20 changes on the flattened detector, and directed cases) found three changes that pass signoff's drc and lvs and the kit's KLayout LVS: the left side of the detector's p+ ring round Mn1 and Mn2 removed, the left side of its n+ ring round Mp1 and Mp2 removed, and C's TopMetal1 plate removed inside the kit's capacitor cell, which leaves 840 of its 841 Vmim landing on nothing. A layout check that took ring widths and SalBlock offsets from the layout scripts' constants would pass when a fault changes one of them (SALBLOCK_GAP = 0.5 draws no ballast at all).

@@ -4,13 +4,15 @@ fosrail sizes, draws and signs off a power-rail ESD clamp for the 3.3 V pad ring
 
 The block is one library of three cells, each with an xschem schematic rendered from the design file and a layout drawn by a KLayout script that reads the same file. Sign-off's DRC, LVS and extraction with resistance pass for all three, and the kit's KLayout LVS matches all three.
 
-| cell | ports | layout | area (um2), CI run on commit 8dbaa1a |
-|---|---|---|---|
-| esd_detector | VDDH VDDL VSS TRIG | the kit's PCells in rows, Metal4 supply straps along the edge that meets the clamp | 4617.7 |
-| stnmos_clamp | VDDH VDDL VSS TRIG | our own multi-finger stack in an isolated p-well, which is the trigger node | 2086.4 |
-| rail_clamp | VDDH VDDL VSS | the detector above the clamp, joined by Metal5 straps; the supply pins are the clamp's Metal4 straps | 6997.1 |
+| cell | ports | layout |
+|---|---|---|
+| esd_detector | VDDH VDDL VSS TRIG | the kit's PCells in rows, Metal4 supply straps along the edge that meets the clamp |
+| stnmos_clamp | VDDH VDDL VSS TRIG | our own multi-finger stack in an isolated p-well, which is the trigger node |
+| rail_clamp | VDDH VDDL VSS | the detector above the clamp, joined by Metal5 straps; the supply pins are the clamp's Metal4 straps |
 
-The standby bench (xschem/standby.sch, rendered from a template) holds the block on its supplies at every corner, with the kit's isolbox standing in for the junctions of the clamp's isolated p-well, which the extraction leaves out. In `make` on commit 379ac48 the extracted block drew at most 0.069 nA from VDDH at 27 C (ff_cold), against 200 nA. The design notes give every figure with its run. The other rows have no bench yet.
+The cells' sizes and areas are in the design notes, section "The block".
+
+The standby bench (xschem/standby.sch, rendered from a template) holds the block on its supplies at every corner, with the kit's isolbox standing in for the junctions of the clamp's isolated p-well, which the extraction leaves out. Both standby rows are met, and the design notes, section "Standby current", give the figures with their runs. The other rows have no bench yet.
 
 The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. The sizing will read the devices from lookup tables: `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos over Vgs, Vds, Vsb and four lengths at each of the five corners of the specification, with the sheet resistance of rhigh and rppd and the MIM capacitance per area and perimeter, and stores them in build/lut. fosrail/lookup.py interpolates in them and refuses a point off the grid or a table of another corner or kit. The design notes, section "Lookup tables", give the grid and the accuracy against direct ngspice runs. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
 
@@ -39,14 +41,7 @@ signoff/rail_clamp.toml also lists the project's planted faults, each a patch un
 
 ## Run times
 
-.ci/run on a fresh clone with an empty HOME, on this machine (8 cores, 24 GiB), commit 3387707, 2026-12-23. The schematic, netlist and bench steps took a second or less each. Sign-off includes the two plantings of the fault mp1_gate_to_vddh, 18 s of it on 8 cores.
-
-| cores | CI total | set-up (venv) | tables | layout | KLayout LVS | sign-off | wiring | pytest |
-|---|---|---|---|---|---|---|---|---|
-| 8 (taskset -c 0-7) | 136 s | 21 s | 34 s | 8 s | 14 s | 25 s | 1 s | 32 s |
-| 2 (taskset -c 0,1) | 234 s | 22 s | 113 s | 8 s | 14 s | 38 s | 2 s | 36 s |
-
-The set-up time depends on how fast PyPI answers.
+CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the run that measured them, are in the design notes, section "Run times".
 
 ## Repository
 

@@ -100,7 +100,7 @@ The supplies are fed evenly: the farthest finger sees 0.186 Ohm more than the ne
 
 The TRIG figures are the resistance of the isolated p-well (3 kOhm/sq in Magic's rules) from the TRIG pin through the taps to each finger's bulk. This is the resistance that turns the trigger current into base voltage, which the marker layout left out. The benches hold the TRIG port, so the figure does not enter the trigger-current rows.
 
-Area: 2086.4 um2 (stnmos_clamp.area_um2 of signoff's lvs in the CI run on commit 4990c94), 80.1 um by 26.1 um. The same run extracted 281.4 fF of wiring capacitance (stnmos_clamp.wiring_fF).
+The clamp's area is in the table of the section "The block". The CI run on commit 4990c94 extracted 281.4 fF of wiring capacitance in it (stnmos_clamp.wiring_fF).
 
 ### Known weaknesses
 
@@ -180,7 +180,7 @@ The detector's figures are taken from the labels of its own pins, in the middle 
 
 ## Standby current
 
-The standby bench is rendered from fosrail/templates/standby.sch.j2 by `fosrail schematic` into xschem/standby.sch, as the cells are, and netlisted by `make benches` into build/benches/standby.spice, which sign-off runs. It holds rail_clamp at VDDH = vdd and VDDL = vddl with the kit's isolbox on the clamp's well, runs an operating point, and prints i_vddh_na and i_vddl_na, the currents drawn from the two supplies. The rows standby_current and standby_current_hot take i_vddh_na at 27 C and 125 C at every corner's process and supplies.
+The standby bench is rendered from fosrail/templates/standby.sch.j2 by `fosrail schematic` into build/xschem/standby.sch, as the cells are (its committed copy is xschem/standby.sch), and netlisted by `make benches` into build/benches/standby.spice, which sign-off runs. It holds rail_clamp at VDDH = vdd and VDDL = vddl with the kit's isolbox on the clamp's well, runs an operating point, and prints i_vddh_na and i_vddl_na, the currents drawn from the two supplies. The rows standby_current and standby_current_hot take i_vddh_na at 27 C and 125 C at every corner's process and supplies.
 
 ### The isolated p-well in the bench
 
@@ -190,14 +190,15 @@ The model takes w and l as the outer box of the isolation and derives the well a
 
 The isolbox alone (`isolation.alone`, tt diodes, on commit 960187f) has 0.791 pF from the well to VDDH at 3.3 V and 27 C. At 3.6 V and 125 C it draws 1.70 nA from VDDH, 1.67 nA of it into the substrate. The ss and ff diode sections give the same figures.
 
-Two lines of the bench go with the isolbox:
+Three settings of the bench go with the isolbox:
 
-- `.nodeset v(x1.TRIG)=0`. From all nodes at zero, Newton can settle on a false operating point with the edge diode of the well junction (dinneredge) 9.8 V into breakdown, TRIG well below VSS and the VDDH supply absorbing milliamperes. The breakdown is so steep (nbv = 0.1) that the junction's conductance reaches 1e10 S, so the voltage test of convergence passes while the current is wrong by orders of magnitude, and ngspice reports no stepping and no fallback. With the .nodeset line taken out of the deck of commit 379ac48, a hand run of the convergence test below failed at 20 of its 30 points, with TRIG between -0.62 and -3.41 V. Starting TRIG at VSS avoids the false point at all 30.
+- `.nodeset v(x1.TRIG)=0`. From all nodes at zero, Newton can settle on a false operating point with the edge diode of the well junction (dinneredge) 9.8 V into breakdown, TRIG well below VSS and the VDDH supply absorbing milliamperes. The breakdown is so steep (nbv = 0.1) that the junction's conductance reaches 1e10 S, so the voltage test of convergence passes while the current is wrong by orders of magnitude, and ngspice reports no stepping and no fallback. With the .nodeset line taken out of the deck of commit 379ac48, a hand run of the convergence test below failed at 20 of its 30 points, with TRIG between -0.62 and -3.41 V. Starting TRIG at VSS avoids the false point at all 30. The same line starts rc at vdd, gl just under vddl, mid_p at vddl + 0.6 V, mid_n at vddl - 0.25 V and gtop at vddl, near where each settles. The bench names them as in the schematic (x1.xdet.gl), and sign-off renames them for the extracted netlist (x1.xdet_gl), as it does a probe.
 - `.option gmin=1e-15`. ngspice puts gmin across every diode junction, and the isolbox has ten, so the default of 1e-12 S passes 33 pA from VDDH at 3.3 V at any temperature (tests/test_isolation.py holds this), nearly three times the block's own leakage at tt and 27 C. The PSP devices take no such shunt, and the block without the isolbox gave the same i_vddh_na at both values of gmin at all 30 points, by hand on the netlists of commit 6e7552b. With 1e-15 S the isolbox alone draws 0.05 pA at tt and 27 C.
+- `itl1=2000`, Newton's iteration limit for an operating point. At -40 C mid_n and mid_p lie between two devices that are off, and in the extracted netlist each is a network of wiring resistors of a few ohms that hangs on about 1e-21 S. Newton then closes in slowly. Over the ten distinct "rc" netlists that `signoff extract signoff/rail_clamp.toml rail_clamp` wrote in 30 runs on commit 2120940, and the one of `make check` on the same commit, it took up to 411 iterations at -40 C (median 19), and 8 to 12 at 27 and 125 C. At ngspice's default of 100, gmin and source stepping then failed as well at ss_hot and -40 C on two of those netlists, and ngspice fell back to a transient operating point with 14 to 51 uA from VDDH, a false state like the one of design review R22. With 2000 every one of the 180 points (those eleven netlists and the schematic one, five corners, three temperatures) converged by Newton alone.
 
 ### How convergence was checked
 
-tests/test_standby_bench.py builds the deck from build/benches/standby.spice with each corner's .lib lines, supplies and .temp, at 27, 125 and -40 C, on the schematic netlist (build/netlist/rail_clamp.spice) and on sign-off's "rc" netlist (build/signoff/rail_clamp/netlists/rail_clamp.spice). That is 30 operating points, run three at a time through fosrail.spice. A point fails when ngspice falls back to a transient operating point, when i_vddh_na is not positive, or when TRIG lies more than 1 mV from VSS, which catches the false point above. A missing netlist fails the test. All 30 points pass in `make check` on commit 4af5ef9. The fallback at sf_cold and -40 C (-27.7 uA) did not appear on this extraction, with or without the isolbox. Sign-off's run decks keep the bench's .nodeset and .option lines.
+tests/test_standby_bench.py builds the deck from build/benches/standby.spice with each corner's .lib lines, supplies and .temp, at 27, 125 and -40 C, on the schematic netlist (build/netlist/rail_clamp.spice) and on sign-off's "rc" netlist (build/signoff/rail_clamp/netlists/rail_clamp.spice). That is 30 operating points, run three at a time through fosrail.spice. The inner nets of the .nodeset line are renamed for the "rc" netlist as sign-off renames them. A point fails when ngspice falls back to a transient operating point, when i_vddh_na lies below -1 pA (ngspice's abstol, which the block's leakage at -40 C stays well under, so a figure within it of zero counts as zero), or when TRIG lies more than 1 mV from VSS, which catches the false point above. A missing netlist fails the test. The test runs on the one extraction of each CI build, and Magic's extraction orders the nets' networks differently from run to run, so the study of the eleven extracted netlists above is what covers that spread. Sign-off's run decks keep the bench's .nodeset and .option lines.
 
 A second test runs the bench at ff_cold's process and supplies at 125 C, where the isolbox leaks most, with and without the isolbox, and holds the difference within 5 % of the isolbox alone at the bench's TRIG voltage. That fails a factor of 2 either way.
 
@@ -320,7 +321,7 @@ tests/test_lut_tables.py holds every figure against the kit's corner values (cor
 
 ### Run time and size
 
-In the CI runs on commit 3387707 on a clean clone, `make lut` took 34 s on 8 cores (taskset -c 0-7) and 113 s on 2 (taskset -c 0,1), against the plan's budget of 5 minutes on 8 cores. The 40 runs summed to 251 s on 8 cores. The tables take 362 MB in build/lut, more than the plan's estimate of 270 MB, because each point holds seven values. `/usr/bin/time -v fosrail lut` on the same commit gave a peak of 1.06 GB, most of it the finished runs' tables held until each device and corner is complete, and the raw files being read.
+The time of `make lut` on 8 and 2 cores is in the section "Run times", against the plan's budget of 5 minutes on 8 cores. In the CI run on commit 3387707 on 8 cores, the 40 runs summed to 251 s of ngspice. The tables take 362 MB in build/lut, more than the plan's estimate of 270 MB, because each point holds seven values. `/usr/bin/time -v fosrail lut` on the same commit gave a peak of 1.06 GB, most of it the finished runs' tables held until each device and corner is complete, and the raw files being read.
 
 ## The second review's cases
 
