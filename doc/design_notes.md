@@ -381,3 +381,14 @@ studies/por_threshold.sp takes the gate voltage of a 1 um by 1 um sg13_hv_nmos a
 The spread is 0.92 V against a window of 0.40 V (2.55 to 2.95 V), and fs_hot, sf_cold and ss_hot fall outside it. Resizing cannot mend this.
 
 The power-on reset will therefore compare the divided VDD_H with a temperature-compensated reference built from the kit's bipolar devices (VBE plus a scaled delta-VBE), within the 2 uA quiescent limit, and make the hysteresis in the comparator. Until it is built, the pending row por:* carries this rule.
+
+## Run times
+
+.ci/run on a fresh clone of commit 04a1cca with an empty HOME, on this machine (8 cores, 24 GiB), on 2026-12-23, with the cores limited by taskset. The schematic, netlist and bench steps took a second or less each. Sign-off includes the two plantings of the fault mp1_gate_to_vddh (17 s of it on 8 cores), and pytest ran 260 tests.
+
+| cores | CI total | set-up (venv) | tables | layout | KLayout LVS | sign-off | wiring | pytest |
+|---|---|---|---|---|---|---|---|---|
+| 8 (taskset -c 0-7) | 128 s | 14 s | 33 s | 7 s | 12 s | 24 s | 2 s | 35 s |
+| 2 (taskset -c 0,1) | 222 s | 15 s | 118 s | 7 s | 12 s | 32 s | 2 s | 35 s |
+
+The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 cores and 55 on 2.
