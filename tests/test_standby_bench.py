@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from fosrail import corners, design, isolation, spice
-from conftest import DESIGN, ROOT, netlist
+from conftest import DESIGN, ROOT
 
 FIGURES = ("i_vddh_na", "i_vddl_na")
 SUBCIRCUIT = re.compile(r"^\.subckt\b.*?^\.ends\b.*?$", re.M | re.S | re.I)
@@ -13,7 +13,7 @@ BENCH = ROOT / "build" / "benches" / "standby.spice"
 NETLISTS = {"schematic": ROOT / "build" / "netlist" / "rail_clamp.spice",
             "rc": ROOT / "build" / "signoff" / "rail_clamp" / "netlists" / "rail_clamp.spice"}
 TEMPERATURES = (27, 125, -40)
-# TRIG rests where Mn1 holds it; the false operating point that the bench's .nodeset avoids had it at -0.74 V
+# TRIG rests where Mn1 holds it; the false operating point that the bench's .nodeset avoids had it 0.6 to 3.4 V below VSS
 TRIG_REST_MV = 1.0
 # ngspice's abstol: at -40 C the block leaks well under it, and a figure within it of zero is zero
 ABSTOL_NA = 1e-3
@@ -22,10 +22,9 @@ INNER_NET = re.compile(r"v\((x\w+)\.(\w+(?:\.\w+)+)\)", re.I)
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    """The standby deck as xschem writes it for the build."""
-    folder = tmp_path_factory.mktemp("standby")
-    return netlist(ROOT / "xschem" / "standby.sch", folder, top_is_subckt=False).read_text()
+def bench():
+    """The standby deck that the build wrote and sign-off runs."""
+    return built_bench()
 
 
 def statements(text):
@@ -60,11 +59,8 @@ def test_deck_prints_each_figure_once_and_leaves_the_corner_out(bench):
 
 
 def test_standby_supply_currents_at_tt(bench, tmp_path):
-    cells = netlist(ROOT / "xschem" / "rail_clamp.sch", tmp_path).read_text()
-    title, body = bench.split("\n", 1)
-    deck = "\n".join([title, *spice.corner_lines(), ".param vdd=3.3 vddl=1.2", ".temp 27", cells,
-                      SUBCIRCUIT.sub("", body)])
-    figures = spice.run(deck, tmp_path / "run", FIGURES)
+    _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
+    figures = spice.run(corner_deck(bench, NETLISTS["schematic"], listed["tt"], 27), tmp_path / "run", FIGURES)
 
     # the gl divider is the only DC path from VDDL; Rg only feeds a gate
     resistors = design.load(DESIGN).resistors
