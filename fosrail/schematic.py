@@ -11,10 +11,10 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_file
-from . import isolation
+from . import detector, isolation
 
 CELLS = ("esd_detector", "stnmos_clamp", "rail_clamp")
-BENCHES = ("standby",)
+BENCHES = ("standby", "esd_ramp", "hold_time")
 SHEETS = CELLS + BENCHES
 TEMPLATES = Path(__file__).parent / "templates"
 KIT_INSTANCE = re.compile(r"^C \{sg13g2_pr/(\w+)\.sym\} [^{]*\{name=(\w+)$", re.M)
@@ -48,6 +48,7 @@ def render(design, cell):
         cap=design.capacitors,
         isolbox=isolation.isolbox_size(design),
         gmin=isolation.GMIN,
+        vtp_bias=detector.VTP_BIAS,
         generator="fosrail schematic",
     )
     # a bench draws its own sources and the isolbox, which the design file does not size

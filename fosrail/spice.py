@@ -52,17 +52,19 @@ def kit_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK
 
 
-def corner_lines(mos="tt", res="typ", cap="typ"):
-    """The .lib lines of the kit's corner files for one corner, as every deck of fosrail loads them."""
+def corner_lines(mos="tt", res="typ", cap="typ", mismatch=False):
+    """The .lib lines of the kit's corner files for one corner, as every deck of fosrail loads them. With
+    mismatch, the MOS, resistor and capacitor sections that draw each device's mismatch from the run's seed."""
     for kind, corner, allowed in (("MOS", mos, MOS_CORNERS), ("resistor", res, PASSIVE_CORNERS),
                                   ("capacitor", cap, PASSIVE_CORNERS)):
         if corner not in allowed:
             raise SpiceError(f"unknown {kind} corner {corner!r}; the kit has {', '.join(allowed)}")
+    tail = "_mismatch" if mismatch else ""
     return [
-        f".lib cornerMOShv.lib mos_{mos}",
-        f".lib cornerMOSlv.lib mos_{mos}",
-        f".lib cornerRES.lib res_{res}",
-        f".lib cornerCAP.lib cap_{cap}",
+        f".lib cornerMOShv.lib mos_{mos}{tail}",
+        f".lib cornerMOSlv.lib mos_{mos}{tail}",
+        f".lib cornerRES.lib res_{res}{tail}",
+        f".lib cornerCAP.lib cap_{cap}{tail}",
         f".lib cornerDIO.lib dio_{DIODE_CORNERS[mos]}",
     ]
 
