@@ -5,7 +5,8 @@
 BASE_PYTHON ?= $(firstword $(shell command -v python3.11) $(wildcard $(PYENV_ROOT)/versions/3.11*/bin/python3.11) python3)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-FOSRAIL := $(VENV)/bin/fosrail
+# run as a module from the checkout, so that a fault planted in a copy of the project runs the copy's code
+FOSRAIL := $(PYTHON) -m fosrail.cli
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
@@ -26,7 +27,7 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup lut schematic netlist benches gds klvs signoff wiring pending test substrate-split layout-survivors clean
+.PHONY: all check setup lut schematic netlist benches gds klvs signoff esd-ramp extracted wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
@@ -37,6 +38,7 @@ all:
 	@$(TIMED) layout $(MAKE) --no-print-directory gds
 	@$(TIMED) klayout-lvs $(MAKE) --no-print-directory klvs
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	@$(TIMED) esd-ramp $(MAKE) --no-print-directory esd-ramp
 	@$(TIMED) wiring $(MAKE) --no-print-directory wiring
 	@$(MAKE) --no-print-directory pending
 
@@ -90,7 +92,7 @@ build/benches/%.spice: build/xschem/%.sch $(SYMBOLS) $(SHEETS)
 
 gds: $(foreach c,$(LAID_OUT),build/gds/$(c).gds)
 
-build/gds/%.gds: layout/%.py $(wildcard layout/*.py) $(DESIGN)
+build/gds/%.gds: layout/%.py $(wildcard layout/*.py) fosrail/design.py $(DESIGN)
 	@mkdir -p build/gds
 	klayout -zz -r layout/build.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@
 
@@ -106,6 +108,15 @@ klvs-%: build/gds/%.gds build/netlist/%.cdl setup
 
 signoff: benches
 	signoff run signoff/rail_clamp.toml
+
+# signoff refuses the ESD ramp bench (signoff/pending gives the reason), so fosrail runs it on the cells as
+# signoff extracts them, at every corner and mismatch sample, and judges the specification's rows on it.
+EXTRACTED := build/extracted
+extracted: gds netlist
+	signoff extract signoff/rail_clamp.toml esd_detector stnmos_clamp
+
+esd-ramp: extracted benches
+	$(FOSRAIL) bench esd_ramp --netlist $(EXTRACTED)/esd_detector.spice --netlist $(EXTRACTED)/stnmos_clamp.spice
 
 # Port-to-finger resistance of each cell, read from the netlists that sign-off extracted with "rc"
 NETLISTS := build/signoff/rail_clamp/netlists

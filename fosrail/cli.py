@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import corners, design, kit, klvs, lookup, lut, passives, schematic, spice, standby, wiring
+from . import benches, corners, design, detector, kit, klvs, lookup, lut, passives, ramp, rows, schematic, spice, standby, wiring
 
 
 def _schematic(args):
@@ -49,6 +49,62 @@ def _standby(args):
     print(f"sign-off figure {comparison.figure_na:.4g} nA at tt, 27 C; estimate / figure = {comparison.ratio:.3f}"
           f" (band {1 / comparison.band:.3g} to {comparison.band:g})")
     return 0 if comparison.within else 1
+
+
+def _predict(args):
+    _, listed = corners.load(args.limits)
+    loaded = design.load(args.design)
+    predictions = [detector.predict(loaded, corner, args.lut) for corner in corners.pick(listed, args.corner)]
+    print(detector.table(predictions))
+
+
+def _post(args):
+    log, corner = (args.log, args.corner) if args.log and args.corner else ramp.signoff_run()
+    for line in ramp.post(log, corner, args.design, args.limits, args.lut):
+        print(line)
+
+
+def _bench(args):
+    """The bench at every corner, and its mismatch samples, on the given netlists, judged on the specification's
+    rows; the stand-in where signoff cannot run the bench."""
+    listed = list(corners.load(args.limits)[1].values())
+    wanted = rows.load(args.limits, args.bench)
+    unknown = sorted(set(args.open) - {row.name for row in wanted})
+    if unknown:
+        raise rows.RowError(f"--open names {', '.join(unknown)}, which is no row of bench {args.bench}")
+    samples = max(row.samples for row in wanted)
+    sampled = {name for row in wanted if row.samples for name in (row.corners or [c.name for c in listed])}
+    out = Path(args.out or f"build/bench/{args.bench}")
+    text = benches.read(Path(args.benches) / f"{args.bench}.spice")
+    began = time.monotonic()
+    results = benches.run(text, args.netlist, benches.points(listed, samples, sampled), out / "runs",
+                          jobs=args.jobs)
+    if args.bench == "esd_ramp":
+        results, predictions = ramp.with_errors(results, args.design, listed, args.lut)
+        print(detector.table(list(predictions.values())))
+    print(f"{len(results)} runs of {args.bench} in {time.monotonic() - began:.0f} s on "
+          f"{', '.join(str(path) for path in args.netlist)}")
+
+    lines = ["point,figure,value"]
+    for point, figures in results:
+        if not isinstance(figures, Exception):
+            lines += [f"{point.name},{name},{value:.6g}" for name, value in figures.items()]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "values.csv").write_text("\n".join(lines) + "\n")
+
+    verdicts = [rows.judge(row, results, [corner.name for corner in listed]) for row in wanted]
+    print(rows.table(verdicts))
+    missed = [verdict.row.name for verdict in verdicts if not verdict.met and verdict.row.name not in args.open]
+    still_open = [verdict.row.name for verdict in verdicts if not verdict.met and verdict.row.name in args.open]
+    if still_open:
+        print(f"open, as signoff/pending lists them: {', '.join(still_open)}")
+    met_open = [verdict.row.name for verdict in verdicts if verdict.met and verdict.row.name in args.open]
+    if met_open:
+        print(f"fosrail: {', '.join(met_open)} now met; take them off --open", file=sys.stderr)
+        return 1
+    for name in missed:
+        print(f"fosrail: {args.bench} misses {name}", file=sys.stderr)
+    return 1 if missed else 0
 
 
 def _wiring(args):
@@ -103,10 +159,40 @@ def main(argv=None):
     command.add_argument("--out")
     command.set_defaults(run=_wiring)
 
+    command = commands.add_parser("predict", help="the detector model's trigger current and on-time per corner")
+    command.add_argument("block", choices=["rail_clamp"])
+    command.add_argument("--design", default="design/rail_clamp.toml")
+    command.add_argument("--limits", default=str(corners.LIMITS))
+    command.add_argument("--lut", default="build/lut")
+    command.add_argument("--corner", action="append", help="one corner of the limits file (default: all)")
+    command.set_defaults(run=_predict)
+
+    command = commands.add_parser("post", help="post step of a bench run: the model's errors against its figures")
+    command.add_argument("bench", choices=["esd_ramp"])
+    command.add_argument("--log", help="the run's console output (default: $SIGNOFF_DIR/run.log)")
+    command.add_argument("--corner", help="the run's corner (default: $SIGNOFF_CORNER)")
+    command.add_argument("--design", default="design/rail_clamp.toml")
+    command.add_argument("--limits", default=str(corners.LIMITS))
+    command.add_argument("--lut", default="build/lut")
+    command.set_defaults(run=_post)
+
+    command = commands.add_parser("bench", help="run a bench at every corner on given netlists and judge its rows")
+    command.add_argument("bench", choices=["esd_ramp"])
+    command.add_argument("--netlist", action="append", required=True, help="a netlist of the bench's cells")
+    command.add_argument("--benches", default="build/benches")
+    command.add_argument("--design", default="design/rail_clamp.toml")
+    command.add_argument("--limits", default=str(corners.LIMITS))
+    command.add_argument("--lut", default="build/lut")
+    command.add_argument("--out", help="run folder (default: build/bench/BENCH)")
+    command.add_argument("--open", action="append", default=[], metavar="ROW",
+                         help="a row that signoff/pending lists as unmet, printed without failing")
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(run=_bench)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (corners.CornerError, design.DesignError, kit.KitError, klvs.KlvsError, lookup.TableError, lut.LutError,
+    except (benches.BenchError, detector.DetectorError, rows.RowError, corners.CornerError, design.DesignError, kit.KitError, klvs.KlvsError, lookup.TableError, lut.LutError,
             spice.SpiceError, standby.StandbyError, wiring.WiringError) as error:
         print(f"fosrail: {error}", file=sys.stderr)
         return 1

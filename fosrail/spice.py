@@ -155,8 +155,9 @@ def run(deck, folder, figures=(), timeout=60.0, name="deck.sp"):
 
 
 def read_raw(path, names, points):
-    """Vectors of the one plot of a binary ngspice raw file by name, each of exactly points finite values, and
-    the simulator's name and build as the file gives them."""
+    """Vectors of the one plot of a binary ngspice raw file by name, each of exactly points finite values (any
+    number, at least two, for a transient whose steps ngspice chose, with points None), and the simulator's
+    name and build as the file gives them."""
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path} was not written")
@@ -198,7 +199,9 @@ def read_raw(path, names, points):
             raise SpiceError(f"{path} has no vector {name}")
         vectors[name] = values[:, variables.index(_bare(name))].copy()
     for name, vector in vectors.items():
-        if vector.shape != (points,):
+        if points is None and vector.size < 2:
+            raise SpiceError(f"{path}: {name} holds {vector.size} points")
+        if points is not None and vector.shape != (points,):
             raise SpiceError(f"{path}: {name} holds {vector.size} points, not {points}")
         if not np.all(np.isfinite(vector)):
             raise SpiceError(f"{path}: {name} holds a value that is not finite")

@@ -165,7 +165,8 @@ def draw(canvas, design, kit):
         for index in range(len(mos.columns)):
             widen(canvas, mos, index)
             metal2_column(canvas, mos, index)
-    height = p2.activ.top - p2.activ.bottom
+    # the bands must lie within the shorter device, whose Metal2 columns end at its own diffusion
+    height = min(p2.activ.top, p1.activ.top) - p2.activ.bottom
     lower = (p2.activ.bottom + BAND_MARGIN, p2.activ.bottom + height / 2 - BAND_MARGIN)
     upper = (p2.activ.bottom + height / 2 + BAND_MARGIN, p2.activ.top - BAND_MARGIN)
     edge = lambda mos, index, side: mos.columns[index] + side * COLUMN / 2  # noqa: E731
