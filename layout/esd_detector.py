@@ -168,7 +168,7 @@ def draw(canvas, design, kit):
     # the bands must lie within the shorter device, whose Metal2 columns end at its own diffusion
     height = min(p2.activ.top, p1.activ.top) - p2.activ.bottom
     lower = (p2.activ.bottom + BAND_MARGIN, p2.activ.bottom + height / 2 - BAND_MARGIN)
-    upper = (p2.activ.bottom + height / 2 + BAND_MARGIN, p2.activ.top - BAND_MARGIN)
+    upper = (p2.activ.bottom + height / 2 + BAND_MARGIN, p2.activ.bottom + height - BAND_MARGIN)
     edge = lambda mos, index, side: mos.columns[index] + side * COLUMN / 2  # noqa: E731
     trig_upper = canvas.rect("Metal3", TRIG_LEFT, lower[0], edge(p2, -1, 1), lower[1])
     vddh_band = canvas.rect("Metal3", edge(p1, 0, -1), lower[0], p_ring.right, lower[1])
