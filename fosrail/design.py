@@ -73,16 +73,17 @@ class Design:
     path: Path
 
 
-def _ends_and_width(model, w_um):
+def _ends_and_width(model, w_um, end=None):
     nominal = RESISTOR_NOMINAL[model]
     w = w_um * 1e-6
-    return 2 * nominal["end"] / w, w + nominal["weff"] + nominal["xw"]
+    return 2 * (nominal["end"] if end is None else end) / w, w + nominal["weff"] + nominal["xw"]
 
 
-def resistor_ohms(model, w_um, l_um):
-    """Nominal value of a straight kit resistor, as the kit's subcircuit and model simulate it."""
-    ends, width = _ends_and_width(model, w_um)
-    return ends + RESISTOR_NOMINAL[model]["sheet"] * l_um * 1e-6 / width
+def resistor_ohms(model, w_um, l_um, sheet=None, end=None):
+    """Value of a straight kit resistor, as the kit's subcircuit and model simulate it: nominal, or with the
+    sheet (ohm/sq) and end (ohm m) resistance of a corner."""
+    ends, width = _ends_and_width(model, w_um, end)
+    return ends + (RESISTOR_NOMINAL[model]["sheet"] if sheet is None else sheet) * l_um * 1e-6 / width
 
 
 def resistor_length_um(model, ohms, w_um):
@@ -93,8 +94,8 @@ def resistor_length_um(model, ohms, w_um):
     return kit.snap(body * width / RESISTOR_NOMINAL[model]["sheet"] * 1e6)
 
 
-def cmim_farads(side_um):
-    return CMIM_AREA * side_um**2 + CMIM_PERIMETER * 4 * side_um
+def cmim_farads(side_um, area=CMIM_AREA, perimeter=CMIM_PERIMETER):
+    return area * side_um**2 + perimeter * 4 * side_um
 
 
 def cmim_side_um(farads):
