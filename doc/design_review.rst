@@ -23,7 +23,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With TRIG held at 0 V on the whole block, the 330 mV, 1 ns bounce charged Mtop's drain junction into the source. The design review's decks gave 21 to 30 uA against the 10 uA row, while the detector alone gave 3 to 9 uA, so no detector sizing could meet the row.
      - medium
      - The trigger-current benches instantiate esd_detector and stnmos_clamp with a 0 V sense source between their TRIG ports, as the paper measured in Fig. 6, and take the positive sense current. rail_clamp has no TRIG port and keeps DRC, LVS, standby and area.
-     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. rail_clamp is laid out with TRIG inside it (``tests/test_layout.py``, ``test_block_holds_one_of_each_cell_and_labels_only_its_ports``), and signoff's drc, lvs, "rc" pex, the standby rows and the area row run on it in CI. The benches with the sense source are not drawn yet, and the pending rows fosrail:bench:esd_ramp, fosrail:bench:power_on and fosrail:bench:bounce keep them open.
+     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. rail_clamp is laid out with TRIG inside it (``tests/test_layout.py``, ``test_block_holds_one_of_each_cell_and_labels_only_its_ports``), and signoff's drc, lvs, "rc" pex, the standby rows and the area row run on it in CI. The esd_ramp bench joins the two cells through Vsense with the hold source on the clamp's side (``tests/test_ramp_bench.py``, ``test_deck_joins_the_two_cells_through_the_sense_source``), and ``make esd-ramp`` runs it on the extracted cells in CI. The power_on and bounce benches are not drawn yet, and the pending rows fosrail:bench:power_on and fosrail:bench:bounce keep them open.
 
    * - R3
      - At ff_cold and sf_cold VDD_L is 1.32 V, which is the limit of Mn1. With gl tied to VDD_L as in the paper, the design review's decks read 1.319997 V in power_on, and the bounce lifted gl to 1.337 V through Mp2 (still 1.322 V with R2 at 100 Ohm), so bounce_stress_lv fails.
@@ -35,7 +35,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - While Mp1 is on, its gate capacitance (about 0.15 pF at 100 um) sits between rc and VDDH, so the 7 V edge lifts rc to 1.4 to 1.75 V in 10 ns. At R1 of 1.2 MOhm and C of 0.3 pF, where least area pushes, a model that adds it to C read 29 to 44 % high at tt and 31 to 62 % high at fs_hot, and the design review's ngspice decks gave 202 ns of on-time against 327 ns predicted.
      - medium
      - The model treats rc as a capacitive divider on the edge and relaxes it through R1 (C + Cg). The divider form of the hold-time equation stands beside the specification's, and C stays at four times Cg or more until a test at the sized point holds the model within 15 % of ngspice at the two weakest corners.
-     - Not built yet. The pending rows fosrail:holdtime, rail_clamp:spec:predicted_on_time and rail_clamp:spec:predicted_trigger_current stay until the detector model and both hold-time equations are held against the esd_ramp and hold_time benches.
+     - fosrail/detector.py solves the ramp this way. ``tests/test_detector.py`` holds both hold-time equations to a hand calculation and to t_gate_ns of the hold_time bench on the extracted detector at every corner (the plain one 2 to 8 % short, the divider form within 2 %), and ``test_gap_steps_by_the_divider`` holds the edge's step to 7 V C / (C + Cg). ``make esd-ramp`` judges the rows predicted_on_time and predicted_trigger_current on the extracted block at every corner in CI (the design notes, section "The ESD ramp"). The rule on C of four times Cg belongs to the sizing and stays open on the pending row fosrail:sizing:rail_clamp.
 
    * - R5
      - The bounce current is mostly displacement current through Mp2's drain junction (4.1, 8.0 and 11.9 uA at tt for 50, 100 and 150 um in the design review's decks), which the tables did not hold. Mp2's source falls 5.2 V below its n-well, past the tables' 2 V, Mn1 had no table, and the plan named fs_hot as the weakest corner where ss_hot is (24 against 30 mA).
@@ -47,7 +47,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With Mp1 at a quarter width the design review's decks gave 9.1 mA at ss_hot, so the 10 mA crossing never happened and the run was voided, and signoff counts a crash as no catch. t_gate_ns probed the inner net rc, which a layout fault cannot reach unless it is labelled, and the error post script would divide by zero.
      - medium
      - The crossing measures are listed under may_fail, and t_on_ns reads 0 for a peak under 10 mA and the window length for a current that never falls back. t_gate_ns moves to a hold_time bench that no fault uses, probed nets are labelled on metal, and the post script prints a failing 100 % for a missing figure.
-     - ``tests/test_layout.py``, ``test_ports_and_probes_are_labelled_on_metal`` and ``test_detector_ports_and_probes_are_labelled_on_metal``, hold the clamp's probes gtop and mid_n and the detector's rc, gl and mid_p on metal. The benches, the post script and the tests of a current that never crosses and one that never falls back are not built yet, and the pending rows fosrail:bench:esd_ramp, fosrail:bench:hold_time, rail_clamp:spec:trigger_current and rail_clamp:spec:on_time keep them open.
+     - ``tests/test_layout.py``, ``test_ports_and_probes_are_labelled_on_metal`` and ``test_detector_ports_and_probes_are_labelled_on_metal``, hold the clamp's probes gtop and mid_n and the detector's rc, gl and mid_p on metal. ``tests/test_ramp_bench.py``, ``test_on_time_crossings``, runs the esd_ramp deck with stand-in cells that drive a set current into TRIG: a current just under 10 mA gives 0, one just over gives its short crossing, and one that never falls back gives the 20 us window. t_gate_ns is in the hold_time bench, which no fault uses. ``tests/test_ramp_post.py`` holds the post step to 100 % for a missing, zero or garbled figure and a missing log. The faults mp1_quarter_width and r1_five_percent patch the code that reads the design file, and signoff's faults check plants them in CI, where ``make esd-ramp`` misses trigger_current and on_time on measured figures (the design notes, section "The ESD ramp").
 
    * - R7
      - The kit's sg13g2.lvs logs that the netlists don't match and returns normally, and run_lvs.py then exits 0. A target that trusted the exit code would pass the mp1_gate_to_vddh short.
@@ -83,7 +83,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - Patches of ``design/rail_clamp.toml`` carry the first cut's lines in their hunks, so the first re-sizing makes them fail to apply, and a fault that cannot be planted fails CI.
      - medium
      - The faults on Mp1's width and R1 patch the code that reads the design file, and the sizing step is done only when every fault patch applies.
-     - Not built yet. The pending rows fosrail:fault:mp1_quarter_width and fosrail:fault:r1_five_percent stay until both faults are planted, and fosrail:sizing:rail_clamp until the sizing runs with every fault patch applying.
+     - ``tests/faults/mp1_quarter_width.patch`` and ``tests/faults/r1_five_percent.patch`` change fosrail/design.py, not the design file, and signoff's faults check applies and plants both in CI. The sizing step, which must apply every fault patch before it is done, stays open on the pending row fosrail:sizing:rail_clamp.
 
    * - R13
      - A sweep of all eleven sized variables at three values each is 177,147 ramp runs, about 12 hours on 8 cores.

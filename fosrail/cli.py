@@ -68,11 +68,12 @@ def _bench(args):
     """The bench at every corner, and its mismatch samples, on the given netlists, judged on the specification's
     rows; the stand-in where signoff cannot run the bench."""
     listed = list(corners.load(args.limits)[1].values())
-    wanted = rows.load(args.limits, args.bench)
+    wanted = rows.tool_rows(args.pending, "rail_clamp", rows.load(args.limits, args.bench))
     unknown = sorted(set(args.open) - {row.name for row in wanted})
     if unknown:
         raise rows.RowError(f"--open names {', '.join(unknown)}, which is no row of bench {args.bench}")
     samples = max(row.samples for row in wanted)
+    print(f"standing in for signoff on {', '.join(row.name for row in wanted)}, as {args.pending} lists them")
     sampled = {name for row in wanted if row.samples for name in (row.corners or [c.name for c in listed])}
     out = Path(args.out or f"build/bench/{args.bench}")
     text = benches.read(Path(args.benches) / f"{args.bench}.spice")
@@ -92,6 +93,7 @@ def _bench(args):
     out.mkdir(parents=True, exist_ok=True)
     (out / "values.csv").write_text("\n".join(lines) + "\n")
 
+    print(rows.figures_table(results, list(dict.fromkeys(row.figure for row in wanted))))
     verdicts = [rows.judge(row, results, [corner.name for corner in listed]) for row in wanted]
     print(rows.table(verdicts))
     missed = [verdict.row.name for verdict in verdicts if not verdict.met and verdict.row.name not in args.open]
@@ -176,7 +178,8 @@ def main(argv=None):
     command.add_argument("--lut", default="build/lut")
     command.set_defaults(run=_post)
 
-    command = commands.add_parser("bench", help="run a bench at every corner on given netlists and judge its rows")
+    command = commands.add_parser("bench", help="run a bench at every corner on given netlists and judge the rows "
+                                  "that signoff cannot")
     command.add_argument("bench", choices=["esd_ramp"])
     command.add_argument("--netlist", action="append", required=True, help="a netlist of the bench's cells")
     command.add_argument("--benches", default="build/benches")
@@ -184,6 +187,8 @@ def main(argv=None):
     command.add_argument("--limits", default=str(corners.LIMITS))
     command.add_argument("--lut", default="build/lut")
     command.add_argument("--out", help="run folder (default: build/bench/BENCH)")
+    command.add_argument("--pending", default="signoff/pending",
+                         help="the pending list, whose 'tool:' rows of the bench are judged")
     command.add_argument("--open", action="append", default=[], metavar="ROW",
                          help="a row that signoff/pending lists as unmet, printed without failing")
     command.add_argument("--jobs", type=int)

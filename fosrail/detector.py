@@ -149,19 +149,19 @@ def trigger_ma(pmos, mp1, mp2, vddh, gap):
 
 def on_time_ns(times, current_ma):
     """From the first to the last crossing of 10 mA, as the bench measures it: 0 if the current never reaches
-    10 mA, and up to the window's end if it never falls back."""
+    10 mA, and the window's length if it never falls back."""
     times, current_ma = np.asarray(times, float), np.asarray(current_ma, float)
     above = np.flatnonzero(current_ma >= ON_MA)
     if above.size == 0:
         return 0.0
     first, last = above[0], above[-1]
+    if last == times.size - 1:
+        return float(times[-1])
 
     rise = times[0]
     if first > 0:
         rise = np.interp(ON_MA, current_ma[[first - 1, first]], times[[first - 1, first]])
-    fall = times[-1]
-    if last < times.size - 1:
-        fall = np.interp(ON_MA, current_ma[[last + 1, last]], times[[last + 1, last]])
+    fall = np.interp(ON_MA, current_ma[[last + 1, last]], times[[last + 1, last]])
     return float(fall - rise)
 
 

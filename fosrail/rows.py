@@ -1,7 +1,7 @@
 """The specification's rows on one bench's figures, judged on runs that fosrail makes itself.
 
-This stands in where signoff cannot run a bench (signoff/pending names each such row with a reason that starts
-with 'tool:'). The rows, their limits, corners and sample counts are read from the locked limits file, never
+This stands in where signoff cannot judge a row, and only for the rows that signoff/pending keeps open with a
+reason that starts with 'tool:'. The rows, their limits, corners and sample counts are read from the locked limits file, never
 written here. A row with samples is judged on its mismatch samples at its corners, any other on every corner's
 nominal run. A figure that a run did not print, or a run that failed, is a miss.
 """
@@ -81,6 +81,25 @@ def load(path, bench):
     return found
 
 
+def tool_rows(path, block, found):
+    """Those of the rows found that signoff/pending keeps open with a reason starting 'tool:', which fosrail's
+    own runs stand in for; the rest signoff judges itself."""
+    path = Path(path)
+    if not path.is_file():
+        raise RowError(f"{path} not found")
+    reasons = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        reasons[key] = reason.strip()
+    chosen = [row for row in found if reasons.get(f"{block}:spec:{row.name}", "").startswith("tool:")]
+    if not chosen:
+        raise RowError(f"{path} keeps none of the rows {', '.join(row.name for row in found)} open with a "
+                       f"'tool:' reason, so there is nothing to stand in for")
+    return chosen
+
+
 def judge(row, results, corner_names):
     """The row's verdict on results, a list of (point, figures or an error) from fosrail.benches.run. The worst
     value is the one furthest past a bound, or nearest to one when every value holds."""
@@ -122,12 +141,26 @@ def margin(row, value):
     return min(inside)
 
 
+def figures_table(results, names):
+    """Each nominal run's figures of the given names, a row per corner."""
+    lines = [f"{'corner':<10}" + "".join(f"{name:>16}" for name in names)]
+    for point, figures in results:
+        if point.seed is not None:
+            continue
+        if isinstance(figures, Exception):
+            lines.append(f"{point.name:<10} the run failed")
+            continue
+        lines.append(f"{point.name:<10}" + "".join(
+            f"{figures[name]:>16.4g}" if name in figures else f"{'none':>16}" for name in names))
+    return "\n".join(lines)
+
+
 def table(verdicts):
-    lines = [f"{'row':<28} {'worst':>12} {'at':<18} {'runs':>4}  verdict"]
+    lines = [f"{'row':<28} {'worst':>14} {'at':<14} {'runs':>4}  verdict"]
     for verdict in verdicts:
         row = verdict.row
         figure = f"{verdict.worst:.4g} {row.unit}" if verdict.values else "none"
-        lines.append(f"{row.name:<28} {figure:>12} {verdict.where:<18} {verdict.values:>4}  "
+        lines.append(f"{row.name:<28} {figure:>14} {verdict.where:<14} {verdict.values:>4}  "
                      f"{'met' if verdict.met else 'MISSED'} ({row.bounds()} {row.unit})")
         lines += [f"    {miss}" for miss in verdict.misses]
     return "\n".join(lines)

@@ -87,3 +87,30 @@ def test_a_sampled_row_takes_its_samples_only(listed):
 def test_too_few_runs_fail(listed):
     with pytest.raises(rows.RowError):
         rows.judge(row(), nominal(listed, [30, 30, 30, 30, 30])[:4], list(listed))
+
+
+def test_figures_table_names_a_failed_run_and_a_missing_figure(listed):
+    results = [(benches.Point(listed["tt"]), {"itrig_peak_ma": 35.4}),
+               (benches.Point(listed["ss_hot"]), spice.SpiceError("ngspice failed")),
+               (benches.Point(listed["tt"], 1), {"itrig_peak_ma": 30.0})]
+    lines = rows.figures_table(results, ["itrig_peak_ma", "t_on_ns"]).splitlines()
+    assert len(lines) == 3
+    assert lines[1].split() == ["tt", "35.4", "none"] and lines[2].split() == ["ss_hot", "the", "run", "failed"]
+
+
+def test_only_the_tool_rows_are_stood_in_for(tmp_path):
+    found = rows.load(LIMITS, "esd_ramp")
+    pending = tmp_path / "pending"
+    pending.write_text("# comment\nrail_clamp:spec:trigger_current   tool: refused\n"
+                       "rail_clamp:spec:on_time           no bench yet\nrail_clamp:lef   no LEF yet\n")
+    assert [row.name for row in rows.tool_rows(pending, "rail_clamp", found)] == ["trigger_current"]
+
+
+def test_nothing_to_stand_in_for_fails(tmp_path):
+    found = rows.load(LIMITS, "esd_ramp")
+    pending = tmp_path / "pending"
+    pending.write_text("rail_clamp:spec:on_time   no bench yet\n")
+    with pytest.raises(rows.RowError):
+        rows.tool_rows(pending, "rail_clamp", found)
+    with pytest.raises(rows.RowError):
+        rows.tool_rows(tmp_path / "none", "rail_clamp", found)
