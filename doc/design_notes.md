@@ -242,6 +242,81 @@ The process specification's off-current targets (IOFFNHV045 and IOFFPHV04, 10^-1
 
 The tt figure moved between 0.0116 and 0.0124 nA over six sign-off runs in this checkout on 2026-12-22, all on the layout committed as 8dbaa1a. Each run, Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets, but numbers and orders the nodes of each net's resistor network differently. For a given netlist ngspice gives the same figure every time, and the same to four digits with abstol, reltol or vntol tightened, one at a time, by three decades or more. That points to rounding in the milliohm supply networks, where a few picoamperes are a difference of about 1e-13 V, though we have not shown it directly. The test's band is wide enough for that, and the rows' margins are far wider.
 
+## The ESD ramp
+
+Under a zap the detector must push enough current into the trigger node, for long enough, to turn on the stack's lateral NPN. Two testbenches measure that, both rendered from templates like the cells (fosrail/templates/esd_ramp.sch.j2 and hold_time.sch.j2, committed as xschem/esd_ramp.sch and xschem/hold_time.sch) and netlisted by `make benches` into build/benches.
+
+In esd_ramp, VDDH rises from 0 to 7 V in 10 ns and stays there, and VDDL floats on 100 pF from 0 V, as on an unpowered chip. The detector and the clamp are two instances joined by a 0 V source, Vsense, whose current is the trigger current, positive from the detector into the clamp. Vhold keeps the clamp's side of TRIG at 0.7 V, the cut-in of the lateral NPN (Ker et al., Section III-B), because the kit's models have no snapback. The kit's isolbox sits on the clamp's TRIG, as in the standby bench. The run lasts 20 us with steps of 1 ns at most.
+
+| figure | meaning |
+|---|---|
+| itrig_peak_ma | the largest trigger current in the first 10 ns |
+| t_on_ns | from the first to the last crossing of 10 mA; 0 when the current never reaches 10 mA, and the window's 20000 ns when it never falls back |
+| t_on_err_pct, itrig_err_pct | the detector model's error in percent of the simulated figure, from the post step; 100 when the simulated figure is missing or zero |
+
+The crossing measures run only where a crossing exists, so a weak or stuck detector fails its row on a measured figure instead of voiding the run (design review R6). tests/test_ramp_bench.py runs the deck with stand-in cells that drive a set current shape into TRIG (tests/cases/trigger_source.spice) and checks a decay through 10 mA, peaks of 10.05 and 9.95 mA, and a current that never falls back.
+
+hold_time holds the detector alone under the same ramp, with TRIG at 0.7 V, and gives t_gate_ns, the time at which VDDH - v(rc) falls back to |Vtp| of Mp1. |Vtp| is read at the run's corner from a reference device, Mref, of Mp1's size, at Vsg = 0.6 V and Vsd = 3.5 V with its source on its bulk. That bias is fosrail.detector.VTP_BIAS, where the model reads the same threshold from the tables, so the equations and the bench use one definition.
+
+### Why signoff does not run esd_ramp
+
+signoff refuses the esd_ramp deck for the rows trigger_current, on_time, predicted_on_time and predicted_trigger_current, because the deck never uses {vdd}, and asks for a reason in each row, which the locked rows do not give. The ramp strikes an unpowered chip, so the corner's supply has no place in it. Those four rows are therefore on signoff/pending with reasons that start with 'tool:', and `make esd-ramp` stands in for them. It extracts both cells with `signoff extract`, runs the deck that the build wrote on them at all five corners through fosrail's runner (`fosrail bench esd_ramp`, fosrail/benches.py), adds the post step's error figures, and judges exactly the rows that signoff/pending keeps open with a 'tool:' reason, with the limits read from the locked limits file (fosrail/rows.py). It fails on any miss, on a run that fails and on a figure that is missing. signoff does run the deck for trigger_mismatch, which takes 20 mismatch samples at tt, and judges that row itself. The stand-in loads the kit's mismatch sections with `.option seed=N` as signoff does. Run through fosrail's runner on commit 4006ed9, sample 7 gave 35.26 mA, the same figure that `signoff sim` gave for sample 7 on commit 47d776e.
+
+hold_time feeds no row, so signoff does not run it either. tests/test_detector.py runs it on the extracted detector at every corner.
+
+### Figures
+
+`make esd-ramp` on commit 90303fb, on the cells as signoff extracts them, with the model's predictions (`fosrail predict rail_clamp`):
+
+| corner | itrig_peak_ma | predicted | error | t_on_ns | predicted | error |
+|---|---|---|---|---|---|---|
+| tt | 35.45 | 37.98 | 7.1 % | 545.4 | 546.7 | 0.25 % |
+| ss_hot | 22.43 | 23.51 | 4.8 % | 510.5 | 511.1 | 0.11 % |
+| ff_cold | 47.23 | 51.36 | 8.8 % | 476.7 | 478.8 | 0.43 % |
+| fs_hot | 27.00 | 28.38 | 5.1 % | 263.2 | 262.6 | 0.25 % |
+| sf_cold | 43.62 | 47.53 | 9.0 % | 937.4 | 943.3 | 0.62 % |
+
+The rows ask for at least 20 mA, 200 to 5000 ns, and at most 30 % of error. The weakest corner for the current is ss_hot, slow devices at 125 C and 3.0 V, which leaves 12 % of margin. The weakest for the on-time is fs_hot, with 32 % of margin, where R1 and C are at their low corner (149 kOhm and 1.80 pF), so R1 (C + Cg) is 0.30 us against 0.55 us at tt. Over the 20 mismatch samples at tt in the CI run on the same commit, itrig_peak_ma lay between 35.26 and 35.58 mA. The schematic netlists gave 2.6 to 7.0 % more current and 1.4 to 2.0 % more on-time (fosrail.benches on commit 47d776e).
+
+![Trigger current and rc under the ESD ramp at tt and ss_hot](figures/esd_ramp.png)
+
+The figure is generated by `build/venv/bin/python studies/esd_ramp_plot.py` on commit 90303fb. The script runs the deck that the build wrote on the extracted cells at every corner with one `write` line added, and plots tt and the corner with the least peak current. The current peaks at the end of the edge and then falls as rc charges through R1, while Mp1's gate-source voltage shrinks toward |Vtp|. The current falls through 10 mA at 0.36 to 0.47 of t_gate (next section), so the on-time cannot be read from the hold-time equation alone.
+
+### The hold-time equations
+
+The specification's equation, t = R1 C ln(V_esd / |Vtp|), leaves out Mp1's gate capacitance Cg, which lifts rc on the edge. Its divider form, t = R1 (C + Cg) ln(V_esd C / ((C + Cg) |Vtp|)), takes rc from the edge's charge sharing and relaxes it with C + Cg. Both are in fosrail/detector.py, with R1 and C at the corner from the passives tables, Cg (cgs + cgd + cgb) and |Vtp| from the pMOS tables. Cg is taken at Vsg = Vsd = 3.5 V, halfway down the hold with Mp1 in saturation. Against t_gate_ns of the hold_time bench on the extracted detector (commit 90303fb):
+
+| corner | R1 (kOhm) | C (pF) | Cg (fF) | \|Vtp\| tables / bench (V) | plain (ns) | divider (ns) | t_gate_ns | plain | divider |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 250.0 | 2.00 | 186 | 0.6075 / 0.6092 | 1222 | 1287 | 1285 | -4.9 % | +0.2 % |
+| ss_hot | 248.3 | 2.20 | 179 | 0.5804 / 0.5814 | 1360 | 1425 | 1423 | -4.4 % | +0.1 % |
+| ff_cold | 218.2 | 1.80 | 195 | 0.5907 / 0.5932 | 971 | 1032 | 1029 | -5.6 % | +0.3 % |
+| fs_hot | 149.1 | 1.80 | 183 | 0.5498 / 0.5512 | 683 | 724 | 724 | -5.7 % | -0.1 % |
+| sf_cold | 363.5 | 2.20 | 191 | 0.6222 / 0.6243 | 1934 | 2030 | 2024 | -4.4 % | +0.3 % |
+
+tests/test_detector.py holds the plain equation between 2 and 8 % short of t_gate_ns and the divider form within 2 % at every corner, both equations to a hand calculation at one point, and the bench's |Vtp| within 1 % of the tables'. The plain equation runs short because the edge already takes rc to 7 V Cg / (C + Cg), about 0.6 V, but the longer time constant R1 (C + Cg) more than makes up for it.
+
+### The detector model
+
+`fosrail predict rail_clamp` prints per corner what fosrail/detector.py predicts from the tables, the passives and the design file, for users who size by hand. It solves the ramp in time over the bench's 20 us. rc follows the edge as a capacitive divider of C to VSS and Cg to VDDH, and then relaxes through R1 with C + Cg, in closed form. At each of about 1100 time points the series current of Mp1 and Mp2 into 0.7 V comes from the pMOS tables, with mid_p found by bisection and Mp2's body effect taken from VDDH - mid_p. gl is taken as 0 V. The model takes 0.13 s a corner.
+
+It reads 5 to 9 % high on the current against the extracted block and 1.6 to 2.3 % high against the schematic. What it leaves out:
+
+- The detector's wiring resistance, a few ohms a finger on VDDH, mid_p and TRIG. With every wiring resistor of the extracted detector set to 1 mOhm, tt gave 37.70 mA against 35.45 mA, and the model's 37.98 mA (a run on an edited copy of the extracted detector on commit 47d776e). The design file's extraction allowance is the place for this loss, not the model.
+- gl's rise on the edge, which reached 78 mV in the schematic and 60 mV in the extracted block at 10 ns at tt (commit 47d776e). It accounts for most of the 2 % against the schematic.
+- Cg's change with bias during the run, and the junctions' displacement currents.
+
+### Planted faults
+
+Two faults patch the code that reads the design file (tests/faults/mp1_quarter_width.patch and r1_five_percent.patch), so that the schematics, the netlists and the layout all carry the change, LVS still matches, and the patches still apply after the sizing rewrites the file (design review R12). signoff's faults check builds each in a copy with `make schematic netlist benches gds` and runs `make esd-ramp` there. In the CI run on commit 6a722b6 both were caught on measured figures:
+
+| fault | tt | ss_hot | ff_cold | fs_hot | sf_cold | row missed |
+|---|---|---|---|---|---|---|
+| Mp1 at a quarter width | 14.23 mA | 8.63 mA (t_on_ns 0) | 19.10 mA | 10.62 mA | 17.64 mA | trigger_current, on_time |
+| R1 at 5 % | 27.5 ns | 24.7 ns | 24.9 ns | 12.7 ns | 47.5 ns | on_time |
+
+The model tracked the quarter-width currents within 2.1 %, since the patch narrows Mp1 for the model too. The detector's layout had to keep its Metal3 bands inside the shorter pMOS for the quarter-width Mp1 to pass DRC and LVS. An XOR of the first cut's detector against the GDS of commit 9844ce1 shows no difference on any layer.
+
 ## Lookup tables
 
 The sizing and the detector model take the devices' behaviour from tables rather than from ngspice runs. `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos at each of the five corners of the specification, at the corner's temperature, and stores one table per device and corner in build/lut/DEVICE_CORNER.npz. The passives of the same corner go into build/lut/passives_CORNER.json. The sizing code reads both through fosrail/lookup.py.
