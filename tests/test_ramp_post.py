@@ -63,3 +63,42 @@ def test_post_step_without_environment_fails(monkeypatch):
 def test_post_step_refuses_an_unknown_corner(tmp_path):
     with pytest.raises(Exception, match="unknown corner"):
         ramp.post(tmp_path / "run.log", "nocorner", DESIGN, LIMITS, LUT)
+
+
+def test_predict_prints_every_corner(capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["predict", "rail_clamp"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[0] for line in lines[1:]] == ["tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold"]
+
+
+def stand_in(tmp_path, ipk, rows, extra=()):
+    """fosrail bench esd_ramp on stand-in cells that drive ipk into TRIG and decay over 600 ns, judging the
+    given rows as 'tool:' rows."""
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".param ipk={ipk:g} tau=600n trise=1n\n.include {ROOT / 'tests' / 'cases' / 'trigger_source.spice'}\n")
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"rail_clamp:spec:{row}   tool: a case of the test\n" for row in rows))
+    return cli.main(["bench", "esd_ramp", "--netlist", str(cells), "--pending", str(pending),
+                     "--out", str(tmp_path / "runs"), "--jobs", "3", *extra])
+
+
+def test_stand_in_passes_a_strong_trigger(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    # 30 mA falling through 10 mA after 600 ns x ln 3 = 659 ns
+    assert stand_in(tmp_path, 30e-3, ["trigger_current", "on_time"]) == 0
+    assert "trigger_current" in capsys.readouterr().out
+
+
+def test_stand_in_fails_a_weak_trigger_on_its_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert stand_in(tmp_path, 19.9e-3, ["trigger_current", "on_time"]) == 1
+    captured = capsys.readouterr()
+    assert "esd_ramp misses trigger_current" in captured.err and "misses on_time" not in captured.err
+    assert "itrig_peak_ma = 19.9 mA, not at least 20" in captured.out
+
+
+def test_stand_in_keeps_an_open_row_open_and_fails_once_it_is_met(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert stand_in(tmp_path, 19.9e-3, ["trigger_current"], ["--open", "trigger_current"]) == 0
+    assert stand_in(tmp_path, 30e-3, ["trigger_current"], ["--open", "trigger_current"]) == 1
