@@ -92,9 +92,11 @@ build/benches/%.spice: build/xschem/%.sch $(SYMBOLS) $(SHEETS)
 
 gds: $(foreach c,$(LAID_OUT),build/gds/$(c).gds)
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so runs
+# in parallel (signoff's fault builds, each in its own copy) would remove each other's files; each gets its own.
 build/gds/%.gds: layout/%.py $(wildcard layout/*.py) fosrail/design.py $(DESIGN)
-	@mkdir -p build/gds
-	klayout -zz -r layout/build.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r layout/build.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@
 
 # The kit's run_lvs.py exits 0 on a mismatch, so the log is judged instead.
 klvs: $(foreach c,$(LAID_OUT),klvs-$(c))

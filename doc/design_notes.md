@@ -266,7 +266,7 @@ hold_time feeds no row, so signoff does not run it either. tests/test_detector.p
 
 ### Figures
 
-`make esd-ramp` on commit 90303fb, on the cells as signoff extracts them, with the model's predictions (`fosrail predict rail_clamp`):
+`make esd-ramp` on commit 90303fb, on the cells as signoff extracts them, with the model's predictions (`fosrail predict rail_clamp`). The CI run on a clean clone of commit 31cc1ce gave the same figures.
 
 | corner | itrig_peak_ma | predicted | error | t_on_ns | predicted | error |
 |---|---|---|---|---|---|---|
@@ -276,7 +276,7 @@ hold_time feeds no row, so signoff does not run it either. tests/test_detector.p
 | fs_hot | 27.00 | 28.38 | 5.1 % | 263.2 | 262.6 | 0.25 % |
 | sf_cold | 43.62 | 47.53 | 9.0 % | 937.4 | 943.3 | 0.62 % |
 
-The rows ask for at least 20 mA, 200 to 5000 ns, and at most 30 % of error. The weakest corner for the current is ss_hot, slow devices at 125 C and 3.0 V, which leaves 12 % of margin. The weakest for the on-time is fs_hot, with 32 % of margin, where R1 and C are at their low corner (149 kOhm and 1.80 pF), so R1 (C + Cg) is 0.30 us against 0.55 us at tt. Over the 20 mismatch samples at tt in the CI run on the same commit, itrig_peak_ma lay between 35.26 and 35.58 mA. The schematic netlists gave 2.6 to 7.0 % more current and 1.4 to 2.0 % more on-time (fosrail.benches on commit 47d776e).
+The rows ask for at least 20 mA, 200 to 5000 ns, and at most 30 % of error. The weakest corner for the current is ss_hot, slow devices at 125 C and 3.0 V, which leaves 12 % of margin. The weakest for the on-time is fs_hot, with 32 % of margin, where R1 and C are at their low corner (149 kOhm and 1.80 pF), so R1 (C + Cg) is 0.30 us against 0.55 us at tt. Over the 20 mismatch samples at tt, signoff's trigger_mismatch row read between 35.26 and 35.58 mA in the CI run on commit 31cc1ce. The schematic netlists gave 2.6 to 7.0 % more current and 1.4 to 2.0 % more on-time (fosrail.benches on commit 47d776e).
 
 ![Trigger current and rc under the ESD ramp at tt and ss_hot](figures/esd_ramp.png)
 
@@ -308,7 +308,7 @@ It reads 5 to 9 % high on the current against the extracted block and 1.6 to 2.3
 
 ### Planted faults
 
-Two faults patch the code that reads the design file (tests/faults/mp1_quarter_width.patch and r1_five_percent.patch), so that the schematics, the netlists and the layout all carry the change, LVS still matches, and the patches still apply after the sizing rewrites the file (design review R12). signoff's faults check builds each in a copy with `make schematic netlist benches gds` and runs `make esd-ramp` there. In the CI run on commit 6a722b6 both were caught on measured figures:
+Two faults patch the code that reads the design file (tests/faults/mp1_quarter_width.patch and r1_five_percent.patch), so that the schematics, the netlists and the layout all carry the change, LVS still matches, and the patches still apply after the sizing rewrites the file (design review R12). signoff's faults check builds each in a copy with `make schematic netlist benches gds` and runs `make esd-ramp` there. In the CI run on a clean clone of commit 31cc1ce both were caught on measured figures:
 
 | fault | tt | ss_hot | ff_cold | fs_hot | sf_cold | row missed |
 |---|---|---|---|---|---|---|
