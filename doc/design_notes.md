@@ -459,11 +459,13 @@ The power-on reset will therefore compare the divided VDD_H with a temperature-c
 
 ## Run times
 
-.ci/run on a fresh clone of commit 04a1cca with an empty HOME, on this machine (8 cores, 24 GiB), on 2026-12-23, with the cores limited by taskset. The schematic, netlist and bench steps took a second or less each. Sign-off includes the two plantings of the fault mp1_gate_to_vddh (17 s of it on 8 cores), and pytest ran 260 tests.
+.ci/run on a fresh clone of commit 6736174 with an empty HOME, on this machine (8 cores, 24 GiB), on 2026-12-23, with the cores limited by taskset. The schematic, netlist and bench steps took a second or less each. Sign-off includes the faults check, which plants four faults, each in its own copy of the project (76 s of it on 8 cores). Two of them build the layout and run `make esd-ramp` in their copy, and the check also runs that command on a clean copy. pytest ran 333 tests.
 
-| cores | CI total | set-up (venv) | tables | layout | KLayout LVS | sign-off | wiring | pytest |
-|---|---|---|---|---|---|---|---|---|
-| 8 (taskset -c 0-7) | 128 s | 14 s | 33 s | 7 s | 12 s | 24 s | 2 s | 35 s |
-| 2 (taskset -c 0,1) | 222 s | 15 s | 118 s | 7 s | 12 s | 32 s | 2 s | 35 s |
+| cores | CI total | set-up (venv) | tables | layout | KLayout LVS | sign-off | ESD ramp | wiring | pytest |
+|---|---|---|---|---|---|---|---|---|---|
+| 8 (taskset -c 0-7) | 319 s | 16 s | 34 s | 6 s | 13 s | 157 s | 29 s | 3 s | 59 s |
+| 2 (taskset -c 0,1) | 857 s | 20 s | 147 s | 7 s | 14 s | 524 s | 72 s | 2 s | 69 s |
 
 The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 cores and 55 on 2.
+
+The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder. On a 2-core run of commit 529324e, two fault builds drew layouts at the same time, one removed the other's file, and the faults check failed with a FileNotFoundError from the kit's library. Every layout run now gets a temporary folder of its own under build/tmp.
