@@ -111,8 +111,8 @@ klvs-%: build/gds/%.gds build/netlist/%.cdl setup
 signoff: benches
 	signoff run signoff/rail_clamp.toml
 
-# signoff refuses the ESD ramp bench (signoff/pending gives the reason), so fosrail runs it on the cells as
-# signoff extracts them, at every corner and mismatch sample, and judges the specification's rows on it.
+# signoff refuses the ESD ramp deck for some of its rows, which signoff/pending keeps open with 'tool:' reasons, so
+# fosrail runs it on the cells as signoff extracts them, at every corner, and judges those rows.
 EXTRACTED := build/extracted
 extracted: gds netlist
 	signoff extract signoff/rail_clamp.toml esd_detector stnmos_clamp

@@ -43,8 +43,9 @@ def read(path):
     return text
 
 
-def deck(bench, netlists, point):
-    """The bench's text at one point, on the given netlists of its cells."""
+def deck(bench, netlists, point, temp=None):
+    """The bench's text at one point, on the given netlists of its cells, at the corner's temperature or at
+    temp."""
     title, _, body = bench.partition("\n")
     missing = [str(path) for path in netlists if not Path(path).is_file()]
     if missing:
@@ -55,7 +56,7 @@ def deck(bench, netlists, point):
     lines = [title, *spice.corner_lines(corner.process, corner.res, corner.cap, mismatch=point.seed is not None)]
     if point.seed is not None:
         lines.append(f".option seed={point.seed}")
-    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g} vddl={corner.params['vddl']:g}",
+    lines += [f".temp {corner.temp if temp is None else temp:g}", f".param vdd={corner.vdd:g} vddl={corner.params['vddl']:g}",
               *(f".include {Path(path).resolve()}" for path in netlists), SUBCIRCUIT.sub("", body)]
     return "\n".join(lines)
 

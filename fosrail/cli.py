@@ -65,8 +65,8 @@ def _post(args):
 
 
 def _bench(args):
-    """The bench at every corner, and its mismatch samples, on the given netlists, judged on the specification's
-    rows; the stand-in where signoff cannot run the bench."""
+    """The bench at every corner on the given netlists, judged on the rows that signoff/pending keeps open with a
+    'tool:' reason; the stand-in where signoff cannot judge them."""
     listed = list(corners.load(args.limits)[1].values())
     wanted = rows.tool_rows(args.pending, "rail_clamp", rows.load(args.limits, args.bench))
     unknown = sorted(set(args.open) - {row.name for row in wanted})
@@ -85,13 +85,6 @@ def _bench(args):
         print(detector.table(list(predictions.values())))
     print(f"{len(results)} runs of {args.bench} in {time.monotonic() - began:.0f} s on "
           f"{', '.join(str(path) for path in args.netlist)}")
-
-    lines = ["point,figure,value"]
-    for point, figures in results:
-        if not isinstance(figures, Exception):
-            lines += [f"{point.name},{name},{value:.6g}" for name, value in figures.items()]
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "values.csv").write_text("\n".join(lines) + "\n")
 
     print(rows.figures_table(results, list(dict.fromkeys(row.figure for row in wanted))))
     verdicts = [rows.judge(row, results, [corner.name for corner in listed]) for row in wanted]

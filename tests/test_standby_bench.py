@@ -3,11 +3,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from fosrail import corners, design, isolation, spice
+from fosrail import benches, corners, design, isolation, spice
 from conftest import DESIGN, ROOT
 
 FIGURES = ("i_vddh_na", "i_vddl_na")
-SUBCIRCUIT = re.compile(r"^\.subckt\b.*?^\.ends\b.*?$", re.M | re.S | re.I)
 
 BENCH = ROOT / "build" / "benches" / "standby.spice"
 NETLISTS = {"schematic": ROOT / "build" / "netlist" / "rail_clamp.spice",
@@ -32,7 +31,7 @@ def statements(text):
 
 
 def test_deck_holds_the_block_and_its_supplies(bench):
-    top = statements(SUBCIRCUIT.sub("", bench))
+    top = statements(benches.SUBCIRCUIT.sub("", bench))
     ground = ("0", "GND")
     instances = [fields for fields in top if fields[0].lower().startswith("x") and fields[-1] == "rail_clamp"]
     assert len(instances) == 1
@@ -85,14 +84,11 @@ def corner_deck(bench, cells, corner, temp, probe=PROBE, flat=False):
     """The bench at one corner and temperature on one netlist of the block, with TRIG's voltage printed."""
     if not cells.is_file():
         pytest.fail(f"{cells} is missing; make netlist and make signoff write the netlists")
-    title, body = bench.split("\n", 1)
-    body = SUBCIRCUIT.sub("", body)
     if flat:
-        body = flat_names(body)
-    assert body.count("\nop\n") == 1
-    body = body.replace("\nop\n", "\n".join(["", "op", *probe, ""]))
-    return "\n".join([title, *spice.corner_lines(corner.process, corner.res, corner.cap), f".temp {temp}",
-                      f".param vdd={corner.vdd} vddl={corner.params['vddl']}", f".include {cells}", body])
+        bench = flat_names(bench)
+    assert bench.count("\nop\n") == 1
+    bench = bench.replace("\nop\n", "\n".join(["", "op", *probe, ""]))
+    return benches.deck(bench, [cells], benches.Point(corner), temp=temp)
 
 
 def test_bench_converges_at_every_corner_and_temperature(tmp_path):
