@@ -260,7 +260,7 @@ hold_time holds the detector alone under the same ramp, with TRIG at 0.7 V, and 
 
 ### Why signoff does not run esd_ramp
 
-signoff refuses the esd_ramp deck for the rows trigger_current, on_time, predicted_on_time and predicted_trigger_current, because the deck never uses {vdd}, and asks for a reason in each row, which the locked rows do not give. The ramp strikes an unpowered chip, so the corner's supply has no place in it. Those four rows are therefore on signoff/pending with reasons that start with 'tool:', and `make esd-ramp` stands in for them. It extracts both cells with `signoff extract`, runs the deck that the build wrote on them at all five corners through fosrail's runner (`fosrail bench esd_ramp`, fosrail/benches.py), adds the post step's error figures, and judges exactly the rows that signoff/pending keeps open with a 'tool:' reason, with the limits read from the locked limits file (fosrail/rows.py). It fails on any miss, on a run that fails and on a figure that is missing. signoff does run the deck for trigger_mismatch, which takes 20 mismatch samples at tt, and judges that row itself. The stand-in loads the kit's mismatch sections with `.option seed=N` as signoff does. Run through fosrail's runner on commit 4006ed9, sample 7 gave 35.26 mA, the same figure that `signoff sim` gave for sample 7 on commit 47d776e.
+signoff refuses the esd_ramp deck for the rows trigger_current, on_time, predicted_on_time and predicted_trigger_current, because the deck never uses {vdd}, and asks for a reason in each row, which the locked rows do not give. The ramp strikes an unpowered chip, so the corner's supply has no place in it. Those four rows are therefore on signoff/pending with reasons that start with 'tool:', and `make esd-ramp` stands in for them. It extracts both cells with `signoff extract`, runs the deck that the build wrote on them at all five corners through fosrail's runner (`fosrail bench esd_ramp`, fosrail/benches.py), adds the post step's error figures, and judges exactly the rows that signoff/pending keeps open with a 'tool:' reason, with the limits read from the locked limits file (fosrail/rows.py). It fails on any miss, on a run that fails and on a figure that is missing. signoff does run the deck for trigger_mismatch, which takes 20 mismatch samples at tt, and judges that row itself. fosrail.benches can also run mismatch samples, loading the kit's mismatch sections with `.option seed=N` as signoff does, though the stand-in has no sampled row to judge now. While it still judged trigger_mismatch, in a `make esd-ramp` in this checkout just after commit 82fb668, seed 7 gave 35.26 mA, the same figure that `signoff sim` gave for sample 7 on commit 47d776e.
 
 hold_time feeds no row, so signoff does not run it either. tests/test_detector.py runs it on the extracted detector at every corner.
 
