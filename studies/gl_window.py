@@ -125,7 +125,7 @@ def run_points(jobs):
 
 def split(k, total):
     r2 = round((1 - k) * total)
-    return r2, total - r2
+    return r2, round(total) - r2
 
 
 def case_name(k, total):
