@@ -11,10 +11,10 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_file
-from . import detector, isolation
+from . import detector, isolation, stress
 
 CELLS = ("esd_detector", "stnmos_clamp", "rail_clamp")
-BENCHES = ("standby", "esd_ramp", "hold_time")
+BENCHES = ("standby", "esd_ramp", "hold_time", "power_on", "bounce", "power_on_high_first")
 SHEETS = CELLS + BENCHES
 TEMPLATES = Path(__file__).parent / "templates"
 KIT_INSTANCE = re.compile(r"^C \{sg13g2_pr/(\w+)\.sym\} [^{]*\{name=(\w+)$", re.M)
@@ -35,6 +35,17 @@ def _drawn_models_match(design, cell, text):
                 f"{cell}.sch draws {name} as {symbol}, but the design file makes it {devices[name].model}")
 
 
+def _stress_control(instances):
+    """The stress lines of fosrail.stress, escaped for the value of an xschem code block."""
+    return "\n".join(stress.control(instances)).replace('"', '\\\\"')
+
+
+def _gl_ratio(design):
+    """R3 / (R2 + R3), the share of VDDL that the divider sets on gl, for the benches' starting points."""
+    r2, r3 = design.resistors["R2"].ohms, design.resistors["R3"].ohms
+    return r3 / (r2 + r3)
+
+
 def render(design, cell):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -50,6 +61,8 @@ def render(design, cell):
         gmin=isolation.GMIN,
         vtp_bias=detector.VTP_BIAS,
         generator="fosrail schematic",
+        stress_control=_stress_control,
+        gl_ratio=_gl_ratio(design),
     )
     # a bench draws its own sources and the isolbox, which the design file does not size
     if cell in CELLS:

@@ -26,8 +26,8 @@ import run  # noqa: E402
 
 STUDIES = ROOT / "build" / "studies" / "gl_window"
 DETECTOR = ROOT / "build" / "netlist" / "esd_detector.spice"
-WINDOW_DECK = ROOT / "studies" / "gl_window.sp"
-HOLD_DECK = ROOT / "studies" / "gl_hold.sp"
+WINDOW_DECK = ROOT / "studies" / "gl_window.sp.in"
+HOLD_DECK = ROOT / "studies" / "gl_hold.sp.in"
 TIMEOUT_S = 1800.0
 WORKERS = 3
 

@@ -83,6 +83,6 @@ def test_negative_width_fails(tmp_path):
 
 
 def test_resistor_below_its_ends_fails(tmp_path):
-    path = write(tmp_path, design_text(**{"ohms = 1e3": "ohms = 100"}))
+    path = write(tmp_path, design_text(**{"ohms = 4.2e3": "ohms = 100"}))
     with pytest.raises(design.DesignError, match="end resistance"):
         design.load(path)

@@ -49,4 +49,4 @@ def test_passives_command(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(design, "RESISTOR_NOMINAL", OLD_NOMINAL)
     assert cli.main(["passives", "--design", str(DESIGN)]) == 1
-    assert "R1, R3, Rg off by more than 1%" in capsys.readouterr().err
+    assert "R1, R2, R3, Rg off by more than 1%" in capsys.readouterr().err

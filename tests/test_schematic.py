@@ -15,7 +15,7 @@ CONNECTIONS = {
         "Mn2": ("sg13_hv_nmos", "gl TRIG VSS VSS"),
         "R1": ("rhigh", "VDDH rc VSS"),
         "C": ("cap_cmim", "rc VSS"),
-        "R2": ("rppd", "VDDL gl VSS"),
+        "R2": ("rhigh", "VDDL gl VSS"),
         "R3": ("rhigh", "gl VSS VSS"),
         "Cgl": ("cap_cmim", "gl VSS"),
     },

@@ -9,7 +9,8 @@ CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "build" / "netlist" / "rail_clamp.spice"
 SIGNOFF_VALUES = ROOT / "build" / "signoff" / "rail_clamp" / "spec" / "values.csv"
 
-GL = 1.2 * 50e3 / 51e3
+# gl as the divider sets it: R3 / (R2 + R3) of VDDL, with the design file's R2 of 4.2 kOhm and R3 of 48.3 kOhm
+GL = 1.2 * 48.3e3 / (4.2e3 + 48.3e3)
 
 
 @pytest.fixture(scope="module")

@@ -1,0 +1,100 @@
+"""The power-on, bounce and VDDH-first benches: their decks' structure, and their current and voltage measures
+on stand-in cells that drive a set current into TRIG."""
+
+import re
+
+import pytest
+
+from fosrail import benches, corners, design, isolation, spice
+from conftest import ROOT
+
+STAND_IN = ROOT / "tests" / "cases" / "block_stand_in.spice"
+HELD = ("power_on", "bounce")
+
+
+def bench(name):
+    return benches.read(ROOT / "build" / "benches" / f"{name}.spice")
+
+
+def top_level(text):
+    body = benches.SUBCIRCUIT.sub("", text)
+    return {fields[0]: fields[1:] for fields in (line.split() for line in body.splitlines())
+            if fields and fields[0][0] in "XxVv"}
+
+
+@pytest.mark.parametrize("name", HELD)
+def test_one_copy_holds_the_clamp_side_at_zero_and_one_leaves_it_free(name):
+    lines = top_level(bench(name))
+    assert lines["xdet"] == ["VDDH", "VDDL", "GND", "trig_det", "esd_detector"]
+    assert lines["Vsense"] == ["trig_det", "trig_clamp", "0"]
+    assert lines["xclamp"] == ["VDDH", "VDDL", "GND", "trig_clamp", "stnmos_clamp"]
+    assert lines["Vhold"] == ["trig_clamp", "GND", "0"]
+    assert lines["xdetf"] == ["VDDH", "VDDL", "GND", "trigf_det", "esd_detector"]
+    assert lines["Vsensef"] == ["trigf_det", "trigf_clamp", "0"]
+    assert lines["xclampf"] == ["VDDH", "VDDL", "GND", "trigf_clamp", "stnmos_clamp"]
+    # nothing but the clamp and its isolbox touches the free copy's TRIG
+    assert [n for n, nets in lines.items() if "trigf_clamp" in nets] == ["Vsensef", "xclampf", "XDisof"]
+
+
+def test_the_vddh_first_bench_has_only_the_free_copy():
+    lines = top_level(bench("power_on_high_first"))
+    assert not [name for name in lines if name in ("xdet", "xclamp", "Vsense", "Vhold")]
+    assert lines["Vvddh"] == ["VDDH", "GND", "pwl(0", "0", "1m", "{vdd})"]
+    assert lines["Vvddl"] == ["VDDL", "GND", "pwl(0", "0", "2m", "0", "3m", "{vddl})"]
+    assert re.search(r"^tran 1n 3\.5m 0 1u$", bench("power_on_high_first"), re.M)
+
+
+@pytest.mark.parametrize("name", ["power_on", "bounce", "power_on_high_first"])
+def test_every_clamp_has_its_isolbox(name):
+    size = isolation.isolbox_size(design.load(ROOT / "design" / "rail_clamp.toml"))
+    assert isolation.check_bench(bench(name), size) == (2 if name in HELD else 1)
+
+
+def test_the_stimuli_follow_the_bench_table():
+    power_on, bounce = top_level(bench("power_on")), top_level(bench("bounce"))
+    assert power_on["Vvddh"] == ["VDDH", "GND", "pwl(0", "0", "1m", "{vdd})"]
+    assert power_on["Vvddl"] == ["VDDL", "GND", "pwl(0", "0", "1m", "{vddl})"]
+    assert re.search(r"^tran 1n 1\.5m 0 1u$", bench("power_on"), re.M)
+    assert bounce["Vvddh"] == ["VDDH", "GND", "pwl(0", "{vdd}", "100n", "{vdd}", "101n", "{vdd+0.33})"]
+    assert bounce["Vvddl"] == ["VDDL", "GND", "{vddl}"]
+    assert re.search(r"^tran 0\.1n 5u 0 1n$", bench("bounce"), re.M)
+
+
+@pytest.mark.parametrize("name", HELD)
+def test_each_current_figure_is_printed_once_from_its_copy(name):
+    text = bench(name)
+    assert re.search(r"^let itrig_ua = i\(Vsense\) \* 1e6$", text, re.M)
+    assert re.search(r"^let v_trig_mv = v\(trigf_clamp\) \* 1e3$", text, re.M)
+    for figure in ("itrig_max_ua", "v_trig_max_mv", "stress_hv_v", "stress_lv_v"):
+        printed = [line for line in text.splitlines() if re.match(rf"(meas tran {figure} |echo \"{figure} = )", line)]
+        assert len(printed) == 1, figure
+
+
+def figures(name, folder, ipk, tpk, tw, rtrig=1e3):
+    _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
+    text = benches.deck(bench(name), [STAND_IN], benches.Point(listed["tt"]))
+    text = text.replace("\n.include", f"\n.param ipk={ipk:g} tpk={tpk:g} tw={tw:g} rtrig={rtrig:g}\n.include", 1)
+    return spice.run(text, folder, ("itrig_max_ua", "v_trig_max_mv"))
+
+
+@pytest.mark.parametrize("ipk_ua", [1.05, 0.95])
+def test_power_on_reads_the_detectors_current_in_microamperes(tmp_path, ipk_ua):
+    # just past and just inside the 1 uA row, 0.7 ms into the ramp
+    found = figures("power_on", tmp_path / "run", ipk_ua * 1e-6, 0.7e-3, 50e-6)
+    assert found["itrig_max_ua"] == pytest.approx(ipk_ua, rel=1e-3)
+    assert found["itrig_free_max_ua"] == pytest.approx(ipk_ua, rel=1e-3)
+    # the free copy's TRIG rises to ipk times the stand-in clamp's 1 kOhm
+    assert found["v_trig_max_mv"] == pytest.approx(ipk_ua, rel=1e-2)
+
+
+@pytest.mark.parametrize("ipk_ua", [10.05, 9.95])
+def test_bounce_reads_the_detectors_current_in_microamperes(tmp_path, ipk_ua):
+    # just past and just inside the 10 uA row, 2 us after the step
+    found = figures("bounce", tmp_path / "run", ipk_ua * 1e-6, 2e-6, 100e-9)
+    assert found["itrig_max_ua"] == pytest.approx(ipk_ua, rel=1e-3)
+
+
+def test_a_current_out_of_trig_reads_below_zero(tmp_path):
+    # the sense: current the detector draws out of TRIG is negative, so a swapped source would show here
+    found = figures("bounce", tmp_path / "run", -5e-6, 2e-6, 100e-9)
+    assert found["itrig_max_ua"] < 0.01
