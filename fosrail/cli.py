@@ -5,7 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, corners, design, detector, kit, klvs, lookup, lut, passives, ramp, rows, schematic, spice, standby, wiring
+from . import (benches, bounce, corners, design, detector, kit, klvs, lookup, lut, passives, ramp, rows, runlog,
+               schematic, spice, standby, wiring)
 
 
 def _schematic(args):
@@ -54,13 +55,25 @@ def _standby(args):
 def _predict(args):
     _, listed = corners.load(args.limits)
     loaded = design.load(args.design)
-    predictions = [detector.predict(loaded, corner, args.lut) for corner in corners.pick(listed, args.corner)]
-    print(detector.table(predictions))
+    chosen = corners.pick(listed, args.corner)
+    print(detector.table([detector.predict(loaded, corner, args.lut) for corner in chosen]))
+    couplings = detector.trig_couplings(args.wiring) if args.wiring else None
+    print(f"\nheld bounce, TRIG at 0 V{f', with the wiring of {args.wiring}' if args.wiring else ''}")
+    print(detector.bounce_table([detector.predict_bounce(loaded, corner, args.lut, couplings) for corner in chosen]))
 
 
 def _post(args):
-    log, corner = (args.log, args.corner) if args.log and args.corner else ramp.signoff_run()
-    for line in ramp.post(log, corner, args.design, args.limits, args.lut):
+    if args.log and args.corner:
+        log, corner, cells = args.log, args.corner, args.cells
+    else:
+        # signoff writes the cells that the run simulated beside its log
+        log, corner = runlog.signoff_run()
+        cells = args.cells or log.parent / "cells.spice"
+    if args.bench == "bounce":
+        lines = bounce.post(log, corner, args.design, args.limits, args.lut, cells)
+    else:
+        lines = ramp.post(log, corner, args.design, args.limits, args.lut)
+    for line in lines:
         print(line)
 
 
@@ -154,18 +167,22 @@ def main(argv=None):
     command.add_argument("--out")
     command.set_defaults(run=_wiring)
 
-    command = commands.add_parser("predict", help="the detector model's trigger current and on-time per corner")
+    command = commands.add_parser("predict", help="the detector model's trigger current, on-time and bounce current "
+                                  "per corner")
     command.add_argument("block", choices=["rail_clamp"])
     command.add_argument("--design", default="design/rail_clamp.toml")
     command.add_argument("--limits", default=str(corners.LIMITS))
     command.add_argument("--lut", default="build/lut")
     command.add_argument("--corner", action="append", help="one corner of the limits file (default: all)")
+    command.add_argument("--wiring", help="an extracted netlist whose TRIG wiring is added to the bounce current")
     command.set_defaults(run=_predict)
 
     command = commands.add_parser("post", help="post step of a bench run: the model's errors against its figures")
-    command.add_argument("bench", choices=["esd_ramp"])
+    command.add_argument("bench", choices=["esd_ramp", "bounce"])
     command.add_argument("--log", help="the run's console output (default: $SIGNOFF_DIR/run.log)")
     command.add_argument("--corner", help="the run's corner (default: $SIGNOFF_CORNER)")
+    command.add_argument("--cells", help="bounce: the netlist the run simulated, for TRIG's wiring (default: "
+                         "$SIGNOFF_DIR/cells.spice under signoff, none with --log and --corner)")
     command.add_argument("--design", default="design/rail_clamp.toml")
     command.add_argument("--limits", default=str(corners.LIMITS))
     command.add_argument("--lut", default="build/lut")

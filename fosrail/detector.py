@@ -5,19 +5,30 @@ capacitance to VDDH, and then relaxes through R1 with (C + Cg), which has a clos
 mid_p is found by bisection where Mp1's current equals Mp2's current into TRIG held at 0.7 V, both from the
 pMOS table and Mp2 with its body effect. The trigger current gives the peak in the first 10 ns and the time
 above 10 mA, which stand beside the esd_ramp bench's figures, and the hold-time equations beside hold_time's.
+
+Under the bounce bench's 330 mV, 1 ns step on VDDH, TRIG held at 0 V takes the displacement current of Mp2's
+drain junction to its n-well, and that of gl's coupled step through the gate-drain capacitances of Mp2, Mn1 and
+Mn2. How fast gl moves on the edge comes from the capacitances of gl, mid_p and rc to VDDH and to each other at
+the operating point, and gl then relaxes through R2 in parallel with R3. The channel currents of Mp1 and Mp2
+are left out, because they add under 0.3 uA to TRIG, and only after the edge.
 """
 
 import math
+import re
+import shutil
+import tempfile
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from . import design, lookup
+from . import design, lookup, spice
 
 # Mp1's |Vtp|: the model's vth at this Vsg and Vsd (V), source on bulk, as the hold_time bench reads it
 VTP_BIAS = (0.6, 3.5)
 
 PMOS = "sg13_hv_pmos"
+NMOS = "sg13_hv_nmos"
 
 # ESD ramp bench
 V_ESD = 7.0
@@ -79,7 +90,7 @@ def hold_time_divider_ns(r1_ohm, c_farad, cg_farad, v_esd, vtp):
     return r1_ohm * total * math.log(step / vtp) * 1e9
 
 
-def r1_at(resistor, passives):
+def ohms_at(resistor, passives):
     """Ohms of the drawn resistor with its material's sheet and end resistance at the passives' corner."""
     return design.resistor_ohms(resistor.model, resistor.w_um, resistor.l_um,
                                 sheet=getattr(passives, f"{resistor.model}_sheet"),
@@ -177,7 +188,7 @@ def predict(loaded, corner, lut_folder="build/lut"):
         if mos.model != PMOS:
             raise DetectorError(f"{loaded.path}: {mos.name} is {mos.model}, and the model knows only {PMOS}")
 
-    r1_ohm, c_farad = r1_at(resistor, passives), c_at(capacitor, passives)
+    r1_ohm, c_farad = ohms_at(resistor, passives), c_at(capacitor, passives)
     cg_farad, vtp = gate_farads(pmos, mp1), vtp_at(pmos, mp1)
 
     times = times_ns()
@@ -211,3 +222,245 @@ def error_pct(predicted, simulated):
     if not (math.isfinite(predicted) and math.isfinite(simulated)) or simulated == 0:
         return 100.0
     return abs(predicted - simulated) / abs(simulated) * 100
+
+
+# Bounce bench: VDDH steps up from vdd by 330 mV in 1 ns, TRIG held at 0 V
+BOUNCE_V = 0.33
+BOUNCE_RISE_NS = 1.0
+BOUNCE_POINTS = 21
+
+# A MOS netlisted with ng fingers and no ad, as, pd or ps takes its drain and source from the kit's own
+# subcircuit (sg13_hv_pmos and the others in sg13g2_moshv_mod.lib and sg13g2_moslv_mod.lib, the branch taken
+# when as <= 1e-50), whose outer strips are z1 and inner strips z2 wide, at a finger width of at least wmin (um).
+KIT_Z1_UM = 0.34
+KIT_Z2_UM = 0.38
+KIT_WMIN_UM = 0.15
+
+LV_TIMEOUT_S = 60.0
+PIECE = "__"
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+         "t": 1e12}
+
+
+@dataclass(frozen=True)
+class Bounce:
+    corner: str
+    gl_v: float
+    mid_p_v: float
+    junction_farad: float
+    gate_drain_farad: float
+    gl_tau_ns: float
+    shares: dict
+    junction_ua: float
+    gl_ua: float
+    itrig_max_ua: float
+    wired_max_ua: float = None
+
+
+def kit_diffusion(mos):
+    """Drain area (um2) and perimeter (um), then the source's, that the kit's subcircuit gives a MOS netlisted
+    without them. With an even finger count the drains are the inner strips, each shared by two fingers."""
+    width, count = max(mos.w_um / mos.fingers, KIT_WMIN_UM), mos.fingers
+    z1, z2 = KIT_Z1_UM, KIT_Z2_UM
+    if count % 2:
+        area = width * (z1 + (count - 1) / 2 * z2)
+        perimeter = 2 * (width * ((count - 1) / 2 + 1) + z1 + (count - 1) / 2 * z2)
+        return area, perimeter, area, perimeter
+    inner = max(count - 2, 0) / 2
+    return (width * z2 / 2 * count, (width + z2) * count,
+            width * (2 * z1 + inner * z2), 2 * (width * (2 + inner) + 2 * z1 + inner * z2))
+
+
+def gate_parts(table, mos, vgs, vds, vsb):
+    return {name: table.value(name, vgs, vds, vsb, l_um=mos.l_um) * mos.w_um for name in ("cgs", "cgd", "cgb")}
+
+
+def lv_gate_parts(mos, corner, vgs, folder=None):
+    """cgs, cgd and cgb in F of a 1.2 V nMOS as netlisted, at vgs with drain, source and bulk at 0 V, from one
+    ngspice operating point, since the tables hold only the 3.3 V devices. The run's folder is removed after a
+    good run and kept after a failed one."""
+    device = f"@n.x{mos.name.lower()}.n{mos.model}"
+    deck = "\n".join([
+        f"* {mos.name} at {vgs:.6g} V on its gate, {corner.name}",
+        *spice.corner_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}", f"Vg g 0 {vgs:.6g}",
+        f"X{mos.name} 0 g 0 0 {mos.model} w={mos.w_um:g}u l={mos.l_um:g}u ng={mos.fingers}",
+        ".control", "set num_threads=1", "op",
+        f"let x_cgs = {device}[cgs] + {device}[cgsol]", f"let x_cgd = {device}[cgd] + {device}[cgdol]",
+        f"let x_cgb = {device}[cgb]", "print x_cgs x_cgd x_cgb", ".endc", ".end", ""])
+    run_folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="fosrail-lv-gate-"))
+    try:
+        found = spice.run(deck, run_folder, ("x_cgs", "x_cgd", "x_cgb"), LV_TIMEOUT_S)
+    except spice.SpiceError as error:
+        raise DetectorError(str(error)) from None
+    parts = {name[2:]: value for name, value in found.items() if name in ("x_cgs", "x_cgd", "x_cgb")}
+    if not (parts["cgs"] > 0 and parts["cgd"] > 0 and parts["cgb"] >= 0):
+        raise DetectorError(f"{mos.name}'s gate capacitances {parts} are not positive; see {run_folder}")
+    if folder is None:
+        shutil.rmtree(run_folder, ignore_errors=True)
+    return parts
+
+
+def mid_p_bias(pmos, mp1, mp2, vdd, gl):
+    """mid_p at the operating point, where Mp1's leakage with rc at VDDH meets Mp2's current into TRIG at 0 V."""
+    if not 0 < gl < vdd:
+        raise DetectorError(f"gl at {gl:.4g} V is not between 0 V and VDDH at {vdd:g} V")
+
+    def mp1_a(middle):
+        return pmos.id(0.0, vdd - middle, 0.0, l_um=mp1.l_um) * mp1.w_um
+
+    def mp2_a(middle):
+        return pmos.id(middle - gl, middle, vdd - middle, l_um=mp2.l_um) * mp2.w_um
+
+    # Mp1's current falls and Mp2's rises as mid_p rises from gl to VDDH
+    low, high = gl, vdd
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if mp1_a(middle) >= mp2_a(middle):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def _part(parts, name, path):
+    try:
+        return parts[name]
+    except KeyError:
+        raise DetectorError(f"{path} has no {name}") from None
+
+
+def _mos(loaded, name, models):
+    mos = _part(loaded.mos, name, loaded.path)
+    if mos.model not in models:
+        raise DetectorError(f"{loaded.path}: {name} is {mos.model}, and the model knows only {', '.join(models)}")
+    return mos
+
+
+def predict_bounce(loaded, corner, lut_folder="build/lut", couplings=None, folder=None):
+    """The largest current into TRIG held at 0 V under the bounce at one corner of the specification, and with
+    couplings (from trig_couplings) the same with TRIG's wiring capacitance to the nets that move."""
+    vdd, vddl = getattr(corner, "vdd", None), getattr(corner, "params", {}).get("vddl")
+    _positive(vdd=vdd, vddl=vddl)
+    pmos = lookup.load(PMOS, corner, lut_folder, loaded.kit)
+    nmos = lookup.load(NMOS, corner, lut_folder, loaded.kit)
+    passives = lookup.load_passives(lut_folder, corner, loaded.kit)
+    mp1, mp2, mn2 = _mos(loaded, "Mp1", (PMOS,)), _mos(loaded, "Mp2", (PMOS,)), _mos(loaded, "Mn2", (NMOS,))
+    mn1 = _mos(loaded, "Mn1", ("sg13_lv_nmos", NMOS))
+    r2 = ohms_at(_part(loaded.resistors, "R2", loaded.path), passives)
+    r3 = ohms_at(_part(loaded.resistors, "R3", loaded.path), passives)
+    cgl = c_at(_part(loaded.capacitors, "Cgl", loaded.path), passives)
+    c = c_at(_part(loaded.capacitors, "C", loaded.path), passives)
+
+    # operating point: rc at VDDH, gl on the divider, mid_p where Mp1's and Mp2's currents meet
+    gl = vddl * r3 / (r2 + r3)
+    mid = mid_p_bias(pmos, mp1, mp2, vdd, gl)
+
+    # capacitances at the operating point; junction voltages are the reverse bias
+    mp1_gate = gate_parts(pmos, mp1, 0.0, vdd - mid, 0.0)
+    mp2_gate = gate_parts(pmos, mp2, mid - gl, mid, vdd - mid)
+    mn2_gate = gate_parts(nmos, mn2, 0.0, gl, 0.0)
+    mn1_gate = gate_parts(nmos, mn1, gl, 0.0, 0.0) if mn1.model == NMOS else lv_gate_parts(mn1, corner, gl, folder)
+    mp1_area, mp1_perimeter = kit_diffusion(mp1)[:2]
+    mp2_drain_area, mp2_drain_perimeter, mp2_source_area, mp2_source_perimeter = kit_diffusion(mp2)
+    mn2_area, mn2_perimeter = kit_diffusion(mn2)[:2]
+    mid_junction = (pmos.drain_junction(vdd - mid, mp1_area, mp1_perimeter, mp1.w_um)
+                    + pmos.drain_junction(vdd - mid, mp2_source_area, mp2_source_perimeter, mp2.w_um))
+    gl_total = (cgl + sum(mp2_gate.values()) + sum(mn1_gate.values()) + mn2_gate["cgd"]
+                + nmos.drain_junction(gl, mn2_area, mn2_perimeter, mn2.w_um))
+    gate_drain = mp2_gate["cgd"] + mn1_gate["cgd"] + mn2_gate["cgd"]
+
+    # each node's share of VDDH's slope at the start of the edge, before any resistor carries a change
+    matrix = np.array([[gl_total, -mp2_gate["cgs"], 0.0],
+                       [-mp2_gate["cgs"], mid_junction + mp2_gate["cgs"] + mp1_gate["cgd"], -mp1_gate["cgd"]],
+                       [0.0, -mp1_gate["cgd"], c + sum(mp1_gate.values())]])
+    to_vddh = np.array([mp2_gate["cgb"], mid_junction, mp1_gate["cgs"] + mp1_gate["cgb"]])
+    shares = dict(zip(("gl", "mid_p", "rc"), (float(share) for share in np.linalg.solve(matrix, to_vddh))))
+
+    # along the edge: the drain junction's capacitance falls as VDDH rises, and gl's slope decays through R2 || R3
+    slope = BOUNCE_V / (BOUNCE_RISE_NS * 1e-9)
+    times = np.linspace(0.0, BOUNCE_RISE_NS, BOUNCE_POINTS)
+    tau_ns = r2 * r3 / (r2 + r3) * gl_total * 1e9
+    decay = np.exp(-times / tau_ns)
+    junction = pmos.drain_junction(vdd + BOUNCE_V * times / BOUNCE_RISE_NS, mp2_drain_area, mp2_drain_perimeter,
+                                   mp2.w_um) * slope
+    coupled = gate_drain * shares["gl"] * slope * decay
+    total = junction + coupled
+
+    wired_max = None
+    if couplings is not None:
+        # Each net moves by its share on the schematic, without the wiring's own load. VSS and VDDL stand still,
+        # and Magic's floating pieces (net_*), a few aF each, are left out.
+        moving = {"vddh": 1.0, "mid_p": shares["mid_p"], "gl": shares["gl"] * decay, "rc": shares["rc"]}
+        wiring = sum(farads * moving[net] for net, farads in couplings.items() if net in moving) * slope
+        wired_max = float(np.max(total + wiring)) * 1e6
+
+    return Bounce(
+        corner=corner.name, gl_v=gl, mid_p_v=mid,
+        junction_farad=float(pmos.drain_junction(vdd, mp2_drain_area, mp2_drain_perimeter, mp2.w_um)),
+        gate_drain_farad=gate_drain, gl_tau_ns=tau_ns, shares=shares, junction_ua=float(junction[0]) * 1e6,
+        gl_ua=float(coupled[0]) * 1e6, itrig_max_ua=float(total.max()) * 1e6, wired_max_ua=wired_max)
+
+
+def _net(piece):
+    return piece.split(PIECE)[0].lower()
+
+
+def _farads(word, line, path):
+    match = NUMBER.match(word)
+    if not match:
+        raise DetectorError(f"{path}: the value of {line.strip()!r} is not a number")
+    value = float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
+    if not (math.isfinite(value) and value >= 0):
+        raise DetectorError(f"{path}: the value of {line.strip()!r} is not a capacitance")
+    return value
+
+
+def trig_couplings(path, cell="esd_detector"):
+    """Capacitance in F between the pieces of TRIG and those of each other net in the cell's subcircuit, by
+    lower-case net name. An extracted net comes in pieces NET__*, and a schematic netlist gives none."""
+    path = Path(path)
+    if not path.is_file():
+        raise DetectorError(f"no netlist {path}")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, inside, couplings = False, False, {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            found = found or inside
+        elif key.startswith(".ends"):
+            inside = False
+        elif inside and key.startswith("c"):
+            if len(words) != 4:
+                raise DetectorError(f"{path}: {line.strip()!r} is not a capacitor between two nets with a value")
+            nets = [_net(word) for word in words[1:3]]
+            if nets.count("trig") == 1:
+                other = nets[0] if nets[1] == "trig" else nets[1]
+                couplings[other] = couplings.get(other, 0.0) + _farads(words[3], line, path)
+    if not found:
+        raise DetectorError(f"{path} has no subcircuit {cell}")
+    return couplings
+
+
+def bounce_table(rows):
+    wired = any(row.wired_max_ua is not None for row in rows)
+    lines = [f"{'corner':<8} {'gl V':>6} {'mid_p V':>7} {'Cj fF':>6} {'Cgd fF':>6} {'gl share':>8} "
+             f"{'junction uA':>11} {'gl uA':>6} {'itrig_max_ua':>12}" + (f" {'with wiring':>11}" if wired else "")]
+    for row in rows:
+        line = (f"{row.corner:<8} {row.gl_v:>6.3f} {row.mid_p_v:>7.3f} {row.junction_farad * 1e15:>6.2f} "
+                f"{row.gate_drain_farad * 1e15:>6.1f} {row.shares['gl']:>8.4f} {row.junction_ua:>11.3f} "
+                f"{row.gl_ua:>6.3f} {row.itrig_max_ua:>12.3f}")
+        if wired:
+            line += f" {row.wired_max_ua:>11.3f}" if row.wired_max_ua is not None else f" {'-':>11}"
+        lines.append(line)
+    return "\n".join(lines)

@@ -68,7 +68,7 @@ def test_post_step_refuses_an_unknown_corner(tmp_path):
 def test_predict_prints_every_corner(capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert cli.main(["predict", "rail_clamp"]) == 0
-    lines = capsys.readouterr().out.splitlines()
+    lines = capsys.readouterr().out.split("\n\n")[0].splitlines()
     assert [line.split()[0] for line in lines[1:]] == ["tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold"]
 
 
