@@ -69,9 +69,11 @@ def _post(args):
         # signoff writes the cells that the run simulated beside its log
         log, corner = runlog.signoff_run()
         cells = args.cells or log.parent / "cells.spice"
+    runlog.settled(runlog.read(log), log)
+    lines = []
     if args.bench == "bounce":
         lines = bounce.post(log, corner, args.design, args.limits, args.lut, cells)
-    else:
+    elif args.bench == "esd_ramp":
         lines = ramp.post(log, corner, args.design, args.limits, args.lut)
     for line in lines:
         print(line)
@@ -177,8 +179,9 @@ def main(argv=None):
     command.add_argument("--wiring", help="an extracted netlist whose TRIG wiring is added to the bounce current")
     command.set_defaults(run=_predict)
 
-    command = commands.add_parser("post", help="post step of a bench run: the model's errors against its figures")
-    command.add_argument("bench", choices=["esd_ramp", "bounce"])
+    command = commands.add_parser("post", help="post step of a bench run: fails on an operating point that fell "
+                                  "back to a transient one, and prints the model's errors against its figures")
+    command.add_argument("bench", choices=["esd_ramp", "bounce", "power_on", "power_on_high_first", "standby"])
     command.add_argument("--log", help="the run's console output (default: $SIGNOFF_DIR/run.log)")
     command.add_argument("--corner", help="the run's corner (default: $SIGNOFF_CORNER)")
     command.add_argument("--cells", help="bounce: the netlist the run simulated, for TRIG's wiring (default: "

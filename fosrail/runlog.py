@@ -25,6 +25,16 @@ def read(log):
     return log.read_text(errors="replace") if log.is_file() else ""
 
 
+def settled(text, log):
+    """Raise unless the run's log holds output and shows no fallback to a transient operating point. ngspice
+    45 reports success after that fallback, and signoff only notes it, so a post step refuses the run."""
+    if not text.strip():
+        raise spice.SpiceError(f"{log} is missing or empty")
+    if spice.FALLBACK.search(text):
+        raise spice.SpiceError(f"{log}: the operating point did not converge by Newton, gmin or source stepping, "
+                               "and ngspice fell back to a transient operating point")
+
+
 def corner(limits, name):
     _, listed = corners.load(limits)
     return corners.pick(listed, [name])[0]
