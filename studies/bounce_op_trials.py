@@ -6,7 +6,7 @@ build/venv/bin/python studies/bounce_op_trials.py figures    the bench's figures
 The bench's operating point is run (op in place of its tran) at the five corners on two decks: fosrail's, built
 by fosrail.benches on the cells in build/extracted, and signoff's, from the run folders of the last
 `signoff run` (build/signoff/rail_clamp/spec/bounce/CORNER, left out when missing). Each deck runs op alone, with the
-bench's .option line replaced by each trial below and with four starting points: the bench's .nodeset, and
+bench's .option line replaced by each trial below and with five starting points: the bench's .nodeset, and
 gl, mid_p or mid_n started elsewhere. A run that falls back to a transient operating point is counted.
 Eight runs at a time, in folders under build/studies/bounce_op_trials.
 """
@@ -26,12 +26,14 @@ OUT = ROOT / "build" / "studies" / "bounce_op_trials"
 SIGNOFF_RUNS = ROOT / "build" / "signoff" / "rail_clamp" / "spec" / "bounce"
 TRIALS = {
     "none": ".option gmin=1e-15 itl1=2000",
+
     "rshunt 1e15": ".option gmin=1e-15 itl1=2000 rshunt=1e15",
     "rshunt 1e14": ".option gmin=1e-15 itl1=2000 rshunt=1e14",
     "rshunt 1e13": ".option gmin=1e-15 itl1=2000 rshunt=1e13",
 }
 STARTS = {
     "bench": (None, None),
+    "mid_p near": (r"vddl\+0\.6\b", "vddl*0.92+0.63"),
     "gl low": (r"vddl\*0\.\d+", "vddl*0.915"),
     "mid_p high": (r"vddl\+0\.6\b", "vddl+0.65"),
     "mid_n high": (r"vddl-0\.25\b", "vddl-0.2"),

@@ -98,3 +98,66 @@ def test_a_current_out_of_trig_reads_below_zero(tmp_path):
     # the sense: current the detector draws out of TRIG is negative, so a swapped source would show here
     found = figures("bounce", tmp_path / "run", -5e-6, 2e-6, 100e-9)
     assert found["itrig_max_ua"] < 0.01
+
+
+EXTRACTED = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("esd_detector", "stnmos_clamp")]
+PROBES = ("v(trigf_det)", "i(vsensef)", "v(xdet.gl)", "v(xdetf.gl)", "v(xdet.mid_p)", "v(xdetf.mid_p)")
+
+
+def operating_point(name, corner, folder):
+    """The bench's operating point at one corner on the extracted cells, with its .control block cut to op."""
+    missing = [str(path) for path in EXTRACTED if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} missing; make extracted writes them")
+    text = benches.deck(bench(name), EXTRACTED, benches.Point(corner))
+    text, count = re.subn(r"^\.control$.*?^\.endc$", "\n".join(
+        [".control", "set num_threads=1", "op", *(f"let p{i} = {probe}" for i, probe in enumerate(PROBES)),
+         *(f'echo "p{i} = $&p{i}"' for i in range(len(PROBES))), ".endc"]), text, flags=re.M | re.S)
+    assert count == 1
+    found = spice.run(text, folder, [f"p{i}" for i in range(len(PROBES))], 300.0)
+    return {probe: found[f"p{i}"] for i, probe in enumerate(PROBES)}
+
+
+CORNERS = list(corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")[1].values())
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
+def test_power_on_starts_at_rest(tmp_path, corner):
+    # With both supplies at 0 V, Newton once settled with the free TRIG at -1.2 V and 32 mA circling through
+    # Mn1's drain junction and the isolbox, which no row would have seen; the .nodeset keeps it at rest.
+    found = operating_point("power_on", corner, tmp_path / "op")
+    assert abs(found["v(trigf_det)"]) < 1e-3
+    assert abs(found["i(vsensef)"]) < 1e-9
+    assert all(abs(value) < 1e-3 for probe, value in found.items() if probe.startswith("v("))
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
+def test_bounce_starts_settled(tmp_path, corner):
+    # TRIG at VSS, gl on its divider, and the two copies' mid_p alike. mid_p hangs on femtoamperes at -40 C,
+    # and the copies' differ by up to 16 mV (ff_cold); the transient operating point that ngspice fell back to
+    # at sf_cold left them 0.75 V apart.
+    loaded = design.load(ROOT / "design" / "rail_clamp.toml")
+    ratio = loaded.resistors["R3"].ohms / (loaded.resistors["R2"].ohms + loaded.resistors["R3"].ohms)
+    found = operating_point("bounce", corner, tmp_path / "op")
+    assert abs(found["v(trigf_det)"]) < 1e-3
+    for copy in ("xdet", "xdetf"):
+        assert found[f"v({copy}.gl)"] == pytest.approx(ratio * corner.params["vddl"], rel=0.01)
+    assert abs(found["v(xdet.mid_p)"] - found["v(xdetf.mid_p)"]) < 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: resolved to 0.01 ns, the 3 ps after the ramp's corner carry "
+                   "10.85 uA at ss_hot on the extracted cells, past the 10 uA row, against 9.07 uA with the bench's "
+                   "1 ns step and a 9.0 uA plateau (design notes, section \"Power-on and bounce\")")
+def test_bounce_current_resolved_on_the_edge(tmp_path):
+    # the bench's step moved to 1 ns so that the 0.01 ns steps cover only the edge and its corners
+    missing = [str(path) for path in EXTRACTED if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} missing; make extracted writes them")
+    _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
+    text = benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"]))
+    text, moved = re.subn(r"pwl\(0 \{vdd\} 100n \{vdd\} 101n \{vdd\+0\.33\}\)", "pwl(0 {vdd} 1n {vdd} 2n {vdd+0.33})",
+                          text)
+    text, stepped = re.subn(r"^tran 0\.1n 5u 0 1n$", "tran 0.002n 2.5n 0 0.01n", text, flags=re.M)
+    assert (moved, stepped) == (1, 1)
+    found = spice.run(text, tmp_path / "run", ("itrig_max_ua",), 600.0)
+    assert found["itrig_max_ua"] < 10.0
