@@ -68,7 +68,8 @@ def levels(listed):
         bench, level, corner = job
         text = benches.deck(benches.read(ROOT / "build" / "benches" / f"{bench}.spice"), netlists(level),
                             benches.Point(corner))
-        return job, spice.run(text, OUT / f"{bench}_{level}_{corner.name}", ("itrig_max_ua",), 600.0)["itrig_max_ua"]
+        figure = spice.run(text, OUT / f"{bench}_{level}_{corner.name}", ("itrig_max_ua",), 600.0)["itrig_max_ua"]
+        return (bench, level, corner.name), figure
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         found = dict(pool.map(one, jobs))
@@ -76,7 +77,7 @@ def levels(listed):
     print("|---|---|" + "---|" * len(listed))
     for bench in ("power_on", "bounce"):
         for level in LEVELS:
-            print(f"| {bench} | {level} | " + " | ".join(f"{found[(bench, level, corner)]:.4g}" for corner in listed)
+            print(f"| {bench} | {level} | " + " | ".join(f"{found[(bench, level, corner.name)]:.4g}" for corner in listed)
                   + " |")
 
 
