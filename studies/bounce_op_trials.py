@@ -1,7 +1,7 @@
 """Which rshunt lets the bounce bench's operating point converge, and what it moves.
 
 build/venv/bin/python studies/bounce_op_trials.py            the trials of the operating point
-build/venv/bin/python studies/bounce_op_trials.py figures    the bench's figures without and with rshunt
+build/venv/bin/python studies/bounce_op_trials.py figures    the bench's figures without rshunt and with two
 
 The bench's operating point is run (op in place of its tran) at the five corners on two decks: fosrail's, built
 by fosrail.benches on the cells in build/extracted, and signoff's, from the run folders of the last
@@ -87,13 +87,14 @@ def one(job):
         raise
 
 
+COMPARED = ("none", "rshunt 1e15", "rshunt 1e14")
 FIGURES = ("itrig_max_ua", "v_trig_max_mv", "stress_hv_v", "stress_lv_v", "stress_mp1_v")
 
 
 def figures():
-    """The whole bench on fosrail's deck at each corner, with the bench's options without rshunt and with it."""
+    """The whole bench on fosrail's deck at each corner, with the bench's options without rshunt and with two."""
     jobs = [(trial, corner, re.sub(r"^\.option gmin=.*$", TRIALS[trial], text, flags=re.M))
-            for trial in ("none", "rshunt 1e14") for source, corner, text, _ in decks() if source == "fosrail"]
+            for trial in COMPARED for source, corner, text, _ in decks() if source == "fosrail"]
 
     def run(job):
         trial, corner, text = job
@@ -105,15 +106,13 @@ def figures():
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(pool.map(run, jobs))
-    print("| corner | " + " | ".join(f"{name}, none / rshunt 1e14" for name in FIGURES) + " |")
+    print("| corner | " + " | ".join(f"{name}, {' / '.join(COMPARED)}" for name in FIGURES) + " |")
     print("|---|" + "---|" * len(FIGURES))
     for corner in dict.fromkeys(corner for _, corner in results):
-        plain, shunted = results[("none", corner)], results[("rshunt 1e14", corner)]
         cells = []
         for name in FIGURES:
-            left = f"{plain[name]:.4g}" if isinstance(plain, dict) else "fell back"
-            right = f"{shunted[name]:.4g}" if isinstance(shunted, dict) else "fell back"
-            cells.append(f"{left} / {right}")
+            found = [results[(trial, corner)] for trial in COMPARED]
+            cells.append(" / ".join(f"{run[name]:.4g}" if isinstance(run, dict) else "fell back" for run in found))
         print(f"| {corner} | " + " | ".join(cells) + " |")
     return 0
 
