@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) and the findings of the review of the extracted first cut (R19 to R23), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +23,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With TRIG held at 0 V on the whole block, the 330 mV, 1 ns bounce charged Mtop's drain junction into the source. The design review's decks gave 21 to 30 uA against the 10 uA row, while the detector alone gave 3 to 9 uA, so no detector sizing could meet the row.
      - medium
      - The trigger-current benches instantiate esd_detector and stnmos_clamp with a 0 V sense source between their TRIG ports, as the paper measured in Fig. 6, and take the positive sense current. rail_clamp has no TRIG port and keeps DRC, LVS, standby and area.
-     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. rail_clamp is laid out with TRIG inside it (``tests/test_layout.py``, ``test_block_holds_one_of_each_cell_and_labels_only_its_ports``), and signoff's drc, lvs, "rc" pex, the standby rows and the area row run on it in CI. The esd_ramp bench joins the two cells through Vsense with the hold source on the clamp's side (``tests/test_ramp_bench.py``, ``test_deck_joins_the_two_cells_through_the_sense_source``), and ``make esd-ramp`` runs it on the extracted cells in CI. The power_on and bounce benches are not drawn yet, and the pending rows fosrail:bench:power_on and fosrail:bench:bounce keep them open.
+     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. rail_clamp is laid out with TRIG inside it (``tests/test_layout.py``, ``test_block_holds_one_of_each_cell_and_labels_only_its_ports``), and signoff's drc, lvs, "rc" pex, the standby rows and the area row run on it in CI. The esd_ramp bench joins the two cells through Vsense with the hold source on the clamp's side (``tests/test_ramp_bench.py``, ``test_deck_joins_the_two_cells_through_the_sense_source``), and ``make esd-ramp`` runs it on the extracted cells in CI. The power_on and bounce benches join the cells the same way, with the hold at 0 V, and signoff runs them in CI on the extracted cells (``tests/test_block_benches.py``, ``test_one_copy_holds_the_clamp_side_at_zero_and_one_leaves_it_free``).
 
    * - R3
      - At ff_cold and sf_cold VDD_L is 1.32 V, which is the limit of Mn1. With gl tied to VDD_L as in the paper, the design review's decks read 1.319997 V in power_on, and the bounce lifted gl to 1.337 V through Mp2 (still 1.322 V with R2 at 100 Ohm), so bounce_stress_lv fails.
      - medium
      - gl is biased below VDD_L by R2 and R3 and filtered by Cgl. At 1 kOhm, 50 kOhm and 1 pF the decks gave 1.294 V DC and a 1.304 V peak and cut the bounce current to 3.7 uA. The divider draws from VDD_L only, and the standby bench prints that current. The departure from the paper is explained in the design notes, section "The circuit".
-     - ``tests/test_schematic.py``, ``test_devices_follow_the_plan``, holds R2, R3 and Cgl in the detector's schematic with their nets. The standby bench prints the divider's current as i_vddl_na at every corner (23.50 uA at tt in the CI run on commit 8dbaa1a), and ``tests/test_standby_bench.py``, ``test_standby_supply_currents_at_tt``, holds it within 3 % of VDD_L / (R2 + R3). The stress rows stay open on the pending rows rail_clamp:spec:power_on_stress_lv and rail_clamp:spec:bounce_stress_lv until the power_on and bounce benches are drawn.
+     - ``tests/test_schematic.py``, ``test_devices_follow_the_plan``, holds R2, R3 and Cgl in the detector's schematic with their nets. The standby bench prints the divider's current as i_vddl_na at every corner (23.50 uA at tt in the CI run on commit 8dbaa1a), and ``tests/test_standby_bench.py``, ``test_standby_supply_currents_at_tt``, holds it within 3 % of VDD_L / (R2 + R3). R2 and R3 are now one material (rhigh, 4.2 and 48.3 kOhm), at a ratio of 0.92 inside the window that ``studies/gl_window.py sweep`` found (0.902 to 0.938; design notes, section "Power-on and bounce"). signoff judges power_on_stress_lv and bounce_stress_lv at every corner on the extracted cells in CI: 1.215 and 1.227 V at sf_cold in the run of commit 746e935, 7.9 and 7.0 % under the limit. ``tests/test_stress.py`` holds the stress table against every MOS of the schematic netlists and the measures against set voltages.
 
    * - R4
      - While Mp1 is on, its gate capacitance (about 0.15 pF at 100 um) sits between rc and VDDH, so the 7 V edge lifts rc to 1.4 to 1.75 V in 10 ns. At R1 of 1.2 MOhm and C of 0.3 pF, where least area pushes, a model that adds it to C read 29 to 44 % high at tt and 31 to 62 % high at fs_hot, and the design review's ngspice decks gave 202 ns of on-time against 327 ns predicted.
@@ -77,7 +77,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - Nothing in the model depends on Cgl, which costs about 670 um2 at 1 pF, so least-area sizing would remove it. With one material at a ratio of 0.93, the design review's decks put gl's bounce peak at sf_cold at 1.241 V with 1 pF, 1.278 V with 0.1 pF and 1.295 V with 6 fF, so the tool would ship 1.9 % of margin while the design file states 5 %.
      - medium
      - Cgl and the divider's ratio stay inputs until the model holds gl's coupled step, the closing runs hold every row to the stated margin, and the ratio stays between about 0.901 and 0.94.
-     - Not built yet. The pending rows rail_clamp:spec:bounce_stress_lv and fosrail:sizing:rail_clamp keep the gl divider of one material, the bounce prediction and the closing runs that hold every row to the design file's margin open.
+     - The gl divider is one material at a ratio of 0.92, and Cgl stays at 1 pF: at 0.1 pF ``studies/gl_window.py point 4200 48300 --cgl=1e-13`` (commit 1f3da92) put gl's bounce peak at 1.2695 V at sf_cold, short of the 5 % margin. The bounce model (``fosrail.detector.predict_bounce``) holds gl's coupled step, within 3 % of the schematic's held bounce (``tests/test_bounce_model.py``), but Cgl and the ratio stay inputs, and the closing runs that hold every row to the design file's margin stay open on fosrail:sizing:rail_clamp.
 
    * - R12
      - Patches of ``design/rail_clamp.toml`` carry the first cut's lines in their hunks, so the first re-sizing makes them fail to apply, and a fault that cannot be planted fails CI.
@@ -95,13 +95,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With the clamp side of the sense source free, most of what the detector pushes into TRIG can leave through Mn1 instead of the sense source. In the bounce at tt (``python3 studies/run.py studies/free_trigger_node.sp`` on commit bb7feb8 on 2026-12-22), a fault current of 100 uA into TRIG left the largest sense current at 6.52 uA against the 10 uA row, while the node held at 0 V showed 104.0 uA.
      - high
      - The power_on and bounce benches measure itrig_max_ua with the clamp side of TRIG held at 0 V, and keep the free-node runs for v_trig_max_mv and the stress figures.
-     - Not built yet. The pending rows rail_clamp:spec:power_on_current and rail_clamp:spec:bounce_current carry the rule in their reasons until the power_on and bounce benches are drawn. The study is in the design notes, section "The second review's cases".
+     - The power_on and bounce benches hold one copy's clamp side at 0 V for itrig_max_ua and leave a second copy free for v_trig_max_mv and the stress figures (``tests/test_block_benches.py``; design notes, section "Power-on and bounce"). signoff judges both rows in CI: 0.28 uA at ff_cold and 9.07 uA at ss_hot in the run of commit 746e935. The study is in the design notes, section "The second review's cases".
 
    * - Case 2
      - No row limits the current that the gl divider draws from VDD_L or how far below VDD_L it sets gl. In ``python3 studies/run.py studies/gl_divider.sp`` on commit bb7feb8 on 2026-12-22, cutting R3 from 50 kOhm to 1 kOhm raised the VDD_L current at tt from 21.5 uA to 606 uA and cut Mn1's pull-down at 0.1 V from 2.83 mA to 0.30 mA, and no row noticed.
      - high
      - A rule on R2 + R3 and on gl for the sizing and its closing runs, given in the design notes, section "The second review's cases".
-     - Not built yet. The pending row fosrail:sizing:rail_clamp points to the rule in its reason. The study is in the design notes, section "The second review's cases".
+     - The divider of one material that replaced the first cut's holds both (52.5 kOhm, gl at 91.8 % of VDD_L or more; design notes, section "Power-on and bounce"). The sizing that must keep the rule is not built yet, and the pending row fosrail:sizing:rail_clamp points to the rule in its reason. The study is in the design notes, section "The second review's cases".
 
    * - Case 3
      - A divider of VDD_H into a Schmitt trigger of 3.3 V devices trips where the divided voltage reaches an nMOS threshold, which moves with temperature and process. Scaled to trip at 2.75 V at tt (``python3 studies/run.py studies/por_threshold.sp`` on commit bb7feb8 on 2026-12-22), the rising threshold runs from 2.18 V at fs_hot to 3.10 V at sf_cold, a spread of 0.92 V against the window of 0.40 V (2.55 to 2.95 V).
@@ -143,7 +143,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - A third simulation ran every bench of the first cut on the landed cells extracted with resistance and capacitance (the CI build of commit 8c6d89c, five corners) beside the schematic netlists. At ss_hot the held bounce current was 4.42 uA on the schematic and 9.05 uA on the "rc" netlist, against the 10 uA row. TRIG's wiring in the detector has 17 fF to mid_p, 4 fF to gl and 3.5 fF to VDDH, and with those capacitors deleted the figure returned to 4.3 uA. A sizing that closes at schematic level would report 55 % of margin on a row that holds by 9.5 %.
      - high
      - The floorplan routes TRIG away from mid_p and VDDH and shields it with VSS where it must pass them, and the design file carries an extraction allowance for each row, measured from each sign-off run, which the sizing's margins include.
-     - Not built yet. The pending rows rail_clamp:spec:bounce_current and fosrail:bench:bounce keep the bounce row open, and fosrail:sizing:rail_clamp keeps the extraction allowance open.
+     - The bounce bench runs on the extracted cells in CI and meets its row at 9.07 uA at ss_hot (run of commit 746e935), 9.3 % under the limit, with the wiring still unshielded (R26). The floorplan is not built yet, and fosrail:sizing:rail_clamp keeps the extraction allowance open.
 
    * - R20
      - The isolated p-well is the kit's isolbox device, which neither extractor writes (the kit's KLayout LVS needs its recognition marker, and Magic has no such device). At the first cut's n-well ring (75.5 by 21 um outside) it is 0.79 pF from TRIG to VDDH at 3.3 V and 27 C and draws 1.7 nA from VDDH to the substrate at 3.6 V and 125 C, so the standby, power-on and bounce benches left out a junction that moves with VDDH. Drawing it into the schematic would break signoff's lvs. Sized from the well's own box (73 by 18 um) the model read 16 % low, because it takes the outer box of the isolation.
@@ -168,3 +168,27 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - high
      - A layout check of our own covers every ring of every cell, the drains' SalBlock, the trigger taps, nBuLay and every Vmim under TopMetal1, with minima of its own stated once in the design notes. Each probe survivor becomes a fixed fault that the check must catch.
      - Not built yet. The three changes stand on signoff/pending as fosrail:layout_check rows beside the clamp's five, and the check itself as fosrail:guard_ring.
+
+   * - R24
+     - The bounce's operating point at vdd did not converge at sf_cold on signoff's deck of the extracted cells: Newton, gmin stepping and source stepping failed, ngspice fell back to a transient operating point and reported success, and the two copies' mid_p settled at 1.31 and 2.06 V. signoff only notes that fallback, so the rows would have been judged on an unsettled node.
+     - high
+     - Every bench's post step (``fosrail post BENCH``) fails the run when its log shows the fallback or is missing. The bounce bench puts rshunt = 1e14 Ohm from every node to ground, the largest decade that converged in all 50 trials of ``studies/bounce_op_trials.py``; it pulls mid_p down at the cold corners and moves the bounce current by 0.54 % at sf_cold (design notes, section "Power-on and bounce").
+     - ``tests/test_settled.py`` fails a log with the fallback or no log for every bench's post step. ``tests/test_block_benches.py``, ``test_bounce_starts_settled``, runs the operating point on the extracted cells at all five corners and holds TRIG, gl and the two copies' mid_p. signoff runs every bench with its post step in CI.
+
+   * - R25
+     - With both supplies at 0 V, the power_on deck's operating point settled with the free TRIG at -1.2 V and 32 mA circling through Mn1's drain junction and the isolbox, with no current from either supply. The held sense current was unaffected, so power_on_current would have passed on the false state.
+     - medium
+     - The power_on and VDDH-first benches start every inner net at 0 V with .nodeset.
+     - ``tests/test_block_benches.py``, ``test_power_on_starts_at_rest``, runs the operating point on the extracted cells at all five corners and fails when any probed net lies 1 mV or more from 0 V or the free copy's sense current reaches 1 nA.
+
+   * - R26
+     - The bounce current depends on the time step on the edge. Resolved to 0.01 ns at ss_hot on the extracted cells (``studies/bounce_edge.py``, commit 324ec9d), it jumps to 10.85 uA 3 ps after the ramp's corner, past the 10 uA row, and reads 9.00 uA a quarter of the way up, against the bench's 9.07 uA with steps of 1 ns.
+     - medium
+     - None in the bench: the jump answers the ideal corner of a linear ramp, and the bench follows the plan's stimulus and step. The row is met with 9.3 % of margin, most of the extracted current is TRIG's wiring capacitance, and the floorplan's shield of TRIG (design notes, section "Power-on and bounce") is the fix that would also clear the jump.
+     - ``tests/test_block_benches.py``, ``test_bounce_current_resolved_on_the_edge``, runs the resolved edge at ss_hot and is kept as a listed miss (expected to fail) until the figure holds.
+
+   * - R27
+     - While VDD_L is low, nothing holds TRIG, and the free node rises until Mbot's source junctions carry the current from VDDH: 464 mV at sf_cold in power_on and up to 546 mV in VDDH-first (sign-off run of commit 746e935). That forward-biases the emitters of the stack's lateral NPN at nanoamperes, and the kit has no model of that bipolar device, so its collector current is not simulated. No row judges v_trig_max_mv.
+     - medium
+     - None yet. A path from TRIG to VSS that works without VDD_L would close it; the plan has none, and no row asks for it. The figure is printed by all three benches and written down in the design notes, section "Power-on and bounce".
+     - Not covered by a check: v_trig_max_mv is printed by power_on, bounce and power_on_high_first in every sign-off run, and no test or row holds it.

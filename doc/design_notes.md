@@ -4,9 +4,9 @@
 
 The detector drives the trigger node of the stacked clamp, which is the isolated p-well under Mtop and Mbot. Under a zap on VDDH the gate of Mp1 stays low through R1 and C, so Mp1 and Mp2 push current into TRIG, which forward-biases the source junction of Mbot and turns on the lateral NPN of the stack. In operation Mp1's gate follows VDDH and Mn1 holds TRIG low. Mn2 pulls gl to VSS once TRIG rises, so that coupling into Mn1's gate cannot shut the trigger off (Ker et al., Section III-B).
 
-We depart from the paper at one node. The paper ties gl to VDD_L through R2, but VDD_L reaches 1.32 V at ff_cold and sf_cold, which is the stress limit of the 1.2 V device Mn1, and a bounce on VDDH lifts gl above it through Mp2. gl is therefore biased below VDD_L by R2 and R3 and filtered by Cgl. The divider draws from VDD_L only. The section "The second review's cases" (case 2) gives its current and the pull-down strength of Mn1 at every corner.
+We depart from the paper at one node. The paper ties gl to VDD_L through R2, but VDD_L reaches 1.32 V at ff_cold and sf_cold, which is the stress limit of the 1.2 V device Mn1, and a bounce on VDDH lifts gl above it through Mp2. gl is therefore biased below VDD_L by R2 and R3 and filtered by Cgl. R2 and R3 are one material, rhigh, so that their ratio holds over temperature, and the ratio is set at 0.92 inside the window that the section "Power-on and bounce" (subsection "The gl divider") finds. The divider draws from VDD_L only. The section "The second review's cases" (case 2) gives its current and the pull-down strength of Mn1 at every corner for the first cut's divider.
 
-The sizes are the first cut of the plan, scaled from the paper's Table I, and stay so until the sizing tool writes the design file. Resistor lengths and MIM sides follow from the values as the kit's subcircuits and models compute them (fosrail/design.py), rounded to the 5 nm grid. A resistor is its two ends (rzspec over the drawn width, each) plus the sheet resistance times L over the effective width. The effective width counts both the subcircuit's offset and the r3_cmc model's xw, which is 0.08 um less than drawn for rhigh and 0.012 um more for rppd. The first formula counted only half of the rhigh offset and half of the rppd one, so R1 and R3 simulated 9.5 % high and Rg 1.1 % low. `fosrail passives` simulates every resistor and capacitor of the design file alone at tt and 27 C, and a test holds each within 1 % of its value (tests/test_passives.py).
+The sizes are the first cut of the plan, scaled from the paper's Table I, with the gl divider changed as above, and stay so until the sizing tool writes the design file. Resistor lengths and MIM sides follow from the values as the kit's subcircuits and models compute them (fosrail/design.py), rounded to the 5 nm grid. A resistor is its two ends (rzspec over the drawn width, each) plus the sheet resistance times L over the effective width. The effective width counts both the subcircuit's offset and the r3_cmc model's xw, which is 0.08 um less than drawn for rhigh and 0.012 um more for rppd. The first formula counted only half of the rhigh offset and half of the rppd one, so R1 and R3 simulated 9.5 % high and Rg 1.1 % low. `fosrail passives` simulates every resistor and capacitor of the design file alone at tt and 27 C, and a test holds each within 1 % of its value (tests/test_passives.py).
 
 The cell schematics are drawn xschem sheets (fosrail/templates/*.sch.j2) in which only the sizes and the resistor materials are template fields. `make schematic` renders them from the design file into build/xschem, and the netlists are written from there. The sheets in xschem/ are committed copies of that render, and tests/test_schematic.py fails when one of them differs from build/xschem, so after a change of size they must be copied over and committed.
 
@@ -182,6 +182,8 @@ The detector's figures are taken from the labels of its own pins, in the middle 
 
 The standby bench is rendered from fosrail/templates/standby.sch.j2 by `fosrail schematic` into build/xschem/standby.sch, as the cells are (its committed copy is xschem/standby.sch), and netlisted by `make benches` into build/benches/standby.spice, which sign-off runs. It holds rail_clamp at VDDH = vdd and VDDL = vddl with the kit's isolbox on the clamp's well, runs an operating point, and prints i_vddh_na and i_vddl_na, the currents drawn from the two supplies. The rows standby_current and standby_current_hot take i_vddh_na at 27 C and 125 C at every corner's process and supplies.
 
+The figures of this section were taken with the first cut's divider (R2 of 1 kOhm of rppd, R3 of 50 kOhm of rhigh). With R2 and R3 both of rhigh (4.2 and 48.3 kOhm), sign-off on commit 746e935 gave i_vddh_na of 0.0120, 0.0027, 0.0688, 0.0196 and 0.0129 nA at 27 C and 9.10, 4.68, 25.25, 11.10 and 9.47 nA at 125 C (tt, ss_hot, ff_cold, fs_hot, sf_cold), within the run-to-run spread of the figures below, and i_vddl_na of 22.83 uA at tt and 27 C, against 1.2 V / 52.5 kOhm = 22.86 uA. The bench's .nodeset now starts gl at the divider's share of vddl.
+
 ### The isolated p-well in the bench
 
 Neither extractor writes the junctions of the isolated p-well (section "The trigger node: an isolated p-well"), so the bench adds the kit's isolbox (XDiso) with isosub on TRIG, NWell on VDDH and its substrate pin on VSS. TRIG is an inner net of rail_clamp, and the bench reaches it as x1.TRIG, which ngspice resolves in the schematic netlist and in sign-off's "rc" netlist alike. Sign-off notes the isolbox as a kit device that is in no layout.
@@ -278,6 +280,18 @@ hold_time feeds no row, so signoff does not run it either. tests/test_detector.p
 
 The rows ask for at least 20 mA, 200 to 5000 ns, and at most 30 % of error. The weakest corner for the current is ss_hot, slow devices at 125 C and 3.0 V, which leaves 12 % of margin. The weakest for the on-time is fs_hot, with 32 % of margin, where R1 and C are at their low corner (149 kOhm and 1.80 pF), so R1 (C + Cg) is 0.30 us against 0.55 us at tt. Over the 20 mismatch samples at tt, signoff's trigger_mismatch row read between 35.26 and 35.58 mA in the CI run on commit 31cc1ce. The schematic netlists gave 2.6 to 7.0 % more current and 1.4 to 2.0 % more on-time (fosrail.benches on commit 47d776e).
 
+With R2 and R3 of one material (section "Power-on and bounce"), `make esd-ramp` on commit 746e935 gave:
+
+| corner | itrig_peak_ma | error | t_on_ns | error |
+|---|---|---|---|---|
+| tt | 34.81 | 9.1 % | 545.3 | 0.26 % |
+| ss_hot | 22.09 | 6.5 % | 510.4 | 0.13 % |
+| ff_cold | 46.61 | 10.2 % | 476.6 | 0.44 % |
+| fs_hot | 26.83 | 5.8 % | 263.2 | 0.23 % |
+| sf_cold | 42.36 | 12.2 % | 937.3 | 0.63 % |
+
+The trigger current fell by 0.6 to 2.9 %, and the model, which takes gl as 0 V, now reads 5.8 to 12.2 % high. By our reading that is gl's rise on the edge, which R2 of 4.2 kOhm against the former 1 kOhm lets grow; the runs do not separate it. Every row still holds, with 10 % of margin on the current at ss_hot. In signoff's run of the same commit, trigger_mismatch read 34.61 to 34.97 mA over its 20 samples.
+
 ![Trigger current and rc under the ESD ramp at tt and ss_hot](figures/esd_ramp.png)
 
 The figure is generated by `build/venv/bin/python studies/esd_ramp_plot.py` on commit 90303fb. The script runs the deck that the build wrote on the extracted cells at every corner with one `write` line added, and plots tt and the corner with the least peak current. The current peaks at the end of the edge and then falls as rc charges through R1, while Mp1's gate-source voltage shrinks toward |Vtp|. The current falls through 10 mA at 0.36 to 0.47 of t_gate (next section), so the on-time cannot be read from the hold-time equation alone.
@@ -316,6 +330,148 @@ Two faults patch the code that reads the design file (tests/faults/mp1_quarter_w
 | R1 at 5 % | 27.5 ns | 24.7 ns | 24.9 ns | 12.7 ns | 47.5 ns | on_time |
 
 The model tracked the quarter-width currents within 2.1 %, since the patch narrows Mp1 for the model too. The detector's layout had to keep its Metal3 bands inside the shorter pMOS for the quarter-width Mp1 to pass DRC and LVS. An XOR of the first cut's detector against the GDS of commit 9844ce1 shows no difference on any layer.
+
+## Power-on and bounce
+
+The clamp must stay off while the chip powers up and while digital neighbours shake VDD_H, and no device may see more than its class's supply plus 10 %: 3.63 V for the 3.3 V devices and 1.32 V for Mn1, the one 1.2 V device. Three testbenches measure that at every corner on the cells as signoff extracts them. They are rendered from templates like the other benches (fosrail/templates/power_on.sch.j2, bounce.sch.j2 and power_on_high_first.sch.j2, committed as xschem/*.sch) and netlisted by `make benches`, and signoff runs them.
+
+### The benches
+
+| bench | stimulus | copies | figures |
+|---|---|---|---|
+| power_on | VDDH and VDDL from 0 V to vdd and vddl together in 1 ms, 1.5 ms in all, steps of 1 us at most | held and free | itrig_max_ua, v_trig_max_mv, stress_hv_v, stress_lv_v |
+| bounce | from the operating point at vdd and vddl, VDDH up by 330 mV in 1 ns at 100 ns and held, 5 us in all, steps of 1 ns at most | held and free | the same, and bounce_err_pct from the post step |
+| power_on_high_first | VDDH from 0 V to vdd in 1 ms, then VDDL from 0 V to vddl from 2 to 3 ms, 3.5 ms in all | free | stress_hv_v, stress_lv_v, v_trig_max_mv |
+
+Each bench draws the detector and the clamp joined by a 0 V sense source, as esd_ramp does, in one or two copies from one macro (fosrail/templates/_block.sch.j2). In the held copy, Vhold keeps the clamp's side of TRIG at 0 V, so the sense current counts all that the detector delivers, whatever the clamp does (second review, case 1). itrig_max_ua is its largest value, positive from the detector into TRIG. In the free copy TRIG is held only by Mn1, as on the chip, and that copy gives v_trig_max_mv (the free TRIG's largest voltage, which no row judges) and the stress figures. Each clamp carries its own isolbox on its TRIG, VDDH and VSS, and tests/test_block_benches.py holds both decks to that with the isolation check.
+
+tests/test_block_benches.py also runs the decks on stand-in cells (tests/cases/block_stand_in.spice) that drive a bump of set current into TRIG: 1.05 and 0.95 uA in power_on, 10.05 and 9.95 uA in the bounce, and -5 uA, which must read below zero, so a swapped sense or a lost factor of 1e6 fails.
+
+### The stress figures
+
+Every MOS device of both cells is a row of one table, fosrail/stress.py, with the nets on its drain, gate, source and bulk. The template renders from it the ngspice lines that take, for each device of the free copy, the largest |Vgs|, |Vgd| or |Vgb| over the whole transient (stress_mp1_v and the like), and for each class the largest over its devices. tests/test_stress.py holds the table against every MOS of the schematic netlists, so a device added to a cell, moved to another net or changed in class fails. It runs the rendered lines on stand-in cells whose inner nets sit at set voltages (tests/cases/stress_cells.spice): gl peaking at 1.33 and at 1.31 V, Mp1's |Vgs| of 3.70 V against Mtop's |Vgd| of 3.64 V in both orders, and Mbot's and Mn2's terminal pairs. It also checks that each bench carries exactly the lines that the table renders.
+
+### Operating points
+
+power_on and power_on_high_first start with both supplies at 0 V. There, Newton once settled with the free TRIG at -1.2 V and 32 mA circling through Mn1's drain junction and the isolbox, with no current from either supply. The held sense current was unaffected, so no row would have seen it, only itrig_free_max_ua. A .nodeset of every inner net at 0 V keeps the rest state, and tests/test_block_benches.py runs the operating point of power_on on the extracted cells at all five corners and fails when any net lies 1 mV or more from 0 V.
+
+The bounce starts from the operating point at vdd, which is harder. At -40 C mid_p and mid_n lie between devices that are off and hang on about 1e-21 S. At sf_cold Newton, gmin stepping and source stepping all failed on signoff's deck, and ngspice fell back to a transient operating point, which left the two copies' mid_p at 1.31 and 2.06 V. ngspice reports success after that fallback and signoff only notes it, so every bench now has a post step (`fosrail post BENCH`) that fails the run when its log shows the fallback or is missing (tests/test_settled.py). The first signoff run of these benches failed on it, at sf_cold.
+
+`build/venv/bin/python studies/bounce_op_trials.py` runs the bounce's operating point alone on fosrail's deck and on signoff's deck (from the run folders of the last `make signoff`) at each corner, from five starting points (the bench's .nodeset, and gl, mid_p or mid_n started elsewhere), with four settings of rshunt, which puts a resistor from every node to ground. On commit 458eabd, with signoff's decks of the sign-off run of commit 746e935 (50 runs a setting):
+
+| setting | fell back |
+|---|---|
+| none | 10 of 50, every start at sf_cold on both decks |
+| rshunt 1e15 Ohm | 6 of 50, at sf_cold, from three of the five starts |
+| rshunt 1e14 Ohm | none |
+| rshunt 1e13 Ohm | none |
+
+Which runs fall back moves from one build to the next: in a first run of the trials, before commit 746e935, fosrail's deck converged without the shunt at sf_cold from the bench's own start. The bench takes 1e14 Ohm, the largest decade that converged in every trial. It is not free: mid_p at the cold corners has almost no other path to ground, and the shunt pulls it down. `studies/bounce_op_trials.py figures` on the same commit runs the whole bench without the shunt, with 1e15 Ohm and with 1e14 Ohm:
+
+| corner | itrig_max_ua | stress_mp1_v (V) |
+|---|---|---|
+| tt | 8.622 / 8.622 / 8.622 | 1.704 / 1.704 / 1.704 |
+| ss_hot | 9.065 / 9.065 / 9.065 | 1.608 / 1.608 / 1.608 |
+| ff_cold | 8.290 / 8.289 / 8.282 | 1.838 / 1.839 / 1.913 |
+| fs_hot | 9.048 / 9.048 / 9.048 | 1.630 / 1.630 / 1.630 |
+| sf_cold | fell back / 8.268 / 8.223 | fell back / 1.847 / 2.376 |
+
+The bounce current moves by 0.54 % at sf_cold and 0.10 % at ff_cold, and v_trig_max_mv, stress_hv_v and stress_lv_v not in their fourth digit at any corner. Only Mp1's own stress rises, from 1.85 to 2.38 V at sf_cold, since its drain is mid_p. tests/test_block_benches.py runs the bounce's operating point on the extracted cells at all five corners and holds TRIG within 1 mV of VSS, gl within 1 % of the divider's share of VDDL, and the two copies' mid_p within 0.1 V of each other (the fallback left them 0.75 V apart; the shunted points differ by up to 16 mV, at ff_cold).
+
+### Figures
+
+`make signoff` on commit 746e935, on the cells as signoff extracts them. The margin is the share of the limit left.
+
+| corner | power_on itrig_max_ua | stress_hv_v | stress_lv_v | bounce itrig_max_ua | stress_hv_v | stress_lv_v | high_first stress_hv_v | stress_lv_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.180 | 2.197 | 1.103 | 8.622 | 2.527 | 1.116 | 3.300 | 1.103 |
+| ss_hot | 0.114 | 2.006 | 0.994 | 9.065 | 2.336 | 1.006 | 3.000 | 0.994 |
+| ff_cold | 0.280 | 2.388 | 1.212 | 8.282 | 2.718 | 1.225 | 3.600 | 1.212 |
+| fs_hot | 0.206 | 2.009 | 0.991 | 9.048 | 2.339 | 1.004 | 3.000 | 0.991 |
+| sf_cold | 0.166 | 2.385 | 1.215 | 8.223 | 2.715 | 1.227 | 3.600 | 1.215 |
+| limit | 1 | 3.63 | 1.32 | 10 | 3.63 | 1.32 | 3.63 | 1.32 |
+| least margin | 72 % (ff_cold) | 34 % | 7.9 % (sf_cold) | 9.3 % (ss_hot) | 25 % | 7.0 % (sf_cold) | 0.8 % (ff_cold, sf_cold) | 7.9 % |
+
+Every row is met at every corner. Three of them are thin:
+
+- The bounce current, 9.07 uA at ss_hot against 10 uA. On the schematic netlists the same deck gives 3.76 to 4.44 uA (`build/venv/bin/python studies/bounce_edge.py levels`, commit d86e0ee). The rest is the wiring capacitance of TRIG in the detector to nets that move with VDDH: 17.1 fF to mid_p, 4.3 fF to gl and 3.5 fF to VDDH, as fosrail.detector.trig_couplings reads them from the extracted detector of commit 746e935. The floorplan's shield of TRIG is meant to take that share away.
+- The figure also depends on the time step on the edge. Resolved to 0.01 ns at ss_hot (`build/venv/bin/python studies/bounce_edge.py`, commit 324ec9d), the current jumps to 10.85 uA 3 ps after the ramp's corner, reads 9.00 uA a quarter of the way up the edge and 8.91 uA at its top. The schematic netlists show the same jump, to 4.72 uA against 4.39 uA a quarter up. The bench's 1 ns step reads 9.07 uA, on the plateau. The jump answers the ideal corner of a linear ramp, which no real bounce has, but it lies past the row, so tests/test_block_benches.py keeps that run as a listed miss (`test_bounce_current_resolved_on_the_edge`, expected to fail until the figure holds).
+- VDDH-first, at 3.60 V against 3.63 V. With VDDL at 0 V, gl and gtop are at 0 V while Mp2's bulk and Mtop's drain are at VDDH, so those devices see the whole rail. The margin is the corner's supply against the limit, and no sizing can change it.
+
+The power-on current is a floor, not a peak: 0.11 to 0.28 uA in the held copy once VDDL is up, against 0.0003 to 0.0033 uA on the schematic netlists (`studies/bounce_edge.py levels`, commit d86e0ee). The plan's third simulation traced it to the gl divider's current flowing out through the VSS wiring, which lifts Mn1's sources by microvolts above the ideal hold; these runs did not trace it again. The free copy's sense current never rises above zero.
+
+The free TRIG is no row's figure, but it is where the clamp could turn itself on:
+
+| corner | power_on v_trig_max_mv | bounce | VDDH-first |
+|---|---|---|---|
+| tt | 188 | 15.3 | 495 |
+| ss_hot | 80 | 22.1 | 215 |
+| ff_cold | 263 | 11.9 | 541 |
+| fs_hot | 8.3 | 20.0 | 11.4 |
+| sf_cold | 464 | 12.4 | 546 |
+
+While VDDL is low, Mn1 is off and nothing holds TRIG. Current from VDDH into the well lifts it until Mbot's source junctions carry that current, at 0.46 V at sf_cold in power_on and up to 0.55 V in VDDH-first, where VDDL stays at 0 V for 2 ms. By our reading the current is mostly displacement through the junctions of the well to VDDH; the runs do not split it, but the isolbox's 0.79 pF alone carries 0.79 pF × 3.6 V / 1 ms = 2.8 nA at sf_cold. In power_on the node falls back once gl turns Mn1 on (figure below). That forward-biases the emitters of the lateral NPN, at nanoamperes. The kit has no model of that bipolar device, so its collector current from VDDH is not simulated. The hot corners stay lower, by our reading because their junctions leak more. A path from TRIG to VSS that does not need VDDL would close this; the plan has none yet, and no row asks for it.
+
+![Bounce on the extracted cells at ss_hot and tt](figures/bounce.png)
+
+![Power-on on the extracted cells at sf_cold](figures/power_on.png)
+
+The two figures are generated by `build/venv/bin/python studies/block_plot.py` on commit ad24859, on the extracted cells, at the corner of the largest bounce current (ss_hot, with tt beside it) and of the largest free TRIG in power-on (sf_cold). Their figures match the sign-off run above.
+
+### The gl divider
+
+R2 and R3 are now both rhigh, 4.2 and 48.3 kOhm at 0.5 um, with Cgl at 1 pF, so R3 / (R2 + R3) is 0.920. With rppd for R2 and rhigh for R3 (the first cut, 1 and 50 kOhm), the two temperature coefficients differed in sign, and gl rose toward VDDL at the cold corners: in the plan's second simulation Mn1 saw 1.312 V in the bounce at sf_cold, 0.6 % under its limit.
+
+`build/venv/bin/python studies/gl_window.py sweep` (commit 1f3da92) redraws only R2 and R3 in the schematic netlists, as rhigh of the lengths that fosrail.design gives, with R2 + R3 = 52 kOhm, and steps the ratio k at all five corners through the standby operating point and the free and held bounce:
+
+| k | least gl / VDDL | at | largest Mn1 stress (V) | at |
+|---|---|---|---|---|
+| 0.880 | 0.8784 | ff_cold | 1.1768 | sf_cold |
+| 0.901 | 0.8994 | ff_cold | 1.2046 | sf_cold |
+| 0.902 | 0.9003 | ff_cold | 1.2059 | sf_cold |
+| 0.920 | 0.9183 | ff_cold | 1.2296 | sf_cold |
+| 0.938 | 0.9363 | ff_cold | 1.2531 | sf_cold |
+| 0.939 | 0.9372 | ff_cold | 1.2544 | sf_cold |
+| 0.960 | 0.9580 | fs_hot | 1.2812 | sf_cold |
+
+The second review's rule (gl at least 90 % of VDDL in standby at every corner) sets the low edge at k = 0.902, at ff_cold. A margin of 5 % on Mn1's 1.32 V (1.254 V) sets the high edge at 0.938, at sf_cold. Totals of 51 and 100 kOhm move the edges by 0.001 at most. The low edge is not 0.900 because rhigh's ends (320 Ohm a resistor at 0.5 um) keep their value while the sheet moves between its corners, and the short R2 has the larger share of ends: at the bcs corners (ff_cold, fs_hot) k falls by about 0.0018, at wcs it rises by about 0.001. Temperature no longer moves the ratio. The chosen 0.920 sits where the two margins are alike: gl is 24 mV above 90 % of VDDL at ff_cold, and the bounce peak of gl is 25 mV under 1.254 V at sf_cold (`studies/gl_window.py point 4200 48300`, commit 1f3da92). The closing sign-off figures above (1.227 V at sf_cold, 7.0 % of margin) are on the extracted cells.
+
+Cgl stays. At the chosen divider with Cgl at 0.1 pF, gl's bounce peak reached 1.2695 V at sf_cold and 1.2579 V at ff_cold, inside the limit but short of the 5 % margin, and the held bounce current rose from 3.77 to 5.77 uA at sf_cold (`studies/gl_window.py point 4200 48300 --cgl=1e-13`, commit 1f3da92; design review R11).
+
+### Mn1 holds TRIG at the weakest corner
+
+`studies/gl_window.py hold 4200 48300` (commit 1f3da92, schematic netlists) takes gl from the standby operating point, gives the current that Mn1 sinks with its drain at 0.1 V, and sets it against the largest current that Mp2 delivers into the held TRIG in the bounce:
+
+| corner | VDDL (V) | gl (V) | Mn1 at 0.1 V (mA) | Mp2 into TRIG (uA) | ratio |
+|---|---|---|---|---|---|
+| tt | 1.2 | 1.104 | 2.527 | 3.782 | 668 |
+| ss_hot | 1.08 | 0.995 | 1.589 | 4.183 | 380 |
+| ff_cold | 1.32 | 1.212 | 3.348 | 3.445 | 972 |
+| fs_hot | 1.08 | 0.992 | 1.841 | 4.089 | 450 |
+| sf_cold | 1.32 | 1.216 | 3.166 | 3.527 | 898 |
+
+At ss_hot, with VDDL at 1.08 V, Mn1 sinks 1.59 mA at 0.1 V, 380 times what Mp2 delivers on the schematic and 175 times the 9.07 uA of the extracted bounce, so TRIG moves by millivolts (22 mV at most in the free copy on the extracted cells). The sense current exceeds Mp2's own drain current by about 0.3 uA, which is gl's step reaching TRIG through the gate-drain capacitance of Mn1 and Mn2.
+
+### The bounce model
+
+fosrail/detector.py predicts the held bounce current from the design file and the tables (`predict_bounce`; `fosrail predict rail_clamp` prints it beside the ESD ramp's figures). The current is largest at the start of the edge, and two terms make it:
+
+- the displacement current of Mp2's drain junction to its n-well at VDDH, 86 to 88 % of it, with the junction from the tables at vdd and along the edge, at the drain's area and perimeter that the kit's subcircuit gives a device netlisted without them (19 um2 and 101.52 um for Mp2's 100 um in four fingers, the same totals as the extracted device);
+- gl's coupled step through the gate-drain capacitances of Mp2, Mn1 and Mn2. gl's share of VDDH's slope comes from the capacitances among gl, mid_p and rc and to VDDH at the operating point, and gl relaxes through R2 in parallel with R3 with about 1 ns. Mn1's capacitances come from one ngspice operating point a corner, since the tables hold only the 3.3 V devices.
+
+With an extracted netlist (the post step reads the cells that the run simulated), the model adds TRIG's coupling capacitance to each net that moves, times the share by which that net moves: all of VDDH's step, about half for mid_p, 5 % for gl. studies/bounce_split.sp (commit 2a0b9a8, schematic netlists of the first cut) split the current by holding gl, mid_p or rc: mid_p's charge passed on by Mp2 and Mp1's rise in current show only after the edge (0.02 to 0.30 uA) and never set the peak, so the model leaves them out. tests/test_bounce_model.py holds the junction term to a hand calculation from the tables at tt, the junction to ngspice's own value for the netlisted Mp2 within 0.5 %, and the whole model to a held bounce of the schematic detector at all five corners between 1 % low and 3 % high, which fails the junction alone (14 % low) and a junction counted twice.
+
+The post step prints the model's error against each sign-off run as bounce_err_pct, which no row judges. In the run of commit 746e935:
+
+| corner | simulated (uA) | predicted with wiring (uA) | error |
+|---|---|---|---|
+| tt | 8.622 | 8.139 | 5.6 % |
+| ss_hot | 9.065 | 8.734 | 3.7 % |
+| ff_cold | 8.282 | 7.635 | 7.8 % |
+| fs_hot | 9.048 | 8.683 | 4.0 % |
+| sf_cold | 8.223 | 7.675 | 6.7 % |
+
+The model reads low on the extracted cells because their pMOS carry the kit's post-layout overlap (pre_layout=0), which lets mid_p follow VDDH by 0.61 of the step against 0.51 in the schematic, and the tables hold only pre-layout devices.
 
 ## Lookup tables
 
@@ -419,7 +575,7 @@ studies/free_trigger_node.sp runs the power-on ramp and the 330 mV bounce at tt 
 
 With the node free, the bounce row (10 uA) passes with the fault in place, so the case holds there. The power-on ramp still showed this fault with the node free, because Mn1's gate follows VDD_L and Mn1 is off early in the ramp. A fault that starts once VDD_L is up would be hidden in the same way.
 
-The power_on and bounce benches will therefore measure itrig_max_ua with the clamp side of TRIG held at 0 V. The free-node runs stay for v_trig_max_mv and the stress figures. Until those benches exist, the pending row rail_clamp:spec carries this rule.
+The power_on and bounce benches therefore measure itrig_max_ua with the clamp side of TRIG held at 0 V, and a free copy of the block in the same deck gives v_trig_max_mv and the stress figures (section "Power-on and bounce").
 
 ### Case 2: least-area sizing shrinks the gl divider
 
@@ -437,7 +593,7 @@ studies/gl_divider.sp compares the first cut (R2 1 kOhm of rppd, R3 50 kOhm of r
 
 At tt the nominal values give 1.2 V × 50 / 51 = 1.176 V for gl and 1.2 V / 51 kOhm = 23.5 uA, within 0.3 % and 9 % of the simulated figures. Cutting R3 multiplies the VDD_L current by 20 to 40 and divides Mn1's pull-down by 6 to 13, and no row of the specification notices either change.
 
-The sizing must therefore keep R2 + R3 at 51 kOhm or more and gl at 90 % of VDD_L or more in standby at every corner, and its closing runs check both again. The first cut meets both (gl is 97 % of VDD_L at fs_hot, its lowest). Until the sizing exists, the pending row fosrail:sizing:rail_clamp carries this rule.
+The sizing must therefore keep R2 + R3 at 51 kOhm or more and gl at 90 % of VDD_L or more in standby at every corner, and its closing runs check both again. The first cut met both (gl was 97 % of VDD_L at fs_hot, its lowest). The divider of one material that replaced it (52.5 kOhm, 0.92) keeps gl at 91.8 % of VDD_L or more at every corner in `studies/gl_window.py point 4200 48300` (commit 1f3da92, schematic netlists). Until the sizing exists, the pending row fosrail:sizing:rail_clamp carries this rule.
 
 ### Case 3: the power-on reset has no reference
 
