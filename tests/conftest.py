@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "rail_clamp.toml"
+LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 
@@ -17,6 +18,13 @@ def kit_environment(folder):
     env = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(KLAYOUT_PATH), HOME=str(home))
     env.setdefault("PDK_ROOT", "/opt/pdk")
     return env
+
+
+@pytest.fixture(scope="session")
+def listed():
+    """The corners of the specification by name."""
+    from fosrail import corners
+    return corners.load(LIMITS)[1]
 
 
 @pytest.fixture

@@ -2,20 +2,14 @@ import dataclasses
 
 import pytest
 
-from fosrail import benches, bounce, cli, corners, design, detector, lookup, spice
-from conftest import DESIGN, ROOT
+from fosrail import benches, bounce, cli, design, detector, lookup, spice
+from conftest import DESIGN, LIMITS, ROOT
 
-LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
 LUT = ROOT / "build" / "lut"
 NETLIST = ROOT / "build" / "netlist" / "esd_detector.spice"
 HELD = ROOT / "tests" / "cases" / "held_bounce.spice"
 FIRST_CUT = ROOT / "tests" / "cases" / "bounce_design.toml"
 CORNERS = ("tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold")
-
-
-@pytest.fixture(scope="module")
-def listed():
-    return corners.load(LIMITS)[1]
 
 
 @pytest.fixture(scope="module")

@@ -3,19 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from fosrail import benches, corners, design, detector, lookup
+from fosrail import benches, design, detector, lookup
 from conftest import DESIGN, ROOT
 
-LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
 LUT = ROOT / "build" / "lut"
 BENCHES = ROOT / "build" / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
 CORNERS = ("tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold")
-
-
-@pytest.fixture(scope="module")
-def listed():
-    return corners.load(LIMITS)[1]
 
 
 @pytest.fixture(scope="module")

@@ -1,14 +1,8 @@
 import pytest
 
-from fosrail import benches, corners, rows, spice
-from conftest import ROOT
+from fosrail import benches, rows, spice
+from conftest import LIMITS, ROOT
 
-LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
-
-
-@pytest.fixture(scope="module")
-def listed():
-    return corners.load(LIMITS)[1]
 
 
 def row(**fields):
