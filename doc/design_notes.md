@@ -376,26 +376,25 @@ Which runs fall back moves from one build to the next: in a first run of the tri
 | fs_hot | 9.048 / 9.048 / 9.048 | 1.630 / 1.630 / 1.630 |
 | sf_cold | fell back / 8.268 / 8.223 | fell back / 1.847 / 2.376 |
 
-The bounce current moves by 0.54 % at sf_cold and 0.10 % at ff_cold, and v_trig_max_mv, stress_hv_v and stress_lv_v not in their fourth digit at any corner. Only Mp1's own stress rises, from 1.85 to 2.38 V at sf_cold, since its drain is mid_p. tests/test_block_benches.py runs the bounce's operating point on the extracted cells at all five corners and holds TRIG within 1 mV of VSS, gl within 1 % of the divider's share of VDDL, and the two copies' mid_p within 0.1 V of each other (the fallback left them 0.75 V apart; the shunted points differ by up to 16 mV, at ff_cold).
+Against the next weaker setting, the bounce current moves by 0.54 % at sf_cold (against 1e15 Ohm, since the bench without a shunt falls back there) and 0.10 % at ff_cold (against no shunt), and v_trig_max_mv, stress_hv_v and stress_lv_v not in their fourth digit at any corner. Only Mp1's own stress rises, from 1.85 to 2.38 V at sf_cold, since its drain is mid_p. tests/test_block_benches.py runs the bounce's operating point on the extracted cells at all five corners and holds TRIG within 1 mV of VSS, gl within 1 % of the divider's share of VDDL, and the two copies' mid_p within 0.1 V of each other (the fallback left them 0.75 V apart; a first run of that test, with a bound of 10 mV, found them 16 mV apart at ff_cold).
 
 ### Figures
 
-`make signoff` on commit 746e935, on the cells as signoff extracts them. The margin is the share of the limit left.
+`make signoff` on commit 746e935, on the cells as signoff extracts them. Each cell gives the figure and, in brackets, the share of the limit left.
 
-| corner | power_on itrig_max_ua | stress_hv_v | stress_lv_v | bounce itrig_max_ua | stress_hv_v | stress_lv_v | high_first stress_hv_v | stress_lv_v |
+| corner | power_on itrig_max_ua | power_on stress_hv_v | power_on stress_lv_v | bounce itrig_max_ua | bounce stress_hv_v | bounce stress_lv_v | high_first stress_hv_v | high_first stress_lv_v |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.180 | 2.197 | 1.103 | 8.622 | 2.527 | 1.116 | 3.300 | 1.103 |
-| ss_hot | 0.114 | 2.006 | 0.994 | 9.065 | 2.336 | 1.006 | 3.000 | 0.994 |
-| ff_cold | 0.280 | 2.388 | 1.212 | 8.282 | 2.718 | 1.225 | 3.600 | 1.212 |
-| fs_hot | 0.206 | 2.009 | 0.991 | 9.048 | 2.339 | 1.004 | 3.000 | 0.991 |
-| sf_cold | 0.166 | 2.385 | 1.215 | 8.223 | 2.715 | 1.227 | 3.600 | 1.215 |
-| limit | 1 | 3.63 | 1.32 | 10 | 3.63 | 1.32 | 3.63 | 1.32 |
-| least margin | 72 % (ff_cold) | 34 % | 7.9 % (sf_cold) | 9.3 % (ss_hot) | 25 % | 7.0 % (sf_cold) | 0.8 % (ff_cold, sf_cold) | 7.9 % |
+| tt | 0.180 (82.0 %) | 2.197 (39.5 %) | 1.103 (16.4 %) | 8.622 (13.8 %) | 2.527 (30.4 %) | 1.116 (15.5 %) | 3.300 (9.1 %) | 1.103 (16.4 %) |
+| ss_hot | 0.114 (88.6 %) | 2.006 (44.7 %) | 0.994 (24.7 %) | 9.065 (9.3 %) | 2.336 (35.7 %) | 1.006 (23.8 %) | 3.000 (17.4 %) | 0.994 (24.7 %) |
+| ff_cold | 0.280 (72.0 %) | 2.388 (34.2 %) | 1.212 (8.2 %) | 8.282 (17.2 %) | 2.718 (25.1 %) | 1.225 (7.2 %) | 3.600 (0.8 %) | 1.212 (8.2 %) |
+| fs_hot | 0.206 (79.4 %) | 2.009 (44.7 %) | 0.991 (24.9 %) | 9.048 (9.5 %) | 2.339 (35.6 %) | 1.004 (24.0 %) | 3.000 (17.4 %) | 0.991 (24.9 %) |
+| sf_cold | 0.166 (83.4 %) | 2.385 (34.3 %) | 1.215 (7.9 %) | 8.223 (17.8 %) | 2.715 (25.2 %) | 1.227 (7.0 %) | 3.600 (0.8 %) | 1.215 (7.9 %) |
+| limit | 1 uA | 3.63 V | 1.32 V | 10 uA | 3.63 V | 1.32 V | 3.63 V | 1.32 V |
 
 Every row is met at every corner. Three of them are thin:
 
 - The bounce current, 9.07 uA at ss_hot against 10 uA. On the schematic netlists the same deck gives 3.76 to 4.44 uA (`build/venv/bin/python studies/bounce_edge.py levels`, commit d86e0ee). The rest is the wiring capacitance of TRIG in the detector to nets that move with VDDH: 17.1 fF to mid_p, 4.3 fF to gl and 3.5 fF to VDDH, as fosrail.detector.trig_couplings reads them from the extracted detector of commit 746e935. The floorplan's shield of TRIG is meant to take that share away.
-- The figure also depends on the time step on the edge. Resolved to 0.01 ns at ss_hot (`build/venv/bin/python studies/bounce_edge.py`, commit 324ec9d), the current jumps to 10.85 uA 3 ps after the ramp's corner, reads 9.00 uA a quarter of the way up the edge and 8.91 uA at its top. The schematic netlists show the same jump, to 4.72 uA against 4.39 uA a quarter up. The bench's 1 ns step reads 9.07 uA, on the plateau. The jump answers the ideal corner of a linear ramp, which no real bounce has, but it lies past the row, so tests/test_block_benches.py keeps that run as a listed miss (`test_bounce_current_resolved_on_the_edge`, expected to fail until the figure holds).
+- The figure also depends on the time step on the edge. Resolved to 0.01 ns at ss_hot (`build/venv/bin/python studies/bounce_edge.py`, commit 324ec9d), the current jumps to 10.85 uA 3 ps after the ramp's corner, reads 9.00 uA a quarter of the way up the edge and 8.91 uA at its top. The schematic netlists show the same jump, to 4.72 uA against 4.39 uA a quarter up. The bench's 1 ns step reads 9.07 uA, just above that plateau. The jump answers the ideal corner of a linear ramp, which no real bounce has, but it lies past the row, so tests/test_block_benches.py keeps that run as a listed miss (`test_bounce_current_resolved_on_the_edge`, expected to fail until the figure holds).
 - VDDH-first, at 3.60 V against 3.63 V. With VDDL at 0 V, gl and gtop are at 0 V while Mp2's bulk and Mtop's drain are at VDDH, so those devices see the whole rail. The margin is the corner's supply against the limit, and no sizing can change it.
 
 The power-on current is a floor, not a peak: 0.11 to 0.28 uA in the held copy once VDDL is up, against 0.0003 to 0.0033 uA on the schematic netlists (`studies/bounce_edge.py levels`, commit d86e0ee). The plan's third simulation traced it to the gl divider's current flowing out through the VSS wiring, which lifts Mn1's sources by microvolts above the ideal hold; these runs did not trace it again. The free copy's sense current never rises above zero.
@@ -621,6 +620,15 @@ The power-on reset will therefore compare the divided VDD_H with a temperature-c
 |---|---|---|---|---|---|---|---|---|---|
 | 8 (taskset -c 0-7) | 319 s | 16 s | 34 s | 6 s | 13 s | 157 s | 29 s | 3 s | 59 s |
 | 2 (taskset -c 0,1) | 857 s | 20 s | 147 s | 7 s | 14 s | 524 s | 72 s | 2 s | 69 s |
+
+With the power-on, bounce and VDDH-first benches, .ci/run on a fresh clone with an empty HOME took longer, mostly in sign-off's spec check (three more benches at five corners, two of them on two copies of the block; 111 s on 8 cores) and in its faults check (94 s against 76 s on 8 cores). On 8 cores the run of commit 5fa2b24 had no taskset but shared the machine with a few short test runs; the 2-core run is of commit 6909a97, which differs from it only in a test fixture. pytest ran 428 tests and one listed miss.
+
+| cores | CI total | set-up (venv) | tables | layout | KLayout LVS | sign-off | ESD ramp | wiring | pytest |
+|---|---|---|---|---|---|---|---|---|---|
+| 8 | 430 s | 18 s | 44 s | 9 s | 18 s | 205 s | 36 s | 2 s | 96 s |
+| 2 (taskset -c 0,1) | 994 s | 21 s | 146 s | 9 s | 18 s | 601 s | 76 s | 3 s | 119 s |
+
+In the 2-core run sign-off's spec check took 370 s and its faults check 230 s.
 
 The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 cores and 55 on 2.
 
