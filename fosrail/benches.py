@@ -15,6 +15,7 @@ from pathlib import Path
 from . import spice
 
 SUBCIRCUIT = re.compile(r"^\.subckt\b.*?^\.ends\b.*?$", re.M | re.S | re.I)
+CONTROL = re.compile(r"^\.control$.*?^\.endc$", re.M | re.S)
 TIMEOUT_S = 600.0
 
 
@@ -59,6 +60,16 @@ def deck(bench, netlists, point, temp=None):
     lines += [f".temp {corner.temp if temp is None else temp:g}", f".param vdd={corner.vdd:g} vddl={corner.params['vddl']:g}",
               *(f".include {Path(path).resolve()}" for path in netlists), SUBCIRCUIT.sub("", body)]
     return "\n".join(lines)
+
+
+def with_control(text, lines):
+    """The deck with its one .control block replaced by lines, which run on one ngspice thread; a study or a
+    test keeps the bench's circuit and options and asks for other analyses."""
+    found = CONTROL.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the deck has {len(found)} .control blocks, not one")
+    block = "\n".join([".control", "set num_threads=1", *lines, ".endc"])
+    return CONTROL.sub(lambda _: block, text)
 
 
 def points(corners, samples=0, sampled=("tt",)):

@@ -33,14 +33,20 @@ def netlists(level):
     return [LEVELS[level] / f"{cell}.spice" for cell in CELLS]
 
 
-def resolved(corner, level):
-    text = benches.deck(benches.read(ROOT / "build" / "benches" / "bounce.spice"), netlists(level),
-                        benches.Point(corner))
+def resolved_deck(text):
+    """The bounce deck with its step moved to 1 ns, so that steps of 0.01 ns cover only the edge and its
+    corners; tests/test_block_benches.py runs the same deck."""
     text, moved = re.subn(r"pwl\(0 \{vdd\} 100n \{vdd\} 101n \{vdd\+0\.33\}\)", "pwl(0 {vdd} 1n {vdd} 2n {vdd+0.33})",
                           text)
     text, stepped = re.subn(r"^tran 0\.1n 5u 0 1n$", "tran 0.002n 2.5n 0 0.01n", text, flags=re.M)
     if (moved, stepped) != (1, 1):
         raise RuntimeError("the bounce deck's step or tran line is not the one this study edits")
+    return text
+
+
+def resolved(corner, level):
+    text = resolved_deck(benches.deck(benches.read(ROOT / "build" / "benches" / "bounce.spice"), netlists(level),
+                                      benches.Point(corner)))
     text = text.replace("\n.endc", "\nwrite waves.raw time i(vsense)\n.endc", 1)
     folder = OUT / f"{corner.name}_{level}"
     spice.run(text, folder, ("itrig_max_ua",), 600.0)

@@ -59,10 +59,7 @@ def variant(text, option, start):
     text, count = re.subn(r"^\.option gmin=.*$", option, text, flags=re.M)
     if count != 1:
         raise RuntimeError("the deck has no single .option gmin line")
-    text, count = re.subn(r"^\.control$.*?^\.endc$", ".control\nset num_threads=1\nop\n.endc", text,
-                          flags=re.M | re.S)
-    if count != 1:
-        raise RuntimeError("the deck has no single .control block")
+    text = benches.with_control(text, ["op"])
     pattern, value = start
     if pattern:
         text, count = re.subn(pattern, value, text)

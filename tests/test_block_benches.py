@@ -1,12 +1,13 @@
 """The power-on, bounce and VDDH-first benches: their decks' structure, and their current and voltage measures
 on stand-in cells that drive a set current into TRIG."""
 
+import importlib.util
 import re
 
 import pytest
 
 from fosrail import benches, corners, design, isolation, spice
-from conftest import ROOT
+from conftest import LIMITS, ROOT
 
 STAND_IN = ROOT / "tests" / "cases" / "block_stand_in.spice"
 HELD = ("power_on", "bounce")
@@ -70,17 +71,16 @@ def test_each_current_figure_is_printed_once_from_its_copy(name):
         assert len(printed) == 1, figure
 
 
-def figures(name, folder, ipk, tpk, tw, rtrig=1e3):
-    _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
+def figures(listed, name, folder, ipk, tpk, tw, rtrig=1e3):
     text = benches.deck(bench(name), [STAND_IN], benches.Point(listed["tt"]))
     text = text.replace("\n.include", f"\n.param ipk={ipk:g} tpk={tpk:g} tw={tw:g} rtrig={rtrig:g}\n.include", 1)
     return spice.run(text, folder, ("itrig_max_ua", "v_trig_max_mv"))
 
 
 @pytest.mark.parametrize("ipk_ua", [1.05, 0.95])
-def test_power_on_reads_the_detectors_current_in_microamperes(tmp_path, ipk_ua):
+def test_power_on_reads_the_detectors_current_in_microamperes(listed, tmp_path, ipk_ua):
     # just past and just inside the 1 uA row, 0.7 ms into the ramp
-    found = figures("power_on", tmp_path / "run", ipk_ua * 1e-6, 0.7e-3, 50e-6)
+    found = figures(listed, "power_on", tmp_path / "run", ipk_ua * 1e-6, 0.7e-3, 50e-6)
     assert found["itrig_max_ua"] == pytest.approx(ipk_ua, rel=1e-3)
     assert found["itrig_free_max_ua"] == pytest.approx(ipk_ua, rel=1e-3)
     # the free copy's TRIG rises to ipk times the stand-in clamp's 1 kOhm
@@ -88,15 +88,15 @@ def test_power_on_reads_the_detectors_current_in_microamperes(tmp_path, ipk_ua):
 
 
 @pytest.mark.parametrize("ipk_ua", [10.05, 9.95])
-def test_bounce_reads_the_detectors_current_in_microamperes(tmp_path, ipk_ua):
+def test_bounce_reads_the_detectors_current_in_microamperes(listed, tmp_path, ipk_ua):
     # just past and just inside the 10 uA row, 2 us after the step
-    found = figures("bounce", tmp_path / "run", ipk_ua * 1e-6, 2e-6, 100e-9)
+    found = figures(listed, "bounce", tmp_path / "run", ipk_ua * 1e-6, 2e-6, 100e-9)
     assert found["itrig_max_ua"] == pytest.approx(ipk_ua, rel=1e-3)
 
 
-def test_a_current_out_of_trig_reads_below_zero(tmp_path):
+def test_a_current_out_of_trig_reads_below_zero(listed, tmp_path):
     # the sense: current the detector draws out of TRIG is negative, so a swapped source would show here
-    found = figures("bounce", tmp_path / "run", -5e-6, 2e-6, 100e-9)
+    found = figures(listed, "bounce", tmp_path / "run", -5e-6, 2e-6, 100e-9)
     assert found["itrig_max_ua"] < 0.01
 
 
@@ -110,15 +110,13 @@ def operating_point(name, corner, folder):
     if missing:
         pytest.fail(f"{', '.join(missing)} missing; make extracted writes them")
     text = benches.deck(bench(name), EXTRACTED, benches.Point(corner))
-    text, count = re.subn(r"^\.control$.*?^\.endc$", "\n".join(
-        [".control", "set num_threads=1", "op", *(f"let p{i} = {probe}" for i, probe in enumerate(PROBES)),
-         *(f'echo "p{i} = $&p{i}"' for i in range(len(PROBES))), ".endc"]), text, flags=re.M | re.S)
-    assert count == 1
+    text = benches.with_control(text, ["op", *(f"let p{i} = {probe}" for i, probe in enumerate(PROBES)),
+                                       *(f'echo "p{i} = $&p{i}"' for i in range(len(PROBES)))])
     found = spice.run(text, folder, [f"p{i}" for i in range(len(PROBES))], 300.0)
     return {probe: found[f"p{i}"] for i, probe in enumerate(PROBES)}
 
 
-CORNERS = list(corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")[1].values())
+CORNERS = list(corners.load(LIMITS)[1].values())
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
@@ -148,16 +146,22 @@ def test_bounce_starts_settled(tmp_path, corner):
 @pytest.mark.xfail(strict=True, reason="listed miss: resolved to 0.01 ns, the 3 ps after the ramp's corner carry "
                    "10.85 uA at ss_hot on the extracted cells, past the 10 uA row, against 9.07 uA with the bench's "
                    "1 ns step and a 9.0 uA plateau (design notes, section \"Power-on and bounce\")")
-def test_bounce_current_resolved_on_the_edge(tmp_path):
-    # the bench's step moved to 1 ns so that the 0.01 ns steps cover only the edge and its corners
+def test_bounce_current_resolved_on_the_edge(listed, tmp_path):
+    # the deck of studies/bounce_edge.py: the bench's step moved to 1 ns, under steps of 0.01 ns
     missing = [str(path) for path in EXTRACTED if not path.is_file()]
     if missing:
         pytest.fail(f"{', '.join(missing)} missing; make extracted writes them")
-    _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
-    text = benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"]))
-    text, moved = re.subn(r"pwl\(0 \{vdd\} 100n \{vdd\} 101n \{vdd\+0\.33\}\)", "pwl(0 {vdd} 1n {vdd} 2n {vdd+0.33})",
-                          text)
-    text, stepped = re.subn(r"^tran 0\.1n 5u 0 1n$", "tran 0.002n 2.5n 0 0.01n", text, flags=re.M)
-    assert (moved, stepped) == (1, 1)
+    spec = importlib.util.spec_from_file_location("bounce_edge", ROOT / "studies" / "bounce_edge.py")
+    study = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(study)
+    text = study.resolved_deck(benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"])))
     found = spice.run(text, tmp_path / "run", ("itrig_max_ua",), 600.0)
     assert found["itrig_max_ua"] < 10.0
+
+
+def test_a_deck_without_one_control_block_is_refused():
+    text = bench("bounce")
+    assert benches.with_control(text, ["op"]).count(".control") == 1
+    for garbled in (benches.CONTROL.sub("", text), text + "\n.control\nop\n.endc\n"):
+        with pytest.raises(benches.BenchError, match="control blocks, not one"):
+            benches.with_control(garbled, ["op"])

@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from fosrail import benches, corners, spice, stress
+from fosrail import benches, spice, stress
 from conftest import ROOT
 
 NETLISTS = ROOT / "build" / "netlist"
@@ -63,7 +63,6 @@ def test_control_refuses_a_garbled_instance_list(instances, said):
 
 def run_stress(tmp_path, **values):
     """The stress figures of the free copy's lines on the stand-in cells with set inner voltages."""
-    _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
     params = {"vddh": 3.0, "vddl": 1.2, "trig": 0.0, "rc": 3.0, "glpk": 0.0, "midp": 1.8, "gtop": 1.2,
               "midn": 0.9, **values}
     lines = ["* stress measures on stand-in cells", *spice.corner_lines(),
