@@ -27,7 +27,7 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup lut schematic netlist benches gds klvs signoff esd-ramp extracted wiring pending test substrate-split layout-survivors clean
+.PHONY: all check setup lut schematic netlist benches gds klvs signoff extracted wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
@@ -38,7 +38,6 @@ all:
 	@$(TIMED) layout $(MAKE) --no-print-directory gds
 	@$(TIMED) klayout-lvs $(MAKE) --no-print-directory klvs
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
-	@$(TIMED) esd-ramp $(MAKE) --no-print-directory esd-ramp
 	@$(TIMED) wiring $(MAKE) --no-print-directory wiring
 	@$(MAKE) --no-print-directory pending
 
@@ -111,14 +110,10 @@ klvs-%: build/gds/%.gds build/netlist/%.cdl setup
 signoff: benches
 	signoff run signoff/rail_clamp.toml
 
-# signoff refuses the ESD ramp deck for some of its rows, which signoff/pending keeps open with 'tool:' reasons, so
-# fosrail runs it on the cells as signoff extracts them, at every corner, and judges those rows.
+# The detector and the clamp as signoff extracts them, for the tests and the studies that run benches on them
 EXTRACTED := build/extracted
 extracted: gds netlist
 	signoff extract signoff/rail_clamp.toml esd_detector stnmos_clamp
-
-esd-ramp: extracted benches
-	$(FOSRAIL) bench esd_ramp --netlist $(EXTRACTED)/esd_detector.spice --netlist $(EXTRACTED)/stnmos_clamp.spice
 
 # Port-to-finger resistance of each cell, read from the netlists that sign-off extracted with "rc"
 NETLISTS := build/signoff/rail_clamp/netlists

@@ -96,3 +96,19 @@ def run(bench, netlists, chosen, folder, figures=(), jobs=None):
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, texts))
+
+
+def figures_table(results):
+    """Every figure of the nominal runs, a row per corner; a failed run says so, and a figure that one run did
+    not print reads none."""
+    nominal = [(point, figures) for point, figures in results if point.seed is None]
+    names = list(dict.fromkeys(name for _, figures in nominal if not isinstance(figures, Exception)
+                               for name in figures))
+    lines = [f"{'corner':<10}" + "".join(f"{name:>20}" for name in names)]
+    for point, figures in nominal:
+        if isinstance(figures, Exception):
+            lines.append(f"{point.name:<10} the run failed: {figures}")
+            continue
+        lines.append(f"{point.name:<10}" + "".join(
+            f"{figures[name]:>20.5g}" if name in figures else f"{'none':>20}" for name in names))
+    return "\n".join(lines)

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, bounce, corners, design, detector, kit, klvs, lookup, lut, passives, ramp, rows, runlog,
+from . import (benches, bounce, corners, design, detector, kit, klvs, lookup, lut, passives, ramp, runlog,
                schematic, spice, standby, wiring)
 
 
@@ -80,41 +80,23 @@ def _post(args):
 
 
 def _bench(args):
-    """The bench at every corner on the given netlists, judged on the rows that signoff/pending keeps open with a
-    'tool:' reason; the stand-in where signoff cannot judge them."""
+    """The bench at every corner on the given netlists, with its figures printed a row per corner; it judges no
+    row, since signoff does."""
     listed = list(corners.load(args.limits)[1].values())
-    wanted = rows.tool_rows(args.pending, "rail_clamp", rows.load(args.limits, args.bench))
-    unknown = sorted(set(args.open) - {row.name for row in wanted})
-    if unknown:
-        raise rows.RowError(f"--open names {', '.join(unknown)}, which is no row of bench {args.bench}")
-    samples = max(row.samples for row in wanted)
-    print(f"standing in for signoff on {', '.join(row.name for row in wanted)}, as {args.pending} lists them")
-    sampled = {name for row in wanted if row.samples for name in (row.corners or [c.name for c in listed])}
     out = Path(args.out or f"build/bench/{args.bench}")
     text = benches.read(Path(args.benches) / f"{args.bench}.spice")
     began = time.monotonic()
-    results = benches.run(text, args.netlist, benches.points(listed, samples, sampled), out / "runs",
-                          jobs=args.jobs)
+    results = benches.run(text, args.netlist, benches.points(listed), out / "runs", jobs=args.jobs)
     if args.bench == "esd_ramp":
         results, predictions = ramp.with_errors(results, args.design, listed, args.lut)
         print(detector.table(list(predictions.values())))
     print(f"{len(results)} runs of {args.bench} in {time.monotonic() - began:.0f} s on "
           f"{', '.join(str(path) for path in args.netlist)}")
-
-    print(rows.figures_table(results, list(dict.fromkeys(row.figure for row in wanted))))
-    verdicts = [rows.judge(row, results, [corner.name for corner in listed]) for row in wanted]
-    print(rows.table(verdicts))
-    missed = [verdict.row.name for verdict in verdicts if not verdict.met and verdict.row.name not in args.open]
-    still_open = [verdict.row.name for verdict in verdicts if not verdict.met and verdict.row.name in args.open]
-    if still_open:
-        print(f"open, as signoff/pending lists them: {', '.join(still_open)}")
-    met_open = [verdict.row.name for verdict in verdicts if verdict.met and verdict.row.name in args.open]
-    if met_open:
-        print(f"fosrail: {', '.join(met_open)} now met; take them off --open", file=sys.stderr)
-        return 1
-    for name in missed:
-        print(f"fosrail: {args.bench} misses {name}", file=sys.stderr)
-    return 1 if missed else 0
+    print(benches.figures_table(results))
+    failed = [point.name for point, figures in results if isinstance(figures, Exception)]
+    for name in failed:
+        print(f"fosrail: the run of {args.bench} at {name} failed", file=sys.stderr)
+    return 1 if failed else 0
 
 
 def _wiring(args):
@@ -191,26 +173,21 @@ def main(argv=None):
     command.add_argument("--lut", default="build/lut")
     command.set_defaults(run=_post)
 
-    command = commands.add_parser("bench", help="run a bench at every corner on given netlists and judge the rows "
-                                  "that signoff cannot")
-    command.add_argument("bench", choices=["esd_ramp"])
+    command = commands.add_parser("bench", help="run a bench at every corner on given netlists and print its figures")
+    command.add_argument("bench", choices=["esd_ramp", "hold_time", "power_on", "bounce", "power_on_high_first"])
     command.add_argument("--netlist", action="append", required=True, help="a netlist of the bench's cells")
     command.add_argument("--benches", default="build/benches")
     command.add_argument("--design", default="design/rail_clamp.toml")
     command.add_argument("--limits", default=str(corners.LIMITS))
     command.add_argument("--lut", default="build/lut")
     command.add_argument("--out", help="run folder (default: build/bench/BENCH)")
-    command.add_argument("--pending", default="signoff/pending",
-                         help="the pending list, whose 'tool:' rows of the bench are judged")
-    command.add_argument("--open", action="append", default=[], metavar="ROW",
-                         help="a row that signoff/pending lists as unmet, printed without failing")
     command.add_argument("--jobs", type=int)
     command.set_defaults(run=_bench)
 
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (benches.BenchError, detector.DetectorError, rows.RowError, corners.CornerError, design.DesignError, kit.KitError, klvs.KlvsError, lookup.TableError, lut.LutError,
+    except (benches.BenchError, detector.DetectorError, corners.CornerError, design.DesignError, kit.KitError, klvs.KlvsError, lookup.TableError, lut.LutError,
             spice.SpiceError, standby.StandbyError, wiring.WiringError) as error:
         print(f"fosrail: {error}", file=sys.stderr)
         return 1

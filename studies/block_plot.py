@@ -8,12 +8,13 @@ Needs matplotlib.
 """
 
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fosrail import benches, corners, rows, spice  # noqa: E402
+from fosrail import benches, corners, spice  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
 BENCHES = ROOT / "build" / "benches"
@@ -40,7 +41,11 @@ def run(bench):
 
 
 def limit(bench, name):
-    return next(row for row in rows.load(LIMITS, bench) if row.name == name).high
+    """The max of the locked row, which must read a figure of the bench."""
+    row = next(entry for entry in tomllib.loads(LIMITS.read_text())["spec"] if entry["name"] == name)
+    if not row["figure"].startswith(f"{bench}."):
+        raise RuntimeError(f"row {name} does not read bench {bench}")
+    return row["max"]
 
 
 def waves(bench, corner):
@@ -48,9 +53,9 @@ def waves(bench, corner):
 
 
 def plot_bounce(results, out, plt):
-    current_row = next(row for row in rows.load(LIMITS, "bounce") if row.name == "bounce_current")
-    worst = rows.judge(current_row, results, [point.corner.name for point, _ in results]).where
+    current_limit = limit("bounce", "bounce_current")
     figures = {point.corner.name: found for point, found in results}
+    worst = max(figures, key=lambda name: figures[name]["itrig_max_ua"])
     gl_limit = limit("bounce", "bounce_stress_lv")
 
     figure, (supply, current, gate, trig) = plt.subplots(4, 1, sharex=True, figsize=(8, 6))
@@ -67,8 +72,7 @@ def plot_bounce(results, out, plt):
         trig.plot(time_ns, found["v(trigf_clamp)"] * 1e3,
                   label=f"{name}: peak {figures[name]['v_trig_max_mv']:.1f} mV", **style)
 
-    current.axhline(current_row.high, color="tab:red", linestyle=":", linewidth=1,
-                    label=f"limit {current_row.high:g} uA")
+    current.axhline(current_limit, color="tab:red", linestyle=":", linewidth=1, label=f"limit {current_limit:g} uA")
     gate.axhline(gl_limit, color="tab:red", linestyle=":", linewidth=1, label=f"Mn1 limit {gl_limit:g} V")
     gate.axhline(gl_limit * (1 - GL_MARGIN), color="tab:orange", linestyle="--", linewidth=1,
                  label=f"{GL_MARGIN:.0%} margin {gl_limit * (1 - GL_MARGIN):.3f} V")
@@ -136,7 +140,7 @@ def main():
         FIGURES.mkdir(parents=True, exist_ok=True)
         worst = plot_bounce(found["bounce"], FIGURES / "bounce.png", plt)
         highest = plot_power_on(found["power_on"], FIGURES / "power_on.png", plt)
-    except (benches.BenchError, corners.CornerError, rows.RowError, spice.SpiceError) as error:
+    except (benches.BenchError, corners.CornerError, spice.SpiceError) as error:
         sys.exit(str(error))
 
     print(table(found))

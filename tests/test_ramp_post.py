@@ -72,33 +72,32 @@ def test_predict_prints_every_corner(capsys, monkeypatch):
     assert [line.split()[0] for line in lines[1:]] == ["tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold"]
 
 
-def stand_in(tmp_path, ipk, rows, extra=()):
-    """fosrail bench esd_ramp on stand-in cells that drive ipk into TRIG and decay over 600 ns, judging the
-    given rows as 'tool:' rows."""
+def bench(tmp_path, cells_text):
+    """fosrail bench esd_ramp at every corner on stand-in cells."""
     cells = tmp_path / "cells.spice"
-    cells.write_text(f".param ipk={ipk:g} tau=600n trise=1n\n.include {ROOT / 'tests' / 'cases' / 'trigger_source.spice'}\n")
-    pending = tmp_path / "pending"
-    pending.write_text("".join(f"rail_clamp:spec:{row}   tool: a case of the test\n" for row in rows))
-    return cli.main(["bench", "esd_ramp", "--netlist", str(cells), "--pending", str(pending),
-                     "--out", str(tmp_path / "runs"), "--jobs", "3", *extra])
+    cells.write_text(cells_text)
+    return cli.main(["bench", "esd_ramp", "--netlist", str(cells), "--out", str(tmp_path / "runs"), "--jobs", "3"])
 
 
-def test_stand_in_passes_a_strong_trigger(tmp_path, monkeypatch, capsys):
+def test_bench_prints_each_corner_figures_and_judges_no_row(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
-    # 30 mA falling through 10 mA after 600 ns x ln 3 = 659 ns
-    assert stand_in(tmp_path, 30e-3, ["trigger_current", "on_time"]) == 0
-    assert "trigger_current" in capsys.readouterr().out
+    # 19.9 mA misses trigger_current, and the runner still exits 0: signoff judges the row, not this command
+    cells = f".param ipk=19.9m tau=600n trise=1n\n.include {ROOT / 'tests' / 'cases' / 'trigger_source.spice'}\n"
+    assert bench(tmp_path, cells) == 0
+    lines = capsys.readouterr().out.splitlines()
+    # the figures' table follows the line that counts the runs, after the model's table
+    header = lines[next(number for number, line in enumerate(lines) if " runs of esd_ramp " in line) + 1]
+    table = lines[lines.index(header) + 1:]
+    assert [line.split()[0] for line in table] == ["tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold"]
+    peak = header.split().index("itrig_peak_ma")
+    assert [float(line.split()[peak]) for line in table] == [pytest.approx(19.9, rel=2e-3)] * 5
+    assert "itrig_err_pct" in header
+    assert not [line for line in lines if "miss" in line or "met" in line.split()]
 
 
-def test_stand_in_fails_a_weak_trigger_on_its_figure(tmp_path, monkeypatch, capsys):
+def test_bench_fails_when_a_run_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
-    assert stand_in(tmp_path, 19.9e-3, ["trigger_current", "on_time"]) == 1
+    assert bench(tmp_path, ".subckt esd_detector VDDH VDDL VSS TRIG\nR1 VDDH nowhere\n.ends\n") == 1
     captured = capsys.readouterr()
-    assert "esd_ramp misses trigger_current" in captured.err and "misses on_time" not in captured.err
-    assert "itrig_peak_ma = 19.9 mA, not at least 20" in captured.out
-
-
-def test_stand_in_keeps_an_open_row_open_and_fails_once_it_is_met(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    assert stand_in(tmp_path, 19.9e-3, ["trigger_current"], ["--open", "trigger_current"]) == 0
-    assert stand_in(tmp_path, 30e-3, ["trigger_current"], ["--open", "trigger_current"]) == 1
+    assert "the run of esd_ramp at tt failed" in captured.err
+    assert "the run failed" in captured.out
