@@ -11,7 +11,7 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_file
-from . import detector, isolation, stress
+from . import bounce, detector, isolation, stress
 
 CELLS = ("esd_detector", "stnmos_clamp", "rail_clamp")
 BENCHES = ("standby", "esd_ramp", "hold_time", "power_on", "bounce", "power_on_high_first")
@@ -63,6 +63,7 @@ def render(design, cell):
         generator="fosrail schematic",
         stress_control=_stress_control,
         gl_ratio=_gl_ratio(design),
+        bounce_pwl=bounce.edge_pwl().replace("{", "\\{").replace("}", "\\}"),
     )
     # a bench draws its own sources and the isolbox, which the design file does not size
     if cell in CELLS:

@@ -4,6 +4,7 @@ on stand-in cells that drive a set current into TRIG."""
 import importlib.util
 import re
 
+import numpy as np
 import pytest
 
 from fosrail import benches, corners, design, isolation, spice
@@ -56,9 +57,29 @@ def test_the_stimuli_follow_the_bench_table():
     assert power_on["Vvddh"] == ["VDDH", "GND", "pwl(0", "0", "1m", "{vdd})"]
     assert power_on["Vvddl"] == ["VDDL", "GND", "pwl(0", "0", "1m", "{vddl})"]
     assert re.search(r"^tran 1n 1\.5m 0 1u$", bench("power_on"), re.M)
-    assert bounce["Vvddh"] == ["VDDH", "GND", "pwl(0", "{vdd}", "100n", "{vdd}", "101n", "{vdd+0.33})"]
     assert bounce["Vvddl"] == ["VDDL", "GND", "{vddl}"]
     assert re.search(r"^tran 0\.1n 5u 0 1n$", bench("bounce"), re.M)
+
+
+def bounce_edge(text, vdd=3.0):
+    """The bounce deck's Vvddh as (time in ps, volts) at vdd, from its PWL, which xschem folds into lines."""
+    line = re.search(r"^Vvddh VDDH GND pwl\((.*?)\)$", re.sub(r"\n\+", " ", text), re.M).group(1).split()
+    times = [float(word.rstrip("n")) * 1e3 for word in line[0::2]]
+    values = [eval(word.strip("{}"), {"vdd": vdd}) for word in line[1::2]]
+    return np.array(times), np.array(values)
+
+
+def test_the_bounce_edge_is_linear_with_breakpoints_at_its_corners():
+    times, values = bounce_edge(bench("bounce"))
+    # 330 mV in 1 ns from 100 ns, with sharp corners
+    ideal = 3.0 + 0.33 * np.clip((times - 100e3) / 1e3, 0, 1)
+    assert np.abs(values - ideal).max() < 1e-12
+    assert (times[0], times[1], times[-1]) == (0, 100e3, 102e3)
+    spacing = dict(zip(times[1:-1].round(3), np.diff(times)[1:].round(3)))
+    for corner in (100e3, 101e3):
+        assert {spacing[round(corner + 0.25 * k, 3)] for k in range(200)} == {0.25}
+    coarse = [time for time in spacing if not (100e3 <= time < 100.05e3 or 101e3 <= time < 101.05e3)]
+    assert {spacing[time] for time in coarse} == {10.0} and len(coarse) == 190
 
 
 @pytest.mark.parametrize("name", HELD)
@@ -143,18 +164,20 @@ def test_bounce_starts_settled(tmp_path, corner):
     assert abs(found["v(xdet.mid_p)"] - found["v(xdetf.mid_p)"]) < 0.1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: resolved to 0.01 ns, the 3 ps after the ramp's corner carry "
-                   "10.85 uA at ss_hot on the extracted cells, past the 10 uA row, against 9.07 uA with the bench's "
-                   "1 ns step and a 9.0 uA plateau (design notes, section \"Power-on and bounce\")")
-def test_bounce_current_resolved_on_the_edge(listed, tmp_path):
-    # the deck of studies/bounce_edge.py: the bench's step moved to 1 ns, under steps of 0.01 ns
+@pytest.mark.xfail(strict=True, reason="listed miss: on the plain two-point edge, bounded only by a largest step of "
+                   "10 ps, the 3 ps after the ramp's lower corner read 10.85 uA at ss_hot on the extracted cells, past "
+                   "the 10 uA row. That peak moves with the step and the integration method; with breakpoints every "
+                   "0.25 or 0.1 ps after each corner, as the bench now has, it converges at 9.86 uA for trap and gear "
+                   "(design notes, section \"Power-on and bounce\")")
+def test_bounce_current_on_ten_picosecond_steps(listed, tmp_path):
+    # the deck of studies/bounce_edge.py: the plain edge moved to 1 ns, under steps of 0.01 ns
     missing = [str(path) for path in EXTRACTED if not path.is_file()]
     if missing:
         pytest.fail(f"{', '.join(missing)} missing; make extracted writes them")
     spec = importlib.util.spec_from_file_location("bounce_edge", ROOT / "studies" / "bounce_edge.py")
     study = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(study)
-    text = study.resolved_deck(benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"])))
+    text = study.stepped_deck(benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"])))
     found = spice.run(text, tmp_path / "run", ("itrig_max_ua",), 600.0)
     assert found["itrig_max_ua"] < 10.0
 
