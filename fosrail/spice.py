@@ -2,10 +2,11 @@
 
 Each run empties a folder of its own, writes its deck there beside a copy of the kit's .spiceinit, which
 loads the OSDI models, and runs ngspice -b with the kit named in the child's environment. The figures come
-from the lines the deck prints as "name = number", and vectors from a binary raw file that the deck writes.
-Any sign of a failed run raises SpiceError instead.
+from the lines the deck prints as "name = number", and vectors from a binary raw file that the deck writes,
+read with spicelib. Any sign of a failed run raises SpiceError instead.
 """
 
+import logging
 import math
 import os
 import re
@@ -34,6 +35,9 @@ FALLBACK = re.compile(r"transient op started", re.I)
 DIODE_CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
 LOG = "ngspice.out"
+
+# spicelib logs its doubts about a file, and read_raw raises on them instead
+logging.getLogger("spicelib").setLevel(logging.CRITICAL)
 
 
 class SpiceError(RuntimeError):
@@ -165,39 +169,44 @@ def read_raw(path, names, points):
     marker = data.find(b"\nBinary:\n")
     if marker < 0:
         raise SpiceError(f"{path} cannot be read: no binary section")
+    if not data[:marker].isascii():
+        raise SpiceError(f"{path} cannot be read: its header is not ASCII")
+
+    # imported here because the layout scripts load fosrail in KLayout's own Python, which has no spicelib
+    from spicelib import RawRead, SpiceReadException
 
     try:
-        header, variables = {}, []
-        lines = data[:marker].decode("ascii").splitlines()
-        start = lines.index("Variables:")
-        for line in lines[:start]:
-            key, _, value = line.partition(":")
-            header[key] = value.strip()
-        for line in lines[start + 1:]:
-            index, name, _ = line.split(None, 2)
-            if int(index) != len(variables):
-                raise ValueError(f"variable {index} out of order")
-            variables.append(_bare(name))
-        count, stored = int(header["No. Variables"]), int(header["No. Points"])
-        flags, command = header["Flags"].split(), header["Command"]
-    except (UnicodeDecodeError, ValueError, KeyError) as error:
+        raw = RawRead(path, "*", dialect="ngspice", verbose=False)
+        if len(raw.plots) != 1:
+            raise ValueError(f"{len(raw.plots)} plots, not one")
+        plot = raw.plots[0]
+        listed = plot.get_trace_names()
+        traces = [plot.get_trace(name) for name in listed]
+        command = plot.get_raw_property("Command")
+        lines = plot.header[plot.header.index("Variables:") + 1:-1]
+        order = [int(line.split()[0]) for line in lines]
+    except (SpiceReadException, ValueError, KeyError, IndexError, AssertionError) as error:
         raise SpiceError(f"{path} cannot be read: {error}") from None
-    if count != len(variables):
-        raise SpiceError(f"{path} cannot be read: {count} variables announced, {len(variables)} listed")
+    if order != list(range(len(listed))):
+        raise SpiceError(f"{path} cannot be read: variables listed out of order")
+    if plot.nVariables != len(listed):
+        raise SpiceError(f"{path} cannot be read: {plot.nVariables} variables announced, {len(listed)} listed")
 
-    # every point holds one double of each variable, or two with complex values
-    width = 16 if "complex" in flags else 8
-    body = data[marker + len(b"\nBinary:\n"):]
-    if len(body) != stored * count * width:
-        raise SpiceError(f"{path} cannot be read: {len(body)} bytes of values, not the {stored * count * width} "
-                         f"of {stored} points of {count} variables")
-    values = np.frombuffer(body, dtype="<c16" if width == 16 else "<f8").reshape(stored, count)
+    # spicelib refuses values cut short but passes over bytes after them, so the length is checked here
+    body = len(data) - marker - len(b"\nBinary:\n")
+    width = sum(trace.data.itemsize for trace in traces)
+    if body != plot.nPoints * width:
+        raise SpiceError(f"{path} cannot be read: {body} bytes of values, not the {plot.nPoints * width} of "
+                         f"{plot.nPoints} points of {len(listed)} variables")
 
+    # take the data attribute, since spicelib's get_wave returns the absolute value of a vector named time (a
+    # workaround for LTspice)
+    variables = [_bare(name) for name in listed]
     vectors = {}
     for name in names:
         if _bare(name) not in variables:
             raise SpiceError(f"{path} has no vector {name}")
-        vectors[name] = values[:, variables.index(_bare(name))].copy()
+        vectors[name] = np.array(traces[variables.index(_bare(name))].data)
     for name, vector in vectors.items():
         if points is None and vector.size < 2:
             raise SpiceError(f"{path}: {name} holds {vector.size} points")

@@ -139,11 +139,60 @@ def test_truncated_raw_fails(sweep):
 
 
 @pytest.mark.parametrize("old, new", [(b"No. Points: 3", b"No. Points: three"), (b"\tv(a)\t", b"\t"),
-                                      (b"Binary:", b"Values:"), (b"Flags", b"\xff")])
+                                      (b"Binary:", b"Values:"), (b"Flags", b"\xff"),
+                                      (b"No. Variables: 3", b"No. Variables: 4"), (b"\t1\tv(a)", b"\t5\tv(a)"),
+                                      (b"\tv(a)", b"\tv(\xe4)")])
 def test_garbled_raw_fails(sweep, old, new):
     sweep.write_bytes(sweep.read_bytes().replace(old, new, 1))
     with pytest.raises(spice.SpiceError, match="cannot be read"):
         spice.read_raw(sweep, ["v(a)"], 3)
+
+
+def test_empty_raw_fails(sweep):
+    sweep.write_bytes(b"")
+    with pytest.raises(spice.SpiceError, match="cannot be read"):
+        spice.read_raw(sweep, ["v(a)"], 3)
+
+
+def test_raw_cut_after_its_header_fails(sweep):
+    data = sweep.read_bytes()
+    sweep.write_bytes(data[:data.index(b"Binary:\n") + len(b"Binary:\n")])
+    with pytest.raises(spice.SpiceError, match="cannot be read"):
+        spice.read_raw(sweep, ["v(a)"], 3)
+
+
+def test_raw_with_bytes_after_its_values_fails(sweep):
+    sweep.write_bytes(sweep.read_bytes() + bytes(8))
+    with pytest.raises(spice.SpiceError, match="cannot be read"):
+        spice.read_raw(sweep, ["v(a)"], 3)
+
+
+def test_raw_with_two_plots_fails(sweep):
+    sweep.write_bytes(sweep.read_bytes() * 2)
+    with pytest.raises(spice.SpiceError, match="cannot be read"):
+        spice.read_raw(sweep, ["v(a)"], 3)
+
+
+def test_raw_time_keeps_its_sign(sweep):
+    data = bytearray(sweep.read_bytes().replace(b"\tv(v-sweep)\tvoltage", b"\ttime\ttime", 1))
+    start = data.index(b"Binary:\n") + len(b"Binary:\n")
+    data[start:start + 8] = struct.pack("<d", -0.25)
+    sweep.write_bytes(bytes(data))
+    assert list(spice.read_raw(sweep, ["time"], 3)[0]["time"]) == [-0.25, 0.5, 1.0]
+
+
+def test_raw_device_vector_by_its_bare_name(sweep):
+    sweep.write_bytes(sweep.read_bytes().replace(b"\ti(v1)\t", b"\ti(@v1[i])\t", 1))
+    vectors, _ = spice.read_raw(sweep, ["@V1[i]", "i(@v1[i])"], 3)
+    assert vectors["@V1[i]"][2] == vectors["i(@v1[i])"][2] == pytest.approx(-1e-3)
+
+
+def test_raw_complex_vectors(tmp_path):
+    need("ngspice")
+    spice.execute((CASES / "ac_raw.sp").read_text(), tmp_path / "run")
+    vectors, _ = spice.read_raw(tmp_path / "run" / "ac.raw", ["frequency", "v(out)"], 1)
+    assert vectors["frequency"][0] == pytest.approx(159.1549430919)
+    assert vectors["v(out)"][0] == pytest.approx(0.5 - 0.5j, abs=1e-9)
 
 
 def test_raw_of_another_point_count_fails(sweep):
