@@ -135,8 +135,8 @@ test: setup
 substrate-split: build/gds/stnmos_clamp.gds build/netlist/stnmos_clamp.spice build/netlist/stnmos_clamp.cdl
 	bash scripts/substrate_split
 
-# Replants the layout probe's surviving changes in the clamp and runs every check on each
-layout-survivors: build/gds/stnmos_clamp.gds build/netlist/stnmos_clamp.spice build/netlist/stnmos_clamp.cdl
+# Replants the layout probes' surviving changes in the clamp and the detector and runs every check on each
+layout-survivors: $(foreach c,stnmos_clamp esd_detector,build/gds/$(c).gds build/netlist/$(c).spice build/netlist/$(c).cdl)
 	bash scripts/layout_survivors
 
 clean:
