@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) and the findings of the review of main at commit 37a766d (R28 to R35), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With TRIG held at 0 V on the whole block, the 330 mV, 1 ns bounce charged Mtop's drain junction into the source. The design review's decks gave 21 to 30 uA against the 10 uA row, while the detector alone gave 3 to 9 uA, so no detector sizing could meet the row.
      - medium
      - The trigger-current benches instantiate esd_detector and stnmos_clamp with a 0 V sense source between their TRIG ports, as the paper measured in Fig. 6, and take the positive sense current. rail_clamp has no TRIG port and keeps DRC, LVS, standby and area.
-     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. rail_clamp is laid out with TRIG inside it (``tests/test_layout.py``, ``test_block_holds_one_of_each_cell_and_labels_only_its_ports``), and signoff's drc, lvs, "rc" pex, the standby rows and the area row run on it in CI. The esd_ramp bench joins the two cells through Vsense with the hold source on the clamp's side (``tests/test_ramp_bench.py``, ``test_deck_joins_the_two_cells_through_the_sense_source``), and ``make esd-ramp`` runs it on the extracted cells in CI. The power_on and bounce benches join the cells the same way, with the hold at 0 V, and signoff runs them in CI on the extracted cells (``tests/test_block_benches.py``, ``test_one_copy_holds_the_clamp_side_at_zero_and_one_leaves_it_free``).
+     - ``tests/test_schematic.py``, ``test_block_joins_the_two_cells_at_trig``, holds rail_clamp to its three ports with the two cells joined at TRIG. rail_clamp is laid out with TRIG inside it (``tests/test_layout.py``, ``test_block_holds_one_of_each_cell_and_labels_only_its_ports``), and signoff's drc, lvs, "rc" pex, the standby rows and the area row run on it in CI. The esd_ramp bench joins the two cells through Vsense with the hold source on the clamp's side (``tests/test_ramp_bench.py``, ``test_deck_joins_the_two_cells_through_the_sense_source``), and signoff runs it on the extracted cells in CI. The power_on and bounce benches join the cells the same way, with the hold at 0 V, and signoff runs them in CI on the extracted cells (``tests/test_block_benches.py``, ``test_one_copy_holds_the_clamp_side_at_zero_and_one_leaves_it_free``).
 
    * - R3
      - At ff_cold and sf_cold VDD_L is 1.32 V, which is the limit of Mn1. With gl tied to VDD_L as in the paper, the design review's decks read 1.319997 V in power_on, and the bounce lifted gl to 1.337 V through Mp2 (still 1.322 V with R2 at 100 Ohm), so bounce_stress_lv fails.
@@ -35,7 +35,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - While Mp1 is on, its gate capacitance (about 0.15 pF at 100 um) sits between rc and VDDH, so the 7 V edge lifts rc to 1.4 to 1.75 V in 10 ns. At R1 of 1.2 MOhm and C of 0.3 pF, where least area pushes, a model that adds it to C read 29 to 44 % high at tt and 31 to 62 % high at fs_hot, and the design review's ngspice decks gave 202 ns of on-time against 327 ns predicted.
      - medium
      - The model treats rc as a capacitive divider on the edge and relaxes it through R1 (C + Cg). The divider form of the hold-time equation stands beside the specification's, and C stays at four times Cg or more until a test at the sized point holds the model within 15 % of ngspice at the two weakest corners.
-     - fosrail/detector.py solves the ramp this way. ``tests/test_detector.py`` holds both hold-time equations to a hand calculation and to t_gate_ns of the hold_time bench on the extracted detector at every corner (the plain one 2 to 8 % short, the divider form within 2 %), and ``test_gap_steps_by_the_divider`` holds the edge's step to 7 V C / (C + Cg). ``make esd-ramp`` judges the rows predicted_on_time and predicted_trigger_current on the extracted block at every corner in CI (the design notes, section "The ESD ramp"). The rule on C of four times Cg belongs to the sizing and stays open on the pending row fosrail:sizing:rail_clamp.
+     - fosrail/detector.py solves the ramp this way. ``tests/test_detector.py`` holds both hold-time equations to a hand calculation and to t_gate_ns of the hold_time bench on the extracted detector at every corner (the plain one 2 to 8 % short, the divider form within 2 %), and ``test_gap_steps_by_the_divider`` holds the edge's step to 7 V C / (C + Cg). signoff judges the rows predicted_on_time and predicted_trigger_current on the extracted block at every corner in CI (the design notes, section "The ESD ramp"). The rule on C of four times Cg belongs to the sizing and stays open on the pending row fosrail:sizing:rail_clamp.
 
    * - R5
      - The bounce current is mostly displacement current through Mp2's drain junction (4.1, 8.0 and 11.9 uA at tt for 50, 100 and 150 um in the design review's decks), which the tables did not hold. Mp2's source falls 5.2 V below its n-well, past the tables' 2 V, Mn1 had no table, and the plan named fs_hot as the weakest corner where ss_hot is (24 against 30 mA).
@@ -47,7 +47,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With Mp1 at a quarter width the design review's decks gave 9.1 mA at ss_hot, so the 10 mA crossing never happened and the run was voided, and signoff counts a crash as no catch. t_gate_ns probed the inner net rc, which a layout fault cannot reach unless it is labelled, and the error post script would divide by zero.
      - medium
      - The crossing measures are listed under may_fail, and t_on_ns reads 0 for a peak under 10 mA and the window length for a current that never falls back. t_gate_ns moves to a hold_time bench that no fault uses, probed nets are labelled on metal, and the post script prints a failing 100 % for a missing figure.
-     - ``tests/test_layout.py``, ``test_ports_and_probes_are_labelled_on_metal`` and ``test_detector_ports_and_probes_are_labelled_on_metal``, hold the clamp's probes gtop and mid_n and the detector's rc, gl and mid_p on metal. ``tests/test_ramp_bench.py``, ``test_on_time_crossings``, runs the esd_ramp deck with stand-in cells that drive a set current into TRIG: a current just under 10 mA gives 0, one just over gives its short crossing, and one that never falls back gives the 20 us window. t_gate_ns is in the hold_time bench, which no fault uses. ``tests/test_ramp_post.py`` holds the post step to 100 % for a missing, zero or garbled figure and a missing log. The faults mp1_quarter_width and r1_five_percent patch the code that reads the design file, and signoff's faults check plants them in CI, where ``make esd-ramp`` misses trigger_current and on_time on measured figures (the design notes, section "The ESD ramp").
+     - ``tests/test_layout.py``, ``test_ports_and_probes_are_labelled_on_metal`` and ``test_detector_ports_and_probes_are_labelled_on_metal``, hold the clamp's probes gtop and mid_n and the detector's rc, gl and mid_p on metal. ``tests/test_ramp_bench.py``, ``test_on_time_crossings``, runs the esd_ramp deck with stand-in cells that drive a set current into TRIG: a current just under 10 mA gives 0, one just over gives its short crossing, and one that never falls back gives the 20 us window. t_gate_ns is in the hold_time bench, which no fault uses. ``tests/test_ramp_post.py`` holds the post step to 100 % for a missing, zero or garbled figure and a missing log. The faults mp1_quarter_width and r1_five_percent patch the code that reads the design file, and signoff's faults check plants them in CI, where signoff's spec check misses trigger_current and on_time on measured figures: 8.56 mA at ss_hot and 12.70 ns at fs_hot in the run of commit a33608c (the design notes, section "The ESD ramp").
 
    * - R7
      - The kit's sg13g2.lvs logs that the netlists don't match and returns normally, and run_lvs.py then exits 0. A target that trusted the exit code would pass the mp1_gate_to_vddh short.
@@ -95,7 +95,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With the clamp side of the sense source free, most of what the detector pushes into TRIG can leave through Mn1 instead of the sense source. In the bounce at tt (``python3 studies/run.py studies/free_trigger_node.sp`` on commit bb7feb8 on 2026-12-22), a fault current of 100 uA into TRIG left the largest sense current at 6.52 uA against the 10 uA row, while the node held at 0 V showed 104.0 uA.
      - high
      - The power_on and bounce benches measure itrig_max_ua with the clamp side of TRIG held at 0 V, and keep the free-node runs for v_trig_max_mv and the stress figures.
-     - The power_on and bounce benches hold one copy's clamp side at 0 V for itrig_max_ua and leave a second copy free for v_trig_max_mv and the stress figures (``tests/test_block_benches.py``; design notes, section "Power-on and bounce"). signoff judges both rows in CI: 0.28 uA at ff_cold and 9.07 uA at ss_hot in the run of commit 746e935. The study is in the design notes, section "The second review's cases".
+     - The power_on and bounce benches hold one copy's clamp side at 0 V for itrig_max_ua and leave a second copy free for v_trig_max_mv and the stress figures (``tests/test_block_benches.py``; design notes, section "Power-on and bounce"). signoff judges both rows in CI: 0.28 uA at ff_cold and 9.86 uA at ss_hot in the run of commit a33608c. The study is in the design notes, section "The second review's cases".
 
    * - Case 2
      - No row limits the current that the gl divider draws from VDD_L or how far below VDD_L it sets gl. In ``python3 studies/run.py studies/gl_divider.sp`` on commit bb7feb8 on 2026-12-22, cutting R3 from 50 kOhm to 1 kOhm raised the VDD_L current at tt from 21.5 uA to 606 uA and cut Mn1's pull-down at 0.1 V from 2.83 mA to 0.30 mA, and no row noticed.
@@ -143,7 +143,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - A third simulation ran every bench of the first cut on the landed cells extracted with resistance and capacitance (the CI build of commit 8c6d89c, five corners) beside the schematic netlists. At ss_hot the held bounce current was 4.42 uA on the schematic and 9.05 uA on the "rc" netlist, against the 10 uA row. TRIG's wiring in the detector has 17 fF to mid_p, 4 fF to gl and 3.5 fF to VDDH, and with those capacitors deleted the figure returned to 4.3 uA. A sizing that closes at schematic level would report 55 % of margin on a row that holds by 9.5 %.
      - high
      - The floorplan routes TRIG away from mid_p and VDDH and shields it with VSS where it must pass them, and the design file carries an extraction allowance for each row, measured from each sign-off run, which the sizing's margins include.
-     - The bounce bench runs on the extracted cells in CI and meets its row at 9.07 uA at ss_hot (run of commit 746e935), 9.3 % under the limit, with the wiring still unshielded (R26). The floorplan is not built yet, and fosrail:sizing:rail_clamp keeps the extraction allowance open.
+     - The bounce bench runs on the extracted cells in CI and meets its row at 9.86 uA at ss_hot with its edge resolved (run of commit a33608c), 1.4 % under the limit, with the wiring still unshielded (R26, R29). The floorplan is not built yet, and fosrail:sizing:rail_clamp keeps the extraction allowance open.
 
    * - R20
      - The isolated p-well is the kit's isolbox device, which neither extractor writes (the kit's KLayout LVS needs its recognition marker, and Magic has no such device). At the first cut's n-well ring (75.5 by 21 um outside) it is 0.79 pF from TRIG to VDDH at 3.3 V and 27 C and draws 1.7 nA from VDDH to the substrate at 3.6 V and 125 C, so the standby, power-on and bounce benches left out a junction that moves with VDDH. Drawing it into the schematic would break signoff's lvs. Sized from the well's own box (73 by 18 um) the model read 16 % low, because it takes the outer box of the isolation.
@@ -184,11 +184,59 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
    * - R26
      - The bounce current depends on the time step on the edge. Resolved to 0.01 ns at ss_hot on the extracted cells (``studies/bounce_edge.py``, commit 324ec9d), it jumps to 10.85 uA 3 ps after the ramp's corner, past the 10 uA row, and reads 9.00 uA a quarter of the way up, against the bench's 9.07 uA with steps of 1 ns.
      - medium
-     - None in the bench: the jump answers the ideal corner of a linear ramp, and the bench follows the plan's stimulus and step. The row is met with 9.3 % of margin, most of the extracted current is TRIG's wiring capacitance, and the floorplan's shield of TRIG (design notes, section "Power-on and bounce") is the fix that would also clear the jump.
-     - ``tests/test_block_benches.py``, ``test_bounce_current_resolved_on_the_edge``, runs the resolved edge at ss_hot and is kept as a listed miss (expected to fail) until the figure holds.
+     - Taken further in R29: a largest step alone does not resolve the peak, which moves with the step and the method, and the bench now resolves the edge's corners with breakpoints.
+     - See R29. ``tests/test_block_benches.py``, ``test_bounce_current_on_ten_picosecond_steps``, keeps the 10 ps run as a listed miss (expected to fail), with the converged figure in its reason.
 
    * - R27
      - While VDD_L is low, nothing holds TRIG, and the free node rises until Mbot's source junctions carry the current from VDDH: 464 mV at sf_cold in power_on and up to 546 mV in VDDH-first (sign-off run of commit 746e935). That forward-biases the emitters of the stack's lateral NPN at nanoamperes, and the kit has no model of that bipolar device, so its collector current is not simulated. No row judges v_trig_max_mv.
      - medium
      - None yet. A path from TRIG to VSS that works without VDD_L would close it; the plan has none, and no row asks for it. The figure is printed by all three benches and written down in the design notes, section "Power-on and bounce".
      - Not covered by a check: v_trig_max_mv is printed by power_on, bounce and power_on_high_first in every sign-off run, and no test or row holds it.
+
+   * - R28
+     - signoff refused the esd_ramp deck for trigger_current, on_time, predicted_on_time and predicted_trigger_current, because the deck never uses {vdd}, and asked for a reason in each row. The locked rows gave none, so they went on pending as 'tool:' rows and a judge of our own (``make esd-ramp``, fosrail/rows.py) stood in for them and for the faults on Mp1 and R1. signoff was right: the gap was the locked file's.
+     - medium
+     - The locked rows carry the reason (the ramp strikes an unpowered chip, so no supply of the corner feeds the circuit), copied into signoff/ from the lock. The 'tool:' rows, the stand-in, its judge and their tests are removed. mp1_quarter_width and r1_five_percent are faults with fails = "spec:trigger_current" and "spec:on_time". ``fosrail bench`` only runs a bench at the corners and prints its figures.
+     - signoff judges all five esd_ramp rows at every corner in CI, 14 of 14 spec items met in the run of commit a33608c (22.09 mA at ss_hot, 263.2 ns at fs_hot, prediction errors 0.63 % and 12.2 % at sf_cold), and its faults check catches mp1_quarter_width at 8.56 mA and r1_five_percent at 12.70 ns. ``tests/test_ramp_post.py``, ``test_bench_prints_each_corner_figures_and_judges_no_row``, holds ``fosrail bench`` to printing a 19.9 mA peak at every corner without a verdict, and ``test_bench_fails_when_a_run_fails`` to failing on a broken run.
+
+   * - R29
+     - The bounce bench stepped at most 1 ns across its 1 ns edge and read 9.065 uA at ss_hot on the extracted cells. The largest current comes 3 ps after the ramp's lower corner, an overshoot of some 10 ps, and bounded only by a largest step that peak moved with the step and the method (trap 10.85, 10.03 and 9.87 uA at 10, 2 and 0.5 ps; gear 10.36, 10.57 and 9.97 uA). The row held by 1.4 %, not by the 9.4 % that the bench reported.
+     - high
+     - The bench keeps the specification's linear 1 ns edge with sharp corners and writes it as PWL breakpoints, every 0.25 ps for 50 ps after each corner and every 10 ps along the edge and for 1 ns after it (``fosrail.bounce.edge_pwl``). The rest of the 5 us is unchanged.
+     - ``studies/bounce_edge.py`` on commit 6d4e443 at ss_hot on the extracted cells: 9.8556 uA at 0.25 ps and 9.8554 uA at 0.1 ps with trap, 9.8555 and 9.8552 uA with gear, within 0.003 %; it fails beyond 0.5 %. signoff's run of commit a33608c reads 9.856 uA at ss_hot, and ``tests/test_block_benches.py``, ``test_signoff_bounce_figure_is_resolved``, holds signoff's figure within 1 % of a run of the same netlists at 0.1 ps in every CI run. ``test_the_bounce_edge_is_linear_with_breakpoints_at_its_corners`` holds the deck's edge, and ``tests/test_bounce_edge.py`` the breakpoints and blends of ``edge_points``. The bounce model reads 11 to 17 % low against the resolved figure; ``tests/test_bounce_model.py`` keeps the resolved comparison as a listed miss.
+
+   * - R30
+     - A fourth layout draw (seed 20261224, 20 single-shape changes per cell on the layouts of commit 37a766d) caught 6 of 20 on the clamp, 5 of 20 on the detector and 2 of 5 directed detector cases. Two new survivors matter: the pSD over the top side of the detector's p+ ring round Mn1 and Mn2 deleted, and the nSD or the EXTBlock over one contact head of R2 deleted inside the kit's rhigh cell.
+     - high
+     - The two survivors go on signoff/pending as fosrail:layout_check rows, replanted by ``make layout-survivors``. The layout check must cover each ring side's implant and compare each kit PCell that the layout holds with a fresh draw of the same parameters.
+     - ``make layout-survivors`` with the scripts of commit be5a1c6 replants all ten survivors of both probes (the detector's inside the kit's PCell cells where they belong) and every one passes signoff's drc, lvs and "rc" pex and the kit's KLayout LVS. Neither extractor changes R2 without its head implant (rhigh w=0.5u l=1.2u in both), so its effect is not measured. The layout check is not built yet: fosrail:layout_check:detector_pring_psd_missing and fosrail:layout_check:rhigh_head_implant_missing keep them open, with fosrail:guard_ring.
+
+   * - R31
+     - KLayout stores each PCell's parameters in the GDS, and an editable layout that reads the file with the kit's library loaded rebuilds those cells. A check that reads the layout that way finds C's TopMetal1 plate and the rhigh head's implant again after they were deleted inside the PCell's cell, so the two survivors could never leave the list.
+     - high
+     - The layout check reads the GDS as stored, in a layout of its own that restores no PCell, and draws the references into a second layout. A test case deletes one shape inside a PCell cell of a written file and must fail. The survivor script plants such cases inside the PCell's own cell.
+     - The survivor script is built this way: ``scripts/plant_survivor.py`` runs under klayout -b, refuses to run when the kit's PCell library is loaded, deletes inside the PCell's own cell and makes that cell static. The layout check is not built yet, and fosrail:guard_ring, fosrail:layout_check:mim_top_plate_missing and fosrail:layout_check:rhigh_head_implant_missing keep it open.
+
+   * - R32
+     - About half of the extracted bounce current at ss_hot is TRIG's wiring capacitance to mid_p, gl and VDDH, which neither the design file nor the tables hold, so a Verilog-A model fed from them alone reads about 50 % low. Mn1 has no table, and OpenVAF compiles closed-form laws that cannot read tables.
+     - medium
+     - ``fosrail model`` fits closed-form laws for Mp1 and Mp2 per corner to the tables and for Mn1 to a direct ngspice sweep, takes TRIG's couplings from signoff's extraction of the detector, and is compared with the extracted detector at every corner.
+     - Not built yet: fosrail:view:verilog_a keeps it open.
+
+   * - R33
+     - ``signoff sim`` rewrites spec/values.csv and spec/table.md but leaves report.json, so a datasheet made after a partial run prints its figures under the last full run's commit and verdict. A committed datasheet that nothing compares with a later run goes stale while CI stays green.
+     - medium
+     - Every figure and the verdict come from one run, and the generator fails where report.json and values.csv disagree. CI renders the datasheet on every run, and a test fails when the committed copy's figures differ from the render by more than 1 %.
+     - Not built yet: fosrail:view:datasheet keeps it open.
+
+   * - R34
+     - The views were one item: the LEF with its pins, OBS, tests, committed copy and rebuilt comparison is about three hours with its CI runs, the datasheet needs a renderer, pictures, plots and four tests, and the Verilog-A model a fitter besides the model and its comparison.
+     - low
+     - Three items in this order: the LEF, then the Verilog-A model, then the datasheet after the floorplan.
+     - Not built yet: rail_clamp:lef and rail_clamp:rebuilt, fosrail:view:verilog_a and fosrail:view:datasheet keep the three open, and each has its own issue.
+
+   * - R35
+     - With each corner of the bounce's edge rounded by a 20 ps blend, the peak converges at 9.32 to 9.35 uA, but that figure depends on the blend's width, since at the sharp corner it is higher (about 9.9 uA). A response faster than the blend is filtered out, and the row would pass because of the stimulus chosen.
+     - medium
+     - The bench keeps the specification's sharp-cornered edge, resolved by breakpoints (R29). The blended figure is a note beside the judged one, never the row's figure.
+     - ``studies/bounce_edge.py`` on commit 6d4e443 gives the blended figure, 9.3378 uA with trap and gear, beside the judged 9.8556 uA, and the design notes, section "Power-on and bounce", give it as a note. The bench's edge is held linear with sharp corners by ``tests/test_block_benches.py``, ``test_the_bounce_edge_is_linear_with_breakpoints_at_its_corners``.

@@ -1,13 +1,15 @@
 """The power-on, bounce and VDDH-first benches: their decks' structure, and their current and voltage measures
 on stand-in cells that drive a set current into TRIG."""
 
+import csv
 import importlib.util
 import re
+from fractions import Fraction
 
 import numpy as np
 import pytest
 
-from fosrail import benches, corners, design, isolation, spice
+from fosrail import benches, bounce, corners, design, isolation, spice
 from conftest import LIMITS, ROOT
 
 STAND_IN = ROOT / "tests" / "cases" / "block_stand_in.spice"
@@ -121,6 +123,13 @@ def test_a_current_out_of_trig_reads_below_zero(listed, tmp_path):
     assert found["itrig_max_ua"] < 0.01
 
 
+def study_module():
+    spec = importlib.util.spec_from_file_location("bounce_edge", ROOT / "studies" / "bounce_edge.py")
+    study = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(study)
+    return study
+
+
 EXTRACTED = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("esd_detector", "stnmos_clamp")]
 PROBES = ("v(trigf_det)", "i(vsensef)", "v(xdet.gl)", "v(xdetf.gl)", "v(xdet.mid_p)", "v(xdetf.mid_p)")
 
@@ -174,12 +183,30 @@ def test_bounce_current_on_ten_picosecond_steps(listed, tmp_path):
     missing = [str(path) for path in EXTRACTED if not path.is_file()]
     if missing:
         pytest.fail(f"{', '.join(missing)} missing; make extracted writes them")
-    spec = importlib.util.spec_from_file_location("bounce_edge", ROOT / "studies" / "bounce_edge.py")
-    study = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(study)
-    text = study.stepped_deck(benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"])))
+    text = study_module().stepped_deck(benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"])))
     found = spice.run(text, tmp_path / "run", ("itrig_max_ua",), 600.0)
     assert found["itrig_max_ua"] < 10.0
+
+
+SIGNOFF = ROOT / "build" / "signoff" / "rail_clamp"
+
+
+def signoff_figure(row, where):
+    lines = list(csv.reader((SIGNOFF / "spec" / "values.csv").open(newline="")))
+    assert lines[0] == ["row", "where", "value", "unit", "netlist"]
+    found = [float(line[2]) for line in lines[1:] if line[:2] == [row, where] and line[4] == "layout"]
+    assert len(found) == 1, f"values.csv holds {len(found)} figures of {row} at {where}"
+    return found[0]
+
+
+def test_signoff_bounce_figure_is_resolved(listed, tmp_path):
+    # signoff's figure at ss_hot against the same extracted cells with breakpoints every 0.1 ps after each corner
+    study = study_module()
+    netlists = [SIGNOFF / "netlists" / f"{cell}.spice" for cell in ("esd_detector", "stnmos_clamp")]
+    text = study.with_edge(benches.deck(bench("bounce"), netlists, benches.Point(listed["ss_hot"])),
+                           bounce.edge_pwl(Fraction(1, 10)))
+    found = spice.run(text, tmp_path / "run", ("itrig_max_ua",), 600.0)
+    assert found["itrig_max_ua"] == pytest.approx(signoff_figure("bounce_current", "ss_hot"), rel=0.01)
 
 
 def test_a_deck_without_one_control_block_is_refused():

@@ -28,6 +28,21 @@ def held(listed, tmp_path_factory):
     return {point.corner.name: result["itrig_max_ua"] for point, result in results}
 
 
+@pytest.fixture(scope="module")
+def held_resolved(listed, tmp_path_factory):
+    """The held bounce with the bench's edge: the same step, written with breakpoints at its corners."""
+    text = benches.read(HELD)
+    edge = bounce.edge_pwl().replace("{vdd}", "0").replace("{vdd+", "{")
+    assert "pwl(0 0 100n 0 101n 0.33)" in text
+    results = benches.run(text.replace("pwl(0 0 100n 0 101n 0.33)", edge), [NETLIST],
+                          [benches.Point(listed[name]) for name in CORNERS], tmp_path_factory.mktemp("held_resolved"),
+                          ("itrig_max_ua",), jobs=3)
+    failed = [f"{point.name}: {result}" for point, result in results if isinstance(result, Exception)]
+    if failed:
+        pytest.fail("\n".join(failed))
+    return {point.corner.name: result["itrig_max_ua"] for point, result in results}
+
+
 def first_cut(tmp_path, old="", new=""):
     text = FIRST_CUT.read_text()
     assert old in text
@@ -77,6 +92,14 @@ def test_model_against_the_held_bounce(name, predictions, held):
     averages gl's slope, which decays through R2 || R3 in about 1 ns, so the model read 0.5 to 1.9 % high on the
     first cut. Holding it within -1 to +3 % fails the junction alone (14 % low) or a junction counted twice."""
     assert 0.99 * held[name] <= predictions[name].itrig_max_ua <= 1.03 * held[name]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the edge resolved by breakpoints, as the bounce bench now "
+                   "has it, the schematic detector's held current peaks just after the lower corner, 3.6 to 9.1 % above "
+                   "the model, which gives the plateau that 1 ns steps read (design notes, section \"The bounce model\")")
+@pytest.mark.parametrize("name", CORNERS)
+def test_model_against_the_resolved_held_bounce(name, predictions, held_resolved):
+    assert 0.99 * held_resolved[name] <= predictions[name].itrig_max_ua <= 1.03 * held_resolved[name]
 
 
 def test_wiring_pieces_are_summed_by_net():

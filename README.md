@@ -14,9 +14,9 @@ The cells' sizes and areas are in the design notes, section "The block".
 
 The standby bench (xschem/standby.sch, rendered from a template) holds the block on its supplies at every corner, with the kit's isolbox standing in for the junctions of the clamp's isolated p-well, which the extraction leaves out. Both standby rows are met, and the design notes, section "Standby current", give the figures with their runs.
 
-The ESD ramp bench (xschem/esd_ramp.sch) drives VDDH from 0 to 7 V in 10 ns and measures the trigger current that the detector pushes into the clamp's trigger node, held at 0.7 V, and how long it stays above 10 mA. The hold-time bench (xschem/hold_time.sch) gives the time at which Mp1's gate closes. The rows trigger_current, on_time, trigger_mismatch, predicted_on_time and predicted_trigger_current are met at every corner on the extracted cells. signoff judges trigger_mismatch itself but refuses the ramp deck for the other four, because it never uses the corner's supply, so `make esd-ramp` (`fosrail bench esd_ramp`) stands in for those four as signoff/pending says. `fosrail predict rail_clamp` prints what the detector model predicts per corner from the tables and the design file: the peak trigger current, the on-time, and the hold time by the specification's equation and by its divider form. The design notes, section "The ESD ramp", give the figures, the model's error and what it leaves out.
+The ESD ramp bench (xschem/esd_ramp.sch) drives VDDH from 0 to 7 V in 10 ns and measures the trigger current that the detector pushes into the clamp's trigger node, held at 0.7 V, and how long it stays above 10 mA. The hold-time bench (xschem/hold_time.sch) gives the time at which Mp1's gate closes. signoff runs the ramp at every corner on the extracted cells and judges the rows trigger_current, on_time, trigger_mismatch, predicted_on_time and predicted_trigger_current, all met. The ramp strikes an unpowered chip, so its deck has no corner supply, and the locked rows say so in their reason. `fosrail bench BENCH --netlist ...` runs a bench at every corner on chosen netlists and prints its figures, and judges no row. `fosrail predict rail_clamp` prints what the detector model predicts per corner from the tables and the design file: the peak trigger current, the on-time, and the hold time by the specification's equation and by its divider form. The design notes, section "The ESD ramp", give the figures, the model's error and what it leaves out.
 
-The power-on and bounce benches (xschem/power_on.sch, bounce.sch) hold the detector and the clamp in two copies: one with the clamp's side of TRIG held at 0 V, whose sense current is the trigger-current figure, and one with TRIG free, held only by Mn1, which gives the largest TRIG voltage and the stress figures. The VDDH-first bench (xschem/power_on_high_first.sch) holds only the free copy. The stress figures take the largest |Vgs|, |Vgd| or |Vgb| of every MOS of both cells over the transient, from one table (fosrail/stress.py) that a test holds against the schematic netlists. signoff runs the three benches at every corner on the extracted cells and judges the rows power_on_current, bounce_current, the four stress rows and the two VDDH-first stretch rows, all met. Each bench's post step (`fosrail post BENCH`) fails a run whose operating point fell back to a transient one, and the bounce's also prints the detector model's bounce current and its error. `fosrail predict rail_clamp` prints that bounce prediction per corner. The design notes, section "Power-on and bounce", give the figures and margins, the window of the gl divider's ratio, and what is still thin.
+The power-on and bounce benches (xschem/power_on.sch, bounce.sch) hold the detector and the clamp in two copies: one with the clamp's side of TRIG held at 0 V, whose sense current is the trigger-current figure, and one with TRIG free, held only by Mn1, which gives the largest TRIG voltage and the stress figures. The VDDH-first bench (xschem/power_on_high_first.sch) holds only the free copy. The stress figures take the largest |Vgs|, |Vgd| or |Vgb| of every MOS of both cells over the transient, from one table (fosrail/stress.py) that a test holds against the schematic netlists. The bounce's supply edge is the specification's linear 1 ns step with sharp corners, written as PWL points that are breakpoints, every 0.25 ps for 50 ps after each corner and every 10 ps along the edge and for 1 ns after it, so that the overshoot of the extracted cells at the lower corner is resolved. signoff runs the three benches at every corner on the extracted cells and judges the rows power_on_current, bounce_current, the four stress rows and the two VDDH-first stretch rows, all met. Each bench's post step (`fosrail post BENCH`) fails a run whose operating point fell back to a transient one, and the bounce's also prints the detector model's bounce current and its error. `fosrail predict rail_clamp` prints that bounce prediction per corner. The design notes, section "Power-on and bounce", give the figures and margins, the window of the gl divider's ratio, and what is still thin.
 
 The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. The sizing will read the devices from lookup tables: `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos over Vgs, Vds, Vsb and four lengths at each of the five corners of the specification, with the sheet resistance of rhigh and rppd and the MIM capacitance per area and perimeter, and stores them in build/lut. fosrail/lookup.py interpolates in them and refuses a point off the grid or a table of another corner or kit. The design notes, section "Lookup tables", give the grid and the accuracy against direct ngspice runs. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
 
@@ -25,7 +25,7 @@ The sizes are still the first cut of the plan, entered directly into design/rail
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds the lookup tables, schematics, netlists, testbench decks and layouts from source, runs the kit's KLayout LVS, sign-off and the ESD ramp's stand-in
+make          # builds the lookup tables, schematics, netlists, testbench decks and layouts from source, runs the kit's KLayout LVS and sign-off
 make check    # all of the above, then the tests; CI runs this
 ```
 
@@ -41,7 +41,7 @@ The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when
 
 After sign-off, `make wiring` prints the resistance from each port of every cell to its nearest and farthest device terminal, read from the netlists that sign-off extracted with resistance.
 
-signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and `make esd-ramp` must then miss trigger_current and on_time.
+signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures.
 
 ## Run times
 
@@ -51,12 +51,12 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py) and its raw-file reader, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, bounce.py, runlog.py), bench decks at the corners on chosen netlists (benches.py) and the rows that signoff cannot judge (rows.py) |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py) |
 | design/ | the design file |
 | xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols, testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
-| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and resolved edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
-| scripts/ | helpers of the Makefile and its studies (substrate-split, layout-survivors) |
+| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
+| scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which replants every layout probe's surviving change and runs every check on it) |
 | tests/ | pytest; tests/cases for our own inputs, tests/fixtures for files from elsewhere |
 | doc/ | design notes, the design review table, and figures generated by the scripts in studies/ |

@@ -105,7 +105,7 @@ The clamp's area is in the table of the section "The block". The CI run on commi
 ### Known weaknesses
 
 - The trigger taps are 0.30 um wide. Wider taps would lower the resistance from the taps into the base but cost pitch. The wiring figures above give that resistance in Magic's model, but ngspice has no snapback model to weigh it, so the choice rests on layout practice for now.
-- A layout probe found five changes that pass every check today (a drain's SalBlock, all of them, a trigger tap, a tap's pSD and one side of the guard ring). They stand on signoff/pending under fosrail:layout_check until the layout check catches them. `make layout-survivors` replants them in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the kit's KLayout LVS pass every one.
+- A layout probe found five changes in the clamp that pass every check today (a drain's SalBlock, all of them, a trigger tap, a tap's pSD and one side of the guard ring). They stand on signoff/pending under fosrail:layout_check until the layout check catches them. `make layout-survivors` replants them in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the kit's KLayout LVS pass every one.
 - No HBM, MM or TLP figure is claimed: ngspice has no snapback model, and the clamp's width is the paper's (Table III) scaled to the kit's length.
 
 ## The detector's layout
@@ -175,7 +175,7 @@ The detector's figures are taken from the labels of its own pins, in the middle 
 
 - The detector's layout is a first floorplan for the first cut, not a dense one. Its rows leave space that the sizing of the devices will change anyway, and the area row is a stretch row with a factor of three in hand.
 - Antenna rules are not run by sign-off. The kit's antenna deck (run_drc.py --antenna_only) reported no violation on esd_detector and rail_clamp when run by hand on the layouts of commit 8dbaa1a, but it is not in CI and was not shown to catch a planted case. By a count of shapes, rc, which reaches Mp1's gates and no diffusion, carries about 1360 um2 of metal (nearly all of it C's top plate) over 45 um2 of gate, a ratio of 30 against Ant.b's 200.
-- The stretch rows high_first_stress_hv and high_first_stress_lv are not measured, because their bench is not built. signoff prints them as not measured, and they cannot stand on signoff/pending, which takes only rows that fail.
+- Layout probes found five changes in the detector that pass signoff's drc, lvs and "rc" pex and the kit's KLayout LVS: the left side of the p+ ring round Mn1 and Mn2 removed, the left side of the n+ ring round Mp1 and Mp2 removed, C's TopMetal1 plate removed inside the kit's capacitor cell (840 of its 841 Vmim then land on nothing), the pSD over the top side of the p+ ring removed, and the nSD over R2's VDDL head removed inside the kit's rhigh cell. `make layout-survivors` replants each beside the clamp's five and runs the four checks. A shape of a kit PCell is deleted inside the PCell's own cell, in a GDS read and written as stored (klayout -b, which loads no PCell library and so rebuilds no cell from its stored parameters). With the scripts of commit be5a1c6 all ten survivors passed all four checks. Neither extraction sees R2's missing implant: the kit's KLayout LVS reads rhigh w=0.5u l=1.2u and signoff's "rc" netlist the same with the implant and without it, since both take the resistor from its body under the PolyRes marker, so the kit gives no way to measure what the change does to R2. Each change stands on signoff/pending under fosrail:layout_check until the layout check catches it.
 - Magic writes the poly body of each resistor as a node of its own, joined to the rest only by wiring capacitance, and sign-off ties each such node to ground through 1e15 Ohm. Those nodes carry no device terminal, so they add capacitance only.
 
 ## Standby current
@@ -260,15 +260,17 @@ The crossing measures run only where a crossing exists, so a weak or stuck detec
 
 hold_time holds the detector alone under the same ramp, with TRIG at 0.7 V, and gives t_gate_ns, the time at which VDDH - v(rc) falls back to |Vtp| of Mp1. |Vtp| is read at the run's corner from a reference device, Mref, of Mp1's size, at Vsg = 0.6 V and Vsd = 3.5 V with its source on its bulk. That bias is fosrail.detector.VTP_BIAS, where the model reads the same threshold from the tables, so the equations and the bench use one definition.
 
-### Why signoff does not run esd_ramp
+### How signoff runs esd_ramp
 
-signoff refuses the esd_ramp deck for the rows trigger_current, on_time, predicted_on_time and predicted_trigger_current, because the deck never uses {vdd}, and asks for a reason in each row, which the locked rows do not give. The ramp strikes an unpowered chip, so the corner's supply has no place in it. Those four rows are therefore on signoff/pending with reasons that start with 'tool:', and `make esd-ramp` stands in for them. It extracts both cells with `signoff extract`, runs the deck that the build wrote on them at all five corners through fosrail's runner (`fosrail bench esd_ramp`, fosrail/benches.py), adds the post step's error figures, and judges exactly the rows that signoff/pending keeps open with a 'tool:' reason, with the limits read from the locked limits file (fosrail/rows.py). It fails on any miss, on a run that fails and on a figure that is missing. signoff does run the deck for trigger_mismatch, which takes 20 mismatch samples at tt, and judges that row itself. fosrail.benches can also run mismatch samples, loading the kit's mismatch sections with `.option seed=N` as signoff does, though the stand-in has no sampled row to judge now. While it still judged trigger_mismatch, in a `make esd-ramp` in this checkout just after commit 82fb668, seed 7 gave 35.26 mA, the same figure that `signoff sim` gave for sample 7 on commit 47d776e.
+The ramp strikes an unpowered chip, so no supply of the corner feeds the circuit and the deck never uses {vdd}. signoff asks a row whose deck has no corner supply to say so in its reason, and the locked rows trigger_current, on_time, predicted_on_time and predicted_trigger_current carry that reason. signoff then runs the deck that the build wrote at every corner on the cells as it extracts them, with the post step's error figures, and judges all five rows of the bench itself, trigger_mismatch over its 20 samples at tt among them. The corner's process, temperature and passives still apply.
 
-hold_time feeds no row, so signoff does not run it either. tests/test_detector.py runs it on the extracted detector at every corner.
+Until the reason was in the locked file, the four rows stood on signoff/pending as 'tool:' rows and a judge of our own stood in for them (design review R28). signoff's message had named the gap correctly, and the judge is gone. `fosrail bench BENCH --netlist ...` remains as a way to run any bench at every corner on chosen netlists through fosrail's runner and print its figures, and it judges no row.
+
+hold_time feeds no row, so signoff does not run it. tests/test_detector.py runs it on the extracted detector at every corner.
 
 ### Figures
 
-`make esd-ramp` on commit 90303fb, on the cells as signoff extracts them, with the model's predictions (`fosrail predict rail_clamp`). The CI run on a clean clone of commit 31cc1ce gave the same figures.
+The stand-in's runs on commit 90303fb, on the cells as signoff extracts them, with the model's predictions (`fosrail predict rail_clamp`). The CI run on a clean clone of commit 31cc1ce gave the same figures.
 
 | corner | itrig_peak_ma | predicted | error | t_on_ns | predicted | error |
 |---|---|---|---|---|---|---|
@@ -280,7 +282,7 @@ hold_time feeds no row, so signoff does not run it either. tests/test_detector.p
 
 The rows ask for at least 20 mA, 200 to 5000 ns, and at most 30 % of error. The weakest corner for the current is ss_hot, slow devices at 125 C and 3.0 V, which leaves 12 % of margin. The weakest for the on-time is fs_hot, with 32 % of margin, where R1 and C are at their low corner (149 kOhm and 1.80 pF), so R1 (C + Cg) is 0.30 us against 0.55 us at tt. Over the 20 mismatch samples at tt, signoff's trigger_mismatch row read between 35.26 and 35.58 mA in the CI run on commit 31cc1ce. The schematic netlists gave 2.6 to 7.0 % more current and 1.4 to 2.0 % more on-time (fosrail.benches on commit 47d776e).
 
-With R2 and R3 of one material (section "Power-on and bounce"), `make esd-ramp` on commit 746e935 gave:
+With R2 and R3 of one material (section "Power-on and bounce"), the stand-in's runs on commit 746e935 gave the figures below. signoff's own run of the same rows (`make signoff` on commit a33608c, whose cells are those of 746e935) gave the same figures to the digits shown, and its table names the same weakest corners: 22.09 mA at ss_hot, 263.2 ns at fs_hot, and prediction errors of 0.63 % and 12.2 % at sf_cold.
 
 | corner | itrig_peak_ma | error | t_on_ns | error |
 |---|---|---|---|---|
@@ -290,7 +292,7 @@ With R2 and R3 of one material (section "Power-on and bounce"), `make esd-ramp` 
 | fs_hot | 26.83 | 5.8 % | 263.2 | 0.23 % |
 | sf_cold | 42.36 | 12.2 % | 937.3 | 0.63 % |
 
-The trigger current fell by 0.6 to 2.9 %, and the model, which takes gl as 0 V, now reads 5.8 to 12.2 % high. By our reading that is gl's rise on the edge, which R2 of 4.2 kOhm against the former 1 kOhm lets grow; the runs do not separate it. Every row still holds, with 10 % of margin on the current at ss_hot. In signoff's run of the same commit, trigger_mismatch read 34.61 to 34.97 mA over its 20 samples.
+The trigger current fell by 0.6 to 2.9 %, and the model, which takes gl as 0 V, now reads 5.8 to 12.2 % high. By our reading that is gl's rise on the edge, which R2 of 4.2 kOhm against the former 1 kOhm lets grow; the runs do not separate it. Every row still holds, with 10 % of margin on the current at ss_hot. In signoff's runs of commits 746e935 and a33608c, trigger_mismatch read 34.61 to 34.97 mA over its 20 samples.
 
 ![Trigger current and rc under the ESD ramp at tt and ss_hot](figures/esd_ramp.png)
 
@@ -322,7 +324,7 @@ It reads 5 to 9 % high on the current against the extracted block and 1.6 to 2.3
 
 ### Planted faults
 
-Two faults patch the code that reads the design file (tests/faults/mp1_quarter_width.patch and r1_five_percent.patch), so that the schematics, the netlists and the layout all carry the change, LVS still matches, and the patches still apply after the sizing rewrites the file (design review R12). signoff's faults check builds each in a copy with `make schematic netlist benches gds` and runs `make esd-ramp` there. In the CI run on a clean clone of commit 31cc1ce both were caught on measured figures:
+Two faults patch the code that reads the design file (tests/faults/mp1_quarter_width.patch and r1_five_percent.patch), so that the schematics, the netlists and the layout all carry the change, LVS still matches, and the patches still apply after the sizing rewrites the file (design review R12). signoff's faults check builds each in a copy with `make schematic netlist benches gds` and simulates the row that the fault names (spec:trigger_current for Mp1, spec:on_time for R1) on that copy's extracted cells. In `make signoff` on commit a33608c, mp1_quarter_width was caught at 8.56 mA at ss_hot, with all five corners under 20 mA (8.56 to 19.02 mA), and r1_five_percent at 12.70 ns at fs_hot, with all five corners under 200 ns (12.70 to 47.43 ns). Before signoff judged these rows, our stand-in ran the same deck in the fault's copy, and in the CI run on a clean clone of commit 31cc1ce it caught both on measured figures:
 
 | fault | tt | ss_hot | ff_cold | fs_hot | sf_cold | row missed |
 |---|---|---|---|---|---|---|
@@ -340,7 +342,7 @@ The clamp must stay off while the chip powers up and while digital neighbours sh
 | bench | stimulus | copies | figures |
 |---|---|---|---|
 | power_on | VDDH and VDDL from 0 V to vdd and vddl together in 1 ms, 1.5 ms in all, steps of 1 us at most | held and free | itrig_max_ua, v_trig_max_mv, stress_hv_v, stress_lv_v |
-| bounce | from the operating point at vdd and vddl, VDDH up by 330 mV in 1 ns at 100 ns and held, 5 us in all, steps of 1 ns at most | held and free | the same, and bounce_err_pct from the post step |
+| bounce | from the operating point at vdd and vddl, VDDH up by 330 mV in 1 ns at 100 ns and held, 5 us in all, with breakpoints at the edge's corners (next section) and steps of 1 ns at most elsewhere | held and free | the same, and bounce_err_pct from the post step |
 | power_on_high_first | VDDH from 0 V to vdd in 1 ms, then VDDL from 0 V to vddl from 2 to 3 ms, 3.5 ms in all | free | stress_hv_v, stress_lv_v, v_trig_max_mv |
 
 Each bench draws the detector and the clamp joined by a 0 V sense source, as esd_ramp does, in one or two copies from one macro (fosrail/templates/_block.sch.j2). In the held copy, Vhold keeps the clamp's side of TRIG at 0 V, so the sense current counts all that the detector delivers, whatever the clamp does (second review, case 1). itrig_max_ua is its largest value, positive from the detector into TRIG. In the free copy TRIG is held only by Mn1, as on the chip, and that copy gives v_trig_max_mv (the free TRIG's largest voltage, which no row judges) and the stress figures. Each clamp carries its own isolbox on its TRIG, VDDH and VSS, and tests/test_block_benches.py holds both decks to that with the isolation check.
@@ -378,36 +380,52 @@ Which runs fall back moves from one build to the next: in a first run of the tri
 
 Against the next weaker setting, the bounce current moves by 0.54 % at sf_cold (against 1e15 Ohm, since the bench without a shunt falls back there) and 0.10 % at ff_cold (against no shunt), and v_trig_max_mv, stress_hv_v and stress_lv_v not in their fourth digit at any corner. Only Mp1's own stress rises, from 1.85 to 2.38 V at sf_cold, since its drain is mid_p. tests/test_block_benches.py runs the bounce's operating point on the extracted cells at all five corners and holds TRIG within 1 mV of VSS, gl within 1 % of the divider's share of VDDL, and the two copies' mid_p within 0.1 V of each other (the fallback left them 0.75 V apart; a first run of that test, with a bound of 10 mV, found them 16 mV apart at ff_cold).
 
+### Resolving the bounce's edge
+
+The specification's bounce is a linear 1 ns step with sharp corners. At the lower corner the extracted cells overshoot for some 10 ps, and the held current peaks about 3 ps after the corner. A bench bounded only by a largest step does not resolve that peak, which then moves with the step and the integration method (design review R29). The bench therefore writes the edge as PWL points, which ngspice takes as breakpoints, every 0.25 ps for 50 ps after each corner and every 10 ps along the edge and for 1 ns after it (fosrail/bounce.py, `edge_pwl`). The rest of the 5 us keeps steps of 1 ns at most.
+
+`build/venv/bin/python studies/bounce_edge.py` runs the bench's deck at ss_hot on build/extracted with the edge rewritten, and fails when the sharp-cornered figures differ by more than 0.5 % between the two spacings or between trap and gear. On commit 6d4e443 (the extraction of the same build as the sign-off run below):
+
+| edge | itrig_max_ua (uA) | peak after the lower corner |
+|---|---|---|
+| breakpoints every 0.25 ps (the bench), trap | 9.8556 | 3.0 ps |
+| every 0.1 ps, trap | 9.8554 | 3.0 ps |
+| every 0.25 ps, gear | 9.8555 | 3.0 ps |
+| every 0.1 ps, gear | 9.8552 | 3.0 ps |
+| corners rounded by 20 ps quadratic blends, trap and gear | 9.3378 | 11.3 ps |
+| the plain two-point edge, steps of 10 ps at most, trap | 10.8514 | 3.0 ps |
+
+The four sharp-cornered runs agree within 0.003 %. The bench's old steps of 1 ns gave 9.065 uA on the cells of commit 746e935 and the 10 ps steps 10.85 uA, so neither was the figure of the specification's stimulus. A real supply edge has rounded corners, and with 20 ps blends the peak is 9.34 uA. That figure is a note only: it depends on the chosen blend, and the row is judged on the sharp-cornered edge. tests/test_block_benches.py runs the bench's edge at 0.1 ps on signoff's own netlists at ss_hot in every CI run and holds signoff's figure within 1 % of it, and keeps the 10 ps run as a listed miss. With the breakpoints a bounce run takes 20 s on one thread at ss_hot, against 13 s with the old edge (single runs on this machine, commit a33608c).
+
 ### Figures
 
-`make signoff` on commit 746e935, on the cells as signoff extracts them. Each cell gives the figure and, in brackets, the share of the limit left.
+`make signoff` on commit 746e935, on the cells as signoff extracts them, with the bounce current from `make signoff` on commit a33608c, whose bench resolves the edge. Every other figure of the later run is the same to the digits shown. Each cell gives the figure and, in brackets, the share of the limit left.
 
 | corner | power_on itrig_max_ua | power_on stress_hv_v | power_on stress_lv_v | bounce itrig_max_ua | bounce stress_hv_v | bounce stress_lv_v | high_first stress_hv_v | high_first stress_lv_v |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.180 (82.0 %) | 2.197 (39.5 %) | 1.103 (16.4 %) | 8.622 (13.8 %) | 2.527 (30.4 %) | 1.116 (15.5 %) | 3.300 (9.1 %) | 1.103 (16.4 %) |
-| ss_hot | 0.114 (88.6 %) | 2.006 (44.7 %) | 0.994 (24.7 %) | 9.065 (9.3 %) | 2.336 (35.7 %) | 1.006 (23.8 %) | 3.000 (17.4 %) | 0.994 (24.7 %) |
-| ff_cold | 0.280 (72.0 %) | 2.388 (34.2 %) | 1.212 (8.2 %) | 8.282 (17.2 %) | 2.718 (25.1 %) | 1.225 (7.2 %) | 3.600 (0.8 %) | 1.212 (8.2 %) |
-| fs_hot | 0.206 (79.4 %) | 2.009 (44.7 %) | 0.991 (24.9 %) | 9.048 (9.5 %) | 2.339 (35.6 %) | 1.004 (24.0 %) | 3.000 (17.4 %) | 0.991 (24.9 %) |
-| sf_cold | 0.166 (83.4 %) | 2.385 (34.3 %) | 1.215 (7.9 %) | 8.223 (17.8 %) | 2.715 (25.2 %) | 1.227 (7.0 %) | 3.600 (0.8 %) | 1.215 (7.9 %) |
+| tt | 0.180 (82.0 %) | 2.197 (39.5 %) | 1.103 (16.4 %) | 9.501 (5.0 %) | 2.527 (30.4 %) | 1.116 (15.5 %) | 3.300 (9.1 %) | 1.103 (16.4 %) |
+| ss_hot | 0.114 (88.6 %) | 2.006 (44.7 %) | 0.994 (24.7 %) | 9.856 (1.4 %) | 2.336 (35.7 %) | 1.006 (23.8 %) | 3.000 (17.4 %) | 0.994 (24.7 %) |
+| ff_cold | 0.280 (72.0 %) | 2.388 (34.2 %) | 1.212 (8.2 %) | 9.241 (7.6 %) | 2.718 (25.1 %) | 1.225 (7.2 %) | 3.600 (0.8 %) | 1.212 (8.2 %) |
+| fs_hot | 0.206 (79.4 %) | 2.009 (44.7 %) | 0.991 (24.9 %) | 9.850 (1.5 %) | 2.339 (35.6 %) | 1.004 (24.0 %) | 3.000 (17.4 %) | 0.991 (24.9 %) |
+| sf_cold | 0.166 (83.4 %) | 2.385 (34.3 %) | 1.215 (7.9 %) | 9.187 (8.1 %) | 2.715 (25.2 %) | 1.227 (7.0 %) | 3.600 (0.8 %) | 1.215 (7.9 %) |
 | limit | 1 uA | 3.63 V | 1.32 V | 10 uA | 3.63 V | 1.32 V | 3.63 V | 1.32 V |
 
 Every row is met at every corner. Three of them are thin:
 
-- The bounce current, 9.07 uA at ss_hot against 10 uA. On the schematic netlists the same deck gives 3.76 to 4.44 uA (`build/venv/bin/python studies/bounce_edge.py levels`, commit d86e0ee). The rest is the wiring capacitance of TRIG in the detector to nets that move with VDDH: 17.1 fF to mid_p, 4.3 fF to gl and 3.5 fF to VDDH, as fosrail.detector.trig_couplings reads them from the extracted detector of commit 746e935. The floorplan's shield of TRIG is meant to take that share away.
-- The figure also depends on the time step on the edge. Resolved to 0.01 ns at ss_hot (`build/venv/bin/python studies/bounce_edge.py`, commit 324ec9d), the current jumps to 10.85 uA 3 ps after the ramp's corner, reads 9.00 uA a quarter of the way up the edge and 8.91 uA at its top. The schematic netlists show the same jump, to 4.72 uA against 4.39 uA a quarter up. The bench's 1 ns step reads 9.07 uA, just above that plateau. The jump answers the ideal corner of a linear ramp, which no real bounce has, but it lies past the row, so tests/test_block_benches.py keeps that run as a listed miss (`test_bounce_current_resolved_on_the_edge`, expected to fail until the figure holds).
+- The bounce current, 9.86 uA at ss_hot and 9.85 uA at fs_hot against 10 uA, 1.4 % of margin. On the schematic netlists the bench's old deck gave 3.76 to 4.44 uA (`build/venv/bin/python studies/bounce_edge.py levels`, commit d86e0ee). The rest is the wiring capacitance of TRIG in the detector to nets that move with VDDH: 17.1 fF to mid_p, 4.3 fF to gl and 3.5 fF to VDDH, as fosrail.detector.trig_couplings reads them from the extracted detector of commit 746e935. The floorplan's shield of TRIG is meant to take that share away.
 - VDDH-first, at 3.60 V against 3.63 V. With VDDL at 0 V, gl and gtop are at 0 V while Mp2's bulk and Mtop's drain are at VDDH, so those devices see the whole rail. The margin is the corner's supply against the limit, and no sizing can change it.
 
 The power-on current is a floor, not a peak: 0.11 to 0.28 uA in the held copy once VDDL is up, against 0.0003 to 0.0033 uA on the schematic netlists (`studies/bounce_edge.py levels`, commit d86e0ee). The plan's third simulation traced it to the gl divider's current flowing out through the VSS wiring, which lifts Mn1's sources by microvolts above the ideal hold; these runs did not trace it again. The free copy's sense current never rises above zero.
 
-The free TRIG is no row's figure, but it is where the clamp could turn itself on:
+The free TRIG is no row's figure, but it is where the clamp could turn itself on (the bounce's column from the run of commit a33608c, the others from 746e935):
 
 | corner | power_on v_trig_max_mv | bounce | VDDH-first |
 |---|---|---|---|
-| tt | 188 | 15.3 | 495 |
-| ss_hot | 80 | 22.1 | 215 |
-| ff_cold | 263 | 11.9 | 541 |
-| fs_hot | 8.3 | 20.0 | 11.4 |
-| sf_cold | 464 | 12.4 | 546 |
+| tt | 188 | 14.1 | 495 |
+| ss_hot | 80 | 21.8 | 215 |
+| ff_cold | 263 | 10.7 | 541 |
+| fs_hot | 8.3 | 19.3 | 11.4 |
+| sf_cold | 464 | 11.2 | 546 |
 
 While VDDL is low, Mn1 is off and nothing holds TRIG. Current from VDDH into the well lifts it until Mbot's source junctions carry that current, at 0.46 V at sf_cold in power_on and up to 0.55 V in VDDH-first, where VDDL stays at 0 V for 2 ms. By our reading the current is mostly displacement through the junctions of the well to VDDH; the runs do not split it, but the isolbox's 0.79 pF alone carries 0.79 pF × 3.6 V / 1 ms = 2.8 nA at sf_cold. In power_on the node falls back once gl turns Mn1 on (figure below). That forward-biases the emitters of the lateral NPN, at nanoamperes. The kit has no model of that bipolar device, so its collector current from VDDH is not simulated. The hot corners stay lower, by our reading because their junctions leak more. A path from TRIG to VSS that does not need VDDL would close this; the plan has none yet, and no row asks for it.
 
@@ -449,7 +467,7 @@ Cgl stays. At the chosen divider with Cgl at 0.1 pF, gl's bounce peak reached 1.
 | fs_hot | 1.08 | 0.992 | 1.841 | 4.089 | 450 |
 | sf_cold | 1.32 | 1.216 | 3.166 | 3.527 | 898 |
 
-At ss_hot, with VDDL at 1.08 V, Mn1 sinks 1.59 mA at 0.1 V, 380 times what Mp2 delivers on the schematic and 175 times the 9.07 uA of the extracted bounce, so TRIG moves by millivolts (22 mV at most in the free copy on the extracted cells). The sense current exceeds Mp2's own drain current by about 0.3 uA, which is gl's step reaching TRIG through the gate-drain capacitance of Mn1 and Mn2.
+At ss_hot, with VDDL at 1.08 V, Mn1 sinks 1.59 mA at 0.1 V, 380 times what Mp2 delivers on the schematic and 161 times the 9.86 uA of the extracted bounce, so TRIG moves by millivolts (22 mV at most in the free copy on the extracted cells). The sense current exceeds Mp2's own drain current by about 0.3 uA, which is gl's step reaching TRIG through the gate-drain capacitance of Mn1 and Mn2.
 
 ### The bounce model
 
@@ -460,17 +478,17 @@ fosrail/detector.py predicts the held bounce current from the design file and th
 
 With an extracted netlist (the post step reads the cells that the run simulated), the model adds TRIG's coupling capacitance to each net that moves, times the share by which that net moves: all of VDDH's step, about half for mid_p, 5 % for gl. studies/bounce_split.sp (commit 2a0b9a8, schematic netlists of the first cut) split the current by holding gl, mid_p or rc: mid_p's charge passed on by Mp2 and Mp1's rise in current show only after the edge (0.02 to 0.30 uA) and never set the peak, so the model leaves them out. tests/test_bounce_model.py holds the junction term to a hand calculation from the tables at tt, the junction to ngspice's own value for the netlisted Mp2 within 0.5 %, and the whole model to a held bounce of the schematic detector at all five corners between 1 % low and 3 % high, which fails the junction alone (14 % low) and a junction counted twice.
 
-The post step prints the model's error against each sign-off run as bounce_err_pct, which no row judges. In the run of commit 746e935:
+The post step prints the model's error against each sign-off run as bounce_err_pct, which no row judges. In the run of commit 746e935, whose bench stepped 1 ns at most over the edge, and in the run of commit a33608c, whose bench resolves the edge's corners:
 
-| corner | simulated (uA) | predicted with wiring (uA) | error |
-|---|---|---|---|
-| tt | 8.622 | 8.139 | 5.6 % |
-| ss_hot | 9.065 | 8.734 | 3.7 % |
-| ff_cold | 8.282 | 7.635 | 7.8 % |
-| fs_hot | 9.048 | 8.683 | 4.0 % |
-| sf_cold | 8.223 | 7.675 | 6.7 % |
+| corner | predicted with wiring (uA) | simulated, 746e935 (uA) | error | simulated, a33608c (uA) | error |
+|---|---|---|---|---|---|
+| tt | 8.139 | 8.622 | 5.6 % | 9.501 | 14.3 % |
+| ss_hot | 8.734 | 9.065 | 3.7 % | 9.856 | 11.4 % |
+| ff_cold | 7.635 | 8.282 | 7.8 % | 9.241 | 17.4 % |
+| fs_hot | 8.683 | 9.048 | 4.0 % | 9.850 | 11.8 % |
+| sf_cold | 7.675 | 8.223 | 6.7 % | 9.187 | 16.5 % |
 
-The model reads low on the extracted cells because their pMOS carry the kit's post-layout overlap (pre_layout=0), which lets mid_p follow VDDH by 0.61 of the step against 0.51 in the schematic, and the tables hold only pre-layout devices.
+The model gives the plateau of the current after the edge's start, and not the peak just after the lower corner, which only a resolved edge shows. On the schematic detector the resolved held bounce reads 3.6 to 9.1 % above the model (a run through fosrail.benches of tests/cases/held_bounce.spice with the bench's edge, on commit a33608c), and tests/test_bounce_model.py keeps that comparison as a listed miss beside the one on the old edge, which still holds within -1 to +3 %. Beyond that, the model reads low on the extracted cells because their pMOS carry the kit's post-layout overlap (pre_layout=0), which lets mid_p follow VDDH by 0.61 of the step against 0.51 in the schematic, and the tables hold only pre-layout devices.
 
 ## Lookup tables
 
@@ -478,7 +496,7 @@ The sizing and the detector model take the devices' behaviour from tables rather
 
 ### How the tables are made
 
-Each run is a batch ngspice deck in a folder of its own under build/lut/runs, started by fosrail/spice.py, the runner that every ngspice run of the project goes through, beside a copy of the kit's .spiceinit. It holds one length of one device. For every source-bulk voltage there is one unit device with its own bulk source, and all of them share the gate and drain sources, so one nested DC sweep of Vds inside Vgs covers a whole length. The deck saves PSP's operating-point values of every unit device and writes them to a binary raw file. Before anything is stored, the reader checks the file's size and point count, both sweep voltages at every point, and that every value is finite. A run that exits with an error, logs one or falls back to a transient operating point fails the whole build, and no table of that build is written. The decks load the kit's corner files through spice.corner_lines, as every other deck does, so they also load the 1.2 V MOS and diode sections that they do not use. The first run of each corner also holds the unit passives.
+Each run is a batch ngspice deck in a folder of its own under build/lut/runs, started by fosrail/spice.py, the runner that every ngspice run of the project goes through, beside a copy of the kit's .spiceinit. It holds one length of one device. For every source-bulk voltage there is one unit device with its own bulk source, and all of them share the gate and drain sources, so one nested DC sweep of Vds inside Vgs covers a whole length. The deck saves PSP's operating-point values of every unit device and writes them to a binary raw file, which spice.read_raw reads with spicelib's RawRead. Before anything is stored, the runner checks on top of spicelib that the file holds one plot, its variables in order and as many as announced, exactly the bytes that its points need (spicelib passes over bytes after the values), the point count, both sweep voltages at every point, and that every value is finite. It takes spicelib's stored values and not its get_wave, which returns the magnitude of a vector named time. When spicelib replaced the project's own reader (commit a33608c), `fosrail lut --corner tt` before and after gave tables and a passives file equal in every array and value, and one run of the 10 ps deck of studies/bounce_edge.py at tt, on the extracted cells, gave the same figure and vectors with both readers. A run that exits with an error, logs one or falls back to a transient operating point fails the whole build, and no table of that build is written. The decks load the kit's corner files through spice.corner_lines, as every other deck does, so they also load the 1.2 V MOS and diode sections that they do not use. The first run of each corner also holds the unit passives.
 
 The decks set num_threads=1. Without it, ngspice 45 starts OpenMP threads for the model evaluation whatever OMP_NUM_THREADS says: one pMOS run by hand on 2026-12-23 took 6.9 s of wall time and 13.1 s of processor time, and 11.5 s and 11.2 s with the setting. No compatibility mode (ngbehavior) is set, so the kit's models are read with ngspice's default behaviour.
 
