@@ -8,6 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "rail_clamp.toml"
 LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
+# the cells as the last sign-off run extracted them with resistance, which its rows were judged on
+SIGNOFF_NETLISTS = ROOT / "build" / "signoff" / "rail_clamp" / "netlists"
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from fosrail import benches, bounce, corners, design, isolation, spice
-from conftest import LIMITS, ROOT
+from conftest import LIMITS, ROOT, SIGNOFF_NETLISTS
 
 STAND_IN = ROOT / "tests" / "cases" / "block_stand_in.spice"
 HELD = ("power_on", "bounce")
@@ -130,7 +130,7 @@ def study_module():
     return study
 
 
-EXTRACTED = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("esd_detector", "stnmos_clamp")]
+EXTRACTED = [SIGNOFF_NETLISTS / f"{cell}.spice" for cell in ("esd_detector", "stnmos_clamp")]
 PROBES = ("v(trigf_det)", "i(vsensef)", "v(xdet.gl)", "v(xdetf.gl)", "v(xdet.mid_p)", "v(xdetf.mid_p)")
 
 
@@ -138,7 +138,7 @@ def operating_point(name, corner, folder):
     """The bench's operating point at one corner on the extracted cells, with its .control block cut to op."""
     missing = [str(path) for path in EXTRACTED if not path.is_file()]
     if missing:
-        pytest.fail(f"{', '.join(missing)} missing; make extracted writes them")
+        pytest.fail(f"{', '.join(missing)} missing; make signoff writes them")
     text = benches.deck(bench(name), EXTRACTED, benches.Point(corner))
     text = benches.with_control(text, ["op", *(f"let p{i} = {probe}" for i, probe in enumerate(PROBES)),
                                        *(f'echo "p{i} = $&p{i}"' for i in range(len(PROBES)))])
@@ -173,7 +173,7 @@ def test_bounce_starts_settled(tmp_path, corner):
     assert abs(found["v(xdet.mid_p)"] - found["v(xdetf.mid_p)"]) < 0.1
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the plain two-point edge, bounded only by a largest step of "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: on the plain two-point edge, bounded only by a largest step of "
                    "10 ps, the 3 ps after the ramp's lower corner read 10.85 uA at ss_hot on the extracted cells, past "
                    "the 10 uA row. That peak moves with the step and the integration method; with breakpoints every "
                    "0.25 or 0.1 ps after each corner, as the bench now has, it converges at 9.86 uA for trap and gear "
@@ -182,7 +182,7 @@ def test_bounce_current_on_ten_picosecond_steps(listed, tmp_path):
     # the deck of studies/bounce_edge.py: the plain edge moved to 1 ns, under steps of 0.01 ns
     missing = [str(path) for path in EXTRACTED if not path.is_file()]
     if missing:
-        pytest.fail(f"{', '.join(missing)} missing; make extracted writes them")
+        pytest.fail(f"{', '.join(missing)} missing; make signoff writes them")
     text = study_module().stepped_deck(benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"])))
     found = spice.run(text, tmp_path / "run", ("itrig_max_ua",), 600.0)
     assert found["itrig_max_ua"] < 10.0
@@ -202,8 +202,7 @@ def signoff_figure(row, where):
 def test_signoff_bounce_figure_is_resolved(listed, tmp_path):
     # signoff's figure at ss_hot against the same extracted cells with breakpoints every 0.1 ps after each corner
     study = study_module()
-    netlists = [SIGNOFF / "netlists" / f"{cell}.spice" for cell in ("esd_detector", "stnmos_clamp")]
-    text = study.with_edge(benches.deck(bench("bounce"), netlists, benches.Point(listed["ss_hot"])),
+    text = study.with_edge(benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"])),
                            bounce.edge_pwl(Fraction(1, 10)))
     found = spice.run(text, tmp_path / "run", ("itrig_max_ua",), 600.0)
     assert found["itrig_max_ua"] == pytest.approx(signoff_figure("bounce_current", "ss_hot"), rel=0.01)

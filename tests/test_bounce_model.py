@@ -94,7 +94,7 @@ def test_model_against_the_held_bounce(name, predictions, held):
     assert 0.99 * held[name] <= predictions[name].itrig_max_ua <= 1.03 * held[name]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the edge resolved by breakpoints, as the bounce bench now "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: with the edge resolved by breakpoints, as the bounce bench now "
                    "has it, the schematic detector's held current peaks just after the lower corner, 3.6 to 9.1 % above "
                    "the model, which gives the plateau that 1 ns steps read (design notes, section \"The bounce model\")")
 @pytest.mark.parametrize("name", CORNERS)

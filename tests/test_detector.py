@@ -4,11 +4,10 @@ import numpy as np
 import pytest
 
 from fosrail import benches, design, detector, lookup
-from conftest import DESIGN, ROOT
+from conftest import DESIGN, ROOT, SIGNOFF_NETLISTS
 
 LUT = ROOT / "build" / "lut"
 BENCHES = ROOT / "build" / "benches"
-EXTRACTED = ROOT / "build" / "extracted"
 CORNERS = ("tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold")
 
 
@@ -32,7 +31,7 @@ def bench_figures(bench, netlists, listed, folder, figures):
 
 @pytest.fixture(scope="module")
 def hold_bench(listed, tmp_path_factory):
-    return bench_figures("hold_time.spice", [EXTRACTED / "esd_detector.spice"], listed,
+    return bench_figures("hold_time.spice", [SIGNOFF_NETLISTS / "esd_detector.spice"], listed,
                          tmp_path_factory.mktemp("hold_time"), ("vtp_v", "t_gate_ns"))
 
 
