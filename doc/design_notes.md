@@ -648,6 +648,15 @@ With the power-on, bounce and VDDH-first benches, .ci/run on a fresh clone with 
 
 In the 2-core run sign-off's spec check took 370 s and its faults check 230 s.
 
+Once signoff judged the ESD ramp rows itself and the bounce resolved its edge, the ESD ramp step left the build, and signoff's faults check simulates the two rows that the faults on Mp1 and R1 name instead of running our stand-in. .ci/run on a fresh clone of commit 7cc39f4 with an empty HOME, once on all 8 cores with nothing else running and once with taskset -c 0,1, passed with 428 tests and six listed misses:
+
+| cores | CI total | set-up (venv) | tables | layout | KLayout LVS | sign-off | wiring | pytest |
+|---|---|---|---|---|---|---|---|---|
+| 8 | 343 s | 21 s | 34 s | 7 s | 13 s | 174 s | 1 s | 91 s |
+| 2 (taskset -c 0,1) | 780 s | 20 s | 119 s | 7 s | 13 s | 518 s | 1 s | 100 s |
+
+Sign-off's spec check took 94 s on 8 cores and 376 s on 2, and its faults check 80 s and 141 s.
+
 The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 cores and 55 on 2.
 
 The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder. On a 2-core run of commit 529324e, two fault builds drew layouts at the same time, one removed the other's file, and the faults check failed with a FileNotFoundError from the kit's library. Every layout run now gets a temporary folder of its own under build/tmp.
