@@ -148,8 +148,9 @@ def estimate(loaded, folder, mos="tt", temp=27.0, vddh=3.3, vddl=1.2, timeout=60
     return Estimate(mos, temp, vddh, vddl, tuple(terms))
 
 
-def read_figure(path, row=ROW, where=WHERE, netlist="layout"):
-    """The figure in nA of one row of the sign-off's values.csv, at one place, on one kind of netlist."""
+def read_figure(path, row=ROW, where=WHERE, netlist="layout", unit="nA"):
+    """The figure of one row of the sign-off's values.csv, at one place, on one kind of netlist, in the given
+    unit."""
     path = Path(path)
     if not path.is_file():
         raise StandbyError(f"{path} not found")
@@ -163,7 +164,7 @@ def read_figure(path, row=ROW, where=WHERE, netlist="layout"):
     for number, line in enumerate(lines[1:], start=2):
         if len(line) != len(HEADER):
             raise StandbyError(f"{path}, line {number}: {len(line)} fields, not {len(HEADER)}")
-        name, place, text, unit, kind = (field.strip() for field in line)
+        name, place, text, found_unit, kind = (field.strip() for field in line)
         if (name, place, kind) != (row, where, netlist):
             continue
         try:
@@ -172,8 +173,8 @@ def read_figure(path, row=ROW, where=WHERE, netlist="layout"):
             raise StandbyError(f"{path}, line {number}: {text!r} is not a number") from None
         if not math.isfinite(value) or not value > 0:
             raise StandbyError(f"{path}, line {number}: {text} is not a positive current")
-        if unit != "nA":
-            raise StandbyError(f"{path}, line {number}: unit {unit!r}, not nA")
+        if found_unit != unit:
+            raise StandbyError(f"{path}, line {number}: unit {found_unit!r}, not {unit}")
         values.append(value)
 
     if not values:

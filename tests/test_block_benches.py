@@ -1,7 +1,6 @@
 """The power-on, bounce and VDDH-first benches: their decks' structure, and their current and voltage measures
 on stand-in cells that drive a set current into TRIG."""
 
-import csv
 import importlib.util
 import re
 from fractions import Fraction
@@ -9,7 +8,7 @@ from fractions import Fraction
 import numpy as np
 import pytest
 
-from fosrail import benches, bounce, corners, design, isolation, spice
+from fosrail import benches, bounce, corners, design, isolation, spice, standby
 from conftest import LIMITS, ROOT, SIGNOFF_NETLISTS
 
 STAND_IN = ROOT / "tests" / "cases" / "block_stand_in.spice"
@@ -191,21 +190,14 @@ def test_bounce_current_on_ten_picosecond_steps(listed, tmp_path):
 SIGNOFF = ROOT / "build" / "signoff" / "rail_clamp"
 
 
-def signoff_figure(row, where):
-    lines = list(csv.reader((SIGNOFF / "spec" / "values.csv").open(newline="")))
-    assert lines[0] == ["row", "where", "value", "unit", "netlist"]
-    found = [float(line[2]) for line in lines[1:] if line[:2] == [row, where] and line[4] == "layout"]
-    assert len(found) == 1, f"values.csv holds {len(found)} figures of {row} at {where}"
-    return found[0]
-
-
 def test_signoff_bounce_figure_is_resolved(listed, tmp_path):
     # signoff's figure at ss_hot against the same extracted cells with breakpoints every 0.1 ps after each corner
     study = study_module()
     text = study.with_edge(benches.deck(bench("bounce"), EXTRACTED, benches.Point(listed["ss_hot"])),
                            bounce.edge_pwl(Fraction(1, 10)))
     found = spice.run(text, tmp_path / "run", ("itrig_max_ua",), 600.0)
-    assert found["itrig_max_ua"] == pytest.approx(signoff_figure("bounce_current", "ss_hot"), rel=0.01)
+    signoff = standby.read_figure(SIGNOFF / "spec" / "values.csv", "bounce_current", "ss_hot", unit="uA")
+    assert found["itrig_max_ua"] == pytest.approx(signoff, rel=0.01)
 
 
 def test_a_deck_without_one_control_block_is_refused():

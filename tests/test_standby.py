@@ -139,6 +139,13 @@ def test_garbled_values_file_fails(tmp_path, text, message):
         standby.read_figure(write(tmp_path, text))
 
 
+def test_a_row_in_another_unit_is_read_in_that_unit(tmp_path):
+    text = "row,where,value,unit,netlist\nbounce_current,ss_hot,9.855643,uA,layout\n"
+    assert standby.read_figure(write(tmp_path, text), "bounce_current", "ss_hot", unit="uA") == pytest.approx(9.855643)
+    with pytest.raises(standby.StandbyError, match="unit 'uA', not nA"):
+        standby.read_figure(write(tmp_path, text), "bounce_current", "ss_hot")
+
+
 # comparison band
 
 def test_band_catches_a_factor_of_two():
