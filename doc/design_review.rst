@@ -203,7 +203,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - The bounce bench stepped at most 1 ns across its 1 ns edge and read 9.065 uA at ss_hot on the extracted cells. The largest current comes 3 ps after the ramp's lower corner, an overshoot of some 10 ps, and bounded only by a largest step that peak moved with the step and the method (trap 10.85, 10.03 and 9.87 uA at 10, 2 and 0.5 ps; gear 10.36, 10.57 and 9.97 uA). The row held by 1.4 %, not by the 9.4 % that the bench reported.
      - high
      - The bench keeps the specification's linear 1 ns edge with sharp corners and writes it as PWL breakpoints, every 0.25 ps for 50 ps after each corner and every 10 ps along the edge and for 1 ns after it (``fosrail.bounce.edge_pwl``). The rest of the 5 us is unchanged.
-     - ``studies/bounce_edge.py`` on commit 6d4e443 at ss_hot on the extracted cells: 9.8556 uA at 0.25 ps and 9.8554 uA at 0.1 ps with trap, 9.8555 and 9.8552 uA with gear, within 0.003 %; it fails beyond 0.5 %. signoff's run of commit a33608c reads 9.856 uA at ss_hot, and ``tests/test_block_benches.py``, ``test_signoff_bounce_figure_is_resolved``, holds signoff's figure within 1 % of a run of the same netlists at 0.1 ps in every CI run. ``test_the_bounce_edge_is_linear_with_breakpoints_at_its_corners`` holds the deck's edge, and ``tests/test_bounce_edge.py`` the breakpoints and blends of ``edge_points``. The bounce model reads 11 to 17 % low against the resolved figure; ``tests/test_bounce_model.py`` keeps the resolved comparison as a listed miss.
+     - ``studies/bounce_edge.py`` on commit feb2fcb at ss_hot on the extracted cells: 9.8556 uA at 0.25 ps and 9.8554 uA at 0.1 ps with trap, 9.8555 and 9.8552 uA with gear, within 0.003 %; it fails beyond 0.5 %. signoff's run of commit a33608c reads 9.856 uA at ss_hot, and ``tests/test_block_benches.py``, ``test_signoff_bounce_figure_is_resolved``, holds signoff's figure within 1 % of a run of the same netlists at 0.1 ps in every CI run. ``test_the_bounce_edge_is_linear_with_breakpoints_at_its_corners`` holds the deck's edge, and ``tests/test_bounce_edge.py`` the breakpoints and blends of ``edge_points``. The bounce model reads 11 to 17 % low against the resolved figure; ``tests/test_bounce_model.py`` keeps the resolved comparison as a listed miss.
 
    * - R30
      - A fourth layout draw (seed 20261224, 20 single-shape changes per cell on the layouts of commit 37a766d) caught 6 of 20 on the clamp, 5 of 20 on the detector and 2 of 5 directed detector cases. Two new survivors matter: the pSD over the top side of the detector's p+ ring round Mn1 and Mn2 deleted, and the nSD or the EXTBlock over one contact head of R2 deleted inside the kit's rhigh cell.
@@ -239,4 +239,4 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - With each corner of the bounce's edge rounded by a 20 ps blend, the peak converges at 9.32 to 9.35 uA, but that figure depends on the blend's width, since at the sharp corner it is higher (about 9.9 uA). A response faster than the blend is filtered out, and the row would pass because of the stimulus chosen.
      - medium
      - The bench keeps the specification's sharp-cornered edge, resolved by breakpoints (R29). The blended figure is a note beside the judged one, never the row's figure.
-     - ``studies/bounce_edge.py`` on commit 6d4e443 gives the blended figure, 9.3378 uA with trap and gear, beside the judged 9.8556 uA, and the design notes, section "Power-on and bounce", give it as a note. The bench's edge is held linear with sharp corners by ``tests/test_block_benches.py``, ``test_the_bounce_edge_is_linear_with_breakpoints_at_its_corners``.
+     - ``studies/bounce_edge.py`` on commit feb2fcb gives the blended figure, 9.3378 uA with trap and gear, beside the judged 9.8556 uA, and the design notes, section "Power-on and bounce", give it as a note. The bench's edge is held linear with sharp corners by ``tests/test_block_benches.py``, ``test_the_bounce_edge_is_linear_with_breakpoints_at_its_corners``.

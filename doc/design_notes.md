@@ -384,7 +384,7 @@ Against the next weaker setting, the bounce current moves by 0.54 % at sf_cold (
 
 The specification's bounce is a linear 1 ns step with sharp corners. At the lower corner the extracted cells overshoot for some 10 ps, and the held current peaks about 3 ps after the corner. A bench bounded only by a largest step does not resolve that peak, which then moves with the step and the integration method (design review R29). The bench therefore writes the edge as PWL points, which ngspice takes as breakpoints, every 0.25 ps for 50 ps after each corner and every 10 ps along the edge and for 1 ns after it (fosrail/bounce.py, `edge_pwl`). The rest of the 5 us keeps steps of 1 ns at most.
 
-`build/venv/bin/python studies/bounce_edge.py` runs the bench's deck at ss_hot on build/extracted with the edge rewritten, and fails when the sharp-cornered figures differ by more than 0.5 % between the two spacings or between trap and gear. On commit 6d4e443 (the extraction of the same build as the sign-off run below):
+`build/venv/bin/python studies/bounce_edge.py` runs the bench's deck at ss_hot on build/extracted with the edge rewritten, and fails when the sharp-cornered figures differ by more than 0.5 % between the two spacings or between trap and gear. On commit feb2fcb, on build/extracted as `make extracted` wrote it from the layouts of the sign-off run below:
 
 | edge | itrig_max_ua (uA) | peak after the lower corner |
 |---|---|---|
@@ -395,7 +395,7 @@ The specification's bounce is a linear 1 ns step with sharp corners. At the lowe
 | corners rounded by 20 ps quadratic blends, trap and gear | 9.3378 | 11.3 ps |
 | the plain two-point edge, steps of 10 ps at most, trap | 10.8514 | 3.0 ps |
 
-The four sharp-cornered runs agree within 0.003 %. The bench's old steps of 1 ns gave 9.065 uA on the cells of commit 746e935 and the 10 ps steps 10.85 uA, so neither was the figure of the specification's stimulus. A real supply edge has rounded corners, and with 20 ps blends the peak is 9.34 uA. That figure is a note only: it depends on the chosen blend, and the row is judged on the sharp-cornered edge. tests/test_block_benches.py runs the bench's edge at 0.1 ps on signoff's own netlists at ss_hot in every CI run and holds signoff's figure within 1 % of it, and keeps the 10 ps run as a listed miss. With the breakpoints a bounce run takes 20 s on one thread at ss_hot, against 13 s with the old edge (single runs on this machine, commit a33608c).
+The four sharp-cornered runs agree within 0.003 %. The bench's old steps of 1 ns gave 9.065 uA on the cells of commit 746e935 and the 10 ps steps 10.85 uA, so neither was the figure of the specification's stimulus. A real supply edge has rounded corners, and with 20 ps blends the peak is 9.34 uA. That figure is a note only: it depends on the chosen blend, and the row is judged on the sharp-cornered edge. tests/test_block_benches.py runs the bench's edge at 0.1 ps on signoff's own netlists at ss_hot in every CI run and holds signoff's figure within 1 % of it, and keeps the 10 ps run as a listed miss. With the breakpoints a bounce run takes 20 s on one thread at ss_hot, against 13 s for the same deck with the old two-point edge (single runs of the bench's deck of commit 6d4e443 on build/extracted, one after the other on this machine).
 
 ### Figures
 
