@@ -27,11 +27,12 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup lut schematic netlist benches gds klvs signoff extracted wiring pending test substrate-split layout-survivors clean
+.PHONY: all check setup lut size schematic netlist benches gds klvs signoff extracted wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
 	@$(TIMED) tables $(MAKE) --no-print-directory lut
+	@$(TIMED) sizing $(MAKE) --no-print-directory size
 	@$(TIMED) schematic $(MAKE) --no-print-directory schematic
 	@$(TIMED) netlist $(MAKE) --no-print-directory netlist
 	@$(TIMED) benches $(MAKE) --no-print-directory benches
@@ -59,6 +60,11 @@ lut: build/lut/tables.done
 build/lut/tables.done: fosrail/lut.py fosrail/corners.py $(LIMITS) build/.installed
 	$(FOSRAIL) lut --limits $(LIMITS) --out build/lut
 	@touch $@
+
+# Least-area sizing from the tables into the design file, which is committed; it ends with every bench at
+# schematic level at every corner (make schematic netlist benches, then the runs) and fails on any miss
+size: lut
+	$(FOSRAIL) size rail_clamp --inputs design/rail_clamp.inputs.toml --design $(DESIGN)
 
 # Rendered into build/xschem, never over the committed xschem/*.sch, which a test holds equal to these
 schematic: setup

@@ -99,6 +99,37 @@ def _bench(args):
     return 1 if failed else 0
 
 
+def _size(args):
+    """Sizes the block, writes the design file, and ends with the closing runs, which fail on any miss."""
+    from . import size
+
+    began = time.monotonic()
+    inputs = size.load_inputs(args.inputs)
+    if not args.closing_only:
+        result = size.size(inputs, args.lut, args.out_dir, jobs=args.jobs)
+        text = size.design_text(result, inputs, args.lut)
+        changed = size.write_design(text, args.design)
+        print(f"{'wrote' if changed else 'kept'} {args.design} after {result.rounds} round(s) in {result.seconds:.0f} s")
+        print(detector.table(list(result.predictions.values())))
+        for cell, found in result.areas.items():
+            print(f"{cell:<14} {found.area_um2:8.0f} um2 modelled")
+
+    closing_began = time.monotonic()
+    judged, _ = size.closing_runs(inputs, args.design, run_folder=Path(args.out_dir) / "closing", lut_folder=args.lut,
+                                  jobs=args.jobs)
+    print(f"\nclosing runs at schematic level, every bench at every corner, in "
+          f"{time.monotonic() - closing_began:.0f} s; the figure with its allowance against the limit with its margin")
+    print(size.closing_table(judged))
+    size.write_closing(judged, Path(args.out_dir) / "closing" / "figures.csv")
+    missed = size.misses(judged)
+    for item in missed:
+        print(f"fosrail: {item.row.name} ({item.row.sense} {item.row.limit:g} {item.row.unit}) missed at {item.corner}: "
+              f"{item.schematic:.4g} on the schematic, {item.extracted:.4g} with the allowance, against "
+              f"{item.held:.4g} with the margin", file=sys.stderr)
+    print(f"fosrail size took {time.monotonic() - began:.0f} s")
+    return 1 if missed else 0
+
+
 def _wiring(args):
     requests = []
     for item in args.net:
@@ -109,6 +140,15 @@ def _wiring(args):
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(table + "\n")
     print(table)
+
+
+def _sizing_errors():
+    """The sizing's errors, imported only when the sizing runs, so that the benches' post steps stay light."""
+    if "fosrail.size" not in sys.modules:
+        return ()
+    from . import mn1, size, worst
+
+    return (size.SizingError, mn1.Mn1Error, worst.WorstError)
 
 
 def main(argv=None):
@@ -143,6 +183,18 @@ def main(argv=None):
     command.add_argument("--design", default="design/rail_clamp.toml")
     command.add_argument("--values", help="sign-off's values.csv, to compare the estimate with its tt figure")
     command.set_defaults(run=_standby)
+
+    command = commands.add_parser("size", help="least-area sizing of the block from the tables, written to the "
+                                  "design file, with closing runs of every bench at every corner")
+    command.add_argument("block", choices=["rail_clamp"])
+    command.add_argument("--inputs", default="design/rail_clamp.inputs.toml")
+    command.add_argument("--design", default="design/rail_clamp.toml", help="the design file to write")
+    command.add_argument("--lut", default="build/lut")
+    command.add_argument("--out-dir", default="build/size", help="run folder")
+    command.add_argument("--jobs", type=int)
+    command.add_argument("--closing-only", action="store_true",
+                         help="only the closing runs, on the design file as it stands")
+    command.set_defaults(run=_size)
 
     command = commands.add_parser("wiring", help="port-to-finger wiring resistance from a netlist with extracted resistance")
     command.add_argument("netlist")
@@ -187,6 +239,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
+    except _sizing_errors() as error:
+        print(f"fosrail: {error}", file=sys.stderr)
+        return 1
     except (benches.BenchError, detector.DetectorError, corners.CornerError, design.DesignError, kit.KitError, klvs.KlvsError, lookup.TableError, lut.LutError,
             spice.SpiceError, standby.StandbyError, wiring.WiringError) as error:
         print(f"fosrail: {error}", file=sys.stderr)

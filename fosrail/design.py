@@ -138,7 +138,7 @@ def load(path):
         kit.check_kit(data["kit"])
     except kit.KitError as error:
         raise DesignError(f"{path}: {error}") from None
-    unknown = set(data) - {"block", "kit", "mos", "resistor", "capacitor"}
+    unknown = set(data) - {"block", "kit", "mos", "resistor", "capacitor", "sizing", "predicted"}
     if unknown:
         raise DesignError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
 

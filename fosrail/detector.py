@@ -130,22 +130,29 @@ def trigger_ma(pmos, mp1, mp2, vddh, gap):
     In the bench gl rises by some tens of millivolts on the edge, coupled through Mp2's gate, so the peak
     reads a few percent high.
     """
-    vddh, gap = np.broadcast_arrays(np.asarray(vddh, float), np.asarray(gap, float))
+    return series_ma(pmos, mp1.l_um, mp1.w_um, mp2.l_um, mp2.w_um, vddh, gap)
+
+
+def series_ma(pmos, mp1_l_um, mp1_w_um, mp2_l_um, mp2_w_um, vddh, gap):
+    """As trigger_ma, from the lengths and widths of Mp1 and Mp2; the widths may be arrays that broadcast
+    with vddh and gap."""
+    vddh, gap, mp1_w, mp2_w = np.broadcast_arrays(np.asarray(vddh, float), np.asarray(gap, float),
+                                                  np.asarray(mp1_w_um, float), np.asarray(mp2_w_um, float))
     current = np.zeros(vddh.shape)
 
     # below 0.7 V on VDDH the held TRIG sits above it, and the figures never read that reverse current
     live = vddh > TRIG_V
-    supply, vsg1 = vddh[live], np.clip(gap[live], 0.0, V_ESD)
+    supply, vsg1, width1, width2 = vddh[live], np.clip(gap[live], 0.0, V_ESD), mp1_w[live], mp2_w[live]
 
     # Mp2's Vbs is held at the table's 6 V edge where mid_p falls below VDDH - 6 V, under 1 V on the 7 V
     # plateau. Mp2 then has under 1 V of Vsg against 6 V of body bias and carries nanoamps at most, so the
     # body effect it misses moves neither figure.
     def mp2_a(middle):
         vbs = np.minimum(supply - middle, pmos.vsb[-1])
-        return pmos.id(middle, middle - TRIG_V, vbs, l_um=mp2.l_um) * mp2.w_um
+        return pmos.id(middle, middle - TRIG_V, vbs, l_um=mp2_l_um) * width2
 
     def mp1_a(middle):
-        return pmos.id(vsg1, supply - middle, 0.0, l_um=mp1.l_um) * mp1.w_um
+        return pmos.id(vsg1, supply - middle, 0.0, l_um=mp1_l_um) * width1
 
     # Mp1's current falls and Mp2's rises as mid_p rises from TRIG to VDDH
     low, high = np.full(supply.shape, TRIG_V), supply.copy()
@@ -176,9 +183,10 @@ def on_time_ns(times, current_ma):
     return float(fall - rise)
 
 
-def predict(loaded, corner, lut_folder="build/lut"):
-    pmos = lookup.load(PMOS, corner, lut_folder, loaded.kit)
-    passives = lookup.load_passives(lut_folder, corner, loaded.kit)
+def predict(loaded, corner, lut_folder="build/lut", tables=None):
+    """The ESD ramp's figures at one corner; tables, from load_tables, saves reading them again."""
+    tables = tables or load_tables(loaded.kit, corner, lut_folder)
+    pmos, passives = tables.pmos, tables.passives
     try:
         mp1, mp2 = loaded.mos["Mp1"], loaded.mos["Mp2"]
         resistor, capacitor = loaded.resistors["R1"], loaded.capacitors["C"]
@@ -210,6 +218,18 @@ def table(predictions):
                      f"{row.cg_farad * 1e15:>6.1f} {row.vtp:>8.4f} {row.hold_ns:>8.1f} {row.hold_divider_ns:>10.1f} "
                      f"{row.itrig_peak_ma:>13.2f} {row.t_on_ns:>8.1f}")
     return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class Tables:
+    pmos: object
+    nmos: object
+    passives: object
+
+
+def load_tables(kit_name, corner, lut_folder="build/lut"):
+    return Tables(lookup.load(PMOS, corner, lut_folder, kit_name), lookup.load(NMOS, corner, lut_folder, kit_name),
+                  lookup.load_passives(lut_folder, corner, kit_name))
 
 
 def error_pct(predicted, simulated):
@@ -337,18 +357,30 @@ def _mos(loaded, name, models):
     return mos
 
 
-def predict_bounce(loaded, corner, lut_folder="build/lut", couplings=None, folder=None):
+def divider_ohms(loaded, passives):
+    """R2 and R3 at the passives' corner."""
+    return (ohms_at(_part(loaded.resistors, "R2", loaded.path), passives),
+            ohms_at(_part(loaded.resistors, "R3", loaded.path), passives))
+
+
+def gl_bias(loaded, corner, passives):
+    """gl in standby: VDDL of the corner on R2 and R3."""
+    r2, r3 = divider_ohms(loaded, passives)
+    return corner.params["vddl"] * r3 / (r2 + r3)
+
+
+def predict_bounce(loaded, corner, lut_folder="build/lut", couplings=None, folder=None, tables=None, mn1_parts=None):
     """The largest current into TRIG held at 0 V under the bounce at one corner of the specification, and with
-    couplings (from trig_couplings) the same with TRIG's wiring capacitance to the nets that move."""
+    couplings (from trig_couplings) the same with TRIG's wiring capacitance to the nets that move. tables
+    (from load_tables) and mn1_parts (Mn1's gate capacitances at gl, from lv_gate_parts) save reading and
+    simulating them again."""
     vdd, vddl = getattr(corner, "vdd", None), getattr(corner, "params", {}).get("vddl")
     _positive(vdd=vdd, vddl=vddl)
-    pmos = lookup.load(PMOS, corner, lut_folder, loaded.kit)
-    nmos = lookup.load(NMOS, corner, lut_folder, loaded.kit)
-    passives = lookup.load_passives(lut_folder, corner, loaded.kit)
+    tables = tables or load_tables(loaded.kit, corner, lut_folder)
+    pmos, nmos, passives = tables.pmos, tables.nmos, tables.passives
     mp1, mp2, mn2 = _mos(loaded, "Mp1", (PMOS,)), _mos(loaded, "Mp2", (PMOS,)), _mos(loaded, "Mn2", (NMOS,))
     mn1 = _mos(loaded, "Mn1", ("sg13_lv_nmos", NMOS))
-    r2 = ohms_at(_part(loaded.resistors, "R2", loaded.path), passives)
-    r3 = ohms_at(_part(loaded.resistors, "R3", loaded.path), passives)
+    r2, r3 = divider_ohms(loaded, passives)
     cgl = c_at(_part(loaded.capacitors, "Cgl", loaded.path), passives)
     c = c_at(_part(loaded.capacitors, "C", loaded.path), passives)
 
@@ -360,7 +392,12 @@ def predict_bounce(loaded, corner, lut_folder="build/lut", couplings=None, folde
     mp1_gate = gate_parts(pmos, mp1, 0.0, vdd - mid, 0.0)
     mp2_gate = gate_parts(pmos, mp2, mid - gl, mid, vdd - mid)
     mn2_gate = gate_parts(nmos, mn2, 0.0, gl, 0.0)
-    mn1_gate = gate_parts(nmos, mn1, gl, 0.0, 0.0) if mn1.model == NMOS else lv_gate_parts(mn1, corner, gl, folder)
+    if mn1_parts is not None:
+        mn1_gate = mn1_parts
+    elif mn1.model == NMOS:
+        mn1_gate = gate_parts(nmos, mn1, gl, 0.0, 0.0)
+    else:
+        mn1_gate = lv_gate_parts(mn1, corner, gl, folder)
     mp1_area, mp1_perimeter = kit_diffusion(mp1)[:2]
     mp2_drain_area, mp2_drain_perimeter, mp2_source_area, mp2_source_perimeter = kit_diffusion(mp2)
     mn2_area, mn2_perimeter = kit_diffusion(mn2)[:2]

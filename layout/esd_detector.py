@@ -108,8 +108,9 @@ def draw(canvas, design, kit):
     n1_gate = gate_bar(canvas, n1, 1)
     n2_gate = gate_bar(canvas, n2, 1, GATE_REACH)
     gl_low = via1_row(canvas, n1_gate, n1_gate.left, n1_gate.right)
+    # Mn2's drains reach up to gl's strip, and cover their own vias where Mn1 is the shorter device
     for index in range(1, len(n2.columns), 2):
-        metal2_column(canvas, n2, index, top=gl_low.top)
+        metal2_column(canvas, n2, index, top=max(gl_low.top, n2.activ.top - 0.1))
     gl_low = canvas.rect("Metal2", gl_low.left, gl_low.bottom, n2.columns[-2] + COLUMN / 2, gl_low.top)
     trig_band = Box(TRIG_LEFT, n1.activ.bottom + 0.6, n2_gate.right, n1.activ.top - 0.6)
     canvas.box("Metal3", trig_band)
@@ -199,7 +200,8 @@ def draw(canvas, design, kit):
     plates_bottom = p_bottom
     c = kit.cmim(design.capacitors["C"], p_ring.right + NWELL_ENCLOSURE + CAP_GAP, plates_bottom)
     cgl = kit.cmim(design.capacitors["Cgl"], c.plate.right + CAP_GAP, plates_bottom)
-    right = cgl.plate.right
+    # the straps run on under R1's VDDH drop where R1 reaches past the capacitors
+    right = max(cgl.plate.right, vddh_head.left + 1.0)
 
     # Metal4 straps along the bottom edge
     vss = canvas.rect("Metal4", 0, 0, right, STRAP)

@@ -27,6 +27,9 @@ CONTACT_ENCLOSURE = 0.06
 BAND_MARGIN = 0.2
 BAND_GAP = 0.4
 SIGNAL_BAND = 0.8
+# a band wider than this needs the wider gap to its neighbours (M3.f)
+WIDE_BAND = 10.0
+WIDE_BAND_GAP = 0.6
 
 # rings outside the n-well ring, um
 NBULAY_SHORT = 0.5
@@ -61,7 +64,11 @@ def draw(canvas, design, kit):
     outside_left = guard.left - STRAP_OVERHANG
 
     # Metal3 bands over the row, widened over the ring that ties each supply
-    power = (height - 2 * BAND_MARGIN - 3 * BAND_GAP - 2 * SIGNAL_BAND) / 2
+    gap = BAND_GAP
+    power = (height - 2 * BAND_MARGIN - 3 * gap - 2 * SIGNAL_BAND) / 2
+    if power > WIDE_BAND:
+        gap = WIDE_BAND_GAP
+        power = (height - 2 * BAND_MARGIN - 3 * gap - 2 * SIGNAL_BAND) / 2
     y = BAND_MARGIN
     spans = {"VSS": (guard.left, guard.right), "TRIG": (outside_left, width), "mid_n": (0, width),
              "VDDH": (ntap.left, ntap.right)}
@@ -69,7 +76,7 @@ def draw(canvas, design, kit):
     for net, size in (("VSS", power), ("TRIG", SIGNAL_BAND), ("mid_n", SIGNAL_BAND), ("VDDH", power)):
         left, right = spans[net]
         bands[net] = canvas.box("Metal3", Box(left, y, right, y + size))
-        y += size + BAND_GAP
+        y += size + gap
 
     # trigger taps
     for i in range(groups + 1):

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from fosrail import benches, corners, spice  # noqa: E402
+from fosrail.worst import worst as pick_worst  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
 BENCHES = ROOT / "build" / "benches"
@@ -55,7 +56,7 @@ def waves(bench, corner):
 def plot_bounce(results, out, plt):
     current_limit = limit("bounce", "bounce_current")
     figures = {point.corner.name: found for point, found in results}
-    worst = max(figures, key=lambda name: figures[name]["itrig_max_ua"])
+    worst = pick_worst({name: found["itrig_max_ua"] for name, found in figures.items()}, "max")[0]
     gl_limit = limit("bounce", "bounce_stress_lv")
 
     figure, (supply, current, gate, trig) = plt.subplots(4, 1, sharex=True, figsize=(8, 6))
@@ -93,8 +94,9 @@ def plot_bounce(results, out, plt):
 
 
 def plot_power_on(results, out, plt):
-    highest = max(results, key=lambda item: item[1]["v_trig_max_mv"])
-    corner, figures = highest[0].corner.name, highest[1]
+    by_corner = {point.corner.name: found for point, found in results}
+    corner = pick_worst({name: found["v_trig_max_mv"] for name, found in by_corner.items()}, "max")[0]
+    figures = by_corner[corner]
     current_limit = limit("power_on", "power_on_current")
     found = waves("power_on", corner)
     time_ms = found["time"] * 1e3

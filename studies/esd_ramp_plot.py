@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fosrail import benches, corners, spice  # noqa: E402
+from fosrail import benches, corners, spice, worst  # noqa: E402
 
 BENCH = ROOT / "build" / "benches" / "esd_ramp.spice"
 NETLISTS = [ROOT / "build" / "extracted" / "esd_detector.spice", ROOT / "build" / "extracted" / "stnmos_clamp.spice"]
@@ -32,7 +32,7 @@ def main(argv):
     for point, figures in results:
         if isinstance(figures, Exception):
             raise figures
-    weakest = min(results, key=lambda item: item[1]["itrig_peak_ma"])[0].corner.name
+    weakest = worst.worst({point.corner.name: found["itrig_peak_ma"] for point, found in results}, "min")[0]
     shown = {point.corner.name: figures for point, figures in results if point.corner.name in ("tt", weakest)}
 
     figure, (current, gate) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))

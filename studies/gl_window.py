@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from fosrail import corners, design, isolation, spice
+from fosrail.worst import worst as pick_worst
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "studies"))
@@ -147,8 +148,8 @@ def worst(results, ratios, total, listed, figure, pick):
     rows = []
     for k in ratios:
         values = {name: results[case_name(k, total), name][figure] for name in listed}
-        name = pick(values, key=values.get)
-        rows.append((values[name], name))
+        name, value = pick_worst(values, "min" if pick is min else "max")
+        rows.append((value, name))
     return rows
 
 

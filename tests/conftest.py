@@ -7,6 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "rail_clamp.toml"
+# the first cut, entered by hand before the sizing wrote the design file, for tests that hold its numbers
+FIRST_CUT = ROOT / "tests" / "cases" / "first_cut.toml"
 LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
 # the cells as the last sign-off run extracted them with resistance, which its rows were judged on
 SIGNOFF_NETLISTS = ROOT / "build" / "signoff" / "rail_clamp" / "netlists"
@@ -41,7 +43,7 @@ def need(tool):
 
 def design_text(**changes):
     """The first cut's design file with some lines replaced, for cases written at test time."""
-    text = DESIGN.read_text()
+    text = FIRST_CUT.read_text()
     for old, new in changes.items():
         assert old in text, old
         text = text.replace(old, new, 1)

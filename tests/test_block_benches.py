@@ -172,13 +172,10 @@ def test_bounce_starts_settled(tmp_path, corner):
     assert abs(found["v(xdet.mid_p)"] - found["v(xdetf.mid_p)"]) < 0.1
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: on the plain two-point edge, bounded only by a largest step of "
-                   "10 ps, the 3 ps after the ramp's lower corner read 10.85 uA at ss_hot on the extracted cells, past "
-                   "the 10 uA row. That peak moves with the step and the integration method; with breakpoints every "
-                   "0.25 or 0.1 ps after each corner, as the bench now has, it converges at 9.86 uA for trap and gear "
-                   "(design notes, section \"Power-on and bounce\")")
 def test_bounce_current_on_ten_picosecond_steps(listed, tmp_path):
-    # the deck of studies/bounce_edge.py: the plain edge moved to 1 ns, under steps of 0.01 ns
+    # The deck of studies/bounce_edge.py: the plain edge moved to 1 ns, under steps of 0.01 ns. On the first
+    # cut's extracted cells this read 10.85 uA at ss_hot, past the row, and was a listed miss; the sized block
+    # stays under the row even on these steps.
     missing = [str(path) for path in EXTRACTED if not path.is_file()]
     if missing:
         pytest.fail(f"{', '.join(missing)} missing; make signoff writes them")

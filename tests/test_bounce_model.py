@@ -2,8 +2,9 @@ import dataclasses
 
 import pytest
 
-from fosrail import benches, bounce, cli, design, detector, lookup, spice
-from conftest import DESIGN, LIMITS, ROOT
+from fosrail import benches, bounce, cli, design, detector, lookup, schematic, spice
+from conftest import DESIGN, LIMITS, ROOT, netlist
+from conftest import FIRST_CUT as FIRST_CUT_DESIGN
 
 LUT = ROOT / "build" / "lut"
 NETLIST = ROOT / "build" / "netlist" / "esd_detector.spice"
@@ -28,19 +29,33 @@ def held(listed, tmp_path_factory):
     return {point.corner.name: result["itrig_max_ua"] for point, result in results}
 
 
-@pytest.fixture(scope="module")
-def held_resolved(listed, tmp_path_factory):
+def resolved_runs(listed, folder, netlist_path):
     """The held bounce with the bench's edge: the same step, written with breakpoints at its corners."""
     text = benches.read(HELD)
     edge = bounce.edge_pwl().replace("{vdd}", "0").replace("{vdd+", "{")
     assert "pwl(0 0 100n 0 101n 0.33)" in text
-    results = benches.run(text.replace("pwl(0 0 100n 0 101n 0.33)", edge), [NETLIST],
-                          [benches.Point(listed[name]) for name in CORNERS], tmp_path_factory.mktemp("held_resolved"),
-                          ("itrig_max_ua",), jobs=3)
+    results = benches.run(text.replace("pwl(0 0 100n 0 101n 0.33)", edge), [netlist_path],
+                          [benches.Point(listed[name]) for name in CORNERS], folder, ("itrig_max_ua",), jobs=3)
     failed = [f"{point.name}: {result}" for point, result in results if isinstance(result, Exception)]
     if failed:
         pytest.fail("\n".join(failed))
     return {point.corner.name: result["itrig_max_ua"] for point, result in results}
+
+
+@pytest.fixture(scope="module")
+def held_resolved(listed, tmp_path_factory):
+    return resolved_runs(listed, tmp_path_factory.mktemp("held_resolved"), NETLIST)
+
+
+@pytest.fixture(scope="module")
+def first_cut_resolved(listed, tmp_path_factory):
+    """The same on the first cut's detector, rendered and netlisted at test time."""
+    folder = tmp_path_factory.mktemp("first_cut_detector")
+    sheet = schematic.write(FIRST_CUT_DESIGN, folder, ["esd_detector"])[0]
+    detector_netlist = netlist(sheet, folder)
+    loaded = design.load(FIRST_CUT_DESIGN)
+    predicted = {name: detector.predict_bounce(loaded, listed[name], LUT).itrig_max_ua for name in CORNERS}
+    return predicted, resolved_runs(listed, folder / "runs", detector_netlist)
 
 
 def first_cut(tmp_path, old="", new=""):
@@ -95,10 +110,25 @@ def test_model_against_the_held_bounce(name, predictions, held):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: with the edge resolved by breakpoints, as the bounce bench now "
-                   "has it, the schematic detector's held current peaks just after the lower corner, 3.6 to 9.1 % above "
-                   "the model, which gives the plateau that 1 ns steps read (design notes, section \"The bounce model\")")
+                   "has it, the first cut's schematic detector's held current peaks just after the lower corner, 3.6 to "
+                   "9.1 % above the model, which gives the plateau that 1 ns steps read (design notes, section \"The "
+                   "bounce model\")")
 @pytest.mark.parametrize("name", CORNERS)
-def test_model_against_the_resolved_held_bounce(name, predictions, held_resolved):
+def test_model_against_the_resolved_held_bounce(name, first_cut_resolved):
+    predicted, simulated = first_cut_resolved
+    assert 0.99 * simulated[name] <= predicted[name] <= 1.03 * simulated[name]
+
+
+SIZED_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: on the sized design the "
+                               "model reads 1.2 % (ff_cold) and 1.3 % (sf_cold) under the resolved held bounce of the "
+                               "schematic detector, just past the band's -1 %")
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=SIZED_MISS) if name in ("ff_cold", "sf_cold") else name
+                                  for name in CORNERS])
+def test_model_against_the_resolved_held_bounce_of_the_sized_design(name, predictions, held_resolved):
+    """On the sized design, whose Mp2 is narrower and shorter, the resolved peak lies much nearer the model than
+    on the first cut, and within the old edge's band at three corners."""
     assert 0.99 * held_resolved[name] <= predictions[name].itrig_max_ua <= 1.03 * held_resolved[name]
 
 

@@ -1,7 +1,7 @@
 import pytest
 
 from fosrail import design
-from conftest import DESIGN, design_text
+from conftest import DESIGN, FIRST_CUT, design_text
 
 
 def write(tmp_path, text):
@@ -11,7 +11,7 @@ def write(tmp_path, text):
 
 
 def test_first_cut_loads():
-    loaded = design.load(DESIGN)
+    loaded = design.load(FIRST_CUT)
     assert loaded.kit == "ihp-sg13g2"
     assert set(loaded.mos) == {"Mp1", "Mp2", "Mn1", "Mn2", "Mtop", "Mbot"}
     assert set(loaded.resistors) == {"R1", "R2", "R3", "Rg"}
@@ -19,10 +19,18 @@ def test_first_cut_loads():
     assert loaded.mos["Mtop"].finger_w_um == 15
 
 
+def test_the_design_file_is_the_sizing_s_and_loads():
+    text = DESIGN.read_text()
+    assert text.startswith("# Written by fosrail size rail_clamp")
+    loaded = design.load(DESIGN)
+    assert set(loaded.mos) == {"Mp1", "Mp2", "Mn1", "Mn2", "Mtop", "Mbot"}
+    assert loaded.mos["Mtop"].w_um == 300
+
+
 def test_rg_length_against_hand_calculation():
     # 10 kOhm of rppd at 0.5 um: ends 2 * 35e-6 / 0.5e-6 = 140 ohm, width 0.5 + 0.006 + 0.006 = 0.512 um,
     # (10000 - 140) ohm * 0.512 um / 260 ohm = 19.4166 um, 19.415 um on the grid
-    rg = design.load(DESIGN).resistors["Rg"]
+    rg = design.load(FIRST_CUT).resistors["Rg"]
     assert rg.l_um == pytest.approx(19.415, abs=0.001)
     assert rg.ohms_drawn == pytest.approx(10e3, rel=1e-3)
 
@@ -30,13 +38,13 @@ def test_rg_length_against_hand_calculation():
 def test_r1_length_against_hand_calculation():
     # 250 kOhm of rhigh at 0.5 um: ends 2 * 80e-6 / 0.5e-6 = 320 ohm, width 0.5 - 0.04 - 0.04 = 0.42 um,
     # (250000 - 320) ohm * 0.42 um / 1360 ohm = 77.1071 um, 77.105 um on the grid
-    r1 = design.load(DESIGN).resistors["R1"]
+    r1 = design.load(FIRST_CUT).resistors["R1"]
     assert r1.l_um == pytest.approx(77.105, abs=0.001)
 
 
 def test_mim_side_against_hand_calculation():
     # 2 pF at 1.5 fF/um2 and 40 aF/um: 1.5e-15 s^2 + 160e-18 s = 2e-12 gives s = 36.46 um
-    c = design.load(DESIGN).capacitors["C"]
+    c = design.load(FIRST_CUT).capacitors["C"]
     assert c.side_um == pytest.approx(36.46, abs=0.01)
     assert design.cmim_farads(c.side_um) == pytest.approx(2e-12, rel=1e-3)
 

@@ -3,6 +3,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from fosrail import design
 from conftest import DESIGN, ROOT, design_text, kit_environment, need
 
 
@@ -118,8 +119,9 @@ def test_detector_pmos_pair_shares_one_nwell(detector):
     gates = (region(detector, 1, 0) & region(detector, 5, 0)).merged()
     nwell = region(detector, 31, 0).merged()
     assert nwell.count() == 1
-    assert gates.inside(nwell).count() == 8, "Mp1 and Mp2, four fingers each"
-    assert gates.outside(nwell).count() == 6, "Mn1 and Mn2"
+    mos = design.load(DESIGN).mos
+    assert gates.inside(nwell).count() == mos["Mp1"].fingers + mos["Mp2"].fingers, "Mp1 and Mp2"
+    assert gates.outside(nwell).count() == mos["Mn1"].fingers + mos["Mn2"].fingers, "Mn1 and Mn2"
 
 
 def test_block_holds_one_of_each_cell_and_labels_only_its_ports(block):

@@ -38,7 +38,8 @@ def write(tmp_path, text):
 def test_terms_follow_the_design_and_the_hand_biases(tt_estimate):
     terms = {term.device: term for term in tt_estimate.terms}
     assert set(terms) == {"Mp1", "Mbot"}
-    assert (terms["Mp1"].w_um, terms["Mbot"].w_um) == (100, 300)
+    loaded = design.load(DESIGN)
+    assert (terms["Mp1"].w_um, terms["Mbot"].w_um) == (loaded.mos["Mp1"].w_um, loaded.mos["Mbot"].w_um)
     assert terms["Mp1"].vds == pytest.approx(3.3 - GL - 0.65)
     assert terms["Mbot"].vds == pytest.approx(1.2 - 0.70)
     assert tt_estimate.current_a == pytest.approx(sum(term.w_um * term.per_um_a for term in terms.values()))

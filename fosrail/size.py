@@ -1,0 +1,853 @@
+"""Least-area sizing of the detector and the clamp, from the tables and the detector model.
+
+The search runs over Mp1's and Mp2's widths and lengths on a grid. The series current of the pair under the
+ESD ramp scales with Mp2's width at a given ratio of widths, so one table of it per corner and pair of lengths
+serves every candidate. For each pair the least R1 that meets the trigger-current and on-time targets at every
+corner is found for each C on a grid, in closed form along the ramp's tail, and the candidates are taken in
+order of area until one also meets the bounce target in the full bounce model. The full ESD ramp model then
+checks the chosen point, and its difference from the closed form corrects the next round.
+
+Targets are the rows' limits with the inputs' margins, less the extraction allowance of each row and corner
+(extracted minus schematic, measured on a sign-off run) and divided by the model's factor (schematic over
+model). The closing runs then hold every binding row's schematic figure plus its allowance to the margin.
+"""
+
+import math
+import os
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import area, benches, corners, design, detector, kit, mn1, ramp, worst
+
+INPUTS = Path("design/rail_clamp.inputs.toml")
+OUTPUT = Path("design/rail_clamp.toml")
+
+# ratio of Mp1's to Mp2's width, and Mp1's Vsg, on the grid of the series-current tables
+RATIOS = np.geomspace(0.1, 16.0, 81)
+GAPS = np.linspace(0.0, detector.V_ESD, 281)
+
+# Mn1's candidates: a single finger at 0.13 um leaves its gate bar in the detector too short to contact
+MN1_FINGERS = tuple(count for count in mn1.FINGERS if count >= 2)
+
+R1_BISECTIONS = 40
+ROUNDS = 3
+WALK = 400
+PREDICTED_ROWS = {"trigger_current": "itrig_peak_ma", "on_time": "t_on_ns", "bounce_current": "itrig_max_ua"}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# inputs
+
+@dataclass(frozen=True)
+class Inputs:
+    path: Path
+    block: str
+    kit: str
+    limits: Path
+    margins: dict
+    fixed: dict
+    divider: dict
+    clamp: dict
+    mn1: dict
+    pmos: dict
+    r1: dict
+    c: dict
+    c_over_cg: float
+    model: dict
+    allowance: dict
+
+
+def _table(data, key, where):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise SizingError(f"{where}: [{key}] is missing")
+    return value
+
+
+def _number(table, key, where, positive=True):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}: {key} must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise SizingError(f"{where}: {key} must be positive, not {value}")
+    return float(value)
+
+
+def _numbers(table, key, where):
+    values = table.get(key)
+    if not isinstance(values, list) or not values:
+        raise SizingError(f"{where}: {key} must be a list of numbers")
+    return [_number({key: value}, key, where) for value in values]
+
+
+def _per_corner(table, where, names):
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise SizingError(f"{where} has no figure for {', '.join(missing)}")
+    return {name: _number(table, name, where, positive=False) for name in names}
+
+
+def load_inputs(path=INPUTS):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"sizing inputs {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    where = str(path)
+    for key in ("block", "kit", "limits"):
+        if not isinstance(data.get(key), str):
+            raise SizingError(f"{where}: {key} is missing")
+    try:
+        kit.check_kit(data["kit"])
+    except kit.KitError as error:
+        raise SizingError(f"{where}: {error}") from None
+
+    known = {"block", "kit", "limits", "margin", "fixed", "divider", "clamp", "mn1", "pmos", "r1", "c", "model",
+             "allowance", "c_over_cg"}
+    unknown = set(data) - known
+    if unknown:
+        raise SizingError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+
+    margins = _table(data, "margin", where)
+    for name, value in margins.items():
+        _number(margins, name, f"{where}: [margin]", positive=False)
+        if not 0 <= value < 1:
+            raise SizingError(f"{where}: the margin of {name} must lie between 0 and 1, not {value}")
+    if "default" not in margins:
+        raise SizingError(f"{where}: [margin] has no default")
+
+    fixed = _table(data, "fixed", where)
+    for name, keys in (("Mn2", ("w_um", "l_um", "fingers")), ("Rg", ("ohms", "w_um")), ("Cgl", ("farads",))):
+        device = fixed.get(name)
+        if not isinstance(device, dict) or not isinstance(device.get("model"), str):
+            raise SizingError(f"{where}: [fixed.{name}] is missing or has no model")
+        for key in keys:
+            _number(device, key, f"{where}: [fixed.{name}]")
+
+    divider = _table(data, "divider", where)
+    ratio = _number(divider, "ratio", f"{where}: [divider]")
+    if not 0 < ratio < 1:
+        raise SizingError(f"{where}: the divider's ratio {ratio} is not between 0 and 1")
+    _number(divider, "least_ohms", f"{where}: [divider]")
+    _number(divider, "least_gl_fraction", f"{where}: [divider]")
+    _number(divider, "w_um", f"{where}: [divider]")
+
+    clamp = _table(data, "clamp", where)
+    for key in ("total_w_um", "l_um", "least_finger_w_um", "greatest_finger_w_um"):
+        _number(clamp, key, f"{where}: [clamp]")
+    if not isinstance(clamp.get("estimate"), str):
+        raise SizingError(f"{where}: [clamp] must say where its total width comes from (estimate)")
+
+    mn1_inputs = _table(data, "mn1", where)
+    for key in ("l_um", "finger_w_um", "hold_mv", "extra_ua"):
+        _number(mn1_inputs, key, f"{where}: [mn1]")
+
+    pmos = _table(data, "pmos", where)
+    _numbers(pmos, "lengths_um", f"{where}: [pmos]")
+    for key in ("least_w_um", "greatest_w_um", "coarse_step_um", "fine_step_um", "least_finger_w_um",
+                "greatest_finger_w_um"):
+        _number(pmos, key, f"{where}: [pmos]")
+
+    r1 = _table(data, "r1", where)
+    for key in ("w_um", "least_ohms", "greatest_ohms"):
+        _number(r1, key, f"{where}: [r1]")
+    c = _table(data, "c", where)
+    for key in ("least_farads", "greatest_farads", "steps"):
+        _number(c, key, f"{where}: [c]")
+
+    model = data.get("model", {})
+    allowance = data.get("allowance", {})
+    for kind, tables, positive in (("model", model, True), ("allowance", allowance, False)):
+        for name, table in tables.items():
+            if not isinstance(table, dict):
+                raise SizingError(f"{where}: [{kind}.{name}] is not a table of corners")
+            for corner in table:
+                _number(table, corner, f"{where}: [{kind}.{name}]", positive)
+    return Inputs(path, data["block"], data["kit"], Path(data["limits"]), dict(margins), fixed, divider, clamp,
+                  mn1_inputs, pmos, r1, c, _number(data, "c_over_cg", where) if "c_over_cg" in data else 4.0,
+                  model, allowance)
+
+
+# rows and targets
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    sense: str
+    limit: float
+    unit: str
+    temp: float = None
+
+
+def binding_rows(limits):
+    """Each bound of every binding row of the limits file, without the mismatch rows, which sample at tt."""
+    path = Path(limits)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path} cannot be read: {error}") from None
+    rows = []
+    for entry in data.get("spec", []):
+        if entry.get("stretch") or entry.get("samples"):
+            continue
+        bench, _, figure = str(entry.get("figure", "")).partition(".")
+        if not bench or not figure:
+            raise SizingError(f"{path}: row {entry.get('name')!r} has no bench.figure")
+        temp = entry.get("at", {}).get("temp")
+        for sense in ("min", "max"):
+            if sense in entry:
+                rows.append(Row(entry["name"], bench, figure, sense, float(entry[sense]), entry.get("unit", ""),
+                                temp))
+    if not rows:
+        raise SizingError(f"{path} has no binding row")
+    return rows
+
+
+def margin_of(inputs, row):
+    return inputs.margins.get(row.name, inputs.margins["default"])
+
+
+def held(inputs, row):
+    """The figure that a row must reach with its margin: above the limit for a lower bound, below for an upper."""
+    share = margin_of(inputs, row)
+    return row.limit * (1 + share) if row.sense == "min" else row.limit * (1 - share)
+
+
+def allowance_of(inputs, row, corner):
+    """Extracted minus schematic for the row at the corner, as measured; a row with no measured allowance
+    fails."""
+    table = inputs.allowance.get(row.name)
+    if not isinstance(table, dict) or corner not in table:
+        raise SizingError(f"{inputs.path}: no extraction allowance for {row.name} at {corner}")
+    return _number(table, corner, f"{inputs.path}: [allowance.{row.name}]", positive=False)
+
+
+def model_factor(inputs, row, corner):
+    table = inputs.model.get(row.name)
+    if not isinstance(table, dict) or corner not in table:
+        raise SizingError(f"{inputs.path}: no model factor for {row.name} at {corner}")
+    return _number(table, corner, f"{inputs.path}: [model.{row.name}]")
+
+
+def model_target(inputs, row, corner):
+    """What the model's figure must reach at the corner for the extracted figure to hold the margin."""
+    return (held(inputs, row) - allowance_of(inputs, row, corner)) / model_factor(inputs, row, corner)
+
+
+# candidates
+
+def _mos(name, model, w_um, l_um, fingers):
+    return design.Mos(name, model, float(w_um), float(l_um), int(fingers))
+
+
+def _resistor(name, model, ohms, w_um):
+    return design.Resistor(name, model, float(ohms), float(w_um), design.resistor_length_um(model, ohms, w_um))
+
+
+def _capacitor(name, model, farads):
+    return design.Capacitor(name, model, float(farads), design.cmim_side_um(farads))
+
+
+def even_fingers(w_um, least_finger, greatest_finger):
+    """Even finger counts whose finger width lies within the bounds and on the kit's grid, since the PCell snaps
+    a finger to the grid and the kit's LVS then reads another total width."""
+    low = max(2, 2 * math.ceil(w_um / greatest_finger / 2))
+    high = 2 * math.floor(w_um / least_finger / 2)
+    steps = round(w_um / kit.GRID_UM)
+    return [count for count in range(low, high + 1, 2)
+            if abs(w_um / kit.GRID_UM - steps) < 1e-6 and steps % count == 0]
+
+
+def divider_ohms(inputs):
+    """R2 and R3 of the least total that the second review's rule allows, at the inputs' ratio."""
+    total = inputs.divider["least_ohms"]
+    r3 = inputs.divider["ratio"] * total
+    return total - r3, r3
+
+
+def build(inputs, mp1, mp2, mn1_w, mn1_fingers, r1_ohms, c_farads, clamp_fingers):
+    """A design in memory from the chosen values and the inputs' fixed devices."""
+    fixed = inputs.fixed
+    mos = {
+        "Mp1": _mos("Mp1", detector.PMOS, *mp1),
+        "Mp2": _mos("Mp2", detector.PMOS, *mp2),
+        "Mn1": _mos("Mn1", inputs.mn1.get("model", "sg13_lv_nmos"), mn1_w, inputs.mn1["l_um"], mn1_fingers),
+        "Mn2": _mos("Mn2", fixed["Mn2"]["model"], fixed["Mn2"]["w_um"], fixed["Mn2"]["l_um"], fixed["Mn2"]["fingers"]),
+    }
+    clamp = inputs.clamp
+    for name in ("Mtop", "Mbot"):
+        mos[name] = _mos(name, clamp.get("model", "sg13_hv_nmos"), clamp["total_w_um"], clamp["l_um"], clamp_fingers)
+    r2, r3 = divider_ohms(inputs)
+    material, width = inputs.divider.get("model", "rhigh"), inputs.divider["w_um"]
+    resistors = {
+        "R1": _resistor("R1", inputs.r1.get("model", "rhigh"), r1_ohms, inputs.r1["w_um"]),
+        "R2": _resistor("R2", material, r2, width),
+        "R3": _resistor("R3", material, r3, width),
+        "Rg": _resistor("Rg", fixed["Rg"]["model"], fixed["Rg"]["ohms"], fixed["Rg"]["w_um"]),
+    }
+    capacitors = {
+        "C": _capacitor("C", inputs.c.get("model", "cap_cmim"), c_farads),
+        "Cgl": _capacitor("Cgl", fixed["Cgl"]["model"], fixed["Cgl"]["farads"]),
+    }
+    return design.Design(inputs.block, inputs.kit, mos, resistors, capacitors, inputs.path)
+
+
+# the ESD ramp in closed form along its tail
+
+def series_table(tables, l1, l2):
+    """mA per um of Mp2's width into TRIG at VDDH = 7 V, over RATIOS (rows) and GAPS (columns)."""
+    ratio, gap = np.meshgrid(RATIOS, GAPS, indexing="ij")
+    return detector.series_ma(tables.pmos, l1, ratio, l2, 1.0, np.full(ratio.shape, detector.V_ESD), gap)
+
+
+def _curves(table, ratios):
+    """Rows of table at each ratio, interpolated in log ratio."""
+    position = np.interp(np.log(ratios), np.log(RATIOS), np.arange(RATIOS.size))
+    below = np.clip(np.floor(position).astype(int), 0, RATIOS.size - 2)
+    share = (position - below)[:, None]
+    return table[below] * (1 - share) + table[below + 1] * share
+
+
+def _gap_for(curves, current):
+    """Mp1's Vsg at which each curve reaches its current (mA); inf where it never does."""
+    found = np.full(curves.shape[0], np.inf)
+    for index, (curve, wanted) in enumerate(zip(curves, current)):
+        rising = np.maximum.accumulate(curve)
+        if rising[-1] >= wanted:
+            found[index] = np.interp(wanted, rising + np.arange(rising.size) * 1e-12, GAPS)
+    return found
+
+
+@dataclass
+class Corner:
+    corner: object
+    tables: object
+    mn1_parts: dict = None
+
+
+def _resistor_line(model, w_um, passives):
+    """R1 at the corner as a + b * nominal ohms, for R1 of width w_um."""
+    low, high = 1e5, 2e5
+    values = []
+    for ohms in (low, high):
+        resistor = _resistor("R1", model, ohms, w_um)
+        values.append(detector.ohms_at(resistor, passives))
+    slope = (values[1] - values[0]) / (high - low)
+    return values[0] - slope * low, slope
+
+
+def _c_at(farads, passives):
+    sides = np.array([design.cmim_side_um(value) for value in farads])
+    return design.cmim_farads(sides, passives.cmim_area, passives.cmim_perimeter)
+
+
+def tail_candidates(inputs, rows, places, l1, l2, w1, w2, corrections):
+    """For each pair of widths (arrays w1, w2) and each C of the grid, the least nominal R1 that meets the
+    trigger-current and on-time targets at every corner, or nan; returns (c_grid, r1) with r1 of shape
+    (pairs, c_grid)."""
+    c_grid = np.geomspace(inputs.c["least_farads"], inputs.c["greatest_farads"], int(inputs.c["steps"]))
+    trigger = next(row for row in rows if row.name == "trigger_current")
+    on_rows = [row for row in rows if row.name == "on_time"]
+    on_min = next(row for row in on_rows if row.sense == "min")
+    on_max = next(row for row in on_rows if row.sense == "max")
+
+    pairs = w1.size
+    low = np.full((pairs, c_grid.size), inputs.r1["least_ohms"])
+    high = np.full((pairs, c_grid.size), inputs.r1["greatest_ohms"])
+    checks = []
+    for place in places:
+        name = place.corner.name
+        passives = place.tables.passives
+        curves = _curves(series_table(place.tables, l1, l2), w1 / w2) * w2[:, None]
+        peak_target = model_target(inputs, trigger, name) / corrections["peak"][name]
+        need_gap = _gap_for(curves, np.full(pairs, peak_target))
+        on_gap = _gap_for(curves, np.full(pairs, detector.ON_MA))
+        cg = sum(place.tables.pmos.value(part, *detector.CG_BIAS, 0.0, l_um=l1) for part in ("cgs", "cgd", "cgb")) * w1
+        c_corner = _c_at(c_grid, passives)
+        intercept, slope = _resistor_line(inputs.r1.get("model", "rhigh"), inputs.r1["w_um"], passives)
+        checks.append((name, need_gap, on_gap, cg, c_corner, intercept, slope))
+
+    def meets(r1_nominal):
+        good = np.ones(r1_nominal.shape, bool)
+        for name, need_gap, on_gap, cg, c_corner, intercept, slope in checks:
+            total = c_corner[None, :] + cg[:, None]
+            tau = (intercept + slope * r1_nominal) * total * 1e9
+            share = c_corner[None, :] / total
+            gap10 = detector.V_ESD * share * tau / detector.RAMP_NS * -np.expm1(-detector.RAMP_NS / tau)
+            with np.errstate(divide="ignore", invalid="ignore"):
+                t_on = detector.RAMP_NS + tau * np.log(gap10 / on_gap[:, None]) + corrections["on"][name]
+            good &= gap10 >= need_gap[:, None]
+            good &= t_on >= model_target(inputs, on_min, name)
+        return good
+
+    possible = meets(high)
+    for _ in range(R1_BISECTIONS):
+        middle = np.sqrt(low * high)
+        fine = meets(middle)
+        high = np.where(fine, middle, high)
+        low = np.where(fine, low, middle)
+    r1 = np.where(possible, high, np.nan)
+
+    # the least R1 must not hold the current past the on-time's upper bound, and C must dwarf Mp1's gate
+    for name, need_gap, on_gap, cg, c_corner, intercept, slope in checks:
+        total = c_corner[None, :] + cg[:, None]
+        with np.errstate(invalid="ignore"):
+            tau = (intercept + slope * r1) * total * 1e9
+            share = c_corner[None, :] / total
+            gap10 = detector.V_ESD * share * tau / detector.RAMP_NS * -np.expm1(-detector.RAMP_NS / tau)
+            t_on = detector.RAMP_NS + tau * np.log(gap10 / on_gap[:, None]) + corrections["on"][name]
+            r1 = np.where(t_on <= model_target(inputs, on_max, name), r1, np.nan)
+        r1 = np.where(c_corner[None, :] >= inputs.c_over_cg * cg[:, None], r1, np.nan)
+    return c_grid, r1
+
+
+# the search
+
+@dataclass
+class Candidate:
+    area_um2: float
+    detector_um2: float
+    mp1: tuple
+    mp2: tuple
+    r1_ohms: float
+    c_farads: float
+
+
+def _fingers(inputs, w_um):
+    """The fewest even fingers for a pMOS of w_um, or None where no count fits the bounds and the grid."""
+    counts = even_fingers(w_um, inputs.pmos["least_finger_w_um"], inputs.pmos["greatest_finger_w_um"])
+    return counts[0] if counts else None
+
+
+def _round_ohms(ohms):
+    """R1 up to three significant figures, so that the design file reads as a designer would write it."""
+    scale = 10 ** (math.floor(math.log10(ohms)) - 2)
+    return math.ceil(ohms / scale - 1e-9) * scale
+
+
+def _round_farads(farads):
+    scale = 10 ** (math.floor(math.log10(farads)) - 2)
+    return math.ceil(farads / scale - 1e-9) * scale
+
+
+def candidates(inputs, rows, places, widths1, widths2, lengths, corrections, mn1_size, clamp_fingers):
+    """Every pair of widths and lengths with its least-area C and R1, in order of area."""
+    found = []
+    for l1 in lengths:
+        for l2 in lengths:
+            w1, w2 = (grid.ravel() for grid in np.meshgrid(widths1, widths2, indexing="ij"))
+            c_grid, r1 = tail_candidates(inputs, rows, places, l1, l2, w1, w2, corrections)
+            for index in range(w1.size):
+                mp1 = (w1[index], l1, _fingers(inputs, w1[index]))
+                mp2 = (w2[index], l2, _fingers(inputs, w2[index]))
+                if mp1[2] is None or mp2[2] is None:
+                    continue
+                best = None
+                for column, c_farads in enumerate(c_grid):
+                    if math.isnan(r1[index, column]):
+                        continue
+                    ohms, farads = _round_ohms(r1[index, column]), _round_farads(c_farads)
+                    candidate = build(inputs, mp1, mp2, *mn1_size, ohms, farads, clamp_fingers)
+                    outlines = area.cells(candidate)
+                    key = (outlines["rail_clamp"].area_um2, outlines["esd_detector"].area_um2)
+                    if best is None or key < (best.area_um2, best.detector_um2):
+                        best = Candidate(*key, mp1, mp2, ohms, farads)
+                if best is not None:
+                    found.append(best)
+    # the block's outline first; where the clamp sets it, the smaller detector, then the narrower pMOS pair
+    found.sort(key=lambda item: (round(item.area_um2, 3), round(item.detector_um2, 3), item.mp1[0] + item.mp2[0]))
+    return found
+
+
+def bounce_figures(inputs, places, candidate_design):
+    return {place.corner.name: detector.predict_bounce(candidate_design, place.corner, tables=place.tables,
+                                                       mn1_parts=place.mn1_parts).itrig_max_ua
+            for place in places}
+
+
+def meets_bounce(inputs, rows, figures):
+    row = next(row for row in rows if row.name == "bounce_current")
+    return all(value <= model_target(inputs, row, name) for name, value in figures.items())
+
+
+def ramp_figures(candidate_design, places):
+    return {place.corner.name: detector.predict(candidate_design, place.corner, tables=place.tables)
+            for place in places}
+
+
+def surrogate(inputs, places, candidate_design):
+    """The closed form's peak and on-time at one design, for the corrections."""
+    mp1, mp2 = candidate_design.mos["Mp1"], candidate_design.mos["Mp2"]
+    found = {}
+    for place in places:
+        passives = place.tables.passives
+        r1 = detector.ohms_at(candidate_design.resistors["R1"], passives)
+        c = detector.c_at(candidate_design.capacitors["C"], passives)
+        cg = detector.gate_farads(place.tables.pmos, mp1)
+        tau = r1 * (c + cg) * 1e9
+        gap10 = detector.V_ESD * c / (c + cg) * tau / detector.RAMP_NS * -math.expm1(-detector.RAMP_NS / tau)
+        gaps = GAPS
+        curve = detector.series_ma(place.tables.pmos, mp1.l_um, mp1.w_um, mp2.l_um, mp2.w_um,
+                                   np.full(gaps.size, detector.V_ESD), gaps)
+        peak = float(np.interp(gap10, gaps, curve))
+        on_gap = float(_gap_for(curve[None, :], np.array([detector.ON_MA]))[0])
+        t_on = detector.RAMP_NS + tau * math.log(gap10 / on_gap) if math.isfinite(on_gap) else 0.0
+        found[place.corner.name] = (peak, t_on)
+    return found
+
+
+def meets_ramp(inputs, rows, predictions):
+    trigger = next(row for row in rows if row.name == "trigger_current")
+    misses = []
+    for name, prediction in predictions.items():
+        if prediction.itrig_peak_ma < model_target(inputs, trigger, name):
+            misses.append(("trigger_current", name, prediction.itrig_peak_ma))
+        for row in rows:
+            if row.name != "on_time":
+                continue
+            target = model_target(inputs, row, name)
+            if (row.sense == "min" and prediction.t_on_ns < target) or (row.sense == "max" and prediction.t_on_ns > target):
+                misses.append(("on_time", name, prediction.t_on_ns))
+    return misses
+
+
+def clamp_folding(inputs, candidate_design):
+    """The even finger count of Mtop and Mbot that gives the block the least area."""
+    clamp = inputs.clamp
+    best = None
+    for count in even_fingers(clamp["total_w_um"], clamp["least_finger_w_um"], clamp["greatest_finger_w_um"]):
+        trial = replace(candidate_design, mos={**candidate_design.mos, **{
+            name: replace(candidate_design.mos[name], fingers=count) for name in ("Mtop", "Mbot")}})
+        size = area.cells(trial)["rail_clamp"].area_um2
+        if best is None or size < best[0]:
+            best = (size, count)
+    if best is None:
+        raise SizingError("no even finger count folds the clamp within the inputs' finger widths")
+    return best[1]
+
+
+@dataclass
+class Result:
+    design: object
+    predictions: dict
+    bounces: dict
+    areas: dict
+    rounds: int
+    mn1: object
+    seconds: float
+
+
+def size(inputs, tables_folder="build/lut", run_folder="build/size", jobs=None, log=print):
+    began = time.monotonic()
+    _, listed = corners.load(inputs.limits)
+    rows = binding_rows(inputs.limits)
+    places = [Corner(corner, detector.load_tables(inputs.kit, corner, tables_folder)) for corner in listed.values()]
+
+    # a start from which the clamp's folding is first chosen; each round chooses it again for its detector
+    start = build(inputs, (100, 0.45, 4), (100, 0.45, 4), 20, 4, 250e3, 2e-12, 2)
+    clamp_fingers = clamp_folding(inputs, start)
+    mn1_size = swept = None
+
+    pmos = inputs.pmos
+    lengths = pmos["lengths_um"]
+    coarse = np.arange(pmos["least_w_um"], pmos["greatest_w_um"] + 1e-9, pmos["coarse_step_um"])
+    corrections = {"peak": {place.corner.name: 1.0 for place in places},
+                   "on": {place.corner.name: 0.0 for place in places}}
+    swept_at = None
+    for round_number in range(1, ROUNDS + 1):
+        # Mn1 takes the clamp's isolbox, whose size follows the clamp's folding
+        if swept_at != clamp_fingers:
+            mn1_size, swept = _size_mn1(inputs, listed, places, start, clamp_fingers, run_folder, jobs, log)
+            swept_at = clamp_fingers
+        listed_candidates = candidates(inputs, rows, places, coarse, coarse, lengths, corrections, mn1_size,
+                                       clamp_fingers)
+        chosen = _walk(inputs, rows, places, listed_candidates, mn1_size, clamp_fingers)
+        if chosen is None:
+            raise SizingError(f"round {round_number}: none of the {min(WALK, len(listed_candidates))} candidates "
+                              f"of least area on the coarse grid that meet the ESD ramp's targets meets the bounce's")
+
+        # a finer grid round the coarse choice, at its lengths
+        fine_step = pmos["fine_step_um"]
+        near1 = _near(chosen.mp1[0], pmos, fine_step)
+        near2 = _near(chosen.mp2[0], pmos, fine_step)
+        refined = candidates(inputs, rows, places, near1, near2, sorted({chosen.mp1[1], chosen.mp2[1]}), corrections,
+                             mn1_size, clamp_fingers)
+        chosen = _walk(inputs, rows, places, refined, mn1_size, clamp_fingers) or chosen
+
+        sized = build(inputs, chosen.mp1, chosen.mp2, *mn1_size, chosen.r1_ohms, chosen.c_farads, clamp_fingers)
+        sized = _best_fingers(inputs, rows, places, sized)
+        folding = clamp_folding(inputs, sized)
+        sized = build(inputs, _spec(sized, "Mp1"), _spec(sized, "Mp2"), *mn1_size, chosen.r1_ohms, chosen.c_farads,
+                      folding)
+        predictions = ramp_figures(sized, places)
+        misses = meets_ramp(inputs, rows, predictions)
+        if folding != swept_at:
+            misses.append(("the clamp's folding", f"{folding} fingers", f"Mn1 was sized at {swept_at}"))
+        clamp_fingers = folding
+        log(f"round {round_number}: Mp1 {_spec(sized, 'Mp1')}, Mp2 {_spec(sized, 'Mp2')}, R1 {chosen.r1_ohms:g} ohm, "
+            f"C {chosen.c_farads:g} F, block {area.cells(sized)['rail_clamp'].area_um2:.0f} um2"
+            + (f"; the full model misses {misses}" if misses else "; the full model meets every target"))
+        if not misses:
+            bounces = bounce_figures(inputs, places, sized)
+            return Result(sized, predictions, bounces, area.cells(sized), round_number, swept,
+                          time.monotonic() - began)
+        closed = surrogate(inputs, places, sized)
+        corrections = {
+            "peak": {name: corrections["peak"][name] * predictions[name].itrig_peak_ma / closed[name][0]
+                     for name in closed},
+            "on": {name: corrections["on"][name] + predictions[name].t_on_ns - closed[name][1] for name in closed},
+        }
+    raise SizingError(f"after {ROUNDS} rounds the full model still misses {misses}")
+
+
+def _size_mn1(inputs, listed, places, start, clamp_fingers, run_folder, jobs, log):
+    """Mn1 by a direct sweep with the clamp folded in clamp_fingers, then its gate capacitances at each corner's
+    gl, which the bounce model takes."""
+    folded = build(inputs, *(_spec(start, name) for name in ("Mp1", "Mp2")), 20, 4, 250e3, 2e-12, clamp_fingers)
+    finger_w = inputs.mn1["finger_w_um"]
+    swept = mn1.least_width(folded, list(listed.values()), inputs.mn1["hold_mv"], finger_w,
+                            Path(run_folder) / "mn1", fingers=MN1_FINGERS, extra_ua=inputs.mn1["extra_ua"],
+                            jobs=jobs or mn1.JOBS)
+    mn1_size = (swept.fingers * finger_w, swept.fingers)
+    log(f"Mn1: {swept.fingers} fingers of {finger_w:g} um hold the free TRIG within {inputs.mn1['hold_mv']:g} mV "
+        f"in the bounce with the clamp in {clamp_fingers} fingers (worst {swept.worst_corner}, "
+        f"{swept.worst_mv:.1f} mV)")
+    device = build(inputs, *(_spec(start, name) for name in ("Mp1", "Mp2")), *mn1_size, 250e3, 2e-12,
+                   clamp_fingers).mos["Mn1"]
+
+    def gate_parts(place):
+        gl = detector.gl_bias(folded, place.corner, place.tables.passives)
+        return detector.lv_gate_parts(device, place.corner, gl, Path(run_folder) / "mn1_gate" / place.corner.name)
+
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        for place, parts in zip(places, pool.map(gate_parts, places)):
+            place.mn1_parts = parts
+    return mn1_size, swept
+
+
+def _near(w_um, pmos, step):
+    low = max(pmos["least_w_um"], w_um - 4 * pmos["coarse_step_um"] / 2)
+    high = min(pmos["greatest_w_um"], w_um + 4 * pmos["coarse_step_um"] / 2)
+    return np.arange(low, high + 1e-9, step)
+
+
+def _spec(candidate_design, name):
+    device = candidate_design.mos[name]
+    return (device.w_um, device.l_um, device.fingers)
+
+
+def _walk(inputs, rows, places, listed_candidates, mn1_size, clamp_fingers):
+    """The first candidate, in order of area, that the bounce model passes."""
+    for candidate in listed_candidates[:WALK]:
+        trial = build(inputs, candidate.mp1, candidate.mp2, *mn1_size, candidate.r1_ohms, candidate.c_farads,
+                      clamp_fingers)
+        if meets_bounce(inputs, rows, bounce_figures(inputs, places, trial)):
+            return candidate
+    return None
+
+
+def _best_fingers(inputs, rows, places, sized):
+    """Mp1's and Mp2's finger counts for the least area at which the bounce still holds."""
+    pmos = inputs.pmos
+    best = None
+    mp1, mp2 = sized.mos["Mp1"], sized.mos["Mp2"]
+    for count1 in even_fingers(mp1.w_um, pmos["least_finger_w_um"], pmos["greatest_finger_w_um"]):
+        for count2 in even_fingers(mp2.w_um, pmos["least_finger_w_um"], pmos["greatest_finger_w_um"]):
+            trial = replace(sized, mos={**sized.mos, "Mp1": replace(mp1, fingers=count1),
+                                        "Mp2": replace(mp2, fingers=count2)})
+            size = area.cells(trial)["rail_clamp"].area_um2
+            if best is not None and size >= best[0]:
+                continue
+            if meets_bounce(inputs, rows, bounce_figures(inputs, places, trial)):
+                best = (size, trial)
+    return best[1] if best else sized
+
+
+# the design file
+
+HEADER = """# Written by fosrail size rail_clamp from {inputs} and the tables of {tables}.
+# Change the inputs and size again rather than editing it. MOS widths are totals over all fingers. Resistor
+# lengths follow from the value, the width and the kit's nominal sheet resistance, and MIM plates are square.
+"""
+
+
+def _value(number):
+    return f"{number:.6g}"
+
+
+def design_text(result, inputs, tables_folder):
+    sized = result.design
+    lines = [HEADER.format(inputs=inputs.path, tables=tables_folder), f'block = "{sized.block}"',
+             f'kit = "{sized.kit}"', ""]
+    for name in ("Mp1", "Mp2", "Mn1", "Mn2", "Mtop", "Mbot"):
+        device = sized.mos[name]
+        lines += [f"[mos.{name}]", f'model = "{device.model}"', f"w_um = {_value(device.w_um)}",
+                  f"l_um = {_value(device.l_um)}", f"fingers = {device.fingers}", ""]
+    for name in ("R1", "R2", "R3", "Rg"):
+        device = sized.resistors[name]
+        lines += [f"[resistor.{name}]", f'model = "{device.model}"', f"ohms = {_value(device.ohms)}",
+                  f"w_um = {_value(device.w_um)}", ""]
+    for name in ("C", "Cgl"):
+        device = sized.capacitors[name]
+        lines += [f"[capacitor.{name}]", f'model = "{device.model}"', f"farads = {_value(device.farads)}", ""]
+
+    lines += ["[sizing]", f'inputs = "{inputs.path}"', f"rounds = {result.rounds}",
+              f'clamp = "{inputs.clamp["estimate"]}"',
+              f"mn1_hold_mv = {_value(inputs.mn1['hold_mv'])}",
+              "area_um2 = {" + ", ".join(f"{cell} = {result.areas[cell].area_um2:.0f}" for cell in
+                                         ("esd_detector", "stnmos_clamp", "rail_clamp")) + "}", ""]
+    for name, prediction in result.predictions.items():
+        lines += [f"[predicted.{name}]", f"itrig_peak_ma = {prediction.itrig_peak_ma:.4g}",
+                  f"t_on_ns = {prediction.t_on_ns:.4g}", f"bounce_itrig_max_ua = {result.bounces[name]:.4g}", ""]
+    return "\n".join(lines)
+
+
+def write_design(text, path=OUTPUT):
+    """Writes the design file only where its text changes, so that make rebuilds nothing after a sizing that
+    lands on the same point."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.write_text(text)
+    return True
+
+
+# closing runs
+
+BENCH_CELLS = {"standby": ("rail_clamp",)}
+DETECTOR_AND_CLAMP = ("esd_detector", "stnmos_clamp")
+BUILD = ("make", "--no-print-directory", "schematic", "netlist", "benches")
+
+# the standby bench as drawn, and gl's share of VDDL, which the second review's case 2 holds
+STANDBY_CONTROL = ["op", "let i_vddh_na = -i(Vvddh) * 1e9", "let i_vddl_na = -i(Vvddl) * 1e9",
+                   "let gl_fraction = v(x1.xdet.gl) / v(VDDL)", 'echo "i_vddh_na = $&i_vddh_na"',
+                   'echo "i_vddl_na = $&i_vddl_na"', 'echo "gl_fraction = $&gl_fraction"']
+
+
+@dataclass(frozen=True)
+class Closing:
+    row: Row
+    corner: str
+    schematic: float
+    allowance: float
+    held: float
+
+    @property
+    def extracted(self):
+        return self.schematic + self.allowance
+
+    @property
+    def met(self):
+        return self.extracted >= self.held if self.row.sense == "min" else self.extracted <= self.held
+
+    @property
+    def margin(self):
+        return worst.margin(self.extracted, self.row.sense, self.row.limit)
+
+
+def closing_runs(inputs, design_path, netlist_folder="build/netlist", bench_folder="build/benches",
+                 run_folder="build/size/closing", lut_folder="build/lut", jobs=None, build_command=BUILD):
+    """Every bench at schematic level at every corner on the design file just written, and each binding row's
+    figure there with its allowance, against the row's limit with its margin."""
+    if build_command:
+        build_command = (*build_command, f"DESIGN={design_path}")
+        done = subprocess.run(build_command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise SizingError(f"{' '.join(build_command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    _, listed = corners.load(inputs.limits)
+    rows = binding_rows(inputs.limits)
+    temps = {row.bench: row.temp for row in rows if row.temp is not None}
+
+    work = []
+    for bench_name in (*("standby", "esd_ramp", "hold_time", "power_on", "bounce", "power_on_high_first"),):
+        text = benches.read(Path(bench_folder) / f"{bench_name}.spice")
+        if bench_name == "standby":
+            text = benches.with_control(text, STANDBY_CONTROL)
+        cells = BENCH_CELLS.get(bench_name, DETECTOR_AND_CLAMP)
+        netlists = [Path(netlist_folder) / f"{cell}.spice" for cell in cells]
+        for corner in listed.values():
+            point = benches.Point(corner)
+            work.append((bench_name, point, benches.deck(text, netlists, point, temp=temps.get(bench_name))))
+
+    def one(item):
+        bench_name, point, text = item
+        try:
+            return bench_name, point, benches.spice.run(text, Path(run_folder) / bench_name / point.name, (),
+                                                        benches.TIMEOUT_S)
+        except benches.spice.SpiceError as error:
+            return bench_name, point, error
+
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        results = list(pool.map(one, work))
+    failed = [f"{bench_name} at {point.name}: {figures}" for bench_name, point, figures in results
+              if isinstance(figures, Exception)]
+    if failed:
+        raise SizingError("closing runs failed:\n" + "\n".join(failed))
+
+    figures = {}
+    for bench_name, point, found in results:
+        figures.setdefault(bench_name, {})[point.name] = found
+    ramp_results = [(benches.Point(listed[name]), found) for name, found in figures["esd_ramp"].items()]
+    with_errors, _ = ramp.with_errors(ramp_results, design_path, list(listed.values()), lut_folder)
+    figures["esd_ramp"] = {point.name: found for point, found in with_errors}
+
+    judged = []
+    rule = Row("gl_fraction", "standby", "gl_fraction", "min", inputs.divider["least_gl_fraction"], "")
+    for name in listed:
+        found = figures["standby"][name]
+        if "gl_fraction" not in found:
+            raise SizingError(f"the closing run of standby at {name} printed no gl_fraction")
+        judged.append(Closing(rule, name, found["gl_fraction"], 0.0, rule.limit))
+    for row in rows:
+        for name in listed:
+            found = figures.get(row.bench, {}).get(name, {})
+            if row.figure not in found:
+                raise SizingError(f"the closing run of {row.bench} at {name} printed no {row.figure}")
+            judged.append(Closing(row, name, found[row.figure], allowance_of(inputs, row, name), held(inputs, row)))
+    return judged, figures
+
+
+def closing_table(judged):
+    """Each row's worst corner by the figure with its allowance, with the margin there."""
+    lines = [f"{'row':<20} {'bound':>5} {'limit':>8} {'held':>8} {'worst':>8} {'schematic':>10} "
+             f"{'allowance':>10} {'extracted':>10} {'margin':>7}  verdict"]
+    seen = []
+    for item in judged:
+        key = (item.row.name, item.row.sense)
+        if key in seen:
+            continue
+        seen.append(key)
+        group = {entry.corner: entry for entry in judged if (entry.row.name, entry.row.sense) == key}
+        corner, _ = worst.worst({name: entry.extracted for name, entry in group.items()}, item.row.sense)
+        entry = group[corner]
+        lines.append(f"{entry.row.name:<20} {entry.row.sense:>5} {entry.row.limit:>8.4g} {entry.held:>8.4g} "
+                     f"{corner:>8} {entry.schematic:>10.4g} {entry.allowance:>10.4g} {entry.extracted:>10.4g} "
+                     f"{entry.margin:>7.1%}  {'met' if all(e.met for e in group.values()) else 'MISSED'}")
+    return "\n".join(lines)
+
+
+def misses(judged):
+    return [item for item in judged if not item.met]
+
+
+def write_closing(judged, path):
+    """The closing runs' figures, a row per row, bound and corner."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["row,bound,corner,schematic,allowance,extracted,held,met"]
+    lines += [f"{item.row.name},{item.row.sense},{item.corner},{item.schematic:.7g},{item.allowance:.7g},"
+              f"{item.extracted:.7g},{item.held:.7g},{'yes' if item.met else 'no'}" for item in judged]
+    path.write_text("\n".join(lines) + "\n")

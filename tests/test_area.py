@@ -1,0 +1,144 @@
+import ast
+import json
+import time
+from dataclasses import replace
+
+import pytest
+
+from fosrail import area, design
+from conftest import FIRST_CUT, ROOT
+
+CASES = ROOT / "tests" / "cases"
+TOLERANCE = 0.10
+
+# Bounding boxes (width, height, um) of the top cells, drawn from each design file by
+#   klayout -zz -r layout/build.py -rd cell=CELL -rd design=FILE -rd out=CELL.gds
+# with PDK=ihp-sg13g2 and KLAYOUT_PATH set as the Makefile sets them, and read with klayout.db's dbbox().
+FIRST_CUT_DRAWN = {"esd_detector": (84.265, 54.8), "stnmos_clamp": (80.06, 26.06), "rail_clamp": (84.445, 82.86)}
+MIDDLE_DRAWN = {"esd_detector": (235.38, 52.54), "stnmos_clamp": (66.22, 29.81), "rail_clamp": (235.56, 84.35)}
+
+# constants that fosrail/area.py restates, by the script and the name they have there
+MIRRORED = {
+    "esd_detector.py": {name: name for name in ("RING", "RING_GAP", "NWELL_ENCLOSURE", "PSD_ENCLOSURE", "PMOS_GAP",
+                                                "NMOS_GAP", "GATE_REACH", "RESISTOR_GAP", "CAP_GAP", "WIRE",
+                                                "WIRE_GAP", "TRIG_LEFT")},
+    "stnmos_clamp.py": {"GUARD_GAP": "GUARD_GAP", "GUARD_WIDTH": "GUARD_WIDTH", "STRAP_OVERHANG": "STRAP_OVERHANG",
+                        "RG_GAP": "RESISTOR_GAP"},
+    "rail_clamp.py": {"BLOCK_GAP": "GAP"},
+}
+
+
+def script_constants(name):
+    """Numbers assigned at the top level of a layout script, read without importing it."""
+    tree = ast.parse((ROOT / "layout" / name).read_text())
+    found = {}
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name):
+            try:
+                value = ast.literal_eval(node.value)
+            except ValueError:
+                continue
+            if isinstance(value, (int, float)):
+                found[node.targets[0].id] = value
+    return found
+
+
+def check_drawn(modelled, drawn):
+    for cell, (width, height) in drawn.items():
+        error = modelled[cell].area_um2 / (width * height) - 1
+        assert abs(error) <= TOLERANCE, f"{cell}: model {modelled[cell].area_um2:.1f} um2, drawn {width * height:.1f}"
+
+
+def with_r1(loaded, ohms):
+    r1 = loaded.resistors["R1"]
+    longer = replace(r1, ohms=ohms, l_um=design.resistor_length_um(r1.model, ohms, r1.w_um))
+    return replace(loaded, resistors={**loaded.resistors, "R1": longer})
+
+
+# against drawn layouts
+
+def test_first_cut_against_its_drawn_cells():
+    modelled = area.cells(design.load(FIRST_CUT))
+    check_drawn(modelled, FIRST_CUT_DRAWN)
+    assert modelled["esd_detector"].area_um2 == pytest.approx(4617.7, abs=0.1)
+    assert modelled["stnmos_clamp"].area_um2 == pytest.approx(2086.4, abs=0.1)
+    assert modelled["rail_clamp"].area_um2 == pytest.approx(6997.1, abs=0.1)
+
+
+def test_second_variant_against_its_drawn_cells():
+    check_drawn(area.cells(design.load(CASES / "area_middle.toml")), MIDDLE_DRAWN)
+
+
+def test_restated_constants_equal_the_scripts():
+    for script, names in MIRRORED.items():
+        constants = script_constants(script)
+        for ours, theirs in names.items():
+            assert getattr(area, ours) == constants[theirs], f"area.{ours} against {theirs} of layout/{script}"
+
+
+# garbled and missing input
+
+def test_design_without_mp1_fails_clearly():
+    loaded = design.load(FIRST_CUT)
+    mos = {name: device for name, device in loaded.mos.items() if name != "Mp1"}
+    with pytest.raises(design.DesignError, match="mos.Mp1 is missing, and the detector needs it"):
+        area.cells(replace(loaded, mos=mos))
+
+
+def test_design_without_rg_fails_clearly():
+    loaded = design.load(FIRST_CUT)
+    resistors = {name: device for name, device in loaded.resistors.items() if name != "Rg"}
+    with pytest.raises(design.DesignError, match="resistor.Rg is missing, and the clamp needs it"):
+        area.cells(replace(loaded, resistors=resistors))
+
+
+def test_resistor_of_unknown_material_fails():
+    loaded = design.load(FIRST_CUT)
+    garbled = replace(loaded.resistors["R2"], model="rsil")
+    with pytest.raises(design.DesignError, match="R2: no drawn extents for a resistor of rsil"):
+        area.cells(replace(loaded, resistors={**loaded.resistors, "R2": garbled}))
+
+
+def test_odd_clamp_fingers_fail():
+    loaded = design.load(FIRST_CUT)
+    mos = {**loaded.mos, **{name: replace(loaded.mos[name], fingers=7) for name in ("Mtop", "Mbot")}}
+    with pytest.raises(design.DesignError, match="even number of fingers"):
+        area.cells(replace(loaded, mos=mos))
+
+
+# sense checks
+
+def test_r1_widens_the_block_only_once_it_passes_the_capacitors():
+    # The first cut's capacitors end 82.265 um right of the ring's edge, and R1 with its VDDH drop reaches
+    # 0.3 + l + 0.41 + 0.15 + 1.0 um: at 100 and 200 kOhm (30.8 and 61.7 um) inside that, at 500 kOhm and
+    # 1 MOhm (154.3 and 308.7 um) past it, where the block widens by exactly R1's extra length.
+    loaded = design.load(FIRST_CUT)
+    sized = {ohms: with_r1(loaded, ohms) for ohms in (100e3, 200e3, 500e3, 1e6)}
+    blocks = {ohms: area.cells(trial)["rail_clamp"] for ohms, trial in sized.items()}
+    assert blocks[100e3] == blocks[200e3]
+    assert blocks[200e3].area_um2 < blocks[500e3].area_um2 < blocks[1e6].area_um2
+    extra = sized[1e6].resistors["R1"].l_um - sized[500e3].resistors["R1"].l_um
+    assert blocks[1e6].width_um - blocks[500e3].width_um == pytest.approx(extra, abs=1e-6)
+    assert blocks[1e6].height_um == blocks[100e3].height_um
+
+
+def test_fast_enough_for_the_sizing():
+    loaded = design.load(FIRST_CUT)
+    count = 500
+    start = time.perf_counter()
+    for _ in range(count):
+        area.cells(loaded)
+    assert (time.perf_counter() - start) / count < 1e-3
+
+
+def test_model_against_signoff_s_area_of_the_sized_design():
+    """The sized design file against the bounding boxes that the last sign-off run reported for every drawn
+    cell; fails, never skips, until sign-off has run."""
+    report = ROOT / "build" / "signoff" / "rail_clamp" / "report.json"
+    if not report.is_file():
+        pytest.fail(f"{report} is missing; make signoff writes it")
+    figures = json.loads(report.read_text())["figures"]
+    modelled = area.cells(design.load(ROOT / "design" / "rail_clamp.toml"))
+    for cell, outline in modelled.items():
+        drawn = figures[f"{cell}.area_um2"]
+        assert outline.area_um2 == pytest.approx(drawn, rel=TOLERANCE), cell
