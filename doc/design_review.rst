@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) and the findings of the review of main at commit 37a766d (R28 to R35), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), and the findings made while building the sizing (R36 to R40), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +35,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - While Mp1 is on, its gate capacitance (about 0.15 pF at 100 um) sits between rc and VDDH, so the 7 V edge lifts rc to 1.4 to 1.75 V in 10 ns. At R1 of 1.2 MOhm and C of 0.3 pF, where least area pushes, a model that adds it to C read 29 to 44 % high at tt and 31 to 62 % high at fs_hot, and the design review's ngspice decks gave 202 ns of on-time against 327 ns predicted.
      - medium
      - The model treats rc as a capacitive divider on the edge and relaxes it through R1 (C + Cg). The divider form of the hold-time equation stands beside the specification's, and C stays at four times Cg or more until a test at the sized point holds the model within 15 % of ngspice at the two weakest corners.
-     - fosrail/detector.py solves the ramp this way. ``tests/test_detector.py`` holds both hold-time equations to a hand calculation and to t_gate_ns of the hold_time bench on the extracted detector at every corner (the plain one 2 to 8 % short, the divider form within 2 %), and ``test_gap_steps_by_the_divider`` holds the edge's step to 7 V C / (C + Cg). signoff judges the rows predicted_on_time and predicted_trigger_current on the extracted block at every corner in CI (the design notes, section "The ESD ramp"). The rule on C of four times Cg belongs to the sizing and stays open on the pending row fosrail:sizing:rail_clamp.
+     - fosrail/detector.py solves the ramp this way. ``tests/test_detector.py`` holds both hold-time equations to a hand calculation and to t_gate_ns of the hold_time bench on the extracted detector at every corner (the plain one 2 to 14 % short, the divider form within 2 %), and ``test_gap_steps_by_the_divider`` holds the edge's step to 7 V C / (C + Cg). signoff judges the rows predicted_on_time and predicted_trigger_current on the extracted block at every corner in CI (the design notes, section "The ESD ramp"). The sizing applies the rule on C of four times Cg at every corner (design/rail_clamp.inputs.toml, c_over_cg), and ``tests/test_size.py``, ``test_the_model_holds_within_15_percent_at_the_two_weakest_corners_of_the_sized_point``, holds the model's peak and on-time within 15 % of the schematic bench at the sized point. The rule stays applied; it does not bind at the sized point, where C is 4.7 times Cg at ff_cold.
 
    * - R5
      - The bounce current is mostly displacement current through Mp2's drain junction (4.1, 8.0 and 11.9 uA at tt for 50, 100 and 150 um in the design review's decks), which the tables did not hold. Mp2's source falls 5.2 V below its n-well, past the tables' 2 V, Mn1 had no table, and the plan named fs_hot as the weakest corner where ss_hot is (24 against 30 mA).
      - medium
      - The tables add junction capacitance per area and perimeter and extend the pMOS source-bulk axis to 6 V with a one-point test at 3 V. Mn1 is sized by a direct sweep, the worst-corner function picks corners, and ``fosrail size`` ends with schematic-level runs of every bench at all five corners that fail on any miss.
-     - The tables are built in CI by ``make lut`` at all five corners, with the drain junction per area, per perimeter and per gate edge, and the pMOS's source-bulk axis to 6 V. ``tests/test_lut_tables.py``, ``test_interpolated_point_against_direct_operating_point``, holds an off-grid point of each device at every corner within 1 % of a direct ngspice operating point, the pMOS's at Vbs = 3 V, and ``test_junction_against_the_kit_values`` holds the junction to the kit's values. The Mn1 sweep, the worst-corner function and the closing runs are not built yet, and the pending rows fosrail:sizing:rail_clamp and fosrail:fault:worst_case_swap keep them open.
+     - The tables are built in CI by ``make lut`` at all five corners, with the drain junction per area, per perimeter and per gate edge, and the pMOS's source-bulk axis to 6 V. ``tests/test_lut_tables.py``, ``test_interpolated_point_against_direct_operating_point``, holds an off-grid point of each device at every corner within 1 % of a direct ngspice operating point, the pMOS's at Vbs = 3 V, and ``test_junction_against_the_kit_values`` holds the junction to the kit's values. Mn1 is sized by fosrail/mn1.py, one transient run per corner (``tests/test_mn1.py`` holds its pick in both orders of corners and a hand calculation of TRIG's rise within 30 %). Every worst corner is picked by fosrail/worst.py (``tests/test_worst.py``, unequal figures in both orders), and the fault worst_case_swap must fail that test under signoff's faults check in CI. ``fosrail size`` ends with the closing runs of every bench at every corner and fails on a miss; CI runs it in ``make``.
 
    * - R6
      - With Mp1 at a quarter width the design review's decks gave 9.1 mA at ss_hot, so the 10 mA crossing never happened and the run was voided, and signoff counts a crash as no catch. t_gate_ns probed the inner net rc, which a layout fault cannot reach unless it is labelled, and the error post script would divide by zero.
@@ -77,19 +77,19 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - Nothing in the model depends on Cgl, which costs about 670 um2 at 1 pF, so least-area sizing would remove it. With one material at a ratio of 0.93, the design review's decks put gl's bounce peak at sf_cold at 1.241 V with 1 pF, 1.278 V with 0.1 pF and 1.295 V with 6 fF, so the tool would ship 1.9 % of margin while the design file states 5 %.
      - medium
      - Cgl and the divider's ratio stay inputs until the model holds gl's coupled step, the closing runs hold every row to the stated margin, and the ratio stays between about 0.901 and 0.94.
-     - The gl divider is one material at a ratio of 0.92, and Cgl stays at 1 pF: at 0.1 pF ``studies/gl_window.py point 4200 48300 --cgl=1e-13`` (commit 1f3da92) put gl's bounce peak at 1.2695 V at sf_cold, short of the 5 % margin. The bounce model (``fosrail.detector.predict_bounce``) holds gl's coupled step, within 3 % of the schematic's held bounce (``tests/test_bounce_model.py``), but Cgl and the ratio stay inputs, and the closing runs that hold every row to the design file's margin stay open on fosrail:sizing:rail_clamp.
+     - The gl divider is one material at a ratio of 0.92, and Cgl stays at 1 pF: at 0.1 pF ``studies/gl_window.py point 4200 48300 --cgl=1e-13`` (commit 1f3da92) put gl's bounce peak at 1.2695 V at sf_cold, short of the 5 % margin. The bounce model (``fosrail.detector.predict_bounce``) holds gl's coupled step, within 3 % of the schematic's held bounce (``tests/test_bounce_model.py``), but Cgl and the ratio stay inputs of the sizing (design/rail_clamp.inputs.toml), and the closing runs of ``fosrail size`` hold every binding row, bounce_stress_lv among them, to the inputs' margin with its allowance (7.4 % at sf_cold in the CI run of commit eb24951).
 
    * - R12
      - Patches of ``design/rail_clamp.toml`` carry the first cut's lines in their hunks, so the first re-sizing makes them fail to apply, and a fault that cannot be planted fails CI.
      - medium
      - The faults on Mp1's width and R1 patch the code that reads the design file, and the sizing step is done only when every fault patch applies.
-     - ``tests/faults/mp1_quarter_width.patch`` and ``tests/faults/r1_five_percent.patch`` change fosrail/design.py, not the design file, and signoff's faults check applies and plants both in CI. The sizing step, which must apply every fault patch before it is done, stays open on the pending row fosrail:sizing:rail_clamp.
+     - ``tests/faults/mp1_quarter_width.patch`` and ``tests/faults/r1_five_percent.patch`` change fosrail/design.py, not the design file, and signoff's faults check applies and plants both in CI. After the sizing rewrote the design file, every fault patch still applied and signoff's faults check caught all five on the sized design (CI run of commit eb24951, 5 of 5).
 
    * - R13
      - A sweep of all eleven sized variables at three values each is 177,147 ramp runs, about 12 hours on 8 cores.
      - low
      - The benchmark sweeps a slice outside CI (Mp1's width, Mp2's width and R1 at 8 values each, 512 runs, about 2 minutes on 8 cores) and compares it with the tables' sizing of the same slice.
-     - Not built yet. The benchmark needs the least-area sizing, which the pending row fosrail:sizing:rail_clamp keeps open. A benchmark is not a row of the specification, so it has no pending row of its own.
+     - ``studies/benchmark_slice.py`` runs the slice outside CI, and the README records its run. A benchmark is not a row of the specification, so it has no pending row of its own.
 
    * - Case 1
      - With the clamp side of the sense source free, most of what the detector pushes into TRIG can leave through Mn1 instead of the sense source. In the bounce at tt (``python3 studies/run.py studies/free_trigger_node.sp`` on commit bb7feb8 on 2026-12-22), a fault current of 100 uA into TRIG left the largest sense current at 6.52 uA against the 10 uA row, while the node held at 0 V showed 104.0 uA.
@@ -143,7 +143,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - A third simulation ran every bench of the first cut on the landed cells extracted with resistance and capacitance (the CI build of commit 8c6d89c, five corners) beside the schematic netlists. At ss_hot the held bounce current was 4.42 uA on the schematic and 9.05 uA on the "rc" netlist, against the 10 uA row. TRIG's wiring in the detector has 17 fF to mid_p, 4 fF to gl and 3.5 fF to VDDH, and with those capacitors deleted the figure returned to 4.3 uA. A sizing that closes at schematic level would report 55 % of margin on a row that holds by 9.5 %.
      - high
      - The floorplan routes TRIG away from mid_p and VDDH and shields it with VSS where it must pass them, and the design file carries an extraction allowance for each row, measured from each sign-off run, which the sizing's margins include.
-     - The bounce bench runs on the extracted cells in CI and meets its row at 9.86 uA at ss_hot with its edge resolved (run of commit a33608c), 1.4 % under the limit, with the wiring still unshielded (R26, R29). The floorplan is not built yet, and fosrail:sizing:rail_clamp keeps the extraction allowance open.
+     - The bounce bench runs on the extracted cells in CI and meets its row at 9.86 uA at ss_hot with its edge resolved (run of commit a33608c), 1.4 % under the limit, with the wiring still unshielded (R26, R29). The sizing's inputs carry an extraction allowance per row and corner, measured on the first cut by ``studies/allowance.py``, and the closing runs hold each row's schematic figure plus it to the margin. On the sized design the bounce current is 7.13 uA at ss_hot (CI run of commit eb24951), and extraction adds 4.17 uA against the first cut's 5.19 uA. The floorplan, which shields TRIG, is not built yet, and it is also where the allowances are measured again.
 
    * - R20
      - The isolated p-well is the kit's isolbox device, which neither extractor writes (the kit's KLayout LVS needs its recognition marker, and Magic has no such device). At the first cut's n-well ring (75.5 by 21 um outside) it is 0.79 pF from TRIG to VDDH at 3.3 V and 27 C and draws 1.7 nA from VDDH to the substrate at 3.6 V and 125 C, so the standby, power-on and bounce benches left out a junction that moves with VDDH. Drawing it into the schematic would break signoff's lvs. Sized from the well's own box (73 by 18 um) the model read 16 % low, because it takes the outer box of the isolation.
@@ -240,3 +240,33 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - medium
      - The bench keeps the specification's sharp-cornered edge, resolved by breakpoints (R29). The blended figure is a note beside the judged one, never the row's figure.
      - ``studies/bounce_edge.py`` on commit feb2fcb gives the blended figure, 9.3378 uA with trap and gear, beside the judged 9.8556 uA, and the design notes, section "Power-on and bounce", give it as a note. The bench's edge is held linear with sharp corners by ``tests/test_block_benches.py``, ``test_the_bounce_edge_is_linear_with_breakpoints_at_its_corners``.
+
+   * - R36
+     - Drawn at sizes that the least-area search may choose, three layouts failed: an R1 that reaches past the capacitors left its VDDH drop beyond the detector's Metal4 straps (signoff's lvs: port VDDH lacks one rhigh end), a clamp folded in fingers over about 23 um made its Metal3 power bands over 10 um wide with a 0.4 um gap (M3.f), and an Mn1 shorter than Mn2 left Mn2's upper Via1 without Metal2 (M2.c1). Found by drawing 13 variants through signoff's drc and lvs while building the area model.
+     - high
+     - The detector's straps run on under R1's VDDH drop, the clamp's bands take the wider gap when they pass 10 um, and Mn2's drain Metal2 reaches its own diffusion's top. No bounding box moved, and the first cut's GDS was unchanged (XOR of every layer empty).
+     - The sized design passes signoff's drc, lvs and "rc" pex and ``make klvs`` in CI. The 13 variants were run once by ``studies/area_model.py`` and copies outside CI, not in CI.
+
+   * - R37
+     - The PCell snaps each finger to the 5 nm grid, so a width that the fingers do not divide on the grid draws another total: Mp1 at 155 um in six fingers drew 154.98 um, and the kit's KLayout LVS failed on it while signoff's lvs passed.
+     - high
+     - The sizing takes only finger counts that divide the width on the grid.
+     - ``tests/test_size.py``, ``test_even_fingers_keep_the_finger_width_within_bounds_and_on_the_grid``; ``make klvs`` matches every cell of the sized design in CI.
+
+   * - R38
+     - Mn1's sweep with the isolbox and the detector's 10 uA read TRIG's rise 1.4 to 1.5 times lower than the extracted first cut, because TRIG is also the bulk of Mtop, whose drawn drains are wider than the kit's subcircuit assumes: 97 uA into TRIG at ss_hot extracted against 25 uA on the schematic. At a 25 mV target it would have chosen 3 fingers where the extracted block needs 4.
+     - medium
+     - Each copy of the sweep takes 110 uA during the edge (design/rail_clamp.inputs.toml, extra_ua), the detector's 10 uA and the clamp's extracted junction current. A single finger is left out, since the detector's gate bar cannot contact it.
+     - ``fosrail size`` in CI: two fingers hold TRIG within 43.0 mV at ss_hot against the 50 mV target. The extracted free bounce on the sized design is not compared with the sweep by any test.
+
+   * - R39
+     - The sizing's offsets for extraction are the first cut's. On the sized design the extracted bounce current is 7.13 uA at ss_hot, where the closing runs, schematic plus the first cut's 5.19 uA, expected 8.16 uA, since the narrower pMOS pair carries less wiring capacitance to TRIG. The trigger current lost 0.41 mA to extraction against 0.44 mA, and the on-time 5.9 ns against 3.7 ns.
+     - low
+     - None yet: the closing runs stay conservative on the bounce, and the trigger current and on-time held 19.7 and 16.2 % on the extracted block against the 15 %. Measuring the allowances again from each sign-off run and sizing again comes with the floorplan, which moves them most.
+     - The CI run of commit eb24951 (sign-off 14 of 14 spec items). No test compares the inputs' allowances with a later run.
+
+   * - R40
+     - In power-on, the free TRIG rises while VDDH is still under Mn1's threshold, before gl can turn Mn1 on: on the extracted cells it reaches 495 mV at sf_cold on the sized design, against 464 mV on the first cut, since Mn1 is now 10 um against 20 um. The sizing's criterion for Mn1 is the bounce only, and no row judges TRIG's voltage.
+     - low
+     - None: at -40 C the lateral NPN's base-emitter junction passes negligible current at 0.5 V, and a wider Mn1 moves the peak little, since Mn1 is off at that point of the ramp. It is recorded so that the reset and the crossings study can look at it.
+     - The power_on bench prints v_trig_max_mv at every corner in every sign-off run; no row or test judges it.

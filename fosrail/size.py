@@ -488,24 +488,35 @@ def ramp_figures(candidate_design, places):
             for place in places}
 
 
+def closed_form(place, l1, l2, w1, w2, r1_ohms, c_farads, r1_model="rhigh", r1_w_um=0.5):
+    """The ESD ramp's peak current (mA) and on-time (ns) at one corner in the search's closed form, for arrays
+    of Mp1's and Mp2's widths, R1's nominal ohms and C's farads that broadcast together. The series current is
+    taken at each pair of widths itself, where the search interpolates it in the ratio of widths."""
+    w1, w2, r1_ohms, c_farads = (array.ravel() for array in np.broadcast_arrays(
+        np.asarray(w1, float), np.asarray(w2, float), np.asarray(r1_ohms, float), np.asarray(c_farads, float)))
+    passives = place.tables.passives
+    curves = detector.series_ma(place.tables.pmos, l1, w1[:, None], l2, w2[:, None],
+                                np.full((w1.size, GAPS.size), detector.V_ESD), GAPS[None, :])
+    intercept, slope = _resistor_line(r1_model, r1_w_um, passives)
+    c = _c_at(c_farads, passives)
+    cg = sum(place.tables.pmos.value(part, *detector.CG_BIAS, 0.0, l_um=l1) for part in ("cgs", "cgd", "cgb")) * w1
+    tau = (intercept + slope * r1_ohms) * (c + cg) * 1e9
+    gap10 = detector.V_ESD * c / (c + cg) * tau / detector.RAMP_NS * -np.expm1(-detector.RAMP_NS / tau)
+    peak = np.array([np.interp(gap, GAPS, curve) for gap, curve in zip(gap10, curves)])
+    on_gap = _gap_for(curves, np.full(w1.size, detector.ON_MA))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        t_on = np.where(np.isfinite(on_gap), detector.RAMP_NS + tau * np.log(gap10 / on_gap), 0.0)
+    return peak, t_on
+
+
 def surrogate(inputs, places, candidate_design):
     """The closed form's peak and on-time at one design, for the corrections."""
-    mp1, mp2 = candidate_design.mos["Mp1"], candidate_design.mos["Mp2"]
+    mp1, mp2, r1 = candidate_design.mos["Mp1"], candidate_design.mos["Mp2"], candidate_design.resistors["R1"]
     found = {}
     for place in places:
-        passives = place.tables.passives
-        r1 = detector.ohms_at(candidate_design.resistors["R1"], passives)
-        c = detector.c_at(candidate_design.capacitors["C"], passives)
-        cg = detector.gate_farads(place.tables.pmos, mp1)
-        tau = r1 * (c + cg) * 1e9
-        gap10 = detector.V_ESD * c / (c + cg) * tau / detector.RAMP_NS * -math.expm1(-detector.RAMP_NS / tau)
-        gaps = GAPS
-        curve = detector.series_ma(place.tables.pmos, mp1.l_um, mp1.w_um, mp2.l_um, mp2.w_um,
-                                   np.full(gaps.size, detector.V_ESD), gaps)
-        peak = float(np.interp(gap10, gaps, curve))
-        on_gap = float(_gap_for(curve[None, :], np.array([detector.ON_MA]))[0])
-        t_on = detector.RAMP_NS + tau * math.log(gap10 / on_gap) if math.isfinite(on_gap) else 0.0
-        found[place.corner.name] = (peak, t_on)
+        peak, t_on = closed_form(place, mp1.l_um, mp2.l_um, mp1.w_um, mp2.w_um, r1.ohms,
+                                 candidate_design.capacitors["C"].farads, r1.model, r1.w_um)
+        found[place.corner.name] = (float(peak[0]), float(t_on[0]))
     return found
 
 
@@ -822,7 +833,7 @@ def closing_runs(inputs, design_path, netlist_folder="build/netlist", bench_fold
 
 def closing_table(judged):
     """Each row's worst corner by the figure with its allowance, with the margin there."""
-    lines = [f"{'row':<20} {'bound':>5} {'limit':>8} {'held':>8} {'worst':>8} {'schematic':>10} "
+    lines = [f"{'row':<26} {'bound':>5} {'limit':>8} {'held':>8} {'worst':>8} {'schematic':>10} "
              f"{'allowance':>10} {'extracted':>10} {'margin':>7}  verdict"]
     seen = []
     for item in judged:
@@ -833,7 +844,7 @@ def closing_table(judged):
         group = {entry.corner: entry for entry in judged if (entry.row.name, entry.row.sense) == key}
         corner, _ = worst.worst({name: entry.extracted for name, entry in group.items()}, item.row.sense)
         entry = group[corner]
-        lines.append(f"{entry.row.name:<20} {entry.row.sense:>5} {entry.row.limit:>8.4g} {entry.held:>8.4g} "
+        lines.append(f"{entry.row.name:<26} {entry.row.sense:>5} {entry.row.limit:>8.4g} {entry.held:>8.4g} "
                      f"{corner:>8} {entry.schematic:>10.4g} {entry.allowance:>10.4g} {entry.extracted:>10.4g} "
                      f"{entry.margin:>7.1%}  {'met' if all(e.met for e in group.values()) else 'MISSED'}")
     return "\n".join(lines)

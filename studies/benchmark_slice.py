@@ -3,9 +3,11 @@ build/venv/bin/python studies/benchmark_slice.py [--jobs N]
 
 Mp1's width, Mp2's width and R1 take eight values each round the design file's point, and every other device
 stays there. The esd_ramp bench runs at each of the 512 points on the schematic netlists with the three values
-written into a copy of the detector, and the detector model predicts the same points from the tables. Each side
-takes the least-area point that holds the targets, and the script prints both choices with their figures from
-both sides, the wall time of each side and the points that the two sides judge differently.
+written into a copy of the detector. From the tables, the full detector model predicts the same points, and the
+sizing's closed form (fosrail.size.closed_form, which its search uses) does too, followed by the full model at
+its choice. Each side takes the least-area point that holds the targets, and the script prints the choices with
+their figures from ngspice and the full model, the wall time of each side and the points that the full model
+and ngspice judge differently.
 """
 
 import argparse
@@ -28,6 +30,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from fosrail import area, benches, corners, design, detector, isolation, kit, lookup, spice, worst  # noqa: E402
+from fosrail import size as sizing  # noqa: E402
 
 DESIGN = ROOT / "design" / "rail_clamp.toml"
 LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
@@ -344,6 +347,22 @@ def main(argv=None):
     model_choice = choose([point for point in points if meets(vars(predicted[point.index]), bounds)], size)
     tables_s = time.monotonic() - began
 
+    # the sizing's closed form at every point, then the full model at its choice, as fosrail size checks it
+    began = time.monotonic()
+    place = sizing.Corner(corner, detector.load_tables(sized.kit, corner, LUT))
+    mp1, mp2, r1 = sized.mos["Mp1"], sized.mos["Mp2"], sized.resistors["R1"]
+    peak, t_on = sizing.closed_form(place, mp1.l_um, mp2.l_um, np.array([point.mp1_w_um for point in points]),
+                                    np.array([point.mp2_w_um for point in points]),
+                                    np.array([point.r1_ohms for point in points]), sized.capacitors["C"].farads,
+                                    r1.model, r1.w_um)
+    closed = {point.index: {"itrig_peak_ma": float(peak[number]), "t_on_ns": float(t_on[number])}
+              for number, point in enumerate(points)}
+    closed_meets = [point for point in points if meets(closed[point.index], bounds)]
+    closed_choice = choose(closed_meets, size)
+    if closed_choice is not None:
+        detector.predict(at_point(sized, closed_choice), corner, tables=place.tables)
+    closed_s = time.monotonic() - began
+
     # ngspice
     began = time.monotonic()
     results = brute_force(points, corner, bench, detector_text, clamp_copy, args.out, args.jobs, log)
@@ -376,16 +395,18 @@ def main(argv=None):
         f"(the rows' limits with {MARGIN:.0%} margin), on the schematic figure for ngspice and on the model's for "
         f"the tables",
         "choice: the least block area (fosrail.area) among the points that meet the targets, ties to the least "
-        "device area",
+        "device area; the closed form's row gives its choice's figures from ngspice and the full model",
         "",
         f"{'side':<8} {'wall s':>7} {'meet':>5} {'Mp1 um':>7} {'Mp2 um':>7} {'R1 kohm':>7} {'block um2':>9} "
         f"{'ngspice':>8} {'ngspice':>8} {'model':>8} {'model':>8}",
         f"{'':<8} {'':>7} {'':>5} {'':>7} {'':>7} {'':>7} {'':>9} {'mA':>8} {'ns':>8} {'mA':>8} {'ns':>8}",
         row("ngspice", spice_choice, simulated, predicted, size, f"{spice_s:.1f}", len(spice_meets)),
         row("tables", model_choice, simulated, predicted, size, f"{tables_s:.1f}", len(model_meets)),
+        row("closed", closed_choice, simulated, predicted, size, f"{closed_s:.1f}", len(closed_meets)),
         row("design", sized_point, simulated, predicted, size),
         "",
-        f"ngspice over tables: {spice_s / tables_s:.1f} times the wall time; {len(results)} runs, {args.jobs} at a "
+        f"ngspice over tables: {spice_s / tables_s:.1f} times the wall time, over the closed form "
+        f"{spice_s / closed_s:.0f} times; {len(results)} runs, {args.jobs} at a "
         f"time, {np.mean(run_s):.1f} s a run on average ({min(run_s):.1f} to {max(run_s):.1f} s, {sum(run_s):.0f} s "
         f"in all)",
         f"judged differently: {len(differing)} of {len(points)} points, {len(model_meets - spice_meets)} met by "

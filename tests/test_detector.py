@@ -68,8 +68,8 @@ def test_vtp_against_the_bench(name, predictions, hold_bench):
 @pytest.mark.parametrize("name", CORNERS)
 def test_hold_times_against_the_bench(name, predictions, hold_bench):
     """The plain equation leaves Mp1's gate capacitance out of the step and the time constant, and read 5 to 7 %
-    short on the first cut, whose C was 11 times Mp1's gate, and 9 % short on the sized design, where C is 5
-    times. Taking it 2 to 14 % short, and the divider form within 2 %, fails a factor of 2."""
+    short on the first cut, whose C was 11 times Mp1's gate, and about 9 % short on the sized design, where C is 5.5
+    times at tt. Taking it 2 to 14 % short, and the divider form within 2 %, fails a factor of 2."""
     row, t_gate_ns = predictions[name], hold_bench[name]["t_gate_ns"]
     assert 0.86 * t_gate_ns < row.hold_ns < 0.98 * t_gate_ns
     assert row.hold_divider_ns == pytest.approx(t_gate_ns, rel=0.02)

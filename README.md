@@ -18,14 +18,16 @@ The ESD ramp bench (xschem/esd_ramp.sch) drives VDDH from 0 to 7 V in 10 ns and 
 
 The power-on and bounce benches (xschem/power_on.sch, bounce.sch) hold the detector and the clamp in two copies: one with the clamp's side of TRIG held at 0 V, whose sense current is the trigger-current figure, and one with TRIG free, held only by Mn1, which gives the largest TRIG voltage and the stress figures. The VDDH-first bench (xschem/power_on_high_first.sch) holds only the free copy. The stress figures take the largest |Vgs|, |Vgd| or |Vgb| of every MOS of both cells over the transient, from one table (fosrail/stress.py) that a test holds against the schematic netlists. The bounce's supply edge is the specification's linear 1 ns step with sharp corners, written as PWL points that are breakpoints, every 0.25 ps for 50 ps after each corner and every 10 ps along the edge and for 1 ns after it, so that the overshoot of the extracted cells at the lower corner is resolved. signoff runs the three benches at every corner on the extracted cells and judges the rows power_on_current, bounce_current, the four stress rows and the two VDDH-first stretch rows, all met. Each bench's post step (`fosrail post BENCH`) fails a run whose operating point fell back to a transient one, and the bounce's also prints the detector model's bounce current and its error. `fosrail predict rail_clamp` prints that bounce prediction per corner. The design notes, section "Power-on and bounce", give the figures and margins, the window of the gl divider's ratio, and what is still thin.
 
-The sizes are still the first cut of the plan, entered directly into design/rail_clamp.toml until the sizing tool writes it. The sizing will read the devices from lookup tables: `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos over Vgs, Vds, Vsb and four lengths at each of the five corners of the specification, with the sheet resistance of rhigh and rppd and the MIM capacitance per area and perimeter, and stores them in build/lut. fosrail/lookup.py interpolates in them and refuses a point off the grid or a table of another corner or kit. The design notes, section "Lookup tables", give the grid and the accuracy against direct ngspice runs. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
+`fosrail size rail_clamp` sizes the block. From the lookup tables and the detector model it chooses Mp1's and Mp2's widths, lengths and fingers, R1 and C, Mn1 by a direct ngspice sweep, and the folding of the clamp's 300 um, for the least block area that meets every binding row at every corner with the margins of design/rail_clamp.inputs.toml (15 % on trigger current and on-time, 5 % on the rest), counting each row's extraction allowance measured on a sign-off run. It writes design/rail_clamp.toml, which says so, with the predicted figures per corner, and ends by running every bench at schematic level at every corner on the new sizes, failing on any miss with the row, the corner and the figure. The inputs file holds what no row sizes (the clamp's total width, an estimate from the paper's Table III, Cgl and the gl divider) with its reason. The sized block is 6142 um2 against the first cut's 6997 um2, and the design notes, section "The sizing", give the method, the sized values and every row's margin with their runs.
+
+The sizing reads the devices from lookup tables: `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos over Vgs, Vds, Vsb and four lengths at each of the five corners of the specification, with the sheet resistance of rhigh and rppd and the MIM capacitance per area and perimeter, and stores them in build/lut. fosrail/lookup.py interpolates in them and refuses a point off the grid or a table of another corner or kit. The design notes, section "Lookup tables", give the grid and the accuracy against direct ngspice runs. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
 
 ## Set-up
 
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds the lookup tables, schematics, netlists, testbench decks and layouts from source, runs the kit's KLayout LVS and sign-off
+make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the kit's KLayout LVS and sign-off
 make check    # all of the above, then the tests; CI runs this
 ```
 
@@ -41,7 +43,7 @@ The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when
 
 After sign-off, `make wiring` prints the resistance from each port of every cell to its nearest and farthest device terminal, read from the netlists that sign-off extracted with resistance.
 
-signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures.
+signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures. worst_case_swap swaps min and max in the worst-corner function, and its own test (tests/test_worst.py) must then fail.
 
 ## Run times
 
@@ -51,12 +53,12 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py) |
-| design/ | the design file |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py) and the cells' area model (area.py) |
+| design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml) |
 | xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols, testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
-| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
+| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
 | scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which replants every layout probe's surviving change and runs every check on it) |
 | tests/ | pytest; tests/cases for our own inputs, tests/fixtures for files from elsewhere |
 | doc/ | design notes, the design review table, and figures generated by the scripts in studies/ |

@@ -6,7 +6,7 @@ The detector drives the trigger node of the stacked clamp, which is the isolated
 
 We depart from the paper at one node. The paper ties gl to VDD_L through R2, but VDD_L reaches 1.32 V at ff_cold and sf_cold, which is the stress limit of the 1.2 V device Mn1, and a bounce on VDDH lifts gl above it through Mp2. gl is therefore biased below VDD_L by R2 and R3 and filtered by Cgl. R2 and R3 are one material, rhigh, so that their ratio holds over temperature, and the ratio is set at 0.92 inside the window that the section "Power-on and bounce" (subsection "The gl divider") finds. The divider draws from VDD_L only. The section "The second review's cases" (case 2) gives its current and the pull-down strength of Mn1 at every corner for the first cut's divider.
 
-The sizes are the first cut of the plan, scaled from the paper's Table I, with the gl divider changed as above, and stay so until the sizing tool writes the design file. Resistor lengths and MIM sides follow from the values as the kit's subcircuits and models compute them (fosrail/design.py), rounded to the 5 nm grid. A resistor is its two ends (rzspec over the drawn width, each) plus the sheet resistance times L over the effective width. The effective width counts both the subcircuit's offset and the r3_cmc model's xw, which is 0.08 um less than drawn for rhigh and 0.012 um more for rppd. The first formula counted only half of the rhigh offset and half of the rppd one, so R1 and R3 simulated 9.5 % high and Rg 1.1 % low. `fosrail passives` simulates every resistor and capacitor of the design file alone at tt and 27 C, and a test holds each within 1 % of its value (tests/test_passives.py).
+`fosrail size` writes the sizes into the design file (section "The sizing"). Until it did, they were the first cut of the plan, scaled from the paper's Table I with the gl divider changed as above, and the figures of the sections before "The sizing" that name a run before commit eb24951 are of that first cut (tests/cases/first_cut.toml). Resistor lengths and MIM sides follow from the values as the kit's subcircuits and models compute them (fosrail/design.py), rounded to the 5 nm grid. A resistor is its two ends (rzspec over the drawn width, each) plus the sheet resistance times L over the effective width. The effective width counts both the subcircuit's offset and the r3_cmc model's xw, which is 0.08 um less than drawn for rhigh and 0.012 um more for rppd. The first formula counted only half of the rhigh offset and half of the rppd one, so R1 and R3 simulated 9.5 % high and Rg 1.1 % low. `fosrail passives` simulates every resistor and capacitor of the design file alone at tt and 27 C, and a test holds each within 1 % of its value (tests/test_passives.py).
 
 The cell schematics are drawn xschem sheets (fosrail/templates/*.sch.j2) in which only the sizes and the resistor materials are template fields. `make schematic` renders them from the design file into build/xschem, and the netlists are written from there. The sheets in xschem/ are committed copies of that render, and tests/test_schematic.py fails when one of them differs from build/xschem, so after a change of size they must be copied over and committed.
 
@@ -489,6 +489,106 @@ The post step prints the model's error against each sign-off run as bounce_err_p
 | sf_cold | 7.675 | 8.223 | 6.7 % | 9.187 | 16.5 % |
 
 The model gives the plateau of the current after the edge's start, and not the peak just after the lower corner, which only a resolved edge shows. On the schematic detector the resolved held bounce reads 3.6 to 9.1 % above the model (a run through fosrail.benches of tests/cases/held_bounce.spice with the bench's edge, on commit a33608c), and tests/test_bounce_model.py keeps that comparison as a listed miss beside the one on the old edge, which still holds within -1 to +3 %. Beyond that, the model reads low on the extracted cells because their pMOS carry the kit's post-layout overlap (pre_layout=0), which lets mid_p follow VDDH by 0.61 of the step against 0.51 in the schematic, and the tables hold only pre-layout devices.
+
+## The sizing
+
+`fosrail size rail_clamp` chooses the detector's sizes and the clamp's folding for the least block area that meets every binding row at every corner with the margin of design/rail_clamp.inputs.toml, writes them into design/rail_clamp.toml, and ends with closing runs of every bench at schematic level at every corner, which fail on any miss. `make` runs it after the tables, and CI fails when the design file that it writes differs from the committed one.
+
+### What it takes as given
+
+The inputs file holds everything that no row sizes, with its reason:
+
+| input | value | why it is an input |
+|---|---|---|
+| margin | 15 % on trigger_current and on_time, 5 % on every other binding row | held on the extracted block, at the worst corner |
+| Mtop, Mbot | 300 um in total at 0.45 um, folded in 5 to 40 um fingers | no row that ngspice can check depends on the clamp's width, since ngspice has no snapback model and the trigger benches hold the clamp's side of TRIG; the width is the paper's Table III (300 um at 0.3 um reached 3.75 kV HBM with the detector), an estimate, and no HBM claim is made |
+| Cgl | 1 pF | nothing in the model depends on it, and least area would remove it (design review R11) |
+| gl divider | rhigh, ratio 0.92, R2 + R3 = 51 kOhm | the ratio sits in the window of section "The gl divider"; the total is the least that the second review's case 2 allows |
+| Mn2, Rg | 10 um at 0.45 um, 10 kOhm | no row depends on them |
+| C | at least four times Mp1's gate capacitance at every corner | design review R4 |
+| Mn1 | 0.13 um, 5 um fingers, TRIG held within 50 mV | see below |
+| search | pMOS lengths 0.40 and 0.545 um (the tables' two shortest), widths 20 to 300 um on a 10 um grid and then 2.5 um round the choice, fingers of 5 to 30 um; R1 of rhigh at 0.5 um; C from 0.2 to 6 pF on 40 steps | |
+
+Two tables per row and corner come from a measurement. The extraction allowance is the extracted figure minus the schematic figure, in the row's unit. An offset suits the bounce current, whose extra 5.2 uA is TRIG's wiring capacitance (R19) and does not shrink with Mp2, and it is within a few percent of a ratio for the others. The model factor is the schematic figure over the model's, for the three rows that the model predicts. Both were measured on the first cut by `studies/allowance.py tests/cases/first_cut.toml VALUES`, from `signoff run signoff/rail_clamp.toml --only spec` on the layouts of commit 899de4a (14 of 14 items passed) and the closing runs of the same design. At ss_hot the trigger current loses 0.44 mA and the bounce current gains 5.19 uA to extraction, and the model reads the trigger current 4.4 % high and the bounce current 4.5 % low.
+
+### How it searches
+
+A row's target for the model at a corner is its limit with the margin, less the allowance, divided by the model factor (23.0 mA less -0.44 mA over 0.958 gives 24.5 mA of model trigger current at ss_hot). The search then runs in rounds, at most three:
+
+1. Mn1 by a direct ngspice sweep (below), and its gate capacitances at each corner's gl for the bounce model.
+2. For each pair of pMOS lengths and each corner, the series current of Mp1 and Mp2 into TRIG at 0.7 V with VDDH at 7 V, from the tables, over the ratio of their widths and Mp1's Vsg. It scales with Mp2's width at a given ratio, so one table serves every pair of widths.
+3. For each pair of widths and each C of the grid, the least R1 that meets the trigger-current and on-time targets at every corner. Along the ramp's tail rc relaxes with R1 (C + Cg), so Mp1's Vsg at 10 ns and the time at which the current falls through 10 mA come in closed form from that table. R1 is found by bisection, and a pair that exceeds the on-time's upper bound or breaks the rule on C is dropped.
+4. The candidates, each with its least-area C and R1, in order of the block's modelled area (then the detector's, then the pair's width), until one meets the bounce target in the full bounce model. A finer grid round it does the same.
+5. The pMOS finger counts and the clamp's folding of least area at which the bounce still holds. A finger must lie on the kit's 5 nm grid, since the PCell snaps it and the kit's LVS then reads another total width (155 um in six fingers drew 154.98 um, and `make klvs` failed).
+6. The full time-stepped ESD ramp model at the chosen point. Where it misses a target, the difference between it and the closed form corrects the next round.
+
+Picking a worst corner is one function, fosrail/worst.py, which the sizing, the closing runs, the Mn1 sweep and the studies use. tests/test_worst.py holds it with unequal figures in both orders, and the fault worst_case_swap, which swaps min and max, makes that test fail under signoff's faults check.
+
+### Mn1
+
+The tables hold only the 3.3 V devices, so Mn1 is sized by a direct ngspice run per corner (fosrail/mn1.py). Each run holds 23 copies side by side, from 2 to 24 fingers of 5 um, each with its gate on that corner's gl, its own TRIG and its own isolbox, while VDDH steps by 330 mV in 1 ns. Each TRIG also takes 110 uA during the edge, which is the detector's 10 uA of the bounce row and the clamp's drain junctions into TRIG (97 uA at ss_hot on the extracted first cut against 25 uA on its schematic, since the drawn drains are wider than the kit's subcircuit assumes). The least width whose TRIG rises 50 mV at most at every corner is taken, a fourteenth of the lateral NPN's 0.7 V cut-in. A single finger is left out, because the detector's gate bar cannot contact it.
+
+Two fingers (10 um) hold TRIG within 43.0 mV at ss_hot, the worst corner. A hand calculation at ss_hot (Mn1's Vds / Id at 50 mV, 115 Ohm, times the isolbox's 0.823 pF at 0.33 V/ns plus the extra current) gives 32.4 mV against the simulated 31.0 mV without the clamp's current, and tests/test_mn1.py holds it within 30 %. The first cut's Mn1 was 20 um.
+
+### The area model
+
+fosrail/area.py gives each cell's bounding box from per-device extents (the kit's MOS diffusion of 2 × 0.34 um plus the fingers and their 0.38 um strips, the resistor's body with 0.61 um past each end, the MIM plate with 0.6 um round the MIM) placed in the rows and gaps of the layout scripts. The PCell extents were measured by drawing 257 PCells (`studies/area_model.py pcells`), and every fit was exact. No routing allowance was needed: on 29 design variants, from the least to the greatest of the search's ranges, the model matched the drawn bounding boxes of all 87 cells to the grid (`studies/area_model.py cells`). tests/test_area.py holds the model within 10 % of the first cut's drawn cells, of a recorded variant, and of signoff's area of every cell of the sized design.
+
+Drawing those variants found three layouts that failed at sizes the search may choose, mended in the layout scripts without moving a bounding box: R1 reaching past the capacitors left its VDDH drop beyond the Metal4 straps (lvs), a clamp folded in fingers over about 23 um made power bands over 10 um wide against a 0.4 um gap (M3.f), and an Mn1 shorter than Mn2 left Mn2's upper Via1 uncovered (M2.c1). With the fixes, 13 variants and the sized design pass signoff's drc and lvs.
+
+### The sized design
+
+| device | first cut | sized |
+|---|---|---|
+| Mp1 | 100 um at 0.45 um, 4 fingers | 150 um at 0.40 um, 6 fingers |
+| Mp2 | 100 um at 0.45 um, 4 fingers | 70 um at 0.40 um, 4 fingers |
+| Mn1 | 20 um at 0.13 um, 4 fingers | 10 um at 0.13 um, 2 fingers |
+| R1 | 250 kOhm | 247 kOhm |
+| C | 2 pF | 1.37 pF |
+| R2, R3 | 4.2 and 48.3 kOhm | 4.08 and 46.92 kOhm |
+| Mn2, Mtop, Mbot, Rg, Cgl | as the inputs | unchanged; the clamp stays in 20 fingers of 15 um |
+
+The shortest pMOS carries more current per width, so Mp2 narrows, which cuts its drain junction and so the bounce current, while Mp1 widens to keep the trigger current. Mp1's gate grows with it (249 fF at tt), and C falls to 1.37 pF, 5.5 times it at tt and 4.7 times at ff_cold, where the bcs corner shrinks C. R1 is drawn straight along the detector, so a longer R1 would widen the cell, and the search settles where R1 is about as long as the rows beside it. The search took two rounds: in the first the full model read 226.4 ns of on-time at fs_hot against its target of 229.9 ns, which the closed form had met.
+
+| cell | first cut (um2) | sized (um2) |
+|---|---|---|
+| esd_detector | 4617.7 | 3882.7 |
+| stnmos_clamp | 2086.4 | 2086.4 |
+| rail_clamp | 6997.1 | 6142.4 |
+
+### Margins
+
+Every binding row at its worst corner on the extracted block, from the CI run of commit eb24951 on a fresh clone with an empty HOME (sign-off 14 of 14 spec items passed, and 5 of 5 faults caught), with the first cut's from the sign-off run named above:
+
+| row | limit | first cut | margin | sized | margin | worst corner |
+|---|---|---|---|---|---|---|
+| trigger_current | at least 20 mA | 22.09 | 10.4 % | 23.95 | 19.7 % | ss_hot |
+| on_time | at least 200 ns | 263.2 | 31.6 % | 232.4 | 16.2 % | fs_hot |
+| on_time | at most 5000 ns | 937.3 | 81.3 % | 770.6 | 84.6 % | sf_cold |
+| bounce_current | at most 10 uA | 9.856 | 1.4 % | 7.129 | 28.7 % | ss_hot |
+| power_on_current | at most 1 uA | 0.280 | 72.0 % | 0.140 | 86.0 % | ff_cold |
+| bounce_stress_lv | at most 1.32 V | 1.227 | 7.0 % | 1.223 | 7.3 % | sf_cold |
+| power_on_stress_lv | at most 1.32 V | 1.215 | 7.9 % | 1.216 | 7.9 % | sf_cold |
+| bounce_stress_hv | at most 3.63 V | 2.718 | 25.1 % | 2.718 | 25.1 % | ff_cold |
+| power_on_stress_hv | at most 3.63 V | 2.388 | 34.2 % | 2.388 | 34.2 % | ff_cold |
+| standby_current | at most 200 nA | 0.069 | | 0.093 | | ff_cold |
+| trigger_mismatch | at least 20 mA | 34.61 | 73.1 % | 38.16 | 90.8 % | tt |
+| predicted_trigger_current | at most 30 % | 12.2 | 59.3 % | 10.1 | 66.3 % | sf_cold |
+| predicted_on_time | at most 30 % | 0.63 | 97.9 % | 0.56 | 98.1 % | sf_cold |
+
+The trigger current and the on-time now hold their 15 %. The bounce current holds 28.7 % where the closing runs, with the first cut's allowance, expected 18.5 %: Mp2's narrower pair carries less wiring capacitance to TRIG, and extraction now adds 4.17 uA at ss_hot against 5.19 uA. The inputs keep the first cut's allowances. Updating them from each sign-off run and sizing again, and the smaller offsets that shielding TRIG should give, come with the floorplan. The stress rows are set by the supplies and by gl's divider, which are inputs, and their margins stand where the divider's window put them. gl stays at 91.8 % of VDD_L or more in standby (ff_cold), which the closing runs check against the second review's 90 %, and R2 + R3 is 51 kOhm.
+
+### The closing runs
+
+`fosrail size` ends by rendering and netlisting the cells and benches of the design file just written (`make schematic netlist benches`) and running all six benches at every corner on the schematic netlists, one ngspice thread a run, the standby bench at 27 C as its row asks, with gl's share of VDD_L added to its figures. Each binding row's figure plus its allowance is held to the limit with the margin, and the command fails on a miss, printing the row, the corner and the figure. The mismatch rows sample 20 seeds at tt, and the closing runs leave them to sign-off. The run writes build/size/closing/figures.csv.
+
+In the same CI run, the closing table gave at the worst corners, on the schematic plus the allowance: trigger current 23.92 mA (19.6 %), on-time 234.5 ns (17.3 %), bounce current 8.155 uA (18.5 %), Mn1's stress in the bounce 1.222 V (7.4 %). Against sign-off's extracted figures the trigger current and the on-time came within 0.1 and 0.9 %.
+
+The model's 15 % test of design review R4 now stands: tests/test_size.py runs the ESD ramp bench at schematic level at the two corners of least predicted trigger current of the sized point and holds the model's peak and on-time within 15 % of it. The rule that keeps C at four times Cg is still applied; at the sized point it does not bind (C is 4.7 times Cg at ff_cold, its least).
+
+### What it does not size
+
+Cgl and the divider's ratio stay inputs, because the model holds gl's coupled step only within the bounce's held current, not gl's own peak, which sets bounce_stress_lv. The clamp's width is the paper's figure, and the sizing only folds it. The model factors and allowances are the first cut's; where a new sizing lands far from it, the closing runs, not the model, show whether the margin holds.
 
 ## Lookup tables
 
