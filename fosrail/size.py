@@ -815,20 +815,24 @@ def closing_runs(inputs, design_path, netlist_folder="build/netlist", bench_fold
     with_errors, _ = ramp.with_errors(ramp_results, design_path, list(listed.values()), lut_folder)
     figures["esd_ramp"] = {point.name: found for point, found in with_errors}
 
+    return judge(inputs, rows, figures, listed), figures
+
+
+def judge(inputs, rows, figures, corner_names):
+    """Each binding row's closing figure at every corner with its allowance and held figure, and gl's share of
+    VDDL against the second review's rule; figures maps a bench to its figures by corner. A missing or garbled
+    figure fails."""
     judged = []
     rule = Row("gl_fraction", "standby", "gl_fraction", "min", inputs.divider["least_gl_fraction"], "")
-    for name in listed:
-        found = figures["standby"][name]
-        if "gl_fraction" not in found:
-            raise SizingError(f"the closing run of standby at {name} printed no gl_fraction")
-        judged.append(Closing(rule, name, found["gl_fraction"], 0.0, rule.limit))
-    for row in rows:
-        for name in listed:
+    for row in (rule, *rows):
+        for name in corner_names:
             found = figures.get(row.bench, {}).get(name, {})
-            if row.figure not in found:
-                raise SizingError(f"the closing run of {row.bench} at {name} printed no {row.figure}")
-            judged.append(Closing(row, name, found[row.figure], allowance_of(inputs, row, name), held(inputs, row)))
-    return judged, figures
+            value = found.get(row.figure)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"the closing run of {row.bench} at {name} gave {row.figure} = {value!r}")
+            allowance = 0.0 if row is rule else allowance_of(inputs, row, name)
+            judged.append(Closing(row, name, value, allowance, row.limit if row is rule else held(inputs, row)))
+    return judged
 
 
 def closing_table(judged):

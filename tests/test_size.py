@@ -174,3 +174,54 @@ def test_the_model_holds_within_15_percent_at_the_two_weakest_corners_of_the_siz
         row = predicted[point.corner.name]
         assert row.itrig_peak_ma == pytest.approx(figures["itrig_peak_ma"], rel=0.15)
         assert row.t_on_ns == pytest.approx(figures["t_on_ns"], rel=0.15)
+
+
+def closing_figures(rows, names, value=1.0):
+    figures = {}
+    for row in rows:
+        for name in names:
+            figures.setdefault(row.bench, {}).setdefault(name, {})[row.figure] = value
+    for name in names:
+        figures["standby"][name]["gl_fraction"] = 0.92
+    return figures
+
+
+def test_the_closing_judge_fails_on_a_missing_or_garbled_figure(inputs, rows):
+    names = ("tt", "ss_hot")
+    figures = closing_figures(rows, names)
+    judged = size.judge(inputs, rows, figures, names)
+    assert len(judged) == (len(rows) + 1) * len(names)
+    for broken in ("missing", math.nan, "1.0"):
+        spoilt = closing_figures(rows, names)
+        if broken == "missing":
+            del spoilt["bounce"]["ss_hot"]["itrig_max_ua"]
+        else:
+            spoilt["bounce"]["ss_hot"]["itrig_max_ua"] = broken
+        with pytest.raises(size.SizingError, match="itrig_max_ua"):
+            size.judge(inputs, rows, spoilt, names)
+    no_gl = closing_figures(rows, names)
+    del no_gl["standby"]["tt"]["gl_fraction"]
+    with pytest.raises(size.SizingError, match="gl_fraction"):
+        size.judge(inputs, rows, no_gl, names)
+
+
+@pytest.mark.parametrize("fraction, met", [(0.9001, True), (0.8999, False)])
+def test_gl_just_under_nine_tenths_of_vddl_misses(inputs, rows, fraction, met):
+    names = ("tt",)
+    figures = closing_figures(rows, names)
+    figures["standby"]["tt"]["gl_fraction"] = fraction
+    rule = next(item for item in size.judge(inputs, rows, figures, names) if item.row.name == "gl_fraction")
+    assert rule.met is met
+
+
+def test_gl_fraction_of_the_standby_bench_against_the_divider(listed, tmp_path):
+    """The closing runs' gl share of VDDL from the standby bench at tt, against R3 / (R2 + R3) of the design
+    file by hand, within 0.5 %; Mn1's gate draws nothing, so the divider alone sets gl."""
+    from fosrail import benches, spice
+
+    loaded = design.load(ROOT / "design" / "rail_clamp.toml")
+    ratio = loaded.resistors["R3"].ohms / (loaded.resistors["R2"].ohms + loaded.resistors["R3"].ohms)
+    text = benches.with_control(benches.read(ROOT / "build" / "benches" / "standby.spice"), size.STANDBY_CONTROL)
+    deck = benches.deck(text, [ROOT / "build" / "netlist" / "rail_clamp.spice"], benches.Point(listed["tt"]), temp=27)
+    found = spice.run(deck, tmp_path / "run", ("gl_fraction",), 120.0)
+    assert found["gl_fraction"] == pytest.approx(ratio, rel=0.005)

@@ -45,6 +45,20 @@ After sign-off, `make wiring` prints the resistance from each port of every cell
 
 signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures. worst_case_swap swaps min and max in the worst-corner function, and its own test (tests/test_worst.py) must then fail.
 
+## Benchmark of the sizing
+
+`build/venv/bin/python studies/benchmark_slice.py --jobs 8` compares, outside CI, the sizing from the tables with a brute-force ngspice sweep of one slice at the weakest corner. Mp1's width, Mp2's width and R1 take eight values each round the design file's point (0.62 to 1.44 times, 512 points), and every other device stays there. ngspice runs the esd_ramp bench at each point on the schematic netlists, the full detector model and the sizing's closed form (fosrail.size.closed_form, which the search uses) predict the same points, and each side takes the point of least block area whose trigger current reaches 23 mA and whose on-time lies between 230 and 4250 ns (the rows' limits with 15 % margin). No allowance or model factor is applied, unlike in the sizing itself.
+
+Run on commit e7f5277 with the design file of commit eb24951, on 8 cores with nothing else running. The weakest corner was ss_hot.
+
+| side | wall time | points that meet | chosen Mp1, Mp2, R1 | ngspice at the choice | full model at the choice |
+|---|---|---|---|---|---|
+| ngspice, 512 runs | 94.9 s | 237 | 104.3 um, 89.2 um, 152.2 kOhm | 24.37 mA, 241.0 ns | 25.20 mA, 237.3 ns |
+| full model | 19.7 s | 262 | 104.3 um, 79.0 um, 152.2 kOhm | 22.95 mA, 240.4 ns | 23.67 mA, 236.7 ns |
+| closed form, then the full model at its choice | 3.0 s | 262 | 104.3 um, 79.0 um, 152.2 kOhm | 22.95 mA, 240.4 ns | 23.67 mA, 236.7 ns |
+
+ngspice took 31 times the closed form's wall time and 4.8 times the full model's, at 1.5 s a run. Both sides chose the same block area (6130 um2) and the same Mp1 and R1, and the tables' choice has Mp2 10 um narrower, where ngspice reads 22.95 mA, under the 23 mA target: the model reads the trigger current 1.7 to 4.7 % high over the slice (on-time 1.4 to 3.6 % low), and 25 of the 512 points meet the targets in the model only. That is the error that the sizing's model factors take out (0.958 at ss_hot). Neither choice is a valid design, since one corner is judged: at these points the on-time at fs_hot would be short. A sweep of every sized variable at three values each would take about 12 hours on 8 cores (design review R13).
+
 ## Run times
 
 CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the run that measured them, are in the design notes, section "Run times".

@@ -757,6 +757,8 @@ Once signoff judged the ESD ramp rows itself and the bounce resolved its edge, t
 
 Sign-off's spec check took 94 s on 8 cores and 376 s on 2, and its faults check 80 s and 141 s.
 
+With the sizing, .ci/run on a fresh clone of commit eb24951 with an empty HOME passed on 8 cores in 475 s, with 518 tests and seven listed misses. Its sizing step took 36 s, of which the closing runs 6 s. The sizing alone (`fosrail size rail_clamp`, on the tree of commit e7f5277, nothing else running) took 33.5 s on 8 cores (taskset -c 0-7) and 43.0 s on 2 (taskset -c 0,1), against the budget of 2 minutes on 8. The search with the Mn1 sweep took 27 s on 8 cores and 28 s on 2, since the search runs on one core and only the Mn1 sweep spreads, and the closing runs took 6 s on 8 cores and 14 s on 2.
+
 The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 cores and 55 on 2.
 
 The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder. On a 2-core run of commit 529324e, two fault builds drew layouts at the same time, one removed the other's file, and the faults check failed with a FileNotFoundError from the kit's library. Every layout run now gets a temporary folder of its own under build/tmp.
