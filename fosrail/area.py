@@ -2,8 +2,8 @@
 
 Each device's drawn extent follows from its size and the kit's PCell, whose extents studies/area_model.py
 measures (`area_model.py pcells`). The cells are then put together in the rows and gaps of
-layout/esd_detector.py, layout/stnmos_clamp.py and layout/rail_clamp.py, whose constants are restated here and
-held to the scripts by tests/test_area.py. A cell's area is the bounding box of its top cell, as sign-off
+layout/esd_detector.py, layout/stnmos_clamp.py and layout/rail_clamp.py, from the constants of
+fosrail/floorplan.py that those scripts draw with. A cell's area is the bounding box of its top cell, as sign-off
 gives it.
 """
 
@@ -12,6 +12,10 @@ from dataclasses import dataclass
 
 from . import design as design_file
 from . import isolation, kit
+from .floorplan import (BLOCK_GAP, CAP_GAP, DROP, GATE_REACH, GATE_ROOM, GUARD_GAP, GUARD_PSD, GUARD_WIDTH,
+                        NMOS_GAP, NWELL_ABOVE_RC, NWELL_ENCLOSURE, PMOS_GAP, PMOS_RAISE, PSD_ENCLOSURE,
+                        R1_ABOVE_GL, R1_LEFT, RESISTOR_GAP, RG_GAP, RING, RING_GAP, STRAP_OVERHANG, TRIG_LEFT,
+                        VDDL_TAIL, WIRE, WIRE_GAP, WIRES_ABOVE_R1)
 
 # kit PCells, um, from `studies/area_model.py pcells`
 # MOS (pmosHV, nmosHV, nmos, pmos alike): Activ runs 0.34 past the outer gates and 0.38 between gates, and is
@@ -27,42 +31,6 @@ RESISTOR_HEADS = {"rhigh": {"near": 0.15, "far": 0.41}, "rppd": {"near": 0.13, "
 # cmim: the Metal5 plate encloses the MIM by 0.6 and is the outline
 CMIM_ENCLOSURE = 0.6
 
-# esd_detector, um, as layout/esd_detector.py draws it
-RING = 1.0
-RING_GAP = 1.2
-NWELL_ENCLOSURE = 0.5
-PSD_ENCLOSURE = 0.18
-PMOS_GAP = 1.5
-NMOS_GAP = 2.0
-GATE_REACH = 0.8
-RESISTOR_GAP = 1.5
-CAP_GAP = 2.0
-WIRE = 0.5
-WIRE_GAP = 0.6
-TRIG_LEFT = -2.0
-# offsets that the script writes as bare numbers: room for the nMOS gate bars, R1's left head from the ring's
-# edge, R1 above the gl wire, the gate wires above R1, the n-well ring above the rc wire, and the pMOS diffusion
-# inside its ring
-GATE_ROOM = 0.5
-R1_LEFT = 0.3
-R1_ABOVE_GL = 1.4
-WIRES_ABOVE_R1 = 1.0
-NWELL_ABOVE_RC = 1.0
-PMOS_RAISE = 0.5
-# the Metal4 drop from R1's VDDH head to its strap, and the one from Mp1's band at the ring's right side
-DROP = 1.0
-
-# stnmos_clamp, um, as layout/stnmos_clamp.py draws it
-GUARD_GAP = 0.6
-GUARD_WIDTH = 1.0
-GUARD_PSD = 0.18
-STRAP_OVERHANG = 1.0
-RG_GAP = 1.0
-# the Metal2 that carries VDDL past Rg's right head
-VDDL_TAIL = 1.0
-
-# rail_clamp: the detector this far above the clamp, as layout/rail_clamp.py places it
-BLOCK_GAP = 2.0
 
 DETECTOR_MOS = ("Mp1", "Mp2", "Mn1", "Mn2")
 DETECTOR_RESISTORS = ("R1", "R2", "R3")

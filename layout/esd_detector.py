@@ -8,28 +8,17 @@ p+ ring beside R2 and R3. Metal4 straps of VSS and VDDH run along the bottom edg
 clamp, and TRIG leaves on Metal3 at the bottom left.
 """
 
+from fosrail.floorplan import (CAP_GAP, DROP, GATE_REACH, GATE_ROOM, NMOS_GAP, NWELL_ABOVE_RC, NWELL_ENCLOSURE,
+                               PMOS_GAP, PMOS_RAISE, PSD_ENCLOSURE, R1_ABOVE_GL, R1_LEFT, RESISTOR_GAP, RING, RING_GAP,
+                               TRIG_LEFT, WIRE, WIRE_GAP, WIRES_ABOVE_R1)
 from primitives import CONT, TOP_VIA, VIA1, VIA_ARRAY, Box, snap
-
-# rings and gaps, um
-RING = 1.0
-RING_GAP = 1.2
-NWELL_ENCLOSURE = 0.5
-PSD_ENCLOSURE = 0.18
-PMOS_GAP = 1.5
-NMOS_GAP = 2.0
-GATE_REACH = 0.8
-RESISTOR_GAP = 1.5
-CAP_GAP = 2.0
 
 # metal, um
 COLUMN = 0.26
 BAND_MARGIN = 0.3
-WIRE = 0.5
-WIRE_GAP = 0.6
 STRAP = 2.5
 STRAP_GAP = 0.6
 TRIG_WIDTH = 1.0
-TRIG_LEFT = -2.0
 TONGUE = 4.0
 TAB = 1.64
 WIDE_GAP = 0.6
@@ -95,7 +84,7 @@ def draw(canvas, design, kit):
     n1 = kit.mos(mn1, inner, inner)
     n2 = kit.mos(mn2, n1.activ.right + NMOS_GAP, inner)
     n_top = max(n1.activ.top, n2.activ.top)
-    n_ring = Box(0, 0, n2.activ.right + GATE_REACH + RING_GAP + RING, n_top + 0.5 + RING_GAP + RING)
+    n_ring = Box(0, 0, n2.activ.right + GATE_REACH + RING_GAP + RING, n_top + GATE_ROOM + RING_GAP + RING)
     canvas.contacted_ring(n_ring, RING, {"pSD": PSD_ENCLOSURE})
     canvas.stack(Box(n_ring.left, n_ring.bottom, n_ring.right, RING), 1, 4)
 
@@ -144,17 +133,17 @@ def draw(canvas, design, kit):
     canvas.rect("Metal3", junction.left, junction.bottom, junction.right, gl_over.top)
 
     # R1 along x: rc at the left head, VDDH at the right
-    r1_bottom = gl_over.top + 1.4
-    rc_head, vddh_head = kit.resistor(r1, 0.3, r1_bottom)
+    r1_bottom = gl_over.top + R1_ABOVE_GL
+    rc_head, vddh_head = kit.resistor(r1, R1_LEFT, r1_bottom)
     r1_top = max(rc_head.top, vddh_head.top)
 
     # heights of the gate wires, which run from the gate stubs to the capacitors' islands
-    gl_low_y, gl_high_y = r1_top + 1.0, r1_top + 1.0 + WIRE
+    gl_low_y, gl_high_y = r1_top + WIRES_ABOVE_R1, r1_top + WIRES_ABOVE_R1 + WIRE
     rc_low_y, rc_high_y = gl_high_y + WIRE_GAP, gl_high_y + WIRE_GAP + WIRE
 
     # Mp2 and Mp1 in one n-well on VDDH, gates joined below
-    p_bottom = rc_high_y + 1.0 + NWELL_ENCLOSURE
-    p2 = kit.mos(mp2, inner, p_bottom + inner + 0.5)
+    p_bottom = rc_high_y + NWELL_ABOVE_RC + NWELL_ENCLOSURE
+    p2 = kit.mos(mp2, inner, p_bottom + inner + PMOS_RAISE)
     p1 = kit.mos(mp1, p2.activ.right + PMOS_GAP, p2.activ.bottom)
     p_ring = Box(0, p_bottom, p1.activ.right + RING_GAP + RING, max(p1.activ.top, p2.activ.top) + RING_GAP + RING)
     canvas.contacted_ring(p_ring, RING, {"NWell": NWELL_ENCLOSURE})
@@ -201,7 +190,7 @@ def draw(canvas, design, kit):
     c = kit.cmim(design.capacitors["C"], p_ring.right + NWELL_ENCLOSURE + CAP_GAP, plates_bottom)
     cgl = kit.cmim(design.capacitors["Cgl"], c.plate.right + CAP_GAP, plates_bottom)
     # the straps run on under R1's VDDH drop where R1 reaches past the capacitors
-    right = max(cgl.plate.right, vddh_head.left + 1.0)
+    right = max(cgl.plate.right, vddh_head.left + DROP)
 
     # Metal4 straps along the bottom edge
     vss = canvas.rect("Metal4", 0, 0, right, STRAP)
@@ -230,7 +219,7 @@ def draw(canvas, design, kit):
     canvas.rect("Metal3", rc_pad.left, rc_pad.bottom, rc_pad.right, rc_wire.top)
     vddh_pad = head_pad(canvas, vddh_head, 1)
     canvas.stack(vddh_pad, 1, 4)
-    canvas.rect("Metal4", vddh_pad.left, vddh.bottom, vddh_pad.left + 1.0, vddh_pad.top)
+    canvas.rect("Metal4", vddh_pad.left, vddh.bottom, vddh_pad.left + DROP, vddh_pad.top)
 
     # bottom plates: Metal5 tongues down to the VSS strap
     for cap in (c, cgl):
@@ -240,7 +229,7 @@ def draw(canvas, design, kit):
     # VDDH: Mp1's band drops to the ring's right side and on down to its strap
     drop = Box(p_ring.right - RING, lower[0], p_ring.right, lower[1])
     canvas.stack(drop, 1, 4)
-    canvas.rect("Metal4", drop.left, vddh.bottom, drop.right + 1.0, drop.top)
+    canvas.rect("Metal4", drop.left, vddh.bottom, drop.right + DROP, drop.top)
 
     ports = {"VDDH": ("Metal4", vddh), "VDDL": ("Metal2", vddl), "VSS": ("Metal4", vss), "TRIG": ("Metal3", trig)}
     for net, (metal, box) in ports.items():

@@ -7,9 +7,9 @@ which carry the ESD current and are the block's supply pins. A Metal2 route join
 
 import klayout.db as db
 
+from fosrail.floorplan import BLOCK_GAP as GAP
 from primitives import VIA_ARRAY, Box
 
-GAP = 2.0
 STRAP = 4.0
 STRAP_SPACE = 0.6
 STRAP_PITCH = 8.0

@@ -9,6 +9,7 @@ The row and the n-well ring come from fosrail/isolation.py, which also sizes the
 """
 
 from fosrail import isolation
+from fosrail.floorplan import GUARD_GAP, GUARD_PSD, GUARD_WIDTH, RG_GAP, STRAP_OVERHANG, VDDL_TAIL
 from fosrail.isolation import DRAIN_CONTACT_TO_GATE, NTAP_WIDTH, NWELL_ENCLOSURE, TAP, TAP_GAP, drain_width
 from primitives import CONT, VIA1, VIA_ARRAY, Box
 
@@ -31,12 +32,8 @@ SIGNAL_BAND = 0.8
 WIDE_BAND = 10.0
 WIDE_BAND_GAP = 0.6
 
-# rings outside the n-well ring, um
+# nBuLay short of the n-well ring's outer edge, um
 NBULAY_SHORT = 0.5
-GUARD_GAP = 0.6
-GUARD_WIDTH = 1.0
-STRAP_OVERHANG = 1.0
-RESISTOR_GAP = 1.0
 
 
 def column(canvas, center, width, bottom, top, contacts, band):
@@ -133,7 +130,7 @@ def draw(canvas, design, kit):
     canvas.box("nBuLay", well.grown(-NBULAY_SHORT))
 
     # p+ guard ring on VSS
-    canvas.contacted_ring(guard, GUARD_WIDTH, {"pSD": 0.18})
+    canvas.contacted_ring(guard, GUARD_WIDTH, {"pSD": GUARD_PSD})
 
     # each supply band drops to its ring on both sides
     for net, ring, ring_width in (("VDDH", ntap, NTAP_WIDTH), ("VSS", guard, GUARD_WIDTH)):
@@ -151,11 +148,11 @@ def draw(canvas, design, kit):
     gtop = canvas.box("Metal2", Box(outside_left, height + 0.2, width, height + 0.7))
 
     # Rg from VDDL to gtop, lying along the top of the guard ring
-    gtop_end, vddl_end = kit.resistor(design.resistors["Rg"], outside_left, guard.top + RESISTOR_GAP)
+    gtop_end, vddl_end = kit.resistor(design.resistors["Rg"], outside_left, guard.top + RG_GAP)
     canvas.box("Metal2", Box(outside_left, gtop.bottom, gtop_end.right, gtop_end.top))
     canvas.via1(gtop_end)
     canvas.via1(vddl_end)
-    vddl = canvas.box("Metal2", Box(vddl_end.left, vddl_end.bottom, vddl_end.right + 1.0, vddl_end.top))
+    vddl = canvas.box("Metal2", Box(vddl_end.left, vddl_end.bottom, vddl_end.right + VDDL_TAIL, vddl_end.top))
 
     # ports: the supply pins cover their straps, so the block can feed them anywhere along the row
     trig = bands["TRIG"]

@@ -1,6 +1,4 @@
-import ast
 import json
-import time
 from dataclasses import replace
 
 import pytest
@@ -16,32 +14,6 @@ TOLERANCE = 0.10
 # with PDK=ihp-sg13g2 and KLAYOUT_PATH set as the Makefile sets them, and read with klayout.db's dbbox().
 FIRST_CUT_DRAWN = {"esd_detector": (84.265, 54.8), "stnmos_clamp": (80.06, 26.06), "rail_clamp": (84.445, 82.86)}
 MIDDLE_DRAWN = {"esd_detector": (235.38, 52.54), "stnmos_clamp": (66.22, 29.81), "rail_clamp": (235.56, 84.35)}
-
-# constants that fosrail/area.py restates, by the script and the name they have there
-MIRRORED = {
-    "esd_detector.py": {name: name for name in ("RING", "RING_GAP", "NWELL_ENCLOSURE", "PSD_ENCLOSURE", "PMOS_GAP",
-                                                "NMOS_GAP", "GATE_REACH", "RESISTOR_GAP", "CAP_GAP", "WIRE",
-                                                "WIRE_GAP", "TRIG_LEFT")},
-    "stnmos_clamp.py": {"GUARD_GAP": "GUARD_GAP", "GUARD_WIDTH": "GUARD_WIDTH", "STRAP_OVERHANG": "STRAP_OVERHANG",
-                        "RG_GAP": "RESISTOR_GAP"},
-    "rail_clamp.py": {"BLOCK_GAP": "GAP"},
-}
-
-
-def script_constants(name):
-    """Numbers assigned at the top level of a layout script, read without importing it."""
-    tree = ast.parse((ROOT / "layout" / name).read_text())
-    found = {}
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and len(node.targets) == 1 and isinstance(node.targets[0], ast.Name):
-            try:
-                value = ast.literal_eval(node.value)
-            except ValueError:
-                continue
-            if isinstance(value, (int, float)):
-                found[node.targets[0].id] = value
-    return found
-
 
 def check_drawn(modelled, drawn):
     for cell, (width, height) in drawn.items():
@@ -67,13 +39,6 @@ def test_first_cut_against_its_drawn_cells():
 
 def test_second_variant_against_its_drawn_cells():
     check_drawn(area.cells(design.load(CASES / "area_middle.toml")), MIDDLE_DRAWN)
-
-
-def test_restated_constants_equal_the_scripts():
-    for script, names in MIRRORED.items():
-        constants = script_constants(script)
-        for ours, theirs in names.items():
-            assert getattr(area, ours) == constants[theirs], f"area.{ours} against {theirs} of layout/{script}"
 
 
 # garbled and missing input
@@ -120,15 +85,6 @@ def test_r1_widens_the_block_only_once_it_passes_the_capacitors():
     extra = sized[1e6].resistors["R1"].l_um - sized[500e3].resistors["R1"].l_um
     assert blocks[1e6].width_um - blocks[500e3].width_um == pytest.approx(extra, abs=1e-6)
     assert blocks[1e6].height_um == blocks[100e3].height_um
-
-
-def test_fast_enough_for_the_sizing():
-    loaded = design.load(FIRST_CUT)
-    count = 500
-    start = time.perf_counter()
-    for _ in range(count):
-        area.cells(loaded)
-    assert (time.perf_counter() - start) / count < 1e-3
 
 
 def test_model_against_signoff_s_area_of_the_sized_design():

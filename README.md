@@ -67,7 +67,7 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py) and the cells' area model (area.py) |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
 | design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml) |
 | xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols, testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |

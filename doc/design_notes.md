@@ -532,7 +532,7 @@ Two fingers (10 um) hold TRIG within 43.0 mV at ss_hot, the worst corner. A hand
 
 ### The area model
 
-fosrail/area.py gives each cell's bounding box from per-device extents (the kit's MOS diffusion of 2 × 0.34 um plus the fingers and their 0.38 um strips, the resistor's body with 0.61 um past each end, the MIM plate with 0.6 um round the MIM) placed in the rows and gaps of the layout scripts. The PCell extents were measured by drawing 257 PCells (`studies/area_model.py pcells`), and every fit was exact. No routing allowance was needed: on 29 design variants, from the least to the greatest of the search's ranges, the model matched the drawn bounding boxes of all 87 cells to the grid (`studies/area_model.py cells`). tests/test_area.py holds the model within 10 % of the first cut's drawn cells, of a recorded variant, and of signoff's area of every cell of the sized design.
+fosrail/area.py gives each cell's bounding box from per-device extents (the kit's MOS diffusion of 2 × 0.34 um plus the fingers and their 0.38 um strips, the resistor's body with 0.61 um past each end, the MIM plate with 0.6 um round the MIM) placed in the rows and gaps of the layout scripts, whose constants both take from fosrail/floorplan.py. The PCell extents were measured by drawing 257 PCells (`studies/area_model.py pcells`), and every fit was exact. No routing allowance was needed: on 29 design variants, from the least to the greatest of the search's ranges, the model matched the drawn bounding boxes of all 87 cells to the grid (`studies/area_model.py cells`). tests/test_area.py holds the model within 10 % of the first cut's drawn cells, of a recorded variant, and of signoff's area of every cell of the sized design.
 
 Drawing those variants found three layouts that failed at sizes the search may choose, mended in the layout scripts without moving a bounding box: R1 reaching past the capacitors left its VDDH drop beyond the Metal4 straps (lvs), a clamp folded in fingers over about 23 um made power bands over 10 um wide against a 0.4 um gap (M3.f), and an Mn1 shorter than Mn2 left Mn2's upper Via1 uncovered (M2.c1). With the fixes, 13 variants and the sized design pass signoff's drc and lvs.
 
