@@ -716,6 +716,9 @@ def design_text(result, inputs, tables_folder):
         lines += [f"[capacitor.{name}]", f'model = "{device.model}"', f"farads = {_value(device.farads)}", ""]
 
     lines += ["[sizing]", f'inputs = "{inputs.path}"', f"rounds = {result.rounds}",
+              "# the share of each row's limit held at its worst corner on the extracted block, counting the inputs'",
+              "# extraction allowance of each row and corner",
+              "margin = {" + ", ".join(f"{name} = {_value(value)}" for name, value in inputs.margins.items()) + "}",
               f'clamp = "{inputs.clamp["estimate"]}"',
               f"mn1_hold_mv = {_value(inputs.mn1['hold_mv'])}",
               "area_um2 = {" + ", ".join(f"{cell} = {result.areas[cell].area_um2:.0f}" for cell in

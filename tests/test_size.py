@@ -225,3 +225,22 @@ def test_gl_fraction_of_the_standby_bench_against_the_divider(listed, tmp_path):
     deck = benches.deck(text, [ROOT / "build" / "netlist" / "rail_clamp.spice"], benches.Point(listed["tt"]), temp=27)
     found = spice.run(deck, tmp_path / "run", ("gl_fraction",), 120.0)
     assert found["gl_fraction"] == pytest.approx(ratio, rel=0.005)
+
+
+def test_the_written_design_file_loads_back_to_the_sized_devices(inputs, tmp_path):
+    from fosrail import area
+
+    sized = size.build(inputs, (150, 0.4, 6), (70, 0.4, 4), 10, 2, 247e3, 1.37e-12, 20)
+    predictions = {name: detector.Prediction(name, 1.0, 1.0, 1.0, 0.6, 1.0, 1.0, 25.0, 400.0)
+                   for name in ("tt", "ss_hot")}
+    result = size.Result(sized, predictions, {"tt": 2.5, "ss_hot": 3.0}, area.cells(sized), 2, None, 1.0)
+    text = size.design_text(result, inputs, "build/lut")
+    path = tmp_path / "rail_clamp.toml"
+    assert size.write_design(text, path)
+    assert not size.write_design(text, path), "the same text is not written twice"
+    assert text.startswith("# Written by fosrail size rail_clamp")
+    loaded = design.load(path)
+    for kind in ("mos", "resistors", "capacitors"):
+        assert getattr(loaded, kind).keys() == getattr(sized, kind).keys()
+        for name, device in getattr(sized, kind).items():
+            assert getattr(loaded, kind)[name] == device, name

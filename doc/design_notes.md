@@ -576,7 +576,7 @@ Every binding row at its worst corner on the extracted block, from the CI run of
 | predicted_trigger_current | at most 30 % | 12.2 | 59.3 % | 10.1 | 66.3 % | sf_cold |
 | predicted_on_time | at most 30 % | 0.63 | 97.9 % | 0.56 | 98.1 % | sf_cold |
 
-The trigger current and the on-time now hold their 15 %. The bounce current holds 28.7 % where the closing runs, with the first cut's allowance, expected 18.5 %: Mp2's narrower pair carries less wiring capacitance to TRIG, and extraction now adds 4.17 uA at ss_hot against 5.19 uA. The inputs keep the first cut's allowances. Updating them from each sign-off run and sizing again, and the smaller offsets that shielding TRIG should give, come with the floorplan. The stress rows are set by the supplies and by gl's divider, which are inputs, and their margins stand where the divider's window put them. gl stays at 91.8 % of VDD_L or more in standby (ff_cold), which the closing runs check against the second review's 90 %, and R2 + R3 is 51 kOhm.
+The trigger current and the on-time now hold their 15 %. The faults on sizes are still caught on the sized design, in the CI run of commit 8b3ba8b: with Mp1 at a quarter (37.5 um) the trigger current falls to 12.19 mA at ss_hot, though it stays above 20 mA at three corners (27.55 mA at ff_cold), and with R1 at 5 % the on-time falls to 11.66 ns at fs_hot and below 40 ns at every corner. The bounce current holds 28.7 % where the closing runs, with the first cut's allowance, expected 18.5 %: Mp2's narrower pair carries less wiring capacitance to TRIG, and extraction now adds 4.17 uA at ss_hot against 5.19 uA. The inputs keep the first cut's allowances. Updating them from each sign-off run and sizing again, and the smaller offsets that shielding TRIG should give, come with the floorplan. The stress rows are set by the supplies and by gl's divider, which are inputs, and their margins stand where the divider's window put them. gl stays at 91.8 % of VDD_L or more in standby (ff_cold), which the closing runs check against the second review's 90 %, and R2 + R3 is 51 kOhm.
 
 ### The closing runs
 
