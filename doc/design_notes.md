@@ -528,7 +528,7 @@ Picking a worst corner is one function, fosrail/worst.py, which the sizing, the 
 
 The tables hold only the 3.3 V devices, so Mn1 is sized by a direct ngspice run per corner (fosrail/mn1.py). Each run holds 23 copies side by side, from 2 to 24 fingers of 5 um, each with its gate on that corner's gl, its own TRIG and its own isolbox, while VDDH steps by 330 mV in 1 ns. Each TRIG also takes 110 uA during the edge, which is the detector's 10 uA of the bounce row and the clamp's drain junctions into TRIG (97 uA at ss_hot on the extracted first cut against 25 uA on its schematic, since the drawn drains are wider than the kit's subcircuit assumes). The least width whose TRIG rises 50 mV at most at every corner is taken, a fourteenth of the lateral NPN's 0.7 V cut-in. A single finger is left out, because the detector's gate bar cannot contact it.
 
-Two fingers (10 um) hold TRIG within 43.0 mV at ss_hot, the worst corner. A hand calculation at ss_hot (Mn1's Vds / Id at 50 mV, 115 Ohm, times the isolbox's 0.823 pF at 0.33 V/ns plus the extra current) gives 32.4 mV against the simulated 31.0 mV without the clamp's current, and tests/test_mn1.py holds it within 30 %. The first cut's Mn1 was 20 um.
+Two fingers (10 um) hold TRIG within 43.0 mV at ss_hot, the worst corner. A hand calculation at ss_hot for two fingers (Mn1's Vds / Id at 50 mV, 115 Ohm, times the isolbox's 0.823 pF at 0.33 V/ns plus the detector's 10 uA) gives 32.4 mV against 31.0 mV from a sweep run without the clamp's current, and tests/test_mn1.py holds such a comparison within 30 %. The first cut's Mn1 was 20 um.
 
 ### The area model
 
@@ -582,13 +582,13 @@ The trigger current and the on-time now hold their 15 %. The faults on sizes are
 
 `fosrail size` ends by rendering and netlisting the cells and benches of the design file just written (`make schematic netlist benches`) and running all six benches at every corner on the schematic netlists, one ngspice thread a run, the standby bench at 27 C as its row asks, with gl's share of VDD_L added to its figures. Each binding row's figure plus its allowance is held to the limit with the margin, and the command fails on a miss, printing the row, the corner and the figure. The mismatch rows sample 20 seeds at tt, and the closing runs leave them to sign-off. The run writes build/size/closing/figures.csv.
 
-In the same CI run, the closing table gave at the worst corners, on the schematic plus the allowance: trigger current 23.92 mA (19.6 %), on-time 234.5 ns (17.3 %), bounce current 8.155 uA (18.5 %), Mn1's stress in the bounce 1.222 V (7.4 %). Against sign-off's extracted figures the trigger current and the on-time came within 0.1 and 0.9 %.
+In the same CI run, the closing table gave at the worst corners, on the schematic plus the allowance: trigger current 23.92 mA (19.6 %), on-time 234.5 ns (17.3 %), bounce current 8.155 uA (18.5 %), Mn1's stress in the bounce 1.222 V (7.4 %). Against sign-off's extracted figures the trigger current and the on-time came within 0.2 and 1.0 %.
 
-The model's 15 % test of design review R4 now stands: tests/test_size.py runs the ESD ramp bench at schematic level at the two corners of least predicted trigger current of the sized point and holds the model's peak and on-time within 15 % of it. The rule that keeps C at four times Cg is still applied; at the sized point it does not bind (C is 4.7 times Cg at ff_cold, its least).
+The model's 15 % test of design review R4 now stands: tests/test_size.py runs the ESD ramp bench at schematic level at the two corners of least predicted trigger current of the sized point and holds the model's peak and on-time within 15 % of it. The rule that keeps C at four times Cg is still applied, and at the sized point it does not bind (C is 4.7 times Cg at ff_cold, its least).
 
 ### What it does not size
 
-Cgl and the divider's ratio stay inputs, because the model holds gl's coupled step only within the bounce's held current, not gl's own peak, which sets bounce_stress_lv. The clamp's width is the paper's figure, and the sizing only folds it. The model factors and allowances are the first cut's; where a new sizing lands far from it, the closing runs, not the model, show whether the margin holds.
+Cgl and the divider's ratio stay inputs, because the model holds gl's coupled step only within the bounce's held current, not gl's own peak, which sets bounce_stress_lv. The clamp's width is the paper's figure, and the sizing only folds it. The model factors and allowances are the first cut's. Where a new sizing lands far from it, the closing runs, not the model, show whether the margin holds.
 
 ## Lookup tables
 
