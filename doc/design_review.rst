@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), and the findings made while building the sizing (R36 to R40), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), and the findings made while building the sizing (R36 to R41), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +270,9 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - low
      - None: at -40 C the lateral NPN's base-emitter junction passes negligible current at 0.5 V, and a wider Mn1 moves the peak little, since Mn1 is off at that point of the ramp. It is recorded so that the reset and the crossings study can look at it.
      - The power_on bench prints v_trig_max_mv at every corner in every sign-off run; no row or test judges it.
+
+   * - R41
+     - The standby bench's operating point on the extracted sized block at ss_hot and -40 C, a crossing that tests/test_standby_bench.py holds, fell back to a transient operating point in the CI run of commit afa7407 (i_vddh_na read -37968) and converged in the runs of commits eb24951 and 8b3ba8b on the same layout. Magic numbers the pieces of a net in a different order from run to run, and 22 extractions of the sized block gave four orders, one of which failed. mid_p and mid_n hang between devices that pass femtoamps at -40 C, on pieces joined by ohms of wiring, so Newton's matrix is near singular there. Nodesets, pivtol, klu and gmin factors each only moved the failure to another order or corner. The first cut converged in all three of its orders.
+     - medium
+     - The standby bench sets rshunt=1e17, a shunt of 1e-17 S from every node to VSS, which moved the standby figures of one of those orders by under 0.1 % at 27 and 125 C at every corner. With it all 15 corners and temperatures converged in each of the four orders of the sized block and the three of the first cut (a study of 22 and 8 extractions by ``signoff extract``, outside CI); without it the one order fails again.
+     - ``tests/test_standby_bench.py``, ``test_bench_converges_at_every_corner_and_temperature``, on the extraction of each CI run. No test holds every order, since Magic chooses it.

@@ -200,7 +200,7 @@ Three settings of the bench go with the isolbox:
 
 ### How convergence was checked
 
-tests/test_standby_bench.py builds the deck from build/benches/standby.spice with each corner's .lib lines, supplies and .temp, at 27, 125 and -40 C, on the schematic netlist (build/netlist/rail_clamp.spice) and on sign-off's "rc" netlist (build/signoff/rail_clamp/netlists/rail_clamp.spice). That is 30 operating points, run three at a time through fosrail.spice. The inner nets of the .nodeset line are renamed for the "rc" netlist as sign-off renames them. A point fails when ngspice falls back to a transient operating point, when i_vddh_na lies below -1 pA (ngspice's abstol, which the block's leakage at -40 C stays well under, so a figure within it of zero counts as zero), or when TRIG lies more than 1 mV from VSS, which catches the false point above. A missing netlist fails the test. The test runs on the one extraction of each CI build, and Magic's extraction orders the nets' networks differently from run to run, so the study of the eleven extracted netlists above is what covers that spread. Sign-off's run decks keep the bench's .nodeset and .option lines.
+tests/test_standby_bench.py builds the deck from build/benches/standby.spice with each corner's .lib lines, supplies and .temp, at 27, 125 and -40 C, on the schematic netlist (build/netlist/rail_clamp.spice) and on sign-off's "rc" netlist (build/signoff/rail_clamp/netlists/rail_clamp.spice). That is 30 operating points, run three at a time through fosrail.spice. The inner nets of the .nodeset line are renamed for the "rc" netlist as sign-off renames them. A point fails when ngspice falls back to a transient operating point, when i_vddh_na lies below -1 pA (ngspice's abstol, which the block's leakage at -40 C stays well under, so a figure within it of zero counts as zero), or when TRIG lies more than 1 mV from VSS, which catches the false point above. A missing netlist fails the test. The test runs on the one extraction of each CI build, and Magic's extraction orders the nets' networks differently from run to run, so the study of the eleven extracted netlists above is what covers that spread. On the sized block one of four orders (from 22 extractions with `signoff extract`) fell back at ss_hot and -40 C, since mid_p and mid_n hang on femtoamps there and the matrix is near singular. The bench therefore sets rshunt=1e17, a shunt of 1e-17 S from every node to VSS, with which every order of the sized block and of the first cut converged at all 15 points, and which moved the standby figures of one order by under 0.1 % at 27 and 125 C (design review R41). Sign-off's run decks keep the bench's .nodeset and .option lines.
 
 A second test runs the bench at ff_cold's process and supplies at 125 C, where the isolbox leaks most, with and without the isolbox, and holds the difference within 5 % of the isolbox alone at the bench's TRIG voltage. That fails a factor of 2 either way.
 
