@@ -173,3 +173,12 @@ def load(path):
         capacitors[name] = Capacitor(name, model, farads, side)
 
     return Design(data["block"], data["kit"], mos, resistors, capacitors, path)
+
+
+def gl_ratio(loaded):
+    """R3 / (R2 + R3) of the design's values, the share of VDDL that the divider sets on gl."""
+    try:
+        r2, r3 = loaded.resistors["R2"].ohms, loaded.resistors["R3"].ohms
+    except KeyError as error:
+        raise DesignError(f"{loaded.path} has no {error.args[0]}") from None
+    return r3 / (r2 + r3)

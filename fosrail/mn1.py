@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bounce, isolation, spice, worst
+from . import bounce, design, isolation, spice, worst
 
 # candidate Mn1 sizes in whole fingers, a fixed grid
 FINGERS = tuple(range(1, 25))
@@ -75,15 +75,6 @@ class HandCheck:
     rise_mv: float
 
 
-def divider_ratio(loaded):
-    """gl over VDDL, R3 / (R2 + R3) from the design's values."""
-    try:
-        r2, r3 = loaded.resistors["R2"].ohms, loaded.resistors["R3"].ohms
-    except KeyError as error:
-        raise Mn1Error(f"{loaded.path} has no {error.args[0]}") from None
-    return r3 / (r2 + r3)
-
-
 def _mn1(loaded):
     try:
         return loaded.mos["Mn1"]
@@ -95,7 +86,10 @@ def _gl(loaded, corner):
     vddl = corner.params.get("vddl")
     if not isinstance(vddl, (int, float)) or not vddl > 0:
         raise Mn1Error(f"corner {corner.name} gives no vddl")
-    return vddl * divider_ratio(loaded)
+    try:
+        return vddl * design.gl_ratio(loaded)
+    except design.DesignError as error:
+        raise Mn1Error(str(error)) from None
 
 
 def _check_grid(finger_w_um, fingers):

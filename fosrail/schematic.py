@@ -40,12 +40,6 @@ def _stress_control(instances):
     return "\n".join(stress.control(instances)).replace('"', '\\\\"')
 
 
-def _gl_ratio(design):
-    """R3 / (R2 + R3), the share of VDDL that the divider sets on gl, for the benches' starting points."""
-    r2, r3 = design.resistors["R2"].ohms, design.resistors["R3"].ohms
-    return r3 / (r2 + r3)
-
-
 def render(design, cell):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -62,7 +56,7 @@ def render(design, cell):
         vtp_bias=detector.VTP_BIAS,
         generator="fosrail schematic",
         stress_control=_stress_control,
-        gl_ratio=_gl_ratio(design),
+        gl_ratio=design_file.gl_ratio(design),
         bounce_pwl=bounce.edge_pwl().replace("{", "\\{").replace("}", "\\}"),
     )
     # a bench draws its own sources and the isolbox, which the design file does not size

@@ -9,7 +9,6 @@ extracted minus schematic for every binding row, and schematic over model for th
 """
 
 import argparse
-import csv
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -17,21 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from fosrail import corners, design, detector, size  # noqa: E402
-
-
-def extracted(values_csv):
-    """Nominal figures of each row by corner from signoff's values.csv, samples left out."""
-    found = {}
-    with open(values_csv, newline="") as handle:
-        for record in csv.DictReader(handle):
-            if record.get("netlist") != "layout" or "sample" in record["where"]:
-                continue
-            corner = record["where"].split()[0]
-            found.setdefault(record["row"], {})[corner] = float(record["value"])
-    if not found:
-        raise SystemExit(f"{values_csv} holds no figure of the extracted block")
-    return found
+from fosrail import corners, design, detector, size, standby  # noqa: E402
 
 
 def main():
@@ -52,7 +37,6 @@ def main():
     schematic = {}
     for item in judged:
         schematic.setdefault(item.row.name, {})[item.corner] = item.schematic
-    layout = extracted(args.values)
 
     loaded = design.load(args.design)
     model = {}
@@ -73,9 +57,10 @@ def main():
     for name in dict.fromkeys(row.name for row in rows):
         print(f"[allowance.{name}]")
         for corner in listed:
-            if corner not in layout.get(name, {}):
-                raise SystemExit(f"{args.values} has no {name} at {corner}")
-            print(f"{corner} = {layout[name][corner] - schematic[name][corner]:.5g}")
+            row = next(row for row in rows if row.name == name)
+            where = corner if row.temp is None else f"{corner} temp={row.temp:g}"
+            layout = standby.read_figure(args.values, name, where, unit=row.unit)
+            print(f"{corner} = {layout - schematic[name][corner]:.5g}")
 
 
 if __name__ == "__main__":
