@@ -127,8 +127,10 @@ wiring: setup
 	$(FOSRAIL) wiring $(NETLISTS)/stnmos_clamp.spice \
 	  --net VDDH:ds --net VSS:ds --net TRIG:b --net gtop:g --out build/wiring/stnmos_clamp.md
 	$(FOSRAIL) wiring $(NETLISTS)/esd_detector.spice \
-	  --net VDDH:ds --net TRIG:ds --net VSS:ds --net gl:g --net rc:g --out build/wiring/esd_detector.md
-	$(FOSRAIL) wiring $(NETLISTS)/rail_clamp.spice --net VDDH:ds --net VSS:ds --out build/wiring/rail_clamp.md
+	  --net VDDH:ds --net TRIG:ds --net VSS:ds --net gl:g --net rc:g \
+	  --couple TRIG:mid_p,gl,VDDH,VSS --out build/wiring/esd_detector.md
+	$(FOSRAIL) wiring $(NETLISTS)/rail_clamp.spice --net VDDH:ds --net VSS:ds \
+	  --couple TRIG:xdet_mid_p,xdet_gl,VDDH,VSS --out build/wiring/rail_clamp.md
 
 pending:
 	@echo "signoff/pending (what is not met yet):"

@@ -12,10 +12,10 @@ from dataclasses import dataclass
 
 from . import design as design_file
 from . import isolation, kit
-from .floorplan import (BLOCK_GAP, CAP_GAP, DROP, GATE_REACH, GATE_ROOM, GUARD_GAP, GUARD_PSD, GUARD_WIDTH,
-                        NMOS_GAP, NWELL_ABOVE_RC, NWELL_ENCLOSURE, PMOS_GAP, PMOS_RAISE, PSD_ENCLOSURE,
-                        R1_ABOVE_GL, R1_LEFT, RESISTOR_GAP, RG_GAP, RING, RING_GAP, STRAP_OVERHANG, TRIG_LEFT,
-                        VDDL_TAIL, WIRE, WIRE_GAP, WIRES_ABOVE_R1)
+from .floorplan import (BLOCK_GAP, GATE_RAISE, GATE_REACH, GUARD_GAP, GUARD_PSD, GUARD_WIDTH, ISLAND,
+                        ISLAND_GAP, LEG, NMOS_GAP, NWELL_ENCLOSURE, PMOS_GAP, PSD_ENCLOSURE, R1_RAISE, RESISTOR_GAP,
+                        RG_GAP, RING, RING_GAP, RINGS_ABOVE_WIRES, RINGS_GAP, STRAP_OVERHANG, TRIG_CLEAR, VDDL_TAIL,
+                        WIRE, WIRE_GAP, WIRES_ABOVE_R1, cap_lefts)
 
 # kit PCells, um, from `studies/area_model.py pcells`
 # MOS (pmosHV, nmosHV, nmos, pmos alike): Activ runs 0.34 past the outer gates and 0.38 between gates, and is
@@ -108,38 +108,53 @@ def plate(capacitor):
 
 
 def detector(design):
-    """The detector's bounding box, from the lower-left corner of its p+ ring."""
+    """The detector's bounding box in the clamp's coordinates: its VSS plate, which covers the clamp's row and the
+    row of devices above it, and any capacitor that reaches past both."""
     mp1, mp2, mn1, mn2 = (_device(design, "mos", name, "detector") for name in DETECTOR_MOS)
     r1, r2, r3 = (_device(design, "resistor", name, "detector") for name in DETECTOR_RESISTORS)
     c, cgl = (_device(design, "capacitor", name, "detector") for name in DETECTOR_CAPACITORS)
+    lower = clamp(design)
+    row = lower.top + BLOCK_GAP
     inner = RING + RING_GAP
+    riser_right = _outside_left(design) + 1.0
 
-    # Mn1 and Mn2 in their p+ ring, R2 and R3 to its right
+    # R1 and the gate wires
+    r1_left = riser_right + TRIG_CLEAR
+    r1_top = row + R1_RAISE + resistor_rise(r1)[0]
+    head = r1_left + resistor_reach(r1)[2]
+    leg_left = min(head, _vddh_strap_right(design) - LEG)
+    head_leg_right = max(head + 0.4, leg_left + LEG)
+    rings = r1_top + WIRES_ABOVE_R1 + 2 * WIRE + WIRE_GAP + RINGS_ABOVE_WIRES
+
+    # Mn1 and Mn2 in their p+ ring, Mp2 and Mp1 in their n-well, R2 and R3 beside
     (n1_width, n1_height), (n2_width, n2_height) = activ(mn1), activ(mn2)
-    n_ring_right = inner + n1_width + NMOS_GAP + n2_width + GATE_REACH + RING_GAP + RING
-    n_ring_top = inner + max(n1_height, n2_height) + GATE_ROOM + RING_GAP + RING
-    r2_left = n_ring_right + PSD_ENCLOSURE + RESISTOR_GAP
-    r3_left = r2_left + resistor_reach(r2)[2] + _head_length(r2) + RESISTOR_GAP
-    divider_right = r3_left + resistor_reach(r3)[1]
-
-    # R1 above the gl wire, then the gate wires
-    r1_bottom = n_ring_top + WIRE_GAP + WIRE + R1_ABOVE_GL
-    r1_top = r1_bottom + resistor_rise(r1)[0]
-    r1_head = R1_LEFT + resistor_reach(r1)[2]
-    r1_right = max(R1_LEFT + resistor_reach(r1)[1], r1_head + DROP)
-    rc_top = r1_top + WIRES_ABOVE_R1 + 2 * WIRE + WIRE_GAP
-
-    # Mp2 and Mp1 in their n-well ring, C and Cgl to its right
-    p_bottom = rc_top + NWELL_ABOVE_RC + NWELL_ENCLOSURE
     (p1_width, p1_height), (p2_width, p2_height) = activ(mp1), activ(mp2)
-    p_ring_right = inner + p2_width + PMOS_GAP + p1_width + RING_GAP + RING
-    p_ring_top = p_bottom + inner + PMOS_RAISE + max(p1_height, p2_height) + RING_GAP + RING
-    caps_right = p_ring_right + NWELL_ENCLOSURE + CAP_GAP + plate(c) + CAP_GAP + plate(cgl)
-    caps_top = p_bottom + max(plate(c), plate(cgl))
+    bottom = rings + inner + GATE_RAISE
+    n_ring_right = r1_left + inner + n1_width + NMOS_GAP + n2_width + GATE_REACH + RING_GAP + RING
+    n_ring_top = bottom + max(n1_height, n2_height) + RING_GAP + RING
+    p_ring_right = n_ring_right + RINGS_GAP + inner + p2_width + PMOS_GAP + p1_width + RING_GAP + RING
+    p_ring_top = bottom + max(p1_height, p2_height) + RING_GAP + RING
+    r2_left = p_ring_right + NWELL_ENCLOSURE + RESISTOR_GAP
+    r3_left = r2_left + resistor_reach(r2)[2] + _head_length(r2) + RESISTOR_GAP
+    vss_head_right = r3_left + resistor_reach(r3)[2] + _head_length(r3)
 
-    right = max(caps_right, p_ring_right + DROP, r1_right, divider_right)
-    top = max(p_ring_top + NWELL_ENCLOSURE, caps_top)
-    return Extent(TRIG_LEFT, -PSD_ENCLOSURE, right, top)
+    # Cgl and C over the clamp, each with its island to its right
+    plates = [plate(cgl), plate(c)]
+    lefts = cap_lefts(lower.left, plates, [(p_ring_right - LEG, p_ring_right)])
+    island_right = lefts[-1] + plates[-1] + ISLAND_GAP + ISLAND
+
+    right = max(lower.right, vss_head_right + 0.5, head_leg_right, island_right + ISLAND_GAP)
+    top = max(n_ring_top + PSD_ENCLOSURE, p_ring_top + NWELL_ENCLOSURE, lower.bottom + max(plates))
+    return Extent(lower.left, lower.bottom, right, top)
+
+
+def _outside_left(design):
+    """The left end of the clamp's straps and TRIG band, past its guard ring."""
+    return isolation.row(design).well[0] - GUARD_GAP - GUARD_WIDTH - STRAP_OVERHANG
+
+
+def _vddh_strap_right(design):
+    return isolation.row(design).well[2] - isolation.NWELL_ENCLOSURE
 
 
 def clamp(design):
@@ -160,20 +175,12 @@ def clamp(design):
                   max(well_right + guard, rg_right), max(well_top + guard, rg_top))
 
 
-def trig_shift(design):
-    """How far right the block moves the detector, so that its TRIG exit stands over the clamp's TRIG pin (which
-    starts at the strap's overhang)."""
-    return isolation.row(design).well[0] - GUARD_GAP - GUARD_WIDTH - STRAP_OVERHANG - TRIG_LEFT
-
-
 def block(design, upper=None, lower=None):
-    """The block's bounding box: the detector BLOCK_GAP above the clamp, TRIG over TRIG."""
+    """The block's bounding box: the clamp and the detector, both placed at the origin."""
     upper = detector(design) if upper is None else upper
     lower = clamp(design) if lower is None else lower
-    dx = trig_shift(design)
-    height = upper.top - upper.bottom
-    return Extent(min(lower.left, upper.left + dx), lower.bottom, max(lower.right, upper.right + dx),
-                  lower.top + BLOCK_GAP + height)
+    return Extent(min(lower.left, upper.left), min(lower.bottom, upper.bottom), max(lower.right, upper.right),
+                  max(lower.top, upper.top))
 
 
 def cells(design):

@@ -8,7 +8,7 @@ whose points are breakpoints: fine for 50 ps after each corner, coarse along the
 
 from fractions import Fraction
 
-from . import design, detector, runlog
+from . import design, detector, runlog, wiring
 
 FIGURE = "itrig_max_ua"
 EDGE_START_NS = 100
@@ -69,7 +69,7 @@ def _ns(time_ps):
 def post(log, corner_name, design_path, limits, lut_folder, cells=None):
     """The lines that the post step prints for one run. With cells, the netlist that the run simulated, TRIG's
     wiring capacitance in its detector is added to the prediction."""
-    couplings = None if cells is None else detector.trig_couplings(cells)
+    couplings = None if cells is None else wiring.couplings(cells, "TRIG", "esd_detector")
     prediction = detector.predict_bounce(design.load(design_path), runlog.corner(limits, corner_name), lut_folder,
                                          couplings)
     predicted = prediction.itrig_max_ua if couplings is None else prediction.wired_max_ua

@@ -57,7 +57,7 @@ def _predict(args):
     loaded = design.load(args.design)
     chosen = corners.pick(listed, args.corner)
     print(detector.table([detector.predict(loaded, corner, args.lut) for corner in chosen]))
-    couplings = detector.trig_couplings(args.wiring) if args.wiring else None
+    couplings = wiring.couplings(args.wiring, "TRIG", "esd_detector") if args.wiring else None
     print(f"\nheld bounce, TRIG at 0 V{f', with the wiring of {args.wiring}' if args.wiring else ''}")
     print(detector.bounce_table([detector.predict_bounce(loaded, corner, args.lut, couplings) for corner in chosen]))
 
@@ -136,6 +136,10 @@ def _wiring(args):
         net, _, pins = item.partition(":")
         requests.append((net, pins or "ds"))
     table = wiring.report(args.netlist, requests)
+    if args.couple:
+        net, _, others = args.couple.partition(":")
+        cell = args.cell or Path(args.netlist).stem
+        table += "\n\n" + wiring.coupling_report(args.netlist, net, others.split(","), cell)
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(table + "\n")
@@ -196,10 +200,15 @@ def main(argv=None):
                          help="only the closing runs, on the design file as it stands")
     command.set_defaults(run=_size)
 
-    command = commands.add_parser("wiring", help="port-to-finger wiring resistance from a netlist with extracted resistance")
+    command = commands.add_parser("wiring", help="port-to-finger wiring resistance, and wiring "
+                                  "capacitance between nets, from a netlist with extracted resistance")
     command.add_argument("netlist")
     command.add_argument("--net", action="append", required=True, metavar="NET:PINS",
                          help="a net and the MOS pins (letters of dgsb) to measure to, such as VDDH:ds")
+    command.add_argument("--couple", metavar="NET:NET,...",
+                         help="a table of the first net's wiring capacitance to each net named after it, as they are "
+                         "named in the netlist, and to every net, such as TRIG:mid_p,gl,VDDH,VSS")
+    command.add_argument("--cell", help="--couple: the subcircuit (default: the netlist's file name without .spice)")
     command.add_argument("--out")
     command.set_defaults(run=_wiring)
 

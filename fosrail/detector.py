@@ -14,7 +14,6 @@ are left out, because they add under 0.3 uA to TRIG, and only after the edge.
 """
 
 import math
-import re
 import shutil
 import tempfile
 from dataclasses import dataclass
@@ -257,10 +256,6 @@ KIT_Z2_UM = 0.38
 KIT_WMIN_UM = 0.15
 
 LV_TIMEOUT_S = 60.0
-PIECE = "__"
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
-SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
-         "t": 1e12}
 
 
 @dataclass(frozen=True)
@@ -371,7 +366,7 @@ def gl_bias(loaded, corner, passives):
 
 def predict_bounce(loaded, corner, lut_folder="build/lut", couplings=None, folder=None, tables=None, mn1_parts=None):
     """The largest current into TRIG held at 0 V under the bounce at one corner of the specification, and with
-    couplings (from trig_couplings) the same with TRIG's wiring capacitance to the nets that move. tables
+    couplings (from wiring.couplings of TRIG) the same with TRIG's wiring capacitance to the nets that move. tables
     (from load_tables) and mn1_parts (Mn1's gate capacitances at gl, from lv_gate_parts) save reading and
     simulating them again."""
     vdd, vddl = getattr(corner, "vdd", None), getattr(corner, "params", {}).get("vddl")
@@ -437,56 +432,6 @@ def predict_bounce(loaded, corner, lut_folder="build/lut", couplings=None, folde
         junction_farad=float(pmos.drain_junction(vdd, mp2_drain_area, mp2_drain_perimeter, mp2.w_um)),
         gate_drain_farad=gate_drain, gl_tau_ns=tau_ns, shares=shares, junction_ua=float(junction[0]) * 1e6,
         gl_ua=float(coupled[0]) * 1e6, itrig_max_ua=float(total.max()) * 1e6, wired_max_ua=wired_max)
-
-
-def _net(piece):
-    return piece.split(PIECE)[0].lower()
-
-
-def _farads(word, line, path):
-    match = NUMBER.match(word)
-    if not match:
-        raise DetectorError(f"{path}: the value of {line.strip()!r} is not a number")
-    value = float(match.group(1)) * SCALE[match.group(2) and match.group(2).lower()]
-    if not (math.isfinite(value) and value >= 0):
-        raise DetectorError(f"{path}: the value of {line.strip()!r} is not a capacitance")
-    return value
-
-
-def trig_couplings(path, cell="esd_detector"):
-    """Capacitance in F between the pieces of TRIG and those of each other net in the cell's subcircuit, by
-    lower-case net name. An extracted net comes in pieces NET__*, and a schematic netlist gives none."""
-    path = Path(path)
-    if not path.is_file():
-        raise DetectorError(f"no netlist {path}")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    found, inside, couplings = False, False, {}
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-            found = found or inside
-        elif key.startswith(".ends"):
-            inside = False
-        elif inside and key.startswith("c"):
-            if len(words) != 4:
-                raise DetectorError(f"{path}: {line.strip()!r} is not a capacitor between two nets with a value")
-            nets = [_net(word) for word in words[1:3]]
-            if nets.count("trig") == 1:
-                other = nets[0] if nets[1] == "trig" else nets[1]
-                couplings[other] = couplings.get(other, 0.0) + _farads(words[3], line, path)
-    if not found:
-        raise DetectorError(f"{path} has no subcircuit {cell}")
-    return couplings
 
 
 def bounce_table(rows):

@@ -419,17 +419,28 @@ def tail_candidates(inputs, rows, places, l1, l2, w1, w2, corrections):
 @dataclass
 class Candidate:
     area_um2: float
-    detector_um2: float
     mp1: tuple
     mp2: tuple
     r1_ohms: float
     c_farads: float
 
 
-def _fingers(inputs, w_um):
-    """The fewest even fingers for a pMOS of w_um, or None where no count fits the bounds and the grid."""
-    counts = even_fingers(w_um, inputs.pmos["least_finger_w_um"], inputs.pmos["greatest_finger_w_um"])
-    return counts[0] if counts else None
+def finger_pairs(inputs, w1_um, w2_um):
+    """Mp1's and Mp2's even finger counts to try at one pair of widths: for every count of one device, the fewest
+    of the other whose fingers are no taller, since the taller device sets the row's height."""
+    pmos = inputs.pmos
+    counts1, counts2 = (even_fingers(w_um, pmos["least_finger_w_um"], pmos["greatest_finger_w_um"])
+                        for w_um in (w1_um, w2_um))
+    if not counts1 or not counts2:
+        return []
+
+    def matched(w_um, height, counts):
+        fitting = [count for count in counts if w_um / count <= height + 1e-9]
+        return fitting[0] if fitting else counts[-1]
+
+    pairs = {(count1, matched(w2_um, w1_um / count1, counts2)) for count1 in counts1}
+    pairs |= {(matched(w1_um, w2_um / count2, counts1), count2) for count2 in counts2}
+    return sorted(pairs, key=lambda pair: pair[0] + pair[1])
 
 
 def _round_ohms(ohms):
@@ -451,24 +462,34 @@ def candidates(inputs, rows, places, widths1, widths2, lengths, corrections, mn1
             w1, w2 = (grid.ravel() for grid in np.meshgrid(widths1, widths2, indexing="ij"))
             c_grid, r1 = tail_candidates(inputs, rows, places, l1, l2, w1, w2, corrections)
             for index in range(w1.size):
-                mp1 = (w1[index], l1, _fingers(inputs, w1[index]))
-                mp2 = (w2[index], l2, _fingers(inputs, w2[index]))
-                if mp1[2] is None or mp2[2] is None:
+                pairs = finger_pairs(inputs, w1[index], w2[index])
+                columns = [column for column in range(len(c_grid)) if not math.isnan(r1[index, column])]
+                if not pairs or not columns:
                     continue
+
+                # the finger counts of least area, at the first C that the tail allows
+                ohms, farads = _round_ohms(r1[index, columns[0]]), _round_farads(c_grid[columns[0]])
+                folded = []
+                for count1, count2 in pairs:
+                    trial = build(inputs, (w1[index], l1, count1), (w2[index], l2, count2), *mn1_size, ohms, farads,
+                                  clamp_fingers)
+                    folded.append((area.cells(trial)["rail_clamp"].area_um2, count1 + count2, count1, count2))
+                _, _, count1, count2 = min(folded)
+                mp1, mp2 = (w1[index], l1, count1), (w2[index], l2, count2)
+
                 best = None
-                for column, c_farads in enumerate(c_grid):
-                    if math.isnan(r1[index, column]):
-                        continue
+                for column in columns:
+                    c_farads = c_grid[column]
                     ohms, farads = _round_ohms(r1[index, column]), _round_farads(c_farads)
                     candidate = build(inputs, mp1, mp2, *mn1_size, ohms, farads, clamp_fingers)
-                    outlines = area.cells(candidate)
-                    key = (outlines["rail_clamp"].area_um2, outlines["esd_detector"].area_um2)
-                    if best is None or key < (best.area_um2, best.detector_um2):
-                        best = Candidate(*key, mp1, mp2, ohms, farads)
+                    size = area.cells(candidate)["rail_clamp"].area_um2
+                    # where the plates stand over the clamp, a larger C costs nothing, and R1 gets shorter
+                    if best is None or (size, ohms) < (best.area_um2, best.r1_ohms):
+                        best = Candidate(size, mp1, mp2, ohms, farads)
                 if best is not None:
                     found.append(best)
-    # the block's outline first; where the clamp sets it, the smaller detector, then the narrower pMOS pair
-    found.sort(key=lambda item: (round(item.area_um2, 3), round(item.detector_um2, 3), item.mp1[0] + item.mp2[0]))
+    # the block's outline first, then the narrower pMOS pair, then the shorter R1
+    found.sort(key=lambda item: (round(item.area_um2, 3), item.mp1[0] + item.mp2[0], item.r1_ohms))
     return found
 
 

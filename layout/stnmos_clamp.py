@@ -47,6 +47,38 @@ def column(canvas, center, width, bottom, top, contacts, band):
     canvas.cuts("Via2", Box(metal.left, band.bottom, metal.right, band.top).grown(-0.01, -0.05), VIA1)
 
 
+def band_boxes(design):
+    """The Metal3 bands over the row, widened over the ring that ties each supply; the supply bands carry the
+    Metal4 straps too."""
+    clamp_row = isolation.row(design)
+    height, width = clamp_row.height, clamp_row.width
+    well = Box(*clamp_row.well)
+    ntap = well.grown(-NWELL_ENCLOSURE)
+    guard = well.grown(GUARD_GAP + GUARD_WIDTH)
+    outside_left = guard.left - STRAP_OVERHANG
+
+    gap = BAND_GAP
+    power = (height - 2 * BAND_MARGIN - 3 * gap - 2 * SIGNAL_BAND) / 2
+    if power > WIDE_BAND:
+        gap = WIDE_BAND_GAP
+        power = (height - 2 * BAND_MARGIN - 3 * gap - 2 * SIGNAL_BAND) / 2
+    y = BAND_MARGIN
+    spans = {"VSS": (guard.left, guard.right), "TRIG": (outside_left, width), "mid_n": (0, width),
+             "VDDH": (ntap.left, ntap.right)}
+    bands = {}
+    for net, size in (("VSS", power), ("TRIG", SIGNAL_BAND), ("mid_n", SIGNAL_BAND), ("VDDH", power)):
+        left, right = spans[net]
+        bands[net] = Box(left, y, right, y + size)
+        y += size + gap
+    return bands
+
+
+def trig_pin(design):
+    """The clamp's TRIG port: the first um of its band, past the guard ring."""
+    trig = band_boxes(design)["TRIG"]
+    return Box(trig.left, trig.bottom, trig.left + 1.0, trig.top)
+
+
 def draw(canvas, design, kit):
     """Draws the clamp and returns its ports as {net: (metal, box)}."""
     clamp_row = isolation.row(design)
@@ -60,20 +92,7 @@ def draw(canvas, design, kit):
     guard = well.grown(GUARD_GAP + GUARD_WIDTH)
     outside_left = guard.left - STRAP_OVERHANG
 
-    # Metal3 bands over the row, widened over the ring that ties each supply
-    gap = BAND_GAP
-    power = (height - 2 * BAND_MARGIN - 3 * gap - 2 * SIGNAL_BAND) / 2
-    if power > WIDE_BAND:
-        gap = WIDE_BAND_GAP
-        power = (height - 2 * BAND_MARGIN - 3 * gap - 2 * SIGNAL_BAND) / 2
-    y = BAND_MARGIN
-    spans = {"VSS": (guard.left, guard.right), "TRIG": (outside_left, width), "mid_n": (0, width),
-             "VDDH": (ntap.left, ntap.right)}
-    bands = {}
-    for net, size in (("VSS", power), ("TRIG", SIGNAL_BAND), ("mid_n", SIGNAL_BAND), ("VDDH", power)):
-        left, right = spans[net]
-        bands[net] = canvas.box("Metal3", Box(left, y, right, y + size))
-        y += size + gap
+    bands = {net: canvas.box("Metal3", box) for net, box in band_boxes(design).items()}
 
     # trigger taps
     for i in range(groups + 1):
@@ -155,9 +174,8 @@ def draw(canvas, design, kit):
     vddl = canvas.box("Metal2", Box(vddl_end.left, vddl_end.bottom, vddl_end.right + VDDL_TAIL, vddl_end.top))
 
     # ports: the supply pins cover their straps, so the block can feed them anywhere along the row
-    trig = bands["TRIG"]
     ports = {"VSS": ("Metal4", straps["VSS"]), "VDDH": ("Metal4", straps["VDDH"]),
-             "TRIG": ("Metal3", Box(trig.left, trig.bottom, trig.left + 1.0, trig.top)), "VDDL": ("Metal2", vddl)}
+             "TRIG": ("Metal3", trig_pin(design)), "VDDL": ("Metal2", vddl)}
     for net, (metal, box) in ports.items():
         canvas.pin(metal, box, net)
     canvas.label("Metal2", gtop, "gtop")

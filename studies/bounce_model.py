@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fosrail import benches, corners, design, detector, lookup, spice  # noqa: E402
+from fosrail import benches, corners, design, detector, lookup, spice, wiring  # noqa: E402
 
 DECK = ROOT / "tests" / "cases" / "held_bounce.spice"
 LUT = ROOT / "build" / "lut"
@@ -36,10 +36,11 @@ def main():
     _, listed = corners.load(ROOT / "signoff" / "rail_clamp.limits.toml")
     loaded = design.load(ROOT / "design" / "rail_clamp.toml")
     try:
-        couplings = detector.trig_couplings(NETLISTS["extracted"])
+        couplings = wiring.couplings(NETLISTS["extracted"], "TRIG", "esd_detector")
         predictions = [detector.predict_bounce(loaded, corner, LUT, couplings) for corner in listed.values()]
         figures = simulated(listed.values())
-    except (benches.BenchError, detector.DetectorError, lookup.TableError, spice.SpiceError) as error:
+    except (benches.BenchError, detector.DetectorError, lookup.TableError, spice.SpiceError,
+            wiring.WiringError) as error:
         sys.exit(str(error))
 
     print("TRIG's wiring in the extracted detector: "

@@ -132,15 +132,6 @@ def test_model_against_the_resolved_held_bounce_of_the_sized_design(name, predic
     assert 0.99 * held_resolved[name] <= predictions[name].itrig_max_ua <= 1.03 * held_resolved[name]
 
 
-def test_wiring_pieces_are_summed_by_net():
-    found = detector.trig_couplings(ROOT / "tests" / "cases" / "wiring_pieces.spice")
-    assert found.keys() == {"vddh", "mid_p", "gl", "vss"}
-    assert found["vddh"] == pytest.approx(1.5e-15)
-    assert found["mid_p"] == pytest.approx(5e-15)
-    assert found["gl"] == pytest.approx(4e-15)
-    assert detector.trig_couplings(NETLIST) == {}
-
-
 def test_wiring_adds_each_net_at_its_share(listed, predictions):
     # 3 fF to VDDH moves with the whole step: 1 uA
     loaded, tt = design.load(DESIGN), listed["tt"]
@@ -149,20 +140,6 @@ def test_wiring_adds_each_net_at_its_share(listed, predictions):
     share = predictions["tt"].shares["mid_p"]
     wired = detector.predict_bounce(loaded, tt, LUT, {"mid_p": 10e-15})
     assert wired.wired_max_ua == pytest.approx(predictions["tt"].itrig_max_ua + 3.3 * share, rel=1e-6)
-
-
-@pytest.mark.parametrize("name, text", [
-    ("missing", None),
-    ("garbled", (ROOT / "tests" / "cases" / "wiring_garbled.spice").read_text()),
-    ("no_detector", ".subckt stnmos_clamp VDDH VDDL VSS TRIG\nC0 TRIG VDDH 1e-15\n.ends\n"),
-    ("three_nets", ".subckt esd_detector VDDH VDDL VSS TRIG\nC0 TRIG VDDH mid_p 1e-15\n.ends\n"),
-])
-def test_wiring_refuses(tmp_path, name, text):
-    path = tmp_path / f"{name}.spice"
-    if text is not None:
-        path.write_text(text)
-    with pytest.raises(detector.DetectorError):
-        detector.trig_couplings(path)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -233,3 +210,10 @@ def test_predict_prints_the_bounce_per_corner(capsys, monkeypatch):
     table = capsys.readouterr().out.split("\n\n")[1].splitlines()
     assert "itrig_max_ua" in table[1] and "with wiring" in table[1]
     assert [line.split()[0] for line in table[2:]] == list(CORNERS)
+
+
+@pytest.mark.parametrize("name", ["absent.spice", "wiring_garbled.spice"])
+def test_predict_with_wiring_it_cannot_read_fails(capsys, monkeypatch, name):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["predict", "rail_clamp", "--wiring", str(ROOT / "tests" / "cases" / name)]) == 1
+    assert capsys.readouterr().err.startswith("fosrail: ")

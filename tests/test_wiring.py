@@ -1,10 +1,11 @@
 import pytest
 
-from fosrail import wiring
+from fosrail import cli, wiring
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
 LADDER = CASES / "wiring_ladder.spice"
+COUPLED = CASES / "wiring_couplings.spice"
 
 
 def variant(tmp_path, old, new, source=LADDER):
@@ -141,3 +142,112 @@ def test_supply_spread_against_hand_count():
 
     result = wiring.spread(netlist, "VDDH", "ds")
     assert result.farthest_ohm - result.nearest_ohm == pytest.approx(hand, rel=0.3)
+
+
+def test_couplings_against_the_sum_of_the_pieces():
+    found = wiring.couplings(COUPLED, "TRIG", "wiring_couplings")
+    assert found == pytest.approx({"mid_p": 7e-15, "vss": 8e-15, "gl": 16e-18})
+    assert wiring.couplings(COUPLED, "trig", "WIRING_COUPLINGS") == found
+
+
+def test_couplings_from_the_other_net():
+    assert wiring.couplings(COUPLED, "mid_p", "wiring_couplings") == pytest.approx({"trig": 7e-15})
+
+
+def test_capacitor_within_one_net_does_not_count(tmp_path):
+    path = variant(tmp_path, "Cw5 TRIG__n0 TRIG__t0 32e-15", "Cw5 TRIG__n0 TRIG 32e-15", COUPLED)
+    assert "trig" not in wiring.couplings(path, "TRIG", "wiring_couplings")
+
+
+def test_detector_pieces_and_the_schematic_netlist():
+    found = wiring.couplings(CASES / "wiring_pieces.spice", "TRIG", "esd_detector")
+    assert found == pytest.approx({"vddh": 1.5e-15, "mid_p": 5e-15, "gl": 4e-15, "vss": 8e-15})
+    schematic = ROOT / "build" / "netlist" / "esd_detector.spice"
+    assert schematic.is_file(), f"{schematic} is missing; `make` builds it before the tests"
+    assert wiring.couplings(schematic, "TRIG", "esd_detector") == {}
+
+
+def test_net_of_another_cell_only(tmp_path):
+    path = variant(tmp_path, "C0 TRIG VDDH 1e-12", "C0 TRIG gtop 1e-12", CASES / "wiring_pieces.spice")
+    assert wiring.couplings(path, "gtop", "stnmos_clamp") == pytest.approx({"trig": 1e-12})
+    with pytest.raises(wiring.WiringError, match="esd_detector has no piece of gtop"):
+        wiring.couplings(path, "gtop", "esd_detector")
+
+
+def test_zero_capacitor_reads_and_a_negative_one_fails(tmp_path):
+    path = variant(tmp_path, "Cw3 TRIG__n0 VSS 8e-15", "Cw3 TRIG__n0 VSS 0", COUPLED)
+    assert wiring.couplings(path, "TRIG", "wiring_couplings")["vss"] == 0
+    path = variant(tmp_path, "Cw3 TRIG__n0 VSS 8e-15", "Cw3 TRIG__n0 VSS -1e-18", COUPLED)
+    with pytest.raises(wiring.WiringError, match="negative"):
+        wiring.couplings(path, "TRIG", "wiring_couplings")
+
+
+@pytest.mark.parametrize("value", ["8e-15x", "8e-", "inf", "f"])
+def test_garbled_capacitance_fails(tmp_path, value):
+    path = variant(tmp_path, "Cw3 TRIG__n0 VSS 8e-15", f"Cw3 TRIG__n0 VSS {value}", COUPLED)
+    with pytest.raises(wiring.WiringError, match="not a number"):
+        wiring.couplings(path, "TRIG", "wiring_couplings")
+
+
+def test_garbled_capacitance_on_a_net_not_asked_for_fails():
+    with pytest.raises(wiring.WiringError, match="not a number"):
+        wiring.couplings(CASES / "wiring_garbled.spice", "VDDH", "esd_detector")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Cw3 TRIG__n0 VSS 8e-15", "Cw3 TRIG__n0 VSS"),
+    ("Cw3 TRIG__n0 VSS 8e-15", "Cw3 TRIG__n0 VSS 8e-15 m=2"),
+    ("+ trig__t0 2e-15", "+ trig__t0"),
+])
+def test_capacitor_line_that_cannot_be_read_fails(tmp_path, old, new):
+    with pytest.raises(wiring.WiringError, match="cannot read capacitor"):
+        wiring.couplings(variant(tmp_path, old, new, COUPLED), "TRIG", "wiring_couplings")
+
+
+def test_missing_net_subcircuit_or_netlist_fails(tmp_path):
+    with pytest.raises(wiring.WiringError, match="has no piece of gtop"):
+        wiring.couplings(COUPLED, "gtop", "wiring_couplings")
+    with pytest.raises(wiring.WiringError, match="no subcircuit esd_detector"):
+        wiring.couplings(COUPLED, "TRIG", "esd_detector")
+    with pytest.raises(wiring.WiringError, match="not found"):
+        wiring.couplings(tmp_path / "absent.spice", "TRIG", "wiring_couplings")
+
+
+def test_coupling_report_has_a_row_per_net_and_the_total():
+    table = wiring.coupling_report(COUPLED, "TRIG", ["mid_p", "gl", "VDDL", "VSS", "rc"], "wiring_couplings")
+    assert table.splitlines()[2:] == ["| TRIG | mid_p | 7.000 |", "| TRIG | gl | 0.016 |", "| TRIG | VDDL | 0.000 |",
+                                      "| TRIG | VSS | 8.000 |", "| TRIG | rc | 0.000 |",
+                                      "| TRIG | every net | 15.016 |"]
+
+
+@pytest.mark.parametrize("net, others, message", [
+    ("TRIG", [], "name a net"),
+    ("TRIG", [""], "name a net"),
+    ("TRIG", ["mid_p", ""], "name a net"),
+    ("", ["mid_p"], "name a net"),
+    ("TRIG", ["mid_p", "trig"], "trig is TRIG itself"),
+    ("TRIG", ["mid_p", "gtop"], "has no piece of gtop"),
+    ("gtop", ["mid_p"], "has no piece of gtop"),
+])
+def test_coupling_report_refuses(net, others, message):
+    with pytest.raises(wiring.WiringError, match=message):
+        wiring.coupling_report(COUPLED, net, others, "wiring_couplings")
+
+
+def test_command_appends_the_coupling_table(tmp_path):
+    out = tmp_path / "wiring_couplings.md"
+    assert cli.main(["wiring", str(COUPLED), "--net", "TRIG:d", "--couple", "TRIG:mid_p,VSS",
+                     "--out", str(out)]) == 0
+    resistance, capacitance = out.read_text().split("\n\n")
+    assert "| TRIG | d | 1 | 3.100 | 3.100 | X0.d | X0.d |" in resistance
+    assert capacitance.splitlines()[2:] == ["| TRIG | mid_p | 7.000 |", "| TRIG | VSS | 8.000 |",
+                                            "| TRIG | every net | 15.016 |"]
+
+
+@pytest.mark.parametrize("extra", [["--couple", "TRIG"], ["--couple", "TRIG:mid_p,,VSS"], ["--couple", "TRIG:gtop"],
+                                   ["--couple", "TRIG:mid_p", "--cell", "esd_detector"]])
+def test_command_with_a_coupling_it_cannot_give_fails(tmp_path, capsys, extra):
+    out = tmp_path / "wiring_couplings.md"
+    assert cli.main(["wiring", str(COUPLED), "--net", "TRIG:d", *extra, "--out", str(out)]) == 1
+    assert capsys.readouterr().err.startswith("fosrail: ")
+    assert not out.exists()
