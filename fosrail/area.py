@@ -143,7 +143,8 @@ def detector(design):
     lefts = cap_lefts(lower.left, plates, [(p_ring_right - LEG, p_ring_right)])
     island_right = lefts[-1] + plates[-1] + ISLAND_GAP + ISLAND
 
-    right = max(lower.right, vss_head_right + 0.5, head_leg_right, island_right + ISLAND_GAP)
+    right = max(lower.right, vss_head_right + 0.5, head + _head_length(r1) + 0.5, head_leg_right,
+                island_right + ISLAND_GAP)
     top = max(n_ring_top + PSD_ENCLOSURE, p_ring_top + NWELL_ENCLOSURE, lower.bottom + max(plates))
     return Extent(lower.left, lower.bottom, right, top)
 

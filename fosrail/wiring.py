@@ -263,3 +263,72 @@ def coupling_report(path, net, others, cell):
         lines.append(f"| {net} | {other} | {found.get(other.lower(), 0.0) * 1e15:.3f} |")
     lines.append(f"| {net} | every net | {sum(found.values()) * 1e15:.3f} |")
     return "\n".join(lines)
+
+
+# the hand count of a plate capacitance, from the layout and the kit's extraction rules
+
+MAGIC_EXTRACT = "libs.tech/magic/ihp-sg13g2-extract.tech"
+GDS_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
+TEXT_DATATYPE = 25
+
+
+def _rule(path, wanted):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:len(wanted)] == wanted and len(words) == len(wanted) + 1:
+            return float(words[-1]) * 1e-18
+    raise WiringError(f"{path} has no rule {' '.join(wanted)}")
+
+
+def plate_capacitance(kit_root, upper, lower):
+    """The kit's capacitance between metal lower and metal upper over it (such as Metal4 under Metal5), with
+    lower's own to the substrate, from the first values of Magic's extraction rules, which are the nominal
+    style's: F per um2 of lower under upper, and F per um of lower's edge."""
+    path = Path(kit_root) / MAGIC_EXTRACT
+    if not path.is_file():
+        raise WiringError(f"no extraction rules at {path}")
+    top, bottom = (f"allm{name[-1]} metal{name[-1]}".split() for name in (upper, lower))
+    area = _rule(path, ["defaultoverlap", *top, *bottom]) + _rule(path, ["defaultareacap", *bottom])
+    edge = _rule(path, ["defaultsideoverlap", *bottom, *top]) + _rule(path, ["defaultperimeter", *bottom])
+    return area, edge
+
+
+def overlap_um2(gds, net, lower, upper):
+    """Area in um2 and perimeter in um of the part of net's shapes of metal lower that metal upper covers; net's
+    shapes are those that hold its text label in the top cell, read from a GDS as stored."""
+    import klayout.db as db
+
+    path = Path(gds)
+    if not path.is_file():
+        raise WiringError(f"layout {path} not found")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(name):
+        index = layout.find_layer(*GDS_LAYERS[name])
+        if index is None:
+            raise WiringError(f"{path} has no {name}")
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    text_layer = layout.find_layer(GDS_LAYERS[lower][0], TEXT_DATATYPE)
+    spots = [db.Point(shape.text.x, shape.text.y) for shape in top.shapes(text_layer).each()
+             if shape.is_text() and shape.text.string == net] if text_layer is not None else []
+    if not spots:
+        raise WiringError(f"{path}: no {lower} label {net} in {top.name}")
+    carrying = db.Region()
+    for polygon in region(lower).each():
+        if any(polygon.inside(spot) for spot in spots):
+            carrying.insert(polygon)
+    covered = carrying & region(upper)
+    return covered.area() * layout.dbu ** 2, covered.perimeter() * layout.dbu
+
+
+def plate_count(gds, net, lower, upper, kit_root):
+    """Hand count in F of the capacitance between net's shapes of metal lower and metal upper over them: the
+    covered area and edge times the kit's capacitances. It fits a net that a plate of another covers whole."""
+    area, edge = overlap_um2(gds, net, lower, upper)
+    if area <= 0:
+        raise WiringError(f"{gds}: no {upper} lies over {net}'s {lower}")
+    per_area, per_edge = plate_capacitance(kit_root, upper, lower)
+    return area * per_area + edge * per_edge

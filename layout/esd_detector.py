@@ -247,7 +247,8 @@ def draw(canvas, design, kit):
 
     # the VSS plate over the whole block, strapped to the clamp's VSS strap along the row
     top = max(n_ring.top + PSD_ENCLOSURE, p_ring.top + NWELL_ENCLOSURE, *cap_tops)
-    right = max(clamp.right, vss_head.right + 0.5, head_leg.right, islands["C"].right + ISLAND_GAP)
+    right = max(clamp.right, vss_head.right + 0.5, vddh_head.right + 0.5, head_leg.right,
+                islands["C"].right + ISLAND_GAP)
     outline = Box(clamp.left, clamp.bottom, right, top)
     plate(canvas, outline, [island.grown(ISLAND_GAP) for island in islands.values()])
     vss_strap = straps["VSS"]

@@ -120,8 +120,9 @@ def test_the_least_key_is_chosen_and_of_equal_keys_the_first(bench):
 
 
 def test_ties_of_the_block_area_go_to_the_smaller_devices(bench, first_cut):
+    # the two shortest R1 of the slice both lie inside the clamp's row, so the block's outline ties
     points = bench.slice_points(first_cut)
     size = bench.block_size(first_cut)
-    small, large = (next(point for point in points if point.index == index) for index in ((0, 0, 0), (1, 1, 1)))
+    small, large = (next(point for point in points if point.index == index) for index in ((0, 0, 0), (0, 0, 1)))
     assert size(small)[:2] == size(large)[:2]
     assert bench.choose([large, small], size) == small

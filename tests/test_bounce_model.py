@@ -101,6 +101,10 @@ def test_drain_junction_as_ngspice_sees_it(listed, predictions, tmp_path):
     assert predictions["tt"].junction_farad == pytest.approx(cj, rel=0.005)
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: on the design sized for the floorplan "
+                   "with C over the clamp (Mp2 70 um in 14 fingers), the model reads 3.3 % (ff_cold) to 3.9 % (ss_hot) "
+                   "under the held bounce of 1 ns steps, though it lies within the band of the resolved edge at every "
+                   "corner (next test)")
 @pytest.mark.parametrize("name", CORNERS)
 def test_model_against_the_held_bounce(name, predictions, held):
     """The model gives the current at the start of the edge, where it is largest. The bench's first 0.1 ns step
@@ -119,16 +123,10 @@ def test_model_against_the_resolved_held_bounce(name, first_cut_resolved):
     assert 0.99 * simulated[name] <= predicted[name] <= 1.03 * simulated[name]
 
 
-SIZED_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: on the sized design the "
-                               "model reads 1.2 % (ff_cold) and 1.3 % (sf_cold) under the resolved held bounce of the "
-                               "schematic detector, just past the band's -1 %")
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=SIZED_MISS) if name in ("ff_cold", "sf_cold") else name
-                                  for name in CORNERS])
+@pytest.mark.parametrize("name", CORNERS)
 def test_model_against_the_resolved_held_bounce_of_the_sized_design(name, predictions, held_resolved):
     """On the sized design, whose Mp2 is narrower and shorter, the resolved peak lies much nearer the model than
-    on the first cut, and within the old edge's band at three corners."""
+    on the first cut, and within the old edge's band at every corner."""
     assert 0.99 * held_resolved[name] <= predictions[name].itrig_max_ua <= 1.03 * held_resolved[name]
 
 

@@ -133,11 +133,22 @@ def test_block_holds_one_of_each_cell_and_labels_only_its_ports(block):
     assert labels == {"VDDH", "VDDL", "VSS"}
 
 
-def test_block_straps_join_both_cells_supplies(block):
-    straps = [shape.box for shape in block.top_cell().shapes(block.find_layer(67, 0)).each()]
-    assert len(straps) >= 4
+def test_detector_lands_on_the_clamps_straps_and_covers_the_clamp(block):
+    cells = {block.cell(instance.cell_index).name: block.cell(instance.cell_index)
+             for instance in block.top_cell().each_inst()}
+    clamp, detector = cells["stnmos_clamp"], cells["esd_detector"]
+
+    def region(cell, layer):
+        return db.Region(cell.begin_shapes_rec(block.find_layer(layer, 0))).merged()
+
+    straps = [shape.box for shape in clamp.shapes(block.find_layer(50, 2)).each()]
+    assert len(straps) == 2
+    metal4, via4 = region(detector, 50), region(detector, 66)
     for strap in straps:
-        assert strap.width() >= 4000 and strap.height() > 20000, strap
+        assert (db.Region(strap) - metal4).is_empty(), strap
+    assert any(not (via4 & db.Region(strap)).is_empty() for strap in straps)
+    outline = db.Region(clamp.bbox())
+    assert (outline & region(detector, 67)).area() > 0.98 * outline.area()
 
 
 def test_missing_design_fails(tmp_path, kit_env):

@@ -1,7 +1,7 @@
 import pytest
 
 from fosrail import cli, wiring
-from conftest import ROOT
+from conftest import KLAYOUT_PATH, ROOT, SIGNOFF_NETLISTS
 
 CASES = ROOT / "tests" / "cases"
 LADDER = CASES / "wiring_ladder.spice"
@@ -251,3 +251,70 @@ def test_command_with_a_coupling_it_cannot_give_fails(tmp_path, capsys, extra):
     assert cli.main(["wiring", str(COUPLED), "--net", "TRIG:d", *extra, "--out", str(out)]) == 1
     assert capsys.readouterr().err.startswith("fosrail: ")
     assert not out.exists()
+
+
+# the hand count of a plate capacitance
+
+KIT_ROOT = KLAYOUT_PATH.parents[1]
+
+
+def draw_pair(path, label="A", plate=(-5, 10, 40, 40)):
+    """Metal4 10 by 20 um labelled A and another unlabelled, with Metal5 over the upper half of the first and
+    over the second."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pair")
+    metal4, metal5, text = (layout.layer(*spec) for spec in ((50, 0), (67, 0), (50, 25)))
+    top.shapes(metal4).insert(db.DBox(0, 0, 10, 20))
+    top.shapes(metal4).insert(db.DBox(20, 0, 30, 20))
+    top.shapes(metal5).insert(db.DBox(*plate))
+    if label:
+        top.shapes(text).insert(db.DText(label, db.DTrans(db.DVector(5, 5))))
+    layout.write(str(path))
+    return path
+
+
+def test_overlap_counts_only_the_labelled_net(tmp_path):
+    area, edge = wiring.overlap_um2(draw_pair(tmp_path / "pair.gds"), "A", "Metal4", "Metal5")
+    assert area == pytest.approx(100.0)
+    assert edge == pytest.approx(40.0)
+
+
+def test_plate_count_against_a_hand_calculation(tmp_path):
+    # 100 um2 at 67.225 + 8.948 aF/um2 and 40 um of edge at 41.956 + 29.083 aF/um, Magic's nominal rules
+    # for Metal4 under Metal5
+    farads = wiring.plate_count(draw_pair(tmp_path / "pair.gds"), "A", "Metal4", "Metal5", KIT_ROOT)
+    assert farads == pytest.approx(100 * 76.173e-18 + 40 * 71.039e-18, rel=1e-6)
+
+
+def test_missing_label_layout_or_rule_fails(tmp_path):
+    with pytest.raises(wiring.WiringError, match="no Metal4 label A"):
+        wiring.overlap_um2(draw_pair(tmp_path / "bare.gds", label=None), "A", "Metal4", "Metal5")
+    with pytest.raises(wiring.WiringError, match="not found"):
+        wiring.overlap_um2(tmp_path / "none.gds", "A", "Metal4", "Metal5")
+    with pytest.raises(wiring.WiringError, match="has no Metal3"):
+        wiring.plate_count(draw_pair(tmp_path / "pair.gds"), "A", "Metal4", "Metal3", KIT_ROOT)
+    with pytest.raises(wiring.WiringError, match="no Metal5 lies over A's Metal4"):
+        wiring.plate_count(draw_pair(tmp_path / "apart.gds", plate=(15, 0, 40, 40)), "A", "Metal4", "Metal5",
+                           KIT_ROOT)
+    rules = tmp_path / "kit" / wiring.MAGIC_EXTRACT
+    rules.parent.mkdir(parents=True)
+    rules.write_text(" defaultoverlap     allm5 metal5 allm4 metal4 67.225\n")
+    with pytest.raises(wiring.WiringError, match="no rule defaultareacap allm4 metal4"):
+        wiring.plate_capacitance(tmp_path / "kit", "Metal5", "Metal4")
+    with pytest.raises(wiring.WiringError, match="no extraction rules"):
+        wiring.plate_capacitance(tmp_path / "nokit", "Metal5", "Metal4")
+
+
+def test_vddh_under_the_vss_plate_against_the_rc_netlist():
+    """The detector's VDDH, whose Metal4 strap and legs lie wholly under the VSS plate, against the capacitance
+    between VDDH and VSS in the netlist that sign-off extracted; fails, never skips, until sign-off has run."""
+    gds, netlist = ROOT / "build" / "gds" / "esd_detector.gds", SIGNOFF_NETLISTS / "esd_detector.spice"
+    for path in (gds, netlist):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; make signoff writes it")
+    hand = wiring.plate_count(gds, "VDDH", "Metal4", "Metal5", KIT_ROOT)
+    extracted = wiring.couplings(netlist, "VDDH", "esd_detector")["vss"]
+    assert extracted == pytest.approx(hand, rel=0.2)
