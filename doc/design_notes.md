@@ -110,73 +110,91 @@ The clamp's area is in the table of the section "The block". The CI run on commi
 
 ## The detector's layout
 
-layout/esd_detector.py draws the detector with the kit's PCells for every device (pmosHV, nmosHV, nmos, rhigh, rppd and cmim) and our own primitives for the rings, the gate connections and the wiring. It reads the design file, so a change of size redraws it. The cell is 84.3 um by 54.8 um in the layout of commit 8dbaa1a, built in rows from the edge that meets the clamp:
+The detector stands over the clamp and beside it. layout/esd_detector.py draws it in the clamp's own coordinates, so that the block places both cells at the origin, with the kit's PCells for every device (pmosHV, nmosHV, nmos, rhigh and cmim) and our own primitives for the rings, the gate connections and the wiring. It reads the design file, so a change of size redraws it.
+
+C and Cgl are the kit's cmim, standing side by side on the clamp's row from its left edge, with their bottom plates on a Metal5 plate at VSS that covers the whole block. The plate is tied to a copy of the clamp's VSS strap by Via4 along the whole row, so it also straps VSS along the row. The transistors and resistors stand in one row 2.0 um above the clamp's outline, built up from the clamp:
 
 | row | contents |
 |---|---|
-| bottom edge | Metal4 straps across the cell, VSS (2.5 um) and above it VDDH (2.5 um) |
-| 1 | Mn1 and Mn2 in a p+ ring on VSS, and beside it R2 and R3 joined end to end at gl |
-| 2 | R1, 77.1 um of rhigh laid straight along the cell, rc at its left head and VDDH at its right |
-| channel | the gate wires gl and rc on Metal3 |
-| 3 | Mp2 and Mp1 in one n-well on VDDH inside an n+ tap ring, then C and Cgl |
+| 1 | R1, rhigh laid straight along the row, rc at its left head and VDDH at its right |
+| 2 | the gate wires rc and gl on Metal3 |
+| 3 | Mn1 and Mn2 in a p+ ring on VSS, Mp2 and Mp1 in one n-well on VDDH inside an n+ tap ring, then R2 and R3 joined end to end at gl |
 
-Mp2 and Mp1 (four fingers of 25 um each) stand side by side with their gates joined below the diffusion by contacted poly. Every source and drain column carries Metal1 and Metal2 along its whole length with Via1 all along it. Two Metal3 bands cross the pair. Over the lower half, one band collects Mp2's drains (TRIG) and another feeds Mp1's sources (VDDH). Over the upper half, one band joins Mp1's drains to Mp2's sources (mid_p), so the trigger current never leaves the pair between the two devices. The TRIG band leaves to the left onto a 1.0 um Metal3 riser that runs down the cell's left edge to the TRIG pin. The VDDH band drops onto the tap ring and on down a 2.0 um Metal4 wire to the VDDH strap.
+Every device has its gates joined below the diffusion by contacted poly, and a Metal2 stub runs from each gate bar straight down to its gate wire. Each top plate is brought to its gate wire by a TopMetal1 tab to a Metal5 island in a hole of the plate, just right of its capacitor, and Via4 and Via3 down to the wire. Two Metal4 legs carry VDDH down to a copy of the clamp's VDDH strap, one from Mp1's band over the n-well ring's right side and one from R1's right head.
 
-Mn1 and Mn2 have their sources drawn down into the ring, whose bottom side carries Via1 to Via3 arrays up to the VSS strap. Mn1's drains meet a Metal3 band that the TRIG riser feeds, and Mn2's gate bar reaches the same band at its far end. Mn1's gate and Mn2's drain are joined on Metal2, where the gate stub of Mp2 comes down through the gl wire, so gl has a single straight stub from the pMOS gates to the nMOS.
-
-C and Cgl are the kit's cmim. Each top plate is brought down by a TopMetal1 tab 1.64 um wide through TopVia1 to a Metal5 island below the plate, then by Via4 and Metal4 to its gate wire. Each bottom plate drops to the VSS strap by a Metal5 tongue 4.0 um wide.
+TRIG is routed away from mid_p and VDDH. Three Metal3 bands cross the devices: TRIG over the upper part of Mn1 and Mp2, VDDH over the upper part of Mp1, and mid_p over the lower part of both pMOS. Each source and drain column carries Metal2 and Via1 only up to its own band, so no band runs over another net's Metal2. The TRIG band leaves to the left over the p+ ring and joins a 1.0 um Metal3 riser that runs down the left end, beside the p+ ring (VSS) and under the plate (VSS), to the clamp's TRIG pin. R1's rc head and the gate wires start 1.5 um right of the riser. Mn2's gate reaches the TRIG band at the right end of its bar.
 
 | port or probe | metal | where |
 |---|---|---|
-| VDDH, VSS | Metal4 | pins over the whole straps |
-| TRIG | Metal3 | pin at the foot of the riser, bottom left |
-| VDDL | Metal2 | pin from R2's head down to the bottom edge |
+| VDDH, VSS | Metal4 | pins over the copies of the clamp's straps |
+| TRIG | Metal3 | pin at the foot of the riser, bottom left of the row |
+| VDDL | Metal2 | pin from R2's head down to the row's bottom edge |
 | rc, gl | Metal3 | labels on the gate wires |
 | mid_p | Metal3 | label on the band over the pMOS pair |
 
+### Why the MIM may stand over the clamp
+
+The MIM lies between Metal5 and TopMetal1, above everything that the clamp draws (its straps end at Metal4), and the kit's DRC deck has no rule that keeps it off active or thick-oxide devices: signoff's drc passes on every cell. The plate's Metal5 also shields the clamp's straps and bands, and TRIG, from the top plates, which carry rc and gl.
+
+The plate adds capacitance between VDDH and VSS where it covers the detector's Metal4 VDDH (the strap's copy and the legs, 470 um2). By hand, 470 um2 at the kit's 67.2 aF/um2 from Metal4 to Metal5 and 8.9 aF/um2 to the substrate, with 222 um of edge at 42.0 and 29.1 aF/um, gives 51.5 fF, and the rc netlist of the detector holds 54.8 fF between VDDH and VSS. tests/test_wiring.py holds the two within 20 % (fosrail.wiring.plate_count, from the GDS and Magic's extraction rules). That is a few per cent of the clamp's own junctions, and it neither helps nor hurts a row.
+
 ## The block
 
-layout/rail_clamp.py places the detector 2.0 um above the clamp, shifted so that its TRIG riser lies straight above the clamp's TRIG pin, and joins the two:
+layout/rail_clamp.py places the clamp and the detector at the origin and draws two joins: a 1.0 um Metal3 riser from the clamp's TRIG pin up to the detector's, and a 0.5 um Metal2 route from the clamp's VDDL pin up into the 2.0 um gap and along it to the detector's. VDDH and VSS need no join of their own, since the detector's legs and plate land on the clamp's straps.
 
-| net | join | metal | width |
-|---|---|---|---|
-| TRIG | the riser carried down onto the clamp's TRIG pin | Metal3 | 1.0 um |
-| VSS | five straps from the detector's VSS strap to the clamp's, with Via4 arrays at both ends | Metal5 | 4.0 um each |
-| VDDH | four straps from the detector's VDDH strap to the clamp's, between the VSS straps | Metal5 | 4.0 um each |
-| VDDL | up from the clamp's pin, across the gap and into the detector's | Metal2 | 0.5 um |
+The block is meant to stand inside the pad ring, on its core side, and to be fed from the ring's buses through its pins. It is not a ring cell: the kit's ring cells carry their buses across their width on Metal3 to TopMetal2, where the plates lie. The block's VDDH and VSS pins are the clamp's Metal4 straps (5.9 um wide, along the whole row), so the ESD current enters the clamp without passing the detector's wiring, and the LEF (not written yet, rail_clamp:lef) is to block the plates' layers over the block. The widths are stated without a current claim, as for the clamp.
 
-The block's VDDH and VSS pins are the clamp's Metal4 straps (5.9 um wide, along the whole row), so the ESD current enters the clamp without passing the detector's wiring. The Metal5 straps carry the detector's own currents, the trigger current among them. The widths are stated without a current claim, as for the clamp. VDDL's pin is the clamp's.
-
-In the CI run on commit 8dbaa1a, signoff's drc, lvs and "rc" pex pass for all three cells, and the kit's KLayout LVS matches all three (`make klvs`). The fault mp1_gate_to_vddh (tests/faults/mp1_gate_to_vddh.patch) draws a Metal1 short from Mp1's gate bar onto the VDDH tap ring, and signoff's faults check plants it in a copy of the project and requires both signoff's lvs of esd_detector and `make klvs-esd_detector` to fail on it.
+In the sign-off run of commit da9a113 in this checkout, signoff's drc, lvs and "rc" pex pass for all three cells, the kit's KLayout LVS matches all three (`make klvs`), and 14 of 14 spec items and 5 of 5 faults pass. The fault mp1_gate_to_vddh (tests/faults/mp1_gate_to_vddh.patch) draws a Metal1 short from Mp1's gate bar onto the VDDH tap ring, and both signoff's lvs of esd_detector and `make klvs-esd_detector` must fail on it.
 
 | cell | size (um) | area (um2) |
 |---|---|---|
-| esd_detector | 84.3 by 54.8 | 4617.7 |
+| esd_detector | 80.1 by 43.5 | 3484.2 |
 | stnmos_clamp | 80.1 by 26.1 | 2086.4 |
-| rail_clamp | 84.4 by 82.9 | 6997.1 |
+| rail_clamp | 80.1 by 43.5 | 3484.2 |
 
-The areas are signoff's CELL.area_um2, the bounding box of each cell. The block's is the stretch row area, 20000 um2 at most. The port order of rail_clamp is stated in signoff/rail_clamp.toml, because sign-off reads it from the LEF, which is not written yet.
+The areas are signoff's CELL.area_um2, the bounding box of each cell. The detector's box is the block's, since its plate covers the clamp. The outline is set by the clamp's length (80.1 um, its 300 um folded in 20 fingers) and by the height of the clamp's row (26.1 um) with the 2.0 um gap and the detector's row (15.5 um) above it. C and Cgl fit on the row with their islands (C's plate, 42.1 um square, ends 1.5 um under the row's top edge and its island 4.8 um short of the row's end), and R1 (43.8 um) runs along less than half the row. The detector's row is set by its pMOS fingers, 5 um each, the least that the sizing's inputs allow, and by the two rings of 2.2 um round them. The block cannot shrink further at these sizes without shorter fingers or a clamp folded otherwise: the sizing already chooses the clamp's folding for the least area.
 
-`make wiring` gives the resistance from each port to its device terminals in the netlists that sign-off extracted with "rc", as for the clamp (section "Wiring resistance"). From the CI run on commit e472ea8:
+### Before and after
 
-| cell | net | terminals | nearest (Ohm) | farthest (Ohm) |
-|---|---|---|---|---|
-| esd_detector | VDDH | sources of Mp1 | 5.347 | 5.347 |
-| esd_detector | TRIG | drains of Mn1 (nearest) and Mp2 (farthest) | 3.449 | 4.807 |
-| esd_detector | VSS | sources of Mn2 (nearest) and Mn1 | 4.180 | 4.203 |
-| esd_detector | gl | gates of Mn1 (nearest) and Mp2 | 21.05 | 26.41 |
-| esd_detector | rc | gates of Mp1 | 21.27 | 21.27 |
-| rail_clamp | VDDH | drains of Mtop (nearest) and sources of Mp1 (farthest) | 4.186 | 4.853 |
-| rail_clamp | VSS | sources of Mbot (nearest) and Mn1 (farthest) | 2.387 | 3.435 |
+The first sized design, from the last sign-off run in this checkout before the floorplan (layouts of commit def0191), against the floorplan (sign-off run of commit da9a113 in this checkout):
 
-The detector's figures are taken from the labels of its own pins, in the middle of its straps and at the foot of the TRIG riser. In the block, Mp1's sources sit 0.67 Ohm further from the VDDH pin than the nearest drain of the clamp. At the first cut's 37.6 mA of trigger current (the design review's decks), the 4.8 Ohm from Mp2's drains to the TRIG pin drops about 0.18 V, small beside the several volts across Mp1 and Mp2 during the ramp.
+| figure | before | after |
+|---|---|---|
+| rail_clamp area | 6142.4 um2 | 3484.2 um2 |
+| esd_detector area | 3882.7 um2 | 3484.2 um2 (the whole block) |
+| bounce current, tt | 6.879 uA | 4.054 uA |
+| bounce current, ss_hot | 7.129 uA | 4.403 uA |
+| bounce current, ff_cold | 6.692 uA | 3.758 uA |
+| bounce current, fs_hot | 7.106 uA | 4.325 uA |
+| bounce current, sf_cold | 6.684 uA | 3.808 uA |
+| TRIG to mid_p, detector's rc netlist | 12.82 fF | 6.07 fF |
+| TRIG to gl | 3.03 fF | 2.71 fF |
+| TRIG to VDDH | 2.89 fF | 0.66 fF |
+| TRIG to VSS | 6.31 fF | 8.30 fF |
+| TRIG to every net | 25.22 fF | 17.80 fF |
+
+The capacitances are read from sign-off's rc netlist by fosrail.wiring.couplings (`make wiring` prints them). The design review's third simulation of the first cut found 17 fF to mid_p, 4 fF to gl and 3.5 fF to VDDH. What remains to mid_p is mostly inside Mp2, whose TRIG and mid_p columns alternate along its 14 fingers, and it is now half of what it was on a Mp2 of the same width.
+
+`make wiring` gives the resistance from each port to its device terminals in the netlists that sign-off extracted with "rc", as for the clamp (section "Wiring resistance"):
+
+| cell | net | nearest, before (Ohm) | farthest, before (Ohm) | nearest, after (Ohm) | farthest, after (Ohm) |
+|---|---|---|---|---|---|
+| esd_detector | VDDH | 6.044 | 6.045 | 8.665 | 9.610 |
+| esd_detector | TRIG | 3.449 | 4.405 | 7.105 | 7.684 |
+| esd_detector | VSS | 4.177 | 4.197 | 3.381 | 3.400 |
+| esd_detector | gl | 26.101 | 31.873 | 21.571 | 31.320 |
+| esd_detector | rc | 20.704 | 20.704 | 20.643 | 20.643 |
+| rail_clamp | VDDH | 4.186 | 5.680 | 4.187 | 9.550 |
+| rail_clamp | VSS | 2.387 | 3.562 | 2.384 | 3.393 |
+
+The detector's figures are taken from the labels of its own pins. Its VDDH and VSS pins now lie on the copies of the clamp's straps, under the clamp, so the detector's own supply figures include the legs and the plate, which the block's figures share with the clamp. In the block, the farthest VDDH terminal (a source of Mp1) lies 9.55 Ohm from the pin against 5.68 Ohm before, since the detector's VDDH now comes down 1.0 um Metal4 legs, and 4.4 Ohm for the farthest drain of the clamp alone. At 23.4 mA of trigger current it drops about 0.2 V, small beside the several volts across Mp1 and Mp2 during the ramp. VSS reaches the detector through the plate at 3.39 Ohm at most. TRIG lies 7.7 Ohm from its pin at Mp2's farthest drain against 4.4 Ohm before, since its band now runs past Mn1 and Mn2 to Mp2, and drops 0.18 V at that current.
 
 ### Known weaknesses
 
-- The detector's layout is a first floorplan for the first cut, not a dense one. Its rows leave space that the sizing of the devices will change anyway, and the area row is a stretch row with a factor of three in hand.
-- Antenna rules are not run by sign-off. The kit's antenna deck (run_drc.py --antenna_only) reported no violation on esd_detector and rail_clamp when run by hand on the layouts of commit 8dbaa1a, but it is not in CI and was not shown to catch a planted case. By a count of shapes, rc, which reaches Mp1's gates and no diffusion, carries about 1360 um2 of metal (nearly all of it C's top plate) over 45 um2 of gate, a ratio of 30 against Ant.b's 200.
-- Layout probes found five changes in the detector that pass signoff's drc, lvs and "rc" pex and the kit's KLayout LVS: the left side of the p+ ring round Mn1 and Mn2 removed, the left side of the n+ ring round Mp1 and Mp2 removed, C's TopMetal1 plate removed inside the kit's capacitor cell (840 of its 841 Vmim then land on nothing), the pSD over the top side of the p+ ring removed, and the nSD over R2's VDDL head removed inside the kit's rhigh cell. `make layout-survivors` replants each beside the clamp's five and runs the four checks. A shape of a kit PCell is deleted inside the PCell's own cell, in a GDS read and written as stored (klayout -b, which loads no PCell library and so rebuilds no cell from its stored parameters). With the scripts of commit be5a1c6 all ten survivors passed all four checks. Neither extraction sees R2's missing implant: the kit's KLayout LVS reads rhigh w=0.5u l=1.2u and signoff's "rc" netlist the same with the implant and without it, since both take the resistor from its body under the PolyRes marker, so the kit gives no way to measure what the change does to R2. Each change stands on signoff/pending under fosrail:layout_check until the layout check catches it.
+- Antenna rules are not run by sign-off, and the kit's antenna deck has not been run on this floorplan. rc and gl now carry the top plates, their islands and Metal3 wires along most of the row.
+- Layout probes (`make layout-survivors`) found ten changes in the clamp and the first floorplan's detector that pass signoff's drc, lvs and "rc" pex and the kit's KLayout LVS: sides of the guard ring and the detector's rings removed, the implant of a ring side or of a resistor head removed, the SalBlock of the clamp's drains, trigger taps, and C's TopMetal1 plate inside the kit's capacitor cell. A shape of a kit PCell is deleted inside the PCell's own cell, in a GDS read and written as stored. The probes have not been run again on this floorplan. Each change stands on signoff/pending under fosrail:layout_check until the layout check catches it.
 - Magic writes the poly body of each resistor as a node of its own, joined to the rest only by wiring capacitance, and sign-off ties each such node to ground through 1e15 Ohm. Those nodes carry no device terminal, so they add capacitance only.
+- A finger too short to hold two bands (Mp1 at a quarter of its width, in the fault mp1_quarter_width, has 1.25 um fingers) gets bands of 0.4 um that reach past its diffusion, with its Via1 in the part of the finger nearest each band. Such a layout passes drc and lvs, and only the fault draws it, since the sizing keeps fingers at 5 um or more.
 
 ## Standby current
 
@@ -509,17 +527,17 @@ The inputs file holds everything that no row sizes, with its reason:
 | Mn1 | 0.13 um, 5 um fingers, TRIG held within 50 mV | see below |
 | search | pMOS lengths 0.40 and 0.545 um (the tables' two shortest), widths 20 to 300 um on a 10 um grid and then 2.5 um round the choice, fingers of 5 to 30 um; R1 of rhigh at 0.5 um; C from 0.2 to 6 pF on 40 steps | |
 
-Two tables per row and corner come from a measurement. The extraction allowance is the extracted figure minus the schematic figure, in the row's unit. An offset suits the bounce current, whose extra 5.2 uA is TRIG's wiring capacitance (R19) and does not shrink with Mp2, and it is within a few percent of a ratio for the others. The model factor is the schematic figure over the model's, for the three rows that the model predicts. Both were measured on the first cut by `studies/allowance.py tests/cases/first_cut.toml VALUES`, from `signoff run signoff/rail_clamp.toml --only spec` on the layouts of commit 899de4a (14 of 14 items passed) and the closing runs of the same design. At ss_hot the trigger current loses 0.44 mA and the bounce current gains 5.19 uA to extraction, and the model reads the trigger current 4.4 % high and the bounce current 4.5 % low.
+Two tables per row and corner come from a measurement. The extraction allowance is the extracted figure minus the schematic figure, in the row's unit. An offset suits the bounce current, whose extra is TRIG's wiring capacitance (R19) and does not shrink with Mp2, and it is within a few percent of a ratio for the others. The model factor is the schematic figure over the model's, for the three rows that the model predicts. Both are measured by `studies/allowance.py DESIGN VALUES` from a sign-off run and the closing runs of the same design. The inputs hold those of the second sizing on the floorplan of section "The detector's layout" (commit 8d66597, signoff run in this checkout, 14 of 14 spec items passed). At ss_hot the trigger current loses 0.54 mA and the bounce current gains 1.41 uA to extraction, against 0.44 mA and 5.19 uA on the first cut, and the model reads the trigger current 1.1 % high and the bounce current 0.5 % high.
 
 ### How it searches
 
-A row's target for the model at a corner is its limit with the margin, less the allowance, divided by the model factor (23.0 mA less -0.44 mA over 0.958 gives 24.5 mA of model trigger current at ss_hot). The search then runs in rounds, at most three:
+A row's target for the model at a corner is its limit with the margin, less the allowance, divided by the model factor (23.0 mA less -0.54 mA over 0.989 gives 23.8 mA of model trigger current at ss_hot). The search then runs in rounds, at most three:
 
 1. Mn1 by a direct ngspice sweep (below), and its gate capacitances at each corner's gl for the bounce model.
 2. For each pair of pMOS lengths and each corner, the series current of Mp1 and Mp2 into TRIG at 0.7 V with VDDH at 7 V, from the tables, over the ratio of their widths and Mp1's Vsg. It scales with Mp2's width at a given ratio, so one table serves every pair of widths.
 3. For each pair of widths and each C of the grid, the least R1 that meets the trigger-current and on-time targets at every corner. Along the ramp's tail rc relaxes with R1 (C + Cg), so Mp1's Vsg at 10 ns and the time at which the current falls through 10 mA come in closed form from that table. R1 is found by bisection, and a pair that exceeds the on-time's upper bound or breaks the rule on C is dropped.
-4. The candidates, each with its least-area C and R1, in order of the block's modelled area (then the detector's, then the pair's width), until one meets the bounce target in the full bounce model. A finer grid round it does the same.
-5. The pMOS finger counts and the clamp's folding of least area at which the bounce still holds. A finger must lie on the kit's 5 nm grid, since the PCell snaps it and the kit's LVS then reads another total width (155 um in six fingers drew 154.98 um, and `make klvs` failed).
+4. For each pair of widths, the pMOS finger counts of least block area at the first C that the tail allows (for every count of one device, the fewest of the other whose fingers are no taller), then the C and R1 of least area, and of equal areas the shortest R1. The candidates go in order of the block's modelled area, then the narrower Mp2, whose drain junction sets the bounce current, then the narrower Mp1 and the shorter R1, until one meets the bounce target in the full bounce model. A finer grid round it does the same. Over the clamp, many candidates share one outline, so these ties decide.
+5. The pMOS finger counts and the clamp's folding of least area at which the bounce still holds, of equal areas the fewest fingers. A finger must lie on the kit's 5 nm grid, since the PCell snaps it and the kit's LVS then reads another total width (155 um in six fingers drew 154.98 um, and `make klvs` failed).
 6. The full time-stepped ESD ramp model at the chosen point. Where it misses a target, the difference between it and the closed form corrects the next round.
 
 Picking a worst corner is one function, fosrail/worst.py, which the sizing, the closing runs, the Mn1 sweep and the studies use. tests/test_worst.py holds it with unequal figures in both orders, and the fault worst_case_swap, which swaps min and max, makes that test fail under signoff's faults check.
@@ -532,63 +550,65 @@ Two fingers (10 um) hold TRIG within 43.0 mV at ss_hot, the worst corner. A hand
 
 ### The area model
 
-fosrail/area.py gives each cell's bounding box from per-device extents (the kit's MOS diffusion of 2 × 0.34 um plus the fingers and their 0.38 um strips, the resistor's body with 0.61 um past each end, the MIM plate with 0.6 um round the MIM) placed in the rows and gaps of the layout scripts, whose constants both take from fosrail/floorplan.py. The PCell extents were measured by drawing 257 PCells (`studies/area_model.py pcells`), and every fit was exact. No routing allowance was needed: on 29 design variants, from the least to the greatest of the search's ranges, the model matched the drawn bounding boxes of all 87 cells to the grid (`studies/area_model.py cells`). tests/test_area.py holds the model within 10 % of the first cut's drawn cells, of a recorded variant, and of signoff's area of every cell of the sized design.
+fosrail/area.py gives each cell's bounding box from per-device extents (the kit's MOS diffusion of 2 × 0.34 um plus the fingers and their 0.38 um strips, the resistor's body with 0.61 um past each end, the MIM plate with 0.6 um round the MIM) placed as the layout scripts place them, with the constants of fosrail/floorplan.py, which both take. The block's box is the clamp's row, the detector's row above it, and whatever reaches past both: a plate taller than the rows, C's island past the row's end, or R1 longer than the row. Cgl and C are placed along the row by one function (floorplan.cap_lefts), which moves an island off Mp1's VDDH leg, and the model calls it too. The PCell extents were measured by drawing 257 PCells (`studies/area_model.py pcells`), and every fit was exact. tests/test_area.py holds the model within 10 % of the first cut's drawn cells, of a recorded variant, and of signoff's area of every cell of the sized design, and the model matched all three exactly to the grid. It also holds that R1 and C cost area only once they pass the clamp's row.
 
-Drawing those variants found three layouts that failed at sizes the search may choose, mended in the layout scripts without moving a bounding box: R1 reaching past the capacitors left its VDDH drop beyond the Metal4 straps (lvs), a clamp folded in fingers over about 23 um made power bands over 10 um wide against a 0.4 um gap (M3.f), and an Mn1 shorter than Mn2 left Mn2's upper Via1 uncovered (M2.c1). With the fixes, 13 variants and the sized design pass signoff's drc and lvs.
+While the first cut was sized, drawing 29 variants found three layouts that failed at sizes the search may choose, mended in the layout scripts (R36). On this floorplan, a fault that narrows Mp1 to a quarter without changing its fingers left fingers of 1.25 um, too short for two bands, and its build failed until the bands got a least height (R42).
 
 ### The sized design
 
-| device | first cut | sized |
-|---|---|---|
-| Mp1 | 100 um at 0.45 um, 4 fingers | 150 um at 0.40 um, 6 fingers |
-| Mp2 | 100 um at 0.45 um, 4 fingers | 70 um at 0.40 um, 4 fingers |
-| Mn1 | 20 um at 0.13 um, 4 fingers | 10 um at 0.13 um, 2 fingers |
-| R1 | 250 kOhm | 247 kOhm |
-| C | 2 pF | 1.37 pF |
-| R2, R3 | 4.2 and 48.3 kOhm | 4.08 and 46.92 kOhm |
-| Mn2, Mtop, Mbot, Rg, Cgl | as the inputs | unchanged; the clamp stays in 20 fingers of 15 um |
+| device | first cut | first sizing | on the floorplan |
+|---|---|---|---|
+| Mp1 | 100 um at 0.45 um, 4 fingers | 150 um at 0.40 um, 6 fingers | 130 um at 0.40 um, 26 fingers |
+| Mp2 | 100 um at 0.45 um, 4 fingers | 70 um at 0.40 um, 4 fingers | 70 um at 0.40 um, 14 fingers |
+| Mn1 | 20 um at 0.13 um, 4 fingers | 10 um at 0.13 um, 2 fingers | 10 um at 0.13 um, 2 fingers |
+| R1 | 250 kOhm | 247 kOhm | 142 kOhm |
+| C | 2 pF | 1.37 pF | 2.51 pF |
+| R2, R3 | 4.2 and 48.3 kOhm | 4.08 and 46.92 kOhm | 4.08 and 46.92 kOhm |
+| Mn2, Mtop, Mbot, Rg, Cgl | as the inputs | the clamp in 20 fingers of 15 um | the same |
 
-The shortest pMOS carries more current per width, so Mp2 narrows, which cuts its drain junction and so the bounce current, while Mp1 widens to keep the trigger current. Mp1's gate grows with it (249 fF at tt), and C falls to 1.37 pF, 5.5 times it at tt and 4.7 times at ff_cold, where the bcs corner shrinks C. R1 is drawn straight along the detector, so a longer R1 would widen the cell, and the search settles where R1 is about as long as the rows beside it. The search took two rounds: in the first the full model read 226.4 ns of on-time at fs_hot against its target of 229.9 ns, which the closed form had met.
+C and R1 moved because a plate now costs area only where it reaches past the rows. Along the ramp's tail the on-time follows R1 (C + Cg), so the search can buy the same time constant with a larger C and a shorter R1 at no cost in area, and of equal areas it takes the shortest R1. C stops at 2.51 pF, the largest value of its grid whose plate (42.1 um square) still ends under the top of the detector's row. The next value, 2.74 pF, would raise the block by 0.4 um. R1 falls from 247 to 142 kOhm (43.8 um of rhigh), and C is 11.6 times Mp1's gate capacitance at tt, against 5.5 times before, so the charge sharing on the edge is smaller. The pMOS fingers are the least that the inputs allow (5 um), since the tallest device sets the row's height, and Mp1 narrows from 150 to 130 um because the larger C holds rc lower on the ramp. Mp2 stays at 70 um, the narrowest that meets the trigger current.
 
-| cell | first cut (um2) | sized (um2) |
-|---|---|---|
-| esd_detector | 4617.7 | 3882.7 |
-| stnmos_clamp | 2086.4 | 2086.4 |
-| rail_clamp | 6997.1 | 6142.4 |
+The first sizing on the floorplan, with the first cut's allowances, chose Mp1 110 um and Mp2 80 um, R1 154 kOhm and C 2.51 pF (commit d269640), whose extracted bounce current was 4.97 uA at ss_hot. With the allowances measured on it, the search chose Mp1 130 um, Mp2 70 um and R1 141 kOhm (commit 8d66597). Its on-time held 14.5 % at fs_hot on the extracted block, short of the 15 %, since its extraction took 3.5 ns off the on-time against the 2.0 ns measured on the first sizing. With the allowances measured again on it, R1 rose to 142 kOhm and nothing else moved (commit da9a113).
+
+| cell | first cut (um2) | first sizing (um2) | on the floorplan (um2) |
+|---|---|---|---|
+| esd_detector | 4617.7 | 3882.7 | 3484.2 |
+| stnmos_clamp | 2086.4 | 2086.4 | 2086.4 |
+| rail_clamp | 6997.1 | 6142.4 | 3484.2 |
 
 ### Margins
 
-Every binding row at its worst corner on the extracted block, from the CI run of commit eb24951 on a fresh clone with an empty HOME (sign-off 14 of 14 spec items passed, and 5 of 5 faults caught), with the first cut's from the sign-off run named above:
+Every binding row at its worst corner on the extracted block. The first sizing's are from the CI run of commit eb24951 on a fresh clone with an empty HOME, the floorplan's from the sign-off run of commit da9a113 in this checkout (both 14 of 14 spec items passed, and 5 of 5 faults caught), and the first cut's from the sign-off run named above. The worst corner is the floorplan's, and it is the same for the others except predicted_on_time, whose worst was sf_cold:
 
-| row | limit | first cut | margin | sized | margin | worst corner |
-|---|---|---|---|---|---|---|
-| trigger_current | at least 20 mA | 22.09 | 10.4 % | 23.95 | 19.7 % | ss_hot |
-| on_time | at least 200 ns | 263.2 | 31.6 % | 232.4 | 16.2 % | fs_hot |
-| on_time | at most 5000 ns | 937.3 | 81.3 % | 770.6 | 84.6 % | sf_cold |
-| bounce_current | at most 10 uA | 9.856 | 1.4 % | 7.129 | 28.7 % | ss_hot |
-| power_on_current | at most 1 uA | 0.280 | 72.0 % | 0.140 | 86.0 % | ff_cold |
-| bounce_stress_lv | at most 1.32 V | 1.227 | 7.0 % | 1.223 | 7.3 % | sf_cold |
-| power_on_stress_lv | at most 1.32 V | 1.215 | 7.9 % | 1.216 | 7.9 % | sf_cold |
-| bounce_stress_hv | at most 3.63 V | 2.718 | 25.1 % | 2.718 | 25.1 % | ff_cold |
-| power_on_stress_hv | at most 3.63 V | 2.388 | 34.2 % | 2.388 | 34.2 % | ff_cold |
-| standby_current | at most 200 nA | 0.069 | | 0.093 | | ff_cold |
-| trigger_mismatch | at least 20 mA | 34.61 | 73.1 % | 38.16 | 90.8 % | tt |
-| predicted_trigger_current | at most 30 % | 12.2 | 59.3 % | 10.1 | 66.3 % | sf_cold |
-| predicted_on_time | at most 30 % | 0.63 | 97.9 % | 0.56 | 98.1 % | sf_cold |
+| row | limit | first cut | margin | first sizing | margin | on the floorplan | margin | worst corner |
+|---|---|---|---|---|---|---|---|---|
+| trigger_current | at least 20 mA | 22.09 | 10.4 % | 23.95 | 19.7 % | 23.40 | 17.0 % | ss_hot |
+| on_time | at least 200 ns | 263.2 | 31.6 % | 232.4 | 16.2 % | 230.7 | 15.3 % | fs_hot |
+| on_time | at most 5000 ns | 937.3 | 81.3 % | 770.6 | 84.6 % | 773.3 | 84.5 % | sf_cold |
+| bounce_current | at most 10 uA | 9.856 | 1.4 % | 7.129 | 28.7 % | 4.403 | 56.0 % | ss_hot |
+| power_on_current | at most 1 uA | 0.280 | 72.0 % | 0.140 | 86.0 % | 0.030 | 97.0 % | ff_cold |
+| bounce_stress_lv | at most 1.32 V | 1.227 | 7.0 % | 1.223 | 7.3 % | 1.223 | 7.3 % | sf_cold |
+| power_on_stress_lv | at most 1.32 V | 1.215 | 7.9 % | 1.216 | 7.9 % | 1.216 | 7.9 % | sf_cold |
+| bounce_stress_hv | at most 3.63 V | 2.718 | 25.1 % | 2.718 | 25.1 % | 2.718 | 25.1 % | ff_cold |
+| power_on_stress_hv | at most 3.63 V | 2.388 | 34.2 % | 2.388 | 34.2 % | 2.388 | 34.2 % | ff_cold |
+| standby_current | at most 200 nA | 0.069 |  | 0.093 |  | 0.091 |  | ff_cold |
+| trigger_mismatch | at least 20 mA | 34.61 | 73.1 % | 38.16 | 90.8 % | 37.81 | 89.0 % | tt |
+| predicted_trigger_current | at most 30 % | 12.2 | 59.3 % | 10.1 | 66.3 % | 8.67 | 71.1 % | sf_cold |
+| predicted_on_time | at most 30 % | 0.63 | 97.9 % | 0.56 | 98.1 % | 0.91 | 97.0 % | fs_hot |
 
-The trigger current and the on-time now hold their 15 %. The faults on sizes are still caught on the sized design, in the CI run of commit 8b3ba8b: with Mp1 at a quarter (37.5 um) the trigger current falls to 12.19 mA at ss_hot, though it stays above 20 mA at three corners (27.55 mA at ff_cold), and with R1 at 5 % the on-time falls to 11.66 ns at fs_hot and below 40 ns at every corner. The bounce current holds 28.7 % where the closing runs, with the first cut's allowance, expected 18.5 %: Mp2's narrower pair carries less wiring capacitance to TRIG, and extraction now adds 4.17 uA at ss_hot against 5.19 uA. The inputs keep the first cut's allowances. Updating them from each sign-off run and sizing again, and the smaller offsets that shielding TRIG should give, come with the floorplan. The stress rows are set by the supplies and by gl's divider, which are inputs, and their margins stand where the divider's window put them. gl stays at 91.8 % of VDD_L or more in standby (ff_cold), which the closing runs check against the second review's 90 %, and R2 + R3 is 51 kOhm.
+The trigger current and the on-time hold their 15 % on the floorplan. The faults on sizes are still caught, in the same run: with Mp1 at a quarter (32.5 um) the trigger current falls to 11.19 mA at ss_hot, though it stays above 20 mA at two corners (24.38 mA at most), and with R1 at 5 % the on-time falls to 11.68 ns at fs_hot and below 40 ns at every corner. The bounce current holds 56 % on the floorplan, where it held 28.7 % beside the clamp, since TRIG no longer runs beside mid_p and VDDH (section "Before and after"). The stress rows are set by the supplies and by gl's divider, which are inputs, and their margins stand where the divider's window put them. gl stays at 91.8 % of VDD_L or more in standby (ff_cold), which the closing runs check against the second review's 90 %, and R2 + R3 is 51 kOhm.
 
 ### The closing runs
 
 `fosrail size` ends by rendering and netlisting the cells and benches of the design file just written (`make schematic netlist benches`) and running all six benches at every corner on the schematic netlists, one ngspice thread a run, the standby bench at 27 C as its row asks, with gl's share of VDD_L added to its figures. Each binding row's figure plus its allowance is held to the limit with the margin, and the command fails on a miss, printing the row, the corner and the figure. The mismatch rows sample 20 seeds at tt, and the closing runs leave them to sign-off. The run writes build/size/closing/figures.csv.
 
-In the same CI run, the closing table gave at the worst corners, on the schematic plus the allowance: trigger current 23.92 mA (19.6 %), on-time 234.5 ns (17.3 %), bounce current 8.155 uA (18.5 %), Mn1's stress in the bounce 1.222 V (7.4 %). Against sign-off's extracted figures the trigger current and the on-time came within 0.2 and 1.0 %.
+For the floorplan's design, `fosrail size --closing-only` gave at the worst corners, on the schematic plus the allowance: trigger current 23.40 mA (17.0 %), on-time 230.7 ns (15.3 %), bounce current 4.403 uA (56.0 %), Mn1's stress in the bounce 1.223 V (7.3 %). Sign-off's extracted figures of the same design agree to the digits shown, since the allowances were measured on a design that differs from it only in R1 (141 against 142 kOhm).
 
-The model's 15 % test of design review R4 now stands: tests/test_size.py runs the ESD ramp bench at schematic level at the two corners of least predicted trigger current of the sized point and holds the model's peak and on-time within 15 % of it. The rule that keeps C at four times Cg is still applied, and at the sized point it does not bind (C is 4.7 times Cg at ff_cold, its least).
+The model's 15 % test of design review R4 now stands: tests/test_size.py runs the ESD ramp bench at schematic level at the two corners of least predicted trigger current of the sized point and holds the model's peak and on-time within 15 % of it. The rule that keeps C at four times Cg is still applied, and at the sized point it does not bind (C is 10.0 times Cg at ff_cold, its least).
 
 ### What it does not size
 
-Cgl and the divider's ratio stay inputs, because the model holds gl's coupled step only within the bounce's held current, not gl's own peak, which sets bounce_stress_lv. The clamp's width is the paper's figure, and the sizing only folds it. The model factors and allowances are the first cut's. Where a new sizing lands far from it, the closing runs, not the model, show whether the margin holds.
+Cgl and the divider's ratio stay inputs, because the model holds gl's coupled step only within the bounce's held current, not gl's own peak, which sets bounce_stress_lv. The clamp's width is the paper's figure, and the sizing only folds it. The model factors and allowances are measured on a sign-off run of an earlier sizing. Where a new sizing lands far from it, the allowances may be off, as the on-time's was by 1.5 ns on the floorplan's second sizing (R39), and a sign-off run of the new design shows whether the margin holds.
 
 ## Lookup tables
 
