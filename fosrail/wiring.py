@@ -45,13 +45,24 @@ def _value(text, where):
     return value
 
 
+def _statements(path):
+    """The netlist's lines with their numbers, each continuation line (+) joined to the one before."""
+    lines = []
+    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
 def read(path):
     """Resistors (node, node, ohms) and MOS devices (name, d, g, s, b) of one extracted subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"netlist {path} not found")
     subcircuit, resistors, devices = False, [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in _statements(path):
         where = f"{path}:{number}"
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -186,15 +197,8 @@ def _subcircuit(path, cell):
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"netlist {path} not found")
-    lines = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-
     found, inside, nets, capacitors = False, False, set(), []
-    for number, line in lines:
+    for number, line in _statements(path):
         where = f"{path}:{number}"
         words = line.split()
         if not words or words[0].startswith("*"):
