@@ -287,7 +287,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - On the floorplan the block's outline is set by the clamp's row, so many candidates of the search share one area, and the order among them chose the design. With the narrower pair first, the search took Mp1 and Mp2 at 90 um each, whose bounce current the closing runs put at 5.42 uA at ss_hot, against Mp2 70 um and 4.53 uA with the narrower Mp2 first.
      - medium
      - Of equal areas the search takes the narrower Mp2, whose drain junction sets the bounce current, then the narrower Mp1, then the shorter R1, and of equal areas for one pair the shortest R1, so that C grows while it costs nothing.
-     - ``fosrail size`` in CI writes the committed design file. No test holds the order of ties.
+     - ``fosrail size`` in CI writes the committed design file. ``tests/test_size.py``, ``test_of_equal_outlines_the_narrower_mp2_goes_first_in_either_order``, holds the order of ties in both orders, and ``test_finger_pairs_match_each_count_with_the_fewest_no_taller_of_the_other`` the finger counts that the search tries.
 
    * - R44
      - On the floorplan's design (Mp2 in 14 fingers) the bounce model reads 3.3 % (ff_cold) to 3.9 % (ss_hot) under the held bounce of the schematic detector with 1 ns steps, past the band of -1 to +3 %, though it lies within that band of the resolved edge that the bounce bench uses at every corner.

@@ -488,10 +488,14 @@ def candidates(inputs, rows, places, widths1, widths2, lengths, corrections, mn1
                         best = Candidate(size, mp1, mp2, ohms, farads)
                 if best is not None:
                     found.append(best)
-    # the block's outline first, then the narrower Mp2, whose drain junction sets the bounce current, then the
-    # narrower Mp1 and the shorter R1
-    found.sort(key=lambda item: (round(item.area_um2, 3), item.mp2[0], item.mp1[0], item.r1_ohms))
+    found.sort(key=candidate_order)
     return found
+
+
+def candidate_order(candidate):
+    """The block's outline first, then the narrower Mp2, whose drain junction sets the bounce current, then the
+    narrower Mp1 and the shorter R1."""
+    return round(candidate.area_um2, 3), candidate.mp2[0], candidate.mp1[0], candidate.r1_ohms
 
 
 def bounce_figures(inputs, places, candidate_design):

@@ -107,6 +107,28 @@ def test_even_fingers_keep_the_finger_width_within_bounds_and_on_the_grid():
     assert size.even_fingers(8, 5, 30) == []
 
 
+def test_finger_pairs_match_each_count_with_the_fewest_no_taller_of_the_other(inputs):
+    # 130 um folds in 8, 10, 16, 20 or 26 fingers and 70 um in 4, 8, 10 or 14, within 5 to 30 um and on the grid.
+    # Mp1 in 16 fingers is 8.125 um tall, and the fewest of Mp2's no taller is 10 (7 um); Mp2 in 4 fingers is
+    # 17.5 um tall, and the fewest of Mp1's no taller is 8 (16.25 um).
+    assert size.finger_pairs(inputs, 130, 70) == [(8, 4), (8, 8), (10, 8), (16, 8), (16, 10), (20, 10), (20, 14),
+                                                  (26, 14)]
+    # in the other order the devices swap their counts
+    assert size.finger_pairs(inputs, 70, 130) == [(4, 8), (8, 8), (8, 10), (8, 16), (10, 16), (10, 20), (14, 20),
+                                                  (14, 26)]
+    assert size.finger_pairs(inputs, 8, 70) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_of_equal_outlines_the_narrower_mp2_goes_first_in_either_order(order):
+    wide_mp2 = size.Candidate(3484.2112, (90.0, 0.4, 18), (90.0, 0.4, 18), 167e3, 2.51e-12)
+    narrow_mp2 = size.Candidate(3484.2108, (130.0, 0.4, 26), (70.0, 0.4, 14), 142e3, 2.51e-12)
+    smaller = size.Candidate(3480.0, (150.0, 0.4, 30), (100.0, 0.4, 20), 200e3, 2.51e-12)
+    shorter_r1 = size.Candidate(3484.2112, (130.0, 0.4, 26), (70.0, 0.4, 14), 141e3, 2.51e-12)
+    listed = [wide_mp2, narrow_mp2, smaller, shorter_r1][::order]
+    assert sorted(listed, key=size.candidate_order) == [smaller, shorter_r1, narrow_mp2, wide_mp2]
+
+
 def test_the_divider_has_the_least_total_at_the_ratio(inputs):
     r2, r3 = size.divider_ohms(inputs)
     assert r2 + r3 == pytest.approx(51e3)
