@@ -143,7 +143,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - A third simulation ran every bench of the first cut on the landed cells extracted with resistance and capacitance (the CI build of commit 8c6d89c, five corners) beside the schematic netlists. At ss_hot the held bounce current was 4.42 uA on the schematic and 9.05 uA on the "rc" netlist, against the 10 uA row. TRIG's wiring in the detector has 17 fF to mid_p, 4 fF to gl and 3.5 fF to VDDH, and with those capacitors deleted the figure returned to 4.3 uA. A sizing that closes at schematic level would report 55 % of margin on a row that holds by 9.5 %.
      - high
      - The floorplan routes TRIG away from mid_p and VDDH and shields it with VSS where it must pass them, and the design file carries an extraction allowance for each row, measured from each sign-off run, which the sizing's margins include.
-     - The bounce bench runs on the extracted cells in every sign-off run. On the floorplan, TRIG runs along the top of the devices to a riser beside the p+ ring and under the VSS plate, and its wiring in the detector's rc netlist has 6.07 fF to mid_p, 2.71 fF to gl and 0.66 fF to VDDH, against 12.82, 3.03 and 2.89 fF beside the clamp (``make wiring``, fosrail.wiring.couplings). The bounce current is 4.40 uA at ss_hot and at most that at every corner (sign-off run of commit da9a113 in this checkout), against 7.13 uA on the first sizing, and extraction adds 1.41 uA to it against 5.19 uA on the first cut. The sizing's inputs carry the allowances measured on that floorplan by ``studies/allowance.py`` (R39). ``tests/test_wiring.py`` holds the reader with hand-written netlists, and its plate count against the rc netlist at VDDH and VSS within 20 %.
+     - The bounce bench runs on the extracted cells in every sign-off run. On the floorplan, TRIG runs along the top of the devices to a riser beside the p+ ring and under the VSS plate, and its wiring in the detector's rc netlist has 6.07 fF to mid_p, 2.71 fF to gl and 0.66 fF to VDDH, against 12.82, 3.03 and 2.89 fF beside the clamp (``make wiring``, fosrail.wiring.couplings). The bounce current is 4.40 uA at ss_hot and at most that at every corner (CI run of commit eadcbf1), against 7.13 uA on the first sizing, and extraction adds 1.41 uA to it against 5.19 uA on the first cut. The sizing's inputs carry the allowances measured on that floorplan by ``studies/allowance.py`` (R39). ``tests/test_wiring.py`` holds the reader with hand-written netlists, and its plate count against the rc netlist at VDDH and VSS within 20 %.
 
    * - R20
      - The isolated p-well is the kit's isolbox device, which neither extractor writes (the kit's KLayout LVS needs its recognition marker, and Magic has no such device). At the first cut's n-well ring (75.5 by 21 um outside) it is 0.79 pF from TRIG to VDDH at 3.3 V and 27 C and draws 1.7 nA from VDDH to the substrate at 3.6 V and 125 C, so the standby, power-on and bounce benches left out a junction that moves with VDDH. Drawing it into the schematic would break signoff's lvs. Sized from the well's own box (73 by 18 um) the model read 16 % low, because it takes the outer box of the isolation.
@@ -155,7 +155,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - The block is 6997 um2, and the detector takes 4618 um2 of it, mostly C and Cgl beside the clamp with empty space round them. The kit's own I/O clamp spends 5903 um2 on its clamp parts. The MIM lies above everything the clamp draws, and no rule of the kit's deck keeps it off active or thick-oxide devices. A first draft of the floorplan kept the pins for abutment in the pad ring, but the kit's ring cells carry their buses on Metal3 to TopMetal2 across every cell, where the plates would lie.
      - low
      - C and Cgl stand over the clamp's row on a Metal5 plate at VSS, the detector's devices stand in a short row beside it, the area model counts the block's outline, and the block is placed inside the pad ring on its core side with the LEF blocking the plates' layers.
-     - Built: the block is 3484 um2 in the sign-off run of commit da9a113 in this checkout, with drc, lvs and "rc" pex passing for every cell and the kit's KLayout LVS matching (design notes, section "The block"). ``tests/test_area.py`` holds the model on the outline against the drawn first cut, a recorded variant and signoff's area of every cell, and holds that R1 and C cost area only once they pass the rows. ``tests/test_layout.py``, ``test_detector_lands_on_the_clamps_straps_and_covers_the_clamp``, holds the plate and the legs. The LEF that blocks the plates' layers stays open as rail_clamp:lef.
+     - Built: the block is 3484 um2 in the CI run of commit eadcbf1, with drc, lvs and "rc" pex passing for every cell and the kit's KLayout LVS matching (design notes, section "The block"). ``tests/test_area.py`` holds the model on the outline against the drawn first cut, a recorded variant and signoff's area of every cell, and holds that R1 and C cost area only once they pass the rows. ``tests/test_layout.py``, ``test_detector_lands_on_the_clamps_straps_and_covers_the_clamp``, holds the plate and the legs. The LEF that blocks the plates' layers stays open as rail_clamp:lef.
 
    * - R22
      - Three checks could not fail. ``make`` rendered the cell schematics into the committed xschem/ folder before pytest ran, so the staleness test compared two fresh renders. ``corners.Corner.lib_lines`` left out cornerMOSlv.lib, so a deck with Mn1 written through it had no model for Mn1, beside two other ngspice runners. And when an operating point fails Newton, gmin and source stepping, ngspice 45 falls back to a transient operating point and reports success: the standby bench on the "rc" netlist at sf_cold and -40 C printed -27.7 uA that way, and signoff only notes the fallback and judges the figure.
@@ -281,7 +281,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - The fault mp1_quarter_width narrows Mp1 to a quarter in the code that reads the design file and keeps its fingers, so the floorplan's Mp1 of 130 um in 26 fingers became 26 fingers of 1.25 um. The detector's bands, placed within the shortest device, had no room, and the fault's build failed ("no Via1 fits"), which sign-off counts as no catch. With a least band of 0.4 um the bands reached past the short fingers and left Metal2 stubs of 0.13 um2 against M2.d's 0.144 um2.
      - high
      - A band is at least 0.4 um tall and may reach past a finger too short to hold two, each column's Via1 stand in the part of its finger nearest its band, and every column's Metal2 is at least 0.6 um long. Only the fault draws such fingers, since the sizing keeps them at 5 um or more.
-     - signoff's faults check in the sign-off run of commit da9a113 in this checkout: the fault builds and misses trigger_current at 11.19 mA at ss_hot. A build of the fault's sizes passed signoff's drc and lvs, by hand, outside CI.
+     - signoff's faults check in the CI run of commit eadcbf1: the fault builds and misses trigger_current at 11.19 mA at ss_hot. A build of the fault's sizes passed signoff's drc and lvs, by hand, outside CI.
 
    * - R43
      - On the floorplan the block's outline is set by the clamp's row, so many candidates of the search share one area, and the order among them chose the design. With the narrower pair first, the search took Mp1 and Mp2 at 90 um each, whose bounce current the closing runs put at 5.42 uA at ss_hot, against Mp2 70 um and 4.53 uA with the narrower Mp2 first.

@@ -173,8 +173,8 @@ def plant_detector():
         where = "of esd_detector, n+ ring round Mp1 and Mp2"
 
     elif change == "mim_top_plate_missing":  # noqa: F821
-        # C stands left of Cgl
-        inst = min(kit_instances("cmim"), key=lambda inst: inst.bbox().left)
+        # C is the larger capacitor in every design so far (1.37 to 2.51 pF against Cgl's 1 pF)
+        inst = max(kit_instances("cmim"), key=lambda inst: inst.bbox().area())
         trans = inst.cplx_trans
         cell = own_cell(inst)
         notes.append(delete_one(cell, TOP_METAL1, lambda box: True, "C's TopMetal1 plate", trans))

@@ -18,7 +18,7 @@ The ESD ramp bench (xschem/esd_ramp.sch) drives VDDH from 0 to 7 V in 10 ns and 
 
 The power-on and bounce benches (xschem/power_on.sch, bounce.sch) hold the detector and the clamp in two copies: one with the clamp's side of TRIG held at 0 V, whose sense current is the trigger-current figure, and one with TRIG free, held only by Mn1, which gives the largest TRIG voltage and the stress figures. The VDDH-first bench (xschem/power_on_high_first.sch) holds only the free copy. The stress figures take the largest |Vgs|, |Vgd| or |Vgb| of every MOS of both cells over the transient, from one table (fosrail/stress.py) that a test holds against the schematic netlists. The bounce's supply edge is the specification's linear 1 ns step with sharp corners, written as PWL points that are breakpoints, every 0.25 ps for 50 ps after each corner and every 10 ps along the edge and for 1 ns after it, so that the overshoot of the extracted cells at the lower corner is resolved. signoff runs the three benches at every corner on the extracted cells and judges the rows power_on_current, bounce_current, the four stress rows and the two VDDH-first stretch rows, all met. Each bench's post step (`fosrail post BENCH`) fails a run whose operating point fell back to a transient one, and the bounce's also prints the detector model's bounce current and its error. `fosrail predict rail_clamp` prints that bounce prediction per corner. The design notes, section "Power-on and bounce", give the figures and margins, the window of the gl divider's ratio, and what is still thin.
 
-`fosrail size rail_clamp` sizes the block. From the lookup tables and the detector model it chooses Mp1's and Mp2's widths, lengths and fingers, R1 and C, Mn1 by a direct ngspice sweep, and the folding of the clamp's 300 um, for the least block area that meets every binding row at every corner with the margins of design/rail_clamp.inputs.toml (15 % on trigger current and on-time, 5 % on the rest), counting each row's extraction allowance measured on a sign-off run. It writes design/rail_clamp.toml, which says so, with the predicted figures per corner, and ends by running every bench at schematic level at every corner on the new sizes, failing on any miss with the row, the corner and the figure. The inputs file holds what no row sizes (the clamp's total width, an estimate from the paper's Table III, Cgl and the gl divider) with its reason. The sized block is 3484 um2, with C and Cgl over the clamp, against 6142 um2 for the first sizing, whose capacitors stood beside it, and 6997 um2 for the first cut (signoff's area in the sign-off run of commit da9a113 in this checkout and the CI runs of commits 8b3ba8b and 7cc39f4), and the design notes, section "The sizing", give the method, the sized values and every row's margin with their runs.
+`fosrail size rail_clamp` sizes the block. From the lookup tables and the detector model it chooses Mp1's and Mp2's widths, lengths and fingers, R1 and C, Mn1 by a direct ngspice sweep, and the folding of the clamp's 300 um, for the least block area that meets every binding row at every corner with the margins of design/rail_clamp.inputs.toml (15 % on trigger current and on-time, 5 % on the rest), counting each row's extraction allowance measured on a sign-off run. It writes design/rail_clamp.toml, which says so, with the predicted figures per corner, and ends by running every bench at schematic level at every corner on the new sizes, failing on any miss with the row, the corner and the figure. The inputs file holds what no row sizes (the clamp's total width, an estimate from the paper's Table III, Cgl and the gl divider) with its reason. The sized block is 3484 um2, with C and Cgl over the clamp, against 6142 um2 for the first sizing, whose capacitors stood beside it, and 6997 um2 for the first cut (signoff's area in the CI runs of commits eadcbf1, 8b3ba8b and 7cc39f4), and the design notes, section "The sizing", give the method, the sized values and every row's margin with their runs.
 
 The sizing reads the devices from lookup tables: `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos over Vgs, Vds, Vsb and four lengths at each of the five corners of the specification, with the sheet resistance of rhigh and rppd and the MIM capacitance per area and perimeter, and stores them in build/lut. fosrail/lookup.py interpolates in them and refuses a point off the grid or a table of another corner or kit. The design notes, section "Lookup tables", give the grid and the accuracy against direct ngspice runs. `fosrail passives` simulates every resistor and capacitor of the design file alone in ngspice and fails when one is more than 1 % off its value, and `fosrail standby` gives a hand estimate of the standby current at tt from unit devices. signoff/pending lists everything that is not met or not built yet.
 

@@ -136,7 +136,7 @@ TRIG is routed away from mid_p and VDDH. Three Metal3 bands cross the devices: T
 
 The MIM lies between Metal5 and TopMetal1, above everything that the clamp draws (its straps end at Metal4), and the kit's DRC deck has no rule that keeps it off active or thick-oxide devices: signoff's drc passes on every cell. The plate's Metal5 also shields the clamp's straps and bands, and TRIG, from the top plates, which carry rc and gl.
 
-The plate adds capacitance between VDDH and VSS where it covers the detector's Metal4 VDDH (the strap's copy and the legs, 470 um2). By hand, 470 um2 at the kit's 67.2 aF/um2 from Metal4 to Metal5 and 8.9 aF/um2 to the substrate, with 222 um of edge at 42.0 and 29.1 aF/um, gives 51.5 fF, and the rc netlist of the detector holds 54.8 fF between VDDH and VSS. tests/test_wiring.py holds the two within 20 % (fosrail.wiring.plate_count, from the GDS and Magic's extraction rules). That is a few per cent of the clamp's own junctions, and it neither helps nor hurts a row.
+The plate adds capacitance between VDDH and VSS where it covers the detector's Metal4 VDDH (the strap's copy and the legs, 470 um2). By hand, 470 um2 at the kit's 67.2 aF/um2 from Metal4 to Metal5 and 8.9 aF/um2 to the substrate, with 222 um of edge at 42.0 and 29.1 aF/um, gives 51.5 fF, and the rc netlist of the detector holds 54.8 fF between VDDH and VSS (CI run of commit eadcbf1). tests/test_wiring.py holds the two within 20 % (fosrail.wiring.plate_count, from the GDS and Magic's extraction rules). That is a few per cent of the clamp's own junctions, and it neither helps nor hurts a row.
 
 ## The block
 
@@ -144,7 +144,7 @@ layout/rail_clamp.py places the clamp and the detector at the origin and draws t
 
 The block is meant to stand inside the pad ring, on its core side, and to be fed from the ring's buses through its pins. It is not a ring cell: the kit's ring cells carry their buses across their width on Metal3 to TopMetal2, where the plates lie. The block's VDDH and VSS pins are the clamp's Metal4 straps (5.9 um wide, along the whole row), so the ESD current enters the clamp without passing the detector's wiring, and the LEF (not written yet, rail_clamp:lef) is to block the plates' layers over the block. The widths are stated without a current claim, as for the clamp.
 
-In the sign-off run of commit da9a113 in this checkout, signoff's drc, lvs and "rc" pex pass for all three cells, the kit's KLayout LVS matches all three (`make klvs`), and 14 of 14 spec items and 5 of 5 faults pass. The fault mp1_gate_to_vddh (tests/faults/mp1_gate_to_vddh.patch) draws a Metal1 short from Mp1's gate bar onto the VDDH tap ring, and both signoff's lvs of esd_detector and `make klvs-esd_detector` must fail on it.
+In the CI run of commit eadcbf1 on a fresh clone with an empty HOME, whose design and layouts are those of commit da9a113, signoff's drc, lvs and "rc" pex pass for all three cells, the kit's KLayout LVS matches all three (`make klvs`), and 14 of 14 spec items and 5 of 5 faults pass. The fault mp1_gate_to_vddh (tests/faults/mp1_gate_to_vddh.patch) draws a Metal1 short from Mp1's gate bar onto the VDDH tap ring, and both signoff's lvs of esd_detector and `make klvs-esd_detector` must fail on it.
 
 | cell | size (um) | area (um2) |
 |---|---|---|
@@ -156,7 +156,7 @@ The areas are signoff's CELL.area_um2, the bounding box of each cell. The detect
 
 ### Before and after
 
-The first sized design, from the last sign-off run in this checkout before the floorplan (layouts of commit def0191), against the floorplan (sign-off run of commit da9a113 in this checkout):
+The first sized design, from the last sign-off run in this checkout before the floorplan (layouts of commit def0191), against the floorplan (the CI run of commit eadcbf1 on a fresh clone with an empty HOME, whose design and layouts are those of commit da9a113):
 
 | figure | before | after |
 |---|---|---|
@@ -192,7 +192,7 @@ The detector's figures are taken from the labels of its own pins. Its VDDH and V
 ### Known weaknesses
 
 - Antenna rules are not run by sign-off, and the kit's antenna deck has not been run on this floorplan. rc and gl now carry the top plates, their islands and Metal3 wires along most of the row.
-- Layout probes (`make layout-survivors`) found ten changes in the clamp and the first floorplan's detector that pass signoff's drc, lvs and "rc" pex and the kit's KLayout LVS: sides of the guard ring and the detector's rings removed, the implant of a ring side or of a resistor head removed, the SalBlock of the clamp's drains, trigger taps, and C's TopMetal1 plate inside the kit's capacitor cell. A shape of a kit PCell is deleted inside the PCell's own cell, in a GDS read and written as stored. The probes have not been run again on this floorplan. Each change stands on signoff/pending under fosrail:layout_check until the layout check catches it.
+- Layout probes (`make layout-survivors`) found ten changes in the clamp and the first floorplan's detector that pass signoff's drc, lvs and "rc" pex and the kit's KLayout LVS: a side of the clamp's guard ring and of each of the detector's rings removed, the implant of a ring side or of a resistor head removed, the SalBlock of one or of every drain of the clamp, a trigger tap or its implant, and C's TopMetal1 plate inside the kit's capacitor cell. A shape of a kit PCell is deleted inside the PCell's own cell, in a GDS read and written as stored. Run again on this floorplan's layouts (commit da9a113, in this checkout), all ten still pass all four checks. The probe of C's plate took the leftmost capacitor, which is now Cgl, and now takes the larger one. With C's plate removed, 1015 of its 1024 Vmim land on nothing, and the copy passes all four checks too. Each change stands on signoff/pending under fosrail:layout_check until the layout check catches it.
 - Magic writes the poly body of each resistor as a node of its own, joined to the rest only by wiring capacitance, and sign-off ties each such node to ground through 1e15 Ohm. Those nodes carry no device terminal, so they add capacitance only.
 - A finger too short to hold two bands (Mp1 at a quarter of its width, in the fault mp1_quarter_width, has 1.25 um fingers) gets bands of 0.4 um that reach past its diffusion, with its Via1 in the part of the finger nearest each band. Such a layout passes drc and lvs, and only the fault draws it, since the sizing keeps fingers at 5 um or more.
 
@@ -578,7 +578,7 @@ The first sizing on the floorplan, with the first cut's allowances, chose Mp1 11
 
 ### Margins
 
-Every binding row at its worst corner on the extracted block. The first sizing's are from the CI run of commit eb24951 on a fresh clone with an empty HOME, the floorplan's from the sign-off run of commit da9a113 in this checkout (both 14 of 14 spec items passed, and 5 of 5 faults caught), and the first cut's from the sign-off run named above. The worst corner is the floorplan's, and it is the same for the others except predicted_on_time, whose worst was sf_cold:
+Every binding row at its worst corner on the extracted block. The first sizing's are from the CI run of commit eb24951 on a fresh clone with an empty HOME, the floorplan's from the CI run of commit eadcbf1 on a fresh clone with an empty HOME, whose design and layouts are those of commit da9a113 (both 14 of 14 spec items passed, and 5 of 5 faults caught), and the first cut's from the sign-off run named above. The worst corner is the floorplan's, and it is the same for the others except predicted_on_time, whose worst was sf_cold:
 
 | row | limit | first cut | margin | first sizing | margin | on the floorplan | margin | worst corner |
 |---|---|---|---|---|---|---|---|---|
