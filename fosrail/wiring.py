@@ -46,27 +46,25 @@ def _value(text, where):
 
 
 def _statements(path):
-    """The netlist's lines with their numbers, each continuation line (+) joined to the one before."""
+    """The netlist's statements as (file:line, words), each continuation line (+) joined to the one before, and
+    blank lines and comments left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise WiringError(f"netlist {path} not found")
     lines = []
-    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if line.startswith("+") and lines:
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
         else:
             lines.append((number, line))
-    return lines
+    return [(f"{path}:{number}", line.split()) for number, line in lines
+            if line.split() and not line.split()[0].startswith("*")]
 
 
 def read(path):
     """Resistors (node, node, ohms) and MOS devices (name, d, g, s, b) of one extracted subcircuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise WiringError(f"netlist {path} not found")
     subcircuit, resistors, devices = False, [], []
-    for number, line in _statements(path):
-        where = f"{path}:{number}"
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for where, words in _statements(path):
         head = words[0].lower()
         if head == ".subckt":
             if subcircuit:
@@ -74,7 +72,7 @@ def read(path):
             subcircuit = True
         elif head.startswith("r"):
             if len(words) < 4:
-                raise WiringError(f"{where}: cannot read resistor {line.strip()!r}")
+                raise WiringError(f"{where}: cannot read resistor {' '.join(words)!r}")
             resistors.append((words[1], words[2], _value(words[3], where)))
         elif head.startswith("x") and len(words) >= 6 and words[5] in kit.MOS_MODELS:
             devices.append((words[0], *words[1:5]))
@@ -194,15 +192,8 @@ def _subcircuit(path, cell):
 
     A net is in the subcircuit when a port or a node of any element is one of its pieces. An element's nodes
     are the words ahead of its parameters, less the last, which is its model or value."""
-    path = Path(path)
-    if not path.is_file():
-        raise WiringError(f"netlist {path} not found")
     found, inside, nets, capacitors = False, False, set(), []
-    for number, line in _statements(path):
-        where = f"{path}:{number}"
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for where, words in _statements(path):
         head = words[0].lower()
         if head == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell.lower()
@@ -215,7 +206,7 @@ def _subcircuit(path, cell):
             continue
         elif head.startswith("c"):
             if len(words) != 4:
-                raise WiringError(f"{where}: cannot read capacitor {line.strip()!r}")
+                raise WiringError(f"{where}: cannot read capacitor {' '.join(words)!r}")
             first, second = (net_of(word).lower() for word in words[1:3])
             capacitors.append((first, second, _farads(words[3], where)))
             nets.update((first, second))
