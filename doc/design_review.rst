@@ -284,7 +284,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - signoff's faults check in the CI run of commit eadcbf1: the fault builds and misses trigger_current at 11.19 mA at ss_hot. A build of the fault's sizes passed signoff's drc and lvs, by hand, outside CI.
 
    * - R43
-     - On the floorplan the block's outline is set by the clamp's row, so many candidates of the search share one area, and the order among them chose the design. With the narrower pair first, the search took Mp1 and Mp2 at 90 um each, whose bounce current the closing runs put at 5.42 uA at ss_hot, against Mp2 70 um and 4.53 uA with the narrower Mp2 first.
+     - On the floorplan the block's outline is set by the clamp's row, so many candidates of the search share one area, and the order among them chose the design. With the narrower pair first, the search took Mp1 and Mp2 at 90 um each, whose bounce current the closing runs put at 5.42 uA at ss_hot, against Mp2 70 um and 4.53 uA with the narrower Mp2 first (two `fosrail size` runs in this checkout on the inputs of commit 8d66597 before its tie order).
      - medium
      - Of equal areas the search takes the narrower Mp2, whose drain junction sets the bounce current, then the narrower Mp1, then the shorter R1, and of equal areas for one pair the shortest R1, so that C grows while it costs nothing.
      - ``fosrail size`` in CI writes the committed design file. ``tests/test_size.py``, ``test_of_equal_outlines_the_narrower_mp2_goes_first_in_either_order``, holds the order of ties in both orders, and ``test_finger_pairs_match_each_count_with_the_fewest_no_taller_of_the_other`` the finger counts that the search tries.

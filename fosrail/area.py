@@ -164,7 +164,7 @@ def clamp(design):
     rg = _device(design, "resistor", "Rg", "clamp")
     well_left, well_bottom, well_right, well_top = row.well
     guard = GUARD_GAP + GUARD_WIDTH + GUARD_PSD
-    outside_left = well_left - GUARD_GAP - GUARD_WIDTH - STRAP_OVERHANG
+    outside_left = _outside_left(design)
 
     # Rg along the top of the guard ring, from the strap's overhang
     outline_left, outline_right, far_head = resistor_reach(rg)

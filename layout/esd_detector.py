@@ -11,7 +11,7 @@ wire, and Metal4 legs carry VDDH down to the clamp's strap.
 import klayout.db as db
 
 from fosrail import area
-from fosrail.floorplan import (BLOCK_GAP, CAP_GAP, GATE_RAISE, GATE_REACH, ISLAND, ISLAND_GAP, LEG, NMOS_GAP,
+from fosrail.floorplan import (BLOCK_GAP, GATE_RAISE, GATE_REACH, ISLAND, ISLAND_GAP, LEG, NMOS_GAP,
                                NWELL_ENCLOSURE, PMOS_GAP, PSD_ENCLOSURE, R1_RAISE, RESISTOR_GAP, RING, RING_GAP,
                                RINGS_ABOVE_WIRES, RINGS_GAP, TRIG_CLEAR, WIRE, WIRE_GAP, WIRES_ABOVE_R1, cap_lefts)
 from primitives import CONT, TOP_VIA, VIA1, VIA_ARRAY, Box, snap

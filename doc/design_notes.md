@@ -566,9 +566,9 @@ While the first cut was sized, drawing 29 variants found three layouts that fail
 | R2, R3 | 4.2 and 48.3 kOhm | 4.08 and 46.92 kOhm | 4.08 and 46.92 kOhm |
 | Mn2, Mtop, Mbot, Rg, Cgl | as the inputs | the clamp in 20 fingers of 15 um | the same |
 
-C and R1 moved because a plate now costs area only where it reaches past the rows. Along the ramp's tail the on-time follows R1 (C + Cg), so the search can buy the same time constant with a larger C and a shorter R1 at no cost in area, and of equal areas it takes the shortest R1. C stops at 2.51 pF, the largest value of its grid whose plate (42.1 um square) still ends under the top of the detector's row. The next value, 2.74 pF, would raise the block by 0.4 um. R1 falls from 247 to 142 kOhm (43.8 um of rhigh), and C is 11.6 times Mp1's gate capacitance at tt, against 5.5 times before, so the charge sharing on the edge is smaller. The pMOS fingers are the least that the inputs allow (5 um), since the tallest device sets the row's height, and Mp1 narrows from 150 to 130 um because the larger C holds rc lower on the ramp. Mp2 stays at 70 um, the narrowest that meets the trigger current.
+C and R1 moved because a plate now costs area only where it reaches past the rows. Along the ramp's tail the on-time follows R1 (C + Cg), so the search can buy the same time constant with a larger C and a shorter R1 at no cost in area, and of equal areas it takes the shortest R1. C stops at 2.51 pF, the largest value of its grid whose plate (42.1 um square) still ends under the top of the detector's row. The next value, 2.74 pF, would raise the block by 0.4 um in the area model. R1 falls from 247 to 142 kOhm (43.8 um of rhigh), and C is 11.6 times Mp1's gate capacitance at tt (`fosrail predict rail_clamp` on the design file of commit da9a113), against 5.5 times before, so the charge sharing on the edge is smaller. The pMOS fingers are the least that the inputs allow (5 um), since the tallest device sets the row's height, and Mp1 narrows from 150 to 130 um because the larger C holds rc lower on the ramp. Mp2 stays at 70 um, the narrowest that meets the trigger current.
 
-The first sizing on the floorplan, with the first cut's allowances, chose Mp1 110 um and Mp2 80 um, R1 154 kOhm and C 2.51 pF (commit d269640), whose extracted bounce current was 4.97 uA at ss_hot. With the allowances measured on it, the search chose Mp1 130 um, Mp2 70 um and R1 141 kOhm (commit 8d66597). Its on-time held 14.5 % at fs_hot on the extracted block, short of the 15 %, since its extraction took 3.5 ns off the on-time against the 2.0 ns measured on the first sizing. With the allowances measured again on it, R1 rose to 142 kOhm and nothing else moved (commit da9a113).
+The first sizing on the floorplan, with the first cut's allowances, chose Mp1 110 um and Mp2 80 um, R1 154 kOhm and C 2.51 pF (commit d269640), whose extracted bounce current was 4.97 uA at ss_hot in the sign-off run of that commit in this checkout. With the allowances measured on it, the search chose Mp1 130 um, Mp2 70 um and R1 141 kOhm (commit 8d66597). Its on-time held 14.5 % at fs_hot on the extracted block in a sign-off run of that design in this checkout, short of the 15 %, since its extraction took 3.5 ns off the on-time against the 2.0 ns measured on the first sizing. With the allowances measured again on it, R1 rose to 142 kOhm and nothing else moved (commit da9a113).
 
 | cell | first cut (um2) | first sizing (um2) | on the floorplan (um2) |
 |---|---|---|---|
