@@ -11,6 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 KIT_LVS := $(KLAYOUT_PATH)/tech/lvs/run_lvs.py
+KIT_DRC := $(KLAYOUT_PATH)/tech/drc/run_drc.py
 export KIT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 CELLS := esd_detector stnmos_clamp rail_clamp
@@ -27,7 +28,7 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup lut size schematic netlist benches gds klvs signoff extracted wiring pending test substrate-split layout-survivors clean
+.PHONY: all check setup lut size schematic netlist benches gds layout-check antenna klvs signoff extracted wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
@@ -37,6 +38,8 @@ all:
 	@$(TIMED) netlist $(MAKE) --no-print-directory netlist
 	@$(TIMED) benches $(MAKE) --no-print-directory benches
 	@$(TIMED) layout $(MAKE) --no-print-directory gds
+	@$(TIMED) layout-check $(MAKE) --no-print-directory layout-check
+	@$(TIMED) antenna $(MAKE) --no-print-directory antenna
 	@$(TIMED) klayout-lvs $(MAKE) --no-print-directory klvs
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	@$(TIMED) wiring $(MAKE) --no-print-directory wiring
@@ -102,6 +105,22 @@ gds: $(foreach c,$(LAID_OUT),build/gds/$(c).gds)
 build/gds/%.gds: layout/%.py $(wildcard layout/*.py) fosrail/design.py $(DESIGN)
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r layout/build.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@
+
+# Rings, drain ballast, trigger taps, nBuLay, MIM vias and the kit's PCells as drawn, which neither DRC nor LVS sees
+layout-check: $(foreach c,$(LAID_OUT),layout-check-$(c))
+
+layout-check-%: build/gds/%.gds setup
+	$(FOSRAIL) layout-check $* build/gds/$*.gds
+
+# signoff runs no antenna rules, so the kit's antenna deck runs here; its report is judged, not its exit code
+antenna: $(foreach c,$(LAID_OUT),antenna-$(c))
+
+antenna-%: build/gds/%.gds setup
+	@rm -rf build/antenna/$*
+	@mkdir -p build/antenna
+	$(KIT_PYTHON) $(KIT_DRC) --path=build/gds/$*.gds --topcell=$* --run_dir=build/antenna/$* --antenna_only \
+	  > build/antenna/$*.out 2>&1 || true
+	$(FOSRAIL) antenna-check build/antenna/$* $*
 
 # The kit's run_lvs.py exits 0 on a mismatch, so the log is judged instead.
 klvs: $(foreach c,$(LAID_OUT),klvs-$(c))

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import (benches, bounce, corners, design, detector, kit, klvs, lookup, lut, passives, ramp, runlog,
+from . import (antenna, benches, bounce, corners, design, detector, kit, klvs, lookup, lut, passives, ramp, runlog,
                schematic, spice, standby, wiring)
 
 
@@ -16,6 +16,24 @@ def _schematic(args):
 
 def _klvs_check(args):
     print(klvs.check(args.run_dir, args.cell))
+
+
+def _layout_check(args):
+    # klayout.db is imported here only, so that the benches' post steps stay light
+    from . import layout_check
+
+    try:
+        passed, lines = layout_check.report(args.cell, args.gds)
+    except layout_check.LayoutCheckError as error:
+        print(f"fosrail: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line, file=sys.stdout if passed else sys.stderr)
+    return 0 if passed else 1
+
+
+def _antenna_check(args):
+    print(antenna.check(args.run_dir, args.cell))
 
 
 def _lut(args):
@@ -171,6 +189,17 @@ def main(argv=None):
     command.add_argument("cell")
     command.set_defaults(run=_klvs_check)
 
+    command = commands.add_parser("layout-check", help="hold a cell's GDS to its rings, drain ballast, trigger taps, "
+                                  "buried layer, MIM vias and the kit's PCells as drawn")
+    command.add_argument("cell", help="esd_detector, stnmos_clamp or rail_clamp")
+    command.add_argument("gds")
+    command.set_defaults(run=_layout_check)
+
+    command = commands.add_parser("antenna-check", help="judge a run folder of the kit's antenna deck")
+    command.add_argument("run_dir")
+    command.add_argument("cell")
+    command.set_defaults(run=_antenna_check)
+
     command = commands.add_parser("lut", help="simulate the current-density tables and the passives at each corner")
     command.add_argument("--limits", default=str(corners.LIMITS), help="the locked limits file that lists the corners")
     command.add_argument("--corner", action="append", help="one corner of the limits file (default: all)")
@@ -251,7 +280,8 @@ def main(argv=None):
     except _sizing_errors() as error:
         print(f"fosrail: {error}", file=sys.stderr)
         return 1
-    except (benches.BenchError, detector.DetectorError, corners.CornerError, design.DesignError, kit.KitError, klvs.KlvsError, lookup.TableError, lut.LutError,
+    except (antenna.AntennaError, benches.BenchError, detector.DetectorError, corners.CornerError, design.DesignError,
+            kit.KitError, klvs.KlvsError, lookup.TableError, lut.LutError,
             spice.SpiceError, standby.StandbyError, wiring.WiringError) as error:
         print(f"fosrail: {error}", file=sys.stderr)
         return 1

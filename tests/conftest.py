@@ -41,6 +41,17 @@ def need(tool):
         pytest.fail(f"{tool} is not on PATH")
 
 
+def build_layout(folder, env, design=DESIGN, cell="stnmos_clamp"):
+    """Draws one cell with the layout scripts into folder, as the build does; returns the run and the GDS."""
+    need("klayout")
+    out = folder / f"{cell}.gds"
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", str(ROOT / "layout" / "build.py"), "-rd", f"cell={cell}",
+         "-rd", f"design={design}", "-rd", f"out={out}"],
+        env=env, capture_output=True, text=True, timeout=300)
+    return result, out
+
+
 def design_text(**changes):
     """The first cut's design file with some lines replaced, for cases written at test time."""
     text = FIRST_CUT.read_text()

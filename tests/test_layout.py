@@ -1,20 +1,8 @@
-import subprocess
-
 import klayout.db as db
 import pytest
 
 from fosrail import design
-from conftest import DESIGN, ROOT, design_text, kit_environment, need
-
-
-def build(tmp_path, env, design=DESIGN, cell="stnmos_clamp"):
-    need("klayout")
-    out = tmp_path / f"{cell}.gds"
-    result = subprocess.run(
-        ["klayout", "-zz", "-r", str(ROOT / "layout" / "build.py"), "-rd", f"cell={cell}",
-         "-rd", f"design={design}", "-rd", f"out={out}"],
-        env=env, capture_output=True, text=True, timeout=300)
-    return result, out
+from conftest import DESIGN, build_layout as build, design_text, kit_environment
 
 
 def built(tmp_path_factory, cell):
