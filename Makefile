@@ -162,8 +162,8 @@ test: setup
 substrate-split: build/gds/stnmos_clamp.gds build/netlist/stnmos_clamp.spice build/netlist/stnmos_clamp.cdl
 	bash scripts/substrate_split
 
-# Replants the layout probes' surviving changes in the clamp and the detector and runs every check on each
-layout-survivors: $(foreach c,stnmos_clamp esd_detector,build/gds/$(c).gds build/netlist/$(c).spice build/netlist/$(c).cdl)
+# Draws each layout probe's surviving change from its patch (tests/faults) and runs every check on it
+layout-survivors: setup $(foreach c,stnmos_clamp esd_detector,build/netlist/$(c).spice build/netlist/$(c).cdl)
 	bash scripts/layout_survivors
 
 clean:
