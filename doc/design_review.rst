@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), and the findings made while building the floorplan (R42 to R44), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), and the findings made while building the layout check and the antenna run (R49 to R51), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
    * - R17
      - A review of the landed clamp ran a layout probe, a seeded draw of 20 single-shape changes to the clamp's GDS, each run through signoff's drc and lvs. It found five changes that pass every check: a drain's SalBlock removed, every SalBlock removed, one trigger tap removed, a trigger tap's pSD removed, and one side of the guard ring removed. The probe's drawing script is kept outside the repository, so only the replanting of those five is here.
      - medium
-     - None yet. A layout check of our own (guard ring, drain ballast, trigger taps) must catch them.
-     - Not covered. Each stands on signoff/pending as a fosrail:layout_check row, beside fosrail:guard_ring. ``make layout-survivors``, outside CI, replants the five in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the KLayout LVS still pass every one.
+     - ``fosrail layout-check`` holds the clamp to a closed, contacted p+ guard ring on VSS and n-well ring on VDDH round every gate, SalBlock of at least 0.6 um across every drain's finger on both sides, and a p+ trigger tap on TRIG within 0.5 um of each side of every group (the design notes, section "The layout check"). Each of the five is a patch of the clamp's layout script under tests/faults.
+     - ``make layout-check`` runs on every cell in CI, and signoff's faults check plants each of the five (salblock_one_drain_side, salblock_every_drain, trigger_tap_missing, trigger_tap_psd_missing, guard_ring_side_missing) and the check fails on each (CI run of commit 27487f0, 18 of 18 faults). ``make layout-survivors``, outside CI, draws the five from their patches, where signoff's drc, lvs and "rc" pex and the KLayout LVS still pass every one and the layout check fails every one (run on commit 0c089c8 in this checkout). ``tests/test_layout_check.py`` holds each limit one grid step past it.
 
    * - R18
      - The block's standby figure at tt moved between 0.0116 and 0.0124 nA over six sign-off runs in this checkout on 2026-12-22, all on the layout committed as 8dbaa1a. Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets each run but orders each net's network differently, and ngspice gives each netlist its own figure to four digits.
@@ -166,8 +166,8 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
    * - R23
      - A second layout probe (a seeded draw of 20 changes on the flattened detector, and directed cases) found three changes that pass signoff's drc and lvs and the kit's KLayout LVS: the left side of the detector's p+ ring round Mn1 and Mn2 removed, the left side of its n+ ring round Mp1 and Mp2 removed, and C's TopMetal1 plate removed inside the kit's capacitor cell, which leaves 840 of its 841 Vmim landing on nothing. A layout check that took ring widths and SalBlock offsets from the layout scripts' constants would pass when a fault changes one of them (SALBLOCK_GAP = 0.5 draws no ballast at all).
      - high
-     - A layout check of our own covers every ring of every cell, the drains' SalBlock, the trigger taps, nBuLay and every Vmim under TopMetal1, with minima of its own stated once in the design notes. Each probe survivor becomes a fixed fault that the check must catch.
-     - Not built yet. The three changes stand on signoff/pending as fosrail:layout_check rows beside the clamp's five, and the check itself as fosrail:guard_ring.
+     - ``fosrail layout-check`` covers every ring of every cell, the drains' SalBlock, the trigger taps, nBuLay and every Vmim under TopMetal1, with limits of its own stated once in the design notes and written once in fosrail/layout_check.py, never read from the layout scripts. Each probe survivor is a patch of its layout script and a fault in signoff/rail_clamp.toml.
+     - signoff's faults check in CI plants detector_pring_side_missing, detector_nring_side_missing and mim_top_plate_missing, and the layout check fails on each (CI run of commit 27487f0, 18 of 18 faults). ``tests/test_layout_check.py`` takes each ring of each cell away whole and cuts each with a slit of one grid step, and ``test_salblock_short_by_one_step_fails`` fails a SalBlock 0.595 um long, which a check that read SALBLOCK_GAP back would not.
 
    * - R24
      - The bounce's operating point at vdd did not converge at sf_cold on signoff's deck of the extracted cells: Newton, gmin stepping and source stepping failed, ngspice fell back to a transient operating point and reported success, and the two copies' mid_p settled at 1.31 and 2.06 V. signoff only notes that fallback, so the rows would have been judged on an unsettled node.
@@ -209,13 +209,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - A fourth layout draw (seed 20261224, 20 single-shape changes per cell on the layouts of commit 37a766d) caught 6 of 20 on the clamp, 5 of 20 on the detector and 2 of 5 directed detector cases. Two new survivors matter: the pSD over the top side of the detector's p+ ring round Mn1 and Mn2 deleted, and the nSD or the EXTBlock over one contact head of R2 deleted inside the kit's rhigh cell.
      - high
      - The two survivors go on signoff/pending as fosrail:layout_check rows, replanted by ``make layout-survivors``. The layout check must cover each ring side's implant and compare each kit PCell that the layout holds with a fresh draw of the same parameters.
-     - ``make layout-survivors`` with the scripts of commit be5a1c6 replants all ten survivors of both probes (the detector's inside the kit's PCell cells where they belong) and every one passes signoff's drc, lvs and "rc" pex and the kit's KLayout LVS. Neither extractor changes R2 without its head implant (rhigh w=0.5u l=1.2u in both), so its effect is not measured. The layout check is not built yet: fosrail:layout_check:detector_pring_psd_missing and fosrail:layout_check:rhigh_head_implant_missing keep them open, with fosrail:guard_ring.
+     - The layout check requires pSD over every part of a p+ ring, and compares each kit PCell cell of the file with the kit's draw of its stored parameters. signoff's faults check plants detector_pring_psd_missing and rhigh_head_implant_missing and the check fails on each (CI run of commit 27487f0, 18 of 18 faults). Neither extractor changes R2 without its head implant (rhigh w=0.5u l=1.2u in both), so its electrical effect is not measured.
 
    * - R31
      - KLayout stores each PCell's parameters in the GDS, and an editable layout that reads the file with the kit's library loaded rebuilds those cells. A check that reads the layout that way finds C's TopMetal1 plate and the rhigh head's implant again after they were deleted inside the PCell's cell, so the two survivors could never leave the list.
      - high
      - The layout check reads the GDS as stored, in a layout of its own that restores no PCell, and draws the references into a second layout. A test case deletes one shape inside a PCell cell of a written file and must fail. The survivor script plants such cases inside the PCell's own cell.
-     - The survivor script is built this way: ``scripts/plant_survivor.py`` runs under klayout -b, refuses to run when the kit's PCell library is loaded, deletes inside the PCell's own cell and makes that cell static. The layout check is not built yet, and fosrail:guard_ring, fosrail:layout_check:mim_top_plate_missing and fosrail:layout_check:rhigh_head_implant_missing keep it open.
+     - The layout check reads the file with klayout.db in the project's venv, where no kit library is loaded, and refuses to run where one is; fosrail/pcell_reference.py draws the references under klayout -zz and refuses to run without the library. ``tests/test_layout_check.py``: ``test_a_shape_deleted_inside_a_kit_cell_fails`` deletes one nSD shape inside R2's rhigh cell of a written file, ``test_a_kit_cell_made_plain_shapes_fails`` makes that cell a plain cell, and ``test_the_reference_refuses_a_reader_without_the_kit_library`` runs the reference under klayout -b. The faults mim_top_plate_missing and rhigh_head_implant_missing delete inside the PCell's cell in the layout script and keep it the kit's PCell with its parameters, and the check fails on both (CI run of commit 27487f0, 18 of 18 faults).
 
    * - R32
      - About half of the extracted bounce current at ss_hot is TRIG's wiring capacitance to mid_p, gl and VDDH, which neither the design file nor the tables hold, so a Verilog-A model fed from them alone reads about 50 % low. Mn1 has no table, and OpenVAF compiles closed-form laws that cannot read tables.
@@ -294,3 +294,21 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - low
      - None: the bench judges the resolved edge, and the closing runs judge the schematic bench, not the model.
      - ``tests/test_bounce_model.py``: ``test_model_against_the_held_bounce`` is a listed miss at all five corners, and ``test_model_against_the_resolved_held_bounce_of_the_sized_design`` passes at all five.
+
+   * - R49
+     - An antenna fault drawn as Metal1 on Mp1's gate net cannot be caught by the kit's deck in this layout. Mp1's gate bar is Metal1 inside the n+ ring, so any Metal1 that leaves it joins VDDH, and the deck counts a layer only where it already joins the gate at that layer's step: 22,500 um2 of Metal1 on R1's rc head, about 430 times Mp1's gate area, gave no violation, since it reaches Mp1's gate only at Metal3.
+     - low
+     - The fault mp1_gate_antenna draws its antenna on Metal2, from the stub that joins Mp1's gate bar to the rc wire, with twice Ant.b's ratio over Mp1's gate area, computed from the design file's Mp1 so that it holds after a new sizing.
+     - signoff's faults check in CI: ``make antenna-esd_detector`` fails with 156 violations, Mp1's 26 gates at a cumulative ratio of 400.47 from Ant.b_Metal2 to Ant.b_TopMetal2 (CI run of commit 27487f0; the ratio from the report of a patched copy of commit 0c089c8).
+
+   * - R50
+     - The first draft of the fault detector_pring_psd_missing looked for the pSD of the ring's top side inside a box computed in floating point that equalled the shape's own box, found nothing to delete, and the layout check passed the copy, which would have read as a missed fault.
+     - low
+     - The detector's layout faults that delete shapes search a box 10 nm wider than the shape and raise an error when they find none, or another count than the one they expect, so that such a fault's build fails instead of drawing the cell unchanged. The clamp's faults subtract an area or skip a drawing step, which cannot come out empty.
+     - signoff's faults check in CI builds every layout fault and the layout check fails on each (CI run of commit 27487f0, 18 of 18 faults).
+
+   * - R51
+     - The kit's antenna deck merges its rule values so that its default file overrides a file given with --drc_json: a file with every antenna limit at 0 gave the same empty report as the kit's limits. A user who tightened a limit that way would get the kit's limit without a word.
+     - low
+     - The target runs the deck with its own values, which are the kit's. The study of the ratios (studies/antenna_ratios.py) runs a copy of the deck whose default values set the limits to 0, outside the repository's tree in build/studies.
+     - ``studies/antenna_ratios.py`` reports every gate of every cell (the design notes, section "The kit's antenna deck").

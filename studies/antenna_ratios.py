@@ -5,9 +5,9 @@ build/venv/bin/python studies/antenna_ratios.py [CELL ...]
 The deck reports a gate only past a limit, so each cell's GDS (build/gds) is run once through a copy of the
 kit's DRC folder whose default rule values set every antenna limit to 0, which reports every gate with all its
 ratios. The copy is needed because the deck lets its default values override those of --drc_json. The study
-prints, per gate net, its gate area, whether the deck found a protection diode on it, and its largest
-cumulative metal and via ratios with the limits that apply (Ant.b and Ant.d without a diode, Ant.e and Ant.f
-with one). Run folders are under build/studies/antenna.
+prints, per set of gates that share every ratio, their gate area, whether the deck found a protection diode on
+their net, and their largest cumulative metal and via ratios with the limits that apply (Ant.b and Ant.d without
+a diode, Ant.e and Ant.f with one). Run folders are under build/studies/antenna.
 """
 
 import json
@@ -77,7 +77,8 @@ def area(shape):
 
 
 def nets(found):
-    """Gates of one net share every ratio; their areas add up."""
+    """Gates that share every ratio, which are one device's gates, with their areas added up; two devices on one net
+    that join only above Metal1 have different ratios at the lower layers."""
     grouped = {}
     for shape, ratios in found.items():
         key = tuple(sorted(ratios.items()))

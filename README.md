@@ -2,7 +2,7 @@
 
 fosrail sizes, draws and signs off a power-rail ESD clamp for the 3.3 V pad ring of IHP SG13G2 chips. The clamp is the substrate-triggered stacked-nMOS clamp with an RC detector of Ker, Chen and Hsu ("Design on Power-Rail ESD Clamp Circuit for 3.3-V I/O Interface by Using Only 1-V/2.5-V Low-Voltage Devices in a 130-nm CMOS Process", Section III), ported to the kit's 1.2 V and 3.3 V devices. A 3.3 V power-on reset with brown-out follows as the second block.
 
-The block is one library of three cells, each with an xschem schematic rendered from the design file and a layout drawn by a KLayout script that reads the same file. Sign-off's DRC, LVS and extraction with resistance pass for all three, and the kit's KLayout LVS matches all three.
+The block is one library of three cells, each with an xschem schematic rendered from the design file and a layout drawn by a KLayout script that reads the same file. Sign-off's DRC, LVS and extraction with resistance pass for all three, the kit's KLayout LVS matches all three, and so do the project's layout check and the kit's antenna deck (section "Layout check and antenna rules").
 
 | cell | ports | layout |
 |---|---|---|
@@ -27,7 +27,7 @@ The sizing reads the devices from lookup tables: `make lut` (`fosrail lut`) simu
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the kit's KLayout LVS and sign-off
+make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, the kit's antenna deck, the kit's KLayout LVS and sign-off
 make check    # all of the above, then the tests; CI runs this
 ```
 
@@ -43,7 +43,11 @@ The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when
 
 After sign-off, `make wiring` prints the resistance from each port of every cell to its nearest and farthest device terminal, read from the netlists that sign-off extracted with resistance. For the detector and the block it also gives TRIG's wiring capacitance to mid_p, gl, VDDH and VSS, and to every net together.
 
-signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures. worst_case_swap swaps min and max in the worst-corner function, and its own test (tests/test_worst.py) must then fail.
+signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures. worst_case_swap swaps min and max in the worst-corner function, and its own test (tests/test_worst.py) must then fail. The layout faults are patches of the layout scripts: guard_ring_open leaves a gap in the clamp's p+ guard ring and the ten survivors of the layout probes each leave out or delete what signoff's checks do not read, and `fosrail layout-check` must fail on every one of them; narrowed_spacing brings two Metal1 columns of the clamp 0.17 um apart, and signoff's drc must fail; mp1_gate_antenna draws a long Metal2 antenna on Mp1's gate, and `make antenna-esd_detector` must fail.
+
+## Layout check and antenna rules
+
+`fosrail layout-check CELL GDS` (`make layout-check` on every cell, in the build) reads a cell's GDS as stored and fails, naming the cell, the layer and the place, on what DRC and LVS do not see: a gate outside a closed, contacted p+ or n+ ring on its supply, a drain of the clamp without its SalBlock ballast on both sides, a group of fingers without a trigger tap on each side, nBuLay that does not fill the isolated well's hole, a Vmim off its plate, and a kit PCell cell that differs from the kit's own draw of its stored parameters. Its limits are its own, in the design notes, section "The layout check". signoff runs no antenna rules, so `make antenna` runs the kit's antenna deck (run_drc.py --antenna_only) on every cell, and `fosrail antenna-check` fails on any violation and on a missing or cut report. `make layout-survivors`, outside CI, draws each layout probe's survivor from its patch and runs signoff's drc, lvs and pex, the kit's KLayout LVS and the layout check on it.
 
 ## Benchmark of the sizing
 
@@ -67,12 +71,12 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
 | design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml) |
 | xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols, testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
-| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
-| scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which replants every layout probe's surviving change and runs every check on it) |
-| tests/ | pytest; tests/cases for our own inputs, tests/fixtures for files from elsewhere |
+| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
+| scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which draws every layout probe's surviving change from its patch and runs every check on it) |
+| tests/ | pytest; tests/cases for our own inputs, with the scripts that draw the layout check's and the antenna deck's cases at test time, tests/fixtures for files from elsewhere, tests/faults for the planted faults' patches |
 | doc/ | design notes, the design review table, and figures generated by the scripts in studies/ |

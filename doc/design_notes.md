@@ -105,7 +105,7 @@ The clamp's area is in the table of the section "The block". The CI run on commi
 ### Known weaknesses
 
 - The trigger taps are 0.30 um wide. Wider taps would lower the resistance from the taps into the base but cost pitch. The wiring figures above give that resistance in Magic's model, but ngspice has no snapback model to weigh it, so the choice rests on layout practice for now.
-- A layout probe found five changes in the clamp that pass every check today (a drain's SalBlock, all of them, a trigger tap, a tap's pSD and one side of the guard ring). They stand on signoff/pending under fosrail:layout_check until the layout check catches them. `make layout-survivors` replants them in the isolated-well clamp, where signoff's drc, lvs and "rc" pex and the kit's KLayout LVS pass every one.
+- A layout probe found five changes in the clamp that pass signoff's drc, lvs and "rc" pex and the kit's KLayout LVS (a drain's SalBlock, all of them, a trigger tap, a tap's pSD and one side of the guard ring). The layout check fails on each, and each is a planted fault (section "The layout check").
 - No HBM, MM or TLP figure is claimed: ngspice has no snapback model, and the clamp's width is the paper's (Table III) scaled to the kit's length.
 
 ## The detector's layout
@@ -191,10 +191,107 @@ The detector's figures are taken from the labels of its own pins. Its VDDH and V
 
 ### Known weaknesses
 
-- Antenna rules are not run by sign-off, and the kit's antenna deck has not been run on this floorplan. rc and gl now carry the top plates, their islands and Metal3 wires along most of the row.
-- Layout probes (`make layout-survivors`) found ten changes in the clamp and the first floorplan's detector that pass signoff's drc, lvs and "rc" pex and the kit's KLayout LVS: a side of the clamp's guard ring and of each of the detector's rings removed, the implant of a ring side or of a resistor head removed, the SalBlock of one or of every drain of the clamp, a trigger tap or its implant, and C's TopMetal1 plate inside the kit's capacitor cell. A shape of a kit PCell is deleted inside the PCell's own cell, in a GDS read and written as stored. Run again on this floorplan's layouts (commit da9a113, in this checkout), all ten still pass all four checks. The probe of C's plate took the leftmost capacitor, which is now Cgl, and now takes the larger one. With C's plate removed, 1015 of its 1024 Vmim land on nothing, and the copy passes all four checks too. Each change stands on signoff/pending under fosrail:layout_check until the layout check catches it.
+- rc and gl carry the top plates, their islands and Metal3 wires along most of the row. The kit's antenna deck passes every cell, and rc, which has no protection diode, stands at 32.30 against 200 (section "The kit's antenna deck").
+- Layout probes found ten changes in the clamp and the detector that pass signoff's drc, lvs and "rc" pex and the kit's KLayout LVS: a side of the clamp's guard ring and of each of the detector's rings removed, the implant of a ring side or of a resistor head removed, the SalBlock of one or of every drain of the clamp, a trigger tap or its implant, and C's TopMetal1 plate inside the kit's capacitor cell. With C's plate removed, 1015 of its 1024 Vmim land on nothing. The layout check fails on all ten, which are planted faults now (section "The layout check").
 - Magic writes the poly body of each resistor as a node of its own, joined to the rest only by wiring capacitance, and sign-off ties each such node to ground through 1e15 Ohm. Those nodes carry no device terminal, so they add capacitance only.
 - A finger too short to hold two bands (Mp1 at a quarter of its width, in the fault mp1_quarter_width, has 1.25 um fingers) gets bands of 0.4 um that reach past its diffusion, with its Via1 in the part of the finger nearest each band. Such a layout passes drc and lvs, and only the fault draws it, since the sizing keeps fingers at 5 um or more.
+
+## The layout check
+
+DRC and LVS leave much of an ESD layout unseen. A p+ ring with one side removed is still legal, and LVS finds the same devices and nets, because the substrate joins what the ring joined. A drain without its SalBlock is the same transistor to both, and so is a clamp with a trigger tap missing. `fosrail layout-check CELL GDS` (fosrail/layout_check.py) holds a cell's GDS to what the block needs beyond that, and `make layout-check` runs it on the three cells in every build, ahead of sign-off. Each problem is printed with the cell, the layer and the place in um.
+
+What it holds:
+
+- Every gate lies in the hole of a closed ring. An nMOS gate needs a p+ ring on VSS, a pMOS gate an n+ ring on VDDH, and a gate of the clamp's isolated p-well both the n-well ring round the well and the p+ guard ring outside it. A ring is one loop of Activ with one hole, at least as wide as the limit below all round. A p+ ring has pSD over all of it, and an n+ ring has no pSD on it and lies inside NWell. Metal1 covers the whole loop, every side carries contacts, and the ring's metal reaches a label of its supply.
+- The clamp holds one n-well ring whose hole holds gates, and nBuLay fills that hole and reaches into the ring.
+- Every drain of the clamp (a diffusion on VDDH between two gates in the isolated well) has SalBlock across the whole finger between its contacts and the gate on each side.
+- Every group of fingers has a p+ trigger tap on TRIG beside each of its two sides, along its whole height, covered by pSD and contacted along its length. That puts a tap at each end of the row and one between every two groups.
+- Every Vmim of the detector lies on MIM and under TopMetal1.
+- Every cell of a kit PCell is the kit's PCell with its stored parameters and equals the kit's draw of those parameters on every layer. Any other cell below the top is an error, unless it is a cell of the library.
+- A missing or unreadable file, a missing cell, a layer that a part of the cell needs but holds no shape, and a missing supply label fail.
+
+The limits are the check's own. They are written once, in fosrail/layout_check.py, and never read from the layout scripts, so a changed drawing constant fails the check instead of moving what it expects (design review R23; SALBLOCK_GAP = 0.5 would draw no ballast at all).
+
+| limit | value | as drawn |
+|---|---|---|
+| width of every ring's Activ | at least 1.0 um | 1.0 um |
+| stretch of a ring's side or a trigger tap without a contact | at most 1.0 um | 0.48 um at the most, at the ends of a ring's side |
+| SalBlock across the finger between a drain's contacts and each gate | at least 0.6 um | 0.6 um |
+| gap from a trigger tap to the group of fingers beside it | at most 0.5 um | 0.4 um |
+| nBuLay past the edge of the n-well ring's hole | at least 1.0 um | 1.5 um |
+
+The ring width and the ballast are set at what the layouts draw, so any narrower ring or shorter block fails. The others leave some room for a redraw.
+
+### How it reads the file
+
+An editable KLayout that reads a GDS with the kit's PCell library loaded rebuilds every PCell cell from the parameters stored with it, so a shape deleted inside a kit cell would come back and the check would compare a fresh draw with a fresh draw (design review R31). The check therefore reads the file with klayout.db in the project's venv, which has no kit library, where each kit cell is a cold proxy that keeps the stored shapes and names its library and PCell, and it refuses to run where the library is loaded. The kit's own draw comes from fosrail/pcell_reference.py, which klayout -zz runs with the library on the same file, and which fails when a proxy was not rebuilt or when it runs without the library. The two files are then compared cell by cell and layer by layer.
+
+The rest of the check works on the cell flattened. Nets come from KLayout's netlist extractor over diffusion (Activ outside GatPoly), poly outside resistor bodies (PolyRes), contacts, metals and vias, named by the labels on metal. No well or substrate joins two nets there, so a ring is on VSS only if its own metal reaches a VSS label.
+
+tests/test_layout_check.py draws its cases at test time from the cells as the layout scripts draw them (tests/cases/layout_cases.py), since no GDS is committed. Each limit has a case one grid step (5 nm) past it, which must fail, and where there is room a case at the limit, which must pass: a slit of one step in a ring's Activ, pSD or Metal1, a ring side narrowed by one step, a SalBlock one step short on either side of a drain, a ring side with 1.005 um without a contact near its start or its end, a trigger tap moved to 0.505 um from the group on either side, and nBuLay reaching 0.995 um into the ring. Further cases remove each ring whole, take a ring off its supply, cut a Vmim one step off its plate, delete one nSD shape inside R2's rhigh cell, make a kit cell plain shapes, and give missing, garbled and cut files.
+
+### The kit's antenna deck
+
+signoff runs no antenna rules (its drc report says so), so `make antenna` runs the kit's deck (run_drc.py --antenna_only) on each cell, and `fosrail antenna-check` (fosrail/antenna.py) judges its report. It fails on any violation, on a missing report, on a report that does not parse or is cut before its items, and on a report that lacks one of the deck's 31 rules. run_drc.py exits 1 on a violation, so the target judges the report and not the exit code.
+
+The deck takes, for every gate (GatPoly over Activ), the area connected to it over its own area, each layer at its own step of the process, so that a layer counts only where it already joins the gate at that layer's level. The rules are poly on field oxide (Ant.a, at most 200), contacts (Ant.c, 20), the metal from Metal1 up to each metal in turn (Ant.b, 200, or Ant.e, 20000 with a protection diode) and the vias likewise (Ant.d, 20, or Ant.f, 500), the least size of a protection diode (Ant.g, 0.16 um2) and diodes in the wrong well (Ant.h, Ant.i). A gate counts as protected when its net, with every layer connected, reaches more than 0.16 um2 of source or drain diffusion.
+
+studies/antenna_ratios.py runs a copy of the deck whose antenna limits are all 0, which reports every gate with all its ratios. (The copy is needed because the deck lets its default values override those of --drc_json, design review R51.) On the layouts of commit 0c089c8, in this checkout, it gives the following. A row is a set of gates that share every ratio, which are one device's gates, since two devices on one net may join only above Metal1.
+
+| cell | gates | net | gate area (um2) | protection diode | metal ratio, Metal1 to TopMetal2 | its limit | via ratio, Via1 to TopVia2 | its limit |
+|---|---|---|---|---|---|---|---|---|
+| esd_detector | Mp1 | rc | 52.0 | no | 32.30 | 200 | 0.013 | 20 |
+| esd_detector | Mn1 | gl | 1.3 | yes | 25.81 | 20000 | 0.076 | 500 |
+| esd_detector | Mp2 | gl | 28.0 | yes | 23.50 | 20000 | 0.023 | 500 |
+| esd_detector | Mn2 | TRIG | 4.5 | yes | 14.60 | 20000 | 0.016 | 500 |
+| stnmos_clamp | Mbot | VSS | 135.0 | yes | 8.17 | 20000 | 0.804 | 500 |
+| stnmos_clamp | Mtop | gtop | 135.0 | no | 0.35 | 200 | 0.003 | 20 |
+| rail_clamp | Mbot | VSS | 135.0 | yes | 33.86 | 20000 | 1.331 | 500 |
+| rail_clamp | Mp1 | rc | 52.0 | no | 32.30 | 200 | 0.013 | 20 |
+| rail_clamp | Mn2 | TRIG | 4.5 | yes | 31.50 | 20000 | 0.016 | 500 |
+
+In the block, Mn1, Mp2 and Mtop keep their figures of the cells.
+
+Two gate nets have no protection diode in the deck's view: rc, which meets only Mp1's gate, R1's head and C's top plate, since the deck does not carry a net through a resistor's body, and gtop, which meets only Mtop's gates and Rg. Most of rc's ratio is C's top plate: the kit draws it 40.32 um square (1625.7 um2), over Mp1's 26 gates of 5 um by 0.40 um (52.0 um2), which gives 31.3 against the deck's 32.30. The rest is rc's Metal3 wire, C's island and its tab. No change of the design was needed.
+
+### Planted layout faults
+
+Each fault is a patch of a layout script under tests/faults, which signoff's faults check applies to a copy of the project before it draws the cell there. Ten of them are the survivors of the layout probes, each redrawn by its cell's script rather than cut from a written GDS, and `make layout-survivors` draws them from the same patches and runs signoff's drc, lvs and "rc" pex, the kit's KLayout LVS and the layout check on each.
+
+| fault | what the patch draws | must fail |
+|---|---|---|
+| guard_ring_open | a 1 um gap across the bottom side of the clamp's p+ guard ring | the layout check of stnmos_clamp |
+| narrowed_spacing | 0.4 um more Metal1 on the first source column of the clamp, 0.17 um from the mid_n column where M1.b asks for 0.18 um | signoff's drc of stnmos_clamp |
+| mp1_gate_antenna | a 5 um Metal2 line from Mp1's gate stub with twice Ant.b's 200 times Mp1's gate area | `make antenna-esd_detector` |
+| salblock_one_drain_side | no SalBlock on the left side of the first drain | the layout check of stnmos_clamp |
+| salblock_every_drain | no SalBlock at all | the layout check of stnmos_clamp |
+| trigger_tap_missing | no fourth trigger tap | the layout check of stnmos_clamp |
+| trigger_tap_psd_missing | the fourth trigger tap without pSD | the layout check of stnmos_clamp |
+| guard_ring_side_missing | the bottom side of the guard ring removed whole | the layout check of stnmos_clamp |
+| detector_pring_side_missing | the left side of the p+ ring round Mn1 and Mn2 removed | the layout check of esd_detector |
+| detector_nring_side_missing | the left side of the n+ ring round Mp1 and Mp2 removed | the layout check of esd_detector |
+| mim_top_plate_missing | C's TopMetal1 plate deleted inside its cmim cell, which keeps its parameters | the layout check of esd_detector |
+| detector_pring_psd_missing | no pSD over the top side of the p+ ring | the layout check of esd_detector |
+| rhigh_head_implant_missing | the nSD over R2's VDDL head deleted inside R2's rhigh cell, which keeps its parameters | the layout check of esd_detector |
+
+Metal1 would be the first layer for an antenna fault on Mp1's gate, but Mp1's gate bar is Metal1 inside the n+ ring, so no Metal1 can leave it without joining VDDH. The antenna is therefore drawn on Metal2 from the stub that joins the bar to the rc wire, the first metal that leaves the ring. A first trial drew 22,500 um2 of Metal1 on R1's rc head instead, which the deck did not count against Mp1, since that Metal1 reaches Mp1's gate only at Metal3 (design review R49). With the patch of commit 0c089c8 applied to a copy, `make antenna-esd_detector` fails with 156 violations, Mp1's 26 gates at a cumulative ratio of 400.47 from Ant.b_Metal2 to Ant.b_TopMetal2: the line's 400 and the stub's and the gate bar's 0.47.
+
+`make layout-survivors` on commit 0c089c8, in this checkout, drew all ten from their patches. Every one passed signoff's drc, lvs and "rc" pex and matched in the kit's KLayout LVS, and the layout check failed on every one:
+
+| survivor | the check's first problem |
+|---|---|
+| salblock_one_drain_side | SalBlock 28/0 at (2.36, 0; 3.36, 15) um: the drain's left side has 0 um of SalBlock |
+| salblock_every_drain | the same on both sides of all ten drains, 20 problems |
+| trigger_tap_missing | Activ 1/0 at (19.86, 0; 20.86, 15) um: no trigger tap along the whole right side of the group of fingers |
+| trigger_tap_psd_missing | pSD 14/0 at (20.76, 0; 21.06, 15) um: the trigger tap has Activ without pSD |
+| guard_ring_side_missing | Activ 1/0 at (1.08, 0; 68.42, 15) um: 40 nMOS gates lie in no closed p+ ring on VSS |
+| detector_pring_side_missing | Activ 1/0 at (-0.56, 31.04; 4.04, 36.04) um: 4 nMOS gates lie in no closed p+ ring on VSS |
+| detector_nring_side_missing | Activ 1/0 at (11.92, 31.04; 44.54, 36.04) um: 40 pMOS gates lie in no closed n+ ring on VDDH |
+| mim_top_plate_missing | Vmim 129/0: 1015 of 1424 Vmim lie off TopMetal1, and cmim$1 differs from the kit's draw on TopMetal1 |
+| detector_pring_psd_missing | pSD 14/0 at (-3.1, 37.06; 7.38, 38.24) um: the p+ ring has Activ without pSD |
+| rhigh_head_implant_missing | nSD 7/0 in rhigh$1: the kit cell differs from the kit's draw of its parameters |
+
+The Vmim count is over both capacitors (1024 of C and 400 of Cgl), and nine of C's lie under the TopMetal1 tab that the layout script draws on C. In the CI run of commit 27487f0 on a fresh clone with an empty HOME, the layout check and the antenna deck passed on all three cells, and signoff's faults check caught 18 of 18 faults: the thirteen above, mp1_gate_to_vddh in both LVS runs, mp1_quarter_width, r1_five_percent and worst_case_swap. mim_top_plate_missing was changed after that run (commit 0c089c8) only to fail its build when C's cell does not hold exactly one plate, and `make layout-survivors` above ran the changed patch.
 
 ## Standby current
 
@@ -778,6 +875,14 @@ Once signoff judged the ESD ramp rows itself and the bounce resolved its edge, t
 Sign-off's spec check took 94 s on 8 cores and 376 s on 2, and its faults check 80 s and 141 s.
 
 With the sizing, .ci/run on a fresh clone of commit eb24951 with an empty HOME passed on 8 cores in 475 s, with 518 tests and seven listed misses. Its sizing step took 36 s, of which the closing runs 6 s. The sizing alone (`fosrail size rail_clamp`, on the tree of commit e7f5277, nothing else running) took 33.5 s on 8 cores (taskset -c 0-7) and 43.0 s on 2 (taskset -c 0,1), against the budget of 2 minutes on 8. The search with the Mn1 sweep took 27 s on 8 cores and 28 s on 2, since the search runs on one core and only the Mn1 sweep spreads, and the closing runs took 6 s on 8 cores and 14 s on 2.
+
+With the layout check, the antenna deck and thirteen more faults, .ci/run on a fresh clone of commit 27487f0 with an empty HOME passed on 8 cores in 684 s, with 612 tests and ten listed misses. Nothing else ran on the machine but a layout check of one fault's copy for a few seconds.
+
+| cores | CI total | set-up (venv) | tables | sizing | layout | layout check | antenna | KLayout LVS | sign-off | wiring | pytest |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 8 | 684 s | 21 s | 39 s | 51 s | 8 s | 10 s | 11 s | 13 s | 337 s | 2 s | 189 s |
+
+Sign-off's spec check took 146 s and its faults check 190 s for its 18 faults. Each layout fault draws one cell in its copy and runs the layout check or the antenna deck there. This run was not repeated on 2 cores.
 
 The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 cores and 55 on 2.
 
