@@ -29,6 +29,7 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
+    "nSD": (7, 0),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "pSD": (14, 0),
