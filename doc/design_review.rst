@@ -131,7 +131,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - A review of the landed clamp ran a layout probe, a seeded draw of 20 single-shape changes to the clamp's GDS, each run through signoff's drc and lvs. It found five changes that pass every check: a drain's SalBlock removed, every SalBlock removed, one trigger tap removed, a trigger tap's pSD removed, and one side of the guard ring removed. The probe's drawing script is kept outside the repository, so only the replanting of those five is here.
      - medium
      - ``fosrail layout-check`` holds the clamp to a closed, contacted p+ guard ring on VSS and n-well ring on VDDH round every gate, SalBlock of at least 0.6 um across every drain's finger on both sides, and a p+ trigger tap on TRIG within 0.5 um of each side of every group (the design notes, section "The layout check"). Each of the five is a patch of the clamp's layout script under tests/faults.
-     - ``make layout-check`` runs on every cell in CI, and signoff's faults check plants each of the five (salblock_one_drain_side, salblock_every_drain, trigger_tap_missing, trigger_tap_psd_missing, guard_ring_side_missing) and the check fails on each (CI run of commit 27487f0, 18 of 18 faults). ``make layout-survivors``, outside CI, draws the five from their patches, where signoff's drc, lvs and "rc" pex and the KLayout LVS still pass every one and the layout check fails every one (run on commit 0c089c8 in this checkout). ``tests/test_layout_check.py`` holds each limit one grid step past it.
+     - ``make layout-check`` runs on every cell in CI, and signoff's faults check plants each of the five (salblock_one_drain_side, salblock_every_drain, trigger_tap_missing, trigger_tap_psd_missing, guard_ring_side_missing) and the check fails on each (CI run of commit 27487f0, 18 of 18 faults). ``make layout-survivors``, outside CI, draws the five from their patches, where signoff's drc, lvs and "rc" pex and the KLayout LVS still pass every one and the layout check fails every one (run on commit 5e662cc in this checkout). ``tests/test_layout_check.py`` holds each limit one grid step past it.
 
    * - R18
      - The block's standby figure at tt moved between 0.0116 and 0.0124 nA over six sign-off runs in this checkout on 2026-12-22, all on the layout committed as 8dbaa1a. Magic's resistance extraction writes the same devices, resistors and capacitors on the same nets each run but orders each net's network differently, and ngspice gives each netlist its own figure to four digits.

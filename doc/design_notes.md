@@ -276,7 +276,7 @@ Each fault is a patch of a layout script under tests/faults, which signoff's fau
 
 Metal1 would be the first layer for an antenna fault on Mp1's gate, but Mp1's gate bar is Metal1 inside the n+ ring, so no Metal1 can leave it without joining VDDH. The antenna is therefore drawn on Metal2 from the stub that joins the bar to the rc wire, the first metal that leaves the ring. A first trial drew 22,500 um2 of Metal1 on R1's rc head instead, which the deck did not count against Mp1, since that Metal1 reaches Mp1's gate only at Metal3 (design review R49). With the patch of commit 0c089c8 applied to a copy, `make antenna-esd_detector` fails with 156 violations, Mp1's 26 gates at a cumulative ratio of 400.47 from Ant.b_Metal2 to Ant.b_TopMetal2: the line's 400 and the stub's and the gate bar's 0.47.
 
-`make layout-survivors` on commit 0c089c8, in this checkout, drew all ten from their patches. Every one passed signoff's drc, lvs and "rc" pex and matched in the kit's KLayout LVS, and the layout check failed on every one:
+`make layout-survivors` on commit 5e662cc, in this checkout, drew all ten from their patches. Every one passed signoff's drc, lvs and "rc" pex and matched in the kit's KLayout LVS, and the layout check failed on every one:
 
 | survivor | the check's first problem |
 |---|---|
@@ -289,7 +289,7 @@ Metal1 would be the first layer for an antenna fault on Mp1's gate, but Mp1's ga
 | detector_nring_side_missing | Activ 1/0 at (11.92, 31.04; 44.54, 36.04) um: 40 pMOS gates lie in no closed n+ ring on VDDH |
 | mim_top_plate_missing | Vmim 129/0: 1015 of 1424 Vmim lie off TopMetal1, and cmim$1 differs from the kit's draw on TopMetal1 |
 | detector_pring_psd_missing | pSD 14/0 at (-3.1, 37.06; 7.38, 38.24) um: the p+ ring has Activ without pSD |
-| rhigh_head_implant_missing | nSD 7/0 in rhigh$1: the kit cell differs from the kit's draw of its parameters |
+| rhigh_head_implant_missing | nSD 7/0 at (-0.18, -0.61; 0.68, 0) um in the cell's own coordinates: kit cell rhigh$1 differs from the kit's draw of its parameters |
 
 The Vmim count is over both capacitors (1024 of C and 400 of Cgl), and nine of C's lie under the TopMetal1 tab that the layout script draws on C. In the CI run of commit 27487f0 on a fresh clone with an empty HOME, the layout check and the antenna deck passed on all three cells, and signoff's faults check caught 18 of 18 faults: the thirteen above, mp1_gate_to_vddh in both LVS runs, mp1_quarter_width, r1_five_percent and worst_case_swap. mim_top_plate_missing was changed after that run (commit 0c089c8) only to fail its build when C's cell does not hold exactly one plate, and `make layout-survivors` above ran the changed patch.
 
