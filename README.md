@@ -43,7 +43,7 @@ The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when
 
 After sign-off, `make wiring` prints the resistance from each port of every cell to its nearest and farthest device terminal, read from the netlists that sign-off extracted with resistance. For the detector and the block it also gives TRIG's wiring capacitance to mid_p, gl, VDDH and VSS, and to every net together.
 
-signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures. worst_case_swap swaps min and max in the worst-corner function, and its own test (tests/test_worst.py) must then fail. The layout faults are patches of the layout scripts: guard_ring_open leaves a gap in the clamp's p+ guard ring and the ten survivors of the layout probes each leave out or delete what signoff's checks do not read, and `fosrail layout-check` must fail on every one of them; narrowed_spacing brings two Metal1 columns of the clamp 0.17 um apart, and signoff's drc must fail; mp1_gate_antenna draws a long Metal2 antenna on Mp1's gate, and `make antenna-esd_detector` must fail.
+signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures. worst_case_swap swaps min and max in the worst-corner function, and its own test (tests/test_worst.py) must then fail. The layout faults are patches of the layout scripts. guard_ring_open leaves a gap in the clamp's p+ guard ring, and the ten survivors of the layout probes each leave out or delete what signoff's checks do not read, so `fosrail layout-check` must fail on every one of them. narrowed_spacing brings two Metal1 columns of the clamp 0.17 um apart, which signoff's drc must fail, and mp1_gate_antenna draws a long Metal2 antenna on Mp1's gate, which `make antenna-esd_detector` must fail.
 
 ## Layout check and antenna rules
 
