@@ -308,19 +308,18 @@ def check_guarded(shapes, found):
 # the clamp
 
 def isolated_wells(shapes, gates):
-    """The holes of n-well rings that hold gates: the isolated p-wells."""
+    """The holes of n-well rings that hold gates, which are the isolated p-wells."""
     wells = []
     for polygon in shapes["NWell"].merged().each():
         if polygon.holes() == 0:
             continue
         hole = db.Region(polygon).holes().merged()
         if not gates.inside(hole).is_empty():
-            wells.append((polygon, hole))
+            wells.append(hole)
     return wells
 
 
-def check_well(shapes, well):
-    ring, hole = well
+def check_well(shapes, hole):
     bare = hole - shapes["nBuLay"]
     if not bare.is_empty():
         shapes.problem("nBuLay", bare.bbox(), "nBuLay leaves part of the isolated p-well's hole open")
@@ -357,13 +356,7 @@ def check_drains(shapes, hole, gates):
 def ballast(shapes, zone):
     """The longest stretch along x of zone that SalBlock covers over its whole height, in database units."""
     open_parts = db.Region(zone) - shapes["SalBlock"]
-    covers = [(part.bbox().left, part.bbox().right) for part in open_parts.each()]
-    low, high = zone.left, zone.right
-    best, reach = 0, low
-    for start, end in sorted(covers):
-        best = max(best, start - reach)
-        reach = max(reach, end)
-    return max(best, high - reach)
+    return longest_gap((zone.left, zone.right), [(part.bbox().left, part.bbox().right) for part in open_parts.each()])
 
 
 def check_taps(shapes, hole, gates):
@@ -516,10 +509,10 @@ def check(cell, gds, drawn=None):
                 shapes.problem("NWell", shapes["NWell"].bbox() if not shapes["NWell"].is_empty() else db.Box(),
                                f"{len(wells)} closed n-well rings hold gates, where the clamp needs one round its "
                                "isolated p-well")
-            for well in wells:
-                check_well(shapes, well)
-                summary["drains"] = check_drains(shapes, well[1], gates)
-                summary["groups"], summary["taps"] = check_taps(shapes, well[1], gates)
+            for hole in wells:
+                check_well(shapes, hole)
+                summary["drains"] = check_drains(shapes, hole, gates)
+                summary["groups"], summary["taps"] = check_taps(shapes, hole, gates)
         if "detector" in parts:
             summary["Vmim"] = check_vmim(shapes)
     problems = shapes.problems

@@ -108,7 +108,7 @@ def test_a_side_without_contacts_just_past_the_limit_fails(cells, tmp_path, at):
 
 
 def test_an_n_ring_with_psd_fails(cells, tmp_path):
-    one_problem(changed(cells, tmp_path, "esd_detector", "ring_implant", kind="n+"),
+    one_problem(changed(cells, tmp_path, "esd_detector", "ring_implant"),
                 "the n+ ring has pSD over its Activ")
 
 

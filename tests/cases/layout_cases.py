@@ -176,9 +176,9 @@ def ring_unhooked(layout, cell):
     replace(layout, cell, "Via1", region(layout, cell, "Via1").not_interacting(top))
 
 
-def ring_implant(layout, cell, kind):
+def ring_implant(layout, cell):
     """pSD over the middle of the n+ ring's bottom side."""
-    outer, inner = ring(layout, cell, kind)
+    outer, inner = ring(layout, cell, "n+")
     middle = outer.center().x
     shapes(layout, cell, "pSD").insert(db.Box(middle - um(layout, 0.5), outer.bottom, middle + um(layout, 0.5),
                                               inner.bottom))
