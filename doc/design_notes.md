@@ -215,7 +215,7 @@ The limits are the check's own. They are written once, in fosrail/layout_check.p
 | limit | value | as drawn |
 |---|---|---|
 | width of every ring's Activ | at least 1.0 um | 1.0 um |
-| stretch of a ring's side or a trigger tap without a contact | at most 1.0 um | 0.48 um at the most, at the ends of a ring's side |
+| stretch of a ring's side or a trigger tap without a contact | at most 1.0 um | 0.48 um at the most, at the ends of a ring's side (the cells of commit 0c089c8 read in this checkout) |
 | SalBlock across the finger between a drain's contacts and each gate | at least 0.6 um | 0.6 um |
 | gap from a trigger tap to the group of fingers beside it | at most 0.5 um | 0.4 um |
 | nBuLay past the edge of the n-well ring's hole | at least 1.0 um | 1.5 um |
@@ -252,7 +252,7 @@ studies/antenna_ratios.py runs a copy of the deck whose antenna limits are all 0
 
 In the block, Mn1, Mp2 and Mtop keep their figures of the cells.
 
-Two gate nets have no protection diode in the deck's view: rc, which meets only Mp1's gate, R1's head and C's top plate, since the deck does not carry a net through a resistor's body, and gtop, which meets only Mtop's gates and Rg. Most of rc's ratio is C's top plate: the kit draws it 40.32 um square (1625.7 um2), over Mp1's 26 gates of 5 um by 0.40 um (52.0 um2), which gives 31.3 against the deck's 32.30. The rest is rc's Metal3 wire, C's island and its tab. No change of the design was needed.
+Two gate nets have no protection diode in the deck's view: rc, which meets only Mp1's gate, R1's head and C's top plate, since the deck does not carry a net through a resistor's body, and gtop, which meets only Mtop's gates and Rg. Most of rc's ratio is C's top plate: the kit draws it 40.32 um square (1625.7 um2, as the layout check's message on mim_top_plate_missing in the survivors' run below gives it), over Mp1's 26 gates of 5 um by 0.40 um (52.0 um2), which gives 31.3 against the deck's 32.30. The rest is rc's Metal3 wire, C's island and its tab. No change of the design was needed.
 
 ### Planted layout faults
 
