@@ -28,7 +28,7 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup lut size schematic netlist benches gds layout-check antenna klvs signoff extracted wiring pending test substrate-split layout-survivors clean
+.PHONY: all check setup lut size schematic netlist benches gds layout-check lef lef-update antenna klvs signoff extracted wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
@@ -39,6 +39,7 @@ all:
 	@$(TIMED) benches $(MAKE) --no-print-directory benches
 	@$(TIMED) layout $(MAKE) --no-print-directory gds
 	@$(TIMED) layout-check $(MAKE) --no-print-directory layout-check
+	@$(TIMED) lef $(MAKE) --no-print-directory lef
 	@$(TIMED) antenna $(MAKE) --no-print-directory antenna
 	@$(TIMED) klayout-lvs $(MAKE) --no-print-directory klvs
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
@@ -111,6 +112,17 @@ layout-check: $(foreach c,$(LAID_OUT),layout-check-$(c))
 
 layout-check-%: build/gds/%.gds setup
 	$(FOSRAIL) layout-check $* build/gds/$*.gds
+
+# The block's LEF abstract, written from its GDS and symbol; lef/ holds the committed copy, which signoff judges
+# and compares with this one, so a layout change needs `make lef-update` and a commit of lef/
+lef: build/lef/rail_clamp.lef
+
+build/lef/%.lef: build/gds/%.gds xschem/%.sym fosrail/lef.py fosrail/views.py build/.installed
+	@mkdir -p build/lef
+	$(FOSRAIL) lef $* --gds build/gds/$*.gds --symbol xschem/$*.sym --out $@
+
+lef-update: lef
+	cp build/lef/rail_clamp.lef lef/rail_clamp.lef
 
 # signoff runs no antenna rules, so the kit's antenna deck runs here; its report is judged, not its exit code
 antenna: $(foreach c,$(LAID_OUT),antenna-$(c))

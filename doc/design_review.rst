@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), and the findings made while building the layout check and the antenna run (R49 to R51), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), and the finding made while writing the LEF (R52), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - ``make views`` wrote ``lef/*.lef``, the committed path, before ``[[rebuilt]]`` compared ``lef/rail_clamp.lef`` with itself, so a stale LEF would never fail.
      - high
      - The LEF is written to ``build/lef``, the library's lef points at the committed ``lef/rail_clamp.lef``, and ``[[rebuilt]]`` compares ``lef/*.lef`` with ``build/lef/*.lef``.
-     - ``signoff/rail_clamp.toml`` names the committed ``lef/rail_clamp.lef`` for the block and compares ``lef/*.lef`` with ``build/lef/*.lef``. Both items stay open on the pending rows rail_clamp:lef and rail_clamp:rebuilt, because no LEF is written yet.
+     - ``make lef`` writes ``build/lef/rail_clamp.lef``, ``signoff/rail_clamp.toml`` names the committed ``lef/rail_clamp.lef`` for the block and compares ``lef/*.lef`` with ``build/lef/*.lef``, and signoff's lef and rebuilt checks pass in CI. The planted fault stale_lef widens the VDDL pin's run in the layout script and leaves the committed LEF as it was, and signoff's rebuilt must fail on it.
 
    * - R9
      - Tables at 25 mV steps and five lengths took 150 s each (25 core-minutes, 3.3 GB as float64), power_on at a 1 ns step took 104 s and 800 MB a run, and high-first about 240 s, in the design review's runs. The first work unit held about four units of work.
@@ -233,7 +233,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - The views were one item: the LEF with its pins, OBS, tests, committed copy and rebuilt comparison is about three hours with its CI runs, the datasheet needs a renderer, pictures, plots and four tests, and the Verilog-A model a fitter besides the model and its comparison.
      - low
      - Three items in this order: the LEF, then the Verilog-A model, then the datasheet after the floorplan.
-     - Not built yet: rail_clamp:lef and rail_clamp:rebuilt, fosrail:view:verilog_a and fosrail:view:datasheet keep the three open, and each has its own issue.
+     - The LEF is built (R8, R52). fosrail:view:verilog_a and fosrail:view:datasheet keep the other two open, and each has its own issue.
 
    * - R35
      - With each corner of the bounce's edge rounded by a 20 ps blend, the peak converges at 9.32 to 9.35 uA, but that figure depends on the blend's width, since at the sharp corner it is higher (about 9.9 uA). A response faster than the blend is filtered out, and the row would pass because of the stimulus chosen.
@@ -312,3 +312,9 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - low
      - The target runs the deck with its own values, which are the kit's. The study of the ratios (studies/antenna_ratios.py) runs a copy of the deck whose default values set the limits to 0, outside the repository's tree in build/studies.
      - ``studies/antenna_ratios.py`` reports every gate of every cell (the design notes, section "The kit's antenna deck").
+
+   * - R52
+     - A LEF that obstructs every metal of the block over its outline, which the block needs so that no chip wire passes over TRIG or the capacitors' plates, closed in every pin: the VDDH and VSS straps stopped 3.3 and 1.2 um inside the left side of the outline and 2.3 and 0.2 um inside the right, and VDDL was a 1.3 by 0.46 um Metal2 stub in the middle of the block, under the Metal5 plate. A router could have reached none of them.
+     - medium
+     - The block's layout script runs the Metal4 straps out to both sides of the outline and VDDL's Metal2 along the gap between the clamp and the detector's row to the right side, away from TRIG's riser, and the pins cover them. The LEF obstructs each metal over the whole outline except a halo of the layer's widest spacing round each pin, where only the block's own metal is obstructed, and the writer fails on a pin that reaches no side of the outline.
+     - ``tests/test_lef.py``: ``test_obs_leaves_each_pin_a_way_in_from_the_outline``, ``test_a_pin_just_past_the_spacing_of_the_side_fails`` and ``test_a_pin_just_within_the_spacing_of_the_side_is_reached``. No router has been run on the placed block, so the access is argued from the obstructions.

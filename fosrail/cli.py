@@ -32,6 +32,21 @@ def _layout_check(args):
     return 0 if passed else 1
 
 
+def _lef(args):
+    # klayout.db is imported here only, as for the layout check
+    from . import lef
+
+    try:
+        block = lef.write(args.gds, args.cell, args.symbol, args.out)
+    except lef.LefError as error:
+        print(f"fosrail: {error}", file=sys.stderr)
+        return 1
+    outline = block.outline
+    print(f"wrote {args.out}: {block.cell} {outline.width():.3f} by {outline.height():.3f} um, "
+          f"pins {' '.join(pin.name for pin in block.pins)}, OBS on {' '.join(block.obstructions)}")
+    return 0
+
+
 def _antenna_check(args):
     print(antenna.check(args.run_dir, args.cell))
 
@@ -194,6 +209,13 @@ def main(argv=None):
     command.add_argument("cell", help="esd_detector, stnmos_clamp or rail_clamp")
     command.add_argument("gds")
     command.set_defaults(run=_layout_check)
+
+    command = commands.add_parser("lef", help="write a block's LEF abstract from its GDS and symbol")
+    command.add_argument("cell")
+    command.add_argument("--gds", required=True)
+    command.add_argument("--symbol", required=True, help="the block's xschem symbol, which gives each pin's dir and use")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_lef)
 
     command = commands.add_parser("antenna-check", help="judge a run folder of the kit's antenna deck")
     command.add_argument("run_dir")

@@ -40,8 +40,8 @@ def _pin_records(lines):
     return records
 
 
-def symbol_pins(path):
-    """The pin names of an xschem symbol, in the order of its file."""
+def symbol_pin_attributes(path):
+    """[(name, {attribute: value})] of an xschem symbol's pins, in the order of its file."""
     text = _read(path, "symbol")
     lines = text.splitlines()
     if not lines or not HEADER.match(lines[0]):
@@ -52,17 +52,23 @@ def symbol_pins(path):
         match = PIN.match(record)
         if not match:
             raise ViewError(f"{path}:{number}: garbled pin line {record!r}")
-        attributes = dict(ATTRIBUTE.findall(match.group(1)))
+        attributes = {key: value.strip('"') for key, value in ATTRIBUTE.findall(match.group(1))}
         if "name" not in attributes or "dir" not in attributes:
             raise ViewError(f"{path}:{number}: pin line lacks name= or dir=: {record!r}")
-        pins.append(attributes["name"])
+        pins.append((attributes["name"], attributes))
 
     if not pins:
         raise ViewError(f"{path} has no pins")
-    repeated = sorted({pin for pin in pins if pins.count(pin) > 1})
+    names = [name for name, _ in pins]
+    repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise ViewError(f"{path} repeats the pin {', '.join(repeated)}")
     return pins
+
+
+def symbol_pins(path):
+    """The pin names of an xschem symbol, in the order of its file."""
+    return [name for name, _ in symbol_pin_attributes(path)]
 
 
 def subcircuit_ports(path, cell):

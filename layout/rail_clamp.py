@@ -3,7 +3,8 @@
 The detector is drawn in the clamp's coordinates, so both cells are placed at the origin. Its VDDH legs land
 on the clamp's VDDH strap and its VSS plate on the clamp's VSS strap, which carry the ESD current and are the
 block's supply pins. A Metal3 riser joins the two TRIG pins at the left end, and a Metal2 route the two VDDL
-pins.
+pins. The LEF obstructs every metal of the block except round its pins, so each pin runs out to the outline,
+where the pad ring's buses reach it: the straps to both sides, VDDL along the gap to the right side.
 """
 
 import klayout.db as db
@@ -29,7 +30,13 @@ def draw(canvas, design, parts):
     canvas.rect("Metal2", min(low.left, high.left), middle - 0.25, max(low.right, high.right), middle + 0.25)
     canvas.rect("Metal2", high.left, middle - 0.25, high.right, high.top)
 
-    ports = {net: clamp_ports[net] for net in ("VDDH", "VSS", "VDDL")}
+    # pins out to the outline
+    outline = canvas.cell.dbbox()
+    ports = {}
+    for net in ("VDDH", "VSS"):
+        metal, strap = clamp_ports[net]
+        ports[net] = (metal, canvas.rect(metal, outline.left, strap.bottom, outline.right, strap.top))
+    ports["VDDL"] = ("Metal2", canvas.rect("Metal2", low.left, middle - 0.25, outline.right, middle + 0.25))
     for net, (metal, box) in ports.items():
         canvas.pin(metal, box, net)
     return ports

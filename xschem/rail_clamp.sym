@@ -15,9 +15,9 @@ L 4 60 -40 60 30 {}
 L 4 -80 -30 -60 -30 {}
 L 4 -80 -10 -60 -10 {}
 L 4 -80 10 -60 10 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=VDDH dir=inout}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=VDDL dir=inout}
-B 5 -82.5 7.5 -77.5 12.5 {name=VSS dir=inout}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=VDDH dir=inout use=power}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=VDDL dir=inout use=power}
+B 5 -82.5 7.5 -77.5 12.5 {name=VSS dir=inout use=ground}
 T {VDDH} -55 -36 0 0 0.2 0.2 {}
 T {VDDL} -55 -16 0 0 0.2 0.2 {}
 T {VSS} -55 4 0 0 0.2 0.2 {}

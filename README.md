@@ -8,7 +8,7 @@ The block is one library of three cells, each with an xschem schematic rendered 
 |---|---|---|
 | esd_detector | VDDH VDDL VSS TRIG | the kit's PCells in rows, Metal4 supply straps along the edge that meets the clamp |
 | stnmos_clamp | VDDH VDDL VSS TRIG | our own multi-finger stack in an isolated p-well, which is the trigger node |
-| rail_clamp | VDDH VDDL VSS | the clamp, with C and Cgl over it on a Metal5 plate at VSS and the detector's devices in a row above it; the supply pins are the clamp's Metal4 straps |
+| rail_clamp | VDDH VDDL VSS | the clamp, with C and Cgl over it on a Metal5 plate at VSS and the detector's devices in a row above it; the VDDH and VSS pins are the clamp's Metal4 straps, run out to both sides, and VDDL is on Metal2 at the right side |
 
 The cells' sizes and areas are in the design notes, section "The block".
 
@@ -27,27 +27,33 @@ The sizing reads the devices from lookup tables: `make lut` (`fosrail lut`) simu
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, the kit's antenna deck, the kit's KLayout LVS and sign-off
+make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, writes the block's LEF, runs the kit's antenna deck, the kit's KLayout LVS and sign-off
 make check    # all of the above, then the tests; CI runs this
 ```
 
 Both make a venv in build/venv (from Python 3.11 where the machine has it) and install the package there. CI (.ci/run) also makes a fresh HOME with an .xschem folder, prints the time of every step, and fails when the build leaves xschem/ changed.
 
-The project needs these tools on PATH: `signoff` (the sign-off command), xschem, KLayout with its Python module, Magic, Netgen and ngspice 45, with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=ihp-sg13g2 and KLAYOUT_PATH for the kit's PCells itself.
+The project needs these tools on PATH: `signoff` (the sign-off command), xschem, KLayout with its Python module, Magic, Netgen, ngspice 45 and OpenROAD (for a test of the LEF), with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=ihp-sg13g2 and KLAYOUT_PATH for the kit's PCells itself.
 
 ## Sign-off
 
-`signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and it is what CI expects while signoff/pending holds rows. Any SIGNOFF FAIL fails CI.
+`signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI accepts it too. Any SIGNOFF FAIL fails CI. With the LEF written, rail_clamp's run has nothing left on the pending list. The rows that signoff/pending still holds are the power-on reset and the project's own items that signoff's run of rail_clamp does not judge (the Verilog-A model, the datasheet and the crossing runs), so the project is not finished and no release is cut.
 
 The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
 
 After sign-off, `make wiring` prints the resistance from each port of every cell to its nearest and farthest device terminal, read from the netlists that sign-off extracted with resistance. For the detector and the block it also gives TRIG's wiring capacitance to mid_p, gl, VDDH and VSS, and to every net together.
 
-signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures. worst_case_swap swaps min and max in the worst-corner function, and its own test (tests/test_worst.py) must then fail. The layout faults are patches of the layout scripts. guard_ring_open leaves a gap in the clamp's p+ guard ring, and the ten survivors of the layout probes each leave out or delete what signoff's checks do not read, so `fosrail layout-check` must fail on every one of them. narrowed_spacing brings two Metal1 columns of the clamp 0.17 um apart, which signoff's drc must fail, and mp1_gate_antenna draws a long Metal2 antenna on Mp1's gate, which `make antenna-esd_detector` must fail.
+signoff/rail_clamp.toml also lists the project's planted faults, each a patch under tests/faults that sign-off applies to a copy of the project. mp1_gate_to_vddh, a Metal1 short from Mp1's gate to VDDH in the detector, must fail both signoff's lvs and the kit's KLayout LVS. mp1_quarter_width and r1_five_percent narrow Mp1 to a quarter and cut R1 to 5 % in the code that reads the design file, and signoff must then miss trigger_current and on_time on the ESD ramp's measured figures. worst_case_swap swaps min and max in the worst-corner function, and its own test (tests/test_worst.py) must then fail. The layout faults are patches of the layout scripts. guard_ring_open leaves a gap in the clamp's p+ guard ring, and the ten survivors of the layout probes each leave out or delete what signoff's checks do not read, so `fosrail layout-check` must fail on every one of them. narrowed_spacing brings two Metal1 columns of the clamp 0.17 um apart, which signoff's drc must fail, and mp1_gate_antenna draws a long Metal2 antenna on Mp1's gate, which `make antenna-esd_detector` must fail. stale_lef widens the VDDL pin's run in the block's layout script and leaves the committed LEF as it was, which signoff's rebuilt must fail.
 
 ## Layout check and antenna rules
 
 `fosrail layout-check CELL GDS` (`make layout-check` on every cell, in the build) reads a cell's GDS as stored and fails, naming the cell, the layer and the place, on what DRC and LVS do not see: a gate outside a closed, contacted p+ or n+ ring on its supply, a drain of the clamp without its SalBlock ballast on both sides, a group of fingers without a trigger tap on each side, nBuLay that does not fill the isolated well's hole, a Vmim off its plate, and a kit PCell cell that differs from the kit's own draw of its stored parameters. Its limits are its own, in the design notes, section "The layout check". signoff runs no antenna rules, so `make antenna` runs the kit's antenna deck (run_drc.py --antenna_only) on every cell, and `fosrail antenna-check` fails on any violation and on a missing or cut report. `make layout-survivors`, outside CI, draws each layout probe's survivor from its patch and runs signoff's drc, lvs and pex, the kit's KLayout LVS and the layout check on it.
+
+## The LEF
+
+A chip team places rail_clamp from its LEF abstract, lef/rail_clamp.lef. It holds CLASS BLOCK, the outline (80.06 by 43.52 um), the three pins with their direction and use (VDDH and VDDL POWER, VSS GROUND, all INOUT) on the metal where the layout labels them, and obstructions over every metal that the block draws, Metal1 to TopMetal1, so that no wire of the chip passes over the detector or the capacitors' plates. Each pin runs out to the outline, where the pad ring's buses reach it: VDDH and VSS are 5.9 um Metal4 straps across the whole width, reachable from both sides, and VDDL is a 0.5 um Metal2 run at the right side. TopMetal2 is free over the block. The file follows the kit's own macro LEF files and names only layers of the kit's tech LEF, which OpenROAD reads first.
+
+The LEF is generated, never edited. `make lef` (`fosrail lef`) writes build/lef/rail_clamp.lef from the block's GDS and its symbol (xschem/rail_clamp.sym gives each pin's dir and use), and `make lef-update` copies it over lef/rail_clamp.lef, which is then committed with the layout change. signoff judges the committed file against the layout (lef) and compares it with the one just written (rebuilt), so a layout change that leaves it stale fails CI. tests/test_lef.py holds the LEF to the GDS and places the block with OpenROAD in a small floorplan (tests/cases/place_block.tcl), which must give back its size, class and pins as written. The design notes, section "The LEF", say how the obstructions are drawn and what is not shown yet.
 
 ## Benchmark of the sizing
 
@@ -71,12 +77,13 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the block's LEF writer (lef.py), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
 | design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml) |
-| xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols, testbenches drawn in xschem, xschemrc |
+| lef/ | the block's LEF, generated by `make lef` and committed (`make lef-update`) |
+| xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols (the block symbol's pins carry use=power or use=ground, which the LEF takes), testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
 | studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
 | scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which draws every layout probe's surviving change from its patch and runs every check on it) |
-| tests/ | pytest; tests/cases for our own inputs, with the scripts that draw the layout check's and the antenna deck's cases at test time, tests/fixtures for files from elsewhere, tests/faults for the planted faults' patches |
+| tests/ | pytest; tests/cases for our own inputs, with the scripts that draw the layout check's and the antenna deck's cases at test time and the OpenROAD script that places the block, tests/fixtures for files from elsewhere, tests/faults for the planted faults' patches |
 | doc/ | design notes, the design review table, and figures generated by the scripts in studies/ |

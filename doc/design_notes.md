@@ -142,7 +142,7 @@ The plate adds capacitance between VDDH and VSS where it covers the detector's M
 
 layout/rail_clamp.py places the clamp and the detector at the origin and draws two joins: a 1.0 um Metal3 riser from the clamp's TRIG pin up to the detector's, and a 0.5 um Metal2 route from the clamp's VDDL pin up into the 2.0 um gap and along it to the detector's. VDDH and VSS need no join of their own, since the detector's legs and plate land on the clamp's straps.
 
-The block is meant to stand inside the pad ring, on its core side, and to be fed from the ring's buses through its pins. It is not a ring cell: the kit's ring cells carry their buses across their width on Metal3 to TopMetal2, where the plates lie. The block's VDDH and VSS pins are the clamp's Metal4 straps (5.9 um wide, along the whole row), so the ESD current enters the clamp without passing the detector's wiring, and the LEF (not written yet, rail_clamp:lef) is to block the plates' layers over the block. The widths are stated without a current claim, as for the clamp.
+The block is meant to stand inside the pad ring, on its core side, and to be fed from the ring's buses through its pins. It is not a ring cell: the kit's ring cells carry their buses across their width on Metal3 to TopMetal2, where the plates lie. The block's VDDH and VSS pins are the clamp's Metal4 straps (5.9 um wide, along the whole row, run out to both sides of the outline), so the ESD current enters the clamp without passing the detector's wiring, and the LEF obstructs the plates' layers over the block (section "The LEF"). The widths are stated without a current claim, as for the clamp.
 
 In the CI run of commit eadcbf1 on a fresh clone with an empty HOME, whose design and layouts are those of commit da9a113, signoff's drc, lvs and "rc" pex pass for all three cells, the kit's KLayout LVS matches all three (`make klvs`), and 14 of 14 spec items and 5 of 5 faults pass. The fault mp1_gate_to_vddh (tests/faults/mp1_gate_to_vddh.patch) draws a Metal1 short from Mp1's gate bar onto the VDDH tap ring, and both signoff's lvs of esd_detector and `make klvs-esd_detector` must fail on it.
 
@@ -195,6 +195,28 @@ The detector's figures are taken from the labels of its own pins. Its VDDH and V
 - Layout probes found ten changes in the clamp and the detector that pass signoff's drc, lvs and "rc" pex and the kit's KLayout LVS: a side of the clamp's guard ring and of each of the detector's rings removed, the implant of a ring side or of a resistor head removed, the SalBlock of one or of every drain of the clamp, a trigger tap or its implant, and C's TopMetal1 plate inside the kit's capacitor cell. With C's plate removed, 1015 of its 1024 Vmim land on nothing. The layout check fails on all ten, which are planted faults now (section "The layout check").
 - Magic writes the poly body of each resistor as a node of its own, joined to the rest only by wiring capacitance, and sign-off ties each such node to ground through 1e15 Ohm. Those nodes carry no device terminal, so they add capacitance only.
 - A finger too short to hold two bands (Mp1 at a quarter of its width, in the fault mp1_quarter_width, has 1.25 um fingers) gets bands of 0.4 um that reach past its diffusion, with its Via1 in the part of the finger nearest each band. Such a layout passes drc and lvs, and only the fault draws it, since the sizing keeps fingers at 5 um or more.
+
+## The LEF
+
+`make lef` writes build/lef/rail_clamp.lef from the block's GDS and its symbol (`fosrail lef`, fosrail/lef.py), and lef/rail_clamp.lef is the committed copy. signoff's lef check judges the committed copy against the layout, and its rebuilt check compares it with the one just written, so that a layout change which leaves the committed copy stale fails CI (design review R8). After a layout change, `make lef-update` copies the new file over the committed one.
+
+The file is written as the kit's own macro LEF files are: VERSION 5.7, no UNITS (the tech LEF's 1000 per um and 0.005 um grid hold), CLASS BLOCK with no SITE, and SYMMETRY X Y R90, so that the block can stand on any side of the pad ring. It names only layers of the kit's tech LEF, which the writer takes with their GDS numbers from the kit's layer map (sg13g2.map), and it fails on a label on any other layer. The coordinates are the cell's own, and ORIGIN moves the outline's lower-left corner to 0 0, as Magic writes it. The outline is the cell's bounding box on the grid, 80.06 by 43.52 um.
+
+| pin | direction | use | layer | shape (um) |
+|---|---|---|---|---|
+| VDDH | INOUT | POWER | Metal4 | -5.780 8.900 74.280 14.800 |
+| VDDL | INOUT | POWER | Metal2 | 14.375 22.030 74.280 22.530 |
+| VSS | INOUT | GROUND | Metal4 | -5.780 0.200 74.280 6.100 |
+
+Each pin is the pin shape under a label of the top cell, with the direction and the use of the block symbol's pin (xschem/rail_clamp.sym, dir= and use=). The writer fails on a port with no label, a label that names no port, a pin off its drawn metal or off the grid, and a pin that reaches no side of the outline.
+
+### Obstructions
+
+The block holds TRIG, which sets the bounce current through its wiring capacitance, and the top plates of C and Cgl, so a chip's wires should pass neither over nor through it. Every metal that the block draws, Metal1 to TopMetal1, is therefore obstructed over the whole outline, except a halo round each pin as wide as the layer's widest spacing in the tech LEF (0.60 um on Metal2 and Metal4), where only the block's own metal is obstructed. TopMetal2 stays free. A router can then reach a pin only along its own layer, from the side of the outline where the pin ends. That is why the layout runs every pin out to the outline: the Metal4 straps of VDDH and VSS to both sides, and VDDL along the 2.0 um gap between the clamp and the detector's row to the right side, away from TRIG's riser at the left end. Before the LEF the straps stopped up to 3.3 um inside the outline and VDDL was a 1.3 by 0.46 um stub in the middle of the block, which such obstructions would have closed in (design review R52).
+
+tests/test_lef.py draws the block with the layout scripts and holds the LEF to the GDS: the size and origin, every port with its layer and shape, every drawn metal under a PIN or OBS, Metal5 and TopMetal1 over the MIM, and no obstruction on a pin. OpenROAD reads the kit's tech LEF, the standard cells' LEF (for a floorplan's rows) and lef/rail_clamp.lef, places the block at 40, 50 um in a 300 by 200 um floorplan (tests/cases/place_block.tcl), and must give back its size, class and pins as written, with every pin moved by ORIGIN and the placement. OpenROAD only warns on a pin on an unknown layer and drops its shape, so the test fails on any warning of its LEF reader, and a copy of the LEF with VDDL on Metal9 must fail there.
+
+No router has been run on the placed block, so the pins' access from the sides is argued from the obstructions and not shown by a route. The LEF gives no antenna figures, since every pin is a supply, and no well or substrate pins.
 
 ## The layout check
 
