@@ -317,4 +317,4 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - A LEF that obstructs every metal of the block over its outline, which the block needs so that no chip wire passes over TRIG or the capacitors' plates, closed in every pin: the VDDH and VSS straps stopped 3.3 and 1.2 um inside the left side of the outline and 2.3 and 0.2 um inside the right, and VDDL was a 1.3 by 0.46 um Metal2 stub in the middle of the block, under the Metal5 plate. A router could have reached none of them.
      - medium
      - The block's layout script runs the Metal4 straps out to both sides of the outline and VDDL's Metal2 along the gap between the clamp and the detector's row to the right side, away from TRIG's riser, and the pins cover them. The LEF obstructs each metal over the whole outline except a halo of the layer's widest spacing round each pin, where only the block's own metal is obstructed, and the writer fails on a pin that reaches no side of the outline.
-     - ``tests/test_lef.py``: ``test_obs_leaves_each_pin_a_way_in_from_the_outline``, ``test_a_pin_just_past_the_spacing_of_the_side_fails`` and ``test_a_pin_just_within_the_spacing_of_the_side_is_reached``. No router has been run on the placed block, so the access is argued from the obstructions.
+     - ``tests/test_lef.py``: ``test_obs_leaves_each_pin_a_way_in_from_the_outline``, ``test_a_pin_just_past_the_spacing_of_the_side_fails`` and ``test_a_pin_just_within_the_spacing_of_the_side_is_reached``, ``test_openroad_routes_every_pin_from_the_die_edge`` (OpenROAD routes all three pins from the die's edge with no violation) and ``test_openroad_cannot_route_a_pin_closed_in_by_the_obs`` (with VDDL as the old stub, global routing fails).

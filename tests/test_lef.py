@@ -12,6 +12,7 @@ SYMBOL = ROOT / "xschem" / "rail_clamp.sym"
 COMMITTED = ROOT / "lef" / "rail_clamp.lef"
 SITE_LEF = lef.TECH_LEF.parent / "sg13g2_stdcell.lef"
 PLACE = ROOT / "tests" / "cases" / "place_block.tcl"
+ROUTE = ROOT / "tests" / "cases" / "route_block.tcl"
 
 # GDS numbers of the kit's metals, as the layout scripts draw them, written here apart from the layer map
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
@@ -319,13 +320,17 @@ def test_a_symbol_pin_with_an_unknown_dir_or_use_fails(tmp_path):
 
 # OpenROAD reads the committed LEF and places the block
 
-def place(block_lef, folder):
-    """What OpenROAD reads back from block_lef after placing one instance at 40 50; fails on any warning."""
+def openroad(script, block_lef, folder):
     need("openroad")
     env = dict(os.environ, TECH_LEF=str(lef.TECH_LEF), SITE_LEF=str(SITE_LEF), BLOCK_LEF=str(block_lef),
                CELL="rail_clamp", RUN_DIR=str(folder))
-    result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(PLACE)], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=300)
+    return subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+def place(block_lef, folder):
+    """What OpenROAD reads back from block_lef after placing one instance at 40 50; fails on any warning."""
+    result = openroad(PLACE, block_lef, folder)
     output = result.stdout + result.stderr
     if result.returncode != 0 or "\ndone" not in "\n" + output:
         raise AssertionError(f"openroad failed ({result.returncode}):\n{output[-2000:]}")
@@ -383,3 +388,36 @@ def test_openroad_fails_on_a_pin_on_an_unknown_layer(tmp_path):
     path.write_text(broken)
     with pytest.raises(AssertionError, match="undefined layer \\(Metal9\\)"):
         place(path, tmp_path)
+
+
+# OpenROAD routes every pin from the die's edge, which shows that the obstructions leave each pin a way in. Its
+# router leaves supply nets to the power grid, so a copy of the LEF gives the pins USE SIGNAL.
+
+def as_signals(text, folder):
+    path = folder / "rail_clamp.lef"
+    path.write_text(re.sub(r"USE (POWER|GROUND) ;", "USE SIGNAL ;", text))
+    return path
+
+
+def route(block_lef, folder):
+    result = openroad(ROUTE, block_lef, folder)
+    output = result.stdout + result.stderr
+    nets = dict(line.split()[1:3] for line in output.splitlines() if line.startswith("net "))
+    violations = re.search(r"^violations (\d+)$", output, re.M)
+    return result.returncode, output, nets, violations and int(violations.group(1))
+
+
+def test_openroad_routes_every_pin_from_the_die_edge(tmp_path):
+    code, output, nets, violations = route(as_signals(COMMITTED.read_text(), tmp_path), tmp_path)
+    assert code == 0 and "\ndone" in output, output[-2000:]
+    assert nets == {"VDDH": "routed", "VDDL": "routed", "VSS": "routed"}
+    assert violations == 0
+
+
+def test_openroad_cannot_route_a_pin_closed_in_by_the_obs(tmp_path):
+    # VDDL as the stub that it was before the LEF, in the middle of the block under the Metal2 obstruction
+    text = COMMITTED.read_text()
+    stub = re.sub(r"(PIN VDDL.*?RECT) [-\d. ]+;", r"\1 14.375 20.600 15.675 21.060 ;", text, count=1, flags=re.S)
+    assert stub != text
+    code, output, nets, violations = route(as_signals(stub, tmp_path), tmp_path)
+    assert code != 0 or nets.get("VDDL") != "routed" or violations, output[-2000:]

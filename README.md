@@ -37,7 +37,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command), xschem,
 
 ## Sign-off
 
-`signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI accepts it too. Any SIGNOFF FAIL fails CI. With the LEF written, rail_clamp's run has nothing left on the pending list. The rows that signoff/pending still holds are the power-on reset and the project's own items that signoff's run of rail_clamp does not judge (the Verilog-A model, the datasheet and the crossing runs), so the project is not finished and no release is cut.
+`signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI accepts it too. Any SIGNOFF FAIL fails CI. With the LEF written, rail_clamp's run has nothing left on the pending list and ends in SIGNOFF PASS (CI run of commit 9d4ae21). The rows that signoff/pending still holds are the power-on reset and the project's own items that signoff's run of rail_clamp does not judge (the Verilog-A model, the datasheet and the crossing runs), so the project is not finished and no release is cut.
 
 The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
 
@@ -53,7 +53,7 @@ signoff/rail_clamp.toml also lists the project's planted faults, each a patch un
 
 A chip team places rail_clamp from its LEF abstract, lef/rail_clamp.lef. It holds CLASS BLOCK, the outline (80.06 by 43.52 um), the three pins with their direction and use (VDDH and VDDL POWER, VSS GROUND, all INOUT) on the metal where the layout labels them, and obstructions over every metal that the block draws, Metal1 to TopMetal1, so that no wire of the chip passes over the detector or the capacitors' plates. Each pin runs out to the outline, where the pad ring's buses reach it: VDDH and VSS are 5.9 um Metal4 straps across the whole width, reachable from both sides, and VDDL is a 0.5 um Metal2 run at the right side. TopMetal2 is free over the block. The file follows the kit's own macro LEF files and names only layers of the kit's tech LEF, which OpenROAD reads first.
 
-The LEF is generated, never edited. `make lef` (`fosrail lef`) writes build/lef/rail_clamp.lef from the block's GDS and its symbol (xschem/rail_clamp.sym gives each pin's dir and use), and `make lef-update` copies it over lef/rail_clamp.lef, which is then committed with the layout change. signoff judges the committed file against the layout (lef) and compares it with the one just written (rebuilt), so a layout change that leaves it stale fails CI. tests/test_lef.py holds the LEF to the GDS and places the block with OpenROAD in a small floorplan (tests/cases/place_block.tcl), which must give back its size, class and pins as written. The design notes, section "The LEF", say how the obstructions are drawn and what is not shown yet.
+The LEF is generated, never edited. `make lef` (`fosrail lef`) writes build/lef/rail_clamp.lef from the block's GDS and its symbol (xschem/rail_clamp.sym gives each pin's dir and use), and `make lef-update` copies it over lef/rail_clamp.lef, which is then committed with the layout change. signoff judges the committed file against the layout (lef) and compares it with the one just written (rebuilt), so a layout change that leaves it stale fails CI. tests/test_lef.py holds the LEF to the GDS, places the block with OpenROAD in a small floorplan (tests/cases/place_block.tcl), which must give back its size, class and pins as written, and routes every pin from the die's edge (tests/cases/route_block.tcl). The design notes, section "The LEF", say how the obstructions are drawn and what is not shown yet.
 
 ## Benchmark of the sizing
 
@@ -85,5 +85,5 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 | signoff/ | sign-off configuration, the locked limits copies, pending |
 | studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
 | scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which draws every layout probe's surviving change from its patch and runs every check on it) |
-| tests/ | pytest; tests/cases for our own inputs, with the scripts that draw the layout check's and the antenna deck's cases at test time and the OpenROAD script that places the block, tests/fixtures for files from elsewhere, tests/faults for the planted faults' patches |
+| tests/ | pytest; tests/cases for our own inputs, with the scripts that draw the layout check's and the antenna deck's cases at test time and the OpenROAD scripts that place the block and route its pins, tests/fixtures for files from elsewhere, tests/faults for the planted faults' patches |
 | doc/ | design notes, the design review table, and figures generated by the scripts in studies/ |

@@ -216,7 +216,11 @@ The block holds TRIG, which sets the bounce current through its wiring capacitan
 
 tests/test_lef.py draws the block with the layout scripts and holds the LEF to the GDS: the size and origin, every port with its layer and shape, every drawn metal under a PIN or OBS, Metal5 and TopMetal1 over the MIM, and no obstruction on a pin. OpenROAD reads the kit's tech LEF, the standard cells' LEF (for a floorplan's rows) and lef/rail_clamp.lef, places the block at 40, 50 um in a 300 by 200 um floorplan (tests/cases/place_block.tcl), and must give back its size, class and pins as written, with every pin moved by ORIGIN and the placement. OpenROAD only warns on a pin on an unknown layer and drops its shape, so the test fails on any warning of its LEF reader, and a copy of the LEF with VDDL on Metal9 must fail there.
 
-No router has been run on the placed block, so the pins' access from the sides is argued from the obstructions and not shown by a route. The LEF gives no antenna figures, since every pin is a supply, and no well or substrate pins.
+A second script (tests/cases/route_block.tcl) routes every pin of the placed block, with OpenROAD's global and detailed router on Metal2 to Metal4, to a pin on the die's edge beside the side where the block's pin ends: VDDH and VSS from the left, VDDL from the right. The router leaves supply nets to the power grid, so the test gives the pins USE SIGNAL in a copy of the LEF. All three nets are routed with no violation. With VDDL put back as the stub in the middle of the block, global routing fails, which shows that the obstructions do close in a pin that does not reach the outline. The route shows that the pins can be reached, not that a 5.9 um strap carries the ESD current from a pad ring's bus; the width of that connection is the chip team's.
+
+The LEF gives no antenna figures, since every pin is a supply, and no well or substrate pins.
+
+In the CI run of commit 9d4ae21 on a fresh clone with an empty HOME, signoff's lef check passed on the committed LEF (size 80.06 by 43.52 um, 3 pins, no piece of metal under no PIN or OBS), its rebuilt check found it equal to the one just written, the fault stale_lef failed rebuilt as it must (19 of 19 faults), and rail_clamp's run ended in SIGNOFF PASS. That run's tests held the placement in OpenROAD; the routing test came with the next commit.
 
 ## The layout check
 
@@ -905,6 +909,8 @@ With the layout check, the antenna deck and thirteen more faults, .ci/run on a f
 | 8 | 684 s | 21 s | 39 s | 51 s | 8 s | 10 s | 11 s | 13 s | 337 s | 2 s | 189 s |
 
 Sign-off's spec check took 146 s and its faults check 190 s for its 18 faults. Each layout fault draws one cell in its copy and runs the layout check or the antenna deck there. This run was not repeated on 2 cores.
+
+With the LEF, .ci/run on a fresh clone of commit 9d4ae21 with an empty HOME passed on 8 cores in 685 s, with 637 tests and ten listed misses, and sign-off ended in SIGNOFF PASS. The LEF step took under a second, sign-off 334 s (its faults check 179 s for 19 faults) and pytest 198 s. Nothing else ran on the machine but short fits and ngspice runs of the detector model for a few minutes.
 
 The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 cores and 55 on 2.
 
