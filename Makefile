@@ -28,7 +28,7 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup lut size schematic netlist benches gds layout-check lef lef-update antenna klvs signoff extracted wiring pending test substrate-split layout-survivors clean
+.PHONY: all check setup lut size schematic netlist benches gds layout-check lef lef-update antenna klvs signoff osdi model model-update model-check extracted wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
@@ -44,6 +44,8 @@ all:
 	@$(TIMED) klayout-lvs $(MAKE) --no-print-directory klvs
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	@$(TIMED) wiring $(MAKE) --no-print-directory wiring
+	@$(TIMED) model $(MAKE) --no-print-directory osdi model
+	@$(TIMED) model-check $(MAKE) --no-print-directory model-check
 	@$(MAKE) --no-print-directory pending
 
 check: all
@@ -162,6 +164,27 @@ wiring: setup
 	  --couple TRIG:mid_p,gl,VDDH,VSS --out build/wiring/esd_detector.md
 	$(FOSRAIL) wiring $(NETLISTS)/rail_clamp.spice --net VDDH:ds --net VSS:ds \
 	  --couple TRIG:xdet_mid_p,xdet_gl,VDDH,VSS --out build/wiring/rail_clamp.md
+
+# The detector's Verilog-A model (models/esd_detector.va), compiled by OpenVAF. Its cards are fitted per corner after
+# sign-off, whose extraction of the detector gives the wiring; models/esd_detector.lib is the committed copy, which
+# a test compares by value with the one built here, and `make model-update` refreshes it.
+OSDI := build/osdi/esd_detector.osdi
+MODEL_LIB := build/model/esd_detector.lib
+osdi: $(OSDI)
+
+$(OSDI): models/esd_detector.va build/.installed
+	$(FOSRAIL) model-compile $< --out $@
+
+model: setup
+	$(FOSRAIL) model rail_clamp --design $(DESIGN) --limits $(LIMITS) --out $(MODEL_LIB)
+
+model-update: model
+	cp $(MODEL_LIB) models/esd_detector.lib
+
+# The model in place of the extracted detector on the ESD ramp, bounce and power-on benches, against sign-off's
+# figures of the same run; a miss fails unless signoff/pending lists it
+model-check: $(OSDI) setup
+	$(FOSRAIL) model-check --lib $(MODEL_LIB) --osdi $(OSDI) --limits $(LIMITS)
 
 pending:
 	@echo "signoff/pending (what is not met yet):"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), and the finding made while writing the LEF (R52), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), and the finding made while fitting the detector's Verilog-A model (R53), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - About half of the extracted bounce current at ss_hot is TRIG's wiring capacitance to mid_p, gl and VDDH, which neither the design file nor the tables hold, so a Verilog-A model fed from them alone reads about 50 % low. Mn1 has no table, and OpenVAF compiles closed-form laws that cannot read tables.
      - medium
      - ``fosrail model`` fits closed-form laws for Mp1 and Mp2 per corner to the tables and for Mn1 to a direct ngspice sweep, takes TRIG's couplings from signoff's extraction of the detector, and is compared with the extracted detector at every corner.
-     - Not built yet: fosrail:view:verilog_a keeps it open.
+     - ``make model-check`` in CI runs the ESD ramp, bounce and power-on benches with the model in place of the extracted detector at every corner and fails on any miss that signoff/pending does not list (run named in the design notes, section "The detector's Verilog-A model"); ``tests/test_model.py`` holds the compiled laws to the fitted ones and the committed cards to the built ones.
 
    * - R33
      - ``signoff sim`` rewrites spec/values.csv and spec/table.md but leaves report.json, so a datasheet made after a partial run prints its figures under the last full run's commit and verdict. A committed datasheet that nothing compares with a later run goes stale while CI stays green.
@@ -318,3 +318,9 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - medium
      - The block's layout script runs the Metal4 straps out to both sides of the outline and VDDL's Metal2 along the gap between the clamp and the detector's row to the right side, away from TRIG's riser, and the pins cover them. The LEF obstructs each metal over the whole outline except a halo of the layer's widest spacing round each pin, where only the block's own metal is obstructed, and the writer fails on a pin that reaches no side of the outline.
      - ``tests/test_lef.py``: ``test_obs_leaves_each_pin_a_way_in_from_the_outline``, ``test_a_pin_just_past_the_spacing_of_the_side_fails`` and ``test_a_pin_just_within_the_spacing_of_the_side_is_reached``, ``test_openroad_routes_every_pin_from_the_die_edge`` (OpenROAD routes all three pins from the die's edge with no violation) and ``test_openroad_cannot_route_a_pin_closed_in_by_the_obs`` (with VDDL as the old stub, global routing fails).
+
+   * - R53
+     - With TRIG's wiring as the only extracted part, gate charges from the tables' pre-layout devices and leakage fitted by its difference below 1 uA, the model read the held bounce 14 to 18 % low at every corner. mid_p followed VDDH by 0.38 of the step against 0.61 in the extracted detector, because mid_p's own wiring (12.9 fF to VDDH) was missing and the pre-layout overlaps held it to rc and gl, and mid_p's operating point lay 0.26 V off at ff_cold.
+     - medium
+     - The model takes the wiring capacitance between every two of the detector's nets from the extraction, fits the gate charges to operating points of the devices as the extraction netlists them (pre_layout=0), and fits the quiet region's leakage by its ratio down to 0.1 pA.
+     - ``make model-check`` in CI, which fails on a bounce current more than 10 % off sign-off's at any corner.

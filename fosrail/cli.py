@@ -47,6 +47,63 @@ def _lef(args):
     return 0
 
 
+def _model(args):
+    from . import model
+
+    loaded = design.load(args.design)
+    _, listed = corners.load(args.limits)
+    chosen = corners.pick(listed, args.corner)
+    began = time.monotonic()
+    try:
+        found = model.cards(loaded, chosen, args.lut, args.extracted, args.runs)
+    except model.ModelError as error:
+        print(f"fosrail: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(model.render(found))
+    print("each law's largest error against its source over the bias range that the benches visit")
+    print(model.fits_table(found))
+    print(f"wrote {args.out} ({len(found)} corners) in {time.monotonic() - began:.1f} s")
+    return 0
+
+
+def _model_compile(args):
+    from . import model
+
+    try:
+        print(f"wrote {model.compile_model(args.source, args.out)}")
+    except model.ModelError as error:
+        print(f"fosrail: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _model_check(args):
+    from . import model_bench
+
+    _, listed = corners.load(args.limits)
+    chosen = corners.pick(listed, args.corner)
+    try:
+        listed_misses = model_bench.listed_misses(args.pending)
+        values = model_bench.read_values(args.values)
+        limits = model_bench.read_limits(args.limits)
+        began = time.monotonic()
+        results = model_bench.run(args.benches, args.lib, args.osdi, args.clamp, chosen, args.runs)
+        rows = model_bench.compare(results, values, limits, chosen, listed_misses)
+        print(f"the model on the benches with the extracted clamp, against sign-off's figures ({args.values}), "
+              f"in {time.monotonic() - began:.0f} s")
+        print(model_bench.table(rows))
+        for name, (corner, error) in model_bench.worst_errors(rows).items():
+            print(f"{name}: largest error {error:.1f} % at {corner}")
+        failed = model_bench.failures(rows, listed_misses, results)
+    except model_bench.ModelBenchError as error:
+        print(f"fosrail: {error}", file=sys.stderr)
+        return 1
+    for line in failed:
+        print(f"fosrail: {line}", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def _antenna_check(args):
     print(antenna.check(args.run_dir, args.cell))
 
@@ -216,6 +273,37 @@ def main(argv=None):
     command.add_argument("--symbol", required=True, help="the block's xschem symbol, which gives each pin's dir and use")
     command.add_argument("--out", required=True)
     command.set_defaults(run=_lef)
+
+    command = commands.add_parser("model", help="fit the detector's Verilog-A model card at every corner and "
+                                  "write them as one .lib file")
+    command.add_argument("block", choices=["rail_clamp"])
+    command.add_argument("--design", default="design/rail_clamp.toml")
+    command.add_argument("--limits", default=str(corners.LIMITS))
+    command.add_argument("--corner", action="append", help="one corner of the limits file (default: all)")
+    command.add_argument("--lut", default="build/lut")
+    command.add_argument("--extracted", default="build/signoff/rail_clamp/netlists/esd_detector.spice",
+                         help="the detector as signoff extracted it with resistance, for its wiring capacitance")
+    command.add_argument("--runs", default="build/model/runs")
+    command.add_argument("--out", default="build/model/esd_detector.lib")
+    command.set_defaults(run=_model)
+
+    command = commands.add_parser("model-compile", help="compile the Verilog-A model with OpenVAF")
+    command.add_argument("source")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=_model_compile)
+
+    command = commands.add_parser("model-check", help="run the benches with the model in place of the extracted "
+                                  "detector and hold its figures to sign-off's")
+    command.add_argument("--lib", default="build/model/esd_detector.lib")
+    command.add_argument("--osdi", default="build/osdi/esd_detector.osdi")
+    command.add_argument("--clamp", default="build/signoff/rail_clamp/netlists/stnmos_clamp.spice")
+    command.add_argument("--values", default="build/signoff/rail_clamp/spec/values.csv")
+    command.add_argument("--limits", default=str(corners.LIMITS))
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--benches", default="build/benches")
+    command.add_argument("--corner", action="append", help="one corner of the limits file (default: all)")
+    command.add_argument("--runs", default="build/model/benches")
+    command.set_defaults(run=_model_check)
 
     command = commands.add_parser("antenna-check", help="judge a run folder of the kit's antenna deck")
     command.add_argument("run_dir")

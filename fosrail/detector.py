@@ -135,6 +135,11 @@ def trigger_ma(pmos, mp1, mp2, vddh, gap):
 def series_ma(pmos, mp1_l_um, mp1_w_um, mp2_l_um, mp2_w_um, vddh, gap):
     """As trigger_ma, from the lengths and widths of Mp1 and Mp2; the widths may be arrays that broadcast
     with vddh and gap."""
+    return series_state(pmos, mp1_l_um, mp1_w_um, mp2_l_um, mp2_w_um, vddh, gap)[0]
+
+
+def series_state(pmos, mp1_l_um, mp1_w_um, mp2_l_um, mp2_w_um, vddh, gap):
+    """The series current (mA) and mid_p (V, NaN where VDDH is below the held TRIG)."""
     vddh, gap, mp1_w, mp2_w = np.broadcast_arrays(np.asarray(vddh, float), np.asarray(gap, float),
                                                   np.asarray(mp1_w_um, float), np.asarray(mp2_w_um, float))
     current = np.zeros(vddh.shape)
@@ -160,8 +165,10 @@ def series_ma(pmos, mp1_l_um, mp1_w_um, mp2_l_um, mp2_w_um, vddh, gap):
         above = mp1_a(middle) >= mp2_a(middle)
         low = np.where(above, middle, low)
         high = np.where(above, high, middle)
-    current[live] = mp2_a(0.5 * (low + high)) * 1e3
-    return current
+    middle = np.full(vddh.shape, np.nan)
+    middle[live] = 0.5 * (low + high)
+    current[live] = mp2_a(middle[live]) * 1e3
+    return current, middle
 
 
 def on_time_ns(times, current_ma):

@@ -27,13 +27,13 @@ The sizing reads the devices from lookup tables: `make lut` (`fosrail lut`) simu
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, writes the block's LEF, runs the kit's antenna deck, the kit's KLayout LVS and sign-off
+make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, writes the block's LEF, runs the kit's antenna deck, the kit's KLayout LVS and sign-off, then fits the detector's Verilog-A model and compares it with sign-off's figures
 make check    # all of the above, then the tests; CI runs this
 ```
 
 Both make a venv in build/venv (from Python 3.11 where the machine has it) and install the package there. CI (.ci/run) also makes a fresh HOME with an .xschem folder, prints the time of every step, and fails when the build leaves xschem/ changed.
 
-The project needs these tools on PATH: `signoff` (the sign-off command), xschem, KLayout with its Python module, Magic, Netgen, ngspice 45 and OpenROAD (for a test of the LEF), with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=ihp-sg13g2 and KLAYOUT_PATH for the kit's PCells itself.
+The project needs these tools on PATH: `signoff` (the sign-off command), xschem, KLayout with its Python module, Magic, Netgen, ngspice 45, OpenVAF (for the detector's Verilog-A model) and OpenROAD (for a test of the LEF), with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). The Makefile sets PDK=ihp-sg13g2 and KLAYOUT_PATH for the kit's PCells itself.
 
 ## Sign-off
 
@@ -54,6 +54,26 @@ signoff/rail_clamp.toml also lists the project's planted faults, each a patch un
 A chip team places rail_clamp from its LEF abstract, lef/rail_clamp.lef. It holds CLASS BLOCK, the outline (80.06 by 43.52 um), the three pins with their direction and use (VDDH and VDDL POWER, VSS GROUND, all INOUT) on the metal where the layout labels them, and obstructions over every metal that the block draws, Metal1 to TopMetal1, so that no wire of the chip passes over the detector or the capacitors' plates. Each pin runs out to the outline, where the pad ring's buses reach it: VDDH and VSS are 5.9 um Metal4 straps across the whole width, reachable from both sides, and VDDL is a 0.5 um Metal2 run at the right side. TopMetal2 is free over the block. The file follows the kit's own macro LEF files and names only layers of the kit's tech LEF, which OpenROAD reads first.
 
 The LEF is generated, never edited. `make lef` (`fosrail lef`) writes build/lef/rail_clamp.lef from the block's GDS and its symbol (xschem/rail_clamp.sym gives each pin's dir and use), and `make lef-update` copies it over lef/rail_clamp.lef, which is then committed with the layout change. signoff judges the committed file against the layout (lef) and compares it with the one just written (rebuilt), so a layout change that leaves it stale fails CI. tests/test_lef.py holds the LEF to the GDS, places the block with OpenROAD in a small floorplan (tests/cases/place_block.tcl), which must give back its size, class and pins as written, and routes every pin from the die's edge (tests/cases/route_block.tcl). The design notes, section "The LEF", say how the obstructions are drawn and what is not shown yet.
+
+## The detector's Verilog-A model
+
+A chip team that simulates a whole pad ring can use the detector as one behavioural model instead of its transistors and their extraction. models/esd_detector.va has the ports of esd_detector (VDDH, VDDL, VSS, TRIG) and holds R1 and C, Mp1 and Mp2 in series into TRIG with Mp2's body effect, the gl divider with Cgl, Mn1 and Mn2, the junctions of mid_p and of Mp2's drain to the n-well, and the wiring capacitance between every two nets of the extracted detector. models/esd_detector.lib holds its model card at each corner of the specification, one .lib section per corner. Both are committed, so no build is needed to use them. Compile the model with OpenVAF and load it in ngspice like this:
+
+```
+openvaf models/esd_detector.va -o esd_detector.osdi
+
+* in the deck: one corner's card, and the detector as an OSDI instance (its name starts with N)
+.lib /path/to/models/esd_detector.lib tt
+Ndet VDDH VDDL VSS TRIG esd_detector_card
+.control
+pre_osdi /path/to/esd_detector.osdi
+...
+.endc
+```
+
+The sections are named tt, ss_hot, ff_cold, fs_hot and sf_cold, as the specification's corners are; load the section of the corner that the rest of the deck simulates, at its temperature. The detector's inner nets can be probed as v(ndet#rc), v(ndet#mid_p) and v(ndet#gl) (inside a subcircuit x1, v(n.x1.ndet#rc)).
+
+`fosrail model rail_clamp` (`make model`, after sign-off) fits the cards: the transistors' laws per corner to the lookup tables (Mn1 to a direct ngspice sweep), the gate charges to operating points of the devices as the extraction netlists them, the passives from the design file at the corner's sheet resistance and capacitance, and the wiring from sign-off's extraction of the detector. It prints each law's largest error over the bias range that the benches visit and writes build/model/esd_detector.lib, and `make model-update` copies it over the committed one; a test fails when the two differ by more than 1 % in any parameter. `make model-check` runs the ESD ramp, bounce and power-on benches at every corner with the model in place of the extracted detector and the extracted clamp, and holds the peak trigger current, the on-time and the bounce current within 10 % of sign-off's figures of the same run and the power-on current under its row's limit. The design notes, section "The detector's Verilog-A model", give the laws, the errors and what the model leaves out.
 
 ## Benchmark of the sizing
 
@@ -77,13 +97,14 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the block's LEF writer (lef.py), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the block's LEF writer (lef.py), the Verilog-A model's fit (model.py) and its comparison on the benches (model_bench.py), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
 | design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml) |
 | lef/ | the block's LEF, generated by `make lef` and committed (`make lef-update`) |
+| models/ | the detector's Verilog-A model (esd_detector.va) and its cards per corner (esd_detector.lib, generated by `make model` and committed with `make model-update`) |
 | xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols (the block symbol's pins carry use=power or use=ground, which the LEF takes), testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
-| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
+| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), the Verilog-A model's speed against the extracted detector (model_speed.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
 | scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which draws every layout probe's surviving change from its patch and runs every check on it) |
 | tests/ | pytest; tests/cases for our own inputs, with the scripts that draw the layout check's and the antenna deck's cases at test time and the OpenROAD scripts that place the block and route its pins, tests/fixtures for files from elsewhere, tests/faults for the planted faults' patches |
 | doc/ | design notes, the design review table, and figures generated by the scripts in studies/ |

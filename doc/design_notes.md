@@ -733,6 +733,42 @@ The model's 15 % test of design review R4 now stands: tests/test_size.py runs th
 
 Cgl and the divider's ratio stay inputs, because the model holds gl's coupled step only within the bounce's held current, not gl's own peak, which sets bounce_stress_lv. The clamp's width is the paper's figure, and the sizing only folds it. The model factors and allowances are measured on a sign-off run of an earlier sizing. Where a new sizing lands far from it, the allowances may be off, as the on-time's was by 1.5 ns on the floorplan's second sizing (R39), and a sign-off run of the new design shows whether the margin holds.
 
+## The detector's Verilog-A model
+
+models/esd_detector.va is the detector as one behavioural model with the ports of esd_detector (VDDH, VDDL, VSS, TRIG) and three inner nets (rc, mid_p, gl). It holds:
+
+- R1 from VDDH to rc and C from rc to VSS, R2 from VDDL to gl, R3 and Cgl from gl to VSS;
+- Mp1 (gate rc) and Mp2 (gate gl) in series from VDDH through mid_p into TRIG, both with their bulk on VDDH, so that Mp2 carries its body effect as mid_p falls;
+- Mn1 (gate gl) from TRIG to VSS and Mn2 (gate TRIG) from gl to VSS;
+- each transistor's gate charge, whose channel part turns on smoothly at each end of the channel;
+- the depletion charge of mid_p's junctions (Mp1's drain and Mp2's source) and of Mp2's drain to the n-well on VDDH;
+- the wiring capacitance between every two of the seven nets, as the extraction gives it.
+
+Each transistor is a bulk-referenced EKV law, symmetric in source and drain, so it holds in both directions of Vds and from subthreshold to strong inversion with no switch. To the basic law it adds drain-induced barrier lowering (sigma), mobility reduction to second order (theta, theta2), velocity saturation (vsat) and channel-length modulation (lambda). A p-type device passes its voltages negated. fosrail/model.py holds the same laws in numpy, and tests/test_model.py holds the two to each other: the compiled model's operating point with VDDH at 0 V and TRIG at 2 V, where Mp2 and Mp1 carry current backwards, and with VDDL at 1.2 V and TRIG at 0.3 V, where Mn1 sinks it and Mn2 loads gl, matches the numpy laws within 1 and 2 %.
+
+### How the cards are fitted
+
+`fosrail model rail_clamp` writes one card per corner:
+
+- Mp1 and Mp2 are fitted to the pMOS table at the corner along the path that the detector model (section "The detector model") finds for them under the ESD ramp, at 80 points of the path, with a band of 0.5 V in Vsg and Vsd round each point and the path itself weighted three times. They are also fitted where they sit off or barely on at the operating point, in the bounce and on power-on (Vsg up to 1 V, Vsd up to 4 V, Mp2's Vbs up to 3 V). Currents above 1 uA are fitted by their ratio and below by their difference, except in that quiet region, where the leakage that sets mid_p at the operating point is fitted by its ratio down to 0.1 pA. Without it mid_p's operating point was up to 0.26 V off at ff_cold.
+- Mn2 is fitted to the nMOS table over Vgs to 1.2 V and Vds to 1.5 V, where TRIG and gl keep it.
+- Mn1, a 1.2 V device that no table covers, is fitted to a direct ngspice sweep over Vgs and Vds to 1.5 V.
+- The gate charges are fitted to operating points of each device as the extraction netlists it (pre_layout=0), whose overlaps are smaller than the tables' pre-layout devices, since the extraction adds the wiring's own capacitance, which the pre-layout devices would count a second time.
+- The junctions are fitted to the tables' junction capacitance at the drain areas and perimeters that the kit's subcircuit gives the devices (the same totals as the extracted devices).
+- R1, C, R2, R3 and Cgl come from the design file at the corner's sheet resistance and MIM capacitance (the passives of the tables).
+- The wiring capacitance between every two nets comes from sign-off's rc extraction of the detector (fosrail.wiring). The extraction is made once, so it is the same at every corner. Magic's floating pieces (net_*), a few aF each, are left out.
+
+The printed error of a transistor's law is its largest error on the path, over the currents from 1 % of the path's largest current up, and for Mn1 and Mn2 over their whole grid from 1 % of their largest current up; a gate charge's error is in percent of the device's largest gate capacitance. A planted point with twice its current, at the peak of Mp1's path in the tt table, moves Mp1's printed error by more than 20 points (tests/test_model.py).
+
+### What the model leaves out
+
+- The junctions carry no DC current, and no gate leaks. The power-on current reads 0.0001 to 0.003 uA against the extracted detector's 0.014 to 0.030 uA, which is mostly that leakage; both lie far under the 1 uA of the row, and that is all the comparison asks of it.
+- The detector's wiring resistance, which takes 3 to 6 % off the extracted trigger current, as for the detector model.
+- The transistors outside the bias range that the benches visit: the laws are fitted there only, and their error grows past it, near 7 V of Vsd (where the tables rise steeply), and for Mp1 and Mp2 near threshold at the start of the ramp's edge.
+- The gate charge has one channel term at each end, which turns on at one voltage for both ends, so Cgs and Cgd in saturation are only near the device's.
+- Temperature inside a card: each card is fitted at its corner's temperature, and the model's only temperature dependence is the thermal voltage.
+- Mismatch and noise.
+
 ## Lookup tables
 
 The sizing and the detector model take the devices' behaviour from tables rather than from ngspice runs. `make lut` (`fosrail lut`) simulates the kit's sg13_hv_nmos and sg13_hv_pmos at each of the five corners of the specification, at the corner's temperature, and stores one table per device and corner in build/lut/DEVICE_CORNER.npz. The passives of the same corner go into build/lut/passives_CORNER.json. The sizing code reads both through fosrail/lookup.py.
