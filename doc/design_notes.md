@@ -744,7 +744,7 @@ models/esd_detector.va is the detector as one behavioural model with the ports o
 - the depletion charge of mid_p's junctions (Mp1's drain and Mp2's source) and of Mp2's drain to the n-well on VDDH;
 - the wiring capacitance between every two of the seven nets, as the extraction gives it.
 
-Each transistor is a bulk-referenced EKV law, symmetric in source and drain, so it holds in both directions of Vds and from subthreshold to strong inversion with no switch. To the basic law it adds drain-induced barrier lowering (sigma), mobility reduction to second order (theta, theta2), velocity saturation (vsat) and channel-length modulation (lambda). A p-type device passes its voltages negated. fosrail/model.py holds the same laws in numpy, and tests/test_model.py holds the two to each other: the compiled model's operating point with VDDH at 0 V and TRIG at 2 V, where Mp2 and Mp1 carry current backwards, and with VDDL at 1.2 V and TRIG at 0.3 V, where Mn1 sinks it and Mn2 loads gl, matches the numpy laws within 1 and 2 %.
+Each transistor is a bulk-referenced EKV law, symmetric in source and drain, so it holds in both directions of Vds and from subthreshold to strong inversion with no switch. To the basic law it adds drain-induced barrier lowering (sigma), mobility reduction to second order (theta, theta2), velocity saturation (vsat) and channel-length modulation (lambda). A p-type device passes its voltages negated. fosrail/model.py holds the same laws in numpy, and tests/test_model.py holds the two to each other: the compiled model's operating point with VDDH at 0 V and TRIG at 2 V, where Mp2 and Mp1 carry current backwards, and with VDDL at 1.2 V and TRIG at 0.3 V, where Mn1 sinks it and Mn2 loads gl, matches the numpy laws within the test's 1 % (Mp1 and Mp2) and 2 % (Mn1).
 
 ### How the cards are fitted
 
@@ -760,10 +760,59 @@ Each transistor is a bulk-referenced EKV law, symmetric in source and drain, so 
 
 The printed error of a transistor's law is its largest error on the path, over the currents from 1 % of the path's largest current up, and for Mn1 and Mn2 over their whole grid from 1 % of their largest current up; a gate charge's error is in percent of the device's largest gate capacitance. A planted point with twice its current, at the peak of Mp1's path in the tt table, moves Mp1's printed error by more than 20 points (tests/test_model.py).
 
+### Figures
+
+`make model` and `make model-check` on the tree of commit f8fc8d2 in this checkout, against sign-off's figures of the run of `make` on the tree of commit 9d4ae21 (the same layouts, netlists and benches). The model runs with the extracted clamp in place of the extracted detector on the same benches at every corner:
+
+| row | corner | model | sign-off | error |
+|---|---|---|---|---|
+| trigger_current (mA) | tt | 39.06 | 37.96 | 2.9 % |
+| | ss_hot | 24.08 | 23.40 | 2.9 % |
+| | ff_cold | 54.27 | 51.29 | 5.8 % |
+| | fs_hot | 30.20 | 28.98 | 4.2 % |
+| | sf_cold | 48.39 | 46.23 | 4.7 % |
+| on_time (ns) | tt | 456.2 | 459.9 | 0.8 % |
+| | ss_hot | 447.1 | 451.0 | 0.9 % |
+| | ff_cold | 394.1 | 393.3 | 0.2 % |
+| | fs_hot | 228.3 | 230.7 | 1.0 % |
+| | sf_cold | 772.1 | 773.3 | 0.2 % |
+| bounce_current (uA) | tt | 3.825 | 4.054 | 5.6 % |
+| | ss_hot | 4.195 | 4.403 | 4.7 % |
+| | ff_cold | 3.476 | 3.758 | 7.5 % |
+| | fs_hot | 4.070 | 4.325 | 5.9 % |
+| | sf_cold | 3.571 | 3.808 | 6.2 % |
+| power_on_current (uA) | tt | 0.00012 | 0.0190 | under 1 uA |
+| | ss_hot | 0.0019 | 0.0141 | under 1 uA |
+| | ff_cold | 0.00012 | 0.0297 | under 1 uA |
+| | fs_hot | 0.0030 | 0.0249 | under 1 uA |
+| | sf_cold | 0.00011 | 0.0175 | under 1 uA |
+
+Every figure lies within the 10 % target, so signoff/pending no longer holds fosrail:view:verilog_a. The largest errors are 5.8 % on the trigger current and 7.5 % on the bounce current, both at ff_cold, and 1.0 % on the on-time at fs_hot. The trigger current reads high at every corner, as the detector model does, because the model has no wiring resistance. The bounce current reads low by 4.7 to 7.5 %. mid_p now follows VDDH by about the extracted share, and most of what remains is the gate charge's rough shape in saturation (below).
+
+The largest error of each law in the same run, over the bias range that the benches visit:
+
+| corner | Mp1 | Mp2 | Mn2 | Mn1 | gate charges | junctions |
+|---|---|---|---|---|---|---|
+| tt | 9.2 % | 18.2 % | 10.5 % | 18.9 % | 12.5 to 32.8 % | 0.15 % |
+| ss_hot | 30.8 % | 28.7 % | 7.9 % | 15.2 % | 13.1 to 32.0 % | 0.31 % |
+| ff_cold | 13.6 % | 26.9 % | 12.0 % | 21.0 % | 11.2 to 32.9 % | 0.12 % |
+| fs_hot | 32.2 % | 25.9 % | 7.9 % | 14.0 % | 10.9 to 31.7 % | 0.31 % |
+| sf_cold | 13.8 % | 22.3 % | 12.6 % | 22.6 % | 13.7 to 33.5 % | 0.12 % |
+
+Mp1's and Mp2's largest errors lie at the ends of the path: at the start of the edge, where Vsd is a fraction of a volt and the current is a few per cent of its peak, and where Mp1 nears its threshold late in the relaxation. Over the points of the path that carry at least a quarter of the peak current, each law lies within 5.9 % (Mp1) and 7.0 % (Mp2) of the table at tt, but only within 20.5 and 23.4 % at ss_hot and 19.5 and 21.1 % at fs_hot, where Mp2 reads low and Mp1 high as the current falls through 10 mA (a run of fosrail.model's fit on the tree of commit f8fc8d2). The errors of the two laws in series partly cancel through mid_p, which is why the on-time lies within 1 % at those corners, but the single laws are no better than that. Mn1's and Mn2's largest errors lie near their thresholds at low drain voltage. The gate charges miss by up to a third of a device's largest gate capacitance, in saturation at Cgd, where the law gives half the channel to each end that is on.
+
+### Speed
+
+studies/model_speed.py runs the hold-time bench's set-up (the detector alone under the 7 V ramp over 20 us, TRIG held at 0.7 V, no clamp) at ss_hot, on the extracted detector and on the model in turn, three times each on one thread, on the tree of commit f8fc8d2 with nothing else running. The extracted detector took 10.41 to 11.35 s (median 10.60 s) and the model 0.60 to 0.62 s (median 0.61 s), 17 times faster. Both include ngspice's start and the loading of the kit's models. The peak trigger current was 23.74 mA on the extracted detector and 24.53 mA on the model (3.3 % high), as in the table above at ss_hot.
+
+### Hand calculation
+
+tests/test_model.py runs the model alone under the ESD ramp at tt and holds it to a hand calculation from its own card. With Mp1 fully on along the edge (Cg = 184.5 fF: its channel, overlaps and gate to bulk), R1 = 142.0 kOhm and C = 2.510 pF, rc at the end of the 10 ns edge is 0.564 V by charge sharing and R1's charging (fosrail.detector.gap_v), and the model gives 0.533 V (5.5 % low, the test allows 15 %). Mp1's gate closes (Vsg back to the table's |Vtp| of 0.590 V) after R1 (C + Cg) ln(7 V C / ((C + Cg) |Vtp|)) = 919 ns by hand and 926 ns in the model (0.8 %, the test allows 10 %).
+
 ### What the model leaves out
 
 - The junctions carry no DC current, and no gate leaks. The power-on current reads 0.0001 to 0.003 uA against the extracted detector's 0.014 to 0.030 uA, which is mostly that leakage; both lie far under the 1 uA of the row, and that is all the comparison asks of it.
-- The detector's wiring resistance, which takes 3 to 6 % off the extracted trigger current, as for the detector model.
+- The detector's wiring resistance, so the trigger current reads 2.9 to 5.8 % high, as the detector model's does.
 - The transistors outside the bias range that the benches visit: the laws are fitted there only, and their error grows past it, near 7 V of Vsd (where the tables rise steeply), and for Mp1 and Mp2 near threshold at the start of the ramp's edge.
 - The gate charge has one channel term at each end, which turns on at one voltage for both ends, so Cgs and Cgd in saturation are only near the device's.
 - Temperature inside a card: each card is fitted at its corner's temperature, and the model's only temperature dependence is the thermal voltage.
