@@ -28,7 +28,7 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all check setup lut size schematic netlist benches gds layout-check lef lef-update antenna klvs signoff osdi model model-update model-check extracted wiring pending test substrate-split layout-survivors clean
+.PHONY: all check setup lut size schematic netlist benches gds layout-check lef lef-update antenna klvs signoff osdi model model-update model-check datasheet datasheet-update extracted wiring pending test substrate-split layout-survivors clean
 
 all:
 	@$(TIMED) setup $(MAKE) --no-print-directory setup
@@ -46,6 +46,7 @@ all:
 	@$(TIMED) wiring $(MAKE) --no-print-directory wiring
 	@$(TIMED) model $(MAKE) --no-print-directory osdi model
 	@$(TIMED) model-check $(MAKE) --no-print-directory model-check
+	@$(TIMED) datasheet $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory pending
 
 check: all
@@ -146,8 +147,10 @@ klvs-%: build/gds/%.gds build/netlist/%.cdl setup
 	  --run_dir=build/klvs/$* --topcell=$* --run_mode=deep > build/klvs/$*.out 2>&1 || true
 	$(FOSRAIL) klvs-check build/klvs/$* $*
 
+# The commit of the run goes beside its folder, which signoff empties, for the datasheet to name
 signoff: benches
 	signoff run signoff/rail_clamp.toml
+	git describe --always --dirty > build/signoff/rail_clamp.commit
 
 # The detector and the clamp as signoff extracts them, for the tests and the studies that run benches on them
 EXTRACTED := build/extracted
@@ -185,6 +188,16 @@ model-update: model
 # figures of the same run; a miss fails unless signoff/pending lists it
 model-check: $(OSDI) setup
 	$(FOSRAIL) model-check --lib $(MODEL_LIB) --osdi $(OSDI) --limits $(LIMITS)
+
+# The datasheet, rendered from this build's sign-off run with plots and supply ramps of its own runs on the
+# extracted netlists; doc/datasheet.md and doc/datasheet/ are the committed copy, which a test holds to the render
+datasheet: setup
+	$(FOSRAIL) datasheet rail_clamp --limits $(LIMITS) --design $(DESIGN) --out build/datasheet
+
+datasheet-update: datasheet
+	cp build/datasheet/rail_clamp.md doc/datasheet.md
+	mkdir -p doc/datasheet
+	cp build/datasheet/datasheet/*.png doc/datasheet/
 
 pending:
 	@echo "signoff/pending (what is not met yet):"

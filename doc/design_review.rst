@@ -227,13 +227,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - ``signoff sim`` rewrites spec/values.csv and spec/table.md but leaves report.json, so a datasheet made after a partial run prints its figures under the last full run's commit and verdict. A committed datasheet that nothing compares with a later run goes stale while CI stays green.
      - medium
      - Every figure and the verdict come from one run, and the generator fails where report.json and values.csv disagree. CI renders the datasheet on every run, and a test fails when the committed copy's figures differ from the render by more than 1 %.
-     - Not built yet: fosrail:view:datasheet keeps it open.
+     - ``make datasheet`` in CI after sign-off; ``tests/test_datasheet.py``: ``test_a_report_and_values_that_disagree_fail``, ``test_the_runs_commit_must_be_recorded_after_the_run`` (the commit that ``make signoff`` records beside the run must be newer than its report) and ``test_the_committed_datasheet_holds_the_renders_figures``.
 
    * - R34
      - The views were one item: the LEF with its pins, OBS, tests, committed copy and rebuilt comparison is about three hours with its CI runs, the datasheet needs a renderer, pictures, plots and four tests, and the Verilog-A model a fitter besides the model and its comparison.
      - low
      - Three items in this order: the LEF, then the Verilog-A model, then the datasheet after the floorplan.
-     - The LEF is built (R8, R52). fosrail:view:verilog_a and fosrail:view:datasheet keep the other two open, and each has its own issue.
+     - All three are built: the LEF (R8, R52), the Verilog-A model (R32, R53) and the datasheet (R33), each with its own tests and CI step.
 
    * - R35
      - With each corner of the bounce's edge rounded by a 20 ps blend, the peak converges at 9.32 to 9.35 uA, but that figure depends on the blend's width, since at the sharp corner it is higher (about 9.9 uA). A response faster than the blend is filtered out, and the row would pass because of the stimulus chosen.

@@ -104,6 +104,20 @@ def _model_check(args):
     return 1 if failed else 0
 
 
+def _datasheet(args):
+    from . import datasheet
+
+    began = time.monotonic()
+    try:
+        path = datasheet.build(args.report, args.values, args.limits, args.design, args.lef, args.symbol, args.gds,
+                               args.benches, args.netlist, args.wiring, args.pending, args.out)
+    except datasheet.DatasheetError as error:
+        print(f"fosrail: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path} in {time.monotonic() - began:.0f} s")
+    return 0
+
+
 def _antenna_check(args):
     print(antenna.check(args.run_dir, args.cell))
 
@@ -305,6 +319,24 @@ def main(argv=None):
     command.add_argument("--runs", default="build/model/benches")
     command.set_defaults(run=_model_check)
 
+    command = commands.add_parser("datasheet", help="render the block's datasheet from one sign-off run")
+    command.add_argument("block", choices=["rail_clamp"])
+    command.add_argument("--report", default="build/signoff/rail_clamp/report.json")
+    command.add_argument("--values", default="build/signoff/rail_clamp/spec/values.csv")
+    command.add_argument("--limits", default=str(corners.LIMITS))
+    command.add_argument("--design", default="design/rail_clamp.toml")
+    command.add_argument("--lef", default="lef/rail_clamp.lef")
+    command.add_argument("--symbol", default="xschem/rail_clamp.sym")
+    command.add_argument("--gds", default="build/gds/rail_clamp.gds")
+    command.add_argument("--benches", default="build/benches")
+    command.add_argument("--netlist", action="append",
+                         help="an extracted netlist of the run (default: the detector's and the clamp's)")
+    command.add_argument("--wiring", action="append", help="a table of make wiring (default: the block's and the "
+                         "detector's)")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--out", default="build/datasheet")
+    command.set_defaults(run=_datasheet)
+
     command = commands.add_parser("antenna-check", help="judge a run folder of the kit's antenna deck")
     command.add_argument("run_dir")
     command.add_argument("cell")
@@ -385,6 +417,10 @@ def main(argv=None):
     command.set_defaults(run=_bench)
 
     args = parser.parse_args(argv)
+    if args.command == "datasheet":
+        args.netlist = args.netlist or [f"build/signoff/rail_clamp/netlists/{cell}.spice"
+                                        for cell in ("esd_detector", "stnmos_clamp")]
+        args.wiring = args.wiring or ["build/wiring/rail_clamp.md", "build/wiring/esd_detector.md"]
     try:
         return args.run(args) or 0
     except _sizing_errors() as error:

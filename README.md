@@ -27,7 +27,7 @@ The sizing reads the devices from lookup tables: `make lut` (`fosrail lut`) simu
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, writes the block's LEF, runs the kit's antenna deck, the kit's KLayout LVS and sign-off, then fits the detector's Verilog-A model and compares it with sign-off's figures
+make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, writes the block's LEF, runs the kit's antenna deck, the kit's KLayout LVS and sign-off, then fits the detector's Verilog-A model, compares it with sign-off's figures and renders the datasheet
 make check    # all of the above, then the tests; CI runs this
 ```
 
@@ -54,6 +54,12 @@ signoff/rail_clamp.toml also lists the project's planted faults, each a patch un
 A chip team places rail_clamp from its LEF abstract, lef/rail_clamp.lef. It holds CLASS BLOCK, the outline (80.06 by 43.52 um), the three pins with their direction and use (VDDH and VDDL POWER, VSS GROUND, all INOUT) on the metal where the layout labels them, and obstructions over every metal that the block draws, Metal1 to TopMetal1, so that no wire of the chip passes over the detector or the capacitors' plates. Each pin runs out to the outline, where the pad ring's buses reach it: VDDH and VSS are 5.9 um Metal4 straps across the whole width, reachable from both sides, and VDDL is a 0.5 um Metal2 run at the right side. TopMetal2 is free over the block. The file follows the kit's own macro LEF files and names only layers of the kit's tech LEF, which OpenROAD reads first.
 
 The LEF is generated, never edited. `make lef` (`fosrail lef`) writes build/lef/rail_clamp.lef from the block's GDS and its symbol (xschem/rail_clamp.sym gives each pin's dir and use), and `make lef-update` copies it over lef/rail_clamp.lef, which is then committed with the layout change. signoff judges the committed file against the layout (lef) and compares it with the one just written (rebuilt), so a layout change that leaves it stale fails CI. tests/test_lef.py holds the LEF to the GDS, places the block with OpenROAD in a small floorplan (tests/cases/place_block.tcl), which must give back its size, class and pins as written, and routes every pin from the die's edge (tests/cases/route_block.tcl). The design notes, section "The LEF", say how the obstructions are drawn and what is not shown yet.
+
+## The datasheet
+
+doc/datasheet.md is the block's datasheet: its function and symbol, the pins with their supply ranges and places, the corners, every row of the specification with its figure at each corner, the worst corner and its margin, plots of the ESD ramp, the bounce and the power-on, the fastest supply ramp that the block tolerates, the layout with its area, strap widths and wiring resistance, and what is still open. Every figure comes from one sign-off run, which the page names with its commit, date and verdict line.
+
+`make datasheet` (`fosrail datasheet rail_clamp`, after sign-off) renders build/datasheet/rail_clamp.md with its images in build/datasheet/datasheet/. It reads report.json and values.csv of the run in build/signoff/rail_clamp and fails where they disagree or where either is missing or garbled, and it runs the plots and the supply ramps itself on the netlists that the run extracted. CI renders it on every run, and a test fails when a figure of the committed copy differs from the render by more than 1 %, so after a change that moves a figure, `make datasheet-update` copies the render and its images into doc/ to be committed.
 
 ## The detector's Verilog-A model
 
@@ -97,14 +103,14 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the block's LEF writer (lef.py), the Verilog-A model's fit (model.py) and its comparison on the benches (model_bench.py), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the block's LEF writer (lef.py), the Verilog-A model's fit (model.py) and its comparison on the benches (model_bench.py), the datasheet (datasheet.py, with pictures.py for the layout and the symbol), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
 | design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml) |
 | lef/ | the block's LEF, generated by `make lef` and committed (`make lef-update`) |
 | models/ | the detector's Verilog-A model (esd_detector.va) and its cards per corner (esd_detector.lib, generated by `make model` and committed with `make model-update`) |
 | xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols (the block symbol's pins carry use=power or use=ground, which the LEF takes), testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
-| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), the Verilog-A model's speed against the extracted detector (model_speed.py), and the plots (esd_ramp_plot.py, block_plot.py, which need matplotlib) |
+| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), the Verilog-A model's speed against the extracted detector (model_speed.py), and the plots (esd_ramp_plot.py, block_plot.py) |
 | scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which draws every layout probe's surviving change from its patch and runs every check on it) |
 | tests/ | pytest; tests/cases for our own inputs, with the scripts that draw the layout check's and the antenna deck's cases at test time and the OpenROAD scripts that place the block and route its pins, tests/fixtures for files from elsewhere, tests/faults for the planted faults' patches |
-| doc/ | design notes, the design review table, and figures generated by the scripts in studies/ |
+| doc/ | the datasheet (datasheet.md, with its images in doc/datasheet/, generated by `make datasheet` and committed with `make datasheet-update`), design notes, the design review table, and figures generated by the scripts in studies/ |

@@ -1,5 +1,7 @@
 # Design notes
 
+The block's figures at every corner, as the last sign-off run measured them, are in the datasheet (doc/datasheet.md), which CI renders from each run. The tables in these notes are records of the runs that they name, kept for the reasoning that they support, and are not restated when a later run moves a figure.
+
 ## The circuit
 
 The detector drives the trigger node of the stacked clamp, which is the isolated p-well under Mtop and Mbot. Under a zap on VDDH the gate of Mp1 stays low through R1 and C, so Mp1 and Mp2 push current into TRIG, which forward-biases the source junction of Mbot and turns on the lateral NPN of the stack. In operation Mp1's gate follows VDDH and Mn1 holds TRIG low. Mn2 pulls gl to VSS once TRIG rises, so that coupling into Mn1's gate cannot shut the trigger off (Ker et al., Section III-B).
@@ -347,6 +349,8 @@ A second test runs the bench at ff_cold's process and supplies at 125 C, where t
 
 ### Figures
 
+The datasheet (doc/datasheet.md) gives this section's rows as the last sign-off run measured them; the tables below are of the runs that they name.
+
 Before the isolbox, from the CI run on commit 8dbaa1a, and with it, from `make` on commit 379ac48 (sign-off's run of the extracted block). The isolbox alone and its share of the 125 C figure come from `build/venv/bin/python studies/isolbox_share.py` on commit 960187f, which reads that run's values.csv.
 
 | corner | VDDH, VDDL (V) | i_vddh_na at 27 C, before | with the isolbox | i_vddh_na at 125 C, before | with the isolbox | isolbox alone at 125 C | share at 125 C |
@@ -410,6 +414,8 @@ Until the reason was in the locked file, the four rows stood on signoff/pending 
 hold_time feeds no row, so signoff does not run it. tests/test_detector.py runs it on the extracted detector at every corner.
 
 ### Figures
+
+The datasheet (doc/datasheet.md) gives this section's rows as the last sign-off run measured them; the tables below are of the runs that they name.
 
 The stand-in's runs on commit 90303fb, on the cells as signoff extracts them, with the model's predictions (`fosrail predict rail_clamp`). The CI run on a clean clone of commit 31cc1ce gave the same figures.
 
@@ -539,6 +545,8 @@ The specification's bounce is a linear 1 ns step with sharp corners. At the lowe
 The four sharp-cornered runs agree within 0.003 %. The bench's old steps of 1 ns gave 9.065 uA on the cells of commit 746e935 and the 10 ps steps 10.85 uA, so neither was the figure of the specification's stimulus. A real supply edge has rounded corners, and with 20 ps blends the peak is 9.34 uA. That figure is a note only: it depends on the chosen blend, and the row is judged on the sharp-cornered edge. tests/test_block_benches.py runs the bench's edge at 0.1 ps on signoff's own netlists at ss_hot in every CI run and holds signoff's figure within 1 % of it, and keeps the 10 ps run as a listed miss. With the breakpoints a bounce run takes 20 s on one thread at ss_hot, against 13 s for the same deck with the old two-point edge (single runs of the bench's deck of commit 6d4e443 on build/extracted, one after the other on this machine).
 
 ### Figures
+
+The datasheet (doc/datasheet.md) gives this section's rows as the last sign-off run measured them; the tables below are of the runs that they name.
 
 `make signoff` on commit 746e935, on the cells as signoff extracts them, with the bounce current from `make signoff` on commit a33608c, whose bench resolves the edge. Every other figure of the later run is the same to the digits shown. Each cell gives the figure and, in brackets, the share of the limit left.
 
@@ -732,6 +740,14 @@ The model's 15 % test of design review R4 now stands: tests/test_size.py runs th
 ### What it does not size
 
 Cgl and the divider's ratio stay inputs, because the model holds gl's coupled step only within the bounce's held current, not gl's own peak, which sets bounce_stress_lv. The clamp's width is the paper's figure, and the sizing only folds it. The model factors and allowances are measured on a sign-off run of an earlier sizing. Where a new sizing lands far from it, the allowances may be off, as the on-time's was by 1.5 ns on the floorplan's second sizing (R39), and a sign-off run of the new design shows whether the margin holds.
+
+## The datasheet
+
+`fosrail datasheet rail_clamp` (`make datasheet`, after sign-off in every build) renders doc/datasheet.md's source, build/datasheet/rail_clamp.md, with its images and its figures as JSON. Every row's figures and the verdict come from report.json and values.csv of the sign-off run in build/signoff/rail_clamp, and the page names that run by the commit that `make signoff` records beside it, the report's date and the verdict line. The generator fails where the two files disagree (a figure of report.json that no value of its row in values.csv equals, a row in one that the other lacks), where either is missing, cut or garbled, and where the recorded commit is missing or older than the report, which would name another run (design review R33). A row that the run did not measure prints as not measured and never as met.
+
+The plots and the supply-ramp table come from runs that the generator makes itself, on the netlists that the same sign-off run extracted: the ESD ramp at tt and at the corner of the least trigger current, the bounce at tt, and the power-on bench with both rails ramped in 1 ms, 100 us, 10 us and 1 us at every corner, 23 runs in all on one thread each. tests/test_datasheet.py holds the 1 ms column to sign-off's power_on_current at every corner within 1 %, and the ESD ramp's plotted peak at tt to sign-off's trigger current there, so a drifting deck or a plot of the wrong run fails. The layout picture is drawn from the built GDS by a headless KLayout view with the kit's layer colours, and the symbol from xschem/rail_clamp.sym with matplotlib (fosrail/pictures.py).
+
+The supply ramps answer a question that the specification leaves open. In the render of the sign-off run of the tree of commit 9d4ae21 (before it was committed), the held trigger current stays between 0.014 and 0.043 uA down to a 10 us ramp at every corner, and at 1 us it jumps to 54 uA at fs_hot and 1.0 to 5.0 mA at the other corners, where the detector takes the ramp for an ESD edge. The fastest of the four ramps that the block tolerates is therefore 10 us: a chip team's supply must rise no faster than that, and between 10 us and 1 us nothing has been run yet. The free TRIG reaches 0.27 to 0.70 V at 10 us and up to 1.13 V at 1 us, where Mbot's source junctions conduct.
 
 ## The detector's Verilog-A model
 
