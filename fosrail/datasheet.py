@@ -510,6 +510,9 @@ def render(run, rows, listed, pins, size, table, fastest, plotted, wiring, loade
             cells = [_number(row.by_corner.get(name)) for name in names]
         if row.status == "not measured":
             verdict = "- | - | not measured"
+        elif row.samples:
+            # which sample is worst turns on the last digits of nearly equal figures, so it is not named
+            verdict = f"{_number(row.worst_value)}, the worst sample | {_number(row.margin_pct)} % | {row.status}"
         else:
             verdict = f"{_number(row.worst_value)} at {row.worst_corner} | {_number(row.margin_pct)} % | {row.status}"
         lines.append(f"| {label} | {row.unit} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")

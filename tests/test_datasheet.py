@@ -54,8 +54,12 @@ def test_a_missing_cut_or_garbled_values_file_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="missing"):
         datasheet.read_run(built(REPORT), tmp_path / "none.csv")
     lines = built(VALUES).read_text().splitlines()
+    garbled = list(lines)
+    at = next(index for index, line in enumerate(lines) if line.startswith("trigger_current,"))
+    fields = garbled[at].split(",")
+    garbled[at] = ",".join(fields[:2] + ["3x.9"] + fields[3:])
     cases = {"cut or has too many fields": "\n".join(lines[:5] + ["trigger_current,tt"]),
-             "is not a number": "\n".join(lines).replace("37.95706", "3x.95706"),
+             "is not a number": "\n".join(garbled),
              "lacks the columns": "name,value\nx,1\n"}
     for says, broken in cases.items():
         path = tmp_path / "values.csv"

@@ -43,8 +43,8 @@ Each row of the locked limits, with its figure at each corner after extraction. 
 | largest |Vgs|, |Vgd| or |Vgb| of any 1.2 V device during power-on | V | at most 1.32 | 1.104 | 0.9944 | 1.212 | 0.9911 | 1.216 | 1.216 at sf_cold | 7.907 % | met |
 | largest |Vgs|, |Vgd| or |Vgb| of any 3.3 V device during the bounce step | V | at most 3.63 | 2.526 | 2.336 | 2.718 | 2.339 | 2.714 | 2.718 at ff_cold | 25.12 % | met |
 | largest |Vgs|, |Vgd| or |Vgb| of any 1.2 V device during the bounce step | V | at most 1.32 | 1.112 | 1.002 | 1.221 | 0.9998 | 1.223 | 1.223 at sf_cold | 7.313 % | met |
-| standby current at 27 C over 20 fixed-seed mismatch samples | nA | at most 200 | 20 samples at tt: 0.01536 to 0.01599 |  |  |  |  | 0.01599 at sample 19 | 99.99 % | met |
-| peak trigger current over 20 fixed-seed mismatch samples | mA | at least 20 | 20 samples at tt: 37.81 to 38.01 |  |  |  |  | 37.81 at sample 4 | 89.05 % | met |
+| standby current at 27 C over 20 fixed-seed mismatch samples | nA | at most 200 | 20 samples at tt: 0.01536 to 0.01599 |  |  |  |  | 0.01599, the worst sample | 99.99 % | met |
+| peak trigger current over 20 fixed-seed mismatch samples | mA | at least 20 | 20 samples at tt: 37.81 to 38.01 |  |  |  |  | 37.81, the worst sample | 89.05 % | met |
 | sizing tool's predicted on-time against ngspice on the extracted block | % | at most 30 | 0.4984 | 0.6314 | 0.414 | 0.9108 | 0.2069 | 0.9108 at fs_hot | 96.96 % | met |
 | sizing tool's predicted peak trigger current against ngspice on the extracted block | % | at most 30 | 5.864 | 3.425 | 7.316 | 3.546 | 8.669 | 8.669 at sf_cold | 71.1 % | met |
 | standby current from VDD_H at 125 C (stretch) | nA | at most 2000 | 10.63 | 4.932 | 31.84 | 11.78 | 12.74 | 31.84 at ff_cold | 98.41 % | met |
