@@ -251,15 +251,12 @@ def ramp_deck(text, ramp_s):
 
 def _figures_only(text, writes):
     """The deck's .control block cut to its run and the trigger figures, with a raw file of writes."""
-    found = benches.CONTROL.findall(text)
-    if len(found) != 1:
-        raise DatasheetError(f"the deck has {len(found)} .control blocks, not one")
-    kept = [line for line in found[0].splitlines()
-            if line.startswith("tran ") or line.startswith(("let itrig_ma", "let itrig_ua", "let itrig_free_ua",
-                                                            "let v_trig_mv", "meas tran itrig_", "meas tran v_trig_"))]
-    if writes:
-        kept.append("write waves.raw " + " ".join(writes))
-    return benches.with_control(text, kept)
+    from . import model_bench
+
+    try:
+        return model_bench.trigger_only(text, ["write waves.raw " + " ".join(writes)] if writes else [])
+    except model_bench.ModelBenchError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def run_all(bench_dir, netlists, listed, weakest, folder, jobs=8):

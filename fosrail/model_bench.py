@@ -8,7 +8,6 @@ signoff/pending lists it as fosrail:view:verilog_a:ROW:CORNER, and a listed miss
 so that the list stays true.
 """
 
-import csv
 import math
 import re
 import tomllib
@@ -52,19 +51,20 @@ def wrapper(lib, corner):
                       ".subckt esd_detector VDDH VDDL VSS TRIG", f"Ndetector VDDH VDDL VSS TRIG {CARD}", ".ends", ""])
 
 
-def trigger_only(text):
-    """The deck with its .control block cut to the run and the trigger figures. The stress figures of the bounce
-    and power-on benches probe nodes inside the detector's subcircuit, which the model keeps inside itself."""
+def trigger_only(text, extra=()):
+    """The deck with its .control block cut to the run and the trigger figures, then the extra lines. The stress
+    figures of the bounce and power-on benches probe nodes inside the detector's subcircuit, which the model keeps
+    inside itself."""
     found = benches.CONTROL.findall(text)
     if len(found) != 1:
         raise ModelBenchError(f"the deck has {len(found)} .control blocks, not one")
     kept = [line for line in found[0].splitlines()
-            if line.startswith("tran ") or line.split()[:2] in (["let", "itrig_ua"], ["let", "itrig_free_ua"],
-                                                                  ["let", "v_trig_mv"])
+            if line.startswith("tran ") or line.split()[:2] in (["let", "itrig_ma"], ["let", "itrig_ua"],
+                                                                  ["let", "itrig_free_ua"], ["let", "v_trig_mv"])
             or line.startswith(("meas tran itrig_", "meas tran v_trig_"))]
     if not any(line.startswith("tran ") for line in kept):
         raise ModelBenchError("the deck's .control block has no tran line")
-    return benches.with_control(text, kept)
+    return benches.with_control(text, kept + list(extra))
 
 
 def without_detector_nodes(text):
@@ -126,24 +126,13 @@ def run(bench_dir, lib, osdi, clamp, chosen, folder, jobs=8):
 
 
 def read_values(path):
-    """{(row, corner): value} of signoff's values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelBenchError(f"{path} is missing; signoff's spec check writes it")
-    found = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ModelBenchError(f"{path} lacks the columns row, where and value")
-        for line in reader:
-            corner = (line["where"] or "").split()[0] if line["where"] else ""
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise ModelBenchError(f"{path}: {line['row']} at {line['where']} has the value {line['value']!r}, "
-                                      "which is not a number") from None
-            found[(line["row"], corner)] = value
-    return found
+    """{(row, corner): value} of the nominal runs in signoff's values.csv."""
+    from . import datasheet
+
+    try:
+        return {(value.row, value.corner): value.value for value in datasheet.read_values(path) if not value.sample}
+    except datasheet.DatasheetError as error:
+        raise ModelBenchError(str(error)) from None
 
 
 def read_limits(path):
