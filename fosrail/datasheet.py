@@ -226,6 +226,16 @@ def judge(limits, values):
     return results
 
 
+def sign_off_status(run, rows):
+    """Marks every binding row that sign-off did not pass, whatever its figures, and returns {row: status}.
+    Sign-off only notes the stretch rows, which keep their own judgement."""
+    judged = {name: status for name, status, _ in run.spec_items}
+    for row in rows:
+        if row.status == "met" and row.name in judged and judged[row.name] != "pass":
+            row.status = f"{judged[row.name]} in sign-off"
+    return {row.name: row.status for row in rows}
+
+
 # runs of the generator
 
 @dataclass
@@ -581,6 +591,7 @@ def build(report, values, limits, design_path, lef, symbol, gds, bench_dir, netl
 
     run = read_run(report, values)
     rows = judge(limits, run.values)
+    sign_off_status(run, rows)
     _, listed = corners.load(limits)
     loaded = design.load(design_path)
     trigger = next(row for row in rows if row.name == "trigger_current")

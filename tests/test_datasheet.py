@@ -239,3 +239,20 @@ def test_a_figure_just_past_one_percent_is_a_difference_in_either_order():
     assert differences("a 1.0 b", "a 1.0102 b") and differences("a 1.0102 b", "a 1.0 b")
     assert differences("a 1.0 b", "a 1.0099 b") == [] and differences("a 1.0099 b", "a 1.0 b") == []
     assert differences("Rendered by x 1\na 2", "Rendered by x 9\na 2") == []
+
+
+def test_a_row_that_sign_off_did_not_pass_never_prints_as_met(tmp_path):
+    """The figures of trigger_current are inside its limit, but the report marks the row failed."""
+    report = json.loads(built(REPORT).read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "trigger_current":
+            item["status"] = "fail"
+    folder = tmp_path / "rail_clamp"
+    folder.mkdir()
+    (folder / "report.json").write_text(json.dumps(report))
+    (tmp_path / "rail_clamp.commit").write_text("abc1234\n")
+    run = datasheet.read_run(folder / "report.json", built(VALUES))
+    rows = datasheet.judge(LIMITS, run.values)
+    statuses = datasheet.sign_off_status(run, rows)
+    assert statuses["trigger_current"] == "fail in sign-off"
+    assert statuses["on_time"] == "met"
