@@ -1,6 +1,6 @@
 # rail_clamp: power-rail ESD clamp for the 3.3 V pad ring of IHP SG13G2
 
-Rendered by `fosrail datasheet rail_clamp` from the sign-off run of 6af0faf with uncommitted changes, made 2026-12-24 00:32 UTC, whose last line was SIGNOFF PASS rail_clamp. Generated; do not edit.
+Rendered by `fosrail datasheet rail_clamp` from the sign-off run of d3fab79, made 2026-12-24 01:54 UTC, whose last line was SIGNOFF PASS rail_clamp. Generated; do not edit.
 
 ## Function
 
@@ -46,7 +46,7 @@ Each row of the locked limits, with its figure at each corner after extraction. 
 | standby current at 27 C over 20 fixed-seed mismatch samples | nA | at most 200 | 20 samples at tt: 0.01536 to 0.01599 |  |  |  |  | 0.01599, the worst sample | 99.99 % | met |
 | peak trigger current over 20 fixed-seed mismatch samples | mA | at least 20 | 20 samples at tt: 37.81 to 38.01 |  |  |  |  | 37.81, the worst sample | 89.05 % | met |
 | sizing tool's predicted on-time against ngspice on the extracted block | % | at most 30 | 0.4984 | 0.6314 | 0.414 | 0.9108 | 0.2069 | 0.9108 at fs_hot | 96.96 % | met |
-| sizing tool's predicted peak trigger current against ngspice on the extracted block | % | at most 30 | 5.864 | 3.425 | 7.316 | 3.546 | 8.669 | 8.669 at sf_cold | 71.1 % | met |
+| sizing tool's predicted peak trigger current against ngspice on the extracted block | % | at most 30 | 5.864 | 3.425 | 7.316 | 3.545 | 8.669 | 8.669 at sf_cold | 71.1 % | met |
 | standby current from VDD_H at 125 C (stretch) | nA | at most 2000 | 10.63 | 4.932 | 31.84 | 11.78 | 12.74 | 31.84 at ff_cold | 98.41 % | met |
 | area of the whole block (stretch) | um2 | at most 20000 | 3484 (the block) |  |  |  |  | 3484 at block | 82.58 % | met |
 | largest |Vgs|, |Vgd| or |Vgb| of any 3.3 V device when VDD_H powers up 1 ms before VDD_L (stretch) | V | at most 3.63 | 3.3 | 3 | 3.6 | 3 | 3.6 | 3.6 at ff_cold | 0.8262 % | met |

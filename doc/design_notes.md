@@ -747,7 +747,9 @@ Cgl and the divider's ratio stay inputs, because the model holds gl's coupled st
 
 The plots and the supply-ramp table come from runs that the generator makes itself, on the netlists that the same sign-off run extracted: the ESD ramp at tt and at the corner of the least trigger current, the bounce at tt, and the power-on bench with both rails ramped in 1 ms, 100 us, 10 us and 1 us at every corner, 23 runs in all on one thread each. tests/test_datasheet.py holds the 1 ms column to sign-off's power_on_current at every corner within 1 %, and the ESD ramp's plotted peak at tt to sign-off's trigger current there, so a drifting deck or a plot of the wrong run fails. The layout picture is drawn from the built GDS by a headless KLayout view with the kit's layer colours, and the symbol from xschem/rail_clamp.sym with matplotlib (fosrail/pictures.py).
 
-The supply ramps answer a question that the specification leaves open. In the render of the sign-off run of the tree of commit 9d4ae21 (before it was committed), the held trigger current stays between 0.014 and 0.043 uA down to a 10 us ramp at every corner, and at 1 us it jumps to 54 uA at fs_hot and 1.0 to 5.0 mA at the other corners, where the detector takes the ramp for an ESD edge. The fastest of the four ramps that the block tolerates is therefore 10 us: a chip team's supply must rise no faster than that, and between 10 us and 1 us nothing has been run yet. The free TRIG reaches 0.27 to 0.70 V at 10 us and up to 1.13 V at 1 us, where Mbot's source junctions conduct.
+doc/datasheet.md is the render of the CI run of commit d3fab79 on a fresh clone with an empty HOME, copied with its images. Between that render and one of a local sign-off run, the figures differed by at most 0.5 % (the standby current at ss_hot, 3.4 pA), the spread that the extraction leaves from run to run (design review R41), half of the 1 % that the committed copy's test allows. A mismatch row's worst sample is not named, because which of nearly equal figures is worst changed between those runs.
+
+The supply ramps answer a question that the specification leaves open. In the render of the CI run of commit d3fab79, the held trigger current stays between 0.014 and 0.043 uA down to a 10 us ramp at every corner, and at 1 us it jumps to 54 uA at fs_hot and 1.0 to 5.0 mA at the other corners, where the detector takes the ramp for an ESD edge. The fastest of the four ramps that the block tolerates is therefore 10 us: a chip team's supply must rise no faster than that, and between 10 us and 1 us nothing has been run yet. The free TRIG reaches 0.27 to 0.70 V at 10 us and up to 1.13 V at 1 us, where Mbot's source junctions conduct.
 
 ## The detector's Verilog-A model
 
@@ -1012,6 +1014,8 @@ With the layout check, the antenna deck and thirteen more faults, .ci/run on a f
 Sign-off's spec check took 146 s and its faults check 190 s for its 18 faults. Each layout fault draws one cell in its copy and runs the layout check or the antenna deck there. This run was not repeated on 2 cores.
 
 With the LEF, .ci/run on a fresh clone of commit 9d4ae21 with an empty HOME passed on 8 cores in 685 s, with 637 tests and ten listed misses, and sign-off ended in SIGNOFF PASS. The LEF step took under a second, sign-off 334 s (its faults check 179 s for 19 faults) and pytest 198 s. Nothing else ran on the machine but short fits and ngspice runs of the detector model for a few minutes.
+
+With the Verilog-A model and the datasheet, .ci/run on a fresh clone of commit d3fab79 with an empty HOME passed on 8 cores in 804 s, with 693 tests and ten listed misses: sign-off 338 s (its faults check 19 faults), the model's fits 8 s, its comparison on the benches 34 s, the datasheet 43 s and pytest 198 s. Short local runs of `make datasheet`, `make model-check` and two test files shared the machine for about three minutes of it. The datasheet step alone, on the tree of commit 9fd7d89 with nothing else running, took 48.8 s on 8 cores (taskset -c 0-7) and 124.5 s on 2 (taskset -c 0,1), against its budget of 3 minutes on 8. Its 23 ngspice runs take most of it. The whole CI run was not repeated on 2 cores.
 
 The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 cores and 55 on 2.
 
