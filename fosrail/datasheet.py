@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import benches, corners, design, spice, worst
+from . import lef as lef_file
 
 # a figure of report.json and its value in values.csv agree to this share
 AGREE = 1e-6
@@ -423,36 +424,7 @@ def plot(results, weakest, folder):
     return plotted
 
 
-# the pins, from the committed LEF
-
-@dataclass
-class LefPin:
-    name: str
-    direction: str
-    use: str
-    layer: str
-    rect: tuple
-
-
-def read_lef_pins(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    text = re.sub(r"#.*", "", path.read_text())
-    pins = []
-    for name, body in re.findall(r"(?s)\bPIN\s+(\S+)(.*?)\bEND\s+\1\b", text):
-        direction = re.search(r"DIRECTION\s+(\w+)", body)
-        use = re.search(r"USE\s+(\w+)", body)
-        shape = re.search(r"LAYER\s+(\S+)\s*;\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", body)
-        if not (direction and use and shape):
-            raise DatasheetError(f"{path}: PIN {name} lacks its direction, use or a RECT")
-        pins.append(LefPin(name, direction.group(1), use.group(1), shape.group(1),
-                           tuple(float(shape.group(index)) for index in range(2, 6))))
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
-    if not pins or not size:
-        raise DatasheetError(f"{path} has no PIN or no SIZE")
-    return pins, (float(size.group(1)), float(size.group(2)))
-
+# the pins
 
 def supply_range(pin, listed):
     if pin.use == "GROUND":
@@ -490,9 +462,9 @@ def render(run, rows, listed, pins, size, table, fastest, plotted, wiring, loade
         "|---|---|---|---|---|---|",
     ]
     for pin in pins:
-        left, bottom, right, top = pin.rect
+        layer, (left, bottom, right, top) = pin.shapes[0]
         lines.append(f"| {pin.name} | {pin.direction.lower()} | {pin.use.lower()} | {supply_range(pin, listed)} | "
-                     f"{pin.layer} | {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} |")
+                     f"{layer} | {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} |")
     lines += ["", "The pins run out to the block's outline, where the pad ring's buses reach them; every metal of the "
               "block from Metal1 to TopMetal1 is obstructed in lef/rail_clamp.lef, and TopMetal2 is free.", "",
               "## Corners", "",
@@ -546,8 +518,8 @@ def render(run, rows, listed, pins, size, table, fastest, plotted, wiring, loade
                    f"Even the 1 ms ramp does not keep the held trigger current under {limit:g} uA at every corner.")]
     lines += ["", "## Layout", "", f"![rail_clamp layout]({IMAGES}/layout.png)", "",
               f"The block's outline is {size[0]:.2f} by {size[1]:.2f} um ({area:.1f} um2, signoff's area). "
-              + "; ".join(f"{pin.name} is a {abs(pin.rect[3] - pin.rect[1]):.2f} um {pin.layer} strap "
-                          f"{abs(pin.rect[2] - pin.rect[0]):.2f} um long" for pin in pins)
+              + "; ".join(f"{pin.name} is a {top - bottom:.2f} um {layer} strap {right - left:.2f} um long"
+                          for pin in pins for layer, (left, bottom, right, top) in pin.shapes[:1])
               + ". The widths are stated without a current claim, since the kit gives only DC electromigration "
               "limits.", "",
               "Wiring resistance from each pin to the nearest and farthest device terminal, and TRIG's wiring "
@@ -611,7 +583,10 @@ def build(report, values, limits, design_path, lef, symbol, gds, bench_dir, netl
         pictures.symbol_png(symbol, images / "symbol.png")
     except pictures.PictureError as error:
         raise DatasheetError(str(error)) from None
-    pins, size = read_lef_pins(lef)
+    try:
+        pins, size = lef_file.read_pins(lef)
+    except lef_file.LefError as error:
+        raise DatasheetError(str(error)) from None
     area = run.figures.get("rail_clamp.area_um2", math.nan)
     page = render(run, rows, listed, pins, size, table, fastest, plotted, wiring_tables(wiring_paths), loaded,
                   read_pending(pending), area)

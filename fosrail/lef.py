@@ -287,6 +287,25 @@ def render(block):
     return "\n".join(lines)
 
 
+def read_pins(path):
+    """The pins of a LEF file that render wrote, each with its first PORT's layer and RECT as (left, bottom,
+    right, top) in um, and the macro's SIZE."""
+    text = re.sub(r"#.*", "", _read(path, "LEF"))
+    pins = []
+    for name, body in re.findall(r"(?s)\bPIN\s+(\S+)(.*?)\bEND\s+\1\b", text):
+        direction = re.search(r"DIRECTION\s+(\w+)", body)
+        use = re.search(r"USE\s+(\w+)", body)
+        shape = re.search(r"LAYER\s+(\S+)\s*;\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", body)
+        if not (direction and use and shape):
+            raise LefError(f"{path}: PIN {name} lacks its direction, use or a RECT")
+        rect = tuple(float(shape.group(index)) for index in range(2, 6))
+        pins.append(Pin(name, direction.group(1), use.group(1), [(shape.group(1), rect)]))
+    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text)
+    if not pins or not size:
+        raise LefError(f"{path} has no PIN or no SIZE")
+    return pins, (float(size.group(1)), float(size.group(2)))
+
+
 def write(gds, cell, symbol, out, tech_lef=TECH_LEF, layer_map=LAYER_MAP):
     tech = read_tech(tech_lef)
     block = abstract(gds, cell, symbol_ports(symbol), tech, read_map(layer_map, tech))

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from fosrail import corners, datasheet, design
+from fosrail import corners, datasheet, design, lef
 from conftest import LIMITS, ROOT
 
 RUN = ROOT / "build" / "signoff" / "rail_clamp"
@@ -122,7 +122,7 @@ def test_a_row_missing_from_the_values_prints_as_not_measured():
     missing = next(row for row in rows if row.name == "bounce_current")
     assert missing.status == "not measured" and missing.worst_corner == ""
     listed = corners.load(LIMITS)[1]
-    page = datasheet.render(run, rows, listed, *datasheet.read_lef_pins(ROOT / "lef" / "rail_clamp.lef"),
+    page = datasheet.render(run, rows, listed, *lef.read_pins(ROOT / "lef" / "rail_clamp.lef"),
                             {(label, name): (0.01, 1.0) for label, _ in datasheet.RAMPS for name in listed}, "1 us",
                             {"esd_ramp_peak_tt": 1.0, "bounce_peak_tt": 1.0, "power_on_trig_max_mv_tt": 1.0},
                             "(wiring)", design.load(ROOT / "design" / "rail_clamp.toml"), [], 3484.2)

@@ -421,3 +421,15 @@ def test_openroad_cannot_route_a_pin_closed_in_by_the_obs(tmp_path):
     assert stub != text
     code, output, nets, violations = route(as_signals(stub, tmp_path), tmp_path)
     assert code != 0 or nets.get("VDDL") != "routed" or violations, output[-2000:]
+
+
+def test_read_pins_gives_the_committed_pins_and_fails_on_a_missing_or_garbled_file(tmp_path):
+    pins, size = lef.read_pins(COMMITTED)
+    assert [pin.name for pin in pins] == ["VDDH", "VDDL", "VSS"]
+    assert pins[0].shapes[0] == ("Metal4", (-5.78, 8.9, 74.28, 14.8)) and size == (80.06, 43.52)
+    with pytest.raises(lef.LefError, match="not found"):
+        lef.read_pins(tmp_path / "none.lef")
+    path = tmp_path / "garbled.lef"
+    path.write_text(COMMITTED.read_text().replace("USE GROUND ;", "", 1))
+    with pytest.raises(lef.LefError, match="PIN VSS lacks"):
+        lef.read_pins(path)
