@@ -825,7 +825,7 @@ studies/model_speed.py runs the hold-time bench's set-up (the detector alone und
 
 ### Hand calculation
 
-tests/test_model.py runs the model alone under the ESD ramp at tt and holds it to a hand calculation from its own card. With Mp1 fully on along the edge (Cg = 184.5 fF: its channel, overlaps and gate to bulk), R1 = 142.0 kOhm and C = 2.510 pF, rc at the end of the 10 ns edge is 0.564 V by charge sharing and R1's charging (fosrail.detector.gap_v), and the model gives 0.533 V (5.5 % low, the test allows 15 %). Mp1's gate closes (Vsg back to the table's |Vtp| of 0.590 V) after R1 (C + Cg) ln(7 V C / ((C + Cg) |Vtp|)) = 919 ns by hand and 926 ns in the model (0.8 %, the test allows 10 %).
+tests/test_model.py runs the model alone under the ESD ramp at tt and holds it to a hand calculation from its own card. The figures below are from the same deck run by hand on the committed tt card of commit f8fc8d2. With Mp1 fully on along the edge (Cg = 184.5 fF: its channel, overlaps and gate to bulk), R1 = 142.0 kOhm and C = 2.510 pF, rc at the end of the 10 ns edge is 0.564 V by charge sharing and R1's charging (fosrail.detector.gap_v), and the model gives 0.533 V (5.5 % low, the test allows 15 %). Mp1's gate closes (Vsg back to the table's |Vtp| of 0.590 V) after R1 (C + Cg) ln(7 V C / ((C + Cg) |Vtp|)) = 919 ns by hand and 926 ns in the model (0.8 %, the test allows 10 %).
 
 ### What the model leaves out
 
