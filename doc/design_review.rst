@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), and the finding made while fitting the detector's Verilog-A model (R53), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), the finding made while fitting the detector's Verilog-A model (R53), and the finding made by the CI run of the datasheet on another machine (R54), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -324,3 +324,9 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - medium
      - The model takes the wiring capacitance between every two of the detector's nets from the extraction, fits the gate charges to operating points of the devices as the extraction netlists them (pre_layout=0), and fits the quiet region's leakage by its ratio down to 0.1 pA.
      - ``make model-check`` in CI, which fails on a bounce current more than 10 % off sign-off's at any corner.
+
+   * - R54
+     - The test that holds the committed datasheet to each render allowed every figure 1 %. The CI run of commit 36dfab7 on another machine of this kind rendered the standby current at ss_hot and 27 C as 0.003284 nA against the committed 0.003386 (3.0 % apart) and failed, though nothing in the design had changed. That figure is a few picoamperes and spreads by up to 7 % between sign-off runs, as Magic numbers each net's resistor nodes differently (design notes, section "The figure's resolution").
+     - low
+     - The test allows 10 % on the two rows of the standby current at 27 C, a little over the spread seen, and keeps 1 % on every other figure of the page, the standby current at 125 C among them.
+     - ``tests/test_datasheet.py``: ``test_a_standby_figure_at_27c_may_spread_by_ten_percent_and_no_further_in_either_order`` and ``test_the_committed_datasheet_holds_the_renders_figures`` in every CI run.

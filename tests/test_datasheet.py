@@ -216,16 +216,29 @@ def figures_of(text):
             if not line.startswith("Rendered by")]
 
 
+# The standby current at 27 C is a few picoamperes, and its figure moves from one sign-off run to the
+# next as Magic numbers each net's resistor nodes differently: 0.0116 to 0.0124 nA at tt over six runs
+# (design notes, section "The figure's resolution"), and 0.003386 against 0.003284 nA at ss_hot between
+# the CI runs of d3fab79 on two machines. Its rows get that spread and a little more; every other line 1 %.
+SPREAD_ROWS = ("| standby current from VDD_H at 27 C |", "| standby current at 27 C over")
+SPREAD = 0.10
+
+
+def share_of(line, share):
+    return SPREAD if line.startswith(SPREAD_ROWS) else share
+
+
 def differences(committed, rendered, share=0.01):
     old, new = figures_of(committed), figures_of(rendered)
     if len(old) != len(new):
         return [f"{len(old)} lines committed and {len(new)} rendered"]
+    lines = [line for line in committed.splitlines() if not line.startswith("Rendered by")]
     found = []
-    for number, (first, second) in enumerate(zip(old, new), start=1):
+    for number, (line, first, second) in enumerate(zip(lines, old, new), start=1):
         if len(first) != len(second):
             found.append(f"line {number}: {len(first)} numbers committed and {len(second)} rendered")
         found += [f"line {number}: {a:g} committed and {b:g} rendered" for a, b in zip(first, second)
-                  if abs(a - b) > share * max(abs(a), abs(b))]
+                  if abs(a - b) > share_of(line, share) * max(abs(a), abs(b))]
     return found
 
 
@@ -239,6 +252,14 @@ def test_a_figure_just_past_one_percent_is_a_difference_in_either_order():
     assert differences("a 1.0 b", "a 1.0102 b") and differences("a 1.0102 b", "a 1.0 b")
     assert differences("a 1.0 b", "a 1.0099 b") == [] and differences("a 1.0099 b", "a 1.0 b") == []
     assert differences("Rendered by x 1\na 2", "Rendered by x 9\na 2") == []
+
+
+def test_a_standby_figure_at_27c_may_spread_by_ten_percent_and_no_further_in_either_order():
+    row = "| standby current from VDD_H at 27 C | nA | {} |"
+    assert differences(row.format(1.0), row.format(1.099)) == [] and differences(row.format(1.099), row.format(1.0)) == []
+    assert differences(row.format(1.0), row.format(1.112)) and differences(row.format(1.112), row.format(1.0))
+    hot = "| standby current from VDD_H at 125 C (stretch) | nA | {} |"
+    assert differences(hot.format(1.0), hot.format(1.05)) and differences(hot.format(1.05), hot.format(1.0))
 
 
 def test_a_row_that_sign_off_did_not_pass_never_prints_as_met(tmp_path):

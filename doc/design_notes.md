@@ -747,7 +747,7 @@ Cgl and the divider's ratio stay inputs, because the model holds gl's coupled st
 
 The plots and the supply-ramp table come from runs that the generator makes itself, on the netlists that the same sign-off run extracted: the ESD ramp at tt and at the corner of the least trigger current, the bounce at tt, and the power-on bench with both rails ramped in 1 ms, 100 us, 10 us and 1 us at every corner, 23 runs in all on one thread each. tests/test_datasheet.py holds the 1 ms column to sign-off's power_on_current at every corner within 1 %, and the ESD ramp's plotted peak at tt to sign-off's trigger current there, so a drifting deck or a plot of the wrong run fails. The layout picture is drawn from the built GDS by a headless KLayout view with the kit's layer colours, and the symbol from xschem/rail_clamp.sym with matplotlib (fosrail/pictures.py).
 
-doc/datasheet.md is the render of the CI run of commit d3fab79 on a fresh clone with an empty HOME, copied with its images. Between that render and one of a local sign-off run, the figures differed by at most 0.5 % (the standby current at ss_hot, 3.4 pA), the spread that the extraction leaves from run to run (design review R41), half of the 1 % that the committed copy's test allows. A mismatch row's worst sample is not named, because which of nearly equal figures is worst changed between those runs.
+doc/datasheet.md is the render of the CI run of commit d3fab79 on a fresh clone with an empty HOME, copied with its images. Between that render and one of a local sign-off run, the figures differed by at most 0.5 % (the standby current at ss_hot, 3.4 pA), the spread that the extraction leaves from run to run (design review R41), half of the 1 % that the committed copy's test allowed then. The CI run of commit 36dfab7 on another machine of this kind rendered 0.003284 nA there against the committed 0.003386, 3.0 % apart, and failed that test. The standby current at 27 C is a few picoamperes and its figure spreads by up to 7 % between sign-off runs (section "The figure's resolution"), so the test now allows 10 % on the two rows of the standby current at 27 C and keeps 1 % on every other figure, the 125 C row among them. A mismatch row's worst sample is not named, because which of nearly equal figures is worst changed between those runs.
 
 The supply ramps answer a question that the specification leaves open. In the render of the CI run of commit d3fab79, the held trigger current stays between 0.014 and 0.043 uA down to a 10 us ramp at every corner, and at 1 us it jumps to 54 uA at fs_hot and 1.0 to 5.0 mA at the other corners, where the detector takes the ramp for an ESD edge. The fastest of the four ramps that the block tolerates is therefore 10 us: a chip team's supply must rise no faster than that, and between 10 us and 1 us nothing has been run yet. The free TRIG reaches 0.27 to 0.70 V at 10 us and up to 1.13 V at 1 us, where Mbot's source junctions conduct.
 
