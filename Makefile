@@ -28,6 +28,7 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
+.PHONY: por por-firstcut por-schematic por-netlist por-benches por-signoff
 .PHONY: all check setup lut size schematic netlist benches gds layout-check lef lef-update antenna klvs signoff osdi model model-update model-check datasheet datasheet-update extracted wiring pending test substrate-split layout-survivors clean
 
 all:
@@ -47,6 +48,7 @@ all:
 	@$(TIMED) model $(MAKE) --no-print-directory osdi model
 	@$(TIMED) model-check $(MAKE) --no-print-directory model-check
 	@$(TIMED) datasheet $(MAKE) --no-print-directory datasheet
+	@$(TIMED) por $(MAKE) --no-print-directory por
 	@$(MAKE) --no-print-directory pending
 
 check: all
@@ -198,6 +200,40 @@ datasheet-update: datasheet
 	cp build/datasheet/rail_clamp.md doc/datasheet.md
 	mkdir -p doc/datasheet
 	cp build/datasheet/datasheet/*.png doc/datasheet/
+
+# The power-on reset at schematic level: its sheets rendered from design/por.toml beside the clamp's in
+# build/xschem, netlisted, and signed off on the five corners
+POR_DESIGN := design/por.toml
+POR_SHEETS := $(foreach c,por por_ramp por_iq,build/xschem/$(c).sch)
+por: por-signoff
+
+# The first cut from the hand equations and the pnpMPA sweeps writes the design file, which is committed
+por-firstcut: setup
+	$(FOSRAIL) firstcut por --inputs design/por.inputs.toml --design $(POR_DESIGN)
+
+por-schematic: setup
+	$(FOSRAIL) schematic por --design $(POR_DESIGN) --out build/xschem
+	cp xschem/por.sym build/xschem/
+
+$(POR_SHEETS) &: $(POR_DESIGN) $(wildcard fosrail/templates/por*.sch.j2) fosrail/schematic.py xschem/por.sym
+	$(MAKE) --no-print-directory por-schematic
+
+por-netlist: build/netlist/por.spice build/netlist/por.cdl
+
+por-benches: build/benches/por_ramp.spice build/benches/por_iq.spice
+
+build/benches/por_%.spice: build/xschem/por_%.sch build/netlist/por.spice
+	@mkdir -p build/benches $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 0; set undo_type memory; set lvs_netlist 0' -o build/benches -N por_$*.spice $<
+	@grep -q '^\.control$$' $@ || { echo "$@ has no .control block" >&2; exit 1; }
+
+# signoff only notes stretch rows, and every row of the block is stretch in this release, so stretch-check
+# fails on a row that is unmet or unmeasured unless signoff/pending lists it
+por-signoff: por-firstcut
+	$(MAKE) --no-print-directory por-netlist por-benches
+	signoff run signoff/por.toml
+	git describe --always --dirty > build/signoff/por.commit
+	$(FOSRAIL) stretch-check por --limits signoff/por.limits.toml --values build/signoff/por/spec/values.csv
 
 pending:
 	@echo "signoff/pending (what is not met yet):"

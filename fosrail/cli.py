@@ -5,12 +5,13 @@ import sys
 import time
 from pathlib import Path
 
+from . import stretch
 from . import (antenna, benches, bounce, corners, design, detector, kit, klvs, lookup, lut, passives, ramp, runlog,
                schematic, spice, standby, wiring)
 
 
 def _schematic(args):
-    for path in schematic.write(args.design, args.out, args.cells or schematic.SHEETS):
+    for path in schematic.write(args.design, args.out, args.cells or schematic.BLOCK_SHEETS[args.block]):
         print(f"wrote {path}")
 
 
@@ -234,6 +235,23 @@ def _size(args):
     return 1 if missed else 0
 
 
+def _firstcut(args):
+    from . import pnp, por
+
+    try:
+        inputs = por.load_inputs(args.inputs)
+        result = por.first_cut(inputs, args.out_dir, jobs=args.jobs)
+        path = por.write_design(por.design_text(result, inputs), args.design)
+    except (por.FirstCutError, pnp.PnpError) as error:
+        print(f"fosrail: {error}", file=sys.stderr)
+        return 1
+    print(f"R2 / R1 = {result.resistor_ratio:.4g}, comparator's rising trip {result.trip_target_v:.4g} V")
+    print(", ".join(f"{name} {ohms / 1e6:.4g} MOhm" for name, ohms in result.resistors.items()))
+    print(por.table(result))
+    print(f"wrote {path} in {result.seconds:.1f} s")
+    return 0
+
+
 def _wiring(args):
     requests = []
     for item in args.net:
@@ -259,16 +277,38 @@ def _sizing_errors():
     return (size.SizingError, mn1.Mn1Error, worst.WorstError)
 
 
+def _stretch_check(args):
+    try:
+        lines, misses = stretch.judge(args.block, args.limits, args.values, args.pending)
+    except stretch.StretchError as error:
+        print(f"fosrail: {error}", file=sys.stderr)
+        return 1
+    print(f"stretch rows of {args.block} from {args.values}:")
+    for line in lines:
+        print("  " + line)
+    if misses:
+        print(f"stretch rows unmet and not on {args.pending}: {', '.join(misses)}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fosrail", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("schematic", help="render the cells' and benches' xschem sheets from the design file")
-    command.add_argument("block", choices=["rail_clamp"])
+    command.add_argument("block", choices=["rail_clamp", "por"])
     command.add_argument("--design", default="design/rail_clamp.toml")
     command.add_argument("--out", default="xschem")
     command.add_argument("--cells", nargs="*")
     command.set_defaults(run=_schematic)
+
+    command = commands.add_parser("stretch-check", help="hold a block's stretch rows to their limits from signoff's values.csv")
+    command.add_argument("block")
+    command.add_argument("--limits", required=True)
+    command.add_argument("--values", required=True)
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=_stretch_check)
 
     command = commands.add_parser("klvs-check", help="judge a run folder of the kit's KLayout LVS")
     command.add_argument("run_dir")
@@ -370,6 +410,15 @@ def main(argv=None):
     command.add_argument("--closing-only", action="store_true",
                          help="only the closing runs, on the design file as it stands")
     command.set_defaults(run=_size)
+
+    command = commands.add_parser("firstcut", help="first cut of the block from hand equations, with the pnp, "
+                                  "passives and Schmitt trigger simulated at every corner, written to the design file")
+    command.add_argument("block", choices=["por"])
+    command.add_argument("--inputs", default="design/por.inputs.toml")
+    command.add_argument("--design", default="design/por.toml", help="the design file to write")
+    command.add_argument("--out-dir", default="build/firstcut/por", help="run folder")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time, 1 to 4")
+    command.set_defaults(run=_firstcut)
 
     command = commands.add_parser("wiring", help="port-to-finger wiring resistance, and wiring "
                                   "capacitance between nets, from a netlist with extracted resistance")

@@ -23,10 +23,11 @@ class Corner:
     res: str
     cap: str
     params: dict = field(default_factory=dict)
+    hbt: str = "typ"
 
     def record(self):
         return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp, "res": self.res,
-                "cap": self.cap}
+                "cap": self.cap, "hbt": self.hbt}
 
 
 def load(path=LIMITS):
@@ -53,13 +54,15 @@ def load(path=LIMITS):
         where = f"{path}, corner {number}"
         try:
             corner = Corner(str(entry["name"]), entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                            entry["res"], entry["cap"], dict(entry.get("params", {})))
+                            entry["res"], entry["cap"], dict(entry.get("params", {})), entry.get("hbt", "typ"))
         except (KeyError, TypeError, ValueError) as error:
             raise CornerError(f"{where}: missing or unreadable {error}") from None
         if corner.process not in spice.MOS_CORNERS:
             raise CornerError(f"{where}: process {corner.process!r} is not a corner of the kit")
-        for kind, value in (("res", corner.res), ("cap", corner.cap)):
-            if value not in spice.PASSIVE_CORNERS:
+        kinds = (("res", corner.res, spice.PASSIVE_CORNERS), ("cap", corner.cap, spice.PASSIVE_CORNERS),
+                 ("hbt", corner.hbt, spice.HBT_CORNERS))
+        for kind, value, allowed in kinds:
+            if value not in allowed:
                 raise CornerError(f"{where}: {kind} {value!r} is not a corner of the kit")
         if not (math.isfinite(corner.temp) and -60 <= corner.temp <= 175):
             raise CornerError(f"{where}: temperature {corner.temp} C is outside the kit's models")

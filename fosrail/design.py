@@ -64,6 +64,16 @@ class Capacitor:
 
 
 @dataclass(frozen=True)
+class Pnp:
+    """A vertical pnp of the kit (collector on the substrate), drawn as count equal devices in parallel."""
+    name: str
+    model: str
+    w_um: float
+    l_um: float
+    count: int
+
+
+@dataclass(frozen=True)
 class Design:
     block: str
     kit: str
@@ -71,6 +81,7 @@ class Design:
     resistors: dict
     capacitors: dict
     path: Path
+    pnp: dict = None
 
 
 def _ends_and_width(model, w_um, end=None):
@@ -138,7 +149,7 @@ def load(path):
         kit.check_kit(data["kit"])
     except kit.KitError as error:
         raise DesignError(f"{path}: {error}") from None
-    unknown = set(data) - {"block", "kit", "mos", "resistor", "capacitor", "sizing", "predicted"}
+    unknown = set(data) - {"block", "kit", "mos", "resistor", "capacitor", "pnp", "sizing", "predicted", "first_cut"}
     if unknown:
         raise DesignError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
 
@@ -172,7 +183,16 @@ def load(path):
             raise DesignError(f"{where}: {farads} F needs a plate under {MIN_CMIM_SIDE_UM} um")
         capacitors[name] = Capacitor(name, model, farads, side)
 
-    return Design(data["block"], data["kit"], mos, resistors, capacitors, path)
+    pnp = {}
+    for name, table in data.get("pnp", {}).items():
+        where = f"{path}: pnp.{name}"
+        count = _number(table, "count", where)
+        if not isinstance(count, int):
+            raise DesignError(f"{where}: count must be a whole number")
+        pnp[name] = Pnp(name, _model(table, kit.PNP_MODELS, where),
+                        _number(table, "w_um", where), _number(table, "l_um", where), count)
+
+    return Design(data["block"], data["kit"], mos, resistors, capacitors, path, pnp)
 
 
 def gl_ratio(loaded):

@@ -5,6 +5,7 @@ KITS = ("ihp-sg13g2",)
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd", "rhigh")
 CAPACITOR_MODELS = ("cap_cmim",)
+PNP_MODELS = ("pnpMPA",)
 
 # smallest drawing step of the kit
 GRID_UM = 0.005

@@ -16,6 +16,11 @@ from . import bounce, detector, isolation, stress
 CELLS = ("esd_detector", "stnmos_clamp", "rail_clamp")
 BENCHES = ("standby", "esd_ramp", "hold_time", "power_on", "bounce", "power_on_high_first")
 SHEETS = CELLS + BENCHES
+# the power-on reset, rendered from design/por.toml
+POR_CELLS = ("por",)
+POR_BENCHES = ("por_ramp", "por_iq")
+POR_SHEETS = POR_CELLS + POR_BENCHES
+BLOCK_SHEETS = {"rail_clamp": SHEETS, "por": POR_SHEETS}
 TEMPLATES = Path(__file__).parent / "templates"
 KIT_INSTANCE = re.compile(r"^C \{sg13g2_pr/(\w+)\.sym\} [^{]*\{name=(\w+)$", re.M)
 
@@ -27,6 +32,9 @@ class SchematicError(RuntimeError):
 def _drawn_models_match(design, cell, text):
     """The sheets draw each device's kit symbol, so a model changed in the design file must fail here."""
     devices = {**design.mos, **design.resistors, **design.capacitors}
+    devices.update({f"{name}_{index}": device for name, device in (design.pnp or {}).items()
+                    for index in range(1, device.count + 1)})
+    devices.update({name: device for name, device in (design.pnp or {}).items() if device.count == 1})
     for symbol, name in KIT_INSTANCE.findall(text):
         if name not in devices:
             raise design_file.DesignError(f"{cell}.sch draws {name}, which the design file does not size")
@@ -40,6 +48,31 @@ def _stress_control(instances):
     return "\n".join(stress.control(instances)).replace('"', '\\\\"')
 
 
+# the devices through which each branch of the power-on reset takes its current from VDDH
+POR_REFERENCE = ("M3", "M4", "M5")
+POR_COMPARATOR = ("Mt", "Mcl")
+POR_SUPPLY_FED = ("Ms1", "Ms2", "Ms5", "Mv1", "Mib", "MP1", "Msp", "Mg1p", "Mg2p", "Mop", "MN3")
+
+
+def _ids(name, design):
+    kind = design.mos[name].model
+    return f"@n.x1.x{name.lower()}.n{kind}[ids]"
+
+
+def por_branches(design):
+    """The save list and the sums of por_iq's branch currents, by device."""
+    missing = [name for name in POR_REFERENCE + POR_COMPARATOR + POR_SUPPLY_FED if name not in design.mos]
+    if missing:
+        raise design_file.DesignError(f"{design.path} has no {', '.join(missing)}, which por_iq reads")
+    def total(names):
+        return " + ".join(_ids(name, design) for name in names)
+    # ids is the magnitude of the channel current, from VDDH for the pMOS sources and for MN3's drain alike
+    rest = total(POR_SUPPLY_FED)
+    saved = " ".join(_ids(name, design) for name in POR_REFERENCE + POR_COMPARATOR + POR_SUPPLY_FED)
+    return {"saved": saved + " @n.x1.xrbot.nr1[v] @n.x1.xrbot.nr1[r_dc]", "reference": total(POR_REFERENCE),
+            "comparator": total(POR_COMPARATOR), "rest": rest}
+
+
 def render(design, cell):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -47,6 +80,12 @@ def render(design, cell):
         keep_trailing_newline=True,
     )
     template = environment.get_template(f"{cell}.sch.j2")
+    if cell in POR_SHEETS:
+        text = template.render(mos=design.mos, res=design.resistors, cap=design.capacitors, pnp=design.pnp,
+                               generator="fosrail schematic", **por_branches(design))
+        if cell in POR_CELLS:
+            _drawn_models_match(design, cell, text)
+        return text
     text = template.render(
         mos=design.mos,
         res=design.resistors,
@@ -71,7 +110,7 @@ def write(design_path, out_dir, cells=SHEETS):
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in cells:
-        if cell not in SHEETS:
+        if cell not in BLOCK_SHEETS.get(design.block, ()):
             raise design_file.DesignError(f"unknown cell {cell}")
         path = out_dir / f"{cell}.sch"
         path.write_text(render(design, cell))

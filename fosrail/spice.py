@@ -20,6 +20,7 @@ import numpy as np
 PDK = "ihp-sg13g2"
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+HBT_CORNERS = ("typ", "bcs", "wcs")
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
 # .meas follows a MAX, MIN or WHEN result with its time, and an AVG or INTEG with its window
@@ -56,21 +57,27 @@ def kit_root():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK
 
 
-def corner_lines(mos="tt", res="typ", cap="typ", mismatch=False):
+def corner_lines(mos="tt", res="typ", cap="typ", mismatch=False, hbt=None):
     """The .lib lines of the kit's corner files for one corner, as every deck of fosrail loads them. With
-    mismatch, the MOS, resistor and capacitor sections that draw each device's mismatch from the run's seed."""
-    for kind, corner, allowed in (("MOS", mos, MOS_CORNERS), ("resistor", res, PASSIVE_CORNERS),
-                                  ("capacitor", cap, PASSIVE_CORNERS)):
+    mismatch, the MOS, resistor and capacitor sections that draw each device's mismatch from the run's seed.
+    The bipolar models are loaded only for a deck that names their corner with hbt."""
+    checks = [("MOS", mos, MOS_CORNERS), ("resistor", res, PASSIVE_CORNERS), ("capacitor", cap, PASSIVE_CORNERS)]
+    if hbt is not None:
+        checks.append(("HBT", hbt, HBT_CORNERS))
+    for kind, corner, allowed in checks:
         if corner not in allowed:
             raise SpiceError(f"unknown {kind} corner {corner!r}; the kit has {', '.join(allowed)}")
     tail = "_mismatch" if mismatch else ""
-    return [
+    lines = [
         f".lib cornerMOShv.lib mos_{mos}{tail}",
         f".lib cornerMOSlv.lib mos_{mos}{tail}",
         f".lib cornerRES.lib res_{res}{tail}",
         f".lib cornerCAP.lib cap_{cap}{tail}",
         f".lib cornerDIO.lib dio_{DIODE_CORNERS[mos]}",
     ]
+    if hbt is not None:
+        lines.append(f".lib cornerHBT.lib hbt_{hbt}{tail}")
+    return lines
 
 
 def figure_lines(text):

@@ -94,7 +94,7 @@ def test_small_tables_record_corner_kit_and_grid(small):
     table = lookup.load("sg13_hv_pmos", "tt", small)
     assert table.meta["kit"] == "ihp-sg13g2"
     assert table.meta["corner"] == {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27.0, "res": "typ",
-                                    "cap": "typ"}
+                                    "cap": "typ", "hbt": "typ"}
     assert table.meta["grid"]["vsb"] == [0.0, 6.0, 1.0]
     assert table.meta["simulator"].startswith("ngspice-45")
     assert list(table.vgs) == [0.0, 0.5, 1.0]

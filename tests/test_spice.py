@@ -229,7 +229,14 @@ def test_mixed_corners_take_the_typical_diodes():
     assert spice.corner_lines("fs")[-1] == ".lib cornerDIO.lib dio_tt"
 
 
-@pytest.mark.parametrize("corner", [{"mos": "nokit"}, {"res": "nokit"}, {"cap": "nokit"}, {"res": "tt"}])
+def test_the_bipolar_models_are_loaded_only_for_a_deck_that_names_their_corner():
+    assert not any("cornerHBT" in line for line in spice.corner_lines("ss", "wcs", "wcs"))
+    assert spice.corner_lines("ss", "wcs", "wcs", hbt="wcs")[-1] == ".lib cornerHBT.lib hbt_wcs"
+    assert spice.corner_lines(hbt="typ", mismatch=True)[-1] == ".lib cornerHBT.lib hbt_typ_mismatch"
+
+
+@pytest.mark.parametrize("corner", [{"mos": "nokit"}, {"res": "nokit"}, {"cap": "nokit"}, {"res": "tt"},
+                                    {"hbt": "tt"}])
 def test_unknown_corner_fails(corner):
     with pytest.raises(spice.SpiceError, match="unknown .* corner"):
         spice.corner_lines(**corner)
