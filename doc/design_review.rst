@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), the finding made while fitting the detector's Verilog-A model (R53), and the finding made by the CI run of the datasheet on another machine (R54), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), the finding made while fitting the detector's Verilog-A model (R53), the finding made by the CI run of the datasheet on another machine (R54), the findings of the review of the power-on reset's plan (R45 to R48) and the findings made while drawing the power-on reset (R55 to R57), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -330,3 +330,45 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - low
      - The test allows 10 % on the two rows of the standby current at 27 C, a little over the spread seen, and keeps 1 % on every other figure of the page, the standby current at 125 C among them.
      - ``tests/test_datasheet.py``: ``test_a_standby_figure_at_27c_may_spread_by_ten_percent_and_no_further_in_either_order`` and ``test_the_committed_datasheet_holds_the_renders_figures`` in every CI run.
+
+   * - R45
+     - The trip's budget left out the reference core's own offset, its largest mismatch term: with the plan's sketch, 1 mV at the core's nMOS pair moved VREF by 8.1 mV and the trip by 18 mV, and 20 seeds spread the trip over 2.613 to 2.971 V.
+     - high
+     - The budget carries the core's offset times VREF's gain as its own term (design notes, section "The power-on reset"), and the core's devices were sized from the 20-seed spread at tt: in exploration runs of 2026-12-24, on the hand values before the first cut, the nMOS pair M1 and M2 at 16/20 um and the pMOS mirror at 2/40 um took the sigma of the release from 39.7 mV (4/10 and 1/20 um) to 16.7 mV. Sign-off's 20 samples on the first cut's values (tree of commit a091230) read 2.7218 to 2.8146 V, sigma 24.3 mV.
+     - signoff runs rising_threshold_mismatch over 20 fixed seeds at tt in every CI run, and ``fosrail stretch-check por`` fails on a sample outside 2.55 to 2.95 V (``tests/test_stretch.py`` holds the check).
+
+   * - R46
+     - A start-up that fails on the fast ramp or after the dip passes every row but one: without a start-up the reference stays at picoamperes after a ramp from 0 V, yet an operating point at full supply lands in the running state.
+     - high
+     - por_ramp and por_iq start every node at 0 V (tran with uic and no initial condition), and por_iq is read on the ramp's plateau, never from an operating point. por_ramp prints zeros for a RESET_N that is never released, which fail every row but reset_held_low.
+     - ``tests/test_por.py``: ``test_without_its_start_up_the_reset_is_never_released_at_any_corner`` applies tests/faults/por_no_startup.patch (Ms1 removed) to a copy and holds v_rise_v and t_delay_us at 0 at all five corners. por_fast and por_dip, which the plan also names for this hazard, are not drawn yet (signoff/pending: fosrail:bench:por_fast, fosrail:bench:por_dip).
+
+   * - R47
+     - The release delay moves the rising threshold and was not in its budget; measured from v_rise_v itself, t_delay_us would be zero by construction.
+     - medium
+     - t_delay_us runs from the comparator's buffered output ok, which por_ramp probes as v(x1.ok), to the release of RESET_N. The slope times the delay is the budget's fifth term per corner, and the comparator's trip is set below 2.75 V by its mean over the corners.
+     - signoff's por_ramp at every corner in CI; ``tests/test_por.py``, ``test_the_ramp_bench_on_the_built_netlist_gives_signoffs_figures``, reruns the deck on the built netlist at tt and fs_hot.
+
+   * - R48
+     - The quiescent budget held only at tt: the reference's and the comparator's PTAT currents draw about 2.2 times their tt share at fs_hot.
+     - medium
+     - The budget is stated at fs_hot, where the PTAT branches peak, and the divider is sized for 0.3 uA at its lowest resistance. por_iq prints the current of each branch beside the total.
+     - signoff's por_iq at every corner in CI, judged by ``fosrail stretch-check por``; ``tests/test_por.py``, ``test_the_branches_of_por_iq_add_up_to_its_total``, holds the four branches within 2 % of the total at every corner.
+
+   * - R55
+     - The comparator's first sheet took its output from the side of vdiv. Below about 1.2 V its tail was starved, the output stage's nMOS was off, the current-source load pulled the comparator's output to "good", and RESET_N was released at 1.22 V at tt in an exploration run.
+     - high
+     - vref drives the side that feeds the output stage, so a starved pair leaves the output (lowv) high, which means "supply low". ok, the inverse, charges the delay.
+     - reset_held_low at every corner in CI, judged by ``fosrail stretch-check por``.
+
+   * - R56
+     - Between the start-up's flip and full headroom (VDD_H of about 0.9 to 1.5 V), VREF lies below the divided VDD_H, so a working comparator reads "good" on an invalid reference. At fs_hot an exploration run released RESET_N at 0.90 V.
+     - high
+     - Mv1, a copy of the reference's current, against Mv2, whose gate is VREF, gives refbad, which holds Cd empty until VREF drives Mv2 past the core's own current. It costs one more bias current, which por_iq counts under i_rest_ua.
+     - reset_held_low at every corner in CI; the 20 mismatch samples cover the release too, since a release below the window would read under 2.55 V.
+
+   * - R57
+     - The first start-up pulled the mirror's gate p to VSS and sensed the core by a copy of p's current, so the kick itself flipped the latch at VDD_H = 0.5 V while the core stayed at picoamperes, and the reference never started at any corner. Before that, the latch's sense node followed VDD_H to half its value through the sense device's junction, so the latch never engaged.
+     - high
+     - Ms1 lifts g, the nMOS pair's gate, so the sense copy (Ms2) carries the core's own current and flips the latch only once the core conducts; Mcs holds the sense node down against the junction's coupling, and the latch's inverter is skewed toward "off".
+     - ``tests/test_por.py``: ``test_with_its_start_up_the_reset_is_released_in_the_window_at_every_corner`` and ``test_without_its_start_up_the_reset_is_never_released_at_any_corner``.

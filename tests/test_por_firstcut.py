@@ -324,3 +324,33 @@ def test_rising_trip_within_3_percent(equations, tmp_path):
     figures = spice.run("\n".join(lines), tmp_path, ["vddh_ok"], timeout=120)
     ratio = (ohms["Rhys"] + ohms["Rtop"] + ohms["Rbot"]) / ohms["Rbot"]
     assert figures["vddh_ok"] == pytest.approx(por.threshold(equations.vref(27), ratio, 0), rel=0.03)
+
+
+def test_vref_slope_of_a_shortened_r2_against_ngspice(equations, tmp_path):
+    """The design's ratio is flat, where a swapped sign would pass; R2 at 80 % of its length makes VREF fall
+    with temperature, and the equation must give that slope's sign and size."""
+    text = cell().read_text()
+    found = re.search(r"^(XR2\s.*\bl=)(\S+)", text, re.M)
+    assert found, f"{NETLIST} has no XR2"
+    length = float(found.group(2)) * 0.8
+    copy = tmp_path / "por_short_r2.spice"
+    copy.write_text(text.replace(found.group(0), f"{found.group(1)}{length:.6e}", 1))
+    resistor = equations.loaded.resistors["R2"]
+    r2 = design.resistor_ohms(resistor.model, resistor.w_um, length * 1e6)
+
+    ratio = equations.loaded.pnp["Q2"].count // equations.loaded.pnp["Q1"].count
+    def vref(temp):
+        current = por.core_current(equations.sweep.veb, equations.ohms["R1"], ratio, temp, equations.rhigh[temp])
+        return por.core_vref(equations.sweep.veb, r2 / equations.ohms["R1"], current, temp, ratio)
+    predicted = (vref(125) - vref(-40)) / 165
+
+    tt = equations.tt
+    lines = ["* por at tt with R2 at 80 %", *spice.corner_lines(tt.process, tt.res, tt.cap, hbt=tt.hbt),
+             ".option reltol=1e-6", f".param vdd={tt.vdd:g}", f".include {copy}", "X1 VDDH 0 RESET_N por",
+             "Vdd VDDH 0 {vdd}", NODESET, ".control", "set num_threads=1",
+             "set temp=-40", "op", "let vref_cold = v(x1.vref)", "print vref_cold",
+             "set temp=125", "op", "let vref_hot = v(x1.vref)", "print vref_hot", ".endc", ".end", ""]
+    figures = spice.run("\n".join(lines), tmp_path / "run", ["vref_cold", "vref_hot"])
+    simulated = (figures["vref_hot"] - figures["vref_cold"]) / 165
+    assert predicted < -2e-4 and simulated < -2e-4
+    assert simulated == pytest.approx(predicted, rel=0.25), f"{simulated * 1e3:.3f} mV/K, the equation {predicted * 1e3:.3f} mV/K"

@@ -27,7 +27,7 @@ The sizing reads the devices from lookup tables: `make lut` (`fosrail lut`) simu
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, writes the block's LEF, runs the kit's antenna deck, the kit's KLayout LVS and sign-off, then fits the detector's Verilog-A model, compares it with sign-off's figures and renders the datasheet
+make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, writes the block's LEF, runs the kit's antenna deck, the kit's KLayout LVS and sign-off, then fits the detector's Verilog-A model, compares it with sign-off's figures, renders the datasheet, and cuts, draws and signs off the power-on reset at schematic level
 make check    # all of the above, then the tests; CI runs this
 ```
 
@@ -37,7 +37,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command), xschem,
 
 ## Sign-off
 
-`signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI accepts it too. Any SIGNOFF FAIL fails CI. With the LEF written, rail_clamp's run has nothing left on the pending list and ends in SIGNOFF PASS (CI run of commit 9d4ae21). The rows that signoff/pending still holds are the power-on reset and the project's own items that signoff's run of rail_clamp does not judge (the Verilog-A model, the datasheet and the crossing runs), so the project is not finished and no release is cut.
+`signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI accepts it too. Any SIGNOFF FAIL fails CI. With the LEF written, rail_clamp's run has nothing left on the pending list and ends in SIGNOFF PASS (CI run of commit 9d4ae21). `signoff run signoff/por.toml` signs off the power-on reset at schematic level and ends in SIGNOFF OPEN (section "The power-on reset"). The rows that signoff/pending still holds are the power-on reset's spec check, benches, sizing and layout, and the crossing runs, so the project is not finished and no release is cut.
 
 The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
 
@@ -81,6 +81,19 @@ The sections are named tt, ss_hot, ff_cold, fs_hot and sf_cold, as the specifica
 
 `fosrail model rail_clamp` (`make model`, after sign-off) fits the cards: the transistors' laws per corner to the lookup tables (Mn1 to a direct ngspice sweep), the gate charges to operating points of the devices as the extraction netlists them, the passives from the design file at the corner's sheet resistance and capacitance, and the wiring from sign-off's extraction of the detector. It prints each law's largest error over the bias range that the benches visit and writes build/model/esd_detector.lib, and `make model-update` copies it over the committed one; a test fails when the two differ by more than 1 % in any parameter. `make model-check` runs the ESD ramp, bounce and power-on benches at every corner with the model in place of the extracted detector and the extracted clamp, and holds the peak trigger current, the on-time and the bounce current within 10 % of sign-off's figures of the same run and the power-on current under its row's limit. The design notes, section "The detector's Verilog-A model", give the laws, the errors and what the model leaves out.
 
+## The power-on reset
+
+The second block, cell por (ports VDDH, VSS and RESET_N), is a 3.3 V power-on reset with brown-out on VDD_H, judged at schematic level in this release. It carries its own reference: two of the kit's vertical pnp (pnpMPA, one against eight) set a PTAT current through R1, and VREF = VEB + (R2 / R1) delta-VEB sits near 1.18 V, within 0.9 to 4.0 mV from -40 to 125 C at every corner. A comparator holds a divided VDD_H against VREF, and RESET_N is released through an RC delay and a Schmitt trigger and asserted again at once. A start-up lifts the reference out of its zero-current state on every ramp and draws nothing once it runs, and a validity hold keeps RESET_N low until VREF is valid. Below about 1.2 V, a comparator with no tail current reads "supply low".
+
+`fosrail firstcut por` (`make por-firstcut`) writes design/por.toml from design/por.inputs.toml by hand equations, on direct ngspice sweeps of pnpMPA's VEB against current and temperature, and of rhigh, cap_cmim and the Schmitt trigger at each corner. `make por` renders xschem/por.sch and its benches from the design file (the sheet's template is laid out by scripts/draw_por.py), netlists them, runs `signoff run signoff/por.toml`, and then `fosrail stretch-check por`.
+
+| bench | stimulus | figures |
+|---|---|---|
+| por_ramp (xschem/por_ramp.sch) | VDD_H from 0 V to vdd in 1 ms with every node at 0 V, held 0.5 ms, down to 0 V in 1 ms | v_rise_v and v_fall_v where RESET_N crosses half of VDD_H, hyst_mv, t_delay_us from the comparator's output ok to the release, v_out_max_v from 1.0 V to 50 mV below the release |
+| por_iq (xschem/por_iq.sch) | the same ramp's plateau, 1.3 to 1.5 ms | i_vddh_ua, and the divider's, the reference's, the comparator's and the rest's current |
+
+Every row of signoff/por.limits.toml is stretch in this release, and signoff's spec check cannot judge an analog block with no binding row, so the run ends in SIGNOFF OPEN with por:spec on signoff/pending. stretch-check holds every stretch row to its limits from sign-off's values.csv and fails CI on a miss that signoff/pending does not list. On the tree of commit a091230 every row of por_ramp and por_iq is met at all five corners, with the rising threshold over 20 fixed-seed samples at tt: the release at 2.765 to 2.793 V, the falling threshold at 2.556 to 2.607 V, the delay 5.6 to 18.2 us and the current 0.32 to 0.98 uA. The fast-ramp and dip benches, the sizing, the crossings and the layout are not built yet. The design notes, section "The power-on reset", give the circuit, the first cut, the trip's budget per corner, the mismatch, the current per branch, VREF against temperature, the headroom at 2.2 V and the start-up's margin.
+
 ## Benchmark of the sizing
 
 `build/venv/bin/python studies/benchmark_slice.py --jobs 8` compares, outside CI, the sizing from the tables with a brute-force ngspice sweep of one slice at the weakest corner. Mp1's width, Mp2's width and R1 take eight values each round the design file's point (0.62 to 1.44 times, 512 points), and every other device stays there. ngspice runs the esd_ramp bench at each point on the schematic netlists, the full detector model and the sizing's closed form (fosrail.size.closed_form, which the search uses) predict the same points, and each side takes the point of least block area whose trigger current reaches 23 mA and whose on-time lies between 230 and 4250 ns (the rows' limits with 15 % margin). No allowance or model factor is applied, unlike in the sizing itself.
@@ -103,14 +116,14 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the block's LEF writer (lef.py), the Verilog-A model's fit (model.py) and its comparison on the benches (model_bench.py), the datasheet (datasheet.py, with pictures.py for the layout and the symbol), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py) |
-| design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml) |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the block's LEF writer (lef.py), the Verilog-A model's fit (model.py) and its comparison on the benches (model_bench.py), the datasheet (datasheet.py, with pictures.py for the layout and the symbol), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py); for the power-on reset, the first cut (por.py), pnpMPA's VEB sweep (pnp.py) and the check of stretch rows (stretch.py) |
+| design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml); the power-on reset's first-cut inputs (por.inputs.toml) and the design file that `fosrail firstcut por` writes from them (por.toml) |
 | lef/ | the block's LEF, generated by `make lef` and committed (`make lef-update`) |
 | models/ | the detector's Verilog-A model (esd_detector.va) and its cards per corner (esd_detector.lib, generated by `make model` and committed with `make model-update`) |
 | xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols (the block symbol's pins carry use=power or use=ground, which the LEF takes), testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
-| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), the Verilog-A model's speed against the extracted detector (model_speed.py), and the plots (esd_ramp_plot.py, block_plot.py) |
-| scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which draws every layout probe's surviving change from its patch and runs every check on it) |
+| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), the Verilog-A model's speed against the extracted detector (model_speed.py), the power-on reset's trip budget, currents, headroom and start-up (por_budget.py), and the plots (esd_ramp_plot.py, block_plot.py) |
+| scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which draws every layout probe's surviving change from its patch and runs every check on it), and draw_por.py, which lays out the power-on reset's sheet template |
 | tests/ | pytest; tests/cases for our own inputs, with the scripts that draw the layout check's and the antenna deck's cases at test time and the OpenROAD scripts that place the block and route its pins, tests/fixtures for files from elsewhere, tests/faults for the planted faults' patches |
 | doc/ | the datasheet (datasheet.md, with its images in doc/datasheet/, generated by `make datasheet` and committed with `make datasheet-update`), design notes, the design review table, and figures generated by the scripts in studies/ |

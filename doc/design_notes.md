@@ -747,9 +747,9 @@ Cgl and the divider's ratio stay inputs, because the model holds gl's coupled st
 
 The plots and the supply-ramp table come from runs that the generator makes itself, on the netlists that the same sign-off run extracted: the ESD ramp at tt and at the corner of the least trigger current, the bounce at tt, and the power-on bench with both rails ramped in 1 ms, 100 us, 10 us and 1 us at every corner, 23 runs in all on one thread each. tests/test_datasheet.py holds the 1 ms column to sign-off's power_on_current at every corner within 1 %, and the ESD ramp's plotted peak at tt to sign-off's trigger current there, so a drifting deck or a plot of the wrong run fails. The layout picture is drawn from the built GDS by a headless KLayout view with the kit's layer colours, and the symbol from xschem/rail_clamp.sym with matplotlib (fosrail/pictures.py).
 
-doc/datasheet.md is the render of the CI run of commit d3fab79 on a fresh clone with an empty HOME, copied with its images. Between that render and one of a local sign-off run, the figures differed by at most 0.5 % (the standby current at ss_hot, 3.4 pA), the spread that the extraction leaves from run to run (design review R41), half of the 1 % that the committed copy's test allowed then. The CI run of commit 36dfab7 on another machine of this kind rendered 0.003284 nA there against the committed 0.003386, 3.0 % apart, and failed that test. The standby current at 27 C is a few picoamperes and its figure spreads by up to 7 % between sign-off runs (section "The figure's resolution"), so the test now allows 10 % on the two rows of the standby current at 27 C and keeps 1 % on every other figure, the 125 C row among them. A mismatch row's worst sample is not named, because which of nearly equal figures is worst changed between those runs.
+doc/datasheet.md is the render of the CI run of commit a091230 on a fresh clone with an empty HOME, copied with its images. It replaced the render of commit d3fab79 when signoff/pending, whose rows the page lists, changed with the power-on reset; the figures of the two renders differ only in the standby current at 27 C (up to 2.6 %, at ss_hot) and in one fourth digit. Between the render of d3fab79 and one of a local sign-off run, the figures differed by at most 0.5 % (the standby current at ss_hot, 3.4 pA), the spread that the extraction leaves from run to run (design review R41), half of the 1 % that the committed copy's test allowed then. The CI run of commit 36dfab7 on another machine of this kind rendered 0.003284 nA there against the committed 0.003386, 3.0 % apart, and failed that test. The standby current at 27 C is a few picoamperes and its figure spreads by up to 7 % between sign-off runs (section "The figure's resolution"), so the test now allows 10 % on the two rows of the standby current at 27 C and keeps 1 % on every other figure, the 125 C row among them. A mismatch row's worst sample is not named, because which of nearly equal figures is worst changed between those runs.
 
-The supply ramps answer a question that the specification leaves open. In the render of the CI run of commit d3fab79, the held trigger current stays between 0.014 and 0.043 uA down to a 10 us ramp at every corner, and at 1 us it jumps to 54 uA at fs_hot and 1.0 to 5.0 mA at the other corners, where the detector takes the ramp for an ESD edge. The fastest of the four ramps that the block tolerates is therefore 10 us: a chip team's supply must rise no faster than that, and between 10 us and 1 us nothing has been run yet. The free TRIG reaches 0.27 to 0.70 V at 10 us and up to 1.13 V at 1 us, where Mbot's source junctions conduct.
+The supply ramps answer a question that the specification leaves open. In the renders of the CI runs of commits d3fab79 and a091230, which agree there, the held trigger current stays between 0.014 and 0.043 uA down to a 10 us ramp at every corner, and at 1 us it jumps to 54 uA at fs_hot and 1.0 to 5.0 mA at the other corners, where the detector takes the ramp for an ESD edge. The fastest of the four ramps that the block tolerates is therefore 10 us: a chip team's supply must rise no faster than that, and between 10 us and 1 us nothing has been run yet. The free TRIG reaches 0.27 to 0.70 V at 10 us and up to 1.13 V at 1 us, where Mbot's source junctions conduct.
 
 ## The detector's Verilog-A model
 
@@ -835,6 +835,140 @@ tests/test_model.py runs the model alone under the ESD ramp at tt and holds it t
 - The gate charge has one channel term at each end, which turns on at one voltage for both ends, so Cgs and Cgd in saturation are only near the device's.
 - Temperature inside a card: each card is fitted at its corner's temperature, and the model's only temperature dependence is the thermal voltage.
 - Mismatch and noise.
+
+## The power-on reset
+
+The second block, cell por (ports VDDH, VSS and RESET_N), holds RESET_N low while VDD_H is below its rising threshold, releases it after a delay, and pulls it low again at once below the falling threshold. It is judged at schematic level in this release. Its sheet, xschem/por.sch, is rendered like the clamp's cells from a template whose device sizes are fields filled from design/por.toml. The template itself is laid out by scripts/draw_por.py, which places every device by part in columns with each pin on a short wire and a net label, and a test holds the template to the script's output. Devices are the kit's sg13_hv_nmos, sg13_hv_pmos, rhigh, cap_cmim and pnpMPA only. Q2 is eight pnpMPA drawn side by side, each with m=1.
+
+| part | devices | what it does |
+|---|---|---|
+| divider | Rhys, Rtop, Rbot (rhigh, 0.5 um), Mph | vdiv = VDD_H Rbot / (Rhys + Rtop + Rbot) while the supply reads low; once the comparator reads good, Mph shorts Rhys and vdiv rises, which gives the hysteresis |
+| reference | M1 and M2 (nMOS 16/20 um), M3, M4, M5 (pMOS 2/40 um), R1, R2, Q1, Q2_1 to Q2_8, Q3 | the nMOS pair holds Q1's emitter and the top of R1 equal, so I = delta-VEB / R1; M5 copies I into R2 and Q3, so VREF = VEB3 + (R2 / R1) delta-VEB |
+| start-up | Ms1, Ms2, Ms5, Ms6, Ms7, Mcs | Ms1 lifts g, the pair's gate, while the latch node srun is low; Ms2 copies the core's own current into srun and flips the latch once the core conducts, and then nothing in the start-up carries current |
+| validity | Mv1, Mv2 | refbad stays high, and holds the delay empty, until VREF drives Mv2 past Mv1's copy of the core's current |
+| comparator | Mt, Ma (vdiv), Mb (vref), Mla, Mlb, Mc, Mcl, then Mib and Min | lowv is high while vdiv is below VREF or while the pair has no tail current; ok is its inverse, the comparator's output that por_ramp probes |
+| delay | Rd, Cd (2 pF), Mdis, Mhold, Mhold2, the Schmitt trigger MP1 to MP3 and MN1 to MN3, Msp and Msn | ok charges Cd through Rd into the Schmitt trigger; lowv, soff (the core is off) and refbad each empty Cd at once |
+| output | Mg1p, Mg2p, Mg1n, Mg2n, Mop, Mon | RESET_N = ok AND the delayed sch; a fall of ok asserts RESET_N without waiting for Cd |
+
+Three departures from the plan's table, each from a failing case found while drawing it (design review R55 to R57):
+- The comparator's pair takes VREF on the side that drives its output stage, so a pair with no tail current, below about 1.2 V, reads "supply low" instead of "good".
+- The validity hold (Mv1, Mv2) is a part that the plan has not. Between the start-up and full headroom, VDD_H of about 0.9 to 1.5 V, VREF lies below vdiv, and a working comparator then reads "good" on a reference that is not yet valid. It costs one more copy of the core's current, counted in i_rest_ua.
+- The hysteresis tap is switched by the comparator's own output (lowv), not by RESET_N's released state, so the comparator has its hysteresis during the delay as well.
+
+Below about 1.0 V, the devices are too far into weak inversion for any of this to hold, and the specification judges RESET_N only from 1.0 V.
+
+### The first cut
+
+`fosrail firstcut por` (fosrail/por.py) writes design/por.toml from design/por.inputs.toml, and says so. It makes 16 small ngspice runs, four at a time, and took 2.0 s on the tree of commit a091230. The runs are:
+- a sweep of one pnpMPA's VEB against emitter current (1 nA to 1 uA) and temperature (-40 to 125 C) at each corner (fosrail/pnp.py);
+- one rhigh and one cap_cmim of the design alone at each corner and at -40 and 125 C at tt (fosrail.passives);
+- the Schmitt trigger alone, for its rising threshold as a share of the supply.
+
+The equations:
+- R1 = delta-VEB(I0) / I0, with delta-VEB = VEB(I) - VEB(I / 8) from the sweep, for I0 = 50 nA at tt and 27 C. The kit's pnpMPA has nf = 1.015, so delta-VEB is 1.6 % above VT ln 8.
+- The core's current at any corner and temperature is the fixed point of I = delta-VEB(I) / (R1 f), where f is rhigh's factor there.
+- R2 / R1 makes VREF = VEB3(I) + (R2 / R1) delta-VEB(I) equal at -40 and 125 C at tt. With rhigh's temperature coefficient in f (1.164 at -40 C and 0.795 at 125 C), that is 9.536. The plain form with I0 T / T0 and VT ln 8, which a test keeps as the hand check of the sweep-based one, gave 10.06, and a VREF 30 mV higher that rose by 0.11 mV/K.
+- The divider's total draws 0.3 uA at the corner of least rhigh (fs_hot, 0.596 of nominal): 16.78 MOhm. Rbot / total = VREF / rising trip, Rtop + Rbot = total VREF / falling target.
+- The rising trip is set below 2.75 V by the mean over the corners of the ramp's slope (vdd per 1 ms) times the delay, to 2.714 V, for a falling target of 2.60 V.
+- Rd gives 5 us with 10 % margin at fs_hot, where Rd Cd is 0.54 of nominal: delay = Rd Cd f ln(1 / (1 - x)), with x the Schmitt trigger's threshold (0.614 to 0.638 of the supply).
+
+The cut chose R1 1.092 MOhm, R2 10.41 MOhm, Rhys 0.705 MOhm, Rtop 8.78 MOhm, Rbot 7.29 MOhm and Rd 5.386 MOhm, with Cd 2 pF and I0 50 nA. The MOS sizes are inputs. The pair and the mirror were sized from the 20-seed spread (section "Mismatch"). `fosrail size por`, in a later issue, replaces the cut with a least-area search.
+
+Against sign-off at schematic level (the run of `make por` on the tree of commit a091230), the cut predicts the release 29 to 34 mV low at every corner, for example 2.749 V against 2.781 V at tt and 2.764 V against 2.793 V at sf_cold. The ramp's slope times the delay is in its equation, but the comparator's own lag on the ramp is not (section "The trip's budget"). tests/test_por_firstcut.py holds each equation to a hand calculation, and at tt, on the built netlist, holds VREF within 2 %, its slope from -40 to 125 C within 1 mV/K, M3's current within 10 % and VDD_H where ok rises within 3 % of the equations. At the flat ratio the slope is near zero, where a swapped sign would pass, so a copy of the netlist with R2 at 80 % of its length is held too: there VREF falls by 0.338 mV/K in ngspice against 0.347 mV/K by the equations, and the test asks for the sign and 25 %.
+
+### The trip's budget
+
+These figures come from studies/por_budget.py on the tree of commit a091230, with the design review table uncommitted, on 2026-12-24. The netlist is the same as that of the sign-off run beside it in build/signoff/por, which the script checks. It made 110 ngspice runs, four at a time, in 100 s.
+
+The divider's ratio is k = 7.290 / (0.705 + 8.780 + 7.290) = 0.43457, so VDD_H moves 2.301 mV per mV at vdiv. All terms are in mV of VDD_H at the release.
+
+| corner | (b) VREF's corner, over k | (c) core offset, per mV | (d) comparator offset, per mV | (e) slope times delay | comparator's lag on the ramp | DC trip | release (sign-off) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | -23.2 | -2.35 | 3.30 mV/us x 10.76 us = 35.5 | 28.9 | 2.7170 V | 2.7814 V |
+| ss_hot | -14.7 | -23.2 | -2.35 | 3.00 x 12.09 = 36.3 | 24.8 | 2.7036 V | 2.7647 V |
+| ff_cold | +14.2 | -23.2 | -2.30 | 3.60 x 8.67 = 31.2 | 30.1 | 2.7294 V | 2.7908 V |
+| fs_hot | +18.1 | -23.2 | -2.35 | 3.00 x 5.62 = 16.9 | 25.8 | 2.7363 V | 2.7789 V |
+| sf_cold | -13.0 | -23.2 | -2.35 | 3.60 x 18.22 = 65.6 | 24.5 | 2.7027 V | 2.7928 V |
+
+- (a) The divider's ratio. It is one material at one width, so its ratio lies within 0.03 mV of the drawn k at every corner, and only mismatch remains: 1388 ppm of k at one sigma over the 20 seeds, 3.8 mV at the trip.
+- (b) VREF at the corner's process, hbt corner and temperature, against tt at 27 C, over k.
+- (c) The reference core's offset times VREF's gain. A copy of the netlist with 1 mV in series with M2's source moves VREF by -10.0 mV and the trip by -23.2 mV at every corner. That is ten times the comparator's term.
+- (d) The comparator's offset. 1 mV at Ma's gate moves the trip by -2.3 mV.
+- (e) The ramp's slope times the release delay (t_delay_us of sign-off's run).
+
+The sixth column is a term that the plan's five leave out: the comparator's lag on the ramp, the VDD_H at which ok rises less the trip of a DC sweep. At 3.0 to 3.6 mV/us it is 25 to 30 mV, as large as (e). Sign-off's release equals the DC trip plus (e) plus the lag at every corner within 0.1 mV. The corners spread the release over 2.765 to 2.793 V, less than they spread the DC trip (2.703 to 2.736 V), since sf_cold's low VREF comes with its long delay.
+
+### Mismatch
+
+Sign-off's 20 fixed-seed samples at tt (rising_threshold_mismatch) read 2.7218 to 2.8146 V, mean 2.7843 V and sigma 24.3 mV, inside 2.55 to 2.95 V. signoff runs that row in every CI run, and `fosrail stretch-check por` fails on a sample outside it. The same 20 seeds in the study's own operating points give VREF a sigma of 9.10 mV, 20.9 mV at the trip, so the reference is most of the spread. The comparator's offset (sigma 3.19 mV at vdiv, 7.3 mV at the trip) and the divider (3.8 mV) add the rest. The study's DC trips and sign-off's samples of the same seeds correlate at 0.999. 9.10 mV of VREF is about 0.9 mV of offset in the M1 and M2 loop.
+
+The pair and the mirror were sized from that spread. In exploration runs of 2026-12-24, on a netlist with the hand values that came before the first cut and the devices and nets that the sheet now draws, 20 seeds at tt gave the release a sigma of 39.7 mV with the pair at 4/10 um and the mirror at 1/20 um. With the pair at 16/20 um it was 25.2 mV, and with the mirror at 2/40 um as well, 16.7 mV. Those runs drew their own samples, so their sigma is not sign-off's.
+
+### Quiescent current by branch
+
+From por_iq in sign-off's run on the tree of commit a091230, read on the ramp's plateau from 1.3 to 1.5 ms:
+
+| corner | divider (uA) | reference (uA) | comparator (uA) | rest (uA) | sum (uA) | total (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0.2052 | 0.1508 | 0.1005 | 0.0507 | 0.5072 | 0.5069 |
+| ss_hot | 0.1877 | 0.2011 | 0.1341 | 0.0675 | 0.5904 | 0.5902 |
+| ff_cold | 0.2566 | 0.1345 | 0.0897 | 0.0449 | 0.5257 | 0.5259 |
+| fs_hot | 0.3127 | 0.3352 | 0.2235 | 0.1122 | 0.9836 | 0.9837 |
+| sf_cold | 0.1540 | 0.0806 | 0.0538 | 0.0299 | 0.3182 | 0.3154 |
+
+The divider is its current in Rbot. The reference is M3, M4 and M5. The comparator is its tail Mt and the output stage's load Mcl. The rest is every other device that takes current from VDDH, mostly Mv1. The worst corner is fs_hot at 0.984 uA, under the 2 uA limit and just under the 1 uA goal, with the PTAT branches at 2.2 times their tt share, as the plan foresaw. The divider draws its planned 0.3 uA there (0.313 uA), but the reference, the comparator and the rest draw 0.671 uA against the plan's share of 0.5 uA, since the validity hold adds a sixth copy of the core's current (Mv1) and the comparator's output stage carries one more (Mcl) whenever the supply reads good, as it does on the plateau. The branches add up to the total within 0.4 nA except at sf_cold, where they read 2.8 nA over it. There Mib's ids, read during the transient, is 2.9 nA, where an operating point gives 0.03 pA. We have not traced why. tests/test_por.py holds the sum within 2 % of the total at every corner.
+
+### VREF against temperature
+
+Operating points at each corner's process, passives and hbt corner and its vdd, with reltol 1e-6:
+
+| corner | -40 C | 0 C | 27 C | 60 C | 90 C | 125 C | bias current at the corner's temperature |
+|---|---|---|---|---|---|---|---|
+| tt | 1181.4 mV | 1181.9 | 1182.2 | 1182.5 | 1182.8 | 1183.1 | 50.2 nA |
+| ss_hot | 1175.0 | 1175.2 | 1175.4 | 1175.5 | 1175.6 | 1175.8 | 67.0 nA |
+| ff_cold | 1188.4 | 1189.6 | 1190.2 | 1191.0 | 1191.6 | 1192.4 | 44.8 nA |
+| fs_hot | 1186.6 | 1187.7 | 1188.4 | 1189.0 | 1189.5 | 1190.1 | 111.7 nA |
+| sf_cold | 1176.6 | 1176.9 | 1177.1 | 1177.4 | 1177.6 | 1178.2 | 26.9 nA |
+
+VREF moves by 0.9 to 4.0 mV from -40 to 125 C at every corner, and by 5 to 8 mV between the hbt and passive corners.
+
+### The reference's headroom at the dip's bottom
+
+At VDD_H = 2.2 V, operating points put VREF 2.5 to 4.2 mV below its value at vdd and the bias current within 1 %, at every corner:
+
+| corner | VREF at vdd | VREF at 2.2 V | 10 us after a 1 us fall to 2.2 V | M3 at vdd | M3 at 2.2 V | 10 us after the fall |
+|---|---|---|---|---|---|---|
+| tt | 1182.2 mV | 1179.0 mV | 1136.0 mV | 50.2 nA | 50.0 nA | 46.9 nA |
+| ss_hot | 1175.8 | 1173.3 | 1130.3 | 67.0 | 66.8 | 63.6 |
+| ff_cold | 1188.4 | 1184.2 | 1144.5 | 44.8 | 44.4 | 41.1 |
+| fs_hot | 1190.1 | 1187.2 | 1156.8 | 111.7 | 111.3 | 107.5 |
+| sf_cold | 1176.6 | 1172.9 | 1111.1 | 26.9 | 26.7 | 23.8 |
+
+After a fall from vdd to 2.2 V in 1 us, held 10 us, VREF is still 30 mV (fs_hot) to 62 mV (sf_cold, 1111 mV) low, since the 40 um mirror devices recover slowly. The comparator still reads "supply low" there, with VREF at least 153 mV above vdiv, so the dip is seen at every corner. por_dip, which judges it, is not drawn yet (signoff/pending: fosrail:bench:por_dip).
+
+### Start-up
+
+On a 1 ms ramp from 0 V with every node at 0 V, the latch node srun passes half of VDD_H at 0.80 V (fs_hot) to 1.58 V (sf_cold), and VREF reaches 95 % of its final value at 1.52 to 1.75 V. The worst corner is sf_cold, at 1.746 V, which is 0.81 V below its falling threshold (2.556 V) and 0.96 V below its DC trip. Without Ms1 the reference stays at 215 to 231 mV at every corner and RESET_N is never released. tests/test_por.py plants that as tests/faults/por_no_startup.patch in a copy and holds v_rise_v and t_delay_us at 0 at all five corners. The study's runs carry no .nodeset, since with uic ngspice starts the transient from the nodeset's values, and a ramp that starts with srun at vdd never starts the reference.
+
+### Sign-off
+
+signoff/por.toml runs por_ramp and por_iq at the five corners, and the rising threshold over 20 fixed seeds at tt, on the schematic netlist that the build writes. Every row of the locked limits is stretch in this release, and signoff's spec check of an analog block with no binding row cannot run ("no binding row is measured by a bench"). The run therefore ends in SIGNOFF OPEN, with the row por:spec on signoff/pending, whose reason says so. `fosrail stretch-check por`, the last step of `make por`, reads sign-off's values.csv and fails CI on a row that is unmet, or measured at fewer corners or samples than the limits ask, unless signoff/pending lists that row (por:spec:ROW) or its bench as not drawn yet (fosrail:bench:BENCH). On the tree of commit a091230 every row of por_ramp and por_iq is met at every corner:
+
+| row | worst | limit |
+|---|---|---|
+| rising_threshold | 2.793 V at sf_cold (2.765 to 2.793 V) | 2.55 to 2.95 V |
+| rising_threshold_mismatch | 2.815 V, sample 9 of 20 at tt | 2.55 to 2.95 V |
+| falling_threshold | 2.607 V at fs_hot (2.556 to 2.607 V) | 2.35 to 2.85 V |
+| hysteresis | 172 mV at fs_hot | at least 50 mV |
+| release_delay | 5.62 us at fs_hot (5.62 to 18.2 us) | 5 to 200 us |
+| reset_held_low | 0.24 uV at fs_hot | at most 0.3 V |
+| quiescent_current | 0.984 uA at fs_hot | at most 2 uA |
+
+fast_ramp_pulse and brownout_dip have no bench yet and stay on signoff/pending (fosrail:bench:por_fast, fosrail:bench:por_dip), as do the sizing (fosrail:sizing:por), the crossing runs and the layout.
+
+One hazard of the transient: on the hand values that came before the first cut, a run of the ramp at ngspice's default reltol stopped with 'timestep too small' at vdiv just after the trip (tests/test_por_firstcut.py runs its ramp at reltol 1e-4 for that reason). No run of sign-off's benches has failed so, at the five corners or over the 20 samples, but a void run would fail CI rather than pass.
+
+por_ramp prints zeros for every threshold of a RESET_N that is never released, and lists its crossing measures under may_fail, so a dead block fails its rows with figures rather than voiding the run. A RESET_N held microvolts below VSS prints 0 V for v_out_max_v, since signoff refuses a negative figure that meets a lone maximum.
 
 ## Lookup tables
 
@@ -1020,3 +1154,5 @@ With the Verilog-A model and the datasheet, .ci/run on a fresh clone of commit d
 The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 cores and 55 on 2.
 
 The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder. On a 2-core run of commit 529324e, two fault builds drew layouts at the same time, one removed the other's file, and the faults check failed with a FileNotFoundError from the kit's library. Every layout run now gets a temporary folder of its own under build/tmp.
+
+With the power-on reset, .ci/run gains the step por (`make por`: the first cut, the POR's sheets, netlists and benches, its sign-off at schematic level and the stretch-row check). On a fresh clone of commit a091230 with an empty HOME on 8 cores, it took 13 s, in a run that otherwise took as before: sign-off of rail_clamp 368 s, datasheet 52 s and pytest 264 s (775 tests and ten listed misses), 949 s in all up to the test step. That run failed one test, since doc/datasheet.md still listed the pending rows of before; the commit after it carries the new render. The step alone on the tree of commit a091230, with nothing else running, took 15.0 s on 8 cores (taskset -c 0-7) and 33.8 s on 2 (taskset -c 0,1); its sign-off runs 30 simulations: por_ramp at the five corners and over 20 mismatch samples at tt, and por_iq at the five corners.
