@@ -28,7 +28,7 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: por por-firstcut por-schematic por-netlist por-benches por-signoff
+.PHONY: por por-firstcut por-schematic por-netlist por-benches por-signoff por-check
 .PHONY: all check setup lut size schematic netlist benches gds layout-check lef lef-update antenna klvs signoff osdi model model-update model-check datasheet datasheet-update extracted wiring pending test substrate-split layout-survivors clean
 
 all:
@@ -204,7 +204,7 @@ datasheet-update: datasheet
 # The power-on reset at schematic level: its sheets rendered from design/por.toml beside the clamp's in
 # build/xschem, netlisted, and signed off on the five corners
 POR_DESIGN := design/por.toml
-POR_SHEETS := $(foreach c,por por_ramp por_iq,build/xschem/$(c).sch)
+POR_SHEETS := $(foreach c,por por_ramp por_iq por_fast por_dip,build/xschem/$(c).sch)
 por: por-signoff
 
 # The first cut from the hand equations and the pnpMPA sweeps writes the design file, which is committed
@@ -220,7 +220,7 @@ $(POR_SHEETS) &: $(POR_DESIGN) $(wildcard fosrail/templates/por*.sch.j2) fosrail
 
 por-netlist: build/netlist/por.spice build/netlist/por.cdl
 
-por-benches: build/benches/por_ramp.spice build/benches/por_iq.spice
+por-benches: $(foreach b,ramp iq fast dip,build/benches/por_$(b).spice)
 
 build/benches/por_%.spice: build/xschem/por_%.sch build/netlist/por.spice
 	@mkdir -p build/benches $(HOME)/.xschem
@@ -233,6 +233,12 @@ por-signoff: por-firstcut
 	$(MAKE) --no-print-directory por-netlist por-benches
 	signoff run signoff/por.toml
 	git describe --always --dirty > build/signoff/por.commit
+	$(FOSRAIL) stretch-check por --limits signoff/por.limits.toml --values build/signoff/por/spec/values.csv
+
+# The spec check alone and the stretch rows, which the POR's faults run in their copies; a whole run there would
+# plant the faults again
+por-check: por-netlist por-benches
+	signoff run signoff/por.toml --only spec
 	$(FOSRAIL) stretch-check por --limits signoff/por.limits.toml --values build/signoff/por/spec/values.csv
 
 pending:

@@ -210,18 +210,26 @@ def _size(args):
 
     began = time.monotonic()
     inputs = size.load_inputs(args.inputs)
+    # The sized values go to a candidate in the run folder, and the design file only once the closing runs pass,
+    # so that a failed sizing leaves the last good design file as it was.
+    judged_design = args.design
     if not args.closing_only:
         result = size.size(inputs, args.lut, args.out_dir, jobs=args.jobs)
         text = size.design_text(result, inputs, args.lut)
-        changed = size.write_design(text, args.design)
-        print(f"{'wrote' if changed else 'kept'} {args.design} after {result.rounds} round(s) in {result.seconds:.0f} s")
+        judged_design = size.write_candidate(text, args.out_dir)
+        print(f"sized after {result.rounds} round(s) in {result.seconds:.0f} s; candidate {judged_design}")
         print(detector.table(list(result.predictions.values())))
         for cell, found in result.areas.items():
             print(f"{cell:<14} {found.area_um2:8.0f} um2 modelled")
 
     closing_began = time.monotonic()
-    judged, _ = size.closing_runs(inputs, args.design, run_folder=Path(args.out_dir) / "closing", lut_folder=args.lut,
-                                  jobs=args.jobs)
+    try:
+        judged, _ = size.closing_runs(inputs, judged_design, run_folder=Path(args.out_dir) / "closing",
+                                      lut_folder=args.lut, jobs=args.jobs)
+    except size.SizingError:
+        if judged_design != args.design:
+            print(f"fosrail: kept {args.design}; the candidate that failed is {judged_design}", file=sys.stderr)
+        raise
     print(f"\nclosing runs at schematic level, every bench at every corner, in "
           f"{time.monotonic() - closing_began:.0f} s; the figure with its allowance against the limit with its margin")
     print(size.closing_table(judged))
@@ -231,8 +239,15 @@ def _size(args):
         print(f"fosrail: {item.row.name} ({item.row.sense} {item.row.limit:g} {item.row.unit}) missed at {item.corner}: "
               f"{item.schematic:.4g} on the schematic, {item.extracted:.4g} with the allowance, against "
               f"{item.held:.4g} with the margin", file=sys.stderr)
+    if missed:
+        if judged_design != args.design:
+            print(f"fosrail: kept {args.design}; the candidate that failed is {judged_design}", file=sys.stderr)
+        return 1
+    if judged_design != args.design:
+        changed = size.write_design(Path(judged_design).read_text(), args.design)
+        print(f"{'wrote' if changed else 'kept'} {args.design}, whose closing runs passed")
     print(f"fosrail size took {time.monotonic() - began:.0f} s")
-    return 1 if missed else 0
+    return 0
 
 
 def _firstcut(args):
@@ -286,8 +301,9 @@ def _stretch_check(args):
     print(f"stretch rows of {args.block} from {args.values}:")
     for line in lines:
         print("  " + line)
+    for name in misses:
+        print(f"stretch row {name} unmet and not on {args.pending}", file=sys.stderr)
     if misses:
-        print(f"stretch rows unmet and not on {args.pending}: {', '.join(misses)}", file=sys.stderr)
         return 1
     return 0
 

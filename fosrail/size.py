@@ -174,9 +174,30 @@ def load_inputs(path=INPUTS):
                 raise SizingError(f"{where}: [{kind}.{name}] is not a table of corners")
             for corner in table:
                 _number(table, corner, f"{where}: [{kind}.{name}]", positive)
-    return Inputs(path, data["block"], data["kit"], Path(data["limits"]), dict(margins), fixed, divider, clamp,
-                  mn1_inputs, pmos, r1, c, _number(data, "c_over_cg", where) if "c_over_cg" in data else 4.0,
-                  model, allowance)
+    inputs = Inputs(path, data["block"], data["kit"], Path(data["limits"]), dict(margins), fixed, divider, clamp,
+                    mn1_inputs, pmos, r1, c, _number(data, "c_over_cg", where) if "c_over_cg" in data else 4.0,
+                    model, allowance)
+    _within_the_kit(inputs)
+    return inputs
+
+
+def _within_the_kit(inputs):
+    """Refuses inputs that would draw a resistor under the kit's least length: the divider's R2 and R3 at their
+    least total, Rg, and R1 at the least value of its search."""
+    divider = inputs.divider
+    r2, r3 = divider_ohms(inputs)
+    resistors = [("R2", divider.get("model", "rhigh"), r2, divider["w_um"]),
+                 ("R3", divider.get("model", "rhigh"), r3, divider["w_um"]),
+                 ("Rg", inputs.fixed["Rg"]["model"], inputs.fixed["Rg"]["ohms"], inputs.fixed["Rg"]["w_um"]),
+                 ("R1", inputs.r1.get("model", "rhigh"), inputs.r1["least_ohms"], inputs.r1["w_um"])]
+    for name, model, ohms, w_um in resistors:
+        try:
+            length = design.resistor_length_um(model, ohms, w_um)
+        except design.DesignError as error:
+            raise SizingError(f"{inputs.path}: {name}: {error}") from None
+        if length < design.MIN_RESISTOR_L_UM:
+            raise SizingError(f"{inputs.path}: {name} of {ohms:g} ohm would be {length:g} um of {model} at "
+                              f"w = {w_um:g} um, under the kit's least length of {design.MIN_RESISTOR_L_UM} um")
 
 
 # rows and targets
@@ -753,6 +774,18 @@ def design_text(result, inputs, tables_folder):
         lines += [f"[predicted.{name}]", f"itrig_peak_ma = {prediction.itrig_peak_ma:.4g}",
                   f"t_on_ns = {prediction.t_on_ns:.4g}", f"bounce_itrig_max_ua = {result.bounces[name]:.4g}", ""]
     return "\n".join(lines)
+
+
+def write_candidate(text, run_folder):
+    """The sized design file in the run folder, refused where a device falls outside what the kit draws."""
+    path = Path(run_folder) / "candidate.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    try:
+        design.load(path)
+    except design.DesignError as error:
+        raise SizingError(f"the sized candidate {path} cannot be drawn: {error}") from None
+    return path
 
 
 def write_design(text, path=OUTPUT):

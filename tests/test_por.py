@@ -114,7 +114,6 @@ def _copy_with(patch, folder):
     subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True,
                    capture_output=True)
     env = kit_environment(folder)
-    subprocess.run([sys.executable, "scripts/draw_por.py"], cwd=copy, check=True, env=env)
     subprocess.run([sys.executable, "-m", "fosrail.cli", "schematic", "por", "--design", "design/por.toml",
                     "--out", str(folder / "sheets"), "--cells", "por"], cwd=copy, check=True, env=env,
                    capture_output=True)
