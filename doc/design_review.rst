@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), the finding made while fitting the detector's Verilog-A model (R53), the finding made by the CI run of the datasheet on another machine (R54), the findings of the review of the power-on reset's plan (R45 to R48) and the findings made while drawing the power-on reset (R55 to R57), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), the finding made while fitting the detector's Verilog-A model (R53), the finding made by the CI run of the datasheet on another machine (R54), the findings of the review of the power-on reset's plan (R45 to R48) the findings made while drawing the power-on reset (R55 to R57), and the finding made on the sizing's handling of its design file (R58), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +341,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - A start-up that fails on the fast ramp or after the dip passes every row but one: without a start-up the reference stays at picoamperes after a ramp from 0 V, yet an operating point at full supply lands in the running state.
      - high
      - por_ramp and por_iq start every node at 0 V (tran with uic and no initial condition), and por_iq is read on the ramp's plateau, never from an operating point. por_ramp prints zeros for a RESET_N that is never released, which fail every row but reset_held_low.
-     - ``tests/test_por.py``: ``test_without_its_start_up_the_reset_is_never_released_at_any_corner`` applies tests/faults/por_no_startup.patch (Ms1 removed) to a copy and holds v_rise_v and t_delay_us at 0 at all five corners. por_fast and por_dip, which the plan also names for this hazard, are not drawn yet (signoff/pending: fosrail:bench:por_fast, fosrail:bench:por_dip).
+     - ``tests/test_por.py``: ``test_without_its_start_up_the_reset_is_never_released_at_any_corner`` applies tests/faults/por_no_startup.patch (Ms1 removed) to a copy and holds v_rise_v and t_delay_us at 0 at all five corners. por_fast and por_dip print reset_pulse_us = 0 for a RESET_N that is never released and count a dip only after a release before it, and signoff's faults check plants the same fault in a copy, where `make por-check` must report both rows unmet (signoff/por.toml, por_no_startup_fast and por_no_startup_dip).
 
    * - R47
      - The release delay moves the rising threshold and was not in its budget; measured from v_rise_v itself, t_delay_us would be zero by construction.
@@ -372,3 +372,9 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - high
      - Ms1 lifts g, the nMOS pair's gate, so the sense copy (Ms2) carries the core's own current and flips the latch only once the core conducts; Mcs holds the sense node down against the junction's coupling, and the latch's inverter is skewed toward "off".
      - ``tests/test_por.py``: ``test_with_its_start_up_the_reset_is_released_in_the_window_at_every_corner`` and ``test_without_its_start_up_the_reset_is_never_released_at_any_corner``.
+
+   * - R58
+     - ``fosrail size rail_clamp`` wrote the design file before its checks. With least_ohms of the gl divider lowered to 5 kOhm in a copy of the inputs, it wrote R2 as 400 Ohm of rhigh, 0.025 um long against the kit's 0.5 um, and only then failed in the schematic step; with trigger_current's margin raised to 0.9, it wrote the design file and then failed its closing runs at ss_hot. Either left a design file that no longer met the specification in place of the good one.
+     - high
+     - The inputs are refused before any search where R2, R3, Rg or the least R1 would fall under rhigh's or rppd's least length. The sized values go to a candidate in the run folder (build/size/candidate.toml), which must load as a design file that the kit can draw; the closing runs build and judge the candidate, and the design file is written only when they pass. A failed sizing names the row, corner and figure and says that it kept the design file. Run by hand on the tree of commit f083430 with the margin of 0.9: the closing runs missed trigger_current at ss_hot (37.47 mA with the allowance against 38 mA with the margin) and the design file stayed as it was, in 55 s.
+     - ``tests/test_size_safety.py``: both cases of the inputs, the miss in the closing runs (which keeps the file and leaves the candidate), closing runs that pass (which write it), and a candidate that cannot be drawn. The search and the closing runs are stood in for there, since a real run would build over the checkout's build folder.

@@ -91,8 +91,10 @@ The second block, cell por (ports VDDH, VSS and RESET_N), is a 3.3 V power-on re
 |---|---|---|
 | por_ramp (xschem/por_ramp.sch) | VDD_H from 0 V to vdd in 1 ms with every node at 0 V, held 0.5 ms, down to 0 V in 1 ms | v_rise_v and v_fall_v where RESET_N crosses half of VDD_H, hyst_mv, t_delay_us from the comparator's output ok to the release, v_out_max_v from 1.0 V to 50 mV below the release |
 | por_iq (xschem/por_iq.sch) | the same ramp's plateau, 1.3 to 1.5 ms | i_vddh_ua, and the divider's, the reference's, the comparator's and the rest's current |
+| por_fast (xschem/por_fast.sch) | VDD_H from 0 V to vdd in 10 us with every node at 0 V | reset_pulse_us from VDD_H = 1.0 V to the release, 0 when RESET_N is never released |
+| por_dip (xschem/por_dip.sch) | the 1 ms ramp, then down to 2.2 V in 1 us, held 10 us, back in 1 us | reset_asserted, 1 only for a release before the dip and RESET_N under 0.3 V in it, and t_release_after_us |
 
-Every row of signoff/por.limits.toml is stretch in this release, and signoff's spec check cannot judge an analog block with no binding row, so the run ends in SIGNOFF OPEN with por:spec on signoff/pending. stretch-check holds every stretch row to its limits from sign-off's values.csv and fails CI on a miss that signoff/pending does not list. On the tree of commit a091230 every row of por_ramp and por_iq is met at all five corners, with the rising threshold over 20 fixed-seed samples at tt: the release at 2.765 to 2.793 V, the falling threshold at 2.556 to 2.607 V, the delay 5.6 to 18.2 us and the current 0.32 to 0.98 uA. The fast-ramp and dip benches, the sizing, the crossings and the layout are not built yet. The design notes, section "The power-on reset", give the circuit, the first cut, the trip's budget per corner, the mismatch, the current per branch, VREF against temperature, the headroom at 2.2 V and the start-up's margin.
+Every row of signoff/por.limits.toml is stretch in this release, and signoff's spec check cannot judge an analog block with no binding row, so the run ends in SIGNOFF OPEN with por:spec on signoff/pending. stretch-check holds every stretch row to its limits from sign-off's values.csv and fails CI on a miss that signoff/pending does not list. On the tree of commit a091230 every row of por_ramp and por_iq is met at all five corners, with the rising threshold over 20 fixed-seed samples at tt: the release at 2.765 to 2.793 V, the falling threshold at 2.556 to 2.607 V, the delay 5.6 to 18.2 us and the current 0.32 to 0.98 uA. On the tree of commit f083430 the reset pulse of the 10 us ramp is 13.7 to 25.1 us and every dip asserts RESET_N. The fault por_no_startup leaves the start-up device out of the sheet, and signoff's faults check must see both rows of por_fast and por_dip fail in the planted copy. The sizing by `fosrail size por`, the crossings and the layout are not built yet. The design notes, section "The power-on reset", give the circuit, the first cut, the trip's budget per corner, the mismatch, the current per branch, VREF against temperature, the headroom at 2.2 V and the start-up's margin.
 
 ## Benchmark of the sizing
 

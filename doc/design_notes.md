@@ -731,7 +731,7 @@ The trigger current and the on-time hold their 15 % on the floorplan. The faults
 
 ### The closing runs
 
-`fosrail size` ends by rendering and netlisting the cells and benches of the design file just written (`make schematic netlist benches`) and running all six benches at every corner on the schematic netlists, one ngspice thread a run, the standby bench at 27 C as its row asks, with gl's share of VDD_L added to its figures. Each binding row's figure plus its allowance is held to the limit with the margin, and the command fails on a miss, printing the row, the corner and the figure. The mismatch rows sample 20 seeds at tt, and the closing runs leave them to sign-off. The run writes build/size/closing/figures.csv.
+`fosrail size` ends by rendering and netlisting the cells and benches of the candidate just sized, which it writes to build/size/candidate.toml and not yet to the design file (`make schematic netlist benches` with DESIGN set to it), and running all six benches at every corner on the schematic netlists, one ngspice thread a run, the standby bench at 27 C as its row asks, with gl's share of VDD_L added to its figures. Each binding row's figure plus its allowance is held to the limit with the margin, and the command fails on a miss, printing the row, the corner and the figure. The mismatch rows sample 20 seeds at tt, and the closing runs leave them to sign-off. The run writes build/size/closing/figures.csv. Only when the closing runs pass does the candidate become design/rail_clamp.toml; a failed sizing keeps the design file as it was and says so (design review R58). Before any search, the inputs are refused where the gl divider's R2 and R3, Rg or the least R1 of the search would be shorter than the kit's least resistor length.
 
 For the floorplan's design, `fosrail size --closing-only` gave at the worst corners, on the schematic plus the allowance: trigger current 23.40 mA (17.0 %), on-time 230.7 ns (15.3 %), bounce current 4.403 uA (56.0 %), Mn1's stress in the bounce 1.223 V (7.3 %). Sign-off's extracted figures of the same design agree to the digits shown, since the allowances were measured on a design that differs from it only in R1 (141 against 142 kOhm).
 
@@ -963,8 +963,24 @@ signoff/por.toml runs por_ramp and por_iq at the five corners, and the rising th
 | release_delay | 5.62 us at fs_hot (5.62 to 18.2 us) | 5 to 200 us |
 | reset_held_low | 0.24 uV at fs_hot | at most 0.3 V |
 | quiescent_current | 0.984 uA at fs_hot | at most 2 uA |
+| fast_ramp_pulse | 13.7 us at fs_hot (commit f083430) | at least 1 us |
+| brownout_dip | 1 at every corner (commit f083430) | at least 1 |
 
-fast_ramp_pulse and brownout_dip have no bench yet and stay on signoff/pending (fosrail:bench:por_fast, fosrail:bench:por_dip), as do the sizing (fosrail:sizing:por), the crossing runs and the layout.
+The sizing (fosrail:sizing:por), the crossing runs and the layout stay on signoff/pending.
+
+### The fast ramp and the dip
+
+por_fast (xschem/por_fast.sch) ramps VDD_H from 0 V to vdd in 10 us with every node at 0 V, and prints reset_pulse_us, the time from VDD_H = 1.0 V to the release of RESET_N, or 0 when RESET_N is never released within 100 us. por_dip (xschem/por_dip.sch) takes the 1 ms ramp from 0 V, holds to 1.3 ms, falls to 2.2 V in 1 us, holds 10 us and returns in 1 us. It prints reset_asserted, which is 1 only when RESET_N was above half of VDD_H just before the dip and fell below 0.3 V in it, and t_release_after_us, the time from VDD_H's return to the release after the dip, or 0. Both run at the five corners in `make por`. On the tree of commit f083430 (a local run of `make por`), the reset pulse is 13.7 us (fs_hot) to 25.1 us (sf_cold), every dip asserts RESET_N, and RESET_N is released again 6.4 to 17.8 us after VDD_H returns:
+
+| corner | reset_pulse_us | reset_asserted | t_release_after_us |
+|---|---|---|---|
+| tt | 18.84 | 1 | 11.29 |
+| ss_hot | 21.06 | 1 | 13.08 |
+| ff_cold | 15.35 | 1 | 8.47 |
+| fs_hot | 13.67 | 1 | 6.38 |
+| sf_cold | 25.10 | 1 | 17.80 |
+
+The fault por_no_startup (tests/faults/por_no_startup.patch) leaves Ms1 out of the sheet's template. signoff's faults check simulates binding rows only, and every row of this block is stretch, so its two entries in signoff/por.toml each run `make por-check` in the planted copy: the spec check alone and the stretch-row check, which must print "stretch row fast_ramp_pulse unmet" and "stretch row brownout_dip unmet". On a clean copy the same command passes. In the local run both faults were caught.
 
 One hazard of the transient: on the hand values that came before the first cut, a run of the ramp at ngspice's default reltol stopped with 'timestep too small' at vdiv just after the trip (tests/test_por_firstcut.py runs its ramp at reltol 1e-4 for that reason). No run of sign-off's benches has failed so, at the five corners or over the 20 samples, but a void run would fail CI rather than pass.
 
