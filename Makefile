@@ -28,7 +28,7 @@ TIMED := scripts/timed
 # that the block and the benches nest the rendered cells and not the committed ones.
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: por por-firstcut por-schematic por-netlist por-benches por-signoff por-check
+.PHONY: por por-firstcut por-size por-schematic por-netlist por-benches por-signoff por-start-up-check
 .PHONY: all check setup lut size schematic netlist benches gds layout-check lef lef-update antenna klvs signoff osdi model model-update model-check datasheet datasheet-update extracted wiring pending test substrate-split layout-survivors clean
 
 all:
@@ -207,9 +207,13 @@ POR_DESIGN := design/por.toml
 POR_SHEETS := $(foreach c,por por_ramp por_iq por_fast por_dip,build/xschem/$(c).sch)
 por: por-signoff
 
-# The first cut from the hand equations and the pnpMPA sweeps writes the design file, which is committed
+# The first cut from the hand equations and the pnpMPA sweeps, into the run folder; the sizing reuses its
+# equations and writes the design file, which is committed, only once every POR bench at every corner passes
 por-firstcut: setup
-	$(FOSRAIL) firstcut por --inputs design/por.inputs.toml --design $(POR_DESIGN)
+	$(FOSRAIL) firstcut por --inputs design/por.inputs.toml --design build/firstcut/por.toml
+
+por-size: setup
+	$(FOSRAIL) size por --inputs design/por.inputs.toml --design $(POR_DESIGN) --out-dir build/size/por
 
 por-schematic: setup
 	$(FOSRAIL) schematic por --design $(POR_DESIGN) --out build/xschem
@@ -229,17 +233,19 @@ build/benches/por_%.spice: build/xschem/por_%.sch build/netlist/por.spice
 
 # signoff only notes stretch rows, and every row of the block is stretch in this release, so stretch-check
 # fails on a row that is unmet or unmeasured unless signoff/pending lists it
-por-signoff: por-firstcut
+por-signoff: por-size
 	$(MAKE) --no-print-directory por-netlist por-benches
 	signoff run signoff/por.toml
 	git describe --always --dirty > build/signoff/por.commit
 	$(FOSRAIL) stretch-check por --limits signoff/por.limits.toml --values build/signoff/por/spec/values.csv
 
-# The spec check alone and the stretch rows, which the POR's faults run in their copies; a whole run there would
-# plant the faults again
-por-check: por-netlist por-benches
-	signoff run signoff/por.toml --only spec
-	$(FOSRAIL) stretch-check por --limits signoff/por.limits.toml --values build/signoff/por/spec/values.csv
+# The fast-ramp and dip benches at every corner and their rows, which the start-up fault runs in its copy; a whole
+# sign-off there would plant the faults again
+POR_START_UP_RUN := build/signoff/por.sim.por_fast+por_dip/spec/values.csv
+por-start-up-check: por-netlist por-benches
+	signoff sim signoff/por.toml por_fast por_dip
+	$(FOSRAIL) stretch-check por --limits signoff/por.limits.toml --values "$(POR_START_UP_RUN)" \
+	  --rows fast_ramp_pulse brownout_dip
 
 pending:
 	@echo "signoff/pending (what is not met yet):"

@@ -44,20 +44,24 @@ def read(path):
     return text
 
 
-def deck(bench, netlists, point, temp=None):
+def deck(bench, netlists, point, temp=None, hbt=False):
     """The bench's text at one point, on the given netlists of its cells, at the corner's temperature or at
-    temp."""
+    temp. The clamp's benches take the corner's vddl; with hbt, a bench of the power-on reset takes the corner's
+    bipolar models and no vddl."""
     title, _, body = bench.partition("\n")
     missing = [str(path) for path in netlists if not Path(path).is_file()]
     if missing:
         raise BenchError(f"no netlist {', '.join(missing)}")
     corner = point.corner
-    if "vddl" not in corner.params:
+    if not hbt and "vddl" not in corner.params:
         raise BenchError(f"corner {corner.name} gives no vddl")
-    lines = [title, *spice.corner_lines(corner.process, corner.res, corner.cap, mismatch=point.seed is not None)]
+    mismatch = point.seed is not None
+    lines = [title, *spice.corner_lines(corner.process, corner.res, corner.cap, mismatch=mismatch,
+                                        hbt=corner.hbt if hbt else None)]
     if point.seed is not None:
         lines.append(f".option seed={point.seed}")
-    lines += [f".temp {corner.temp if temp is None else temp:g}", f".param vdd={corner.vdd:g} vddl={corner.params['vddl']:g}",
+    supplies = f".param vdd={corner.vdd:g}" + ("" if hbt else f" vddl={corner.params['vddl']:g}")
+    lines += [f".temp {corner.temp if temp is None else temp:g}", supplies,
               *(f".include {Path(path).resolve()}" for path in netlists), SUBCIRCUIT.sub("", body)]
     return "\n".join(lines)
 

@@ -204,9 +204,45 @@ def _bench(args):
     return 1 if failed else 0
 
 
+def _size_por(args):
+    """Sizes the power-on reset and writes the design file only once every POR bench at every corner meets its
+    rows with their margins."""
+    from . import size, size_por
+
+    began = time.monotonic()
+    inputs = size_por.load_inputs(args.inputs)
+    candidate, points, seconds = size_por.size(inputs, args.out_dir, jobs=args.jobs)
+    text = size_por.design_text(inputs, candidate, points)
+    path = size.write_candidate(text, args.out_dir)
+    print(f"sized in {seconds:.1f} s over {points} points of the grid: bias {candidate.current * 1e9:.4g} nA, "
+          f"divider {candidate.divider_current * 1e6:.4g} uA, Cd {candidate.farads * 1e12:.4g} pF, "
+          f"{candidate.area_um2:.0f} um2; candidate {path}")
+    try:
+        judged = size_por.closing_runs(inputs, path, Path(args.out_dir) / "closing", jobs=args.jobs)
+    except size.SizingError:
+        print(f"fosrail: kept {args.design}; the candidate that failed is {path}", file=sys.stderr)
+        raise
+    print(size.closing_table(judged))
+    size.write_closing(judged, Path(args.out_dir) / "closing" / "figures.csv")
+    missed = size.misses(judged)
+    for item in missed:
+        print(f"fosrail: {item.row.name} ({item.row.sense} {item.row.limit:g} {item.row.unit}) missed at {item.corner}: "
+              f"{item.schematic:.4g} against {item.held:.4g} with the margin", file=sys.stderr)
+    if missed:
+        print(f"fosrail: kept {args.design}; the candidate that failed is {path}", file=sys.stderr)
+        return 1
+    changed = size.write_design(text, args.design)
+    print(f"{'wrote' if changed else 'kept'} {args.design}, whose closing runs passed; "
+          f"fosrail size took {time.monotonic() - began:.0f} s")
+    return 0
+
+
 def _size(args):
     """Sizes the block, writes the design file, and ends with the closing runs, which fail on any miss."""
     from . import size
+
+    if args.block == "por":
+        return _size_por(args)
 
     began = time.monotonic()
     inputs = size.load_inputs(args.inputs)
@@ -287,14 +323,14 @@ def _sizing_errors():
     """The sizing's errors, imported only when the sizing runs, so that the benches' post steps stay light."""
     if "fosrail.size" not in sys.modules:
         return ()
-    from . import mn1, size, worst
+    from . import mn1, pnp, por, size, worst
 
-    return (size.SizingError, mn1.Mn1Error, worst.WorstError)
+    return (size.SizingError, mn1.Mn1Error, worst.WorstError, por.FirstCutError, pnp.PnpError)
 
 
 def _stretch_check(args):
     try:
-        lines, misses = stretch.judge(args.block, args.limits, args.values, args.pending)
+        lines, misses = stretch.judge(args.block, args.limits, args.values, args.pending, args.rows or ())
     except stretch.StretchError as error:
         print(f"fosrail: {error}", file=sys.stderr)
         return 1
@@ -324,6 +360,7 @@ def main(argv=None):
     command.add_argument("--limits", required=True)
     command.add_argument("--values", required=True)
     command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--rows", nargs="*", help="judge these rows alone")
     command.set_defaults(run=_stretch_check)
 
     command = commands.add_parser("klvs-check", help="judge a run folder of the kit's KLayout LVS")
@@ -417,7 +454,7 @@ def main(argv=None):
 
     command = commands.add_parser("size", help="least-area sizing of the block from the tables, written to the "
                                   "design file, with closing runs of every bench at every corner")
-    command.add_argument("block", choices=["rail_clamp"])
+    command.add_argument("block", choices=["rail_clamp", "por"])
     command.add_argument("--inputs", default="design/rail_clamp.inputs.toml")
     command.add_argument("--design", default="design/rail_clamp.toml", help="the design file to write")
     command.add_argument("--lut", default="build/lut")

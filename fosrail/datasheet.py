@@ -532,8 +532,19 @@ def render(run, rows, listed, pins, size, table, fastest, plotted, wiring, loade
               "scaled to the kit's length. No HBM, MM or TLP figure is claimed: ngspice has no snapback or "
               "lateral-bipolar model, and the trigger benches hold the clamp's side of TRIG.", "",
               "## What is still open", ""]
-    lines += [f"- {reason} ({key})" for key, reason in pending] or ["Nothing."]
+    lines += [f"- {reason} ({key})" for key, reason in pending if about_the_clamp(key)] or ["Nothing."]
     return "\n".join(lines) + "\n"
+
+
+# the project's other block, whose open items are not this datasheet's
+OTHER_BLOCKS = ("por",)
+
+
+def about_the_clamp(key):
+    """Whether a row of signoff/pending concerns the clamp: none of its key's parts names another block or one
+    of that block's benches or views (por, por_fast, por_layout)."""
+    return not any(part == block or part.startswith(f"{block}_")
+                   for part in key.split(":") for block in OTHER_BLOCKS)
 
 
 def read_pending(path):

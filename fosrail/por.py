@@ -229,7 +229,8 @@ def load_inputs(path=INPUTS):
         kit.check_kit(data["kit"])
     except kit.KitError as error:
         raise FirstCutError(f"{where}: {error}") from None
-    known = {"block", "kit", "limits", "bias", "threshold", "divider", "delay", "resistor", "capacitor", "mos", "pnp"}
+    known = {"block", "kit", "limits", "bias", "threshold", "divider", "delay", "resistor", "capacitor", "mos", "pnp",
+             "sizing"}
     unknown = set(data) - known
     if unknown:
         raise FirstCutError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
@@ -449,11 +450,12 @@ def predict(inputs, measured, resistors, farads):
     return found
 
 
-def first_cut(inputs, folder="build/firstcut/por", jobs=JOBS):
-    began = time.monotonic()
-    measured = measure(inputs, folder, jobs)
+def values(inputs, measured, current, divider_current, farads, lag_v=0.0):
+    """R1, R2, Rhys, Rtop, Rbot and Rd by the equations for a bias current at the bias corner, a divider current
+    at the corner of least rhigh and Cd, with the release on the ramp at the inputs' rising_v once the
+    comparator's lag on the ramp, lag_v, is counted; and R2 / R1 and the comparator's rising trip."""
     bias, trips, release = inputs.bias, inputs.threshold, inputs.delay
-    ratio, current, bias_temp = bias["emitter_ratio"], bias["current_a"], bias["temp"]
+    ratio, bias_temp = bias["emitter_ratio"], bias["temp"]
 
     # reference core
     sweep = measured.sweeps[bias["corner"]]
@@ -462,22 +464,30 @@ def first_cut(inputs, folder="build/firstcut/por", jobs=JOBS):
     level = core_vref(sweep.veb, resistor_ratio, current, bias_temp, ratio)
 
     # delay at its shortest corner
-    farads = release["farads"]
     shortest = release["corner"]
     rd = delay_resistor(release["least_s"] * (1 + release["margin"]), farads, measured.schmitt[shortest],
                         measured.rhigh[shortest] * measured.cmim[shortest])
 
     # divider, drawing its current at the corner of least rhigh
     lowest = min(inputs.corners, key=lambda name: measured.rhigh[name])
-    total = divider_total(inputs.corners[lowest].vdd, inputs.divider["current_a"], measured.rhigh[lowest])
+    total = divider_total(inputs.corners[lowest].vdd, divider_current, measured.rhigh[lowest])
     slopes = [ramp_slope(corner, inputs) for corner in inputs.corners.values()]
     delays = [delay(rd, farads, measured.schmitt[name], measured.rhigh[name] * measured.cmim[name])
               for name in inputs.corners]
-    trip = rising_trip_target(trips["rising_v"], slopes, delays)
+    trip = rising_trip_target(trips["rising_v"] - lag_v, slopes, delays)
     hysteresis, top, bottom = divider(level, trip, trips["falling_v"], total)
 
     resistors = {name: _rounded(ohms) for name, ohms in zip(
         RESISTORS, (r1, resistor_ratio * r1, hysteresis, top, bottom, rd), strict=True)}
+    return resistors, resistor_ratio, trip
+
+
+def first_cut(inputs, folder="build/firstcut/por", jobs=JOBS):
+    began = time.monotonic()
+    measured = measure(inputs, folder, jobs)
+    farads = inputs.delay["farads"]
+    resistors, resistor_ratio, trip = values(inputs, measured, inputs.bias["current_a"],
+                                             inputs.divider["current_a"], farads)
     return FirstCut(resistors, farads, resistor_ratio, trip, predict(inputs, measured, resistors, farads),
                     time.monotonic() - began)
 

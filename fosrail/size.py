@@ -24,6 +24,8 @@ from pathlib import Path
 import numpy as np
 
 from . import area, benches, corners, design, detector, kit, mn1, ramp, worst
+from .sizing import (Closing, Row, SizingError, binding_rows, closing_table, misses, write_candidate,
+                     write_closing, write_design)
 
 INPUTS = Path("design/rail_clamp.inputs.toml")
 OUTPUT = Path("design/rail_clamp.toml")
@@ -40,12 +42,6 @@ ROUNDS = 3
 WALK = 400
 PREDICTED_ROWS = {"trigger_current": "itrig_peak_ma", "on_time": "t_on_ns", "bounce_current": "itrig_max_ua"}
 
-
-class SizingError(RuntimeError):
-    pass
-
-
-# inputs
 
 @dataclass(frozen=True)
 class Inputs:
@@ -201,41 +197,6 @@ def _within_the_kit(inputs):
 
 
 # rows and targets
-
-@dataclass(frozen=True)
-class Row:
-    name: str
-    bench: str
-    figure: str
-    sense: str
-    limit: float
-    unit: str
-    temp: float = None
-
-
-def binding_rows(limits):
-    """Each bound of every binding row of the limits file, without the mismatch rows, which sample at tt."""
-    path = Path(limits)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path} cannot be read: {error}") from None
-    rows = []
-    for entry in data.get("spec", []):
-        if entry.get("stretch") or entry.get("samples"):
-            continue
-        bench, _, figure = str(entry.get("figure", "")).partition(".")
-        if not bench or not figure:
-            raise SizingError(f"{path}: row {entry.get('name')!r} has no bench.figure")
-        temp = entry.get("at", {}).get("temp")
-        for sense in ("min", "max"):
-            if sense in entry:
-                rows.append(Row(entry["name"], bench, figure, sense, float(entry[sense]), entry.get("unit", ""),
-                                temp))
-    if not rows:
-        raise SizingError(f"{path} has no binding row")
-    return rows
-
 
 def margin_of(inputs, row):
     return inputs.margins.get(row.name, inputs.margins["default"])
@@ -776,28 +737,6 @@ def design_text(result, inputs, tables_folder):
     return "\n".join(lines)
 
 
-def write_candidate(text, run_folder):
-    """The sized design file in the run folder, refused where a device falls outside what the kit draws."""
-    path = Path(run_folder) / "candidate.toml"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    try:
-        design.load(path)
-    except design.DesignError as error:
-        raise SizingError(f"the sized candidate {path} cannot be drawn: {error}") from None
-    return path
-
-
-def write_design(text, path=OUTPUT):
-    """Writes the design file only where its text changes, so that make rebuilds nothing after a sizing that
-    lands on the same point."""
-    path = Path(path)
-    if path.is_file() and path.read_text() == text:
-        return False
-    path.write_text(text)
-    return True
-
-
 # closing runs
 
 BENCH_CELLS = {"standby": ("rail_clamp",)}
@@ -808,27 +747,6 @@ BUILD = ("make", "--no-print-directory", "schematic", "netlist", "benches")
 STANDBY_CONTROL = ["op", "let i_vddh_na = -i(Vvddh) * 1e9", "let i_vddl_na = -i(Vvddl) * 1e9",
                    "let gl_fraction = v(x1.xdet.gl) / v(VDDL)", 'echo "i_vddh_na = $&i_vddh_na"',
                    'echo "i_vddl_na = $&i_vddl_na"', 'echo "gl_fraction = $&gl_fraction"']
-
-
-@dataclass(frozen=True)
-class Closing:
-    row: Row
-    corner: str
-    schematic: float
-    allowance: float
-    held: float
-
-    @property
-    def extracted(self):
-        return self.schematic + self.allowance
-
-    @property
-    def met(self):
-        return self.extracted >= self.held if self.row.sense == "min" else self.extracted <= self.held
-
-    @property
-    def margin(self):
-        return worst.margin(self.extracted, self.row.sense, self.row.limit)
 
 
 def closing_runs(inputs, design_path, netlist_folder="build/netlist", bench_folder="build/benches",
@@ -897,34 +815,3 @@ def judge(inputs, rows, figures, corner_names):
     return judged
 
 
-def closing_table(judged):
-    """Each row's worst corner by the figure with its allowance, with the margin there."""
-    lines = [f"{'row':<26} {'bound':>5} {'limit':>8} {'held':>8} {'worst':>8} {'schematic':>10} "
-             f"{'allowance':>10} {'extracted':>10} {'margin':>7}  verdict"]
-    seen = []
-    for item in judged:
-        key = (item.row.name, item.row.sense)
-        if key in seen:
-            continue
-        seen.append(key)
-        group = {entry.corner: entry for entry in judged if (entry.row.name, entry.row.sense) == key}
-        corner, _ = worst.worst({name: entry.extracted for name, entry in group.items()}, item.row.sense)
-        entry = group[corner]
-        lines.append(f"{entry.row.name:<26} {entry.row.sense:>5} {entry.row.limit:>8.4g} {entry.held:>8.4g} "
-                     f"{corner:>8} {entry.schematic:>10.4g} {entry.allowance:>10.4g} {entry.extracted:>10.4g} "
-                     f"{entry.margin:>7.1%}  {'met' if all(e.met for e in group.values()) else 'MISSED'}")
-    return "\n".join(lines)
-
-
-def misses(judged):
-    return [item for item in judged if not item.met]
-
-
-def write_closing(judged, path):
-    """The closing runs' figures, a row per row, bound and corner."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["row,bound,corner,schematic,allowance,extracted,held,met"]
-    lines += [f"{item.row.name},{item.row.sense},{item.corner},{item.schematic:.7g},{item.allowance:.7g},"
-              f"{item.extracted:.7g},{item.held:.7g},{'yes' if item.met else 'no'}" for item in judged]
-    path.write_text("\n".join(lines) + "\n")

@@ -21,8 +21,9 @@ def _bench_of(entry):
     return entry["figure"].split(".")[0]
 
 
-def judge(block, limits, values, pending):
-    """(lines, misses): a line per row with its status, and the misses that pending does not list."""
+def judge(block, limits, values, pending, only=()):
+    """(lines, misses): a line per row with its status, and the misses that pending does not list; with only,
+    those rows alone, as a run of some benches measures them."""
     try:
         table = tomllib.loads(Path(limits).read_text())
         listed = corners.load(limits)[1]
@@ -32,9 +33,12 @@ def judge(block, limits, values, pending):
         raise StretchError(str(error)) from None
 
     entries = {entry["name"]: entry for entry in table.get("spec", [])}
+    unknown = [name for name in only if name not in entries]
+    if unknown:
+        raise StretchError(f"{limits} has no row {', '.join(unknown)}")
     lines, misses = [], []
     for row in rows:
-        if not row.stretch:
+        if not row.stretch or (only and row.name not in only):
             continue
         if row.samples:
             found = len(row.sampled or [])

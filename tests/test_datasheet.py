@@ -277,3 +277,11 @@ def test_a_row_that_sign_off_did_not_pass_never_prints_as_met(tmp_path):
     statuses = datasheet.sign_off_status(run, rows)
     assert statuses["trigger_current"] == "fail in sign-off"
     assert statuses["on_time"] == "met"
+
+
+def test_the_open_items_leave_out_the_other_blocks_rows():
+    assert datasheet.about_the_clamp("rail_clamp:lef") and datasheet.about_the_clamp("fosrail:crossings:rail_clamp")
+    assert datasheet.about_the_clamp("fosrail:later:sky130") and datasheet.about_the_clamp("fosrail:later:scr_option")
+    for key in ("por:spec", "por:*", "fosrail:sizing:por", "fosrail:bench:por_fast", "fosrail:later:por_layout",
+                "fosrail:crossings:por"):
+        assert not datasheet.about_the_clamp(key), key

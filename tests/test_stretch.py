@@ -101,3 +101,17 @@ def test_limits_without_a_stretch_row_fail(tmp_path):
     limits.write_text(LIMITS.read_text().replace("stretch = true", ""))
     with pytest.raises(stretch.StretchError, match="no stretch row"):
         stretch.judge("por", limits, values(tmp_path), PENDING)
+
+
+def test_only_the_named_rows_are_judged(tmp_path):
+    path = values(tmp_path, drop=[("hysteresis", "ss_hot")])
+    empty = tmp_path / "pending"
+    empty.write_text("")
+    assert stretch.judge("por", LIMITS, path, empty, only=("fast_ramp_pulse", "rising_threshold"))[1] == [
+        "fast_ramp_pulse"]
+    assert len(stretch.judge("por", LIMITS, path, PENDING, only=("rising_threshold",))[0]) == 1
+
+
+def test_a_named_row_that_the_limits_lack_fails(tmp_path):
+    with pytest.raises(stretch.StretchError, match="no row nokit_row"):
+        stretch.judge("por", LIMITS, values(tmp_path), PENDING, only=("nokit_row",))

@@ -1,6 +1,6 @@
 # rail_clamp: power-rail ESD clamp for the 3.3 V pad ring of IHP SG13G2
 
-Rendered by `fosrail datasheet rail_clamp` from the sign-off run of a091230, made 2026-12-24 04:14 UTC, whose last line was SIGNOFF PASS rail_clamp. Generated; do not edit.
+Rendered by `fosrail datasheet rail_clamp` from the sign-off run of fe2a0cd, made 2026-12-24 04:58 UTC, whose last line was SIGNOFF PASS rail_clamp. Generated; do not edit.
 
 ## Function
 
@@ -34,7 +34,7 @@ Each row of the locked limits, with its figure at each corner after extraction. 
 
 | parameter | unit | limit | tt | ss_hot | ff_cold | fs_hot | sf_cold | worst | margin | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| standby current from VDD_H at 27 C | nA | at most 200 | 0.01548 | 0.003297 | 0.09081 | 0.021 | 0.02176 | 0.09081 at ff_cold | 99.95 % | met |
+| standby current from VDD_H at 27 C | nA | at most 200 | 0.0156 | 0.003386 | 0.09107 | 0.02113 | 0.02188 | 0.09107 at ff_cold | 99.95 % | met |
 | peak trigger current within 10 ns of the start of the 0 to 7 V, 10 ns ramp | mA | at least 20 | 37.96 | 23.4 | 51.29 | 28.98 | 46.23 | 23.4 at ss_hot | 16.99 % | met |
 | time for which the trigger current stays above 10 mA under the 7 V ramp | ns | at least 200, at most 5000 | 459.9 | 451 | 393.3 | 230.7 | 773.3 | 230.7 at fs_hot | 15.33 % | met |
 | trigger current during a simultaneous 1 ms power-on of VDD_H and VDD_L | uA | at most 1 | 0.01901 | 0.01413 | 0.02969 | 0.02485 | 0.01752 | 0.02969 at ff_cold | 97.03 % | met |
@@ -43,10 +43,10 @@ Each row of the locked limits, with its figure at each corner after extraction. 
 | largest |Vgs|, |Vgd| or |Vgb| of any 1.2 V device during power-on | V | at most 1.32 | 1.104 | 0.9944 | 1.212 | 0.9911 | 1.216 | 1.216 at sf_cold | 7.907 % | met |
 | largest |Vgs|, |Vgd| or |Vgb| of any 3.3 V device during the bounce step | V | at most 3.63 | 2.526 | 2.336 | 2.718 | 2.339 | 2.714 | 2.718 at ff_cold | 25.12 % | met |
 | largest |Vgs|, |Vgd| or |Vgb| of any 1.2 V device during the bounce step | V | at most 1.32 | 1.112 | 1.002 | 1.221 | 0.9998 | 1.223 | 1.223 at sf_cold | 7.313 % | met |
-| standby current at 27 C over 20 fixed-seed mismatch samples | nA | at most 200 | 20 samples at tt: 0.01533 to 0.01592 |  |  |  |  | 0.01592, the worst sample | 99.99 % | met |
+| standby current at 27 C over 20 fixed-seed mismatch samples | nA | at most 200 | 20 samples at tt: 0.01536 to 0.01599 |  |  |  |  | 0.01599, the worst sample | 99.99 % | met |
 | peak trigger current over 20 fixed-seed mismatch samples | mA | at least 20 | 20 samples at tt: 37.81 to 38.01 |  |  |  |  | 37.81, the worst sample | 89.05 % | met |
-| sizing tool's predicted on-time against ngspice on the extracted block | % | at most 30 | 0.4984 | 0.6314 | 0.414 | 0.9108 | 0.2069 | 0.9108 at fs_hot | 96.96 % | met |
-| sizing tool's predicted peak trigger current against ngspice on the extracted block | % | at most 30 | 5.864 | 3.425 | 7.316 | 3.546 | 8.669 | 8.669 at sf_cold | 71.1 % | met |
+| sizing tool's predicted on-time against ngspice on the extracted block | % | at most 30 | 0.4982 | 0.6314 | 0.4137 | 0.9108 | 0.2067 | 0.9108 at fs_hot | 96.96 % | met |
+| sizing tool's predicted peak trigger current against ngspice on the extracted block | % | at most 30 | 5.863 | 3.425 | 7.316 | 3.545 | 8.668 | 8.668 at sf_cold | 71.11 % | met |
 | standby current from VDD_H at 125 C (stretch) | nA | at most 2000 | 10.63 | 4.932 | 31.84 | 11.78 | 12.74 | 31.84 at ff_cold | 98.41 % | met |
 | area of the whole block (stretch) | um2 | at most 20000 | 3484 (the block) |  |  |  |  | 3484 at block | 82.58 % | met |
 | largest |Vgs|, |Vgd| or |Vgb| of any 3.3 V device when VDD_H powers up 1 ms before VDD_L (stretch) | V | at most 3.63 | 3.3 | 3 | 3.6 | 3 | 3.6 | 3.6 at ff_cold | 0.8262 % | met |
@@ -124,12 +124,6 @@ The stacked clamp is 300 um wide in 20 fingers at 0.45 um. The width is an estim
 
 ## What is still open
 
-- the power-on reset has no layout in this release and every row of its locked limits is stretch, so signoff's spec check finds no binding row to judge ('no binding row is measured by a bench') and only notes the rows; `fosrail stretch-check por` holds each row to its limits at every corner in CI (por:spec)
-- the power-on reset is not sized by the tool yet (fosrail:sizing:por)
-- the power-on reset's fast-ramp bench is not drawn yet (fosrail:bench:por_fast)
-- the power-on reset's brown-out dip bench is not drawn yet (fosrail:bench:por_dip)
 - the crossing runs outside the corners have not been made yet (fosrail:crossings:rail_clamp)
-- the crossing runs outside the corners have not been made yet (fosrail:crossings:por)
-- the power-on reset has no layout yet (fosrail:later:por_layout)
 - no substrate-triggered SCR option yet (fosrail:later:scr_option)
 - the generator does not run on SKY130 3.3 V devices yet (fosrail:later:sky130)
