@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), the finding made while fitting the detector's Verilog-A model (R53), the finding made by the CI run of the datasheet on another machine (R54), the findings of the review of the power-on reset's plan (R45 to R48) the findings made while drawing the power-on reset (R55 to R57), and the finding made on the sizing's handling of its design file (R58), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), the finding made while fitting the detector's Verilog-A model (R53), the finding made by the CI run of the datasheet on another machine (R54), the findings of the review of the power-on reset's plan (R45 to R48) the findings made while drawing the power-on reset (R55 to R57), the finding made on the sizing's handling of its design file (R58) and the finding made while sizing the power-on reset (R59), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - A divider of VDD_H into a Schmitt trigger of 3.3 V devices trips where the divided voltage reaches an nMOS threshold, which moves with temperature and process. Scaled to trip at 2.75 V at tt (``python3 studies/run.py studies/por_threshold.sp`` on commit bb7feb8 on 2026-12-22), the rising threshold runs from 2.18 V at fs_hot to 3.10 V at sf_cold, a spread of 0.92 V against the window of 0.40 V (2.55 to 2.95 V).
      - medium
      - Resizing cannot mend this. The divided VDD_H is compared with a temperature-compensated reference built from the kit's bipolar devices (VBE plus a scaled delta-VBE) within the 2 uA quiescent limit, and the hysteresis is made in the comparator.
-     - Not built yet. The pending rows por:* and fosrail:sizing:por keep the power-on reset open, and por:* carries the rule in its reason. The study is in the design notes, section "The second review's cases".
+     - Built: the power-on reset compares its divided VDD_H with its own reference of two pnpMPA at 1 to 8, and its comparator switches the divider's tap for the hysteresis (design notes, section "The power-on reset"). VREF moves by 0.9 to 4.0 mV from -40 to 125 C at every corner (studies/por_budget.py on the tree of commit a091230), and the sized design releases at 2.726 to 2.766 V over the five corners (tree of commit b11d3d0). signoff runs the rows at every corner and over 20 mismatch samples in every CI run, and ``fosrail stretch-check por`` fails on a miss. The study of the plain divider is in the design notes, section "The second review's cases".
 
    * - R14
      - A review of the landed clamp: with parasitics = "rc", Magic's resistance extraction of the marker layout joined TRIG and VSS through resistors of 0.05 and 0.64 Ohm, lvs reported that Magic changed the circuit, and no netlist was written, so no bench could run on resistance.
@@ -334,8 +334,8 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
    * - R45
      - The trip's budget left out the reference core's own offset, its largest mismatch term: with the plan's sketch, 1 mV at the core's nMOS pair moved VREF by 8.1 mV and the trip by 18 mV, and 20 seeds spread the trip over 2.613 to 2.971 V.
      - high
-     - The budget carries the core's offset times VREF's gain as its own term (design notes, section "The power-on reset"), and the core's devices were sized from the 20-seed spread at tt: in exploration runs of 2026-12-24, on the hand values before the first cut, the nMOS pair M1 and M2 at 16/20 um and the pMOS mirror at 2/40 um took the sigma of the release from 39.7 mV (4/10 and 1/20 um) to 16.7 mV. Sign-off's 20 samples on the first cut's values (tree of commit a091230) read 2.7218 to 2.8146 V, sigma 24.3 mV.
-     - signoff runs rising_threshold_mismatch over 20 fixed seeds at tt in every CI run, and ``fosrail stretch-check por`` fails on a sample outside 2.55 to 2.95 V (``tests/test_stretch.py`` holds the check).
+     - The budget carries the core's offset times VREF's gain as its own term (design notes, section "The power-on reset"), and the core's devices were sized from the 20-seed spread at tt: in exploration runs of 2026-12-24, on the hand values before the first cut, the nMOS pair M1 and M2 at 16/20 um and the pMOS mirror at 2/40 um took the sigma of the release from 39.7 mV (4/10 and 1/20 um) to 16.7 mV. Sign-off's 20 samples on the first cut's values (tree of commit a091230) read 2.7218 to 2.8146 V, sigma 24.3 mV. ``fosrail size por`` carries the trip's mismatch as a model, the core's offset times VREF's gain R2 / R1 + 1 / ln 8 and the comparator's, over the divider's ratio, with the divider's own, and holds three sigma inside each threshold's window at every corner; on the sized design (tree of commit b11d3d0) it gives 22.5 mV against 25.2 mV for sign-off's samples, 2.678 to 2.775 V.
+     - signoff runs rising_threshold_mismatch over 20 fixed seeds at tt in every CI run, and ``fosrail stretch-check por`` fails on a sample outside 2.55 to 2.95 V (``tests/test_stretch.py`` holds the check). ``tests/test_size_por.py``, ``test_the_mismatch_model_against_signoffs_samples``, holds the model within 25 % of the samples' sigma.
 
    * - R46
      - A start-up that fails on the fast ramp or after the dip passes every row but one: without a start-up the reference stays at picoamperes after a ramp from 0 V, yet an operating point at full supply lands in the running state.
@@ -346,13 +346,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
    * - R47
      - The release delay moves the rising threshold and was not in its budget; measured from v_rise_v itself, t_delay_us would be zero by construction.
      - medium
-     - t_delay_us runs from the comparator's buffered output ok, which por_ramp probes as v(x1.ok), to the release of RESET_N. The slope times the delay is the budget's fifth term per corner, and the comparator's trip is set below 2.75 V by its mean over the corners.
+     - t_delay_us runs from the comparator's buffered output ok, which por_ramp probes as v(x1.ok), to the release of RESET_N. The slope times the delay is the budget's fifth term per corner, and the comparator's trip is set below 2.75 V by its mean over the corners. The budget study found a sixth, the comparator's own lag on the ramp (25 to 30 mV), which ``fosrail size por`` adds to its predicted release (30 mV); its predicted release lies 2.0 to 5.1 mV above ngspice's over the benchmark's slice.
      - signoff's por_ramp at every corner in CI; ``tests/test_por.py``, ``test_the_ramp_bench_on_the_built_netlist_gives_signoffs_figures``, reruns the deck on the built netlist at tt and fs_hot.
 
    * - R48
      - The quiescent budget held only at tt: the reference's and the comparator's PTAT currents draw about 2.2 times their tt share at fs_hot.
      - medium
-     - The budget is stated at fs_hot, where the PTAT branches peak, and the divider is sized for 0.3 uA at its lowest resistance. por_iq prints the current of each branch beside the total.
+     - The budget is stated at fs_hot, where the PTAT branches peak. por_iq prints the current of each branch beside the total. ``fosrail size por`` predicts the current at every corner as the divider's share plus six copies of the core's current and holds it under the architecture's goal of 1 uA; the sized design draws 0.949 uA at fs_hot (tree of commit b11d3d0), with the divider at 0.41 uA there.
      - signoff's por_iq at every corner in CI, judged by ``fosrail stretch-check por``; ``tests/test_por.py``, ``test_the_branches_of_por_iq_add_up_to_its_total``, holds the four branches within 2 % of the total at every corner.
 
    * - R55
@@ -378,3 +378,9 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - high
      - The inputs are refused before any search where R2, R3, Rg or the least R1 would fall under rhigh's or rppd's least length. The sized values go to a candidate in the run folder (build/size/candidate.toml), which must load as a design file that the kit can draw; the closing runs build and judge the candidate, and the design file is written only when they pass. A failed sizing names the row, corner and figure and says that it kept the design file. Run by hand on the tree of commit f083430 with the margin of 0.9: the closing runs missed trigger_current at ss_hot (37.47 mA with the allowance against 38 mA with the margin) and the design file stayed as it was, in 55 s.
      - ``tests/test_size_safety.py``: both cases of the inputs, the miss in the closing runs (which keeps the file and leaves the candidate), closing runs that pass (which write it), and a candidate that cannot be drawn. The search and the closing runs are stood in for there, since a real run would build over the checkout's build folder.
+
+   * - R59
+     - por_ramp stepped at 1 us at most, so the release delay, a few microseconds against its least of 5 us, was read from points 1 us apart. On a candidate of the sizing at fs_hot the delay read 5.64 us, and 6.72 us after a 4 % longer Rd; at steps of 0.2, 0.1 and 0.05 us the same deck read 6.44, 6.44 and 6.43 us, and the release 10 mV lower.
+     - medium
+     - por_ramp steps at 0.2 us at most, within 0.1 % of 0.1 us on the delay; a run takes about 10 s instead of 2. The first cut's figures of the tree of commit a091230 were taken at 1 us and say so in the design notes.
+     - The closing runs of ``fosrail size por`` and sign-off's por_ramp in every CI run use the deck's own step; ``studies/por_benchmark_slice.py`` compares the equations with the same deck over 64 points.

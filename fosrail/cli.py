@@ -241,6 +241,9 @@ def _size(args):
     """Sizes the block, writes the design file, and ends with the closing runs, which fail on any miss."""
     from . import size
 
+    args.inputs = args.inputs or f"design/{args.block}.inputs.toml"
+    args.out_dir = args.out_dir or ("build/size/por" if args.block == "por" else "build/size")
+    args.design = args.design or f"design/{args.block}.toml"
     if args.block == "por":
         return _size_por(args)
 
@@ -455,20 +458,21 @@ def main(argv=None):
     command = commands.add_parser("size", help="least-area sizing of the block from the tables, written to the "
                                   "design file, with closing runs of every bench at every corner")
     command.add_argument("block", choices=["rail_clamp", "por"])
-    command.add_argument("--inputs", default="design/rail_clamp.inputs.toml")
-    command.add_argument("--design", default="design/rail_clamp.toml", help="the design file to write")
+    command.add_argument("--inputs", help="default design/BLOCK.inputs.toml")
+    command.add_argument("--design", help="the design file to write; default design/BLOCK.toml")
     command.add_argument("--lut", default="build/lut")
-    command.add_argument("--out-dir", default="build/size", help="run folder")
+    command.add_argument("--out-dir", help="run folder; default build/size, and build/size/por for por")
     command.add_argument("--jobs", type=int)
     command.add_argument("--closing-only", action="store_true",
                          help="only the closing runs, on the design file as it stands")
     command.set_defaults(run=_size)
 
     command = commands.add_parser("firstcut", help="first cut of the block from hand equations, with the pnp, "
-                                  "passives and Schmitt trigger simulated at every corner, written to the design file")
+                                  "passives and Schmitt trigger simulated at every corner, written as a design file; "
+                                  "fosrail size por writes the committed one")
     command.add_argument("block", choices=["por"])
     command.add_argument("--inputs", default="design/por.inputs.toml")
-    command.add_argument("--design", default="design/por.toml", help="the design file to write")
+    command.add_argument("--design", default="build/firstcut/por.toml", help="the design file to write")
     command.add_argument("--out-dir", default="build/firstcut/por", help="run folder")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at a time, 1 to 4")
     command.set_defaults(run=_firstcut)

@@ -504,18 +504,25 @@ def _value(number):
     return f"{number:.6g}"
 
 
-def design_text(result, inputs):
-    lines = [HEADER.format(inputs=inputs.path), f'block = "{inputs.block}"', f'kit = "{inputs.kit}"', ""]
+def device_lines(inputs, resistors, farads):
+    """The design file's device tables: the inputs' MOS and pnp as given, the resistors and Cd as worked out."""
+    lines = []
     for device in inputs.mos.values():
         lines += [f"[mos.{device.name}]", f'model = "{device.model}"', f"w_um = {_value(device.w_um)}",
                   f"l_um = {_value(device.l_um)}", f"fingers = {device.fingers}", ""]
-    for name, ohms in result.resistors.items():
+    for name, ohms in resistors.items():
         lines += [f"[resistor.{name}]", f'model = "{inputs.resistor["model"]}"', f"ohms = {ohms:.0f}",
                   f"w_um = {_value(inputs.resistor['w_um'])}", ""]
-    lines += ["[capacitor.Cd]", f'model = "{inputs.capacitor["model"]}"', f"farads = {_value(result.farads)}", ""]
+    lines += ["[capacitor.Cd]", f'model = "{inputs.capacitor["model"]}"', f"farads = {_value(farads)}", ""]
     for device in inputs.pnp.values():
         lines += [f"[pnp.{device.name}]", f'model = "{device.model}"', f"w_um = {_value(device.w_um)}",
                   f"l_um = {_value(device.l_um)}", f"count = {device.count}", ""]
+    return lines
+
+
+def design_text(result, inputs):
+    lines = [HEADER.format(inputs=inputs.path), f'block = "{inputs.block}"', f'kit = "{inputs.kit}"', ""]
+    lines += device_lines(inputs, result.resistors, result.farads)
 
     lines += ["# predicted by the equations of fosrail.por with the values above; trip_rising_v is the comparator's",
               "# trip and rising_v the release on the ramp, later by the ramp's rise over the delay",

@@ -24,8 +24,8 @@ from pathlib import Path
 import numpy as np
 
 from . import area, benches, corners, design, detector, kit, mn1, ramp, worst
-from .sizing import (Closing, Row, SizingError, binding_rows, closing_table, misses, write_candidate,
-                     write_closing, write_design)
+from .sizing import (Closing, Row, SizingError, binding_rows, closing_table, misses, run_closing,
+                     write_candidate, write_closing, write_design)
 
 INPUTS = Path("design/rail_clamp.inputs.toml")
 OUTPUT = Path("design/rail_clamp.toml")
@@ -773,24 +773,7 @@ def closing_runs(inputs, design_path, netlist_folder="build/netlist", bench_fold
             point = benches.Point(corner)
             work.append((bench_name, point, benches.deck(text, netlists, point, temp=temps.get(bench_name))))
 
-    def one(item):
-        bench_name, point, text = item
-        try:
-            return bench_name, point, benches.spice.run(text, Path(run_folder) / bench_name / point.name, (),
-                                                        benches.TIMEOUT_S)
-        except benches.spice.SpiceError as error:
-            return bench_name, point, error
-
-    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
-        results = list(pool.map(one, work))
-    failed = [f"{bench_name} at {point.name}: {figures}" for bench_name, point, figures in results
-              if isinstance(figures, Exception)]
-    if failed:
-        raise SizingError("closing runs failed:\n" + "\n".join(failed))
-
-    figures = {}
-    for bench_name, point, found in results:
-        figures.setdefault(bench_name, {})[point.name] = found
+    figures = run_closing(work, run_folder, jobs)
     ramp_results = [(benches.Point(listed[name]), found) for name, found in figures["esd_ramp"].items()]
     with_errors, _ = ramp.with_errors(ramp_results, design_path, list(listed.values()), lut_folder)
     figures["esd_ramp"] = {point.name: found for point, found in with_errors}

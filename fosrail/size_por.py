@@ -8,16 +8,14 @@ design/por.toml only once its closing runs, every POR bench at every corner on i
 
 import itertools
 import math
-import os
 import subprocess
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import benches, design, por, spice
-from .sizing import Closing, SizingError, binding_rows, window_held
+from . import benches, design, por
+from .sizing import Closing, SizingError, binding_rows, run_closing, window_held
 
 INPUTS = Path("design/por.inputs.toml")
 OUTPUT = Path("design/por.toml")
@@ -256,23 +254,10 @@ HEADER = """# Written by fosrail size por from {inputs}, the first cut's equatio
 """
 
 
-def _value(number):
-    return f"{number:.6g}"
-
-
 def design_text(inputs, candidate, points):
     first = inputs.first
     lines = [HEADER.format(inputs=first.path), f'block = "{first.block}"', f'kit = "{first.kit}"', ""]
-    for device in first.mos.values():
-        lines += [f"[mos.{device.name}]", f'model = "{device.model}"', f"w_um = {_value(device.w_um)}",
-                  f"l_um = {_value(device.l_um)}", f"fingers = {device.fingers}", ""]
-    for name, ohms in candidate.resistors.items():
-        lines += [f"[resistor.{name}]", f'model = "{first.resistor["model"]}"', f"ohms = {ohms:.0f}",
-                  f"w_um = {_value(first.resistor['w_um'])}", ""]
-    lines += ["[capacitor.Cd]", f'model = "{first.capacitor["model"]}"', f"farads = {_value(candidate.farads)}", ""]
-    for device in first.pnp.values():
-        lines += [f"[pnp.{device.name}]", f'model = "{device.model}"', f"w_um = {_value(device.w_um)}",
-                  f"l_um = {_value(device.l_um)}", f"count = {device.count}", ""]
+    lines += por.device_lines(first, candidate.resistors, candidate.farads)
     lines += ["# the point of least area of the search that meets every row with its margin; predicted by the first",
               "# cut's equations, the release with the comparator's lag on the ramp",
               "[sizing]", f'inputs = "{first.path}"', f"points = {points}",
@@ -306,24 +291,7 @@ def closing_runs(inputs, design_path, run_folder, jobs=None, build_command=BUILD
             point = benches.Point(corner)
             work.append((bench_name, point, benches.deck(text, [netlist], point, hbt=True)))
 
-    def one(item):
-        bench_name, point, text = item
-        try:
-            return bench_name, point, spice.run(text, Path(run_folder) / bench_name / point.name, (),
-                                                benches.TIMEOUT_S)
-        except spice.SpiceError as error:
-            return bench_name, point, error
-
-    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
-        results = list(pool.map(one, work))
-    failed = [f"{bench_name} at {point.name}: {found}" for bench_name, point, found in results
-              if isinstance(found, Exception)]
-    if failed:
-        raise SizingError("closing runs failed:\n" + "\n".join(failed))
-    figures = {}
-    for bench_name, point, found in results:
-        figures.setdefault(bench_name, {})[point.name] = found
-    return judge(inputs, figures)
+    return judge(inputs, run_closing(work, run_folder, jobs))
 
 
 def judge(inputs, figures):

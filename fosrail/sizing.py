@@ -3,12 +3,13 @@ margin, the closing runs' verdict per row and corner, and the writing of a sized
 run folder as a candidate first and to the design file only once its closing runs pass.
 """
 
-import math
+import os
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import design, worst
+from . import benches, design, spice, worst
 
 
 class SizingError(RuntimeError):
@@ -131,3 +132,26 @@ def write_closing(judged, path):
     lines += [f"{item.row.name},{item.row.sense},{item.corner},{item.schematic:.7g},{item.allowance:.7g},"
               f"{item.extracted:.7g},{item.held:.7g},{'yes' if item.met else 'no'}" for item in judged]
     path.write_text("\n".join(lines) + "\n")
+
+
+def run_closing(work, run_folder, jobs=None):
+    """Runs each (bench, point, deck) of work in a folder of its own, one ngspice thread each, and returns the
+    figures by bench and corner; any failed run fails the closing runs."""
+    def one(item):
+        bench_name, point, text = item
+        try:
+            return bench_name, point, spice.run(text, Path(run_folder) / bench_name / point.name, (),
+                                                benches.TIMEOUT_S)
+        except spice.SpiceError as error:
+            return bench_name, point, error
+
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
+        results = list(pool.map(one, work))
+    failed = [f"{bench_name} at {point.name}: {found}" for bench_name, point, found in results
+              if isinstance(found, Exception)]
+    if failed:
+        raise SizingError("closing runs failed:\n" + "\n".join(failed))
+    figures = {}
+    for bench_name, point, found in results:
+        figures.setdefault(bench_name, {})[point.name] = found
+    return figures

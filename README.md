@@ -85,7 +85,7 @@ The sections are named tt, ss_hot, ff_cold, fs_hot and sf_cold, as the specifica
 
 The second block, cell por (ports VDDH, VSS and RESET_N), is a 3.3 V power-on reset with brown-out on VDD_H, judged at schematic level in this release. It carries its own reference: two of the kit's vertical pnp (pnpMPA, one against eight) set a PTAT current through R1, and VREF = VEB + (R2 / R1) delta-VEB sits near 1.18 V, within 0.9 to 4.0 mV from -40 to 125 C at every corner. A comparator holds a divided VDD_H against VREF, and RESET_N is released through an RC delay and a Schmitt trigger and asserted again at once. A start-up lifts the reference out of its zero-current state on every ramp and draws nothing once it runs, and a validity hold keeps RESET_N low until VREF is valid. Below about 1.2 V, a comparator with no tail current reads "supply low".
 
-`fosrail firstcut por` (`make por-firstcut`) writes design/por.toml from design/por.inputs.toml by hand equations, on direct ngspice sweeps of pnpMPA's VEB against current and temperature, and of rhigh, cap_cmim and the Schmitt trigger at each corner. `make por` renders xschem/por.sch and its benches from the design file (the sheet's template is laid out by scripts/draw_por.py), netlists them, runs `signoff run signoff/por.toml`, and then `fosrail stretch-check por`.
+`fosrail firstcut por` (`make por-firstcut`) works out a first cut from design/por.inputs.toml by hand equations, on direct ngspice sweeps of pnpMPA's VEB against current and temperature, and of rhigh, cap_cmim and the Schmitt trigger at each corner. `fosrail size por` (`make por-size`) searches the bias current, the divider's current and Cd on those equations for the least device area that holds every row with its margin at every corner, with a mismatch model of the trip, and writes design/por.toml only after the closing runs of all four benches at every corner pass; a failed sizing keeps the design file. `make por` sizes, renders xschem/por.sch and its benches from the design file (the sheet's template is laid out by scripts/draw_por.py), netlists them, runs `signoff run signoff/por.toml`, and then `fosrail stretch-check por`.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -94,7 +94,7 @@ The second block, cell por (ports VDDH, VSS and RESET_N), is a 3.3 V power-on re
 | por_fast (xschem/por_fast.sch) | VDD_H from 0 V to vdd in 10 us with every node at 0 V | reset_pulse_us from VDD_H = 1.0 V to the release, 0 when RESET_N is never released |
 | por_dip (xschem/por_dip.sch) | the 1 ms ramp, then down to 2.2 V in 1 us, held 10 us, back in 1 us | reset_asserted, 1 only for a release before the dip and RESET_N under 0.3 V in it, and t_release_after_us |
 
-Every row of signoff/por.limits.toml is stretch in this release, and signoff's spec check cannot judge an analog block with no binding row, so the run ends in SIGNOFF OPEN with por:spec on signoff/pending. stretch-check holds every stretch row to its limits from sign-off's values.csv and fails CI on a miss that signoff/pending does not list. On the tree of commit a091230 every row of por_ramp and por_iq is met at all five corners, with the rising threshold over 20 fixed-seed samples at tt: the release at 2.765 to 2.793 V, the falling threshold at 2.556 to 2.607 V, the delay 5.6 to 18.2 us and the current 0.32 to 0.98 uA. On the tree of commit f083430 the reset pulse of the 10 us ramp is 13.7 to 25.1 us and every dip asserts RESET_N. The fault por_no_startup leaves the start-up device out of the sheet, and signoff's faults check must see both rows of por_fast and por_dip fail in the planted copy. The sizing by `fosrail size por`, the crossings and the layout are not built yet. The design notes, section "The power-on reset", give the circuit, the first cut, the trip's budget per corner, the mismatch, the current per branch, VREF against temperature, the headroom at 2.2 V and the start-up's margin.
+Every row of signoff/por.limits.toml is stretch in this release, and signoff's spec check cannot judge an analog block with no binding row, so the run ends in SIGNOFF OPEN with por:spec on signoff/pending. stretch-check holds every stretch row to its limits from sign-off's values.csv and fails CI on a miss that signoff/pending does not list. The first cut (tree of commit a091230, with the ramp bench's steps of 1 us then) met every row of por_ramp and por_iq at all five corners. The sized design (tree of commit b11d3d0) releases at 2.726 to 2.766 V, falls at 2.555 to 2.608 V, waits 6.3 to 19.8 us and draws 0.33 to 0.95 uA, its reset pulse on the 10 us ramp is 15.0 to 26.9 us and every dip asserts RESET_N; the 20 mismatch samples read 2.678 to 2.775 V. The fault por_no_startup leaves the start-up device out of the sheet, and signoff's faults check must see both rows of por_fast and por_dip fail in the planted copy. The crossings and the layout are not built yet. The design notes, section "The power-on reset", give the circuit, the first cut, the sizing with every row's margin, the trip's budget per corner, the mismatch, the current per branch, VREF against temperature, the headroom at 2.2 V and the start-up's margin.
 
 ## Benchmark of the sizing
 
@@ -110,6 +110,15 @@ Run on commit e7f5277 with the design file of commit eb24951, on 8 cores with no
 
 ngspice took 31 times the closed form's wall time and 4.8 times the full model's, at 1.5 s a run. Both sides chose the same block area (6130 um2) and the same Mp1 and R1, and the tables' choice has Mp2 10 um narrower, where ngspice reads 22.95 mA, under the 23 mA target: the model reads the trigger current 1.7 to 4.7 % high over the slice (on-time 1.4 to 3.6 % low), and 25 of the 512 points meet the targets in the model only. That is the error that the sizing's model factors take out (0.958 at ss_hot). Neither choice is a valid design, since one corner is judged: at these points the on-time at fs_hot would be short. A sweep of every sized variable at three values each would take about 12 hours on 8 cores (design review R13).
 
+`build/venv/bin/python studies/por_benchmark_slice.py --jobs 8` does the same for the power-on reset: Rbot's share of the divider and Rd take eight values each round the sized point (64 points) at fs_hot, where the delay's least and the release's window both bind, and each side takes the point of least area with the release within 2.58 to 2.92 V and the delay at 5.75 us or more. Run on commit b11d3d0, on 8 cores with nothing else running:
+
+| side | wall time | points that meet | chosen share, Rd | ngspice at the choice | equations at the choice |
+|---|---|---|---|---|---|
+| ngspice, 64 runs of por_ramp | 58.7 s | 48 | 1.004, 5.729 MOhm | 2.731 V, 6.258 us | 2.735 V, 5.85 us |
+| equations of fosrail.por | 1.8 s | 48 | 1.004, 5.729 MOhm | 2.731 V, 6.258 us | 2.735 V, 5.85 us |
+
+Both sides meet at the same 48 points and choose the same one, the sized design's Rd. The equations read the release 2.0 to 5.1 mV above ngspice and the delay 1.4 to 9.1 % short, on the safe side of its least.
+
 ## Run times
 
 CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the run that measured them, are in the design notes, section "Run times".
@@ -118,14 +127,14 @@ CI (.ci/run) prints the time of every step. The times on 8 and 2 cores, with the
 
 | folder | contents |
 |---|---|
-| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the block's LEF writer (lef.py), the Verilog-A model's fit (model.py) and its comparison on the benches (model_bench.py), the datasheet (datasheet.py, with pictures.py for the layout and the symbol), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py); for the power-on reset, the first cut (por.py), pnpMPA's VEB sweep (pnp.py) and the check of stretch rows (stretch.py) |
-| design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml); the power-on reset's first-cut inputs (por.inputs.toml) and the design file that `fosrail firstcut por` writes from them (por.toml) |
+| fosrail/ | the package: design file, corners of the specification, the ngspice runner (spice.py), which reads raw files with spicelib, the lookup tables and their look-up, the passives check, schematic rendering from templates, the KLayout LVS log check, the layout check (layout_check.py, with pcell_reference.py, which klayout -zz runs to draw the kit's PCells for it), the antenna report check (antenna.py), the block's LEF writer (lef.py), the Verilog-A model's fit (model.py) and its comparison on the benches (model_bench.py), the datasheet (datasheet.py, with pictures.py for the layout and the symbol), the wiring resistance and capacitance, the standby estimate, the symbols' pins against the subcircuits, the detector model, its bounce prediction and the hold-time equations (detector.py), the stress table (stress.py), the post steps of the benches (ramp.py, runlog.py, and bounce.py, which also writes the bounce's supply edge) and bench decks at the corners on chosen netlists (benches.py), the sizing and its closing runs (size.py), the worst-corner function (worst.py), Mn1's sweep (mn1.py), the cells' area model (area.py) and the rows and gaps that it shares with the layout scripts (floorplan.py); for the power-on reset, the first cut's equations (por.py), pnpMPA's VEB sweep (pnp.py), the sizing (size_por.py, with what both sizings share in sizing.py) and the check of stretch rows (stretch.py) |
+| design/ | the sizing's inputs (rail_clamp.inputs.toml) and the design file that `fosrail size` writes from them (rail_clamp.toml); the power-on reset's inputs (por.inputs.toml) and the design file that `fosrail size por` writes from them (por.toml) |
 | lef/ | the block's LEF, generated by `make lef` and committed (`make lef-update`) |
 | models/ | the detector's Verilog-A model (esd_detector.va) and its cards per corner (esd_detector.lib, generated by `make model` and committed with `make model-update`) |
 | xschem/ | the cell schematics as `fosrail schematic` renders them into build/xschem (committed, generated, and held equal to the build's by a test), cell and block symbols (the block symbol's pins carry use=power or use=ground, which the LEF takes), testbenches drawn in xschem, xschemrc |
 | layout/ | klayout.db scripts of the cells, the block, their primitives and the kit's PCells |
 | signoff/ | sign-off configuration, the locked limits copies, pending |
-| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), the Verilog-A model's speed against the extracted detector (model_speed.py), the power-on reset's trip budget, currents, headroom and start-up (por_budget.py), and the plots (esd_ramp_plot.py, block_plot.py) |
+| studies/ | ngspice decks of studies outside CI, run.py that runs them at the specification's corners through fosrail's runner, the tables' accuracy against direct runs (lut_accuracy.py), the gl divider's window (gl_window.py), the bounce's operating-point trials and the convergence of its edge (bounce_op_trials.py, bounce_edge.py), the bounce model's comparison (bounce_model.py), the sizing's allowances and model factors (allowance.py), the area model against drawn variants (area_model.py, pcell_extents.py), the sizing's benchmark against a brute-force sweep (benchmark_slice.py), every gate's antenna ratios in the kit's deck (antenna_ratios.py), the Verilog-A model's speed against the extracted detector (model_speed.py), the power-on reset's trip budget, currents, headroom and start-up (por_budget.py) and its sizing's benchmark (por_benchmark_slice.py), and the plots (esd_ramp_plot.py, block_plot.py) |
 | scripts/ | helpers of the Makefile and its studies (substrate-split, and layout-survivors, which draws every layout probe's surviving change from its patch and runs every check on it), and draw_por.py, which lays out the power-on reset's sheet template |
 | tests/ | pytest; tests/cases for our own inputs, with the scripts that draw the layout check's and the antenna deck's cases at test time and the OpenROAD scripts that place the block and route its pins, tests/fixtures for files from elsewhere, tests/faults for the planted faults' patches |
 | doc/ | the datasheet (datasheet.md, with its images in doc/datasheet/, generated by `make datasheet` and committed with `make datasheet-update`), design notes, the design review table, and figures generated by the scripts in studies/ |

@@ -747,9 +747,9 @@ Cgl and the divider's ratio stay inputs, because the model holds gl's coupled st
 
 The plots and the supply-ramp table come from runs that the generator makes itself, on the netlists that the same sign-off run extracted: the ESD ramp at tt and at the corner of the least trigger current, the bounce at tt, and the power-on bench with both rails ramped in 1 ms, 100 us, 10 us and 1 us at every corner, 23 runs in all on one thread each. tests/test_datasheet.py holds the 1 ms column to sign-off's power_on_current at every corner within 1 %, and the ESD ramp's plotted peak at tt to sign-off's trigger current there, so a drifting deck or a plot of the wrong run fails. The layout picture is drawn from the built GDS by a headless KLayout view with the kit's layer colours, and the symbol from xschem/rail_clamp.sym with matplotlib (fosrail/pictures.py).
 
-doc/datasheet.md is the render of the CI run of commit a091230 on a fresh clone with an empty HOME, copied with its images. It replaced the render of commit d3fab79 when signoff/pending, whose rows the page lists, changed with the power-on reset; the figures of the two renders differ only in the standby current at 27 C (up to 2.6 %, at ss_hot) and in one fourth digit. Between the render of d3fab79 and one of a local sign-off run, the figures differed by at most 0.5 % (the standby current at ss_hot, 3.4 pA), the spread that the extraction leaves from run to run (design review R41), half of the 1 % that the committed copy's test allowed then. The CI run of commit 36dfab7 on another machine of this kind rendered 0.003284 nA there against the committed 0.003386, 3.0 % apart, and failed that test. The standby current at 27 C is a few picoamperes and its figure spreads by up to 7 % between sign-off runs (section "The figure's resolution"), so the test now allows 10 % on the two rows of the standby current at 27 C and keeps 1 % on every other figure, the 125 C row among them. A mismatch row's worst sample is not named, because which of nearly equal figures is worst changed between those runs.
+doc/datasheet.md is the render of the sign-off run of the CI run of commit fe2a0cd on a fresh clone with an empty HOME, copied with its images, rendered there again by the datasheet code of the commit after it. That code lists only the open items of the clamp and leaves out the power-on reset's rows of signoff/pending (por:spec, fosrail:sizing:por and the like), since each change of those rows changed the page's length and failed the test of the committed copy in the CI runs of commits a091230 and fe2a0cd. The figures of the renders of d3fab79, a091230 and fe2a0cd differ only in the standby current at 27 C (up to 2.6 %, at ss_hot) and in a fourth digit. Between the render of d3fab79 and one of a local sign-off run, the figures differed by at most 0.5 % (the standby current at ss_hot, 3.4 pA), the spread that the extraction leaves from run to run (design review R41), half of the 1 % that the committed copy's test allowed then. The CI run of commit 36dfab7 on another machine of this kind rendered 0.003284 nA there against the committed 0.003386, 3.0 % apart, and failed that test. The standby current at 27 C is a few picoamperes and its figure spreads by up to 7 % between sign-off runs (section "The figure's resolution"), so the test now allows 10 % on the two rows of the standby current at 27 C and keeps 1 % on every other figure, the 125 C row among them. A mismatch row's worst sample is not named, because which of nearly equal figures is worst changed between those runs.
 
-The supply ramps answer a question that the specification leaves open. In the renders of the CI runs of commits d3fab79 and a091230, which agree there, the held trigger current stays between 0.014 and 0.043 uA down to a 10 us ramp at every corner, and at 1 us it jumps to 54 uA at fs_hot and 1.0 to 5.0 mA at the other corners, where the detector takes the ramp for an ESD edge. The fastest of the four ramps that the block tolerates is therefore 10 us: a chip team's supply must rise no faster than that, and between 10 us and 1 us nothing has been run yet. The free TRIG reaches 0.27 to 0.70 V at 10 us and up to 1.13 V at 1 us, where Mbot's source junctions conduct.
+The supply ramps answer a question that the specification leaves open. In the renders of the CI runs of commits d3fab79, a091230 and fe2a0cd, which agree there, the held trigger current stays between 0.014 and 0.043 uA down to a 10 us ramp at every corner, and at 1 us it jumps to 54 uA at fs_hot and 1.0 to 5.0 mA at the other corners, where the detector takes the ramp for an ESD edge. The fastest of the four ramps that the block tolerates is therefore 10 us: a chip team's supply must rise no faster than that, and between 10 us and 1 us nothing has been run yet. The free TRIG reaches 0.27 to 0.70 V at 10 us and up to 1.13 V at 1 us, where Mbot's source junctions conduct.
 
 ## The detector's Verilog-A model
 
@@ -872,13 +872,64 @@ The equations:
 - The rising trip is set below 2.75 V by the mean over the corners of the ramp's slope (vdd per 1 ms) times the delay, to 2.714 V, for a falling target of 2.60 V.
 - Rd gives 5 us with 10 % margin at fs_hot, where Rd Cd is 0.54 of nominal: delay = Rd Cd f ln(1 / (1 - x)), with x the Schmitt trigger's threshold (0.614 to 0.638 of the supply).
 
-The cut chose R1 1.092 MOhm, R2 10.41 MOhm, Rhys 0.705 MOhm, Rtop 8.78 MOhm, Rbot 7.29 MOhm and Rd 5.386 MOhm, with Cd 2 pF and I0 50 nA. The MOS sizes are inputs. The pair and the mirror were sized from the 20-seed spread (section "Mismatch"). `fosrail size por`, in a later issue, replaces the cut with a least-area search.
+The cut chose R1 1.092 MOhm, R2 10.41 MOhm, Rhys 0.705 MOhm, Rtop 8.78 MOhm, Rbot 7.29 MOhm and Rd 5.386 MOhm, with Cd 2 pF and I0 50 nA. The MOS sizes are inputs. The pair and the mirror were sized from the 20-seed spread (section "Mismatch"). The design file is now written by `fosrail size por` (subsection "The sizing"), which reuses these equations; `fosrail firstcut por` (`make por-firstcut`) still writes the first cut, to build/firstcut/por.toml.
 
 Against sign-off at schematic level (the run of `make por` on the tree of commit a091230), the cut predicts the release 29 to 34 mV low at every corner, for example 2.749 V against 2.781 V at tt and 2.764 V against 2.793 V at sf_cold. The ramp's slope times the delay is in its equation, but the comparator's own lag on the ramp is not (section "The trip's budget"). tests/test_por_firstcut.py holds each equation to a hand calculation, and at tt, on the built netlist, holds VREF within 2 %, its slope from -40 to 125 C within 1 mV/K, M3's current within 10 % and VDD_H where ok rises within 3 % of the equations. At the flat ratio the slope is near zero, where a swapped sign would pass, so a copy of the netlist with R2 at 80 % of its length is held too: there VREF falls by 0.338 mV/K in ngspice against 0.347 mV/K by the equations, and the test asks for the sign and 25 %.
 
+### The sizing
+
+`fosrail size por` (fosrail/size_por.py, `make por-size`) writes design/por.toml, and says so. It shares with the clamp's sizing fosrail/sizing.py: the rows of a limits file, the closing runs' verdict per row and corner with its table, and the writing of the design file, which goes to the run folder as build/size/por/candidate.toml first and to design/por.toml only once the closing runs pass (design review R58). Each block keeps its own variables, models and area, and also its own search and margins: the clamp walks its candidates in order of area with model factors and holds a share of each limit after the extraction's allowance, while the reset's rows are judged at schematic level, with no allowance, and its thresholds hold a share of their windows. The reset's search does not choose the pnp ratio (eight, as the plan gives it), the comparator's devices or the Schmitt trigger's: they stay as design/por.inputs.toml gives them, and choosing them from the MOS tables is not built yet.
+
+The search runs over the bias current at tt (30 to 70 nA, seven values), the divider's current at its corner of least rhigh (0.15 to 0.4 uA, six) and Cd (0.5 to 3 pF, six), 252 points. At each, the first cut's equations (fosrail.por.values) give R1, R2, the divider and Rd, and predict VREF, the thresholds, the delay and the current at every corner; a point where a resistor would be shorter than the kit's least length is dropped. The devices of [mos] and [pnp] stay as the inputs give them. A point meets when, at every corner:
+- the release, with the comparator's lag on the ramp (30 mV, from the budget study above), and the falling threshold lie three sigma of mismatch inside 15 % of their windows' half-width (2.58 to 2.92 V and 2.3875 to 2.8125 V);
+- the hysteresis is 57.5 mV or more, and the delay 5.75 us or more and 170 us or less (15 % of each limit);
+- the current from VDD_H, the divider's share plus six copies of the core's current (M3, M4, M5, Mt, Mcl and Mv1), is under the architecture's goal of 1 uA, which is tighter than the limit's 1.7 uA with its margin.
+
+The mismatch sigma of the trip is a model: the core pair's offset (Pelgrom coefficient 16.3 mV um, at M1's 16 x 20 um) times VREF's gain R2 / R1 + 1 / ln 8, the comparator pair's (12.8 mV um at Ma's 4 x 4 um), both over the divider's ratio, and the divider's own 1388 ppm, in quadrature; the coefficients are the budget study's 20 seeds at tt on the tree of commit a091230. On the sized design it gives 22.5 mV against 25.2 mV for sign-off's 20 samples of the release, and tests/test_size_por.py holds the two within 25 % on every CI run. Rd is set 2 % above the delay's held least to keep it there after rounding; the equation reads the delay 1.4 to 9.1 % short of ngspice over the benchmark's slice, on the safe side.
+
+The area is the devices' drawn extents summed, each MOS, each rhigh as one straight PCell, Cd's plate and the ten pnpMPA, with the kit's PCell growth past each device's size; tests/test_size_por.py draws the kit's PCells of the committed design and holds the sum of their boxes within 10 % of the model (they agree to rounding, 12745 um2). The model leaves out the spacing of folded resistors and the routing; the block's layout is not drawn yet (signoff/pending: fosrail:later:por_layout).
+
+The point of least area that meets is a bias of 40 nA, a divider of 0.4 uA and Cd of 2 pF, 12745 um2: R1 1.365 MOhm, R2 13.16 MOhm (R2 / R1 9.643), Rhys 0.384 MOhm, Rtop 6.664 MOhm, Rbot 5.533 MOhm and Rd 5.729 MOhm, against 0.7 MOhm more divider and 15 % less bias in the first cut. The search took 2.4 s and the whole command, with the closing runs of por_ramp, por_iq, por_fast and por_dip at the five corners on the candidate's schematic netlist, 17.8 s on 8 cores (taskset -c 0-7) and 39.0 s on 2 (taskset -c 0,1), on the tree of commit b11d3d0, against the budget of 2 minutes on 8.
+
+Its closing runs and sign-off's run of `make por` on the same tree agree, and every row is met at every corner:
+
+| row | tt | ss_hot | ff_cold | fs_hot | sf_cold | held | worst margin |
+|---|---|---|---|---|---|---|---|
+| rising_threshold (V) | 2.741 | 2.726 | 2.747 | 2.743 | 2.766 | 2.58 to 2.92 | 6.2 % of the limit at sf_cold |
+| falling_threshold (V) | 2.579 | 2.569 | 2.590 | 2.608 | 2.555 | 2.3875 to 2.8125 | 8.5 % at fs_hot |
+| hysteresis (mV) | 162.2 | 156.9 | 156.8 | 134.4 | 211.1 | at least 57.5 | fs_hot |
+| release_delay (us) | 12.01 | 13.26 | 9.29 | 6.31 | 19.76 | 5.75 to 170 | 26.1 % at fs_hot |
+| reset_held_low (V) | 0 | 0 | 0 | 0 | 0 | at most 0.255 | |
+| quiescent_current (uA) | 0.512 | 0.569 | 0.553 | 0.949 | 0.332 | under the goal of 1 | 52.6 % at fs_hot |
+| fast_ramp_pulse (us) | 20.54 | 23.02 | 16.58 | 15.03 | 26.93 | at least 1.15 | fs_hot |
+| brownout_dip | 1 | 1 | 1 | 1 | 1 | at least 1 | |
+
+rising_threshold_mismatch reads 2.678 to 2.775 V over the 20 samples at tt (mean 2.744 V, sigma 25.2 mV). The margin column is signoff's, in percent of the limit. The current by branch in por_iq:
+
+| corner | divider (uA) | reference (uA) | comparator (uA) | rest (uA) | total (uA) |
+|---|---|---|---|---|---|
+| tt | 0.2703 | 0.1206 | 0.0804 | 0.0407 | 0.5116 |
+| ss_hot | 0.2473 | 0.1609 | 0.1073 | 0.0555 | 0.5692 |
+| ff_cold | 0.3380 | 0.1076 | 0.0717 | 0.0363 | 0.5534 |
+| fs_hot | 0.4118 | 0.2682 | 0.1788 | 0.0917 | 0.9487 |
+| sf_cold | 0.2029 | 0.0645 | 0.0430 | 0.0233 | 0.3320 |
+
+Against the first cut the divider draws more (0.41 uA at fs_hot against 0.31) and the PTAT branches less (0.54 uA against 0.67). By the same area model the first cut was 12976 um2, so the sizing saves 1.8 % while the current at fs_hot falls from 0.984 to 0.949 uA, under the goal.
+
+#### Against a direct sweep of one slice
+
+`build/venv/bin/python studies/por_benchmark_slice.py --jobs 8` sweeps, outside CI, Rbot's share of the divider (0.97 to 1.03 of the design's, total and Rhys's share kept) and Rd (0.8 to 1.5 of the design's) at eight values each, 64 points, at fs_hot, where both the delay's least and the release's window bind. ngspice runs por_ramp at each point on a copy of the schematic netlist, and the equations predict the same points from the first cut's sweeps. Each side takes the point of least area with the release within 2.58 to 2.92 V and the delay at 5.75 us or more, without the mismatch. On the tree of commit b11d3d0, on 8 cores with nothing else running:
+
+| side | wall time | points that meet | chosen share, Rd | ngspice at the choice | equations at the choice |
+|---|---|---|---|---|---|
+| ngspice, 64 runs | 58.7 s | 48 | 1.004, 5.729 MOhm | 2.731 V, 6.258 us | 2.735 V, 5.85 us |
+| equations | 1.8 s | 48 | 1.004, 5.729 MOhm | 2.731 V, 6.258 us | 2.735 V, 5.85 us |
+
+Both sides meet at the same 48 points and choose the same one, the design's Rd; the equations read the release 2.0 to 5.1 mV above ngspice's and the delay 1.4 to 9.1 % short. ngspice took 33 times the equations' wall time, most of the equations' share being the first cut's 16 sweep runs.
+
 ### The trip's budget
 
-These figures come from studies/por_budget.py on the tree of commit a091230, with the design review table uncommitted, on 2026-12-24. The netlist is the same as that of the sign-off run beside it in build/signoff/por, which the script checks. It made 110 ngspice runs, four at a time, in 100 s.
+These figures are of the first cut. They come from studies/por_budget.py on the tree of commit a091230, with the design review table uncommitted, on 2026-12-24. The netlist is the same as that of the sign-off run beside it in build/signoff/por, which the script checks. It made 110 ngspice runs, four at a time, in 100 s.
 
 The divider's ratio is k = 7.290 / (0.705 + 8.780 + 7.290) = 0.43457, so VDD_H moves 2.301 mV per mV at vdiv. All terms are in mV of VDD_H at the release.
 
@@ -906,7 +957,7 @@ The pair and the mirror were sized from that spread. In exploration runs of 2026
 
 ### Quiescent current by branch
 
-From por_iq in sign-off's run on the tree of commit a091230, read on the ramp's plateau from 1.3 to 1.5 ms:
+For the first cut, from por_iq in sign-off's run on the tree of commit a091230, read on the ramp's plateau from 1.3 to 1.5 ms (the sized design's are in subsection "The sizing"):
 
 | corner | divider (uA) | reference (uA) | comparator (uA) | rest (uA) | sum (uA) | total (uA) |
 |---|---|---|---|---|---|---|
@@ -952,7 +1003,7 @@ On a 1 ms ramp from 0 V with every node at 0 V, the latch node srun passes half 
 
 ### Sign-off
 
-signoff/por.toml runs por_ramp and por_iq at the five corners, and the rising threshold over 20 fixed seeds at tt, on the schematic netlist that the build writes. Every row of the locked limits is stretch in this release, and signoff's spec check of an analog block with no binding row cannot run ("no binding row is measured by a bench"). The run therefore ends in SIGNOFF OPEN, with the row por:spec on signoff/pending, whose reason says so. `fosrail stretch-check por`, the last step of `make por`, reads sign-off's values.csv and fails CI on a row that is unmet, or measured at fewer corners or samples than the limits ask, unless signoff/pending lists that row (por:spec:ROW) or its bench as not drawn yet (fosrail:bench:BENCH). On the tree of commit a091230 every row of por_ramp and por_iq is met at every corner:
+signoff/por.toml runs por_ramp and por_iq at the five corners, and the rising threshold over 20 fixed seeds at tt, on the schematic netlist that the build writes. Every row of the locked limits is stretch in this release, and signoff's spec check of an analog block with no binding row cannot run ("no binding row is measured by a bench"). The run therefore ends in SIGNOFF OPEN, with the row por:spec on signoff/pending, whose reason says so. `fosrail stretch-check por`, the last step of `make por`, reads sign-off's values.csv and fails CI on a row that is unmet, or measured at fewer corners or samples than the limits ask, unless signoff/pending lists that row (por:spec:ROW) or its bench as not drawn yet (fosrail:bench:BENCH). On the first cut (the tree of commit a091230, with por_ramp's steps of 1 us at most, design review R59) every row of por_ramp and por_iq was met at every corner; the sized design's figures are in subsection "The sizing":
 
 | row | worst | limit |
 |---|---|---|
@@ -966,7 +1017,7 @@ signoff/por.toml runs por_ramp and por_iq at the five corners, and the rising th
 | fast_ramp_pulse | 13.7 us at fs_hot (commit f083430) | at least 1 us |
 | brownout_dip | 1 at every corner (commit f083430) | at least 1 |
 
-The sizing (fosrail:sizing:por), the crossing runs and the layout stay on signoff/pending.
+The crossing runs and the layout stay on signoff/pending, and so does the sizing's choice of the comparator's and the Schmitt trigger's devices (fosrail:sizing:por).
 
 ### The fast ramp and the dip
 
@@ -1172,3 +1223,5 @@ The set-up time depends on how fast PyPI answers. The budget is 40 minutes on 8 
 The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder. On a 2-core run of commit 529324e, two fault builds drew layouts at the same time, one removed the other's file, and the faults check failed with a FileNotFoundError from the kit's library. Every layout run now gets a temporary folder of its own under build/tmp.
 
 With the power-on reset, .ci/run gains the step por (`make por`: the first cut, the POR's sheets, netlists and benches, its sign-off at schematic level and the stretch-row check). On a fresh clone of commit a091230 with an empty HOME on 8 cores, it took 13 s, in a run that otherwise took as before: sign-off of rail_clamp 368 s, datasheet 52 s and pytest 264 s (775 tests and ten listed misses), 949 s in all up to the test step. That run failed one test, since doc/datasheet.md still listed the pending rows of before; the commit after it carries the new render. The step alone on the tree of commit a091230, with nothing else running, took 15.0 s on 8 cores (taskset -c 0-7) and 33.8 s on 2 (taskset -c 0,1); its sign-off runs 30 simulations: por_ramp at the five corners and over 20 mismatch samples at tt, and por_iq at the five corners.
+
+With the sizing of the power-on reset, its two faults, por_fast and por_dip, and the ramp's steps of 0.2 us, the step por of .ci/run took 76 s in the CI run of commit b11d3d0 on a fresh clone with an empty HOME on 8 cores, which passed in 1070 s with 808 tests and ten listed misses (sign-off of rail_clamp 398 s, pytest 285 s). `make por` alone on the tree of commit b11d3d0 with nothing else running took 83.6 s on 8 cores (taskset -c 0-7), of which sign-off's spec check 33 s and its faults check 32 s, and 218.8 s on 2 (taskset -c 0,1), of which 114 s and 57 s; `fosrail size por` within it, with its closing runs, 17.8 s and 39.0 s.
