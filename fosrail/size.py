@@ -751,8 +751,8 @@ STANDBY_CONTROL = ["op", "let i_vddh_na = -i(Vvddh) * 1e9", "let i_vddl_na = -i(
 
 def closing_runs(inputs, design_path, netlist_folder="build/netlist", bench_folder="build/benches",
                  run_folder="build/size/closing", lut_folder="build/lut", jobs=None, build_command=BUILD):
-    """Every bench at schematic level at every corner on the design file just written, and each binding row's
-    figure there with its allowance, against the row's limit with its margin."""
+    """Every bench at schematic level at every corner on design_path, the candidate just sized, and each binding
+    row's figure there with its allowance, against the row's limit with its margin."""
     if build_command:
         build_command = (*build_command, f"DESIGN={design_path}")
         done = subprocess.run(build_command, capture_output=True, text=True)
