@@ -173,8 +173,8 @@ def held(inputs, bounds, row):
 
 
 # Rd is set this far above the delay's held least, so that its rounding to four figures keeps it there. The
-# equation leaves out the gates' own delay and reads 5.7 to 7 % short of the closing runs at every corner, which
-# is on the safe side of the least.
+# equation leaves out the gates' own delay and reads 5.3 to 7.2 % short of the sized design's closing runs at the
+# five corners, which is on the safe side of the least.
 DELAY_HEADROOM = 0.02
 
 
