@@ -328,8 +328,8 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
    * - R54
      - The test that holds the committed datasheet to each render allowed every figure 1 %. The CI run of commit 36dfab7 on another machine of this kind rendered the standby current at ss_hot and 27 C as 0.003284 nA against the committed 0.003386 (3.0 % apart) and failed, though nothing in the design had changed. That figure is a few picoamperes and spreads by up to 7 % between sign-off runs, as Magic numbers each net's resistor nodes differently (design notes, section "The figure's resolution").
      - low
-     - The test allows 10 % on the two rows of the standby current at 27 C, a little over the spread seen, and keeps 1 % on every other figure of the page, the standby current at 125 C among them.
-     - ``tests/test_datasheet.py``: ``test_a_standby_figure_at_27c_may_spread_by_ten_percent_and_no_further_in_either_order`` and ``test_the_committed_datasheet_holds_the_renders_figures`` in every CI run.
+     - The test allows 10 % on the two rows of the standby current at 27 C, a little over the spread seen, and keeps 1 % on every other figure of the page, the standby current at 125 C among them. Two more failures of the same test followed and are mended the same way: the page listed the power-on reset's pending rows, whose changes changed its length (CI runs of commits a091230 and fe2a0cd), and now lists only the clamp's; and the test read the digits of a device's name in the wiring table as a figure (X47.d against X54.s, which Magic numbers afresh in each extraction, CI run of commit 4383f2d), and now reads only numbers that stand alone.
+     - ``tests/test_datasheet.py``: ``test_a_standby_figure_at_27c_may_spread_by_ten_percent_and_no_further_in_either_order``, ``test_the_open_items_leave_out_the_other_blocks_rows``, ``test_a_device_name_is_no_figure_but_the_figure_beside_it_is`` and ``test_the_committed_datasheet_holds_the_renders_figures`` in every CI run.
 
    * - R45
      - The trip's budget left out the reference core's own offset, its largest mismatch term: with the plan's sketch, 1 mV at the core's nMOS pair moved VREF by 8.1 mV and the trip by 18 mV, and 20 seeds spread the trip over 2.613 to 2.971 V.

@@ -207,7 +207,10 @@ def test_a_plotted_point_equals_the_runs_figure():
 
 # the committed copy
 
-NUMBER = re.compile(r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
+# A number that stands alone: not the digits of a device's name such as X47.d, which Magic numbers afresh in
+# each extraction: the wiring table named X47.d in the render of the CI run of commit fe2a0cd and X54.s in that of
+# commit 4383f2d, at the same 4.184 ohm.
+NUMBER = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)?(?:e[-+]?\d+)?(?!\w)")
 
 
 def figures_of(text):
@@ -252,6 +255,13 @@ def test_a_figure_just_past_one_percent_is_a_difference_in_either_order():
     assert differences("a 1.0 b", "a 1.0102 b") and differences("a 1.0102 b", "a 1.0 b")
     assert differences("a 1.0 b", "a 1.0099 b") == [] and differences("a 1.0099 b", "a 1.0 b") == []
     assert differences("Rendered by x 1\na 2", "Rendered by x 9\na 2") == []
+
+
+def test_a_device_name_is_no_figure_but_the_figure_beside_it_is():
+    row = "| VDDH | ds | 34 | 4.184 | 9.554 | {} | X66.s |"
+    assert differences(row.format("X47.d"), row.format("X54.s")) == []
+    assert differences(row.format("X47.d").replace("4.184", "4.3"), row.format("X54.s"))
+    assert figures_of("| 3.3 | 27 C | -40 | 1e-3 | Mp1 | um2 |") == [[3.3, 27.0, -40.0, 1e-3]]
 
 
 def test_a_standby_figure_at_27c_may_spread_by_ten_percent_and_no_further_in_either_order():
