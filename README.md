@@ -27,7 +27,7 @@ The sizing reads the devices from lookup tables: `make lut` (`fosrail lut`) simu
 Two commands do the whole set-up, from the project's root:
 
 ```
-make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, writes the block's LEF, runs the kit's antenna deck, the kit's KLayout LVS and sign-off, then fits the detector's Verilog-A model, compares it with sign-off's figures, renders the datasheet, and cuts, draws and signs off the power-on reset at schematic level
+make          # builds the lookup tables, sizes the block, builds schematics, netlists, testbench decks and layouts from source, runs the layout check, writes the block's LEF, runs the kit's antenna deck, the kit's KLayout LVS and sign-off, then fits the detector's Verilog-A model, compares it with sign-off's figures, renders the datasheet, and sizes, draws and signs off the power-on reset at schematic level
 make check    # all of the above, then the tests; CI runs this
 ```
 

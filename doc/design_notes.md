@@ -1225,3 +1225,12 @@ The kit's PCell library writes its preprocessed modules to fixed names in the te
 With the power-on reset, .ci/run gains the step por (`make por`: the first cut, the POR's sheets, netlists and benches, its sign-off at schematic level and the stretch-row check). On a fresh clone of commit a091230 with an empty HOME on 8 cores, it took 13 s, in a run that otherwise took as before: sign-off of rail_clamp 368 s, datasheet 52 s and pytest 264 s (775 tests and ten listed misses), 949 s in all up to the test step. That run failed one test, since doc/datasheet.md still listed the pending rows of before; the commit after it carries the new render. The step alone on the tree of commit a091230, with nothing else running, took 15.0 s on 8 cores (taskset -c 0-7) and 33.8 s on 2 (taskset -c 0,1); its sign-off runs 30 simulations: por_ramp at the five corners and over 20 mismatch samples at tt, and por_iq at the five corners.
 
 With the sizing of the power-on reset, its two faults, por_fast and por_dip, and the ramp's steps of 0.2 us, the step por of .ci/run took 76 s in the CI run of commit b11d3d0 on a fresh clone with an empty HOME on 8 cores, which passed in 1070 s with 808 tests and ten listed misses (sign-off of rail_clamp 398 s, pytest 285 s). `make por` alone on the tree of commit b11d3d0 with nothing else running took 83.6 s on 8 cores (taskset -c 0-7), of which sign-off's spec check 33 s and its faults check 32 s, and 218.8 s on 2 (taskset -c 0,1), of which 114 s and 57 s; `fosrail size por` within it, with its closing runs, 17.8 s and 39.0 s.
+
+.ci/run on fresh clones of commit 8f8c0f3 with an empty HOME, both at once on this machine, one with taskset -c 2-7 and one with taskset -c 0,1, passed in 1197 s on 6 cores and 2048 s on 2, against the budgets of 40 minutes on 8 and 55 on 2, with 809 tests and ten listed misses:
+
+| cores | CI total | set-up | tables | sizing | layout to KLayout LVS | sign-off | model and its check | datasheet | por | pytest |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 6 (taskset -c 2-7) | 1197 s | 33 s | 58 s | 67 s | 54 s | 424 s | 69 s | 79 s | 98 s | 310 s |
+| 2 (taskset -c 0,1) | 2048 s | 31 s | 164 s | 78 s | 61 s | 901 s | 150 s | 170 s | 206 s | 281 s |
+
+The two runs shared the machine's memory and disk; the 2-core run's pytest, the last step, ran after the 6-core run had ended.
