@@ -13,9 +13,11 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from . import corners, design, kit, passives, pnp, spice
+from .sizing import number_of, table_of
 
 INPUTS = Path("design/por.inputs.toml")
 OUTPUT = Path("design/por.toml")
@@ -176,20 +178,8 @@ class Inputs:
     pnp: dict
 
 
-def _table(data, key, where):
-    value = data.get(key)
-    if not isinstance(value, dict):
-        raise FirstCutError(f"{where}: [{key}] is missing")
-    return value
-
-
-def _number(table, key, where, positive=True):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise FirstCutError(f"{where}: {key} must be a number, not {value!r}")
-    if positive and value <= 0:
-        raise FirstCutError(f"{where}: {key} must be positive, not {value}")
-    return value
+_table = partial(table_of, error=FirstCutError)
+_number = partial(number_of, error=FirstCutError)
 
 
 def _corner(table, where, listed, limits):

@@ -24,8 +24,8 @@ from pathlib import Path
 import numpy as np
 
 from . import area, benches, corners, design, detector, kit, mn1, ramp, worst
-from .sizing import (Closing, Row, SizingError, binding_rows, closing_table, misses, run_closing,
-                     write_candidate, write_closing, write_design)
+from .sizing import (Closing, Row, SizingError, binding_rows, closing_table, misses, number_of, numbers_of,
+                     run_closing, table_of, write_candidate, write_closing, write_design)
 
 INPUTS = Path("design/rail_clamp.inputs.toml")
 OUTPUT = Path("design/rail_clamp.toml")
@@ -62,27 +62,12 @@ class Inputs:
     allowance: dict
 
 
-def _table(data, key, where):
-    value = data.get(key)
-    if not isinstance(value, dict):
-        raise SizingError(f"{where}: [{key}] is missing")
-    return value
+_table = table_of
+_numbers = numbers_of
 
 
 def _number(table, key, where, positive=True):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{where}: {key} must be a number, not {value!r}")
-    if positive and value <= 0:
-        raise SizingError(f"{where}: {key} must be positive, not {value}")
-    return float(value)
-
-
-def _numbers(table, key, where):
-    values = table.get(key)
-    if not isinstance(values, list) or not values:
-        raise SizingError(f"{where}: {key} must be a list of numbers")
-    return [_number({key: value}, key, where) for value in values]
+    return float(number_of(table, key, where, positive))
 
 
 def _per_corner(table, where, names):

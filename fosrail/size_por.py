@@ -15,7 +15,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import benches, design, por
-from .sizing import Closing, SizingError, binding_rows, run_closing, window_held
+from .sizing import Closing, SizingError, binding_rows, number_of, numbers_of, run_closing, window_held
 
 INPUTS = Path("design/por.inputs.toml")
 OUTPUT = Path("design/por.toml")
@@ -46,18 +46,15 @@ class Inputs:
 
 
 def _numbers(table, key, where):
-    values = table.get(key)
-    if not isinstance(values, list) or not values or not all(
-            isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in values):
-        raise SizingError(f"{where}: {key} must list positive numbers")
-    return tuple(float(value) for value in values)
+    return tuple(numbers_of(table, key, where))
 
 
 def _number(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+    """A number of at least 0."""
+    value = float(number_of(table, key, where, positive=False))
+    if value < 0:
         raise SizingError(f"{where}: {key} must be a number of at least 0, not {value!r}")
-    return float(value)
+    return value
 
 
 def load_inputs(path=INPUTS):

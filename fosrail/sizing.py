@@ -3,6 +3,7 @@ margin, the closing runs' verdict per row and corner, and the writing of a sized
 run folder as a candidate first and to the design file only once its closing runs pass.
 """
 
+import math
 import os
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +15,32 @@ from . import benches, design, spice, worst
 
 class SizingError(RuntimeError):
     pass
+
+
+# readers of an inputs file, raising the caller's error
+
+def table_of(data, key, where, error=SizingError):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise error(f"{where}: [{key}] is missing")
+    return value
+
+
+def number_of(table, key, where, positive=True, error=SizingError):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{where}: {key} must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise error(f"{where}: {key} must be positive, not {value}")
+    return value
+
+
+def numbers_of(table, key, where, error=SizingError):
+    """A non-empty list of positive numbers, as floats."""
+    values = table.get(key)
+    if not isinstance(values, list) or not values:
+        raise error(f"{where}: {key} must be a list of numbers")
+    return [float(number_of({key: value}, key, where, error=error)) for value in values]
 
 
 @dataclass(frozen=True)
