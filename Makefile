@@ -204,7 +204,7 @@ datasheet-update: datasheet
 # The power-on reset at schematic level: its sheets rendered from design/por.toml beside the clamp's in
 # build/xschem, netlisted, and signed off on the five corners
 POR_DESIGN := design/por.toml
-POR_SHEETS := $(foreach c,por por_ramp por_iq por_fast por_dip,build/xschem/$(c).sch)
+POR_SHEETS := $(foreach c,por por_ramp por_iq por_fast por_dip por_slow por_deep,build/xschem/$(c).sch)
 por: por-signoff
 
 # The first cut from the hand equations and the pnpMPA sweeps, into the run folder; the sizing reuses its
@@ -224,7 +224,7 @@ $(POR_SHEETS) &: $(POR_DESIGN) $(wildcard fosrail/templates/por*.sch.j2) fosrail
 
 por-netlist: build/netlist/por.spice build/netlist/por.cdl
 
-por-benches: $(foreach b,ramp iq fast dip,build/benches/por_$(b).spice)
+por-benches: $(foreach b,ramp iq fast dip slow deep,build/benches/por_$(b).spice)
 
 build/benches/por_%.spice: build/xschem/por_%.sch build/netlist/por.spice
 	@mkdir -p build/benches $(HOME)/.xschem
@@ -237,14 +237,14 @@ por-signoff: por-size
 	$(MAKE) --no-print-directory por-netlist por-benches
 	signoff run signoff/por.toml
 	git describe --always --dirty > build/signoff/por.commit
-	$(FOSRAIL) stretch-check por --limits signoff/por.limits.toml --values build/signoff/por/spec/values.csv
+	$(FOSRAIL) stretch-check por --limits signoff/por.toml --values build/signoff/por/spec/values.csv
 
 # The fast-ramp and dip benches at every corner and their rows, which the start-up fault runs in its copy; a whole
 # sign-off there would plant the faults again
 POR_START_UP_RUN := build/signoff/por.sim.por_fast+por_dip/spec/values.csv
 por-start-up-check: por-netlist por-benches
 	signoff sim signoff/por.toml por_fast por_dip
-	$(FOSRAIL) stretch-check por --limits signoff/por.limits.toml --values "$(POR_START_UP_RUN)" \
+	$(FOSRAIL) stretch-check por --limits signoff/por.toml --values "$(POR_START_UP_RUN)" \
 	  --rows fast_ramp_pulse brownout_dip
 
 pending:

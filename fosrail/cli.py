@@ -360,7 +360,7 @@ def main(argv=None):
 
     command = commands.add_parser("stretch-check", help="hold a block's stretch rows to their limits from signoff's values.csv")
     command.add_argument("block")
-    command.add_argument("--limits", required=True)
+    command.add_argument("--limits", required=True, help="the limits file, or the signoff configuration that includes it")
     command.add_argument("--values", required=True)
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--rows", nargs="*", help="judge these rows alone")

@@ -39,7 +39,11 @@ def load(path=LIMITS):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
+    return from_table(table, path)
 
+
+def from_table(table, path):
+    """The kit and the corners of a limits table already read from path, in its order."""
     try:
         kit_name = kit.check_kit(table.get("kit"))
     except kit.KitError as error:

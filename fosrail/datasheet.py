@@ -203,6 +203,11 @@ def judge(limits, values):
         table = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"cannot read the limits {limits} ({error})") from None
+    return judge_table(table, values)
+
+
+def judge_table(table, values):
+    """A RowResult for every [[spec]] row of a limits table already read, in its order."""
     results = []
     for entry in table.get("spec", []):
         row = RowResult(entry["name"], entry.get("about", entry["name"]), entry.get("unit", ""), entry.get("min"),

@@ -3,7 +3,8 @@
 signoff only notes a stretch row, and an analog block whose rows are all stretch leaves its spec check unable to
 judge, so this check fails CI on a stretch row that is unmet, or measured at fewer corners or samples than the
 limits ask, unless signoff/pending lists the row (NAME:spec:ROW) or the bench that measures it as not drawn yet
-(fosrail:bench:BENCH).
+(fosrail:bench:BENCH). It reads a limits file, or a signoff configuration whose rows and corners add to those
+of the limits that it includes, as signoff adds them.
 """
 
 import math
@@ -21,13 +22,35 @@ def _bench_of(entry):
     return entry["figure"].split(".")[0]
 
 
+def read_table(path):
+    """The rows and corners of a limits file, or of a configuration after those of each file that it includes,
+    whose paths are taken from the working folder, the project's root."""
+    path = Path(path)
+    table = tomllib.loads(path.read_text())
+    included = table.get("include", [])
+    merged = {key: value for key, value in table.items() if key not in ("include", "corner", "spec")}
+    corner_list, spec_list = [], []
+    for name in [included] if isinstance(included, str) else included:
+        inner = tomllib.loads(Path(name).read_text())
+        if "include" in inner:
+            raise StretchError(f"{name}, included by {path}, includes another file")
+        for key, value in inner.items():
+            if key not in ("corner", "spec"):
+                merged.setdefault(key, value)
+        corner_list += inner.get("corner", [])
+        spec_list += inner.get("spec", [])
+    merged["corner"] = corner_list + table.get("corner", [])
+    merged["spec"] = spec_list + table.get("spec", [])
+    return merged
+
+
 def judge(block, limits, values, pending, only=()):
     """(lines, misses): a line per row with its status, and the misses that pending does not list; with only,
     those rows alone, as a run of some benches measures them."""
     try:
-        table = tomllib.loads(Path(limits).read_text())
-        listed = corners.load(limits)[1]
-        rows = datasheet.judge(limits, datasheet.read_values(values))
+        table = read_table(limits)
+        listed = corners.from_table(table, limits)[1]
+        rows = datasheet.judge_table(table, datasheet.read_values(values))
         keys = {key for key, _ in datasheet.read_pending(pending)}
     except (OSError, tomllib.TOMLDecodeError, corners.CornerError, datasheet.DatasheetError) as error:
         raise StretchError(str(error)) from None

@@ -115,3 +115,60 @@ def test_only_the_named_rows_are_judged(tmp_path):
 def test_a_named_row_that_the_limits_lack_fails(tmp_path):
     with pytest.raises(stretch.StretchError, match="no row nokit_row"):
         stretch.judge("por", LIMITS, values(tmp_path), PENDING, only=("nokit_row",))
+
+
+def _configuration(tmp_path, rows="", corner=""):
+    """A configuration that includes the locked limits and adds a corner or rows of its own."""
+    path = tmp_path / "por.toml"
+    path.write_text(f'include = "{LIMITS}"\n{corner}\n{rows}\n')
+    return path
+
+
+EXTRA_ROW = """[[spec]]
+name = "slow_rising_threshold_3ms"
+figure = "por_slow.v_rise_3ms_v"
+min = 2.55
+max = 2.95
+unit = "V"
+stretch = true
+"""
+
+EXTRA_CORNER = """[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 3.0
+temp = 125
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+"""
+
+
+def _with_lines(path, lines):
+    path.write_text(path.read_text() + "".join(line + "\n" for line in lines))
+    return path
+
+
+def test_a_configuration_adds_its_rows_to_those_it_includes(tmp_path):
+    config = _configuration(tmp_path, rows=EXTRA_ROW)
+    corners_all = ("tt", "ss_hot", "ff_cold", "fs_hot", "sf_cold")
+    path = _with_lines(values(tmp_path), [f"slow_rising_threshold_3ms,{name},2.70,V,schematic" for name in corners_all])
+    lines, found = stretch.judge("por", config, path, PENDING)
+    assert found == [] and any("slow_rising_threshold_3ms" in line for line in lines)
+    low = _with_lines(values(tmp_path), [f"slow_rising_threshold_3ms,{name},{2.70 if name != 'fs_hot' else 2.549},V,"
+                                         f"schematic" for name in corners_all])
+    assert stretch.judge("por", config, low, PENDING)[1] == ["slow_rising_threshold_3ms"]
+
+
+def test_a_corner_of_the_configuration_must_have_its_figures(tmp_path):
+    config = _configuration(tmp_path, corner=EXTRA_CORNER)
+    found = stretch.judge("por", config, values(tmp_path), PENDING)[1]
+    # every row that is judged at the corners lacks a figure at the added one; the mismatch row samples at tt
+    assert "rising_threshold" in found and "rising_threshold_mismatch" not in found
+
+
+def test_a_missing_included_file_fails(tmp_path):
+    config = tmp_path / "por.toml"
+    config.write_text('include = "nokit/por.limits.toml"\n')
+    with pytest.raises(stretch.StretchError):
+        stretch.judge("por", config, values(tmp_path), PENDING)
