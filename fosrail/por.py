@@ -340,6 +340,41 @@ def schmitt_fraction(mos, corner, supply, folder, timeout=60.0):
     return figures["d_rising"] / supply
 
 
+# the validity hold's pull-up: two pMOS in series with their gates at VSS, drawing from VDDH whatever the core does
+PULL_UP = ("Mpu1", "Mpu2")
+
+
+def pull_up_deck(mos, corner):
+    """The current of the validity hold's pull-up into refbad held at 0 V, as Mv2 holds it while VREF is up."""
+    first, second = (mos[name] for name in PULL_UP)
+    lines = [f"* the validity hold's pull-up alone at {corner.name}",
+             *spice.corner_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}", "",
+             f"Vdd VDDH 0 {corner.vdd:g}",
+             "Vref refbad 0 0",
+             f"XMpu1 pu 0 VDDH VDDH {first.model} w={first.w_um:g}u l={first.l_um:g}u ng={first.fingers} m=1",
+             f"XMpu2 refbad 0 pu VDDH {second.model} w={second.w_um:g}u l={second.l_um:g}u ng={second.fingers} m=1",
+             "",
+             ".control",
+             "set num_threads=1",
+             "op",
+             "let pull_up_a = i(Vref)",
+             'echo "pull_up_a = $&pull_up_a"',
+             ".endc",
+             ".end", ""]
+    return "\n".join(lines)
+
+
+def pull_up_current(mos, corner, folder, timeout=60.0):
+    """The pull-up's current in A at the corner's supply."""
+    missing = [name for name in PULL_UP if name not in mos]
+    if missing:
+        raise FirstCutError(f"the inputs size no {', '.join(missing)}, the validity hold's pull-up")
+    current = spice.run(pull_up_deck(mos, corner), folder, ["pull_up_a"], timeout, name="pull_up.sp")["pull_up_a"]
+    if not current > 0:
+        raise FirstCutError(f"the pull-up's current at {corner.name} reads {current} A, not a positive current")
+    return current
+
+
 @dataclass(frozen=True)
 class Measured:
     sweeps: dict
@@ -348,10 +383,13 @@ class Measured:
     schmitt: dict
     # rhigh at the bias corner at each temperature of flat_between_c, against the reference
     rhigh_flat: dict = None
+    # the validity hold's pull-up current at each corner's supply
+    pull_up: dict = None
 
 
 def measure(inputs, folder, jobs=JOBS):
-    """The pnp sweep, the rhigh and cap_cmim factors and the Schmitt trigger's threshold of every corner."""
+    """The pnp sweep, the rhigh and cap_cmim factors, the Schmitt trigger's threshold and the validity hold's
+    pull-up current of every corner."""
     if not 1 <= jobs <= JOBS:
         raise FirstCutError(f"{jobs} runs at a time; the first cut runs 1 to {JOBS}")
     folder = Path(folder)
@@ -368,6 +406,8 @@ def measure(inputs, folder, jobs=JOBS):
             stand_in, folder / f"passives_{corner.name}", corner.process, corner.res, corner.cap, corner.temp)
         work[("schmitt", name)] = lambda corner=corner: schmitt_fraction(inputs.mos, corner, supply,
                                                                          folder / f"schmitt_{corner.name}")
+        work[("pull_up", name)] = lambda corner=corner: pull_up_current(inputs.mos, corner,
+                                                                        folder / f"pull_up_{corner.name}")
     bias = inputs.corners[inputs.bias["corner"]]
     for temp in inputs.bias["flat_between_c"]:
         work[("flat", temp)] = lambda temp=temp: passives.measure(
@@ -382,7 +422,8 @@ def measure(inputs, folder, jobs=JOBS):
                     {name: done[("passives", name)]["R"] / reference["R"] for name in names},
                     {name: done[("passives", name)]["C"] / reference["C"] for name in names},
                     {name: done[("schmitt", name)] for name in names},
-                    {temp: done[("flat", temp)]["R"] / reference["R"] for temp in inputs.bias["flat_between_c"]})
+                    {temp: done[("flat", temp)]["R"] / reference["R"] for temp in inputs.bias["flat_between_c"]},
+                    {name: done[("pull_up", name)] for name in names})
 
 
 # the first cut

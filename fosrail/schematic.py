@@ -51,7 +51,7 @@ def _stress_control(instances):
 # the devices through which each branch of the power-on reset takes its current from VDDH
 POR_REFERENCE = ("M3", "M4", "M5")
 POR_COMPARATOR = ("Mt", "Mcl")
-POR_SUPPLY_FED = ("Ms1", "Ms2", "Ms5", "Mv1", "Mib", "MP1", "Msp", "Mg1p", "Mg2p", "Mop", "MN3")
+POR_SUPPLY_FED = ("Ms1", "Mpu1", "Mri", "Mib", "MP1", "Msp", "Mg1p", "Mg2p", "Mop", "MN3")
 
 
 def _ids(name, design):

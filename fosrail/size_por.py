@@ -189,7 +189,9 @@ def evaluate(inputs, measured, current, divider_current, farads):
     if short or design.cmim_side_um(farads) < design.MIN_CMIM_SIDE_UM:
         return None
     predictions = por.predict(first, measured, resistors, farads)
-    currents = {name: found.divider_current_a + inputs.copies * found.bias_current_a
+    if not measured.pull_up:
+        raise SizingError("the measurements hold no pull-up current of the validity hold")
+    currents = {name: found.divider_current_a + inputs.copies * found.bias_current_a + measured.pull_up[name]
                 for name, found in predictions.items()}
     return Candidate(current, divider_current, farads, resistors, ratio, trip, predictions, currents,
                      area_um2(inputs, resistors, farads), trip_sigma_v(inputs, resistors, ratio, trip))

@@ -27,15 +27,13 @@ PARTS = [
         ("Q2", "pnp", {"emitter": "e2", "base": "VSS", "collector": "VSS"}),
         ("Q3", "pnp", {"emitter": "e3", "base": "VSS", "collector": "VSS"}),
     ]),
-    ("start-up", "Start-up: Ms1 lifts g until the mirror's copy in Ms2 flips the latch; no current once it runs", [
-        ("Ms1", "pmos", {"D": "g", "G": "srun", "S": "VDDH", "B": "VDDH"}),
-        ("Ms2", "pmos", {"D": "srun", "G": "p", "S": "VDDH", "B": "VDDH"}),
-        ("Ms5", "pmos", {"D": "soff", "G": "srun", "S": "VDDH", "B": "VDDH"}),
-        ("Ms6", "nmos", {"D": "soff", "G": "srun", "S": "VSS", "B": "VSS"}),
-        ("Ms7", "nmos", {"D": "srun", "G": "soff", "S": "VSS", "B": "VSS"}),
-        ("Mcs", "nmos", {"D": "VSS", "G": "srun", "S": "VSS", "B": "VSS"}),
-        ("Mv1", "pmos", {"D": "refbad", "G": "p", "S": "VDDH", "B": "VDDH"}),
+    ("start-up", "Start-up: Ms1 lifts g while refbad is high; Mv2 pulls refbad down once VREF is up, against Mpu1 and Mpu2", [
+        ("Ms1", "pmos", {"D": "g", "G": "refok", "S": "VDDH", "B": "VDDH"}),
+        ("Mpu1", "pmos", {"D": "pu", "G": "VSS", "S": "VDDH", "B": "VDDH"}),
+        ("Mpu2", "pmos", {"D": "refbad", "G": "VSS", "S": "pu", "B": "VDDH"}),
         ("Mv2", "nmos", {"D": "refbad", "G": "vref", "S": "VSS", "B": "VSS"}),
+        ("Mri", "pmos", {"D": "refok", "G": "refbad", "S": "VDDH", "B": "VDDH"}),
+        ("Mrn", "nmos", {"D": "refok", "G": "refbad", "S": "VSS", "B": "VSS"}),
     ]),
     ("comparator", "Comparator: vdiv against vref; lowv is high while the supply is low or the pair is starved", [
         ("Mt", "pmos", {"D": "tail", "G": "p", "S": "VDDH", "B": "VDDH"}),
@@ -48,11 +46,10 @@ PARTS = [
         ("Mib", "pmos", {"D": "ok", "G": "lowv", "S": "VDDH", "B": "VDDH"}),
         ("Min", "nmos", {"D": "ok", "G": "lowv", "S": "VSS", "B": "VSS"}),
     ]),
-    ("delay", "Delay: ok charges Cd through Rd; a low supply, a dead reference or an invalid one empties it at once", [
+    ("delay", "Delay: ok charges Cd through Rd; a low supply or a reference not yet up empties it at once", [
         ("Rd", "res", {"P": "ok", "M": "d"}),
         ("Cd", "cap", {"c0": "d", "c1": "VSS"}),
         ("Mdis", "nmos", {"D": "d", "G": "lowv", "S": "VSS", "B": "VSS"}),
-        ("Mhold", "nmos", {"D": "d", "G": "soff", "S": "VSS", "B": "VSS"}),
         ("Mhold2", "nmos", {"D": "d", "G": "refbad", "S": "VSS", "B": "VSS"}),
         ("MP1", "pmos", {"D": "xp", "G": "d", "S": "VDDH", "B": "VDDH"}),
         ("MP2", "pmos", {"D": "yb", "G": "d", "S": "xp", "B": "VDDH"}),

@@ -51,7 +51,7 @@ RAMP_MS = 1.0
 RAMP_END_MS = 1.2
 
 NODESET = (".nodeset v(x1.p)={vdd-0.9} v(x1.g)=1.4 v(x1.e1)=0.65 v(x1.n2)=0.65 v(x1.e2)=0.6 "
-           "v(x1.srun)={vdd} v(x1.soff)=0")
+           "v(x1.refbad)=0 v(x1.refok)={vdd}")
 IDS_M3 = "@n.x1.xm3.nsg13_hv_pmos[ids]"
 # An operating point from scratch stopped 0.46 mV short of VREF at the default reltol (tt, 60 C), so the
 # operating points run tighter. The sweeps follow on from point to point and agree with tight runs to a
@@ -178,7 +178,7 @@ SWEEP_CONTROL = OP_CONTROL + [
 def ramp_control():
     return [
         f"tran 0.2u {RAMP_END_MS:g}m 0 1u uic",
-        "write ramp.raw v(vddh) v(x1.vref) v(x1.srun) v(x1.ok) v(reset_n)",
+        "write ramp.raw v(vddh) v(x1.vref) v(x1.refbad) v(x1.ok) v(reset_n)",
     ]
 
 
@@ -288,17 +288,18 @@ def read_sweep(path):
 
 
 def read_ramp(path):
-    names = ("v(vddh)", "v(x1.vref)", "v(x1.srun)", "v(x1.ok)", "v(reset_n)")
+    names = ("v(vddh)", "v(x1.vref)", "v(x1.refbad)", "v(x1.ok)", "v(reset_n)")
     vectors, _ = spice.read_raw(path, ("time",) + names, None)
     time = vectors["time"]
-    vddh, vref, srun, ok, reset = (vectors[name] for name in names)
+    vddh, vref, refbad, ok, reset = (vectors[name] for name in names)
     start = int(np.searchsorted(vddh, 0.5))
 
     # below 1 V the logic is not yet driven, as in por_ramp, where RESET_N is judged from 1 V up
     logic = int(np.searchsorted(vddh, 1.0))
     final = float(vref[-1])
     at_ramp_end = float(np.interp(RAMP_MS * 1e-3, time, vref))
-    srun_time = rising(time, srun - vddh / 2, 0.0, start)
+    # the start-up stops for good where refbad last falls under half of VDD_H
+    refbad_time = last_rising(time, vddh / 2 - refbad, 0.0, start)
     vref_time = rising(time, vref, 0.95 * final, start)
     ok_time = last_rising(time, ok - vddh / 2, 0.0, logic)
     release_time = last_rising(time, reset - vddh / 2, 0.0, logic)
@@ -306,7 +307,7 @@ def read_ramp(path):
     def vddh_at(moment):
         return None if moment is None else float(np.interp(moment, time, vddh))
 
-    return {"vref_ramp_end_v": at_ramp_end, "vref_final_v": final, "srun_vddh_v": vddh_at(srun_time),
+    return {"vref_ramp_end_v": at_ramp_end, "vref_final_v": final, "refbad_vddh_v": vddh_at(refbad_time),
             "vref95_vddh_v": vddh_at(vref_time), "ok_vddh_v": vddh_at(ok_time),
             "release_vddh_v": vddh_at(release_time)}
 
@@ -460,10 +461,10 @@ def report(corners, results, ratio, ohms, values, currents):
     for name in corners:
         with_startup, without = ramps[(name, "base")], ramps[(name, "no_startup")]
         rows.append([name, f"{with_startup['vref_ramp_end_v'] * 1e3:.1f}", f"{without['vref_ramp_end_v'] * 1e3:.1f}",
-                     number(with_startup["srun_vddh_v"], 3), number(with_startup["vref95_vddh_v"], 3),
+                     number(with_startup["refbad_vddh_v"], 3), number(with_startup["vref95_vddh_v"], 3),
                      release(with_startup["release_vddh_v"]), release(without["release_vddh_v"])])
     out.append(f"\n## Start-up on a {RAMP_MS:g} ms ramp from 0 V\n")
-    out.append(table(["corner", "VREF at 1 ms with Ms1 (mV)", "without Ms1 (mV)", "VDD_H at srun = VDD_H/2 (V)",
+    out.append(table(["corner", "VREF at 1 ms with Ms1 (mV)", "without Ms1 (mV)", "VDD_H where refbad last falls under VDD_H/2 (V)",
                       "VDD_H at 95 % VREF (V)", "release with Ms1 (V)", "release without Ms1 (V)"], rows))
     return "\n".join(out)
 

@@ -16,8 +16,8 @@ INPUTS = ROOT / "design" / "por.inputs.toml"
 LIMITS = ROOT / "signoff" / "por.limits.toml"
 
 # the cell's running state, which the operating point must land in
-NODESET = (".nodeset v(x1.p)={vdd-0.9} v(x1.g)=1.4 v(x1.e1)=0.65 v(x1.n2)=0.65 v(x1.e2)=0.6 v(x1.srun)={vdd} "
-           "v(x1.soff)=0")
+NODESET = (".nodeset v(x1.p)={vdd-0.9} v(x1.g)=1.4 v(x1.e1)=0.65 v(x1.n2)=0.65 v(x1.e2)=0.6 v(x1.refbad)=0 "
+           "v(x1.refok)={vdd}")
 
 
 # equations

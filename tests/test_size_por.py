@@ -5,6 +5,7 @@ import math
 import os
 import statistics
 import subprocess
+import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -135,7 +136,7 @@ def test_the_mismatch_model_against_signoffs_samples():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("current_copies = 6", "current_copies = 0", "current_copies"),
+    ("current_copies = 5", "current_copies = 0", "current_copies"),
     ("lag_v = 0.030", "lag_v = -1", "lag_v"),
     ("currents_a = [30e-9", "currents_a = [-30e-9", "currents_a"),
     ("[sizing.margin]\ndefault = 0.15", "[sizing.margin]\ndefault = 1.5", "margin"),
@@ -171,3 +172,21 @@ def test_a_miss_in_the_closing_runs_keeps_the_design_file(tmp_path, monkeypatch,
     assert design_path.read_text() == DESIGN.read_text()
     said = capsys.readouterr().err
     assert "release_delay" in said and "fs_hot" in said and f"kept {design_path}" in said
+
+
+def test_the_predicted_current_from_vddh_against_por_iq():
+    """The sizing's current from VDD_H, whose pull-up share is its own run of Mpu1 and Mpu2, within 5 % of sign-off's
+    por_iq total at each corner of the limits; leaving the pull-up out reads 8 to 37 % low."""
+    rows = datasheet.read_values(VALUES)
+    measured = {value.corner: value.value for value in rows if value.row == "quiescent_current" and not value.sample}
+    predicted = {name: table["quiescent_ua"] for name, table in tomllib.loads(DESIGN.read_text())["predicted"].items()}
+    for name, value in predicted.items():
+        assert value == pytest.approx(measured[name], rel=0.05), name
+
+
+def test_inputs_without_the_pull_up_fail(tmp_path):
+    inputs = por.load_inputs(INPUTS)
+    mos = {name: device for name, device in inputs.mos.items() if name != "Mpu2"}
+    corner = next(iter(inputs.corners.values()))
+    with pytest.raises(por.FirstCutError, match="Mpu2"):
+        por.pull_up_current(mos, corner, tmp_path / "run")
