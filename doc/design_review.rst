@@ -364,13 +364,13 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
    * - R56
      - Between the start-up's flip and full headroom (VDD_H of about 0.9 to 1.5 V), VREF lies below the divided VDD_H, so a working comparator reads "good" on an invalid reference. At fs_hot an exploration run released RESET_N at 0.90 V.
      - high
-     - Mv1, a copy of the reference's current, against Mv2, whose gate is VREF, gives refbad, which holds Cd empty until VREF drives Mv2 past the core's own current. It costs one more bias current, which por_iq counts under i_rest_ua.
+     - refbad holds Cd empty until VREF drives Mv2 past the pull-up Mpu1 and Mpu2, whose current is not the core's (R60); por_iq counts it under i_rest_ua.
      - reset_held_low at every corner in CI; the 20 mismatch samples cover the release too, since a release below the window would read under 2.55 V.
 
    * - R57
      - The first start-up pulled the mirror's gate p to VSS and sensed the core by a copy of p's current, so the kick itself flipped the latch at VDD_H = 0.5 V while the core stayed at picoamperes, and the reference never started at any corner. Before that, the latch's sense node followed VDD_H to half its value through the sense device's junction, so the latch never engaged.
      - high
-     - Ms1 lifts g, the nMOS pair's gate, so the sense copy (Ms2) carries the core's own current and flips the latch only once the core conducts; Mcs holds the sense node down against the junction's coupling, and the latch's inverter is skewed toward "off".
+     - Ms1 lifts g, the nMOS pair's gate, and no longer p. The latch that sensed the core is gone (R60): Ms1 is on while the validity hold reads VREF as not up.
      - ``tests/test_por.py``: ``test_with_its_start_up_the_reset_is_released_in_the_window_at_every_corner`` and ``test_without_its_start_up_the_reset_is_never_released_at_any_corner``.
 
    * - R58
@@ -384,3 +384,9 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - medium
      - por_ramp steps at 0.2 us at most, within 0.1 % of 0.1 us on the delay; a run takes about 10 s instead of 2. The first cut's figures of the tree of commit a091230 were taken at 1 us and say so in the design notes.
      - The closing runs of ``fosrail size por`` and sign-off's por_ramp in every CI run use the deck's own step; ``studies/por_benchmark_slice.py`` compares the equations with the same deck over 64 points.
+
+   * - R60
+     - Slow ramps at 125 C and dips under 1 V: leakage set the start-up latch and the validity hold before the core ran.
+     - high
+     - The hold's pull-up has its own current; refbad drives the start-up.
+     - por_slow, por_deep, corner ff_hot.

@@ -844,15 +844,15 @@ The second block, cell por (ports VDDH, VSS and RESET_N), holds RESET_N low whil
 |---|---|---|
 | divider | Rhys, Rtop, Rbot (rhigh, 0.5 um), Mph | vdiv = VDD_H Rbot / (Rhys + Rtop + Rbot) while the supply reads low; once the comparator reads good, Mph shorts Rhys and vdiv rises, which gives the hysteresis |
 | reference | M1 and M2 (nMOS 16/20 um), M3, M4, M5 (pMOS 2/40 um), R1, R2, Q1, Q2_1 to Q2_8, Q3 | the nMOS pair holds Q1's emitter and the top of R1 equal, so I = delta-VEB / R1; M5 copies I into R2 and Q3, so VREF = VEB3 + (R2 / R1) delta-VEB |
-| start-up | Ms1, Ms2, Ms5, Ms6, Ms7, Mcs | Ms1 lifts g, the pair's gate, while the latch node srun is low; Ms2 copies the core's own current into srun and flips the latch once the core conducts, and then nothing in the start-up carries current |
-| validity | Mv1, Mv2 | refbad stays high, and holds the delay empty, until VREF drives Mv2 past Mv1's copy of the core's current |
-| comparator | Mt, Ma (vdiv), Mb (vref), Mla, Mlb, Mc, Mcl, then Mib and Min | lowv is high while vdiv is below VREF or while the pair has no tail current; ok is its inverse, the comparator's output that por_ramp probes |
-| delay | Rd, Cd (2 pF), Mdis, Mhold, Mhold2, the Schmitt trigger MP1 to MP3 and MN1 to MN3, Msp and Msn | ok charges Cd through Rd into the Schmitt trigger; lowv, soff (the core is off) and refbad each empty Cd at once |
+| start-up | Ms1, Mri, Mrn | Ms1 lifts g, the pair's gate, while refbad is high (refok, its inverse through Mri and Mrn, is low); once VREF is up it carries no current |
+| validity | Mpu1, Mpu2, Mv2 | two pMOS of 0.5/200 um in series with their gates at VSS pull refbad up by a current of their own, 67 to 182 nA at the corners, whatever the core does; Mv2, whose gate is VREF, pulls it down once VREF passes 0.75 V (hot) to 1.07 V (sf_cold). refbad high holds the delay empty and starts the core |
+| comparator | Mt, Ma (vdiv), Mb (vref), Mla, Mlb, Mc, Mcl, then Mib and Min | lowv is high while vdiv is below VREF; a pair with no tail current leaves lowv to leakage, which at 125 C can hold it low, so below the level where the reference runs the validity hold, not the comparator, keeps RESET_N low; ok is lowv's inverse, the comparator's output that por_ramp probes |
+| delay | Rd, Cd (2 pF), Mdis, Mhold2, the Schmitt trigger MP1 to MP3 and MN1 to MN3, Msp and Msn | ok charges Cd through Rd into the Schmitt trigger; lowv and refbad each empty Cd at once |
 | output | Mg1p, Mg2p, Mg1n, Mg2n, Mop, Mon | RESET_N = ok AND the delayed sch; a fall of ok asserts RESET_N without waiting for Cd |
 
 Three departures from the plan's table, each from a failing case found while drawing it (design review R55 to R57):
-- The comparator's pair takes VREF on the side that drives its output stage, so a pair with no tail current, below about 1.2 V, reads "supply low" instead of "good".
-- The validity hold (Mv1, Mv2) is a part that the plan has not. Between the start-up and full headroom, VDD_H of about 0.9 to 1.5 V, VREF lies below vdiv, and a working comparator then reads "good" on a reference that is not yet valid. It costs one more copy of the core's current, counted in i_rest_ua.
+- The comparator's pair takes VREF on the side that drives its output stage, so a starved pair leans toward "supply low". Leakage can still hold its output at "good" when the pair has no tail current, as in a dip to 0.6 V at tt; the validity hold covers that case.
+- The validity hold (Mpu1, Mpu2, Mv2) is a part that the plan has not. Between the start-up and full headroom, VDD_H of about 0.9 to 1.5 V, VREF lies below vdiv, and a working comparator then reads "good" on a reference that is not yet valid. Its pull-up is not a copy of the core's current, so a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid; its current is counted in i_rest_ua.
 - The hysteresis tap is switched by the comparator's own output (lowv), not by RESET_N's released state, so the comparator has its hysteresis during the delay as well.
 
 Below about 1.0 V, the devices are too far into weak inversion for any of this to hold, and the specification judges RESET_N only from 1.0 V.
@@ -883,7 +883,7 @@ Against sign-off at schematic level (the run of `make por` on the tree of commit
 The search runs over the bias current at tt (30 to 70 nA, seven values), the divider's current at its corner of least rhigh (0.15 to 0.4 uA, six) and Cd (0.5 to 3 pF, six), 252 points. At each, the first cut's equations (fosrail.por.values) give R1, R2, the divider and Rd, and predict VREF, the thresholds, the delay and the current at every corner; a point where a resistor would be shorter than the kit's least length is dropped. The devices of [mos] and [pnp] stay as the inputs give them. A point meets when, at every corner:
 - the release, with the comparator's lag on the ramp (30 mV, from the budget study above), and the falling threshold lie three sigma of mismatch inside 15 % of their windows' half-width (2.58 to 2.92 V and 2.3875 to 2.8125 V);
 - the hysteresis is 57.5 mV or more, and the delay 5.75 us or more and 170 us or less (15 % of each limit);
-- the current from VDD_H, the divider's share plus six copies of the core's current (M3, M4, M5, Mt, Mcl and Mv1), is under the architecture's goal of 1 uA, which is tighter than the limit's 1.7 uA with its margin.
+- the current from VDD_H, the divider's share plus five copies of the core's current (M3, M4, M5, Mt and Mcl) plus the validity hold's pull-up, which the sizing runs at each corner's supply, is under the architecture's goal of 1 uA, which is tighter than the limit's 1.7 uA with its margin.
 
 The mismatch sigma of the trip is a model: the core pair's offset (Pelgrom coefficient 16.3 mV um, at M1's 16 x 20 um) times VREF's gain R2 / R1 + 1 / ln 8, the comparator pair's (12.8 mV um at Ma's 4 x 4 um), both over the divider's ratio, and the divider's own 1388 ppm, in quadrature; the coefficients are the budget study's 20 seeds at tt on the tree of commit a091230. On the sized design it gives 22.5 mV against 25.2 mV for sign-off's 20 samples of the release, and tests/test_size_por.py holds the two within 25 % on every CI run. Rd is set 2 % above the delay's held least to keep it there after rounding; the equation reads the delay 1.4 to 9.1 % short of ngspice over the benchmark's slice, on the safe side.
 
@@ -967,7 +967,7 @@ For the first cut, from por_iq in sign-off's run on the tree of commit a091230, 
 | fs_hot | 0.3127 | 0.3352 | 0.2235 | 0.1122 | 0.9836 | 0.9837 |
 | sf_cold | 0.1540 | 0.0806 | 0.0538 | 0.0299 | 0.3182 | 0.3154 |
 
-The divider is its current in Rbot. The reference is M3, M4 and M5. The comparator is its tail Mt and the output stage's load Mcl. The rest is every other device that takes current from VDDH, mostly Mv1. The worst corner is fs_hot at 0.984 uA, under the 2 uA limit and just under the 1 uA goal, with the PTAT branches at 2.2 times their tt share, as the plan foresaw. The divider draws its planned 0.3 uA there (0.313 uA), but the reference, the comparator and the rest draw 0.671 uA against the plan's share of 0.5 uA, since the validity hold adds a sixth copy of the core's current (Mv1) and the comparator's output stage carries one more (Mcl) whenever the supply reads good, as it does on the plateau. The branches add up to the total within 0.4 nA except at sf_cold, where they read 2.8 nA over it. There Mib's ids, read during the transient, is 2.9 nA, where an operating point gives 0.03 pA. We have not traced why. tests/test_por.py holds the sum within 2 % of the total at every corner.
+The divider is its current in Rbot. The reference is M3, M4 and M5. The comparator is its tail Mt and the output stage's load Mcl. The rest is every other device that takes current from VDDH; in the first cut's run it was mostly Mv1, a copy of the core's current, and since commit 240dc8a it is mostly the validity hold's pull-up, 67 to 182 nA (design review R60). The worst corner is fs_hot at 0.984 uA, under the 2 uA limit and just under the 1 uA goal, with the PTAT branches at 2.2 times their tt share, as the plan foresaw. The divider draws its planned 0.3 uA there (0.313 uA), but the reference, the comparator and the rest draw 0.671 uA against the plan's share of 0.5 uA, since the validity hold adds a sixth copy of the core's current (Mv1) and the comparator's output stage carries one more (Mcl) whenever the supply reads good, as it does on the plateau. The branches add up to the total within 0.4 nA except at sf_cold, where they read 2.8 nA over it. There Mib's ids, read during the transient, is 2.9 nA, where an operating point gives 0.03 pA. We have not traced why. tests/test_por.py holds the sum within 2 % of the total at every corner.
 
 ### VREF against temperature
 
@@ -999,11 +999,15 @@ After a fall from vdd to 2.2 V in 1 us, held 10 us, VREF is still 30 mV (fs_hot)
 
 ### Start-up
 
-On a 1 ms ramp from 0 V with every node at 0 V, the latch node srun passes half of VDD_H at 0.80 V (fs_hot) to 1.58 V (sf_cold), and VREF reaches 95 % of its final value at 1.52 to 1.75 V. The worst corner is sf_cold, at 1.746 V, which is 0.81 V below its falling threshold (2.556 V) and 0.96 V below its DC trip. Without Ms1 the reference stays at 215 to 231 mV at every corner and RESET_N is never released. tests/test_por.py plants that as tests/faults/por_no_startup.patch in a copy and holds v_rise_v and t_delay_us at 0 at all five corners. The study's runs carry no .nodeset, since with uic ngspice starts the transient from the nodeset's values, and a ramp that starts with srun at vdd never starts the reference.
+Ms1 injects into g while refbad is high, that is until VREF drives Mv2 past the validity hold's pull-up. In a DC sweep of Mv2 against the pull-up's current at each corner, run by hand and not committed, that happens at VREF of about 0.75 V at 125 C to 1.07 V at sf_cold, against VREF's 1.18 V. The pull-up is two pMOS of 0.5/200 um in series with their gates at VSS, so it does not depend on the reference: a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid, and the start-up goes on injecting until it runs. Once VREF is up, Ms1's gate sits at VDD_H and the start-up draws nothing. The pull-up's current then flows through Mv2: 67 nA at ss_hot to 182 nA at ff_cold, from the sizing's own run of the pull-up at each corner's supply (fosrail.por.pull_up_current), which the sizing adds to the current from VDD_H.
+
+After a dip that stops the reference, refbad rises again when VDD_H returns, empties the delay and restarts the core, so the release comes only after the delay that follows VREF's return past Mv2's threshold. At 125 C that threshold is low, and after a dip to 0 V the release at ss_hot, fs_hot and ff_hot comes while VREF is still 10 to 13 % low (the row deep_dip_trip_at_release_0v0, on signoff/pending). The falling threshold 400 us later is in its window at every corner.
+
+Without Ms1 the reference stays off at every corner and RESET_N is never released; the fault por_no_startup plants that in a copy, and `make por-start-up-check` must then name both rows of por_fast and por_dip.
 
 ### Sign-off
 
-signoff/por.toml runs por_ramp and por_iq at the five corners, and the rising threshold over 20 fixed seeds at tt, on the schematic netlist that the build writes. Every row of the locked limits is stretch in this release, and signoff's spec check of an analog block with no binding row cannot run ("no binding row is measured by a bench"). The run therefore ends in SIGNOFF OPEN, with the row por:spec on signoff/pending, whose reason says so. `fosrail stretch-check por`, the last step of `make por`, reads sign-off's values.csv and fails CI on a row that is unmet, or measured at fewer corners or samples than the limits ask, unless signoff/pending lists that row (por:spec:ROW) or its bench as not drawn yet (fosrail:bench:BENCH). On the first cut (the tree of commit a091230, with por_ramp's steps of 1 us at most, design review R59) every row of por_ramp and por_iq was met at every corner; the sized design's figures are in subsection "The sizing":
+signoff/por.toml runs por_ramp, por_iq, por_fast, por_dip, por_slow and por_deep at the five corners of the limits and at its own corner ff_hot (ff, 125 C, 3.0 V, bcs passives and hbt), and the rising threshold over 20 fixed seeds at tt, on the schematic netlist that the build writes. Every row of the locked limits is stretch in this release, and signoff's spec check of an analog block with no binding row cannot run ("no binding row is measured by a bench"). The run therefore ends in SIGNOFF OPEN, with the row por:spec on signoff/pending, whose reason says so. `fosrail stretch-check por`, the last step of `make por`, reads sign-off's values.csv and fails CI on a row that is unmet, or measured at fewer corners or samples than the limits ask, unless signoff/pending lists that row (por:spec:ROW) or its bench as not drawn yet (fosrail:bench:BENCH). On the first cut (the tree of commit a091230, with por_ramp's steps of 1 us at most, design review R59) every row of por_ramp and por_iq was met at every corner; the sized design's figures are in subsection "The sizing":
 
 | row | worst | limit |
 |---|---|---|
