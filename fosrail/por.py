@@ -307,31 +307,36 @@ def _stand_in(inputs):
                          inputs.path)
 
 
+def mos_line(mos, name, drain, gate, source, bulk):
+    """The instance line of one MOS of the inputs, as the sheet draws it."""
+    device = mos[name]
+    return (f"X{name} {drain} {gate} {source} {bulk} {device.model} w={device.w_um:g}u l={device.l_um:g}u "
+            f"ng={device.fingers} m=1")
+
+
+def part_deck(title, corner, circuit, control):
+    """A deck of one part of the cell alone at a corner's MOS and passive models and temperature, with its
+    circuit lines and the lines of its .control block, which runs on one ngspice thread."""
+    return "\n".join([f"* {title}", *spice.corner_lines(corner.process, corner.res, corner.cap),
+                      f".temp {corner.temp:g}", "", *circuit, "", ".control", "set num_threads=1", *control,
+                      ".endc", ".end", ""])
+
+
 def schmitt_deck(mos, corner, supply):
     def line(name, drain, gate, source, bulk):
-        device = mos[name]
-        return (f"X{name} {drain} {gate} {source} {bulk} {device.model} w={device.w_um:g}u l={device.l_um:g}u "
-                f"ng={device.fingers} m=1")
+        return mos_line(mos, name, drain, gate, source, bulk)
 
-    lines = [f"* the Schmitt trigger alone: its rising threshold at {corner.name}",
-             *spice.corner_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}", "",
-             f"Vdd VDDH 0 {supply:g}",
-             "Vd d 0 0",
-             line("MP1", "xp", "d", "VDDH", "VDDH"),
-             line("MP2", "yb", "d", "xp", "VDDH"),
-             line("MP3", "0", "yb", "xp", "VDDH"),
-             line("MN1", "xn", "d", "0", "0"),
-             line("MN2", "yb", "d", "xn", "0"),
-             line("MN3", "VDDH", "yb", "xn", "0"),
-             "",
-             ".control",
-             "set num_threads=1",
-             # the sweep starts each point from the last, so rising d follows the upper branch
-             f"dc Vd 0 {supply:g} 1m",
-             f"meas dc d_rising when v(yb)={supply / 2:g} fall=1",
-             ".endc",
-             ".end", ""]
-    return "\n".join(lines)
+    circuit = [f"Vdd VDDH 0 {supply:g}",
+               "Vd d 0 0",
+               line("MP1", "xp", "d", "VDDH", "VDDH"),
+               line("MP2", "yb", "d", "xp", "VDDH"),
+               line("MP3", "0", "yb", "xp", "VDDH"),
+               line("MN1", "xn", "d", "0", "0"),
+               line("MN2", "yb", "d", "xn", "0"),
+               line("MN3", "VDDH", "yb", "xn", "0")]
+    # the sweep starts each point from the last, so rising d follows the upper branch
+    control = [f"dc Vd 0 {supply:g} 1m", f"meas dc d_rising when v(yb)={supply / 2:g} fall=1"]
+    return part_deck(f"the Schmitt trigger alone: its rising threshold at {corner.name}", corner, circuit, control)
 
 
 def schmitt_fraction(mos, corner, supply, folder, timeout=60.0):
@@ -346,22 +351,12 @@ PULL_UP = ("Mpu1", "Mpu2")
 
 def pull_up_deck(mos, corner):
     """The current of the validity hold's pull-up into refbad held at 0 V, as Mv2 holds it while VREF is up."""
-    first, second = (mos[name] for name in PULL_UP)
-    lines = [f"* the validity hold's pull-up alone at {corner.name}",
-             *spice.corner_lines(corner.process, corner.res, corner.cap), f".temp {corner.temp:g}", "",
-             f"Vdd VDDH 0 {corner.vdd:g}",
-             "Vref refbad 0 0",
-             f"XMpu1 pu 0 VDDH VDDH {first.model} w={first.w_um:g}u l={first.l_um:g}u ng={first.fingers} m=1",
-             f"XMpu2 refbad 0 pu VDDH {second.model} w={second.w_um:g}u l={second.l_um:g}u ng={second.fingers} m=1",
-             "",
-             ".control",
-             "set num_threads=1",
-             "op",
-             "let pull_up_a = i(Vref)",
-             'echo "pull_up_a = $&pull_up_a"',
-             ".endc",
-             ".end", ""]
-    return "\n".join(lines)
+    circuit = [f"Vdd VDDH 0 {corner.vdd:g}",
+               "Vref refbad 0 0",
+               mos_line(mos, "Mpu1", "pu", "0", "VDDH", "VDDH"),
+               mos_line(mos, "Mpu2", "refbad", "0", "pu", "VDDH")]
+    control = ["op", "let pull_up_a = i(Vref)", 'echo "pull_up_a = $&pull_up_a"']
+    return part_deck(f"the validity hold's pull-up alone at {corner.name}", corner, circuit, control)
 
 
 def pull_up_current(mos, corner, folder, timeout=60.0):

@@ -845,8 +845,8 @@ The second block, cell por (ports VDDH, VSS and RESET_N), holds RESET_N low whil
 | divider | Rhys, Rtop, Rbot (rhigh, 0.5 um), Mph | vdiv = VDD_H Rbot / (Rhys + Rtop + Rbot) while the supply reads low; once the comparator reads good, Mph shorts Rhys and vdiv rises, which gives the hysteresis |
 | reference | M1 and M2 (nMOS 16/20 um), M3, M4, M5 (pMOS 2/40 um), R1, R2, Q1, Q2_1 to Q2_8, Q3 | the nMOS pair holds Q1's emitter and the top of R1 equal, so I = delta-VEB / R1; M5 copies I into R2 and Q3, so VREF = VEB3 + (R2 / R1) delta-VEB |
 | start-up | Ms1, Mri, Mrn | Ms1 lifts g, the pair's gate, while refbad is high (refok, its inverse through Mri and Mrn, is low); once VREF is up it carries no current |
-| validity | Mpu1, Mpu2, Mv2 | two pMOS of 0.5/200 um in series with their gates at VSS pull refbad up by a current of their own, 67 to 182 nA at the corners, whatever the core does; Mv2, whose gate is VREF, pulls it down once VREF passes 0.75 V (hot) to 1.07 V (sf_cold). refbad high holds the delay empty and starts the core |
-| comparator | Mt, Ma (vdiv), Mb (vref), Mla, Mlb, Mc, Mcl, then Mib and Min | lowv is high while vdiv is below VREF; a pair with no tail current leaves lowv to leakage, which at 125 C can hold it low, so below the level where the reference runs the validity hold, not the comparator, keeps RESET_N low; ok is lowv's inverse, the comparator's output that por_ramp probes |
+| validity | Mpu1, Mpu2, Mv2 | two pMOS of 0.5/200 um in series with their gates at VSS pull refbad up by a current of their own, whatever the core does; Mv2, whose gate is VREF, pulls it down once VREF is up (subsection "Start-up"). refbad high holds the delay empty and starts the core |
+| comparator | Mt, Ma (vdiv), Mb (vref), Mla, Mlb, Mc, Mcl, then Mib and Min | lowv is high while vdiv is below VREF; a pair with no tail current leaves lowv to leakage, which can hold it low, so below the level where the reference runs the validity hold, not the comparator, keeps RESET_N low; ok is lowv's inverse, the comparator's output that por_ramp probes |
 | delay | Rd, Cd (2 pF), Mdis, Mhold2, the Schmitt trigger MP1 to MP3 and MN1 to MN3, Msp and Msn | ok charges Cd through Rd into the Schmitt trigger; lowv and refbad each empty Cd at once |
 | output | Mg1p, Mg2p, Mg1n, Mg2n, Mop, Mon | RESET_N = ok AND the delayed sch; a fall of ok asserts RESET_N without waiting for Cd |
 
@@ -967,7 +967,7 @@ For the first cut, from por_iq in sign-off's run on the tree of commit a091230, 
 | fs_hot | 0.3127 | 0.3352 | 0.2235 | 0.1122 | 0.9836 | 0.9837 |
 | sf_cold | 0.1540 | 0.0806 | 0.0538 | 0.0299 | 0.3182 | 0.3154 |
 
-The divider is its current in Rbot. The reference is M3, M4 and M5. The comparator is its tail Mt and the output stage's load Mcl. The rest is every other device that takes current from VDDH; in the first cut's run it was mostly Mv1, a copy of the core's current, and since commit 240dc8a it is mostly the validity hold's pull-up, 67 to 182 nA (design review R60). The worst corner is fs_hot at 0.984 uA, under the 2 uA limit and just under the 1 uA goal, with the PTAT branches at 2.2 times their tt share, as the plan foresaw. The divider draws its planned 0.3 uA there (0.313 uA), but the reference, the comparator and the rest draw 0.671 uA against the plan's share of 0.5 uA, since the validity hold adds a sixth copy of the core's current (Mv1) and the comparator's output stage carries one more (Mcl) whenever the supply reads good, as it does on the plateau. The branches add up to the total within 0.4 nA except at sf_cold, where they read 2.8 nA over it. There Mib's ids, read during the transient, is 2.9 nA, where an operating point gives 0.03 pA. We have not traced why. tests/test_por.py holds the sum within 2 % of the total at every corner.
+The divider is its current in Rbot. The reference is M3, M4 and M5. The comparator is its tail Mt and the output stage's load Mcl. The rest is every other device that takes current from VDDH; in the first cut's run it was mostly Mv1, a copy of the core's current, and since commit 240dc8a it is mostly the validity hold's pull-up, 67 to 182 nA (subsection "Start-up"). The worst corner is fs_hot at 0.984 uA, under the 2 uA limit and just under the 1 uA goal, with the PTAT branches at 2.2 times their tt share, as the plan foresaw. The divider draws its planned 0.3 uA there (0.313 uA), but the reference, the comparator and the rest draw 0.671 uA against the plan's share of 0.5 uA, since the validity hold adds a sixth copy of the core's current (Mv1) and the comparator's output stage carries one more (Mcl) whenever the supply reads good, as it does on the plateau. The branches add up to the total within 0.4 nA except at sf_cold, where they read 2.8 nA over it. There Mib's ids, read during the transient, is 2.9 nA, where an operating point gives 0.03 pA. We have not traced why. tests/test_por.py holds the sum within 2 % of the total at every corner.
 
 ### VREF against temperature
 
@@ -999,9 +999,20 @@ After a fall from vdd to 2.2 V in 1 us, held 10 us, VREF is still 30 mV (fs_hot)
 
 ### Start-up
 
-Ms1 injects into g while refbad is high, that is until VREF drives Mv2 past the validity hold's pull-up. In a DC sweep of Mv2 against the pull-up's current at each corner, run by hand and not committed, that happens at VREF of about 0.75 V at 125 C to 1.07 V at sf_cold, against VREF's 1.18 V. The pull-up is two pMOS of 0.5/200 um in series with their gates at VSS, so it does not depend on the reference: a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid, and the start-up goes on injecting until it runs. Once VREF is up, Ms1's gate sits at VDD_H and the start-up draws nothing. The pull-up's current then flows through Mv2: 67 nA at ss_hot to 182 nA at ff_cold, from the sizing's own run of the pull-up at each corner's supply (fosrail.por.pull_up_current), which the sizing adds to the current from VDD_H.
+Ms1 injects into g while refbad is high, that is until VREF drives Mv2 past the validity hold's pull-up. studies/por_validity.py runs the hold alone at each corner on the design file of commit 240dc8a, with Mv2's gate swept:
 
-After a dip that stops the reference, refbad rises again when VDD_H returns, empties the delay and restarts the core, so the release comes only after the delay that follows VREF's return past Mv2's threshold. At 125 C that threshold is low, and after a dip to 0 V the release at ss_hot, fs_hot and ff_hot comes while VREF is still 10 to 13 % low (the row deep_dip_trip_at_release_0v0, on signoff/pending). The falling threshold 400 us later is in its window at every corner.
+| corner | Mv2 takes refbad low at VREF (V) | below VREF's 1.18 V by (mV) | pull-up current (nA) |
+|---|---|---|---|
+| tt | 0.931 | 249 | 115.7 |
+| ss_hot | 0.824 | 356 | 66.6 |
+| ff_cold | 0.987 | 193 | 182.5 |
+| fs_hot | 0.753 | 427 | 69.3 |
+| sf_cold | 1.067 | 113 | 176.9 |
+| ff_hot | 0.745 | 435 | 77.7 |
+
+The threshold follows Mv2's own threshold voltage, so it is lowest when hot. The pull-up is two pMOS of 0.5/200 um in series with their gates at VSS, so it does not depend on the reference: a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid, and the start-up goes on injecting until it runs. Once VREF is up, Ms1's gate sits at VDD_H and the start-up draws nothing. The pull-up's current then flows through Mv2; the sizing runs the same deck (fosrail.por.pull_up_current) and adds it to the current from VDD_H, and tests/test_size_por.py holds that prediction within 5 % of sign-off's por_iq at each corner.
+
+After a dip that stops the reference, refbad rises again when VDD_H returns, empties the delay and restarts the core, so the release comes only after the delay that follows VREF's return past Mv2's threshold. At 125 C that threshold is low, 0.745 to 0.824 V, and after a dip to 0 V the release at ss_hot, fs_hot and ff_hot comes while VREF is still 10 to 13 % low (the row deep_dip_trip_at_release_0v0, on signoff/pending). The falling threshold 400 us later is in its window at every corner.
 
 Without Ms1 the reference stays off at every corner and RESET_N is never released; the fault por_no_startup plants that in a copy, and `make por-start-up-check` must then name both rows of por_fast and por_dip.
 
