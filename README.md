@@ -83,7 +83,7 @@ The sections are named tt, ss_hot, ff_cold, fs_hot and sf_cold, as the specifica
 
 ## The power-on reset
 
-The second block, cell por (ports VDDH, VSS and RESET_N), is a 3.3 V power-on reset with brown-out on VDD_H, judged at schematic level in this release. It carries its own reference: two of the kit's vertical pnp (pnpMPA, one against eight) set a PTAT current through R1, and VREF = VEB + (R2 / R1) delta-VEB sits near 1.18 V, within 0.9 to 4.0 mV from -40 to 125 C at every corner. A comparator holds a divided VDD_H against VREF, and RESET_N is released through an RC delay and a Schmitt trigger and asserted again at once. A validity hold keeps RESET_N low, and the delay empty, until VREF is up: two long pMOS with their gates at VSS pull its node high by a current of their own (67 to 182 nA at the corners, from studies/por_validity.py on the design file of commit 240dc8a), and only VREF, through an nMOS, pulls it low, so a reference left in its leakage state is not read as valid. While the hold is on, a start-up lifts the reference out of its zero-current state; it draws nothing once VREF is up. A comparator with no tail current is not relied on: leakage can hold its output at "supply good" (on the design before commit 240dc8a, a dip to 0.6 V went unseen at tt, as the commit 1cf9a93 records), and below the level where the reference runs it is the validity hold that keeps RESET_N low, and that asserts it after a dip that stops the reference. The benches cover supply ramps from 0 V of 10 us, 1 ms, 3 ms, 10 ms and 100 ms, and dips from vdd to 2.2, 1.0, 0.6 and 0 V, at the five corners of the limits and at ff, 125 C and 3.0 V. The one miss: after a dip to 0 V, the reset is released at ss_hot, fs_hot and ff_hot while VREF is still 10 to 13 % low, so the rising trip that it sets then reads 2.36 to 2.43 V, under the window's 2.55 V; the falling threshold 400 us later is in its window at every corner.
+The second block, cell por (ports VDDH, VSS and RESET_N), is a 3.3 V power-on reset with brown-out on VDD_H, judged at schematic level in this release. It carries its own reference: two of the kit's vertical pnp (pnpMPA, one against eight) set a PTAT current through R1, and VREF = VEB + (R2 / R1) delta-VEB sits near 1.18 V, within 0.9 to 4.0 mV from -40 to 125 C at every corner. A comparator holds a divided VDD_H against VREF, and RESET_N is released through an RC delay and a Schmitt trigger and asserted again at once. A validity hold keeps RESET_N low, and the delay empty, until VREF is up: two long pMOS with their gates at VSS pull its node high by a current of their own (67 to 182 nA at the corners, from studies/por_validity.py on the design file of commit 240dc8a), and only VREF, through an nMOS, pulls it low, so a reference left in its leakage state is not read as valid. While the hold is on, a start-up lifts the reference out of its zero-current state; it draws nothing once VREF is up. A comparator with no tail current is not relied on: leakage can hold its output at "supply good" (on the design before commit 240dc8a, a dip to 0.6 V went unseen at tt, as the commit 1cf9a93 records), and below the level where the reference runs it is the validity hold that keeps RESET_N low, and that asserts it after a dip that stops the reference. The benches cover supply ramps from 0 V of 10 us, 1 ms, 3 ms, 10 ms and 100 ms, and dips from vdd to 2.2, 1.0, 0.6 and 0 V, at the five corners of the limits and at ff, 125 C and 3.0 V. The one miss: after a dip to 0 V, the reset is released at ss_hot, fs_hot and ff_hot while VREF is still 10 to 13 % low, so the rising trip that it sets then reads 2.36 to 2.43 V, under the window's 2.55 V; the falling threshold 400 us later is in its window at every corner (sign-off run of the tree of commit 240dc8a).
 
 `fosrail firstcut por` (`make por-firstcut`) works out a first cut from design/por.inputs.toml by hand equations, on direct ngspice sweeps of pnpMPA's VEB against current and temperature, and of rhigh, cap_cmim and the Schmitt trigger at each corner. `fosrail size por` (`make por-size`) searches the bias current, the divider's current and Cd on those equations for the least device area that holds every row with its margin at every corner, with a mismatch model of the trip, and writes design/por.toml only after the closing runs of por_ramp, por_iq, por_fast and por_dip at every corner pass (por_slow and por_deep run at sign-off only); a failed sizing keeps the design file. `make por` sizes, renders xschem/por.sch and its benches from the design file (the sheet's template is laid out by scripts/draw_por.py), netlists them, runs `signoff run signoff/por.toml`, and then `fosrail stretch-check por`.
 

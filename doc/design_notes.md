@@ -1012,7 +1012,7 @@ Ms1 injects into g while refbad is high, that is until VREF drives Mv2 past the 
 
 The threshold follows Mv2's own threshold voltage, so it is lowest when hot. The pull-up is two pMOS of 0.5/200 um in series with their gates at VSS, so it does not depend on the reference: a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid, and the start-up goes on injecting until it runs. Once VREF is up, Ms1's gate sits at VDD_H and the start-up draws nothing. The pull-up's current then flows through Mv2; the sizing runs the same deck (fosrail.por.pull_up_current) and adds it to the current from VDD_H, and tests/test_size_por.py holds that prediction within 5 % of sign-off's por_iq at each corner.
 
-After a dip that stops the reference, refbad rises again when VDD_H returns, empties the delay and restarts the core, so the release comes only after the delay that follows VREF's return past Mv2's threshold. At 125 C that threshold is low, 0.745 to 0.824 V, and after a dip to 0 V the release at ss_hot, fs_hot and ff_hot comes while VREF is still 10 to 13 % low (the row deep_dip_trip_at_release_0v0, on signoff/pending). The falling threshold 400 us later is in its window at every corner.
+After a dip that stops the reference, refbad rises again when VDD_H returns, empties the delay and restarts the core, so the release comes only after the delay that follows VREF's return past Mv2's threshold. At 125 C that threshold is low, 0.745 to 0.824 V, and after a dip to 0 V the release at ss_hot, fs_hot and ff_hot comes while VREF is still 10 to 13 % low, a rising trip of 2.357 to 2.431 V (the row deep_dip_trip_at_release_0v0, on signoff/pending). The falling threshold 400 us later is in its window at every corner. Both from the sign-off run of the tree of commit 240dc8a.
 
 Without Ms1 the reference stays off at every corner and RESET_N is never released; the fault por_no_startup plants that in a copy, and `make por-start-up-check` must then name both rows of por_fast and por_dip.
 
