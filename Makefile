@@ -204,7 +204,7 @@ datasheet-update: datasheet
 # The power-on reset at schematic level: its sheets rendered from design/por.toml beside the clamp's in
 # build/xschem, netlisted, and signed off on the five corners
 POR_DESIGN := design/por.toml
-POR_SHEETS := $(foreach c,por por_ramp por_iq por_fast por_dip por_slow por_deep,build/xschem/$(c).sch)
+POR_SHEETS := $(foreach c,por por_ramp por_iq por_fast por_dip por_slow por_deep por_mid,build/xschem/$(c).sch)
 por: por-signoff
 
 # The first cut from the hand equations and the pnpMPA sweeps, into the run folder; the sizing reuses its
@@ -224,7 +224,7 @@ $(POR_SHEETS) &: $(POR_DESIGN) $(wildcard fosrail/templates/por*.sch.j2) fosrail
 
 por-netlist: build/netlist/por.spice build/netlist/por.cdl
 
-por-benches: $(foreach b,ramp iq fast dip slow deep,build/benches/por_$(b).spice)
+por-benches: $(foreach b,ramp iq fast dip slow deep mid,build/benches/por_$(b).spice)
 
 build/benches/por_%.spice: build/xschem/por_%.sch build/netlist/por.spice
 	@mkdir -p build/benches $(HOME)/.xschem

@@ -18,7 +18,7 @@ BENCHES = ("standby", "esd_ramp", "hold_time", "power_on", "bounce", "power_on_h
 SHEETS = CELLS + BENCHES
 # the power-on reset, rendered from design/por.toml
 POR_CELLS = ("por",)
-POR_BENCHES = ("por_ramp", "por_iq", "por_fast", "por_dip", "por_slow", "por_deep")
+POR_BENCHES = ("por_ramp", "por_iq", "por_fast", "por_dip", "por_slow", "por_deep", "por_mid")
 POR_SHEETS = POR_CELLS + POR_BENCHES
 BLOCK_SHEETS = {"rail_clamp": SHEETS, "por": POR_SHEETS}
 TEMPLATES = Path(__file__).parent / "templates"
