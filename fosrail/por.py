@@ -176,6 +176,7 @@ class Inputs:
     capacitor: dict
     mos: dict
     pnp: dict
+    fixed_capacitors: dict
 
 
 _table = partial(table_of, error=FirstCutError)
@@ -267,6 +268,10 @@ def load_inputs(path=INPUTS):
     _number(resistor, "w_um", f"{where}: [resistor]")
     capacitor = _table(data, "capacitor", where)
     _model(capacitor, kit.CAPACITOR_MODELS, f"{where}: [capacitor]")
+    fixed_capacitors = {name: _number(table, "farads", f"{where}: [capacitor.{name}]")
+                        for name, table in capacitor.items() if isinstance(table, dict)}
+    if "Cd" in fixed_capacitors:
+        raise FirstCutError(f"{where}: Cd is worked out from [delay], not given in [capacitor]")
 
     # fixed devices
     mos = {}
@@ -292,7 +297,7 @@ def load_inputs(path=INPUTS):
         raise FirstCutError(f"{where}: Q2 must be emitter_ratio times Q1, and Q3 equal to Q1")
 
     return Inputs(path, data["block"], data["kit"], limits, listed, bias, trips, division, release, resistor,
-                  capacitor, mos, bipolar)
+                  capacitor, mos, bipolar, fixed_capacitors)
 
 
 # runs
@@ -531,7 +536,8 @@ def _value(number):
 
 
 def device_lines(inputs, resistors, farads):
-    """The design file's device tables: the inputs' MOS and pnp as given, the resistors and Cd as worked out."""
+    """The design file's device tables: the inputs' MOS, pnp and fixed capacitors as given, the resistors and Cd as
+    worked out."""
     lines = []
     for device in inputs.mos.values():
         lines += [f"[mos.{device.name}]", f'model = "{device.model}"', f"w_um = {_value(device.w_um)}",
@@ -539,7 +545,8 @@ def device_lines(inputs, resistors, farads):
     for name, ohms in resistors.items():
         lines += [f"[resistor.{name}]", f'model = "{inputs.resistor["model"]}"', f"ohms = {ohms:.0f}",
                   f"w_um = {_value(inputs.resistor['w_um'])}", ""]
-    lines += ["[capacitor.Cd]", f'model = "{inputs.capacitor["model"]}"', f"farads = {_value(farads)}", ""]
+    for name, value in {"Cd": farads, **inputs.fixed_capacitors}.items():
+        lines += [f"[capacitor.{name}]", f'model = "{inputs.capacitor["model"]}"', f"farads = {_value(value)}", ""]
     for device in inputs.pnp.values():
         lines += [f"[pnp.{device.name}]", f'model = "{device.model}"', f"w_um = {_value(device.w_um)}",
                   f"l_um = {_value(device.l_um)}", f"count = {device.count}", ""]

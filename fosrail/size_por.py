@@ -113,7 +113,7 @@ def margin_of(inputs, name):
 # area
 
 def area_um2(inputs, resistors, farads):
-    """The devices' drawn extents summed: each MOS, each rhigh as one straight PCell, Cd's plate and the pnps."""
+    """The devices' drawn extents summed: each MOS, each rhigh as one straight PCell, each MIM plate and the pnps."""
     total = 0.0
     for mos in inputs.first.mos.values():
         grow_l, grow_w = MOS_GROWTH[mos.model]
@@ -122,7 +122,8 @@ def area_um2(inputs, resistors, farads):
     for name, ohms in resistors.items():
         length = design.resistor_length_um(model, ohms, w_um)
         total += (length + RESISTOR_GROWTH[0]) * (w_um + RESISTOR_GROWTH[1])
-    total += (design.cmim_side_um(farads) + CMIM_GROWTH) ** 2
+    for value in (farads, *inputs.first.fixed_capacitors.values()):
+        total += (design.cmim_side_um(value) + CMIM_GROWTH) ** 2
     for device in inputs.first.pnp.values():
         key = (device.model, float(device.w_um), float(device.l_um))
         if key not in PNP_AREA_UM2:

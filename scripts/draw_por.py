@@ -27,10 +27,11 @@ PARTS = [
         ("Q2", "pnp", {"emitter": "e2", "base": "VSS", "collector": "VSS"}),
         ("Q3", "pnp", {"emitter": "e3", "base": "VSS", "collector": "VSS"}),
     ]),
-    ("start-up", "Start-up: Ms1 lifts g while refbad is high; Mv2 pulls refbad down once VREF is up, against Mpu1 and Mpu2", [
+    ("start-up", "Start-up: Ms1 lifts g while refbad is high; Cv lifts refbad with VDDH, and Mv2 pulls it down once VREF is up, against Mpu1 and Mpu2", [
         ("Ms1", "pmos", {"D": "g", "G": "refok", "S": "VDDH", "B": "VDDH"}),
         ("Mpu1", "pmos", {"D": "pu", "G": "VSS", "S": "VDDH", "B": "VDDH"}),
         ("Mpu2", "pmos", {"D": "refbad", "G": "VSS", "S": "pu", "B": "VDDH"}),
+        ("Cv", "cap", {"c0": "refbad", "c1": "VDDH"}),
         ("Mv2", "nmos", {"D": "refbad", "G": "vref", "S": "VSS", "B": "VSS"}),
         ("Mri", "pmos", {"D": "refok", "G": "refbad", "S": "VDDH", "B": "VDDH"}),
         ("Mrn", "nmos", {"D": "refok", "G": "refbad", "S": "VSS", "B": "VSS"}),

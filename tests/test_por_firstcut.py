@@ -186,6 +186,14 @@ def test_the_inputs_load():
     assert list(inputs.pnp) == ["Q1", "Q2", "Q3"]
 
 
+def test_a_fixed_capacitor_goes_to_the_design_file_beside_cd():
+    inputs = por.load_inputs(INPUTS)
+    assert inputs.fixed_capacitors == {"Cv": 0.12e-12}
+    text = "\n".join(por.device_lines(inputs, {}, 2e-12))
+    assert '[capacitor.Cd]\nmodel = "cap_cmim"\nfarads = 2e-12' in text
+    assert '[capacitor.Cv]\nmodel = "cap_cmim"\nfarads = 1.2e-13' in text
+
+
 def test_missing_inputs_fail(tmp_path):
     with pytest.raises(por.FirstCutError, match="not found"):
         por.load_inputs(tmp_path / "por.inputs.toml")
@@ -198,6 +206,8 @@ def test_missing_inputs_fail(tmp_path):
     ("[divider]\ncurrent_a = 0.3e-6\n", "", r"\[divider\] is missing"),
     ("[delay]", "[late]", "unknown keys late"),
     ("count = 8", "count = 4", "emitter_ratio times Q1"),
+    ("farads = 0.12e-12", "farads = \"0.12 pF\"", r"\[capacitor.Cv\]: farads must be a number"),
+    ("[capacitor.Cv]", "[capacitor.Cd]", "Cd is worked out from"),
 ])
 def test_garbled_inputs_fail(tmp_path, old, new, message):
     path = tmp_path / "por.inputs.toml"

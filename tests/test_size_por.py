@@ -6,6 +6,7 @@ import os
 import statistics
 import subprocess
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -48,6 +49,13 @@ def test_the_area_model_is_within_ten_percent_of_the_kits_pcells(inputs, tmp_pat
     ohms = {name: resistor.ohms for name, resistor in loaded.resistors.items()}
     modelled = size_por.area_um2(inputs, ohms, loaded.capacitors["Cd"].farads)
     assert modelled == pytest.approx(drawn, rel=0.10)
+
+
+def test_each_fixed_capacitor_adds_its_plate_to_the_area(inputs):
+    ohms = {"Rd": 5e6}
+    bare = size_por.Inputs(**{**vars(inputs), "first": replace(inputs.first, fixed_capacitors={})})
+    plate = (design.cmim_side_um(0.12e-12) + size_por.CMIM_GROWTH) ** 2
+    assert size_por.area_um2(inputs, ohms, 2e-12) - size_por.area_um2(bare, ohms, 2e-12) == pytest.approx(plate)
 
 
 def _row(name, sense, limit):
