@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), the finding made while fitting the detector's Verilog-A model (R53), the finding made by the CI run of the datasheet on another machine (R54), the findings of the review of the power-on reset's plan (R45 to R48) the findings made while drawing the power-on reset (R55 to R57), the finding made on the sizing's handling of its design file (R58) and the finding made while sizing the power-on reset (R59), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
+The table lists every finding of the design review of the plan (R1 to R13), every case of the second review (cases 1 to 3), the findings of the review of the landed clamp (R14 to R17), the finding made while laying out the detector and the block (R18) the findings of the review of the extracted first cut (R19 to R23) and the findings made while drawing the power-on and bounce benches (R24 to R27) the findings of the review of main at commit 37a766d (R28 to R35), the findings made while building the sizing (R36 to R41), the findings made while building the floorplan (R42 to R44), the findings made while building the layout check and the antenna run (R49 to R51), the finding made while writing the LEF (R52), the finding made while fitting the detector's Verilog-A model (R53), the finding made by the CI run of the datasheet on another machine (R54), the findings of the review of the power-on reset's plan (R45 to R48) the findings made while drawing the power-on reset (R55 to R57), the finding made on the sizing's handling of its design file (R58), the finding made while sizing the power-on reset (R59) and the findings on the power-on reset's slow, deep and mid-length ramps and dips (R60 and R61), with the figure that showed it, its fix, and the test or run that covers it. Where the cover is not built yet, the last column names the row of signoff/pending that keeps the finding open. Severity says what the case would do if it were left in: high when a row or check would pass on a broken design or the silicon would fail, medium when a figure would be wrong or a run would fail where it is seen, and low when it costs run time or budget only.
 
 .. list-table::
    :header-rows: 1
@@ -390,3 +390,9 @@ The table lists every finding of the design review of the plan (R1 to R13), ever
      - high
      - The hold's pull-up has its own current; refbad drives the start-up.
      - por_slow, por_deep, corner ff_hot.
+
+   * - R61
+     - Ramps of 20 to 500 us: the pull-up's channels drew refbad below VSS, and RESET_N was released early at tt and 125 C.
+     - high
+     - Cv, 0.12 pF from VDDH to refbad.
+     - por_mid, and por_slow's held-low rows.

@@ -37,7 +37,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command), xschem,
 
 ## Sign-off
 
-`signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI accepts it too. Any SIGNOFF FAIL fails CI. With the LEF written, rail_clamp's run has nothing left on the pending list and ends in SIGNOFF PASS (CI run of commit 9d4ae21). `signoff run signoff/por.toml` signs off the power-on reset at schematic level and ends in SIGNOFF OPEN (section "The power-on reset"). The rows that signoff/pending still holds are the power-on reset's spec check, benches, sizing and layout, and the crossing runs, so the project is not finished and no release is cut.
+`signoff run signoff/rail_clamp.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and CI accepts it too. Any SIGNOFF FAIL fails CI. With the LEF written, rail_clamp's run has nothing left on the pending list and ends in SIGNOFF PASS (CI run of commit 9d4ae21). `signoff run signoff/por.toml` signs off the power-on reset at schematic level and ends in SIGNOFF OPEN (section "The power-on reset"). The rows that signoff/pending still holds are the power-on reset's spec check, sizing and layout, the crossing runs, and the later releases' SCR option and SKY130 port, so the project is not finished and no release is cut.
 
 The kit's KLayout LVS runs beside it (`make klvs`). run_lvs.py exits 0 even when the netlists differ, so the target judges the deck's log instead (`fosrail klvs-check`), and fails on a missing run folder or log, a log cut off before its end, and any log without the deck's line for matching netlists.
 
@@ -83,9 +83,9 @@ The sections are named tt, ss_hot, ff_cold, fs_hot and sf_cold, as the specifica
 
 ## The power-on reset
 
-The second block, cell por (ports VDDH, VSS and RESET_N), is a 3.3 V power-on reset with brown-out on VDD_H, judged at schematic level in this release. It carries its own reference: two of the kit's vertical pnp (pnpMPA, one against eight) set a PTAT current through R1, and VREF = VEB + (R2 / R1) delta-VEB sits near 1.18 V, within 0.9 to 4.0 mV from -40 to 125 C at every corner. A comparator holds a divided VDD_H against VREF, and RESET_N is released through an RC delay and a Schmitt trigger and asserted again at once. A validity hold keeps RESET_N low, and the delay empty, until VREF is up: two long pMOS with their gates at VSS pull its node high by a current of their own (67 to 182 nA at the corners, from studies/por_validity.py on the design file of commit 240dc8a), and only VREF, through an nMOS, pulls it low, so a reference left in its leakage state is not read as valid. While the hold is on, a start-up lifts the reference out of its zero-current state; it draws nothing once VREF is up. A comparator with no tail current is not relied on: leakage can hold its output at "supply good" (on the design before commit 240dc8a, a dip to 0.6 V went unseen at tt, as the commit 1cf9a93 records), and below the level where the reference runs it is the validity hold that keeps RESET_N low, and that asserts it after a dip that stops the reference. The benches cover supply ramps from 0 V of 10 us, 1 ms, 3 ms, 10 ms and 100 ms, and dips from vdd to 2.2, 1.0, 0.6 and 0 V, at the five corners of the limits and at ff, 125 C and 3.0 V. The one miss: after a dip to 0 V, the reset is released at ss_hot, fs_hot and ff_hot while VREF is still 10 to 13 % low, so the rising trip that it sets then reads 2.36 to 2.43 V, under the window's 2.55 V; the falling threshold 400 us later is in its window at every corner (sign-off run of the tree of commit 240dc8a).
+The second block, cell por (ports VDDH, VSS and RESET_N), is a 3.3 V power-on reset with brown-out on VDD_H, judged at schematic level in this release. It carries its own reference: two of the kit's vertical pnp (pnpMPA, one against eight) set a PTAT current through R1, and VREF = VEB + (R2 / R1) delta-VEB sits near 1.18 V, within 0.9 to 4.0 mV from -40 to 125 C at every corner. A comparator holds a divided VDD_H against VREF, and RESET_N is released through an RC delay and a Schmitt trigger and asserted again at once. A validity hold keeps RESET_N low, and the delay empty, until VREF is up: two long pMOS with their gates at VSS pull its node high by a current of their own (67 to 182 nA at the corners, from studies/por_validity.py on the design file of commit 240dc8a), a capacitor of 0.12 pF from VDD_H (Cv) holds the node up while VDD_H rises and those pMOS draw their channels' charge from it, and only VREF, through an nMOS, pulls it low, so a reference left in its leakage state is not read as valid. While the hold is on, a start-up lifts the reference out of its zero-current state; it draws nothing once VREF is up. A comparator with no tail current is not relied on: leakage can hold its output at "supply good" (on the design before commit 240dc8a, a dip to 0.6 V went unseen at tt, as the commit 1cf9a93 records), and below the level where the reference runs it is the validity hold that keeps RESET_N low, and that asserts it after a dip that stops the reference. The benches cover supply ramps from 0 V of 10, 20, 50, 100, 200 and 500 us and of 1, 3, 10 and 100 ms, and dips from vdd to 2.2, 1.0, 0.6 and 0 V, at the five corners of the limits and at ff, 125 C and 3.0 V. Every row of these benches is met: on each ramp RESET_N stays low from VDD_H = 1.0 V until its one release, and after each dip the release waits until VREF has recovered (sign-off run of the tree of commit 71cbddf).
 
-`fosrail firstcut por` (`make por-firstcut`) works out a first cut from design/por.inputs.toml by hand equations, on direct ngspice sweeps of pnpMPA's VEB against current and temperature, and of rhigh, cap_cmim and the Schmitt trigger at each corner. `fosrail size por` (`make por-size`) searches the bias current, the divider's current and Cd on those equations for the least device area that holds every row with its margin at every corner, with a mismatch model of the trip, and writes design/por.toml only after the closing runs of por_ramp, por_iq, por_fast and por_dip at every corner pass (por_slow and por_deep run at sign-off only); a failed sizing keeps the design file. `make por` sizes, renders xschem/por.sch and its benches from the design file (the sheet's template is laid out by scripts/draw_por.py), netlists them, runs `signoff run signoff/por.toml`, and then `fosrail stretch-check por`.
+`fosrail firstcut por` (`make por-firstcut`) works out a first cut from design/por.inputs.toml by hand equations, on direct ngspice sweeps of pnpMPA's VEB against current and temperature, and of rhigh, cap_cmim and the Schmitt trigger at each corner. `fosrail size por` (`make por-size`) searches the bias current, the divider's current and Cd on those equations for the least device area that holds every row with its margin at every corner, with a mismatch model of the trip, and writes design/por.toml only after the closing runs of por_ramp, por_iq, por_fast and por_dip at every corner pass (por_slow, por_deep and por_mid run at sign-off only); a failed sizing keeps the design file. `make por` sizes, renders xschem/por.sch and its benches from the design file (the sheet's template is laid out by scripts/draw_por.py), netlists them, runs `signoff run signoff/por.toml`, and then `fosrail stretch-check por`.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -93,10 +93,11 @@ The second block, cell por (ports VDDH, VSS and RESET_N), is a 3.3 V power-on re
 | por_iq (xschem/por_iq.sch) | the same ramp's plateau, 1.3 to 1.5 ms | i_vddh_ua, and the divider's, the reference's, the comparator's and the rest's current |
 | por_fast (xschem/por_fast.sch) | VDD_H from 0 V to vdd in 10 us with every node at 0 V | reset_pulse_us from VDD_H = 1.0 V to the release, 0 when RESET_N is never released |
 | por_dip (xschem/por_dip.sch) | the 1 ms ramp, then down to 2.2 V in 1 us, held 10 us, back in 1 us | reset_asserted, 1 only for a release before the dip and RESET_N under 0.3 V in it, and t_release_after_us |
-| por_slow (xschem/por_slow.sch) | VDD_H from 0 V to vdd in 3 ms, then in 10 ms and in 100 ms, each held 0.5 ms and down in 1 ms | v_rise and v_fall of each ramp, read as in por_ramp |
+| por_slow (xschem/por_slow.sch) | VDD_H from 0 V to vdd in 3 ms, then in 10 ms and in 100 ms, each held 0.5 ms and down in 1 ms | v_rise, v_fall and v_out_max of each ramp, read as in por_ramp, and its releases, counted as in por_mid |
 | por_deep (xschem/por_deep.sch) | the 1 ms ramp, then down to 1.0, 0.6 or 0 V in 1 us, held 10 us, back in 1 us, and 400 us later down in 1 ms | for each bottom: asserted (RESET_N under 0.3 V with VDD_H at 1 V or more), release_us after the return, trip_at_release_v, VREF at the release times the divider's ratio, and v_fall |
+| por_mid (xschem/por_mid.sch) | VDD_H from 0 V to vdd in 10, 20, 50, 100, 200 and 500 us with every node at 0 V, each held 300 us | for each ramp: v_out_max, RESET_N's highest from 1.0 V to 50 mV below the last release, and releases, RESET_N's rises past half of VDD_H from VDD_H = 1.0 V, with one for a RESET_N already above it there |
 
-Every row of signoff/por.limits.toml is stretch in this release, and signoff's spec check cannot judge an analog block with no binding row, so the run ends in SIGNOFF OPEN with por:spec on signoff/pending. stretch-check holds every stretch row to its limits from sign-off's values.csv and fails CI on a miss that signoff/pending does not list. The first cut (tree of commit a091230, with the ramp bench's steps of 1 us then) met every row of por_ramp and por_iq at all five corners. The sized design (sign-off run of the tree of commit 240dc8a, at the five corners and ff_hot) releases at 2.725 to 2.765 V, falls at 2.557 to 2.610 V, waits 6.1 to 19.8 us and draws 0.50 to 0.99 uA, its reset pulse on the 10 us ramp is 28.9 to 47.0 us and every dip to 2.2 V asserts RESET_N; the 20 mismatch samples read 2.681 to 2.775 V. On the 3, 10 and 100 ms ramps it releases at 2.675 to 2.732 V and falls at 2.556 to 2.610 V. Every dip to 1.0, 0.6 and 0 V asserts RESET_N, which is released 6.0 to 24.1 us after the return, and the falling threshold 400 us later is 2.557 to 2.610 V; the rising trip that VREF sets at that release is 2.636 to 3.163 V, except 2.357 to 2.431 V after the dip to 0 V at ss_hot, fs_hot and ff_hot, the row deep_dip_trip_at_release_0v0 that signoff/pending holds. The fault por_no_startup leaves the start-up device out of the sheet, and signoff's faults check must see both rows of por_fast and por_dip fail in the planted copy. The crossings outside the corners and the layout are not built yet. The design notes, section "The power-on reset", give the circuit, the first cut, the sizing with every row's margin, the trip's budget per corner, the mismatch, the current per branch, VREF against temperature, the headroom at 2.2 V and the start-up's margin.
+Every row of signoff/por.limits.toml is stretch in this release, and signoff's spec check cannot judge an analog block with no binding row, so the run ends in SIGNOFF OPEN with por:spec on signoff/pending. stretch-check holds every stretch row to its limits from sign-off's values.csv and fails CI on a miss that signoff/pending does not list. The first cut (tree of commit a091230, with the ramp bench's steps of 1 us then) met every row of por_ramp and por_iq at all five corners. The sized design (sign-off run of the tree of commit 71cbddf, at the five corners and ff_hot) releases at 2.726 to 2.764 V, falls at 2.557 to 2.610 V, waits 6.2 to 19.8 us and draws 0.50 to 0.99 uA, its reset pulse on the 10 us ramp is 25.7 to 41.3 us and every dip to 2.2 V asserts RESET_N; the 20 mismatch samples read 2.687 to 2.774 V. On every ramp from 10 us to 100 ms, RESET_N stays under 45 uV from VDD_H = 1.0 V until it is released, once. On the 3, 10 and 100 ms ramps it releases at 2.675 to 2.732 V and falls at 2.556 to 2.610 V. Every dip to 1.0, 0.6 and 0 V asserts RESET_N, which is released 6.6 to 35.5 us after the return, the rising trip that VREF sets at that release is 2.806 to 3.108 V, and the falling threshold 400 us later is 2.557 to 2.610 V. The fault por_no_startup leaves the start-up device out of the sheet, and signoff's faults check must see both rows of por_fast and por_dip fail in the planted copy. The crossings outside the corners and the layout are not built yet. The design notes, section "The power-on reset", give the circuit, the first cut, the sizing with every row's margin, the trip's budget per corner, the mismatch, the current per branch, VREF against temperature, the headroom at 2.2 V and the start-up's margin.
 
 ## Benchmark of the sizing
 

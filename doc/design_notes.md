@@ -845,14 +845,14 @@ The second block, cell por (ports VDDH, VSS and RESET_N), holds RESET_N low whil
 | divider | Rhys, Rtop, Rbot (rhigh, 0.5 um), Mph | vdiv = VDD_H Rbot / (Rhys + Rtop + Rbot) while the supply reads low; once the comparator reads good, Mph shorts Rhys and vdiv rises, which gives the hysteresis |
 | reference | M1 and M2 (nMOS 16/20 um), M3, M4, M5 (pMOS 2/40 um), R1, R2, Q1, Q2_1 to Q2_8, Q3 | the nMOS pair holds Q1's emitter and the top of R1 equal, so I = delta-VEB / R1; M5 copies I into R2 and Q3, so VREF = VEB3 + (R2 / R1) delta-VEB |
 | start-up | Ms1, Mri, Mrn | Ms1 lifts g, the pair's gate, while refbad is high (refok, its inverse through Mri and Mrn, is low); once VREF is up it carries no current |
-| validity | Mpu1, Mpu2, Mv2 | two pMOS of 0.5/200 um in series with their gates at VSS pull refbad up by a current of their own, whatever the core does; Mv2, whose gate is VREF, pulls it down once VREF is up (subsection "Start-up"). refbad high holds the delay empty and starts the core |
+| validity | Mpu1, Mpu2, Cv, Mv2 | two pMOS of 0.5/200 um in series with their gates at VSS pull refbad up by a current of their own, whatever the core does, and Cv (0.12 pF from VDDH) holds it up while VDD_H rises; Mv2, whose gate is VREF, pulls it down once VREF is up (subsection "Start-up"). refbad high holds the delay empty and starts the core |
 | comparator | Mt, Ma (vdiv), Mb (vref), Mla, Mlb, Mc, Mcl, then Mib and Min | lowv is high while vdiv is below VREF; a pair with no tail current leaves lowv to leakage, which can hold it low, so below the level where the reference runs the validity hold, not the comparator, keeps RESET_N low; ok is lowv's inverse, the comparator's output that por_ramp probes |
 | delay | Rd, Cd (2 pF), Mdis, Mhold2, the Schmitt trigger MP1 to MP3 and MN1 to MN3, Msp and Msn | ok charges Cd through Rd into the Schmitt trigger; lowv and refbad each empty Cd at once |
 | output | Mg1p, Mg2p, Mg1n, Mg2n, Mop, Mon | RESET_N = ok AND the delayed sch; a fall of ok asserts RESET_N without waiting for Cd |
 
 Three departures from the plan's table, each from a failing case found while drawing it (design review R55 to R57):
 - The comparator's pair takes VREF on the side that drives its output stage, so a starved pair leans toward "supply low". Leakage can still hold its output at "good" when the pair has no tail current, as in a dip to 0.6 V at tt; the validity hold covers that case.
-- The validity hold (Mpu1, Mpu2, Mv2) is a part that the plan has not. Between the start-up and full headroom, VDD_H of about 0.9 to 1.5 V, VREF lies below vdiv, and a working comparator then reads "good" on a reference that is not yet valid. Its pull-up is not a copy of the core's current, so a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid; its current is counted in i_rest_ua.
+- The validity hold (Mpu1, Mpu2, Cv, Mv2) is a part that the plan has not. Between the start-up and full headroom, VDD_H of about 0.9 to 1.5 V, VREF lies below vdiv, and a working comparator then reads "good" on a reference that is not yet valid. Its pull-up is not a copy of the core's current, so a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid; its current is counted in i_rest_ua.
 - The hysteresis tap is switched by the comparator's own output (lowv), not by RESET_N's released state, so the comparator has its hysteresis during the delay as well.
 
 Below about 1.0 V, the devices are too far into weak inversion for any of this to hold, and the specification judges RESET_N only from 1.0 V.
@@ -887,7 +887,7 @@ The search runs over the bias current at tt (30 to 70 nA, seven values), the div
 
 The mismatch sigma of the trip is a model: the core pair's offset (Pelgrom coefficient 16.3 mV um, at M1's 16 x 20 um) times VREF's gain R2 / R1 + 1 / ln 8, the comparator pair's (12.8 mV um at Ma's 4 x 4 um), both over the divider's ratio, and the divider's own 1388 ppm, in quadrature; the coefficients are the budget study's 20 seeds at tt on the tree of commit a091230. On the sized design it gives 22.5 mV against 25.2 mV for sign-off's 20 samples of the release, and tests/test_size_por.py holds the two within 25 % on every CI run. Rd is set 2 % above the delay's held least to keep it there after rounding; the equation reads the delay 1.4 to 9.1 % short of ngspice over the benchmark's slice, on the safe side.
 
-The area is the devices' drawn extents summed, each MOS, each rhigh as one straight PCell, Cd's plate and the ten pnpMPA, with the kit's PCell growth past each device's size; tests/test_size_por.py draws the kit's PCells of the committed design and holds the sum of their boxes within 10 % of the model (they agree to rounding, 12745 um2). The model leaves out the spacing of folded resistors and the routing; the block's layout is not drawn yet (signoff/pending: fosrail:later:por_layout).
+The area is the devices' drawn extents summed, each MOS, each rhigh as one straight PCell, the plates of Cd and Cv and the ten pnpMPA, with the kit's PCell growth past each device's size; tests/test_size_por.py draws the kit's PCells of the committed design and holds the sum of their boxes within 10 % of the model (they agree to rounding, 12745 um2). The model leaves out the spacing of folded resistors and the routing; the block's layout is not drawn yet (signoff/pending: fosrail:later:por_layout).
 
 The point of least area that meets is a bias of 40 nA, a divider of 0.4 uA and Cd of 2 pF, 12745 um2: R1 1.365 MOhm, R2 13.16 MOhm (R2 / R1 9.643), Rhys 0.384 MOhm, Rtop 6.664 MOhm, Rbot 5.533 MOhm and Rd 5.729 MOhm, against 0.7 MOhm more divider and 15 % less bias in the first cut. The search took 2.4 s and the whole command, with the closing runs of por_ramp, por_iq, por_fast and por_dip at the five corners on the candidate's schematic netlist, 17.8 s on 8 cores (taskset -c 0-7) and 39.0 s on 2 (taskset -c 0,1), on the tree of commit b11d3d0, against the budget of 2 minutes on 8.
 
@@ -1012,13 +1012,15 @@ Ms1 injects into g while refbad is high, that is until VREF drives Mv2 past the 
 
 The threshold follows Mv2's own threshold voltage, so it is lowest when hot. The pull-up is two pMOS of 0.5/200 um in series with their gates at VSS, so it does not depend on the reference: a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid, and the start-up goes on injecting until it runs. Once VREF is up, Ms1's gate sits at VDD_H and the start-up draws nothing. The pull-up's current then flows through Mv2; the sizing runs the same deck (fosrail.por.pull_up_current) and adds it to the current from VDD_H, and tests/test_size_por.py holds that prediction within 5 % of sign-off's por_iq at each corner.
 
-After a dip that stops the reference, refbad rises again when VDD_H returns, empties the delay and restarts the core, so the release comes only after the delay that follows VREF's return past Mv2's threshold. At 125 C that threshold is low, 0.745 to 0.824 V, and after a dip to 0 V the release at ss_hot, fs_hot and ff_hot comes while VREF is still 10 to 13 % low, a rising trip of 2.357 to 2.431 V (the row deep_dip_trip_at_release_0v0, on signoff/pending). The falling threshold 400 us later is in its window at every corner. Both from the sign-off run of the tree of commit 240dc8a.
+While VDD_H rises through about 1 V, the channels of Mpu1 and Mpu2 form and take part of their charge from refbad. Without Cv that pulled refbad to -0.24 to -0.33 V, the pull-up's current at that supply could not lift it past Mhold2's threshold until VDD_H reached 1.5 to 1.9 V, and meanwhile the starved comparator read "good", so RESET_N was released on a dead reference and asserted again, on ramps of 20 to 500 us at tt, ss_hot, fs_hot and ff_hot (por_mid on the tree of commit 7a93c6e). Cv, from VDDH to refbad, carries refbad up with VDD_H instead. The least Cv that held RESET_N low on every ramp of por_mid at every corner was 30 fF, and the design takes 0.12 pF, four times that (runs of sign-off's por_mid decks with Cv added, which the message of commit 71cbddf records). Its cost is one 9 um MIM plate and, on a rising edge of VDD_H, a current of Cv times the slope that Mv2 must also sink, about 40 nA on the 10 us ramp.
+
+After a dip that stops the reference, Cv lifts refbad on VDD_H's return and the pull-up keeps it up, so the delay is emptied and the core restarts, and the release comes only after the delay that follows VREF's return past Mv2's threshold. That threshold is lowest when hot, 0.745 to 0.824 V, but Mv2 must first discharge Cv against the pull-up, and VREF goes on recovering meanwhile. On the sign-off run of the tree of commit 71cbddf, RESET_N is released 6.6 to 35.5 us after the return from dips to 1.0, 0.6 and 0 V, and the rising trip that VREF sets at that release is 2.806 to 3.108 V, inside the window at every corner. The falling threshold 400 us later is 2.557 to 2.610 V.
 
 Without Ms1 the reference stays off at every corner and RESET_N is never released; the fault por_no_startup plants that in a copy, and `make por-start-up-check` must then name both rows of por_fast and por_dip.
 
 ### Sign-off
 
-signoff/por.toml runs por_ramp, por_iq, por_fast, por_dip, por_slow and por_deep at the five corners of the limits and at its own corner ff_hot (ff, 125 C, 3.0 V, bcs passives and hbt), and the rising threshold over 20 fixed seeds at tt, on the schematic netlist that the build writes. Every row of the locked limits is stretch in this release, and signoff's spec check of an analog block with no binding row cannot run ("no binding row is measured by a bench"). The run therefore ends in SIGNOFF OPEN, with the row por:spec on signoff/pending, whose reason says so. `fosrail stretch-check por`, the last step of `make por`, reads sign-off's values.csv and fails CI on a row that is unmet, or measured at fewer corners or samples than the limits ask, unless signoff/pending lists that row (por:spec:ROW) or its bench as not drawn yet (fosrail:bench:BENCH). On the first cut (the tree of commit a091230, with por_ramp's steps of 1 us at most, design review R59) every row of por_ramp and por_iq was met at every corner; the sized design's figures are in subsection "The sizing":
+signoff/por.toml runs por_ramp, por_iq, por_fast, por_dip, por_slow, por_deep and por_mid at the five corners of the limits and at its own corner ff_hot (ff, 125 C, 3.0 V, bcs passives and hbt), and the rising threshold over 20 fixed seeds at tt, on the schematic netlist that the build writes. Every row of the locked limits is stretch in this release, and signoff's spec check of an analog block with no binding row cannot run ("no binding row is measured by a bench"). The run therefore ends in SIGNOFF OPEN, with the row por:spec on signoff/pending, whose reason says so. `fosrail stretch-check por`, the last step of `make por`, reads sign-off's values.csv and fails CI on a row that is unmet, or measured at fewer corners or samples than the limits ask, unless signoff/pending lists that row (por:spec:ROW) or its bench as not drawn yet (fosrail:bench:BENCH). On the first cut (the tree of commit a091230, with por_ramp's steps of 1 us at most, design review R59) every row of por_ramp and por_iq was met at every corner; the sized design's figures are in subsection "The sizing":
 
 | row | worst | limit |
 |---|---|---|
@@ -1048,7 +1050,7 @@ por_fast (xschem/por_fast.sch) ramps VDD_H from 0 V to vdd in 10 us with every n
 
 The fault por_no_startup (tests/faults/por_no_startup.patch) leaves Ms1 out of the sheet's template. signoff's faults check simulates binding rows only, and every row of this block is stretch, so its two entries in signoff/por.toml each run `make por-check` in the planted copy: the spec check alone and the stretch-row check, which must print "stretch row fast_ramp_pulse unmet" and "stretch row brownout_dip unmet". On a clean copy the same command passes. In the local run both faults were caught.
 
-One hazard of the transient: on the hand values that came before the first cut, a run of the ramp at ngspice's default reltol stopped with 'timestep too small' at vdiv just after the trip (tests/test_por_firstcut.py runs its ramp at reltol 1e-4 for that reason). No run of sign-off's benches has failed so, at the five corners or over the 20 samples, but a void run would fail CI rather than pass.
+One hazard of the transient: on the hand values that came before the first cut, a run of the ramp at ngspice's default reltol stopped with 'timestep too small' at vdiv just after the trip (tests/test_por_firstcut.py runs its ramp at reltol 1e-4 for that reason). por_deep runs at reltol 3e-3 for the same kind of stop at Q1 on the return edge of a dip, which the bench's comment describes. On that edge the quasi-static model drives pu, the node between the two 200 um channels of the pull-up, to about -9 V for a fraction of a microsecond. The quasi-static model is not made for channels of 200 um on edges of 1 us, so we do not read that swing as the circuit's, and with Cv at 0.2 pF or more some runs of por_deep stopped there again (commit 71cbddf's message). No other run of sign-off's benches has stopped, at the six corners or over the 20 samples, and a void run would fail CI rather than pass.
 
 por_ramp prints zeros for every threshold of a RESET_N that is never released, and lists its crossing measures under may_fail, so a dead block fails its rows with figures rather than voiding the run. A RESET_N held microvolts below VSS prints 0 V for v_out_max_v, since signoff refuses a negative figure that meets a lone maximum.
 
