@@ -219,7 +219,7 @@ por-schematic: setup
 	$(FOSRAIL) schematic por --design $(POR_DESIGN) --out build/xschem
 	cp xschem/por.sym build/xschem/
 
-$(POR_SHEETS) &: $(POR_DESIGN) $(wildcard fosrail/templates/por*.sch.j2) fosrail/schematic.py xschem/por.sym
+$(POR_SHEETS) &: $(POR_DESIGN) $(wildcard fosrail/templates/por*.sch.j2) fosrail/templates/_por_reads.sch.j2 fosrail/schematic.py xschem/por.sym
 	$(MAKE) --no-print-directory por-schematic
 
 por-netlist: build/netlist/por.spice build/netlist/por.cdl
