@@ -60,6 +60,8 @@ MOS_START = (1e-3, 0.7, 0.5, 0.8, 0.1, 0.0, 0.1, 0.01, 0.0)
 MOS_LOW = (1e-9, -0.5, 0.0, 0.1, 0.0, 0.0, 0.0, 0.0, 0.0)
 MOS_HIGH = (10.0, 2.5, 5.0, 5.0, 9.0, 2.0, 9.0, 0.9, 0.5)
 GATE_NAMES = ("cgs0", "cgd0", "cch", "vtc", "swc")
+# share of a device's largest gate capacitance under which a fitted cgs0, cgd0 or cch is written as 0
+GATE_ZERO_SHARE = 1e-9
 JUNCTION_NAMES = ("cj0", "pb", "mj")
 
 HEADER = """* esd_detector: model cards of the detector's Verilog-A model (models/esd_detector.va), one section per corner.
@@ -206,8 +208,14 @@ def fit_gate(device, vgs, vds, cgs, cgd):
         return np.concatenate([model_s - cgs, model_d - cgd]) / scale
 
     x0 = [float(np.min(cgs)) / scale, float(np.min(cgd)) / scale, 0.5, 0.7, 0.2]
-    solved = least_squares(residual, x0, bounds=([0, 0, 0, -1.0, 0.02], [2, 2, 4, 2.5, 1.5]), max_nfev=4000)
-    parameters = unpack(solved.x)
+    # Tolerances far under the defaults take a capacitance whose best value is 0 to within 1e-12 of the scale,
+    # where the defaults left up to 1e-5, and one under GATE_ZERO_SHARE is written as 0, since its value there
+    # changes from build to build.
+    solved = least_squares(residual, x0, bounds=([0, 0, 0, -1.0, 0.02], [2, 2, 4, 2.5, 1.5]), max_nfev=4000,
+                           xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    x = solved.x.copy()
+    x[:3] = np.where(x[:3] < GATE_ZERO_SHARE, 0.0, x[:3])
+    parameters = unpack(x)
     model_s, model_d = gate_capacitances(vgs, vds, parameters)
     errors = np.concatenate([np.abs(model_s - cgs), np.abs(model_d - cgd)]) / scale
     worst = int(np.argmax(errors))

@@ -338,3 +338,16 @@ def test_the_decks_keep_the_trigger_figures_and_drop_the_detectors_inner_nodes()
     assert loaded.splitlines()[loaded.splitlines().index(".control") + 1] == "pre_osdi /some/esd_detector.osdi"
     with pytest.raises(model_bench.ModelBenchError, match="no tran line"):
         model_bench.trigger_only(text.replace("tran 0.1n 5u 0 1n", "op"))
+
+
+@pytest.mark.parametrize("share, zero", [(1e-12, True), (0.5e-9, True), (2e-9, False), (1e-3, False)])
+def test_a_gate_capacitance_fitted_under_its_zero_share_is_written_as_zero(share, zero):
+    truth = {"cgs0": 2e-15, "cgd0": share * 12e-15, "cch": 10e-15, "vtc": 0.7, "swc": 0.2}
+    vgs, vds = (a.ravel() for a in np.meshgrid(np.linspace(0, 3.3, 12), np.linspace(0, 3.3, 12)))
+    cgs, cgd = model.gate_capacitances(vgs, vds, truth)
+    fitted = model.fit_gate("mp1", vgs, vds, cgs, cgd).parameters["cgd0"]
+    if zero:
+        assert fitted == 0.0
+    else:
+        assert fitted == pytest.approx(truth["cgd0"], rel=0.01)
+
