@@ -1012,7 +1012,7 @@ Ms1 injects into g while refbad is high, that is until VREF drives Mv2 past the 
 
 The threshold follows Mv2's own threshold voltage, so it is lowest when hot. The pull-up is two pMOS of 0.5/200 um in series with their gates at VSS, so it does not depend on the reference: a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid, and the start-up goes on injecting until it runs. Once VREF is up, Ms1's gate sits at VDD_H and the start-up draws nothing. The pull-up's current then flows through Mv2; the sizing runs the same deck (fosrail.por.pull_up_current) and adds it to the current from VDD_H, and tests/test_size_por.py holds that prediction within 5 % of sign-off's por_iq at each corner.
 
-While VDD_H rises through about 1 V, the channels of Mpu1 and Mpu2 form and take part of their charge from refbad. Without Cv that pulled refbad to -0.24 to -0.33 V, the pull-up's current at that supply could not lift it past Mhold2's threshold until VDD_H reached 1.5 to 1.9 V, and meanwhile the starved comparator read "good", so RESET_N was released on a dead reference and asserted again, on ramps of 20 to 500 us at tt, ss_hot, fs_hot and ff_hot (por_mid on the tree of commit 7a93c6e). Cv, from VDDH to refbad, carries refbad up with VDD_H instead. The least Cv that held RESET_N low on every ramp of por_mid at every corner was 30 fF, and the design takes 0.12 pF, four times that (runs of sign-off's por_mid decks with Cv added, which the message of commit 71cbddf records). Its cost is one 9 um MIM plate and, on a rising edge of VDD_H, a current of Cv times the slope that Mv2 must also sink, about 40 nA on the 10 us ramp.
+While VDD_H rises through about 1 V, the channels of Mpu1 and Mpu2 form and take part of their charge from refbad. Without Cv that pulled refbad below VSS, and the pull-up's current at that supply could not lift it past Mhold2's threshold in time. Meanwhile the starved comparator read "good", so on ramps of 20 to 500 us at tt, ss_hot, fs_hot and ff_hot RESET_N was released on a dead reference and rose to 1.02 to 2.72 V before it was asserted again (por_mid on the tree of commit 7a93c6e). Cv, from VDDH to refbad, carries refbad up with VDD_H instead. The least Cv that held RESET_N low on every ramp of por_mid at every corner was 30 fF, and the design takes 0.12 pF, four times that (runs of sign-off's por_mid decks with Cv added, which the message of commit 71cbddf records). Its cost is one 9 um MIM plate and, on a rising edge of VDD_H, a current of Cv times the slope that Mv2 must also sink, about 40 nA on the 10 us ramp.
 
 After a dip that stops the reference, Cv lifts refbad on VDD_H's return and the pull-up keeps it up, so the delay is emptied and the core restarts, and the release comes only after the delay that follows VREF's return past Mv2's threshold. That threshold is lowest when hot, 0.745 to 0.824 V, but Mv2 must first discharge Cv against the pull-up, and VREF goes on recovering meanwhile. On the sign-off run of the tree of commit 71cbddf, RESET_N is released 6.6 to 35.5 us after the return from dips to 1.0, 0.6 and 0 V, and the rising trip that VREF sets at that release is 2.806 to 3.108 V, inside the window at every corner. The falling threshold 400 us later is 2.557 to 2.610 V.
 
@@ -1251,3 +1251,11 @@ With the sizing of the power-on reset, its two faults, por_fast and por_dip, and
 | 2 (taskset -c 0,1) | 2048 s | 31 s | 164 s | 78 s | 61 s | 901 s | 150 s | 170 s | 206 s | 281 s |
 
 The two runs shared the machine's memory and disk; the 2-core run's pytest, the last step, ran after the 6-core run had ended.
+
+With the power-on reset's seven benches at six corners, its sizing and its stretch check, .ci/run on a fresh clone of commit 8125940 with an empty HOME passed with taskset -c 0,1 in 3572 s, with 822 tests and ten listed misses. That is over the plan's 55 minutes on 2 cores, and under CI's limit of 60 minutes by 28 s. Nothing else of weight ran on the machine.
+
+| cores | CI total | set-up (venv) | tables | sizing | layout, layout check, antenna, KLayout LVS | sign-off | model and model-check | datasheet | power-on reset | pytest |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2 (taskset -c 0,1) | 3572 s | 31 s | 204 s | 109 s | 68 s | 1409 s | 229 s | 270 s | 627 s | 619 s |
+
+Sign-off's spec check of the clamp took 954 s and its faults check 454 s. The power-on reset's step (sizing, sheets, sign-off with its two faults, and stretch-check) took 627 s, of which its faults check 85 s and its sizing 53 s. Against the 2-core run above, sign-off took 508 s more, the power-on reset's step 421 s more and pytest 338 s more.
