@@ -135,3 +135,34 @@ def test_without_its_start_up_the_reset_is_never_released_at_any_corner(tmp_path
 def test_with_its_start_up_the_reset_is_released_in_the_window_at_every_corner(tmp_path):
     for corner, figures in ramp_figures(NETLIST, tmp_path).items():
         assert 2.55 <= figures["v_rise_v"] <= 2.95, corner
+
+
+# stand-ins for the reset whose RESET_N follows VDDH over the listed supply windows and is 0 elsewhere
+STAND_INS = {
+    "released_once": ("V(VDDH) > 2.8", 0.0, 1),
+    "released_early_at_1v1": ("(V(VDDH) > 1.1 && V(VDDH) < 1.3) || V(VDDH) > 2.8", 1.3, 2),
+    "up_at_1v0": ("V(VDDH) < 1.2 || V(VDDH) > 2.8", 1.2, 2),
+    "never_released": ("V(VDDH) > 9", 0.0, 0),
+}
+
+
+@pytest.mark.parametrize("bench, ramps", [("por_mid", ("10us", "20us", "50us", "100us", "200us", "500us")),
+                                          ("por_slow", ("3ms", "10ms", "100ms"))])
+@pytest.mark.parametrize("name", STAND_INS)
+def test_the_held_low_and_release_reads_on_a_stand_in(tmp_path, bench, ramps, name):
+    """Each ramp of the bench on a behavioural RESET_N: the highest from 1.0 V to 50 mV below the last release
+    (within 50 mV, a step of the 10 us ramp) and the count of releases, exactly."""
+    window, highest, releases = STAND_INS[name]
+    stand_in = [".subckt por VDDH VSS RESET_N", f"B1 RESET_N VSS V = ({window}) ? V(VDDH) : 0",
+                "R1 RESET_N VSS 1meg", ".ends"]
+    body = [line for line in (ROOT / "build" / "benches" / f"{bench}.spice").read_text().splitlines()
+            if not line.startswith("**")]
+    text = "\n".join(["* stand-in bench", ".param vdd=3.3", *stand_in, *body]) + "\n.end\n"
+    names = [f"{kind}_{ramp}{unit}" for ramp in ramps for kind, unit in (("v_out_max", "_v"), ("releases", ""))]
+    # the bench's measures print t_one and the like once a ramp, so only its own figures are read
+    output = spice.execute(text, tmp_path / "run", timeout=300).output
+    found = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)\s*$", output, re.M) if key in names}
+    assert sorted(found) == sorted(names)
+    for ramp in ramps:
+        assert found[f"releases_{ramp}"] == releases, ramp
+        assert found[f"v_out_max_{ramp}_v"] == pytest.approx(highest, abs=0.05), ramp
