@@ -350,4 +350,3 @@ def test_a_gate_capacitance_fitted_under_its_zero_share_is_written_as_zero(share
         assert fitted == 0.0
     else:
         assert fitted == pytest.approx(truth["cgd0"], rel=0.01)
-

@@ -887,7 +887,7 @@ The search runs over the bias current at tt (30 to 70 nA, seven values), the div
 
 The mismatch sigma of the trip is a model: the core pair's offset (Pelgrom coefficient 16.3 mV um, at M1's 16 x 20 um) times VREF's gain R2 / R1 + 1 / ln 8, the comparator pair's (12.8 mV um at Ma's 4 x 4 um), both over the divider's ratio, and the divider's own 1388 ppm, in quadrature; the coefficients are the budget study's 20 seeds at tt on the tree of commit a091230. On the sized design it gives 22.5 mV against 25.2 mV for sign-off's 20 samples of the release, and tests/test_size_por.py holds the two within 25 % on every CI run. Rd is set 2 % above the delay's held least to keep it there after rounding; the equation reads the delay 1.4 to 9.1 % short of ngspice over the benchmark's slice, on the safe side.
 
-The area is the devices' drawn extents summed, each MOS, each rhigh as one straight PCell, the plates of Cd and Cv and the ten pnpMPA, with the kit's PCell growth past each device's size; tests/test_size_por.py draws the kit's PCells of the committed design and holds the sum of their boxes within 10 % of the model (they agree to rounding, 12745 um2). The model leaves out the spacing of folded resistors and the routing; the block's layout is not drawn yet (signoff/pending: fosrail:later:por_layout).
+The area is the devices' drawn extents summed, each MOS, each rhigh as one straight PCell, the plates of Cd and Cv and the ten pnpMPA, with the kit's PCell growth past each device's size; tests/test_size_por.py draws the kit's PCells of the committed design and holds the sum of their boxes within 10 % of the model (12905 um2 drawn and modelled alike for the design file of commit 71cbddf, from the test's PCell draw run once outside pytest). The model leaves out the spacing of folded resistors and the routing; the block's layout is not drawn yet (signoff/pending: fosrail:later:por_layout).
 
 The point of least area that meets is a bias of 40 nA, a divider of 0.4 uA and Cd of 2 pF, 12745 um2: R1 1.365 MOhm, R2 13.16 MOhm (R2 / R1 9.643), Rhys 0.384 MOhm, Rtop 6.664 MOhm, Rbot 5.533 MOhm and Rd 5.729 MOhm, against 0.7 MOhm more divider and 15 % less bias in the first cut. The search took 2.4 s and the whole command, with the closing runs of por_ramp, por_iq, por_fast and por_dip at the five corners on the candidate's schematic netlist, 17.8 s on 8 cores (taskset -c 0-7) and 39.0 s on 2 (taskset -c 0,1), on the tree of commit b11d3d0, against the budget of 2 minutes on 8.
 
@@ -1012,7 +1012,7 @@ Ms1 injects into g while refbad is high, that is until VREF drives Mv2 past the 
 
 The threshold follows Mv2's own threshold voltage, so it is lowest when hot. The pull-up is two pMOS of 0.5/200 um in series with their gates at VSS, so it does not depend on the reference: a reference in its leakage state (VREF near 0.2 V at 125 C) reads as not valid, and the start-up goes on injecting until it runs. Once VREF is up, Ms1's gate sits at VDD_H and the start-up draws nothing. The pull-up's current then flows through Mv2; the sizing runs the same deck (fosrail.por.pull_up_current) and adds it to the current from VDD_H, and tests/test_size_por.py holds that prediction within 5 % of sign-off's por_iq at each corner.
 
-While VDD_H rises through about 1 V, the channels of Mpu1 and Mpu2 form and take part of their charge from refbad. Without Cv that pulled refbad below VSS, and the pull-up's current at that supply could not lift it past Mhold2's threshold in time. Meanwhile the starved comparator read "good", so on ramps of 20 to 500 us at tt, ss_hot, fs_hot and ff_hot RESET_N was released on a dead reference and rose to 1.02 to 2.72 V before it was asserted again (por_mid on the tree of commit 7a93c6e). Cv, from VDDH to refbad, carries refbad up with VDD_H instead. The least Cv that held RESET_N low on every ramp of por_mid at every corner was 30 fF, and the design takes 0.12 pF, four times that (runs of sign-off's por_mid decks with Cv added, which the message of commit 71cbddf records). Its cost is one 9 um MIM plate and, on a rising edge of VDD_H, a current of Cv times the slope that Mv2 must also sink, about 40 nA on the 10 us ramp.
+While VDD_H rises through about 1 V, the channels of Mpu1 and Mpu2 form and take part of their charge from refbad. Without Cv that pulled refbad below VSS, and the pull-up's current at that supply could not lift it past Mhold2's threshold in time. Meanwhile the starved comparator read "good", so on ramps of 20 to 500 us at tt, ss_hot, fs_hot and ff_hot RESET_N was released on a dead reference and rose to 1.02 to 2.72 V before it was asserted again (por_mid on the tree of commit 7a93c6e). Cv, from VDDH to refbad, carries refbad up with VDD_H instead. The least Cv that held RESET_N low on every ramp of por_mid at every corner was 30 fF, and the design takes 0.12 pF, four times that (runs of sign-off's por_mid decks with Cv added, which the message of commit 71cbddf records). Its cost is one 9 um MIM plate and, on a rising edge of VDD_H, a current of Cv times the slope that Mv2 must also sink, 0.12 pF times 0.33 V/us, 40 nA, on the 10 us ramp at 3.3 V.
 
 After a dip that stops the reference, Cv lifts refbad on VDD_H's return and the pull-up keeps it up, so the delay is emptied and the core restarts, and the release comes only after the delay that follows VREF's return past Mv2's threshold. That threshold is lowest when hot, 0.745 to 0.824 V, but Mv2 must first discharge Cv against the pull-up, and VREF goes on recovering meanwhile. On the sign-off run of the tree of commit 71cbddf, RESET_N is released 6.6 to 35.5 us after the return from dips to 1.0, 0.6 and 0 V, and the rising trip that VREF sets at that release is 2.806 to 3.108 V, inside the window at every corner. The falling threshold 400 us later is 2.557 to 2.610 V.
 
